@@ -1,0 +1,20 @@
+* arc-ledger ${purpose}: ${cell} at ${corner}
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=${abstol}
+.temp ${temperature}
+${models}
+
+* cell
+${cell_text}
+
+* fixture
+xc ${ports} ${cell}
+${sources}
+${loads}
+
+.control
+set num_threads=1
+set numdgt=10
+${runs}
+quit
+.endc
+.end

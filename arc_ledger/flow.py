@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# flow.py : characterise cells at a corner and write Liberty
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import os
+import sys
+import time
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners as corner_table
+from . import kit, leakage, lef, liberty, logic, netlist, stages, timing
+from .model import CellLiberty, Latch, PgPin, Pin, TimingGroup
+
+
+DEFAULT_CELLS = (
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+)
+LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{corner}"
+
+
+@dataclass
+class Miss:
+    key:    str
+    reason: str
+
+
+@dataclass
+class CellResult:
+    name:     str
+    view:     object = None
+    logic:    object = None
+    leakage:  object = None
+    arcs:     list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    max_load: dict = field(default_factory=dict)
+    misses:   list = field(default_factory=list)
+    left_out: str | None = None
+    runs:     int = 0
+    transients: int = 0
+
+
+class Progress:
+    """Counts finished jobs; a bar with tqdm on a terminal, a line a job elsewhere."""
+
+    def __init__(self, total, label):
+        self.bar = None
+        self.done, self.total, self.label = 0, total, label
+        if sys.stderr.isatty():
+            try:
+                from tqdm import tqdm
+                self.bar = tqdm(total=total, desc=label, unit="job")
+            except ImportError:
+                self.bar = None
+
+    def step(self, text):
+        self.done += 1
+        if self.bar:
+            self.bar.update(1)
+        else:
+            print(f"[{self.label} {self.done}/{self.total}] {text}", file=sys.stderr, flush=True)
+
+    def close(self):
+        if self.bar:
+            self.bar.close()
+
+
+# ----------------------------------------------------------------------------
+# Cell view
+# ----------------------------------------------------------------------------
+
+def analyse(name, header):
+    library = kit.library_of(name)
+    graph = netlist.kit_netlist(library, name)
+    view = stages.build(graph, [entry[0] for entry in header.voltage_map])
+    return view, logic.analyse(view)
+
+
+# ----------------------------------------------------------------------------
+# Timing of one cell
+# ----------------------------------------------------------------------------
+
+def time_cell(result, corner, header, folder, pool_size):
+    cell_logic = result.logic
+    confirmed, failed, count = timing.confirm(cell_logic, corner, folder / "confirm")
+    result.transients += count
+    result.runs += 1
+    for arc, reason in failed:
+        result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.name}", f"unconfirmed: {reason}"))
+    if not confirmed:
+        raise timing.TimingError("no arc was confirmed")
+
+    result.capacitance, count = timing.capacitance(cell_logic, corner, confirmed, folder / "capacitance")
+    result.transients += count
+    result.runs += 1
+
+    limit = header.default_max_transition_seconds
+    result.max_load, measured, count = timing.max_capacitance(cell_logic, corner, confirmed, limit, folder / "maxcap")
+    result.transients += count
+    result.runs += count and 1
+
+    def one(arc):
+        slews, loads = timing.grid(corner, limit, result.max_load[arc.output])
+        seed = measured.get(id(arc), {})
+        number = confirmed.index(arc)
+        return timing.characterise_arc(cell_logic, corner, arc, slews, loads, seed, folder / f"arc{number}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, pool_size)) as pool:
+        outcomes = list(pool.map(one, confirmed))
+    for arc_timing in outcomes:
+        result.transients += arc_timing.runs
+        result.runs += arc_timing.rounds
+        if arc_timing.missing:
+            result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc_timing.arc.name}",
+                                      f"left out: {arc_timing.missing}"))
+        else:
+            result.arcs.append(arc_timing)
+
+
+# ----------------------------------------------------------------------------
+# Liberty assembly
+# ----------------------------------------------------------------------------
+
+def cell_liberty(result, header):
+    view, cell_logic = result.view, result.logic
+    voltage_names = dict(header.voltage_map)
+    pg_pins = [PgPin(rail, kind, rail if rail in voltage_names else rail, view.related_bias.get(rail),
+                     rail not in view.unconnected)
+               for rail, kind in sorted(view.supplies.items())]
+    isolation = cell_logic.isolation or {}
+    pins = []
+    for pin in view.inputs:
+        rise, fall = result.capacitance[pin]
+        pins.append(Pin(pin, "input", view.related_power[pin], view.related_ground[pin],
+                        capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall,
+                        max_transition=header.default_max_transition_seconds,
+                        isolation_cell_enable_pin=pin == isolation.get("enable"),
+                        isolation_cell_data_pin=pin in isolation.get("data", [])))
+    for pin in view.outputs:
+        groups = []
+        for arc_timing in result.arcs:
+            arc = arc_timing.arc
+            if arc.output != pin:
+                continue
+            tables = arc_timing.tables(arc.sense)
+            groups.append(TimingGroup(arc.related, cell_logic.senses[(arc.related, arc.output)], arc.when,
+                                      cell_rise=tables["cell_rise"], cell_fall=tables["cell_fall"],
+                                      rise_transition=tables["rise_transition"], fall_transition=tables["fall_transition"]))
+        pins.append(Pin(pin, "output", view.related_power[pin], view.related_ground[pin],
+                        function=cell_logic.functions[pin], power_down_function=view.power_down_function(pin),
+                        max_capacitance=result.max_load[pin], max_transition=header.default_max_transition_seconds,
+                        timing=groups))
+    return CellLiberty(result.name, lef.cell_area(lef.kit_lef(kit.library_of(result.name)), result.name),
+                       pg_pins, pins, result.leakage.groups(view), result.leakage.cell_leakage_power(view),
+                       is_isolation_cell=bool(cell_logic.isolation), always_on=view.always_on, latch=None)
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def characterise(cells, corner_name, build, jobs=None, command=""):
+    started = time.time()
+    corner = corner_table.corner(corner_name)
+    jobs = jobs or os.cpu_count() or 1
+    build = Path(build)
+    library = kit.library_of(cells[0])
+    header = liberty.read_header(kit.liberty_path(library, corner.name))
+    results = {name: CellResult(name) for name in cells}
+
+    for name, result in results.items():
+        try:
+            result.view, result.logic = analyse(name, header)
+        except (ValueError, kit.KitError) as error:
+            result.left_out = f"analysis failed: {error}"
+
+    analysed = [result for result in results.values() if not result.left_out]
+    runs_folder = build / "runs" / corner.name
+    figures = leakage.characterise(corner.section, [corner], [result.logic for result in analysed],
+                                   runs_folder / "leakage")
+    for result in analysed:
+        result.leakage = figures[(corner.name, result.name)]
+        result.runs += 0
+        if result.leakage.lost:
+            lost = result.leakage.lost[0]
+            result.left_out = f"state {lost.when} lost: {lost.lost}"
+    views = {result.name: result.view for result in analysed}
+    leakage.write_report(figures, views, build / "report" / f"leakage_{corner.name}.csv")
+
+    timed = [result for result in analysed if not result.left_out]
+    progress = Progress(len(timed), f"timing {corner.name}")
+    per_cell = max(1, jobs // max(1, len(timed)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(time_cell, result, corner, header, runs_folder / result.name, per_cell): result
+                   for result in timed}
+        for future in concurrent.futures.as_completed(futures):
+            result = futures[future]
+            try:
+                future.result()
+            except Exception as error:
+                result.left_out = f"timing failed: {error}"
+                traceback.print_exc()
+            progress.step(result.name)
+    progress.close()
+
+    written = [cell_liberty(result, header) for result in results.values() if not result.left_out and result.arcs]
+    for result in results.values():
+        if not result.left_out and not result.arcs:
+            result.left_out = "no arc passed"
+    text = liberty.write_library(header, written, LIBRARY_NAME.format(corner=corner.name),
+                                 f"Generated by arc-ledger from kit netlists and ngspice; do not edit. Command: {command}")
+    path = build / "lib" / corner.name / f"{LIBRARY_NAME.format(corner=corner.name)}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+    summary = write_summary(results, corner, build, time.time() - started, jobs, path)
+    return path, summary
+
+
+def write_summary(results, corner, build, seconds, jobs, path):
+    misses = []
+    for result in results.values():
+        if result.left_out:
+            misses.append({"key": f"liberty:{result.name}/{corner.name}/present", "reason": result.left_out})
+        misses += [{"key": miss.key, "reason": miss.reason} for miss in result.misses]
+    summary = {
+        "corner": corner.name,
+        "library": str(path),
+        "cells_written": sorted(name for name, result in results.items() if not result.left_out),
+        "states": sum(len(result.leakage.states) for result in results.values() if result.leakage and not result.left_out),
+        "leakage_groups": sum(len(result.leakage.groups(result.view)) for result in results.values()
+                              if result.leakage and not result.left_out),
+        "arcs_written": sum(len(result.arcs) for result in results.values() if not result.left_out),
+        "ngspice_runs": sum(result.runs for result in results.values()) + 1,
+        "transients": sum(result.transients for result in results.values()),
+        "wall_seconds": round(seconds, 1),
+        "jobs": jobs,
+        "worst_centre_error_pct": {f"{name}:{arc.arc.name}": round(100 * arc.worst, 3)
+                                   for name, result in results.items() for arc in result.arcs},
+        "misses": misses,
+    }
+    report = build / "report" / f"summary_{corner.name}.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps(summary, indent=2) + "\n")
+    return summary

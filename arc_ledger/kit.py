@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# kit.py : paths into the installed sky130 process kit
+# ----------------------------------------------------------------------------
+
+import functools
+import os
+import re
+from pathlib import Path
+
+
+LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+SECTIONS  = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(ValueError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    return Path(root)
+
+
+def library_folder(library):
+    """The kit's folder of a cell library; hdll is installed beside sky130A."""
+    if library not in LIBRARIES:
+        raise KitError(f"unknown kit library {library!r}, expected one of {', '.join(LIBRARIES)}")
+    inside = pdk_root() / "sky130A" / "libs.ref" / library
+    beside = pdk_root() / library
+    return inside if inside.is_dir() else beside
+
+
+def library_of(cell):
+    for library in sorted(LIBRARIES, key=len, reverse=True):
+        if cell.startswith(library + "__"):
+            return library
+    raise KitError(f"cell {cell!r} belongs to no kit library ({', '.join(LIBRARIES)})")
+
+
+def existing(path, what):
+    if not path.is_file():
+        raise KitError(f"{what} not found: {path}")
+    return path
+
+
+def netlist_path(library, kind="spice"):
+    return existing(library_folder(library) / kind / f"{library}.{kind}", f"{kind} netlist of {library}")
+
+
+def lef_path(library):
+    folder = library_folder(library) / "lef"
+    for name in (f"{library}.lef", f"{library}_merged.lef"):
+        if (folder / name).is_file():
+            return folder / name
+    raise KitError(f"LEF of {library} not found in {folder}")
+
+
+def liberty_path(library, corner):
+    return existing(library_folder(library) / "lib" / f"{library}__{corner}.lib", f"shipped Liberty of {library} at {corner}")
+
+
+def combined_library():
+    return existing(pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice", "combined model library")
+
+
+@functools.cache
+def model_lines(section):
+    """The .lib section of the combined models, expanded into .param and absolute .include lines."""
+    if section not in SECTIONS:
+        raise KitError(f"unknown process section {section!r}, expected one of {', '.join(SECTIONS)}")
+    path = combined_library()
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            break
+        if not inside or not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".include":
+            target = path.parent / words[1].strip("\"'")
+            lines.append(f".include {existing(target, 'model file')}")
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise KitError(f"{path}: unexpected line in section {section}: {line.strip()}")
+    if not inside:
+        raise KitError(f"{path}: no .lib {section} section")
+    return "\n".join(lines)
+
+
+def subckt_text(library, cell):
+    """The cell's .subckt block of the kit SPICE, as the kit writes it."""
+    text = netlist_path(library).read_text()
+    match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"{netlist_path(library)}: no .subckt {cell}")
+    return match.group(0)

@@ -1,0 +1,234 @@
+# ----------------------------------------------------------------------------
+# leakage.py : state-dependent leakage per pg_pin in ngspice
+# ----------------------------------------------------------------------------
+
+import csv
+from dataclasses import dataclass, field
+
+from . import kit, spice, switch
+from .model import LeakageGroup
+from .stages import BULK_TYPES
+
+
+GMIN_COARSE   = 1e-15
+GMIN_FINE     = 1e-16
+STRONG_SHARE  = 0.10
+GMIN_RELATIVE = 0.01
+GMIN_ABSOLUTE = 50e-15
+BALANCE_ABSOLUTE = 1e-15
+BALANCE_RELATIVE = 1e-3
+CHANNEL_TYPES = ("primary_power", "backup_power", "primary_ground")
+POWER_GROUP_TYPES = ("primary_power", "backup_power", "nwell")
+
+
+class LeakageError(RuntimeError):
+    pass
+
+
+@dataclass
+class StateLeakage:
+    cell:      str
+    corner:    str
+    when:      str
+    vector:    dict
+    volts:     dict
+    currents:  dict
+    fine:      dict
+    rails:     dict
+    bulk_gmin: dict = field(default_factory=dict)
+    lost:      str | None = None
+
+    def power(self, pin):
+        return self.rails[pin] * self.currents[pin]
+
+
+@dataclass
+class CellLeakage:
+    cell:   str
+    corner: str
+    states: list
+
+    @property
+    def lost(self):
+        return [state for state in self.states if state.lost]
+
+    def groups(self, view):
+        pins = [pin for pin, kind in sorted(view.supplies.items())
+                if kind in POWER_GROUP_TYPES and pin not in view.unconnected]
+        return [LeakageGroup(state.when, pin, state.power(pin)) for state in self.states for pin in pins]
+
+    def cell_leakage_power(self, view):
+        groups = self.groups(view)
+        return sum(group.value for group in groups) / len(self.states)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def node(name):
+    return name.lower()
+
+
+def rail_volts(view, vdd):
+    return {pin: (vdd if kind in ("primary_power", "backup_power", "nwell") else 0.0)
+            for pin, kind in view.supplies.items()}
+
+
+def state_lines(index, logic, state, vdd):
+    view = logic.view
+    ports = view.graph.graph["ports"]
+    lines = [f".subckt state{index}",
+             f"xc {' '.join(node(port) for port in ports)} {view.name}"]
+    for pin, kind in view.supplies.items():
+        level = "'vdd'" if kind in ("primary_power", "backup_power", "nwell") else "0"
+        lines.append(f"v{node(pin)} {node(pin)} 0 {level}")
+    for pin in view.inputs:
+        lines.append(f"v{node(pin)} {node(pin)} 0 {'vdd' if state.vector[pin] else '0'}".replace(" vdd", " 'vdd'"))
+    lines += [".ends", f"xs{index} state{index}"]
+    for net, level in sorted(state.evaluation.values.items()):
+        if net in view.supplies or net in view.inputs or level.value == switch.X:
+            continue
+        lines.append(f".nodeset v({probe(index, view, net)})={vdd if level.value else 0.0:.6g}")
+    return lines
+
+
+def probe(index, view, net):
+    if net in view.graph.graph["ports"]:
+        return f"xs{index}.{node(net)}"
+    return f"xs{index}.xc.{net}"
+
+
+def state_prints(index, logic):
+    view = logic.view
+    sources = [*view.supplies, *view.inputs]
+    currents = [f"i(v.xs{index}.v{node(pin)})" for pin in sources]
+    nets = [net for net in sorted(view.graph.nodes) if net not in view.supplies and net not in view.inputs]
+    volts = [f"v({probe(index, view, net)})" for net in nets]
+    return [f"print {name}" for name in currents + volts]
+
+
+def deck(section, corners, cells):
+    """One deck for a process section: every state of every cell, swept over the corners."""
+    vdd = corners[0].vdd
+    libraries = {kit.library_of(logic.view.name) for logic in cells}
+    cell_text = "\n".join(kit.subckt_text(kit.library_of(logic.view.name), logic.view.name) for logic in cells)
+    states, prints, index = [], [], 0
+    for logic in cells:
+        for state in logic.states:
+            states += state_lines(index, logic, state, vdd)
+            prints += state_prints(index, logic)
+            index += 1
+    sweeps = []
+    for corner in corners:
+        sweeps += [f"alterparam vdd={corner.vdd}", "reset"]
+        for label, gmin in (("coarse", GMIN_COARSE), ("fine", GMIN_FINE)):
+            sweeps += [f"option temp={corner.temperature} gmin={gmin:g}", "op",
+                       f"echo @figures {corner.name}/{label}", *prints, "echo @end"]
+    if len(libraries) != 1:
+        raise LeakageError(f"one leakage deck serves one kit library, got {sorted(libraries)}")
+    return spice.template("leakage.sp", section=section, vdd=f"{vdd:g}", models=spice.models(section),
+                          cells=cell_text, states="\n".join(states), sweeps="\n".join(sweeps))
+
+
+# ----------------------------------------------------------------------------
+# Figures and rules
+# ----------------------------------------------------------------------------
+
+def held(level, volts, vdd):
+    """Whether an ngspice voltage keeps the switch-level value."""
+    if level.value == switch.X:
+        return True
+    if level.strong:
+        return volts >= (1 - STRONG_SHARE) * vdd if level.value else volts <= STRONG_SHARE * vdd
+    return volts > vdd / 2 if level.value else volts < vdd / 2
+
+
+def gmin_moved(coarse, fine):
+    return abs(coarse - fine) > GMIN_RELATIVE * max(abs(coarse), abs(fine)) + GMIN_ABSOLUTE
+
+
+def balanced(currents):
+    largest = max(abs(value) for value in currents.values())
+    return abs(sum(currents.values())) < BALANCE_ABSOLUTE + BALANCE_RELATIVE * largest
+
+
+def bulk_gmin(view, volts, rails, gmin):
+    """gmin times the reverse bias of every drain and source junction, per bulk pin."""
+    column = {pin: 0.0 for pin, kind in view.supplies.items() if kind in BULK_TYPES}
+    for first, second, data in view.graph.edges(data=True):
+        bulk = data["bulk"]
+        if bulk not in column:
+            continue
+        for net in (first, second):
+            bias = rails[bulk] - volts[net] if data["polarity"] == "p" else volts[net] - rails[bulk]
+            column[bulk] += gmin * max(bias, 0.0) * data["fingers"]
+    return column
+
+
+def read_state(blocks, corner, index, logic, state, source):
+    view = logic.view
+    rails = rail_volts(view, corner.vdd)
+    figures = {}
+    for label in ("coarse", "fine"):
+        block = f"{corner.name}/{label}"
+        currents = {pin: -spice.need(blocks, block, f"i(v.xs{index}.v{node(pin)})", source)
+                    for pin in [*view.supplies, *view.inputs]}
+        volts = {net: spice.need(blocks, block, f"v({probe(index, view, net)})", source)
+                 for net in view.graph.nodes if net not in view.supplies and net not in view.inputs}
+        volts.update(rails)
+        volts.update({pin: corner.vdd * state.vector[pin] for pin in view.inputs})
+        figures[label] = (currents, volts)
+    (currents, volts), (fine, fine_volts) = figures["coarse"], figures["fine"]
+    result = StateLeakage(view.name, corner.name, state.when, dict(state.vector), volts, currents, fine, rails,
+                          bulk_gmin(view, volts, rails, GMIN_COARSE))
+
+    reasons = []
+    for label, values in (("1e-15", volts), ("1e-16", fine_volts)):
+        for net, level in state.evaluation.values.items():
+            if net in values and not held(level, values[net], corner.vdd):
+                reasons.append(f"{net} is {values[net]:.4g} V at gmin {label}, switch level gives {level}")
+    for pin, kind in view.supplies.items():
+        if kind in CHANNEL_TYPES and gmin_moved(currents[pin], fine[pin]):
+            reasons.append(f"{pin} moves from {currents[pin]:.4g} A to {fine[pin]:.4g} A between gmin 1e-15 and 1e-16")
+    if not balanced(currents):
+        reasons.append(f"sources sum to {sum(currents.values()):.4g} A")
+    result.lost = "; ".join(reasons) or None
+    return result
+
+
+def characterise(section, corners, cells, folder):
+    """{(corner, cell): CellLeakage} for every cell and corner of one process section."""
+    if not cells:
+        return {}
+    for corner in corners:
+        if corner.section != section:
+            raise LeakageError(f"corner {corner.name} is not of process section {section}")
+    blocks = spice.run(deck(section, corners, cells), folder, f"leakage_{section}")
+    source = f"{folder}/leakage_{section}.log"
+    results = {}
+    for corner in corners:
+        index = 0
+        for logic in cells:
+            states = []
+            for state in logic.states:
+                states.append(read_state(blocks, corner, index, logic, state, source))
+                index += 1
+            results[(corner.name, logic.view.name)] = CellLeakage(logic.view.name, corner.name, states)
+    return results
+
+
+def write_report(results, views, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
+                         "power_W", "bulk_gmin_A", "lost"])
+        for (corner, cell), result in sorted(results.items()):
+            view = views[cell]
+            for state in result.states:
+                for pin, kind in sorted(view.supplies.items()):
+                    writer.writerow([corner, cell, state.when, pin, kind, f"{state.currents[pin]:.7g}",
+                                     f"{state.fine[pin]:.7g}", f"{state.power(pin):.7g}",
+                                     f"{state.bulk_gmin[pin]:.7g}" if pin in state.bulk_gmin else "",
+                                     state.lost or ""])

@@ -1,0 +1,452 @@
+# ----------------------------------------------------------------------------
+# timing.py : NLDM tables, capacitance and max_capacitance in ngspice
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import kit, spice
+from .model import Table
+from .table import bilinear
+
+
+# ----------------------------------------------------------------------------
+# Method constants
+# ----------------------------------------------------------------------------
+
+GRID_POINTS       = 8
+AXIS_CAP          = 14
+ROUNDS            = 4
+FIRST_SLEW        = 10e-12
+FIRST_LOAD        = 0.5e-15
+CENTRE_RELATIVE   = 0.025
+CENTRE_ABSOLUTE   = 1e-12
+WINDOW_DOUBLINGS  = 3
+BISECTION_STEPS   = 12
+BRACKET_DOUBLINGS = 10
+BISECTION_RATIO   = 1.002
+CONFIRM_SLEW      = 100e-12
+CONFIRM_LOAD      = 5e-15
+CONFIRM_SHARE     = 0.10
+CAP_SLEW          = 50e-12
+START_DELAY       = 10e-12
+SLEW_SHARE        = 0.6
+ABSTOL            = 1e-9
+PILOT_WINDOW      = 2e-9
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Measured:
+    delay:      float
+    transition: float
+
+
+@dataclass
+class ArcTiming:
+    arc:       object
+    index_1:   list
+    index_2:   list
+    points:    dict = field(default_factory=dict)
+    worst:     float = 0.0
+    missing:   str | None = None
+    rounds:    int = 0
+    runs:      int = 0
+
+    def tables(self, sense):
+        """Liberty tables keyed by name, from the input edge that makes each output edge."""
+        result = {}
+        for input_edge in ("rise", "fall"):
+            output_edge = output_edge_of(input_edge, sense)
+            delay = np.array([[self.points[(input_edge, slew, load)].delay for load in self.index_2] for slew in self.index_1])
+            transition = np.array([[self.points[(input_edge, slew, load)].transition for load in self.index_2] for slew in self.index_1])
+            result[f"cell_{output_edge}"] = Table(np.array(self.index_1), np.array(self.index_2), delay)
+            result[f"{output_edge}_transition"] = Table(np.array(self.index_1), np.array(self.index_2), transition)
+        return result
+
+
+def output_edge_of(input_edge, sense):
+    if sense == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+# ----------------------------------------------------------------------------
+# Deck building
+# ----------------------------------------------------------------------------
+
+class Fixture:
+    """One cell instance with a PWL source on every input and a capacitor on every output."""
+
+    def __init__(self, logic, corner):
+        self.logic, self.corner = logic, corner
+        self.view = logic.view
+        self.vdd = corner.vdd
+        self.runs = []
+        self.count = 0
+
+    @staticmethod
+    def node(pin):
+        return pin.lower()
+
+    def rail(self, pin):
+        kind = self.view.supplies[pin]
+        return self.vdd if kind in ("primary_power", "backup_power", "nwell") else 0.0
+
+    def deck(self, purpose, template="delay.sp"):
+        view = self.view
+        sources = [f"v{self.node(pin)} {self.node(pin)} 0 {self.rail(pin):.6g}" for pin in view.supplies]
+        sources += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in view.inputs]
+        loads = [f"c{self.node(pin)} {self.node(pin)} 0 {FIRST_LOAD:.6g}" for pin in view.outputs]
+        library = kit.library_of(view.name)
+        return spice.template(template, purpose=purpose, cell=view.name, corner=self.corner.name,
+                              abstol=f"{ABSTOL:g}", temperature=f"{self.corner.temperature:g}",
+                              models=spice.models(self.corner.section), cell_text=kit.subckt_text(library, view.name),
+                              ports=" ".join(self.node(port) for port in view.graph.graph["ports"]),
+                              sources="\n".join(sources), loads="\n".join(loads), runs="\n".join(self.runs))
+
+    def ramp(self, slew):
+        return slew / SLEW_SHARE
+
+    def transient(self, name, side, related, input_edge, slew, load, window, measures):
+        """Add one transient: side inputs held, related switched at START_DELAY, every output loaded."""
+        lines = []
+        for pin in self.view.inputs:
+            if pin == related:
+                low, high = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
+                end = START_DELAY + self.ramp(slew)
+                lines.append(f"alter @v{self.node(pin)}[pwl] = [ 0 {low:.6g} {START_DELAY:.6g} {low:.6g} {end:.6g} {high:.6g} ]")
+            else:
+                level = self.vdd * side[pin]
+                lines.append(f"alter @v{self.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
+        for pin in self.view.outputs:
+            lines.append(f"alter c{self.node(pin)} = {load:.6g}")
+        stop = START_DELAY + window
+        lines.append(f"tran {window / 200:.6g} {stop:.6g}")
+        lines += [line.format(stop=stop) for line in measures]
+        lines += [f"echo @figures {name}", *[f"print {measure.split()[2]}" for measure in measures], "echo @end", "destroy all"]
+        self.runs.extend(lines)
+        self.count += 1
+
+    def delay_measures(self, name, related, output, input_edge, output_edge):
+        middle, low, high = 0.5 * self.vdd, 0.2 * self.vdd, 0.8 * self.vdd
+        into, out = self.node(related), self.node(output)
+        first, second = (low, high) if output_edge == "rise" else (high, low)
+        return [f"meas tran d_{name} trig v({into}) val={middle:.6g} {input_edge}=1 targ v({out}) val={middle:.6g} {output_edge}=1",
+                f"meas tran t_{name} trig v({out}) val={first:.6g} {output_edge}=1 targ v({out}) val={second:.6g} {output_edge}=1"]
+
+
+def run_deck(fixture, folder, stem, purpose, template="delay.sp"):
+    blocks = spice.run(fixture.deck(purpose, template), folder, stem, measures_may_fail=True)
+    return blocks, f"{folder}/{stem}.log"
+
+
+# ----------------------------------------------------------------------------
+# Arc confirmation
+# ----------------------------------------------------------------------------
+
+def confirm(logic, corner, folder):
+    """(confirmed arcs, [(arc, reason)] of arcs and side states that failed)."""
+    fixture = Fixture(logic, corner)
+    vdd = corner.vdd
+    window = 4e-9
+    jobs = []
+    for number, arc in enumerate(logic.arcs + logic.blocked):
+        for input_edge in ("rise", "fall"):
+            name = f"c{number}{input_edge[0]}"
+            out = fixture.node(arc.output)
+            measures = [f"meas tran hi_{name} max v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
+                        f"meas tran lo_{name} min v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
+                        f"meas tran end_{name} find v({out}) at={{stop:.6g}}"]
+            fixture.transient(name, arc.side, arc.related, input_edge, CONFIRM_SLEW, CONFIRM_LOAD, window, measures)
+            jobs.append((arc, input_edge, name))
+    blocks, source = run_deck(fixture, folder, "confirm", "arc confirmation")
+
+    confirmed, failed = [], []
+    verdict = {}
+    for arc, input_edge, name in jobs:
+        block = blocks.get(name, {})
+        values = [block.get(f"{key}_{name}".lower()) for key in ("hi", "lo", "end")]
+        if any(value is None for value in values):
+            raise TimingError(f"{source}: confirmation {name} of {arc.name} gave no figures")
+        high, low, end = values
+        share = CONFIRM_SHARE * vdd
+        if arc.sense == "none":
+            settled = arc_output_level(logic, arc)
+            rail = vdd * settled
+            ok = max(abs(high - rail), abs(low - rail)) <= share
+            reason = f"output moved to {low:.3g}..{high:.3g} V, {arc.output} should stay at {rail:.3g} V"
+        else:
+            target = output_edge_of(input_edge, arc.sense)
+            ok = low <= share and high >= vdd - share and (end >= vdd - share if target == "rise" else end <= share)
+            reason = f"input {input_edge}: output spans {low:.3g}..{high:.3g} V and ends at {end:.3g} V, {target} expected"
+        verdict.setdefault(id(arc), []).append(None if ok else reason)
+    for arc in logic.arcs + logic.blocked:
+        reasons = [reason for reason in verdict[id(arc)] if reason]
+        if reasons:
+            failed.append((arc, "; ".join(reasons)))
+        elif arc.sense != "none":
+            confirmed.append(arc)
+    return confirmed, failed, fixture.count
+
+
+def arc_output_level(logic, arc):
+    key = tuple({**arc.side, arc.related: 0}[pin] for pin in logic.view.inputs)
+    return logic.table[key][arc.output]
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+def capacitance(logic, corner, arcs, folder):
+    """{pin: (rise, fall)} from the charge that the input source delivers over its swing."""
+    fixture = Fixture(logic, corner)
+    names = {}
+    for pin in logic.view.inputs:
+        arc = next((arc for arc in arcs if arc.related == pin), None)
+        if arc is None:
+            raise TimingError(f"{logic.view.name}: input {pin} has no confirmed arc to measure its capacitance in")
+        for input_edge in ("rise", "fall"):
+            name = f"q{fixture.node(pin)}{input_edge[0]}"
+            measures = [f"meas tran {name} integ i(v{fixture.node(pin)}) from=0 to={{stop:.6g}}"]
+            fixture.transient(name, arc.side, pin, input_edge, CAP_SLEW, FIRST_LOAD, 2e-9, measures)
+            names[(pin, input_edge)] = name
+    blocks, source = run_deck(fixture, folder, "capacitance", "input capacitance", "capacitance.sp")
+    result = {}
+    for pin in logic.view.inputs:
+        values = []
+        for input_edge in ("rise", "fall"):
+            name = names[(pin, input_edge)]
+            charge = blocks.get(name, {}).get(name)
+            if charge is None:
+                raise TimingError(f"{source}: no charge figure for {pin} {input_edge}")
+            values.append(abs(charge) / corner.vdd)
+        result[pin] = tuple(values)
+    return result, fixture.count
+
+
+# ----------------------------------------------------------------------------
+# Point runs with window doubling
+# ----------------------------------------------------------------------------
+
+def window_for(point, measured, fixture):
+    """Ramp plus twice the delay and transition of the nearest measured point of the same edge."""
+    input_edge, slew, load = point
+    same = [(key, value) for key, value in measured.items() if key[0] == input_edge]
+    if not same:
+        return fixture.ramp(slew) + PILOT_WINDOW
+    nearest = min(same, key=lambda item: (math.log(item[0][1] / slew) ** 2 + math.log(item[0][2] / load) ** 2, item[0]))[1]
+    return fixture.ramp(slew) + 2 * (nearest.delay + nearest.transition)
+
+
+def measure_points(logic, corner, arc, points, measured, folder, stem):
+    """Run every point of one arc in one deck; a point with no crossing reruns with its window doubled."""
+    windows = {}
+    probe = Fixture(logic, corner)
+    for point in points:
+        windows[point] = window_for(point, measured, probe)
+    results, runs, pending = {}, 0, list(points)
+    for attempt in range(WINDOW_DOUBLINGS + 1):
+        fixture = Fixture(logic, corner)
+        names = {}
+        for number, point in enumerate(pending):
+            input_edge, slew, load = point
+            name = f"p{number}"
+            output_edge = output_edge_of(input_edge, arc.sense)
+            fixture.transient(name, arc.side, arc.related, input_edge, slew, load, windows[point],
+                              fixture.delay_measures(name, arc.related, arc.output, input_edge, output_edge))
+            names[point] = name
+        blocks, source = run_deck(fixture, folder, f"{stem}_{attempt}", f"delay {arc.name}")
+        runs += fixture.count
+        again = []
+        for point, name in names.items():
+            block = blocks.get(name, {})
+            delay, transition = block.get(f"d_{name}"), block.get(f"t_{name}")
+            if delay is None or transition is None or transition <= 0:
+                again.append(point)
+                windows[point] *= 2
+                continue
+            results[point] = Measured(delay, transition)
+        pending = again
+        if not pending:
+            return results, runs
+    raise TimingError(f"{logic.view.name} {arc.name}: no crossing at {len(pending)} points after "
+                      f"{WINDOW_DOUBLINGS} window doublings, first {pending[0]}")
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance by bisection
+# ----------------------------------------------------------------------------
+
+def max_capacitance(logic, corner, arcs, limit, folder):
+    """{output: load} at which the worst output transition reaches limit at the smallest slew."""
+    outputs = sorted({arc.output for arc in arcs})
+    low = {output: FIRST_LOAD for output in outputs}
+    high = {output: None for output in outputs}
+    trial = {output: 100e-15 for output in outputs}
+    measured, runs, step = {}, 0, 0
+
+    def worst(output, load, found):
+        return max(found[(id(arc), edge)].transition for arc in arcs if arc.output == output for edge in ("rise", "fall"))
+
+    for step in range(BRACKET_DOUBLINGS + BISECTION_STEPS):
+        open_outputs = [output for output in outputs
+                        if high[output] is None or high[output] / low[output] > BISECTION_RATIO]
+        if not open_outputs:
+            break
+        found = {}
+        for output in open_outputs:
+            for arc in (arc for arc in arcs if arc.output == output):
+                points = [(edge, FIRST_SLEW, trial[output]) for edge in ("rise", "fall")]
+                result, count = measure_points(logic, corner, arc, points, measured.get(id(arc), {}), folder,
+                                               f"maxcap_{step}_{arcs.index(arc)}")
+                runs += count
+                measured.setdefault(id(arc), {}).update(result)
+                for (edge, _, _), value in result.items():
+                    found[(id(arc), edge)] = value
+        for output in open_outputs:
+            load = trial[output]
+            if worst(output, load, found) <= limit:
+                low[output] = load
+            else:
+                high[output] = load
+            if high[output] is None:
+                if step >= BRACKET_DOUBLINGS:
+                    raise TimingError(f"{logic.view.name}: {output} stays under {limit:.3g} s up to {low[output]:.3g} F")
+                trial[output] = low[output] * 4
+            else:
+                trial[output] = math.sqrt(low[output] * high[output])
+        bisecting = [output for output in open_outputs if high[output] is not None]
+        if bisecting and step >= BRACKET_DOUBLINGS + BISECTION_STEPS - 1:
+            break
+    for output in outputs:
+        if high[output] is None:
+            raise TimingError(f"{logic.view.name}: no load brackets the transition limit on {output}")
+    return low, measured, runs
+
+
+# ----------------------------------------------------------------------------
+# Grid and refinement
+# ----------------------------------------------------------------------------
+
+def log_axis(first, last, count=GRID_POINTS):
+    return [float(value) for value in np.geomspace(first, last, count)]
+
+
+def centre_misses(arc_timing, centres):
+    """[(error share, row, column)] where a centre run misses the bilinear value of its cell."""
+    misses, worst = [], 0.0
+    index_1, index_2 = arc_timing.index_1, arc_timing.index_2
+    for (row, column), by_edge in centres.items():
+        slew = (index_1[row] + index_1[row + 1]) / 2
+        load = (index_2[column] + index_2[column + 1]) / 2
+        for input_edge, value in by_edge.items():
+            for attribute in ("delay", "transition"):
+                table = [[getattr(arc_timing.points[(input_edge, s, c)], attribute) for c in index_2] for s in index_1]
+                guess = bilinear(index_1, index_2, table, slew, load)
+                actual = getattr(value, attribute)
+                error = abs(guess - actual)
+                share = error / abs(actual) if actual else math.inf
+                worst = max(worst, share)
+                if error > max(CENTRE_RELATIVE * abs(actual), CENTRE_ABSOLUTE):
+                    misses.append((share, row, column))
+    return misses, worst
+
+
+def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder):
+    arc_timing = ArcTiming(arc, list(slews), list(loads))
+    measured = dict(seed_points)
+    checked = set()
+    for round_number in range(1, ROUNDS + 1):
+        arc_timing.rounds = round_number
+        wanted = [(edge, slew, load) for edge in ("rise", "fall") for slew in arc_timing.index_1
+                  for load in arc_timing.index_2 if (edge, slew, load) not in arc_timing.points]
+        cells = [(row, column) for row in range(len(arc_timing.index_1) - 1)
+                 for column in range(len(arc_timing.index_2) - 1)
+                 if (arc_timing.index_1[row], arc_timing.index_1[row + 1],
+                     arc_timing.index_2[column], arc_timing.index_2[column + 1]) not in checked]
+        centre_points = {}
+        for row, column in cells:
+            slew = (arc_timing.index_1[row] + arc_timing.index_1[row + 1]) / 2
+            load = (arc_timing.index_2[column] + arc_timing.index_2[column + 1]) / 2
+            for edge in ("rise", "fall"):
+                centre_points[(edge, slew, load)] = (row, column)
+        points = wanted + [point for point in centre_points if point not in measured]
+        results, runs = measure_points(logic, corner, arc, points, measured, folder, f"round{round_number}")
+        arc_timing.runs += runs
+        measured.update(results)
+        for point in wanted:
+            arc_timing.points[point] = measured[point]
+
+        centres = {}
+        for point, cell in centre_points.items():
+            centres.setdefault(cell, {})[point[0]] = measured[point]
+        misses, worst = centre_misses(arc_timing, centres)
+        for row, column in cells:
+            checked.add((arc_timing.index_1[row], arc_timing.index_1[row + 1],
+                         arc_timing.index_2[column], arc_timing.index_2[column + 1]))
+        arc_timing.worst = max(arc_timing.worst, worst) if round_number == 1 else worst
+        if not misses:
+            arc_timing.worst = worst
+            return arc_timing
+
+        worst_miss = max(misses)[0]
+        if round_number == ROUNDS:
+            arc_timing.missing = (f"centre error {100 * worst_miss:.2f}% after {round_number} rounds, "
+                                  f"{len(arc_timing.index_1)}x{len(arc_timing.index_2)} points")
+            arc_timing.worst = worst_miss
+            return arc_timing
+        split_1, split_2 = splits(arc_timing, misses)
+        room_1, room_2 = AXIS_CAP - len(arc_timing.index_1), AXIS_CAP - len(arc_timing.index_2)
+        if (not split_1 or room_1 <= 0) and (not split_2 or room_2 <= 0):
+            arc_timing.missing = (f"centre error {100 * worst_miss:.2f}% with {len(arc_timing.index_1)}x"
+                                  f"{len(arc_timing.index_2)} points, no room to split")
+            arc_timing.worst = worst_miss
+            return arc_timing
+        arc_timing.index_1 = sorted(arc_timing.index_1 + split_1[:max(room_1, 0)])
+        arc_timing.index_2 = sorted(arc_timing.index_2 + split_2[:max(room_2, 0)])
+    return arc_timing
+
+
+def curvature(index, values, position):
+    """Linear-interpolation error at the middle of interval position, from a parabola through three points."""
+    first = position - 1 if position > 0 else position
+    if first + 2 >= len(index):
+        first = len(index) - 3
+    if first < 0:
+        return 0.0
+    x, y = index[first:first + 3], values[first:first + 3]
+    middle = (index[position] + index[position + 1]) / 2
+    parabola = np.polyfit(x, y, 2)
+    straight = (values[position] + values[position + 1]) / 2
+    return abs(float(np.polyval(parabola, middle)) - straight)
+
+
+def splits(arc_timing, misses):
+    """New slews and loads: each missing cell splits the axis whose curvature explains most of its error."""
+    index_1, index_2 = arc_timing.index_1, arc_timing.index_2
+    ranked_1, ranked_2 = {}, {}
+    for share, row, column in sorted(misses, reverse=True):
+        along_1 = along_2 = 0.0
+        for edge in ("rise", "fall"):
+            for attribute in ("delay", "transition"):
+                table = np.array([[getattr(arc_timing.points[(edge, s, c)], attribute) for c in index_2] for s in index_1])
+                along_1 = max(along_1, curvature(index_1, table[:, column], row), curvature(index_1, table[:, column + 1], row))
+                along_2 = max(along_2, curvature(index_2, table[row, :], column), curvature(index_2, table[row + 1, :], column))
+        if along_1 >= 0.5 * along_2:
+            ranked_1.setdefault((index_1[row] + index_1[row + 1]) / 2, share)
+        if along_2 >= 0.5 * along_1:
+            ranked_2.setdefault((index_2[column] + index_2[column + 1]) / 2, share)
+    order = lambda ranked: sorted(ranked, key=lambda value: (-ranked[value], value))
+    return order(ranked_1), order(ranked_2)
+
+
+def grid(corner, max_transition, max_load):
+    return log_axis(FIRST_SLEW, max_transition), log_axis(FIRST_LOAD, max_load)
+

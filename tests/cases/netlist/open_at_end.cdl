@@ -1,0 +1,5 @@
+* last cell left open
+
+.SUBCKT open A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:I VNB:I VPB:I VPWR:I
+MN0 Y A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1

@@ -6,7 +6,7 @@ import argparse
 import shlex
 import sys
 
-from . import flow
+from . import flow, kit, liberty, pending, spice
 
 
 def main(argv=None):
@@ -19,12 +19,30 @@ def main(argv=None):
     lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: core count)")
     lib.add_argument("--build", default="build")
 
+    listed = commands.add_parser("listed", help="fail when a measured miss has no row in the list of open items")
+    listed.add_argument("--summary", required=True)
+    listed.add_argument("--pending", default="signoff/pending")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "listed":
+        try:
+            missing = pending.unlisted(arguments.summary, arguments.pending)
+        except pending.PendingError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for miss in missing:
+            print(f"unlisted miss {miss['key']}: {miss['reason']}", file=sys.stderr)
+        print(f"{len(missing)} measured misses without a row in {arguments.pending}")
+        return 1 if missing else 0
     if arguments.command == "lib":
         cells = arguments.cells or list(flow.DEFAULT_CELLS)
         words = ["python3", "-m", "arc_ledger", *(argv if argv is not None else sys.argv[1:])]
-        path, summary = flow.characterise(cells, arguments.corner, arguments.build, arguments.jobs,
-                                          " ".join(shlex.quote(word) for word in words))
+        try:
+            path, summary = flow.characterise(cells, arguments.corner, arguments.build, arguments.jobs,
+                                              " ".join(shlex.quote(word) for word in words))
+        except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         print(f"wrote {path}")
         print(f"cells {len(summary['cells_written'])}, states {summary['states']}, leakage groups "
               f"{summary['leakage_groups']}, arcs {summary['arcs_written']}, ngspice runs {summary['ngspice_runs']}, "

@@ -91,7 +91,7 @@ def time_cell(result, corner, header, folder, pool_size):
     result.transients += count
     result.runs += 1
     for arc, reason in failed:
-        result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.name}", f"unconfirmed: {reason}"))
+        result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.key}", f"unconfirmed: {reason}"))
     if not confirmed:
         raise timing.TimingError("no arc was confirmed")
 
@@ -116,7 +116,7 @@ def time_cell(result, corner, header, folder, pool_size):
         result.transients += arc_timing.runs
         result.runs += arc_timing.rounds
         if arc_timing.missing:
-            result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc_timing.arc.name}",
+            result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc_timing.arc.key}",
                                       f"left out: {arc_timing.missing}"))
         else:
             result.arcs.append(arc_timing)
@@ -169,7 +169,14 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
     corner = corner_table.corner(corner_name)
     jobs = jobs or os.cpu_count() or 1
     build = Path(build)
-    library = kit.library_of(cells[0])
+    if not cells:
+        raise ValueError("no cell to characterise")
+    libraries = {kit.library_of(name) for name in cells}
+    if len(libraries) != 1:
+        raise ValueError(f"one run serves one kit library, got {sorted(libraries)}")
+    library = libraries.pop()
+    for name in cells:
+        kit.subckt_text(library, name)
     header = liberty.read_header(kit.liberty_path(library, corner.name))
     results = {name: CellResult(name) for name in cells}
 
@@ -226,7 +233,7 @@ def write_summary(results, corner, build, seconds, jobs, path):
     misses = []
     for result in results.values():
         if result.left_out:
-            misses.append({"key": f"liberty:{result.name}/{corner.name}/present", "reason": result.left_out})
+            misses.append({"key": f"arc_ledger:liberty:{result.name}/{corner.name}/present", "reason": result.left_out})
         misses += [{"key": miss.key, "reason": miss.reason} for miss in result.misses]
     summary = {
         "corner": corner.name,
@@ -240,8 +247,10 @@ def write_summary(results, corner, build, seconds, jobs, path):
         "transients": sum(result.transients for result in results.values()),
         "wall_seconds": round(seconds, 1),
         "jobs": jobs,
-        "worst_centre_error_pct": {f"{name}:{arc.arc.name}": round(100 * arc.worst, 3)
-                                   for name, result in results.items() for arc in result.arcs},
+        "centre_error_to_limit": {f"{name}:{arc.arc.key}": round(timing.limit_ratio(arc), 3)
+                                  for name, result in results.items() for arc in result.arcs},
+        "grid_points": {f"{name}:{arc.arc.key}": f"{len(arc.index_1)}x{len(arc.index_2)}"
+                        for name, result in results.items() for arc in result.arcs},
         "misses": misses,
     }
     report = build / "report" / f"summary_{corner.name}.json"

@@ -33,6 +33,10 @@ class Arc:
         when = self.when or "always"
         return f"{self.related}->{self.output} when {when}"
 
+    @property
+    def key(self):
+        return f"{self.related}-{self.output}@{self.when or 'always'}"
+
 
 @dataclass
 class State:

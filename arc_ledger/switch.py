@@ -110,9 +110,6 @@ def evaluate_stage(view, stage, values):
             island = nx.node_connected_component(sure, net)
             held = {values.get(other, UNKNOWN).value for other in island}
             result[net] = Level(held.pop(), False) if len(held) == 1 and X not in held else UNKNOWN
-            previous = values.get(net)
-            if previous is not None and previous.value == result[net].value:
-                result[net] = previous
     return result
 
 

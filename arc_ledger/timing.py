@@ -54,6 +54,7 @@ class ArcTiming:
     index_2:   list
     points:    dict = field(default_factory=dict)
     worst:     float = 0.0
+    ratios:    dict = field(default_factory=dict)
     missing:   str | None = None
     rounds:    int = 0
     runs:      int = 0
@@ -68,6 +69,14 @@ class ArcTiming:
             result[f"cell_{output_edge}"] = Table(np.array(self.index_1), np.array(self.index_2), delay)
             result[f"{output_edge}_transition"] = Table(np.array(self.index_1), np.array(self.index_2), transition)
         return result
+
+
+def limit_ratio(arc_timing):
+    """Worst centre error of the final grid as a multiple of the refinement limit."""
+    index_1, index_2 = arc_timing.index_1, arc_timing.index_2
+    cells = {(index_1[row], index_1[row + 1], index_2[column], index_2[column + 1])
+             for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)}
+    return max((ratio for bounds, ratio in arc_timing.ratios.items() if bounds in cells), default=0.0)
 
 
 def output_edge_of(input_edge, sense):
@@ -289,6 +298,7 @@ def max_capacitance(logic, corner, arcs, limit, folder):
     outputs = sorted({arc.output for arc in arcs})
     low = {output: FIRST_LOAD for output in outputs}
     high = {output: None for output in outputs}
+    met = {output: False for output in outputs}
     trial = {output: 100e-15 for output in outputs}
     measured, runs, step = {}, 0, 0
 
@@ -314,6 +324,7 @@ def max_capacitance(logic, corner, arcs, limit, folder):
             load = trial[output]
             if worst(output, load, found) <= limit:
                 low[output] = load
+                met[output] = True
             else:
                 high[output] = load
             if high[output] is None:
@@ -328,6 +339,8 @@ def max_capacitance(logic, corner, arcs, limit, folder):
     for output in outputs:
         if high[output] is None:
             raise TimingError(f"{logic.view.name}: no load brackets the transition limit on {output}")
+        if not met[output]:
+            raise TimingError(f"{logic.view.name}: {output} passes {limit:.3g} s at every load down to {high[output]:.3g} F")
     return low, measured, runs
 
 
@@ -339,8 +352,11 @@ def log_axis(first, last, count=GRID_POINTS):
     return [float(value) for value in np.geomspace(first, last, count)]
 
 
-def centre_misses(arc_timing, centres):
-    """[(error share, row, column)] where a centre run misses the bilinear value of its cell."""
+def centre_misses(arc_timing, centres, ratios=None):
+    """[(error share, row, column)] where a centre run misses the bilinear value of its cell.
+
+    ratios, where given, collects each cell's worst error as a multiple of its allowed error.
+    """
     misses, worst = [], 0.0
     index_1, index_2 = arc_timing.index_1, arc_timing.index_2
     for (row, column), by_edge in centres.items():
@@ -354,7 +370,11 @@ def centre_misses(arc_timing, centres):
                 error = abs(guess - actual)
                 share = error / abs(actual) if actual else math.inf
                 worst = max(worst, share)
-                if error > max(CENTRE_RELATIVE * abs(actual), CENTRE_ABSOLUTE):
+                allowed = max(CENTRE_RELATIVE * abs(actual), CENTRE_ABSOLUTE)
+                if ratios is not None:
+                    bounds = (index_1[row], index_1[row + 1], index_2[column], index_2[column + 1])
+                    ratios[bounds] = max(ratios.get(bounds, 0.0), error / allowed)
+                if error > allowed:
                     misses.append((share, row, column))
     return misses, worst
 
@@ -387,8 +407,9 @@ def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder):
         centres = {}
         for point, cell in centre_points.items():
             centres.setdefault(cell, {})[point[0]] = measured[point]
-        misses, worst = centre_misses(arc_timing, centres)
-        for row, column in cells:
+        misses, worst = centre_misses(arc_timing, centres, arc_timing.ratios)
+        missed = {(row, column) for _, row, column in misses}
+        for row, column in set(cells) - missed:
             checked.add((arc_timing.index_1[row], arc_timing.index_1[row + 1],
                          arc_timing.index_2[column], arc_timing.index_2[column + 1]))
         arc_timing.worst = max(arc_timing.worst, worst) if round_number == 1 else worst

@@ -142,7 +142,7 @@ def test_kit_header_supplies(header):
     assert voltages["VGND"] == 0.0
     assert voltages["VPWR"] == 1.8
     assert header.default_max_transition == 1.5
-    assert header.default_max_transition_seconds == pytest.approx(1.5e-9, rel=1e-12)
+    assert header.default_max_transition_seconds == pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 def test_kit_header_conditions(header):
@@ -290,12 +290,12 @@ def test_round_trip_read_library(header):
     cell    = written["cells"]["small_inv_1"]
     source  = small_cell()
 
-    assert cell["area"] == pytest.approx(source.area, rel=CAP_RTOL)
-    assert cell["cell_leakage_power"] == pytest.approx(source.cell_leakage_power, rel=CAP_RTOL)
+    assert cell["area"] == pytest.approx(source.area, rel=CAP_RTOL, abs=0)
+    assert cell["cell_leakage_power"] == pytest.approx(source.cell_leakage_power, rel=CAP_RTOL, abs=0)
     expected = sorted((group.when, group.related_pg_pin, group.value) for group in source.leakage)
     assert [(when, pg_pin) for when, pg_pin, _ in cell["leakage"]] == [(when, pg_pin) for when, pg_pin, _ in expected]
     for (_, _, value), (_, _, reference) in zip(cell["leakage"], expected):
-        assert value == pytest.approx(reference, rel=CAP_RTOL)
+        assert value == pytest.approx(reference, rel=CAP_RTOL, abs=0)
 
     assert set(cell["pg_pins"]) == {"VPWR", "VGND"}
     assert cell["pg_pins"]["VPWR"]["pg_type"] == "primary_power"
@@ -304,12 +304,12 @@ def test_round_trip_read_library(header):
     data = cell["pins"]["A"]
     assert data["direction"] == "input"
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        assert data[name] == pytest.approx(getattr(source.pins[1], name), rel=CAP_RTOL)
+        assert data[name] == pytest.approx(getattr(source.pins[1], name), rel=CAP_RTOL, abs=0)
 
     output = cell["pins"]["Y"]
     assert output["function"] == "!A"
-    assert output["max_capacitance"] == pytest.approx(1.234567891e-13, rel=CAP_RTOL)
-    assert output["max_transition"] == pytest.approx(1.5e-9, rel=TIME_RTOL)
+    assert output["max_capacitance"] == pytest.approx(1.234567891e-13, rel=CAP_RTOL, abs=0)
+    assert output["max_transition"] == pytest.approx(1.5e-9, rel=TIME_RTOL, abs=0)
     assert len(output["timing"]) == 1
     arc = output["timing"][0]
     assert (arc["related_pin"], arc["timing_sense"], arc["timing_type"]) == \
@@ -329,7 +329,7 @@ def test_round_trip_liberty_parser(header):
 
     leakage = {group["when"].value: group["value"] * 1e-9 for group in cell.get_groups("leakage_power")}
     for group in source.leakage:
-        assert leakage[group.when] == pytest.approx(group.value, rel=CAP_RTOL)
+        assert leakage[group.when] == pytest.approx(group.value, rel=CAP_RTOL, abs=0)
 
     timing = cell.get_group("pin", "Y").get_group("timing")
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -413,7 +413,7 @@ def test_values_follow_header_units(header):
     assert 'index_2 ("0.5, 3.2, 12.5");' in text
 
     cell = read_library(text)["cells"]["small_inv_1"]
-    assert cell["leakage"][1][2] == pytest.approx(1.234567891e-12, rel=CAP_RTOL)
+    assert cell["leakage"][1][2] == pytest.approx(1.234567891e-12, rel=CAP_RTOL, abs=0)
     np.testing.assert_allclose(cell["pins"]["Y"]["timing"][0]["cell_rise"].values,
                                table(1.0).values, rtol=TIME_RTOL)
 

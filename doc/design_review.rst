@@ -1,0 +1,99 @@
+=====================================
+arc-ledger design review: findings
+=====================================
+
+1. Scope
+========
+
+The table below holds the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given.
+
+2. Findings
+===========
+
+The findings are listed below in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-01
+     - Switch-level values without strength lost the weak nodes (a_145_75# of lpflow_inputiso0n_1 at about 1.48 V, a_150_297# of lpflow_inputiso1p_1 at about 0.41 V) in the 10% rail test.
+     - high
+     - Node values carry strength. Strong nets must lie within 10% of their rail, weak nets on their side of VDD/2.
+     - ``tests/test_switch.py`` (hand-made stacks in ``tests/cases/switch/stacks.spice``, both kit weak nodes); ``tests/test_leakage.py::test_every_state_held`` holds every state of the three written cells and of lpflow_clkbufkapwr_8 at tt_025C_1v80. The ss_n40C_1v44 half is open (``plan:corner:ss_n40C_1v44``).
+   * - DR-02
+     - The gmin test on all rails marked correct states of wide cells lost, and a lost state left a hole in the cell.
+     - high
+     - The gmin test reads channel rails only, with 1% plus 50 fA. Bulk pins report their gmin term in a column of the leakage report. A lost state leaves the whole cell out at that corner.
+     - ``tests/test_leakage.py``: ``test_gmin_moved_limits``, ``test_bulk_gmin``, ``test_lost_state_leaves_cell_out`` and lpflow_clkbufkapwr_8 held in both states.
+   * - DR-03
+     - The isolation rule took A as an enable in AND and OR forms and made both KAPWR cells isolation cells.
+     - high
+     - The enable is the SLEEP or SLEEP_B port of a cell of two or more inputs, held against the function. A name whose polarity disagrees is an error.
+     - ``tests/test_logic.py`` (enable and data pins of the three cells, swapped polarity case that must fail). The comparison with the shipped cell is open (``plan:verify:function``).
+   * - DR-04
+     - OpenSTA 3.1.0 counts only primary_power leakage groups, so KAPWR cells read as a flat figure or 0 W.
+     - high
+     - No group for a pg_pin that reaches no device. ``verify power`` holds OpenSTA to the primary_power groups and lists what it drops.
+     - Groups: ``tests/test_leakage.py::test_inverter_vpwr_reaches_no_device``. ``verify power`` is open (``plan:verify:power``).
+   * - DR-05
+     - An installed tool would run unpatched code in a fault's copy.
+     - high
+     - The tool runs as ``python3 -m arc_ledger`` from the root and is never installed.
+     - The Makefile installs only ``requirements.txt``. The faults check is open (``plan:fault:kapwr_to_vpwr`` and the two other fault rows).
+   * - DR-06
+     - The rank fault was not reliably caught because of ties and small cells.
+     - high
+     - Average ranks, a pooled figure over the 22 states, and a gate on figures that fall below 0.8 or become undefined.
+     - Open (``plan:predict``, ``plan:study:rank``, ``plan:fault:stack_count``).
+   * - DR-07
+     - SPICE draws fingers as devices where CDL gives one device with ``m``, so SPICE and CDL graphs differed.
+     - medium
+     - Parallel fingers are merged into one edge of summed width, and graphs are compared by isomorphism with ports fixed.
+     - ``tests/test_netlist.py``: all six cells of sky130_fd_sc_hd, SPICE against CDL. The nine hdll cells are open (``plan:hdll``).
+   * - DR-08
+     - A ``.nodeset`` on Q does not reach the latch's storage loop, so one state of each hold pair was measured wrongly.
+     - medium
+     - The verify deck writes the stored value through D and SLEEP_B in a transient and seeds the operating point from it.
+     - Open (``plan:latch``, ``plan:verify:leakage``).
+   * - DR-09
+     - A window of three times slew plus delay never settled at heavy loads, and serial model loads broke the budget.
+     - high
+     - The window is the ramp plus twice the delay and transition of the nearest measured point, doubled at most three times when a measure finds no crossing. Points of one round share a deck.
+     - ``tests/test_timing.py`` (nearest point, doublings, failure after three). CI prints its wall time. The core-seconds benchmark is open (``plan:benchmark``).
+   * - DR-10
+     - The next release would not fit 60 minutes with sixteen corners in CI.
+     - high
+     - CI characterises a sample of four corners. Setup and hold are bisected in lockstep.
+     - Open (``plan:corner:tt_100C_1v80`` and the other sample rows, ``plan:setup-hold``).
+   * - DR-11
+     - The leakage faults checked all sixteen corners, and the ``when`` fault rebuilt timing.
+     - medium
+     - Each catching command is narrowed to the cell and corner its build touched.
+     - Open (fault rows in ``signoff/pending``).
+   * - DR-12
+     - Corners that miss the kit median kept their Liberty and were no longer checked.
+     - medium
+     - A missed corner is marked left out with its measured median and run, no Liberty is written, and checks run over written corners.
+     - Open (``plan:corners-table-left-out``, ``plan:release``).
+
+3. Cases of the second review
+=============================
+
+The case below came from a second reading of the plan. Its status follows the shortest runs that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - status
+   * - 1
+     - Rows that the plan expects never to clear (ss 1.60 V corners over the 25% kit median, shipped-leakage median over 50%) would keep the list from emptying, so no release could be cut.
+     - Still open and listed as ``plan:release-scope``. The three written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 (``python3 -m arc_ledger lib --corner CORNER --build build/probe``, then sign-off's reference check): the kit medians were 19.9% and 21.9%, inside the 25% bound, so the ss rows are not yet shown to be permanent for these cells. The shipped-leakage study is not built, so its bound is not yet measured here.

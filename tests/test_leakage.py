@@ -1,0 +1,337 @@
+# ----------------------------------------------------------------------------
+# test_leakage.py : state leakage, held-state rules and hand checks
+# ----------------------------------------------------------------------------
+
+import csv
+import string
+from pathlib import Path
+
+import pytest
+
+from arc_ledger import corners, flow, kit, leakage, logic, netlist, spice, stages, switch
+from arc_ledger.switch import Level
+
+CASES     = Path(__file__).parent / "cases" / "leakage"
+LIBRARY   = "sky130_fd_sc_hd"
+PREFIX    = "sky130_fd_sc_hd__"
+SUPPLIES  = ["VPWR", "KAPWR", "VGND", "VPB", "VNB"]
+TYPICAL   = "tt_025C_1v80"
+SLOW      = "ss_n40C_1v44"
+VDD       = 1.8
+GMIN      = 1e-15
+HAND_RTOL = 0.10
+
+ISO_HIGH  = PREFIX + "lpflow_inputiso1p_1"
+ISO_LOW   = PREFIX + "lpflow_inputiso0n_1"
+INVERTER  = PREFIX + "lpflow_clkinvkapwr_2"
+BUFFER    = PREFIX + "lpflow_clkbufkapwr_8"
+CELLS     = (ISO_HIGH, ISO_LOW, INVERTER, BUFFER)
+
+
+def analysed(name):
+    view = stages.build(netlist.kit_netlist(LIBRARY, name), SUPPLIES)
+    return logic.analyse(view)
+
+
+def state_of(cell_leakage, when):
+    return next(state for state in cell_leakage.states if state.when == when)
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """Leakage of the four cells at a corner, one characterise call a corner."""
+    cache = {}
+
+    def measure(corner_name):
+        if corner_name not in cache:
+            corner = corners.corner(corner_name)
+            folder = tmp_path_factory.mktemp(corner_name)
+            cells = [analysed(name) for name in CELLS]
+            figures = leakage.characterise(corner.section, [corner], cells, folder)
+            cache[corner_name] = ({cell.view.name: cell for cell in cells},
+                                  {name: figures[(corner_name, name)] for name in CELLS})
+        return cache[corner_name]
+
+    return measure
+
+
+# ----------------------------------------------------------------------------
+# Held states (DR-01, DR-02)
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner_name", [TYPICAL, SLOW])
+def test_every_state_held(measured, corner_name):
+    cells, figures = measured(corner_name)
+    for name in CELLS:
+        count = 2 ** len(cells[name].view.inputs)
+        assert len(figures[name].states) == count, f"{name}: {len(figures[name].states)} states, expected {count}"
+        lost = [(state.when, state.lost) for state in figures[name].lost]
+        assert not lost, f"{name} at {corner_name} loses {lost}"
+
+
+def test_weak_nets_held_on_their_side(measured):
+    cells, figures = measured(TYPICAL)
+    cases = [(ISO_HIGH, "!A&SLEEP", "a_150_297#", Level(0, False), 0.18, 0.9),
+             (ISO_LOW, "A&!SLEEP_B", "a_145_75#", Level(1, False), 0.9, 1.62)]
+    for name, when, net, level, low, high in cases:
+        state = state_of(figures[name], when)
+        evaluation = next(entry.evaluation for entry in cells[name].states if entry.when == when)
+        assert evaluation.values[net] == level, f"{name} {when}: {net} is {evaluation.values[net]}"
+
+        # Past the strong limit, inside the weak one
+        assert low < state.volts[net] < high, f"{name} {when}: {net} at {state.volts[net]:.4g} V"
+        assert state.lost is None
+
+
+# ----------------------------------------------------------------------------
+# Leakage groups
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, pins, absent", [
+    (INVERTER, {"KAPWR", "VPB"}, {"VPWR", "VGND", "VNB"}),
+    (ISO_HIGH, {"VPWR", "VPB"}, {"KAPWR", "VGND", "VNB"}),
+])
+def test_groups(measured, name, pins, absent):
+    cells, figures = measured(TYPICAL)
+    view, result = cells[name].view, figures[name]
+    groups = result.groups(view)
+    assert {group.related_pg_pin for group in groups} == pins
+    assert not {group.related_pg_pin for group in groups} & absent
+
+    keys = [(group.when, group.related_pg_pin) for group in groups]
+    assert len(keys) == len(set(keys)) == len(result.states) * len(pins)
+    assert set(keys) == {(state.when, pin) for state in result.states for pin in pins}
+    for group in groups:
+        state = state_of(result, group.when)
+        assert group.value == pytest.approx(VDD * state.currents[group.related_pg_pin], rel=1e-12, abs=0)
+
+    totals = [sum(VDD * state.currents[pin] for pin in pins) for state in result.states]
+    mean = sum(totals) / len(totals)
+    assert result.cell_leakage_power(view) == pytest.approx(mean, rel=1e-12, abs=0)
+    assert mean > 0
+
+
+def test_inverter_vpwr_reaches_no_device(measured):
+    cells, _ = measured(TYPICAL)
+    assert cells[INVERTER].view.unconnected == ["VPWR"]
+
+
+# ----------------------------------------------------------------------------
+# Rules at their limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, volts, expected", [
+    (Level(1, True),  1.6201, True),
+    (Level(1, True),  1.6199, False),
+    (Level(0, True),  0.1799, True),
+    (Level(0, True),  0.1801, False),
+    (Level(1, False), 0.9001, True),
+    (Level(1, False), 0.9,    False),
+    (Level(1, False), 0.8999, False),
+    (Level(0, False), 0.8999, True),
+    (Level(0, False), 0.9,    False),
+    (Level(0, False), 0.9001, False),
+    (Level(switch.X, False), 0.0, True),
+    (Level(switch.X, False), 0.9, True),
+    (Level(switch.X, True),  1.8, True),
+])
+def test_held_limits(level, volts, expected):
+    assert leakage.held(level, volts, VDD) is expected
+
+
+@pytest.mark.parametrize("coarse, fine, expected", [
+    (1.0e-12, 1.0e-12 - 59.9e-15, False),
+    (1.0e-12, 1.0e-12 - 60.1e-15, True),
+    (1.0e-12, 1.0e-12 + 60.5e-15, False),
+    (1.0e-12, 1.0e-12 + 60.7e-15, True),
+    (-1.0e-12, -1.0e-12 + 59.9e-15, False),
+    (-1.0e-12, -1.0e-12 + 60.1e-15, True),
+    (0.0, 50.4e-15, False),
+    (0.0, 50.6e-15, True),
+])
+def test_gmin_moved_limits(coarse, fine, expected):
+    assert leakage.gmin_moved(coarse, fine) is expected
+    assert leakage.gmin_moved(fine, coarse) is expected
+
+
+@pytest.mark.parametrize("residual, expected", [(1.99e-15, True), (2.01e-15, False),
+                                                (-1.99e-15, True), (-2.01e-15, False)])
+@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_balanced_limits(residual, expected, position, sign):
+    largest = sign * 1e-12
+    others = [-largest * 0.7, -largest * 0.3 + residual]
+    values = others[:position] + [largest] + others[position:]
+    currents = dict(zip(["VPWR", "VGND", "VPB"], values))
+    assert leakage.balanced(currents) is expected
+
+
+def test_balanced_needs_currents():
+    with pytest.raises(ValueError):
+        leakage.balanced({})
+
+
+# ----------------------------------------------------------------------------
+# Missing inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        leakage.characterise("tt", [corners.corner(TYPICAL)], [analysed(INVERTER)], tmp_path / "run")
+
+
+def test_corner_of_other_section_fails(tmp_path):
+    with pytest.raises(leakage.LeakageError, match=SLOW):
+        leakage.characterise("tt", [corners.corner(SLOW)], [analysed(INVERTER)], tmp_path)
+
+
+def test_missing_figure_names_log():
+    cell = analysed(INVERTER)
+    blocks = {f"{TYPICAL}/coarse": {}, f"{TYPICAL}/fine": {}}
+    with pytest.raises(spice.SpiceError, match=r"leakage_tt\.log.*i\(v\.xs0\."):
+        leakage.read_state(blocks, corners.corner(TYPICAL), 0, cell, cell.states[0], "run/leakage_tt.log")
+
+
+# ----------------------------------------------------------------------------
+# Lost states
+# ----------------------------------------------------------------------------
+
+def claim(cell, when, net, level):
+    state = next(entry for entry in cell.states if entry.when == when)
+    state.evaluation.values[net] = level
+
+
+def test_forced_states_lost(tmp_path):
+    high, low = analysed(ISO_HIGH), analysed(ISO_LOW)
+
+    # Wrong value, then right value claimed strong on a weak net
+    claim(high, "A&!SLEEP", "a_68_297#", Level(1, True))
+    claim(high, "!A&SLEEP", "a_150_297#", Level(0, True))
+    claim(low, "A&!SLEEP_B", "a_145_75#", Level(1, True))
+
+    figures = leakage.characterise("tt", [corners.corner(TYPICAL)], [high, low], tmp_path)
+    expected = {ISO_HIGH: {"A&!SLEEP": "a_68_297#", "!A&SLEEP": "a_150_297#"},
+                ISO_LOW:  {"A&!SLEEP_B": "a_145_75#"}}
+    for name, lost in expected.items():
+        result = figures[(TYPICAL, name)]
+        assert {state.when for state in result.lost} == set(lost)
+        for state in result.lost:
+            assert lost[state.when] in state.lost, state.lost
+
+
+def test_lost_state_leaves_cell_out(tmp_path, monkeypatch):
+    original = switch.evaluate
+    timed = []
+
+    def wrong(view, vector, start=None):
+        evaluation = original(view, vector, start)
+        if view.name == ISO_HIGH and vector == {"A": 1, "SLEEP": 0}:
+            evaluation.values["a_68_297#"] = Level(1, True)
+        return evaluation
+
+    monkeypatch.setattr(switch, "evaluate", wrong)
+    monkeypatch.setattr(flow, "time_cell", lambda result, *rest: timed.append(result.name))
+    path, summary = flow.characterise([ISO_HIGH], TYPICAL, tmp_path, jobs=1)
+
+    assert timed == []
+    assert summary["cells_written"] == []
+    misses = {miss["key"]: miss["reason"] for miss in summary["misses"]}
+    key = f"arc_ledger:liberty:{ISO_HIGH}/{TYPICAL}/present"
+    assert key in misses, sorted(misses)
+    assert "A&!SLEEP" in misses[key] and "a_68_297#" in misses[key]
+    assert f'cell ("{ISO_HIGH}")' not in path.read_text()
+
+    with open(tmp_path / "report" / f"leakage_{TYPICAL}.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    marked = {row["when"] for row in rows if row["lost"]}
+    assert marked == {"A&!SLEEP"}
+
+
+# ----------------------------------------------------------------------------
+# Bulk gmin column
+# ----------------------------------------------------------------------------
+
+def junction_count(name, bulk, volts):
+    """Reverse-biased drain and source junctions on one bulk, read from the kit lines."""
+    count, reverse = 0, 0.0
+    for line in kit.subckt_text(LIBRARY, name).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or words[4] != bulk:
+            continue
+        drain, source, model = words[1], words[3], words[5]
+        for net in (drain, source):
+            bias = volts[bulk] - volts[net] if "pfet" in model else volts[net] - volts[bulk]
+            if bias > 0:
+                count += 1
+                reverse += bias
+    return count, reverse
+
+
+@pytest.mark.parametrize("when, bulk, junctions, other", [
+    ("A", "VPB", 3, "VNB"),
+    ("!A", "VNB", 2, "VPB"),
+])
+def test_bulk_gmin(measured, when, bulk, junctions, other):
+    _, figures = measured(TYPICAL)
+    state = state_of(figures[INVERTER], when)
+    count, reverse = junction_count(INVERTER, bulk, state.volts)
+    assert count == junctions
+    assert reverse == pytest.approx(junctions * VDD, rel=1e-6, abs=0)
+    assert state.bulk_gmin[bulk] == pytest.approx(GMIN * reverse, rel=1e-9, abs=0)
+    assert state.bulk_gmin[other] < 1e-3 * state.bulk_gmin[bulk]
+
+    # ngspice's own shift from gmin 1e-15 to 1e-16 is 0.9 of the column
+    shift = abs(state.currents[bulk] - state.fine[bulk])
+    assert shift == pytest.approx(0.9 * state.bulk_gmin[bulk], rel=0.05, abs=0), \
+        f"shift {shift:.4g} A, column {state.bulk_gmin[bulk]:.4g} A"
+
+
+# ----------------------------------------------------------------------------
+# Single-device hand check
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def single_device(tmp_path_factory):
+    """Currents drawn from each terminal source of one off pfet and one off nfet."""
+    template = string.Template((CASES / "single_device.sp").read_text())
+    deck = template.substitute(models=kit.model_lines("tt"), vdd=f"{VDD:g}")
+    blocks = spice.run(deck, tmp_path_factory.mktemp("single"), "single_device")
+    terminals = ("drain", "gate", "source", "bulk")
+    return {(kind, terminal): -spice.need(blocks, "single", f"i(v{kind}{terminal})")
+            for kind in ("p", "n") for terminal in terminals}
+
+
+def near(measured_value, expected, label):
+    error = abs(measured_value - expected) / abs(expected)
+    assert error <= HAND_RTOL, (f"{label}: cell {measured_value:.5g} A, devices {expected:.5g} A, "
+                                f"off by {100 * error:.1f}%")
+
+
+def test_hand_check_pfets_off(measured, single_device):
+    _, figures = measured(TYPICAL)
+    state = state_of(figures[INVERTER], "A")
+    channel, bulk = single_device[("p", "source")], single_device[("p", "bulk")]
+    assert abs(bulk) > 2 * abs(channel), f"pfet source {channel:.4g} A, bulk {bulk:.4g} A"
+
+    near(state.currents["KAPWR"], 3 * channel, "KAPWR, state A, 3 pfet sources")
+    near(state.currents["VPB"], 3 * bulk, "VPB, state A, 3 pfet bulks")
+
+    # A swap of KAPWR and VPB must miss
+    assert abs(state.currents["KAPWR"] - 3 * bulk) > HAND_RTOL * abs(3 * bulk), \
+        f"KAPWR {state.currents['KAPWR']:.4g} A sits on the bulk figure {3 * bulk:.4g} A"
+    assert abs(state.currents["VPB"] - 3 * channel) > HAND_RTOL * abs(3 * channel), \
+        f"VPB {state.currents['VPB']:.4g} A sits on the source figure {3 * channel:.4g} A"
+
+
+def test_hand_check_nfets_off(measured, single_device):
+    _, figures = measured(TYPICAL)
+    state = state_of(figures[INVERTER], "!A")
+    channel, bulk = single_device[("n", "source")], single_device[("n", "bulk")]
+    drain = single_device[("n", "drain")]
+
+    near(state.currents["VGND"], 2 * channel, "VGND, state !A, 2 nfet sources")
+    near(state.currents["VNB"], 2 * bulk, "VNB, state !A, 2 nfet bulks")
+    near(state.currents["KAPWR"], 2 * drain, "KAPWR, state !A, 2 nfet drains")
+    assert abs(state.currents["VGND"] - 2 * bulk) > HAND_RTOL * abs(2 * bulk), \
+        f"VGND {state.currents['VGND']:.4g} A sits on the bulk figure {2 * bulk:.4g} A"

@@ -1,0 +1,223 @@
+# ----------------------------------------------------------------------------
+# test_second_checks.py : timing figures against separate ngspice testbenches
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from arc_ledger import kit, liberty, logic, netlist, stages, timing
+from arc_ledger.corners import corner as corner_named
+from arc_ledger.timing import ArcTiming
+
+CASES    = Path(__file__).parent / "cases" / "timing"
+LIBRARY  = "sky130_fd_sc_hd"
+CORNER   = corner_named("tt_025C_1v80")
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOLATOR = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+LIMIT    = 1.5e-9
+FIGURE   = re.compile(r"^(\w+)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
+POWER    = {"VPWR", "KAPWR", "VPB"}
+GROUND   = {"VGND", "VNB"}
+
+
+@pytest.fixture(scope="module")
+def header():
+    return liberty.read_header(kit.liberty_path(LIBRARY, CORNER.name))
+
+
+@pytest.fixture(scope="module")
+def analysed(header):
+    found = {}
+
+    def cell_logic(name):
+        if name not in found:
+            graph = netlist.kit_netlist(LIBRARY, name)
+            view = stages.build(graph, [entry[0] for entry in header.voltage_map])
+            found[name] = logic.analyse(view)
+        return found[name]
+    return cell_logic
+
+
+def only_arc(cell_logic, related):
+    arcs = [arc for arc in cell_logic.arcs if arc.related == related]
+    assert len(arcs) == 1, f"{cell_logic.view.name}: expected one arc from {related}, found {len(arcs)}"
+    return arcs[0]
+
+
+# ----------------------------------------------------------------------------
+# Testbench runs
+# ----------------------------------------------------------------------------
+
+def ports_of(cell):
+    text = kit.subckt_text(LIBRARY, cell)
+    return text.splitlines()[0].split()[2:]
+
+
+def rails(cell):
+    lines = []
+    for port in ports_of(cell):
+        if port in POWER:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {CORNER.vdd}")
+        elif port in GROUND:
+            lines.append(f"v{port.lower()} {port.lower()} 0 0")
+    return "\n".join(lines)
+
+
+def simulate(folder, cell, purpose, stimulus, measures, step, stop):
+    """Run drive.sp for one cell; return {name: value} of the printed measures, every one present."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice not found on PATH"
+    deck = string.Template((CASES / "drive.sp").read_text()).substitute(
+        purpose=purpose, cell=cell, corner=CORNER.name, temperature=f"{CORNER.temperature:g}",
+        models=kit.model_lines(CORNER.section), cell_text=kit.subckt_text(LIBRARY, cell),
+        ports=" ".join(port.lower() for port in ports_of(cell)), rails=rails(cell),
+        stimulus="\n".join(stimulus), step=f"{step:g}", stop=f"{stop:g}",
+        measures="\n".join(measures + [f"print {line.split()[2]}" for line in measures]))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "check.sp").write_text(deck)
+    result = subprocess.run([ngspice, "-b", "check.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "check.log").write_text(result.stdout)
+    assert result.returncode == 0, f"ngspice exited {result.returncode}; see {folder / 'check.log'}"
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    names = [line.split()[2].lower() for line in measures]
+    absent = [name for name in names if name not in figures]
+    assert not absent, f"{folder / 'check.log'}: no figure for {', '.join(absent)}"
+    return {name: figures[name] for name in names}
+
+
+def held(side):
+    return [f"v{pin.lower()} {pin.lower()} 0 {CORNER.vdd * value}" for pin, value in side.items()]
+
+
+def ramp_pulse(pin, slew, first, second):
+    """Rising ramp at first and falling ramp at second, each slew / 0.6 from rail to rail."""
+    full = slew / timing.SLEW_SHARE
+    vdd = CORNER.vdd
+    return (f"v{pin} {pin} 0 pwl(0 0 {first:g} 0 {first + full:g} {vdd} "
+            f"{second:g} {vdd} {second + full:g} 0)")
+
+
+def crossing(name, node, fraction, edge, count=1):
+    return f"meas tran {name} when v({node})={fraction * CORNER.vdd:g} {edge}={count}"
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance against a transient at that load
+# ----------------------------------------------------------------------------
+
+def test_max_capacitance_reaches_limit_at_its_load(analysed, tmp_path):
+    cell_logic = analysed(INVERTER)
+    loads, _, _ = timing.max_capacitance(cell_logic, CORNER, cell_logic.arcs, LIMIT, tmp_path / "maxcap")
+    load = loads["Y"]
+    assert 100e-15 < load < 2e-12
+
+    first, second = 100e-12, 15e-9
+    figures = simulate(tmp_path / "bench", INVERTER, f"output transition at {load:.4g} F",
+                       [ramp_pulse("a", timing.FIRST_SLEW, first, second), f"cy y 0 {load:g}"],
+                       [crossing("fall_high", "y", 0.8, "fall"), crossing("fall_low", "y", 0.2, "fall"),
+                        crossing("rise_low", "y", 0.2, "rise"), crossing("rise_high", "y", 0.8, "rise")],
+                       5e-12, 30e-9)
+    fall = figures["fall_low"] - figures["fall_high"]
+    rise = figures["rise_high"] - figures["rise_low"]
+    assert first < figures["fall_high"] < second < figures["rise_low"]
+    print(f"\nmax_capacitance {load * 1e15:.2f} fF: output fall {fall * 1e12:.1f} ps, rise {rise * 1e12:.1f} ps")
+    assert max(fall, rise) == pytest.approx(LIMIT, rel=0.03, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance against an RC charge
+# ----------------------------------------------------------------------------
+
+RESISTOR = 20e3
+
+
+@pytest.mark.parametrize("cell", [INVERTER, ISOLATOR])
+def test_input_capacitance_against_rc_charge(analysed, tmp_path, cell):
+    cell_logic = analysed(cell)
+    arc = only_arc(cell_logic, "A")
+    figures, _ = timing.capacitance(cell_logic, CORNER, cell_logic.arcs, tmp_path / "capacitance")
+    charge = sum(figures["A"]) / 2
+
+    first, second, edge = 1e-9, 6e-9, 1e-12
+    vdd = CORNER.vdd
+    output = cell_logic.view.outputs[0].lower()
+    stimulus = [f"vstep step 0 pwl(0 0 {first:g} 0 {first + edge:g} {vdd} {second:g} {vdd} {second + edge:g} 0)",
+                f"rdrive step a {RESISTOR:g}", f"c{output} {output} 0 {timing.FIRST_LOAD:g}", *held(arc.side)]
+    bench = simulate(tmp_path / "bench", cell, "input capacitance by RC charge", stimulus,
+                     [crossing("half_rise", "a", 0.5, "rise"), crossing("half_fall", "a", 0.5, "fall")],
+                     1e-12, 10e-9)
+    rise = (bench["half_rise"] - first - edge / 2) / (RESISTOR * math.log(2))
+    fall = (bench["half_fall"] - second - edge / 2) / (RESISTOR * math.log(2))
+    step_figure = (rise + fall) / 2
+    print(f"\n{cell} A: charge over swing {charge * 1e15:.3f} fF, RC charge {step_figure * 1e15:.3f} fF "
+          f"(rise {rise * 1e15:.3f}, fall {fall * 1e15:.3f})")
+    assert step_figure == pytest.approx(charge, rel=0.25, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Output edge of the delay deck
+# ----------------------------------------------------------------------------
+
+SLEW = 100e-12
+LOAD = 5e-15
+
+
+@pytest.fixture(scope="module")
+def bench_edges(analysed, tmp_path_factory):
+    """Delay and 20-80% transition of Y for each input edge of A, from drive.sp."""
+    first, second = 200e-12, 2e-9
+    figures = simulate(tmp_path_factory.mktemp("edges"), INVERTER, "delay edges",
+                       [ramp_pulse("a", SLEW, first, second), f"cy y 0 {LOAD:g}"],
+                       [crossing("a_rise", "a", 0.5, "rise"), crossing("y_fall", "y", 0.5, "fall"),
+                        crossing("y_fall_high", "y", 0.8, "fall"), crossing("y_fall_low", "y", 0.2, "fall"),
+                        crossing("a_fall", "a", 0.5, "fall"), crossing("y_rise", "y", 0.5, "rise"),
+                        crossing("y_rise_low", "y", 0.2, "rise"), crossing("y_rise_high", "y", 0.8, "rise")],
+                       1e-12, 4e-9)
+    return {"fall": (figures["y_fall"] - figures["a_rise"], figures["y_fall_low"] - figures["y_fall_high"]),
+            "rise": (figures["y_rise"] - figures["a_fall"], figures["y_rise_high"] - figures["y_rise_low"])}
+
+
+def test_delay_deck_input_rise_gives_output_fall(analysed, tmp_path, bench_edges):
+    cell_logic = analysed(INVERTER)
+    arc = only_arc(cell_logic, "A")
+    assert arc.sense == "negative_unate"
+    points = [("rise", SLEW, LOAD), ("fall", SLEW, LOAD)]
+    results, _ = timing.measure_points(cell_logic, CORNER, arc, points, {}, tmp_path / "delay", "edge")
+    tables = ArcTiming(arc, [SLEW], [LOAD], points=results).tables(arc.sense)
+
+    figures = {name: float(tables[name].values[0][0]) for name in tables}
+    print("\n" + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in figures.items()))
+    print(", ".join(f"bench {edge}: delay {delay * 1e12:.2f} ps, transition {slope * 1e12:.2f} ps"
+                    for edge, (delay, slope) in bench_edges.items()))
+    for edge in ("rise", "fall"):
+        delay, slope = bench_edges[edge]
+        assert figures[f"cell_{edge}"] == pytest.approx(delay, rel=0.01, abs=0)
+        assert figures[f"{edge}_transition"] == pytest.approx(slope, rel=0.01, abs=0)
+
+    # the two output edges must differ by more than the tolerance, or a swap would pass
+    (rise_delay, rise_slope), (fall_delay, fall_slope) = bench_edges["rise"], bench_edges["fall"]
+    assert abs(rise_delay - fall_delay) > 0.03 * fall_delay or abs(rise_slope - fall_slope) > 0.03 * fall_slope
+
+
+def test_doubled_window_gives_same_point(analysed, tmp_path, bench_edges, monkeypatch):
+    # windows of 25, 50 and 100 ps end before the output reaches half swing, so only the third doubling crosses
+    cell_logic = analysed(INVERTER)
+    arc = only_arc(cell_logic, "A")
+    monkeypatch.setattr(timing, "window_for", lambda point, measured, fixture: 25e-12)
+    results, runs = timing.measure_points(cell_logic, CORNER, arc, [("rise", SLEW, LOAD)], {}, tmp_path, "short")
+    assert runs == 4
+    delay, slope = bench_edges["fall"]
+    assert results[("rise", SLEW, LOAD)].delay == pytest.approx(delay, rel=0.01, abs=0)
+    assert results[("rise", SLEW, LOAD)].transition == pytest.approx(slope, rel=0.01, abs=0)

@@ -5,6 +5,7 @@
 import concurrent.futures
 import json
 import os
+import shutil
 import sys
 import time
 import traceback
@@ -21,6 +22,11 @@ DEFAULT_CELLS = (
     "sky130_fd_sc_hd__lpflow_inputiso0n_1",
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
 )
+SCOPE_CELLS = DEFAULT_CELLS + (
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1",
+)
 LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{corner}"
 
 
@@ -32,17 +38,16 @@ class Miss:
 
 @dataclass
 class CellResult:
-    name:     str
-    view:     object = None
-    logic:    object = None
-    leakage:  object = None
-    arcs:     list = field(default_factory=list)
+    name:        str
+    view:        object = None
+    logic:       object = None
+    leakage:     object = None
+    arcs:        list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
-    max_load: dict = field(default_factory=dict)
-    misses:   list = field(default_factory=list)
-    left_out: str | None = None
-    runs:     int = 0
-    transients: int = 0
+    max_load:    dict = field(default_factory=dict)
+    misses:      list = field(default_factory=list)
+    left_out:    str | None = None
+    transients:  int = 0
 
 
 class Progress:
@@ -89,7 +94,6 @@ def time_cell(result, corner, header, folder, pool_size):
     cell_logic = result.logic
     confirmed, failed, count = timing.confirm(cell_logic, corner, folder / "confirm")
     result.transients += count
-    result.runs += 1
     for arc, reason in failed:
         result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.key}", f"unconfirmed: {reason}"))
     if not confirmed:
@@ -97,12 +101,10 @@ def time_cell(result, corner, header, folder, pool_size):
 
     result.capacitance, count = timing.capacitance(cell_logic, corner, confirmed, folder / "capacitance")
     result.transients += count
-    result.runs += 1
 
     limit = header.default_max_transition_seconds
     result.max_load, measured, count = timing.max_capacitance(cell_logic, corner, confirmed, limit, folder / "maxcap")
     result.transients += count
-    result.runs += count and 1
 
     def one(arc):
         slews, loads = timing.grid(corner, limit, result.max_load[arc.output])
@@ -114,7 +116,6 @@ def time_cell(result, corner, header, folder, pool_size):
         outcomes = list(pool.map(one, confirmed))
     for arc_timing in outcomes:
         result.transients += arc_timing.runs
-        result.runs += arc_timing.rounds
         if arc_timing.missing:
             result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc_timing.arc.key}",
                                       f"left out: {arc_timing.missing}"))
@@ -167,7 +168,7 @@ def cell_liberty(result, header):
 def characterise(cells, corner_name, build, jobs=None, command=""):
     started = time.time()
     corner = corner_table.corner(corner_name)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     build = Path(build)
     if not cells:
         raise ValueError("no cell to characterise")
@@ -188,11 +189,12 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
 
     analysed = [result for result in results.values() if not result.left_out]
     runs_folder = build / "runs" / corner.name
+    if runs_folder.exists():
+        shutil.rmtree(runs_folder)
     figures = leakage.characterise(corner.section, [corner], [result.logic for result in analysed],
                                    runs_folder / "leakage")
     for result in analysed:
         result.leakage = figures[(corner.name, result.name)]
-        result.runs += 0
         if result.leakage.lost:
             lost = result.leakage.lost[0]
             result.left_out = f"state {lost.when} lost: {lost.lost}"
@@ -225,11 +227,12 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
-    summary = write_summary(results, corner, build, time.time() - started, jobs, path)
+    decks = len(list(runs_folder.rglob("*.sp")))
+    summary = write_summary(results, corner, build, time.time() - started, jobs, path, decks)
     return path, summary
 
 
-def write_summary(results, corner, build, seconds, jobs, path):
+def write_summary(results, corner, build, seconds, jobs, path, decks):
     misses = []
     for result in results.values():
         if result.left_out:
@@ -243,7 +246,7 @@ def write_summary(results, corner, build, seconds, jobs, path):
         "leakage_groups": sum(len(result.leakage.groups(result.view)) for result in results.values()
                               if result.leakage and not result.left_out),
         "arcs_written": sum(len(result.arcs) for result in results.values() if not result.left_out),
-        "ngspice_runs": sum(result.runs for result in results.values()) + 1,
+        "ngspice_runs": decks,
         "transients": sum(result.transients for result in results.values()),
         "wall_seconds": round(seconds, 1),
         "jobs": jobs,

@@ -10,14 +10,14 @@ from .model import LeakageGroup
 from .stages import BULK_TYPES
 
 
-GMIN_COARSE   = 1e-15
-GMIN_FINE     = 1e-16
-STRONG_SHARE  = 0.10
-GMIN_RELATIVE = 0.01
-GMIN_ABSOLUTE = 50e-15
-BALANCE_ABSOLUTE = 1e-15
-BALANCE_RELATIVE = 1e-3
-CHANNEL_TYPES = ("primary_power", "backup_power", "primary_ground")
+GMIN_COARSE       = 1e-15
+GMIN_FINE         = 1e-16
+STRONG_SHARE      = 0.10
+GMIN_RELATIVE     = 0.01
+GMIN_ABSOLUTE     = 50e-15
+BALANCE_ABSOLUTE  = 1e-15
+BALANCE_RELATIVE  = 1e-3
+CHANNEL_TYPES     = ("primary_power", "backup_power", "primary_ground")
 POWER_GROUP_TYPES = ("primary_power", "backup_power", "nwell")
 
 

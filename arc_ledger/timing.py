@@ -254,39 +254,48 @@ def window_for(point, measured, fixture):
     return fixture.ramp(slew) + 2 * (nearest.delay + nearest.transition)
 
 
-def measure_points(logic, corner, arc, points, measured, folder, stem):
-    """Run every point of one arc in one deck; a point with no crossing reruns with its window doubled."""
-    windows = {}
+def measure_arcs(logic, corner, work, measured, folder, stem):
+    """Run every (arc, point) of work in one deck; a point with no crossing reruns with its window doubled.
+
+    measured holds {id(arc): {point: Measured}} for the windows; the result is {(id(arc), point): Measured}.
+    """
     probe = Fixture(logic, corner)
-    for point in points:
-        windows[point] = window_for(point, measured, probe)
-    results, runs, pending = {}, 0, list(points)
+    windows = {(id(arc), point): window_for(point, measured.get(id(arc), {}), probe) for arc, point in work}
+    results, runs, pending = {}, 0, list(work)
     for attempt in range(WINDOW_DOUBLINGS + 1):
         fixture = Fixture(logic, corner)
         names = {}
-        for number, point in enumerate(pending):
+        for number, (arc, point) in enumerate(pending):
             input_edge, slew, load = point
             name = f"p{number}"
             output_edge = output_edge_of(input_edge, arc.sense)
-            fixture.transient(name, arc.side, arc.related, input_edge, slew, load, windows[point],
+            fixture.transient(name, arc.side, arc.related, input_edge, slew, load, windows[(id(arc), point)],
                               fixture.delay_measures(name, arc.related, arc.output, input_edge, output_edge))
-            names[point] = name
-        blocks, source = run_deck(fixture, folder, f"{stem}_{attempt}", f"delay {arc.name}")
+            names[name] = (arc, point)
+        purpose = f"delay {pending[0][0].name}" if len({id(arc) for arc, _ in pending}) == 1 else "delay"
+        blocks, source = run_deck(fixture, folder, f"{stem}_{attempt}", purpose)
         runs += fixture.count
         again = []
-        for point, name in names.items():
+        for name, (arc, point) in names.items():
             block = blocks.get(name, {})
             delay, transition = block.get(f"d_{name}"), block.get(f"t_{name}")
             if delay is None or transition is None or transition <= 0:
-                again.append(point)
-                windows[point] *= 2
+                again.append((arc, point))
+                windows[(id(arc), point)] *= 2
                 continue
-            results[point] = Measured(delay, transition)
+            results[(id(arc), point)] = Measured(delay, transition)
         pending = again
         if not pending:
             return results, runs
+    arc, point = pending[0]
     raise TimingError(f"{logic.view.name} {arc.name}: no crossing at {len(pending)} points after "
-                      f"{WINDOW_DOUBLINGS} window doublings, first {pending[0]}")
+                      f"{WINDOW_DOUBLINGS} window doublings, first {point}")
+
+
+def measure_points(logic, corner, arc, points, measured, folder, stem):
+    """Run every point of one arc in one deck; {point: Measured}."""
+    results, runs = measure_arcs(logic, corner, [(arc, point) for point in points], {id(arc): measured}, folder, stem)
+    return {point: results[(id(arc), point)] for point in points}, runs
 
 
 # ----------------------------------------------------------------------------
@@ -305,21 +314,24 @@ def max_capacitance(logic, corner, arcs, limit, folder):
     def worst(output, load, found):
         return max(found[(id(arc), edge)].transition for arc in arcs if arc.output == output for edge in ("rise", "fall"))
 
+    bracketing, bisecting = 0, 0
     for step in range(BRACKET_DOUBLINGS + BISECTION_STEPS):
         open_outputs = [output for output in outputs
                         if high[output] is None or high[output] / low[output] > BISECTION_RATIO]
         if not open_outputs:
             break
+        work = [(arc, (edge, FIRST_SLEW, trial[arc.output])) for arc in arcs if arc.output in open_outputs
+                for edge in ("rise", "fall")]
+        result, count = measure_arcs(logic, corner, work, measured, folder, f"maxcap_{step}")
+        runs += count
         found = {}
-        for output in open_outputs:
-            for arc in (arc for arc in arcs if arc.output == output):
-                points = [(edge, FIRST_SLEW, trial[output]) for edge in ("rise", "fall")]
-                result, count = measure_points(logic, corner, arc, points, measured.get(id(arc), {}), folder,
-                                               f"maxcap_{step}_{arcs.index(arc)}")
-                runs += count
-                measured.setdefault(id(arc), {}).update(result)
-                for (edge, _, _), value in result.items():
-                    found[(id(arc), edge)] = value
+        for (arc_id, (edge, slew, load)), value in result.items():
+            measured.setdefault(arc_id, {})[(edge, slew, load)] = value
+            found[(arc_id, edge)] = value
+        if any(high[output] is not None for output in open_outputs):
+            bisecting += 1
+        else:
+            bracketing += 1
         for output in open_outputs:
             load = trial[output]
             if worst(output, load, found) <= limit:
@@ -328,13 +340,12 @@ def max_capacitance(logic, corner, arcs, limit, folder):
             else:
                 high[output] = load
             if high[output] is None:
-                if step >= BRACKET_DOUBLINGS:
+                if bracketing >= BRACKET_DOUBLINGS:
                     raise TimingError(f"{logic.view.name}: {output} stays under {limit:.3g} s up to {low[output]:.3g} F")
                 trial[output] = low[output] * 4
             else:
                 trial[output] = math.sqrt(low[output] * high[output])
-        bisecting = [output for output in open_outputs if high[output] is not None]
-        if bisecting and step >= BRACKET_DOUBLINGS + BISECTION_STEPS - 1:
+        if bisecting >= BISECTION_STEPS:
             break
     for output in outputs:
         if high[output] is None:

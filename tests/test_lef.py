@@ -7,20 +7,14 @@ from pathlib import Path
 
 import pytest
 
+from arc_ledger.flow import SCOPE_CELLS
 from arc_ledger.lef import LefError, cell_area, kit_lef
 
 CASES   = Path(__file__).parent / "cases" / "liberty"
 MACROS  = CASES / "macros.lef"
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX  = "sky130_fd_sc_hd__"
-CELLS   = [
-    "lpflow_inputiso1p_1",
-    "lpflow_inputiso0n_1",
-    "lpflow_isobufsrc_4",
-    "lpflow_clkinvkapwr_2",
-    "lpflow_clkbufkapwr_8",
-    "lpflow_inputisolatch_1",
-]
+CELLS   = [name.removeprefix(PREFIX) for name in SCOPE_CELLS]
 
 
 def size_line(lef_path, cell):

@@ -7,20 +7,14 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
+from arc_ledger.flow import SCOPE_CELLS
 from arc_ledger.netlist import (NetlistError, isomorphic, kit_netlist, mismatch,
                                 parse_number, read_cell)
 
 CASES   = Path(__file__).parent / "cases" / "netlist"
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX  = "sky130_fd_sc_hd__"
-CELLS   = [
-    "lpflow_inputiso1p_1",
-    "lpflow_inputiso0n_1",
-    "lpflow_isobufsrc_4",
-    "lpflow_clkinvkapwr_2",
-    "lpflow_clkbufkapwr_8",
-    "lpflow_inputisolatch_1",
-]
+CELLS   = [name.removeprefix(PREFIX) for name in SCOPE_CELLS]
 
 
 def kit_pair(cell):

@@ -261,6 +261,11 @@ class ModelPoints:
         return {point: Measured(0.7 * self.transition(arc, point), self.transition(arc, point))
                 for point in points}, len(points)
 
+    def arcs(self, logic, corner, work, measured, folder, stem):
+        self.calls.append(("batch", [point for _, point in work], stem))
+        return {(id(arc), point): Measured(0.7 * self.transition(arc, point), self.transition(arc, point))
+                for arc, point in work}, len(work)
+
     def transition(self, arc, point):
         edge, _, load = point
         return self.offset + arc.slopes[edge] * load
@@ -273,7 +278,7 @@ def exact_load(slope, offset=5e-12):
 @pytest.mark.parametrize("slopes", [(3.0e3, 3.5e3), (3.5e3, 3.0e3)], ids=["fall_steeper", "rise_steeper"])
 def test_max_capacitance_brackets_exact_load(monkeypatch, slopes):
     points = ModelPoints()
-    monkeypatch.setattr(timing, "measure_points", points)
+    monkeypatch.setattr(timing, "measure_arcs", points.arcs)
     arc = linear_arc("Y", *slopes)
     low, measured, runs = timing.max_capacitance(LOGIC, CORNER, [arc], LIMIT, "runs")
 
@@ -286,7 +291,7 @@ def test_max_capacitance_brackets_exact_load(monkeypatch, slopes):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_max_capacitance_worst_arc_sets_limit(monkeypatch, reverse):
-    monkeypatch.setattr(timing, "measure_points", ModelPoints())
+    monkeypatch.setattr(timing, "measure_arcs", ModelPoints().arcs)
     gentle, steep = linear_arc("Y", 2.0e3, 2.2e3), linear_arc("Y", 4.1e3, 3.9e3)
     arcs = [steep, gentle] if reverse else [gentle, steep]
     low, _, _ = timing.max_capacitance(LOGIC, CORNER, arcs, LIMIT, "runs")
@@ -295,7 +300,7 @@ def test_max_capacitance_worst_arc_sets_limit(monkeypatch, reverse):
 
 
 def test_max_capacitance_per_output(monkeypatch):
-    monkeypatch.setattr(timing, "measure_points", ModelPoints())
+    monkeypatch.setattr(timing, "measure_arcs", ModelPoints().arcs)
     arcs = [linear_arc("X", 2.0e3, 2.0e3), linear_arc("Y", 5.0e3, 5.0e3)]
     low, _, _ = timing.max_capacitance(LOGIC, CORNER, arcs, LIMIT, "runs")
     for output, slope in (("X", 2.0e3), ("Y", 5.0e3)):
@@ -303,13 +308,13 @@ def test_max_capacitance_per_output(monkeypatch):
 
 
 def test_max_capacitance_under_limit_at_every_load_fails(monkeypatch):
-    monkeypatch.setattr(timing, "measure_points", ModelPoints())
+    monkeypatch.setattr(timing, "measure_arcs", ModelPoints().arcs)
     with pytest.raises(TimingError, match=r"model_inv: Y stays under 1\.5e-09 s up to"):
         timing.max_capacitance(LOGIC, CORNER, [linear_arc("Y", 1e-3, 1e-3)], LIMIT, "runs")
 
 
 def test_max_capacitance_over_limit_at_every_load_fails(monkeypatch):
-    monkeypatch.setattr(timing, "measure_points", ModelPoints(offset=1.6e-9))
+    monkeypatch.setattr(timing, "measure_arcs", ModelPoints(offset=1.6e-9).arcs)
     with pytest.raises(TimingError, match=r"model_inv: Y passes 1\.5e-09 s at every load down to"):
         timing.max_capacitance(LOGIC, CORNER, [linear_arc("Y", 3.0e3, 3.0e3)], LIMIT, "runs")
 

@@ -92,25 +92,26 @@ def analyse(name, header):
 
 def time_cell(result, corner, header, folder, pool_size):
     cell_logic = result.logic
-    confirmed, failed, count = timing.confirm(cell_logic, corner, folder / "confirm")
+    levels = timing.Thresholds.from_header(header.thresholds)
+    confirmed, failed, count = timing.confirm(cell_logic, corner, folder / "confirm", levels)
     result.transients += count
     for arc, reason in failed:
         result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.key}", f"unconfirmed: {reason}"))
     if not confirmed:
         raise timing.TimingError("no arc was confirmed")
 
-    result.capacitance, count = timing.capacitance(cell_logic, corner, confirmed, folder / "capacitance")
+    result.capacitance, count = timing.capacitance(cell_logic, corner, confirmed, folder / "capacitance", levels)
     result.transients += count
 
     limit = header.default_max_transition_seconds
-    result.max_load, measured, count = timing.max_capacitance(cell_logic, corner, confirmed, limit, folder / "maxcap")
+    result.max_load, measured, count = timing.max_capacitance(cell_logic, corner, confirmed, limit, folder / "maxcap", levels)
     result.transients += count
 
     def one(arc):
         slews, loads = timing.grid(corner, limit, result.max_load[arc.output])
         seed = measured.get(id(arc), {})
         number = confirmed.index(arc)
-        return timing.characterise_arc(cell_logic, corner, arc, slews, loads, seed, folder / f"arc{number}")
+        return timing.characterise_arc(cell_logic, corner, arc, slews, loads, seed, folder / f"arc{number}", levels)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, pool_size)) as pool:
         outcomes = list(pool.map(one, confirmed))

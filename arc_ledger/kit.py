@@ -58,7 +58,12 @@ def lef_path(library):
 
 
 def liberty_path(library, corner):
-    return existing(library_folder(library) / "lib" / f"{library}__{corner}.lib", f"shipped Liberty of {library} at {corner}")
+    """The shipped Liberty of a corner; hdll ships its own gzipped under nldm/."""
+    folder = library_folder(library)
+    for path in (folder / "lib" / f"{library}__{corner}.lib", folder / "nldm" / f"{library}__{corner}.lib.gz"):
+        if path.is_file():
+            return path
+    raise KitError(f"shipped Liberty of {library} at {corner} not found under {folder}")
 
 
 def combined_library():

@@ -32,13 +32,41 @@ CONFIRM_LOAD      = 5e-15
 CONFIRM_SHARE     = 0.10
 CAP_SLEW          = 50e-12
 START_DELAY       = 10e-12
-SLEW_SHARE        = 0.6
 ABSTOL            = 1e-9
 PILOT_WINDOW      = 2e-9
 
 
 class TimingError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Measurement points as shares of the swing, and the library's slew derate."""
+    input:  float = 0.5
+    output: float = 0.5
+    lower:  float = 0.2
+    upper:  float = 0.8
+    derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, values):
+        pairs = {}
+        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+            if f"{name}_rise" not in values or f"{name}_fall" not in values:
+                raise TimingError(f"the header gives no {name}_rise or {name}_fall")
+            rise, fall = values[f"{name}_rise"], values[f"{name}_fall"]
+            if rise != fall:
+                raise TimingError(f"{name}_rise {rise} and {name}_fall {fall} differ; one threshold an edge is not supported")
+            pairs[name] = rise / 100
+        derate = values.get("slew_derate_from_library", 1.0)
+        if not 0 < derate <= 1 or not 0 < pairs["slew_lower_threshold_pct"] < pairs["slew_upper_threshold_pct"] < 1:
+            raise TimingError(f"slew thresholds {pairs} with derate {derate} are not usable")
+        return cls(pairs["input_threshold_pct"], pairs["output_threshold_pct"], pairs["slew_lower_threshold_pct"],
+                   pairs["slew_upper_threshold_pct"], derate)
+
+
+DEFAULT_THRESHOLDS = Thresholds()
 
 
 @dataclass
@@ -92,8 +120,9 @@ def output_edge_of(input_edge, sense):
 class Fixture:
     """One cell instance with a PWL source on every input and a capacitor on every output."""
 
-    def __init__(self, logic, corner):
+    def __init__(self, logic, corner, thresholds=None):
         self.logic, self.corner = logic, corner
+        self.thresholds = thresholds or DEFAULT_THRESHOLDS
         self.view = logic.view
         self.vdd = corner.vdd
         self.runs = []
@@ -120,7 +149,9 @@ class Fixture:
                               sources="\n".join(sources), loads="\n".join(loads), runs="\n".join(self.runs))
 
     def ramp(self, slew):
-        return slew / SLEW_SHARE
+        """Full ramp whose lower-to-upper time is the index slew times the derate."""
+        share = self.thresholds.upper - self.thresholds.lower
+        return slew * self.thresholds.derate / share
 
     def transient(self, name, side, related, input_edge, slew, load, window, measures):
         """Add one transient: side inputs held, related switched at START_DELAY, every output loaded."""
@@ -143,10 +174,12 @@ class Fixture:
         self.count += 1
 
     def delay_measures(self, name, related, output, input_edge, output_edge):
-        middle, low, high = 0.5 * self.vdd, 0.2 * self.vdd, 0.8 * self.vdd
+        levels = self.thresholds
         into, out = self.node(related), self.node(output)
+        low, high = levels.lower * self.vdd, levels.upper * self.vdd
         first, second = (low, high) if output_edge == "rise" else (high, low)
-        return [f"meas tran d_{name} trig v({into}) val={middle:.6g} {input_edge}=1 targ v({out}) val={middle:.6g} {output_edge}=1",
+        start, finish = levels.input * self.vdd, levels.output * self.vdd
+        return [f"meas tran d_{name} trig v({into}) val={start:.6g} {input_edge}=1 targ v({out}) val={finish:.6g} {output_edge}=1",
                 f"meas tran t_{name} trig v({out}) val={first:.6g} {output_edge}=1 targ v({out}) val={second:.6g} {output_edge}=1"]
 
 
@@ -159,9 +192,9 @@ def run_deck(fixture, folder, stem, purpose, template="delay.sp"):
 # Arc confirmation
 # ----------------------------------------------------------------------------
 
-def confirm(logic, corner, folder):
+def confirm(logic, corner, folder, thresholds=None):
     """(confirmed arcs, [(arc, reason)] of arcs and side states that failed)."""
-    fixture = Fixture(logic, corner)
+    fixture = Fixture(logic, corner, thresholds)
     vdd = corner.vdd
     window = 4e-9
     jobs = []
@@ -213,9 +246,9 @@ def arc_output_level(logic, arc):
 # Input capacitance
 # ----------------------------------------------------------------------------
 
-def capacitance(logic, corner, arcs, folder):
+def capacitance(logic, corner, arcs, folder, thresholds=None):
     """{pin: (rise, fall)} from the charge that the input source delivers over its swing."""
-    fixture = Fixture(logic, corner)
+    fixture = Fixture(logic, corner, thresholds)
     names = {}
     for pin in logic.view.inputs:
         arc = next((arc for arc in arcs if arc.related == pin), None)
@@ -254,16 +287,16 @@ def window_for(point, measured, fixture):
     return fixture.ramp(slew) + 2 * (nearest.delay + nearest.transition)
 
 
-def measure_arcs(logic, corner, work, measured, folder, stem):
+def measure_arcs(logic, corner, work, measured, folder, stem, thresholds=None):
     """Run every (arc, point) of work in one deck; a point with no crossing reruns with its window doubled.
 
     measured holds {id(arc): {point: Measured}} for the windows; the result is {(id(arc), point): Measured}.
     """
-    probe = Fixture(logic, corner)
+    probe = Fixture(logic, corner, thresholds)
     windows = {(id(arc), point): window_for(point, measured.get(id(arc), {}), probe) for arc, point in work}
     results, runs, pending = {}, 0, list(work)
     for attempt in range(WINDOW_DOUBLINGS + 1):
-        fixture = Fixture(logic, corner)
+        fixture = Fixture(logic, corner, thresholds)
         names = {}
         for number, (arc, point) in enumerate(pending):
             input_edge, slew, load = point
@@ -283,7 +316,7 @@ def measure_arcs(logic, corner, work, measured, folder, stem):
                 again.append((arc, point))
                 windows[(id(arc), point)] *= 2
                 continue
-            results[(id(arc), point)] = Measured(delay, transition)
+            results[(id(arc), point)] = Measured(delay, transition / fixture.thresholds.derate)
         pending = again
         if not pending:
             return results, runs
@@ -292,9 +325,10 @@ def measure_arcs(logic, corner, work, measured, folder, stem):
                       f"{WINDOW_DOUBLINGS} window doublings, first {point}")
 
 
-def measure_points(logic, corner, arc, points, measured, folder, stem):
+def measure_points(logic, corner, arc, points, measured, folder, stem, thresholds=None):
     """Run every point of one arc in one deck; {point: Measured}."""
-    results, runs = measure_arcs(logic, corner, [(arc, point) for point in points], {id(arc): measured}, folder, stem)
+    results, runs = measure_arcs(logic, corner, [(arc, point) for point in points], {id(arc): measured}, folder, stem,
+                                 thresholds)
     return {point: results[(id(arc), point)] for point in points}, runs
 
 
@@ -302,7 +336,7 @@ def measure_points(logic, corner, arc, points, measured, folder, stem):
 # max_capacitance by bisection
 # ----------------------------------------------------------------------------
 
-def max_capacitance(logic, corner, arcs, limit, folder):
+def max_capacitance(logic, corner, arcs, limit, folder, thresholds=None):
     """{output: load} at which the worst output transition reaches limit at the smallest slew."""
     outputs = sorted({arc.output for arc in arcs})
     low = {output: FIRST_LOAD for output in outputs}
@@ -322,7 +356,7 @@ def max_capacitance(logic, corner, arcs, limit, folder):
             break
         work = [(arc, (edge, FIRST_SLEW, trial[arc.output])) for arc in arcs if arc.output in open_outputs
                 for edge in ("rise", "fall")]
-        result, count = measure_arcs(logic, corner, work, measured, folder, f"maxcap_{step}")
+        result, count = measure_arcs(logic, corner, work, measured, folder, f"maxcap_{step}", thresholds)
         runs += count
         found = {}
         for (arc_id, (edge, slew, load)), value in result.items():
@@ -390,7 +424,7 @@ def centre_misses(arc_timing, centres, ratios=None):
     return misses, worst
 
 
-def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder):
+def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder, thresholds=None):
     arc_timing = ArcTiming(arc, list(slews), list(loads))
     measured = dict(seed_points)
     checked = set()
@@ -409,7 +443,7 @@ def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder):
             for edge in ("rise", "fall"):
                 centre_points[(edge, slew, load)] = (row, column)
         points = wanted + [point for point in centre_points if point not in measured]
-        results, runs = measure_points(logic, corner, arc, points, measured, folder, f"round{round_number}")
+        results, runs = measure_points(logic, corner, arc, points, measured, folder, f"round{round_number}", thresholds)
         arc_timing.runs += runs
         measured.update(results)
         for point in wanted:

@@ -103,7 +103,7 @@ def held(side):
 
 def ramp_pulse(pin, slew, first, second):
     """Rising ramp at first and falling ramp at second, each slew / 0.6 from rail to rail."""
-    full = slew / timing.SLEW_SHARE
+    full = slew / 0.6
     vdd = CORNER.vdd
     return (f"v{pin} {pin} 0 pwl(0 0 {first:g} 0 {first + full:g} {vdd} "
             f"{second:g} {vdd} {second + full:g} 0)")

@@ -10,9 +10,12 @@ import pytest
 
 from arc_ledger import timing
 from arc_ledger.timing import (AXIS_CAP, BISECTION_RATIO, CENTRE_ABSOLUTE, CENTRE_RELATIVE,
-                               FIRST_LOAD, FIRST_SLEW, GRID_POINTS, PILOT_WINDOW, SLEW_SHARE,
+                               FIRST_LOAD, FIRST_SLEW, GRID_POINTS, PILOT_WINDOW,
                                START_DELAY, WINDOW_DOUBLINGS, ArcTiming, Fixture, Measured,
                                TimingError)
+
+# 20 to 80% of a straight ramp with derate 1
+SLEW_SHARE = 0.6
 
 VDD     = 1.8
 LIMIT   = 1.5e-9
@@ -256,12 +259,12 @@ class ModelPoints:
         self.offset = offset
         self.calls = []
 
-    def __call__(self, logic, corner, arc, points, measured, folder, stem):
+    def __call__(self, logic, corner, arc, points, measured, folder, stem, thresholds=None):
         self.calls.append((arc.name, list(points), stem))
         return {point: Measured(0.7 * self.transition(arc, point), self.transition(arc, point))
                 for point in points}, len(points)
 
-    def arcs(self, logic, corner, work, measured, folder, stem):
+    def arcs(self, logic, corner, work, measured, folder, stem, thresholds=None):
         self.calls.append(("batch", [point for _, point in work], stem))
         return {(id(arc), point): Measured(0.7 * self.transition(arc, point), self.transition(arc, point))
                 for arc, point in work}, len(work)
@@ -358,7 +361,7 @@ class GridPoints:
         self.model = model
         self.calls = []
 
-    def __call__(self, logic, corner, arc, points, measured, folder, stem):
+    def __call__(self, logic, corner, arc, points, measured, folder, stem, thresholds=None):
         self.calls.append(list(points))
         return {point: self.model(*point) for point in points}, len(points)
 
@@ -447,3 +450,61 @@ def test_tables_take_output_edge_from_sense(sense, rise_from):
         expected = [[getattr(plain(edge, slew, load), attribute) for load in LOADS] for slew in SLEWS]
         assert tables[name].values.tolist() == expected
         assert tables[name].index_1.tolist() == SLEWS and tables[name].index_2.tolist() == LOADS
+
+
+# ----------------------------------------------------------------------------
+# Thresholds from the header
+# ----------------------------------------------------------------------------
+
+def header_thresholds(**changes):
+    values = {f"{name}_{edge}": value for name, value in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                                          ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+              for edge in ("rise", "fall")}
+    values["slew_derate_from_library"] = 1.0
+    values.update(changes)
+    return values
+
+
+def test_ramp_follows_thresholds_and_derate():
+    plain_ramp = Fixture(LOGIC, CORNER, timing.Thresholds.from_header(header_thresholds())).ramp(100e-12)
+    levels = timing.Thresholds.from_header(header_thresholds(
+        slew_lower_threshold_pct_rise=30.0, slew_lower_threshold_pct_fall=30.0,
+        slew_upper_threshold_pct_rise=70.0, slew_upper_threshold_pct_fall=70.0, slew_derate_from_library=0.75))
+    assert close(plain_ramp, 100e-12 / 0.6)
+    assert close(Fixture(LOGIC, CORNER, levels).ramp(100e-12), 100e-12 * 0.75 / 0.4)
+
+
+def test_measures_use_absolute_thresholds():
+    levels = timing.Thresholds.from_header(header_thresholds(
+        input_threshold_pct_rise=40.0, input_threshold_pct_fall=40.0,
+        output_threshold_pct_rise=60.0, output_threshold_pct_fall=60.0))
+    lines = Fixture(LOGIC, CORNER, levels).delay_measures("p0", "A", "Y", "fall", "rise")
+    assert f"val={0.4 * VDD:.6g} fall=1" in lines[0]
+    assert f"val={0.6 * VDD:.6g} rise=1" in lines[0]
+    assert f"val={0.2 * VDD:.6g} rise=1 targ v(y) val={0.8 * VDD:.6g} rise=1" in lines[1]
+
+
+def test_transition_divided_by_derate(monkeypatch):
+    monkeypatch.setattr(timing, "run_deck", ModelDeck(lambda *point: 0.0))
+    levels = timing.Thresholds.from_header(header_thresholds(slew_derate_from_library=0.75))
+    point = ("rise", 100e-12, 5e-15)
+    results, _ = timing.measure_points(LOGIC, CORNER, ARC, [point], {}, "runs", "unit", levels)
+    assert close(results[point].transition, plain("rise", 100e-12 * 0.75 / 0.6 * SLEW_SHARE, 5e-15).transition / 0.75)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"input_threshold_pct_fall": 40.0},                                  "differ"),
+    ({"slew_derate_from_library": 0.0},                                   "not usable"),
+    ({"slew_derate_from_library": 1.01},                                  "not usable"),
+    ({"slew_lower_threshold_pct_rise": 80.0, "slew_lower_threshold_pct_fall": 80.0}, "not usable"),
+])
+def test_unusable_thresholds_fail(changes, message):
+    with pytest.raises(TimingError, match=message):
+        timing.Thresholds.from_header(header_thresholds(**changes))
+
+
+def test_missing_threshold_fails():
+    values = header_thresholds()
+    del values["output_threshold_pct_rise"]
+    with pytest.raises(TimingError, match="output_threshold_pct_rise"):
+        timing.Thresholds.from_header(values)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from . import kit, spice, switch
 from .model import LeakageGroup
-from .stages import BULK_TYPES
+from .stages import BULK_TYPES, RAISED_TYPES, rail_level
 
 
 GMIN_COARSE       = 1e-15
@@ -18,7 +18,7 @@ GMIN_ABSOLUTE     = 50e-15
 BALANCE_ABSOLUTE  = 1e-15
 BALANCE_RELATIVE  = 1e-3
 CHANNEL_TYPES     = ("primary_power", "backup_power", "primary_ground")
-POWER_GROUP_TYPES = ("primary_power", "backup_power", "nwell")
+POWER_GROUP_TYPES = RAISED_TYPES
 
 
 class LeakageError(RuntimeError):
@@ -71,8 +71,7 @@ def node(name):
 
 
 def rail_volts(view, vdd):
-    return {pin: (vdd if kind in ("primary_power", "backup_power", "nwell") else 0.0)
-            for pin, kind in view.supplies.items()}
+    return {pin: rail_level(kind, vdd) for pin, kind in view.supplies.items()}
 
 
 def state_lines(index, logic, state, vdd):
@@ -81,10 +80,11 @@ def state_lines(index, logic, state, vdd):
     lines = [f".subckt state{index}",
              f"xc {' '.join(node(port) for port in ports)} {view.name}"]
     for pin, kind in view.supplies.items():
-        level = "'vdd'" if kind in ("primary_power", "backup_power", "nwell") else "0"
+        level = "'vdd'" if kind in RAISED_TYPES else "0"
         lines.append(f"v{node(pin)} {node(pin)} 0 {level}")
     for pin in view.inputs:
-        lines.append(f"v{node(pin)} {node(pin)} 0 {'vdd' if state.vector[pin] else '0'}".replace(" vdd", " 'vdd'"))
+        level = "'vdd'" if state.vector[pin] else "0"
+        lines.append(f"v{node(pin)} {node(pin)} 0 {level}")
     lines += [".ends", f"xs{index} state{index}"]
     for net, level in sorted(state.evaluation.values.items()):
         if net in view.supplies or net in view.inputs or level.value == switch.X:

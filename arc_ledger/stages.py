@@ -17,10 +17,16 @@ PG_TYPES = {
 POWER_TYPES  = ("primary_power", "backup_power")
 GROUND_TYPES = ("primary_ground",)
 BULK_TYPES   = ("nwell", "pwell")
+RAISED_TYPES = ("primary_power", "backup_power", "nwell")
 
 
 class StageError(ValueError):
     pass
+
+
+def rail_level(kind, vdd):
+    """Voltage of a pg_pin of this pg_type: the supply for power and nwell rails, 0 otherwise."""
+    return vdd if kind in RAISED_TYPES else 0.0
 
 
 @dataclass

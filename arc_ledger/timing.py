@@ -9,6 +9,7 @@ import numpy as np
 
 from . import kit, spice
 from .model import Table
+from .stages import rail_level
 from .table import bilinear
 
 
@@ -133,8 +134,7 @@ class Fixture:
         return pin.lower()
 
     def rail(self, pin):
-        kind = self.view.supplies[pin]
-        return self.vdd if kind in ("primary_power", "backup_power", "nwell") else 0.0
+        return rail_level(self.view.supplies[pin], self.vdd)
 
     def deck(self, purpose, template="delay.sp"):
         view = self.view

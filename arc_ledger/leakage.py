@@ -112,6 +112,8 @@ def deck(section, corners, cells):
     """One deck for a process section: every state of every cell, swept over the corners."""
     vdd = corners[0].vdd
     libraries = {kit.library_of(logic.view.name) for logic in cells}
+    if len(libraries) != 1:
+        raise LeakageError(f"one leakage deck serves one kit library, got {sorted(libraries)}")
     cell_text = "\n".join(kit.subckt_text(kit.library_of(logic.view.name), logic.view.name) for logic in cells)
     states, prints, index = [], [], 0
     for logic in cells:
@@ -125,8 +127,6 @@ def deck(section, corners, cells):
         for label, gmin in (("coarse", GMIN_COARSE), ("fine", GMIN_FINE)):
             sweeps += [f"option temp={corner.temperature} gmin={gmin:g}", "op",
                        f"echo @figures {corner.name}/{label}", *prints, "echo @end"]
-    if len(libraries) != 1:
-        raise LeakageError(f"one leakage deck serves one kit library, got {sorted(libraries)}")
     return spice.template("leakage.sp", section=section, vdd=f"{vdd:g}", models=spice.models(section),
                           cells=cell_text, states="\n".join(states), sweeps="\n".join(sweeps))
 

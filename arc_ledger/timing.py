@@ -343,9 +343,9 @@ def max_capacitance(logic, corner, arcs, limit, folder, thresholds=None):
     high = {output: None for output in outputs}
     met = {output: False for output in outputs}
     trial = {output: 100e-15 for output in outputs}
-    measured, runs, step = {}, 0, 0
+    measured, runs = {}, 0
 
-    def worst(output, load, found):
+    def worst(output, found):
         return max(found[(id(arc), edge)].transition for arc in arcs if arc.output == output for edge in ("rise", "fall"))
 
     bracketing, bisecting = 0, 0
@@ -367,12 +367,11 @@ def max_capacitance(logic, corner, arcs, limit, folder, thresholds=None):
         else:
             bracketing += 1
         for output in open_outputs:
-            load = trial[output]
-            if worst(output, load, found) <= limit:
-                low[output] = load
+            if worst(output, found) <= limit:
+                low[output] = trial[output]
                 met[output] = True
             else:
-                high[output] = load
+                high[output] = trial[output]
             if high[output] is None:
                 if bracketing >= BRACKET_DOUBLINGS:
                     raise TimingError(f"{logic.view.name}: {output} stays under {limit:.3g} s up to {low[output]:.3g} F")
@@ -457,7 +456,6 @@ def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder, thre
         for row, column in set(cells) - missed:
             checked.add((arc_timing.index_1[row], arc_timing.index_1[row + 1],
                          arc_timing.index_2[column], arc_timing.index_2[column + 1]))
-        arc_timing.worst = max(arc_timing.worst, worst) if round_number == 1 else worst
         if not misses:
             arc_timing.worst = worst
             return arc_timing

@@ -3,54 +3,135 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib
 import shlex
 import sys
 
-from . import flow, kit, liberty, pending, spice
+from . import corners, flow, kit, liberty, pending, spice
+
+
+DEFAULT_CORNER = "tt_025C_1v80"
+VERIFY_CHECKS  = ("leakage", "power")
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def characterise(arguments, cells):
+    if arguments.sample and arguments.corners:
+        raise ValueError("--sample and --corner exclude each other")
+    names = ([corner.name for corner in corners.sample()] if arguments.sample
+             else arguments.corners or [DEFAULT_CORNER])
+    for name in names:
+        corners.corner(name)
+    for name in names:
+        words = ["python3", "-m", "arc_ledger", "lib", "--corner", name]
+        if arguments.cells:
+            words += [word for cell in arguments.cells for word in ("--cell", cell)]
+        if arguments.leakage_only:
+            words.append("--leakage-only")
+        path, summary = flow.characterise(cells, name, arguments.build, arguments.jobs,
+                                          " ".join(shlex.quote(word) for word in words), arguments.leakage_only)
+        if path is None:
+            print(f"{name}: left out, no Liberty written")
+        else:
+            print(f"wrote {path}")
+            print(f"cells {len(summary['cells_written'])}, states {summary['states']}, leakage groups "
+                  f"{summary['leakage_groups']}, arcs {summary['arcs_written']}, ngspice runs "
+                  f"{summary['ngspice_runs']}, transients {summary['transients']}, {summary['wall_seconds']} s "
+                  f"on {summary['jobs']} jobs")
+        for miss in summary["misses"]:
+            print(f"miss {miss['key']}: {miss['reason']}")
+    return 0
+
+
+def leakage_corners(arguments, cells):
+    summary = flow.leakage_corners(cells, arguments.build, arguments.jobs)
+    for name, counts in summary["corners"].items():
+        print(f"{name}: {counts['states']} states, {counts['lost']} lost")
+    print(f"leakage at {len(summary['corners'])} corners in {summary['ngspice_runs']} ngspice runs, "
+          f"{summary['wall_seconds']} s; report in {arguments.build}/report/leakage_corners.csv")
+    for miss in summary["misses"]:
+        print(f"miss {miss['key']}: {miss['reason']}")
+    return 0
+
+
+def run_check(arguments):
+    """One own check; its module prints its figures and returns the exit status."""
+    from . import verify
+    module = importlib.import_module(f".verify.{arguments.check}", __package__)
+    try:
+        chosen = verify.chosen_corners(arguments.corners)
+        return module.main(arguments.cells, chosen, arguments.build, arguments.jobs)
+    except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError,
+            verify.VerifyError) as error:
+        print(f"error: verify {arguments.check}: {error}", file=sys.stderr)
+        return 2
+
+
+def listed(arguments):
+    try:
+        missing = [miss for summary in arguments.summary for miss in pending.unlisted(summary, arguments.pending)]
+    except pending.PendingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for miss in missing:
+        print(f"unlisted miss {miss['key']}: {miss['reason']}", file=sys.stderr)
+    print(f"{len(missing)} measured misses without a row in {arguments.pending}")
+    return 1 if missing else 0
+
+
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m arc_ledger")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    lib = commands.add_parser("lib", help="characterise cells at a corner and write Liberty")
+    lib.add_argument("--corner", action="append", dest="corners",
+                     help=f"kit corner; repeat for more (default: {DEFAULT_CORNER})")
+    lib.add_argument("--sample", action="store_true", help="every corner of the CI sample")
+    lib.add_argument("--leakage-only", action="store_true", help="leakage groups only, no timing")
+
+    corners_run = commands.add_parser("leakage", help="leakage of every state at all sixteen kit corners")
+
+    verify = commands.add_parser("verify", help="the project's own checks of a written library")
+    verify.add_argument("check", choices=VERIFY_CHECKS)
+    verify.add_argument("--corner", action="append", dest="corners",
+                        help="corner to check; repeat for more (default: every written corner)")
+
+    for command in (lib, corners_run, verify):
+        command.add_argument("--cell", action="append", dest="cells",
+                             help="full kit cell name; repeat for more (default: the five combinational cells)")
+        command.add_argument("--jobs", type=int, default=None, help="parallel tool runs (default: core count)")
+        command.add_argument("--build", default="build", help="build folder (default: build)")
+
+    pending_check = commands.add_parser("listed", help="fail when a measured miss has no row in the list of open items")
+    pending_check.add_argument("--summary", action="append", required=True, help="summary JSON; repeat for more")
+    pending_check.add_argument("--pending", default="signoff/pending", help="list of open items")
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arc_ledger")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    lib = commands.add_parser("lib", help="characterise cells at a corner and write Liberty")
-    lib.add_argument("--corner", default="tt_025C_1v80")
-    lib.add_argument("--cell", action="append", dest="cells", help="full kit cell name; repeat for more")
-    lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: core count)")
-    lib.add_argument("--build", default="build")
-
-    listed = commands.add_parser("listed", help="fail when a measured miss has no row in the list of open items")
-    listed.add_argument("--summary", required=True)
-    listed.add_argument("--pending", default="signoff/pending")
-
-    arguments = parser.parse_args(argv)
+    arguments = parser().parse_args(argv)
     if arguments.command == "listed":
-        try:
-            missing = pending.unlisted(arguments.summary, arguments.pending)
-        except pending.PendingError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        for miss in missing:
-            print(f"unlisted miss {miss['key']}: {miss['reason']}", file=sys.stderr)
-        print(f"{len(missing)} measured misses without a row in {arguments.pending}")
-        return 1 if missing else 0
-    if arguments.command == "lib":
-        cells = arguments.cells or list(flow.DEFAULT_CELLS)
-        words = ["python3", "-m", "arc_ledger", *(argv if argv is not None else sys.argv[1:])]
-        try:
-            path, summary = flow.characterise(cells, arguments.corner, arguments.build, arguments.jobs,
-                                              " ".join(shlex.quote(word) for word in words))
-        except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        print(f"wrote {path}")
-        print(f"cells {len(summary['cells_written'])}, states {summary['states']}, leakage groups "
-              f"{summary['leakage_groups']}, arcs {summary['arcs_written']}, ngspice runs {summary['ngspice_runs']}, "
-              f"transients {summary['transients']}, {summary['wall_seconds']} s on {summary['jobs']} jobs")
-        for miss in summary["misses"]:
-            print(f"miss {miss['key']}: {miss['reason']}")
-        return 0
-    return 2
+        return listed(arguments)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        print(f"error: --jobs must be 1 or more, got {arguments.jobs}", file=sys.stderr)
+        return 2
+    if arguments.command == "verify":
+        return run_check(arguments)
+    cells = arguments.cells or list(flow.DEFAULT_CELLS)
+    try:
+        if arguments.command == "lib":
+            return characterise(arguments, cells)
+        return leakage_corners(arguments, cells)
+    except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

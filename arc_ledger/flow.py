@@ -21,13 +21,18 @@ DEFAULT_CELLS = (
     "sky130_fd_sc_hd__lpflow_inputiso1p_1",
     "sky130_fd_sc_hd__lpflow_inputiso0n_1",
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
-)
-SCOPE_CELLS = DEFAULT_CELLS + (
     "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+)
+SCOPE_CELLS = DEFAULT_CELLS + (
     "sky130_fd_sc_hd__lpflow_inputisolatch_1",
 )
 LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{corner}"
+
+
+def library_path(build, corner_name):
+    name = LIBRARY_NAME.format(corner=corner_name)
+    return Path(build) / "lib" / corner_name / f"{name}.lib"
 
 
 @dataclass
@@ -134,11 +139,12 @@ def cell_liberty(result, header):
                for rail, kind in sorted(view.supplies.items())]
     isolation = cell_logic.isolation or {}
     pins = []
+    timed = bool(result.arcs)
     for pin in view.inputs:
-        rise, fall = result.capacitance[pin]
+        rise, fall = result.capacitance[pin] if timed else (None, None)
         pins.append(Pin(pin, "input", view.related_power[pin], view.related_ground[pin],
-                        capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall,
-                        max_transition=header.default_max_transition_seconds,
+                        capacitance=(rise + fall) / 2 if timed else None, rise_capacitance=rise, fall_capacitance=fall,
+                        max_transition=header.default_max_transition_seconds if timed else None,
                         isolation_cell_enable_pin=pin == isolation.get("enable"),
                         isolation_cell_data_pin=pin in isolation.get("data", [])))
     for pin in view.outputs:
@@ -153,7 +159,8 @@ def cell_liberty(result, header):
                                       rise_transition=tables["rise_transition"], fall_transition=tables["fall_transition"]))
         pins.append(Pin(pin, "output", view.related_power[pin], view.related_ground[pin],
                         function=cell_logic.functions[pin], power_down_function=view.power_down_function(pin),
-                        max_capacitance=result.max_load[pin], max_transition=header.default_max_transition_seconds,
+                        max_capacitance=result.max_load[pin] if timed else None,
+                        max_transition=header.default_max_transition_seconds if timed else None,
                         timing=groups))
     return CellLiberty(result.name, lef.cell_area(lef.kit_lef(kit.library_of(result.name)), result.name),
                        pg_pins, pins, result.leakage.groups(view), result.leakage.cell_leakage_power(view),
@@ -164,11 +171,8 @@ def cell_liberty(result, header):
 # Whole run
 # ----------------------------------------------------------------------------
 
-def characterise(cells, corner_name, build, jobs=None, command=""):
-    started = time.time()
-    corner = corner_table.corner(corner_name)
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
-    build = Path(build)
+def kit_library(cells):
+    """The one kit library that every cell belongs to; each cell must be in its SPICE netlist."""
     if not cells:
         raise ValueError("no cell to characterise")
     libraries = {kit.library_of(name) for name in cells}
@@ -177,6 +181,25 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
     library = libraries.pop()
     for name in cells:
         kit.subckt_text(library, name)
+    return library
+
+
+def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=False):
+    """Characterise cells at one corner and write its Liberty; a left-out corner gets none.
+
+    With leakage_only, no timing runs and the cells are written with their pins,
+    functions and leakage groups alone.
+    """
+    started = time.time()
+    corner = corner_table.corner(corner_name)
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    build = Path(build)
+    library = kit_library(cells)
+    path = library_path(build, corner.name)
+    if corner.left_out is not None:
+        if path.exists():
+            path.unlink()
+        return None, write_left_out(corner, build)
     header = liberty.read_header(kit.liberty_path(library, corner.name))
     results = {name: CellResult(name) for name in cells}
 
@@ -200,7 +223,7 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
     views = {result.name: result.view for result in analysed}
     leakage.write_report(figures, views, build / "report" / f"leakage_{corner.name}.csv")
 
-    timed = [result for result in analysed if not result.left_out]
+    timed = [result for result in analysed if not result.left_out and not leakage_only]
     progress = Progress(len(timed), f"timing {corner.name}")
     per_cell = max(1, jobs // max(1, len(timed)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -217,18 +240,36 @@ def characterise(cells, corner_name, build, jobs=None, command=""):
     progress.close()
 
     for result in results.values():
-        if not result.left_out and not result.arcs:
+        if not result.left_out and not result.arcs and not leakage_only:
             result.left_out = "no arc passed"
     written = [cell_liberty(result, header) for result in results.values() if not result.left_out]
+    what = "leakage only, no timing" if leakage_only else "kit netlists and ngspice"
     text = liberty.write_library(header, written, LIBRARY_NAME.format(corner=corner.name),
-                                 f"Generated by arc-ledger from kit netlists and ngspice; do not edit. Command: {command}")
-    path = build / "lib" / corner.name / f"{LIBRARY_NAME.format(corner=corner.name)}.lib"
+                                 f"Generated by arc-ledger from {what}; do not edit. Command: {command}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
     decks = len(list(runs_folder.rglob("*.sp")))
     summary = write_summary(results, corner, build, time.time() - started, jobs, path, decks)
     return path, summary
+
+
+def write_left_out(corner, build):
+    """Summary of a corner that the table leaves out: no cell, one miss."""
+    reason = (f"corner left out: sign-off's kit median was {corner.left_out.median_pct:.1f}% "
+              f"({corner.left_out.run}); no Liberty is written")
+    summary = {"corner": corner.name, "library": None, "cells_written": [], "states": 0, "leakage_groups": 0,
+               "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "wall_seconds": 0.0, "jobs": 0,
+               "centre_error_to_limit": {}, "grid_points": {},
+               "misses": [{"key": f"arc_ledger:liberty:{corner.name}/present", "reason": reason}]}
+    return save_summary(summary, build, f"summary_{corner.name}.json")
+
+
+def save_summary(summary, build, name):
+    report = Path(build) / "report" / name
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps(summary, indent=2) + "\n")
+    return summary
 
 
 def write_summary(results, corner, build, seconds, jobs, path, decks):
@@ -255,7 +296,48 @@ def write_summary(results, corner, build, seconds, jobs, path, decks):
                         for name, result in results.items() for arc in result.arcs},
         "misses": misses,
     }
-    report = build / "report" / f"summary_{corner.name}.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps(summary, indent=2) + "\n")
-    return summary
+    return save_summary(summary, build, f"summary_{corner.name}.json")
+
+
+# ----------------------------------------------------------------------------
+# Leakage at every kit corner
+# ----------------------------------------------------------------------------
+
+def leakage_corners(cells, build, jobs=None):
+    """Leakage of every state at all sixteen corners, one ngspice run a process section."""
+    started = time.time()
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    build = Path(build)
+    library = kit_library(cells)
+    header = liberty.read_header(kit.liberty_path(library, corner_table.sample()[0].name))
+    analysed = [analyse(name, header) for name in cells]
+    views = {view.name: view for view, _ in analysed}
+
+    folder = build / "runs" / "leakage_corners"
+    if folder.exists():
+        shutil.rmtree(folder)
+    figures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(corner_table.SECTIONS))) as pool:
+        runs = [pool.submit(leakage.characterise, section, corner_table.of_section(section),
+                            [cell_logic for _, cell_logic in analysed], folder / section)
+                for section in corner_table.SECTIONS]
+        for run in runs:
+            figures.update(run.result())
+    leakage.write_report(figures, views, build / "report" / "leakage_corners.csv")
+
+    misses, corners_seen = [], {}
+    for (corner_name, cell), result in sorted(figures.items()):
+        corners_seen.setdefault(corner_name, [0, 0])
+        corners_seen[corner_name][0] += len(result.states)
+        corners_seen[corner_name][1] += len(result.lost)
+        for state in result.lost:
+            misses.append({"key": f"leakage:{corner_name}:{cell}",
+                           "reason": f"state {state.when} lost: {state.lost}"})
+    summary = {
+        "corners": {name: {"states": states, "lost": lost} for name, (states, lost) in corners_seen.items()},
+        "cells": list(cells),
+        "ngspice_runs": len(corner_table.SECTIONS),
+        "wall_seconds": round(time.time() - started, 1),
+        "misses": misses,
+    }
+    return save_summary(summary, build, "summary_leakage.json")

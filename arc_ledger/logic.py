@@ -71,6 +71,23 @@ def product_term(assignment):
     return "&".join(pin if value else f"!{pin}" for pin, value in assignment.items())
 
 
+def assignment(term, pins):
+    """{pin: 0 or 1} of a full product term such as "!A&SLEEP"; each pin exactly once."""
+    values = {}
+    for literal in term.split("&") if term.strip() else []:
+        literal = literal.strip()
+        name = literal[1:].strip() if literal.startswith("!") else literal
+        if name not in pins:
+            raise LogicError(f"when {term!r}: {name!r} is no pin of {sorted(pins)}")
+        if name in values:
+            raise LogicError(f"when {term!r}: {name} is named twice")
+        values[name] = 0 if literal.startswith("!") else 1
+    missing = [pin for pin in pins if pin not in values]
+    if missing:
+        raise LogicError(f"when {term!r}: no value for {', '.join(missing)}")
+    return values
+
+
 def liberty_expression(expression):
     if expression is sympy.true:
         return "1"

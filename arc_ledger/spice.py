@@ -57,12 +57,28 @@ def run(deck, folder, stem="deck", measures_may_fail=False):
     deck_path, log_path = folder / f"{stem}.sp", folder / f"{stem}.log"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # The streams are kept apart because ngspice's model-check warnings on
+    # stderr can land in the middle of a printed figure line on stdout.
     result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     log_path.write_text(result.stdout)
+    error_path = folder / f"{stem}.err.log"
+    error_path.write_text(result.stderr)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path} and {error_path}")
+    check(result.stderr, error_path, measures_may_fail)
     return parse(result.stdout, log_path, measures_may_fail)
+
+
+def check(text, source, measures_may_fail=False):
+    """Fail on the first ngspice error line of a stream that carries no figures."""
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if measures_may_fail and MEASURE.search(stripped):
+            continue
+        if ERRORS.search(stripped):
+            raise SpiceError(f"{source}:{number}: ngspice reports: {stripped}")
 
 
 def parse(text, source="ngspice output", measures_may_fail=False):

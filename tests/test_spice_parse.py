@@ -4,7 +4,7 @@
 
 import pytest
 
-from arc_ledger.spice import SpiceError, need, parse
+from arc_ledger.spice import SpiceError, check, need, parse, run
 
 SOURCE = "deck.log"
 
@@ -92,3 +92,33 @@ def test_failed_measure():
 def test_need_missing_block():
     with pytest.raises(SpiceError, match="deck.log: ngspice gave no figure tok in block two"):
         need(parse(FAILED_MEASURE, SOURCE, measures_may_fail=True), "two", "tok", SOURCE)
+
+
+# ----------------------------------------------------------------------------
+# Error stream
+# ----------------------------------------------------------------------------
+
+STDERR = """\
+Warning: Eta0 = -0.0261666 is negative.
+Error: measure limited to tran, dc, sp, or ac analysis
+"""
+
+
+def test_error_stream_fails():
+    with pytest.raises(SpiceError, match=r"deck.err.log:2: ngspice reports: Error: measure limited"):
+        check(STDERR, "deck.err.log")
+
+
+def test_error_stream_of_warnings_passes():
+    check(STDERR.splitlines()[0] + "\n", "deck.err.log")
+    check("Warning from checkvalid: vector d_p0 is not available or has zero length.\n", "deck.err.log",
+          measures_may_fail=True)
+
+
+def test_run_keeps_streams_apart(tmp_path):
+    deck = "\n".join(["* split figure", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+                      "echo @figures one", "print i(v1)", "echo @end", "quit", ".endc", ".end", ""])
+    blocks = run(deck, tmp_path, "split")
+    assert blocks == {"one": {"i(v1)": pytest.approx(-1e-3)}}
+    assert (tmp_path / "split.err.log").read_text() == ""
+    assert "@figures one" in (tmp_path / "split.log").read_text()

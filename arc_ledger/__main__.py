@@ -47,7 +47,7 @@ def characterise(arguments, cells):
 
 
 def leakage_corners(arguments, cells):
-    summary = flow.leakage_corners(cells, arguments.build, arguments.jobs)
+    summary, _ = flow.leakage_corners(cells, arguments.build, arguments.jobs)
     for name, counts in summary["corners"].items():
         print(f"{name}: {counts['states']} states, {counts['lost']} lost")
     print(f"leakage at {len(summary['corners'])} corners in {summary['ngspice_runs']} ngspice runs, "

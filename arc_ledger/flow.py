@@ -304,7 +304,7 @@ def write_summary(results, corner, build, seconds, jobs, path, decks):
 # ----------------------------------------------------------------------------
 
 def leakage_corners(cells, build, jobs=None):
-    """Leakage of every state at all sixteen corners, one ngspice run a process section."""
+    """(summary, {(corner, cell): CellLeakage}) at all sixteen corners, one ngspice run a process section."""
     started = time.time()
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     build = Path(build)
@@ -340,4 +340,4 @@ def leakage_corners(cells, build, jobs=None):
         "wall_seconds": round(time.time() - started, 1),
         "misses": misses,
     }
-    return save_summary(summary, build, "summary_leakage.json")
+    return save_summary(summary, build, "summary_leakage.json"), figures

@@ -99,24 +99,38 @@ def test_bad_words_refused_before_a_run(words, message, tmp_path, capsys):
 @pytest.fixture(scope="module")
 def sixteen(tmp_path_factory):
     build = tmp_path_factory.mktemp("corners")
-    summary = flow.leakage_corners([INVERTER], build, jobs=3)
+    summary, figures = flow.leakage_corners(list(flow.DEFAULT_CELLS), build, jobs=3)
     with open(build / "report" / "leakage_corners.csv") as handle:
-        return summary, list(csv.DictReader(handle))
+        return summary, figures, list(csv.DictReader(handle))
 
 
-def test_every_corner_in_three_runs(sixteen):
-    summary, rows = sixteen
+def test_every_state_held_at_every_corner(sixteen):
+    summary, figures, rows = sixteen
     assert summary["ngspice_runs"] == 3
     assert set(summary["corners"]) == set(corners.CORNERS)
     assert {row["corner"] for row in rows} == set(corners.CORNERS)
-    assert all(counts == {"states": 2, "lost": 0} for counts in summary["corners"].values())
+    assert all(counts == {"states": 16, "lost": 0} for counts in summary["corners"].values())
     assert summary["misses"] == []
+    assert len(figures) == 16 * len(flow.DEFAULT_CELLS)
+
+
+def test_sources_balance_in_every_state(sixteen):
+    """Every source, inputs included, sums to under 1 fA plus 0.1% of the largest."""
+    _, figures, _ = sixteen
+    worst = 0.0
+    for result in figures.values():
+        for state in result.states:
+            largest = max(abs(value) for value in state.currents.values())
+            residual = abs(sum(state.currents.values()))
+            assert residual < 1e-15 + 1e-3 * largest, (result.corner, result.cell, state.when, state.currents)
+            worst = max(worst, residual / (1e-15 + 1e-3 * largest))
+    assert worst > 0
 
 
 def test_corners_order_by_temperature_and_supply(sixteen):
-    _, rows = sixteen
+    _, _, rows = sixteen
     kapwr = {row["corner"]: float(row["current_A"]) for row in rows
-             if row["when"] == "A" and row["pg_pin"] == "KAPWR"}
+             if row["cell"] == INVERTER and row["when"] == "A" and row["pg_pin"] == "KAPWR"}
 
     # Subthreshold leakage rises with temperature and with supply (DIBL)
     assert kapwr["tt_100C_1v80"] > 5 * kapwr["tt_025C_1v80"]

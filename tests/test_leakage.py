@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, flow, kit, leakage, logic, netlist, spice, stages, switch
+from arc_ledger import corners, flow, kit, leakage, liberty, logic, netlist, spice, stages, switch
 from arc_ledger.switch import Level
 
 CASES     = Path(__file__).parent / "cases" / "leakage"
@@ -335,3 +335,19 @@ def test_hand_check_nfets_off(measured, single_device):
     near(state.currents["KAPWR"], 2 * drain, "KAPWR, state !A, 2 nfet drains")
     assert abs(state.currents["VGND"] - 2 * bulk) > HAND_RTOL * abs(2 * bulk), \
         f"VGND {state.currents['VGND']:.4g} A sits on the bulk figure {2 * bulk:.4g} A"
+
+
+# ----------------------------------------------------------------------------
+# Leakage-only library
+# ----------------------------------------------------------------------------
+
+def test_leakage_only_library(tmp_path):
+    path, summary = flow.characterise([INVERTER], TYPICAL, tmp_path, jobs=1, command="test", leakage_only=True)
+    written = liberty.read_library(path)["cells"][INVERTER]
+    assert "leakage only, no timing" in path.read_text().splitlines()[0]
+    assert summary["arcs_written"] == 0 and summary["transients"] == 0
+    assert {(when, pin) for when, pin, _ in written["leakage"]} == {(when, pin) for when in ("A", "!A")
+                                                                    for pin in ("KAPWR", "VPB")}
+    assert written["pins"]["Y"]["function"] == "!A" and written["pins"]["Y"]["timing"] == []
+    assert written["pins"]["A"]["capacitance"] is None
+    assert list((tmp_path / "runs" / TYPICAL).iterdir()) == [tmp_path / "runs" / TYPICAL / "leakage"]

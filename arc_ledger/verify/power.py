@@ -1,0 +1,521 @@
+# ----------------------------------------------------------------------------
+# verify/power.py : OpenSTA leakage per state against the Liberty
+# ----------------------------------------------------------------------------
+
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import liberty, logic
+from . import VerifyError, library_path
+
+
+RELATIVE_BOUND = 0.001
+COUNTED_TYPE   = "primary_power"
+FALLBACK       = "cell_leakage_power"
+SCRIPT         = Path(__file__).resolve().parents[2] / "sta" / "leakage_power.tcl"
+STA_TIMEOUT    = 600
+REPORT_KEYS    = ("name", "internal", "switching", "leakage", "total")
+IDENTIFIER     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+@dataclass
+class State:
+    when:   str
+    vector: dict
+    groups: dict = field(default_factory=dict)
+
+    @property
+    def total(self):
+        return sum(self.groups.values())
+
+
+@dataclass
+class CellPower:
+    name:               str
+    instance:           str
+    inputs:             list
+    outputs:            list
+    pg_types:           dict
+    cell_leakage_power: float | None
+    states:             list
+
+    @property
+    def counted(self):
+        """True when OpenSTA sums the cell's own groups, False on its fallback."""
+        return any(self.pg_types[pin] == COUNTED_TYPE for state in self.states for pin in state.groups)
+
+    @property
+    def basis(self):
+        return COUNTED_TYPE if self.counted else FALLBACK
+
+
+# ----------------------------------------------------------------------------
+# States of the Liberty
+# ----------------------------------------------------------------------------
+
+def cell_power(name, cell, instance):
+    """Leakage states of a parsed Liberty cell, every input vector present."""
+    pg_types = {pin: entry["pg_type"] for pin, entry in cell["pg_pins"].items()}
+    inputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
+    outputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "output"]
+    inouts = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "inout"]
+    if inouts:
+        raise VerifyError(f"{name}: inout pin {', '.join(inouts)} has no case value in this check")
+    for word in [name] + inputs + outputs:
+        if not IDENTIFIER.fullmatch(word):
+            raise VerifyError(f"{name}: {word!r} is no plain Verilog name")
+
+    # groups by state
+    states = {}
+    for when, pg_pin, watts in cell["leakage"]:
+        if pg_pin not in pg_types:
+            raise VerifyError(f"{name}: leakage_power when {when!r} names {pg_pin}, which is no pg_pin of the cell")
+        try:
+            vector = logic.assignment(when, inputs)
+        except logic.LogicError as error:
+            raise VerifyError(f"{name}: {error}") from None
+        key = tuple(vector[pin] for pin in inputs)
+        state = states.setdefault(key, State(when, vector))
+        if pg_pin in state.groups:
+            raise VerifyError(f"{name}: two leakage_power groups for {pg_pin} in state {state.when or 'always'}")
+        state.groups[pg_pin] = watts
+
+    # every input vector
+    for key in itertools.product((0, 1), repeat=len(inputs)):
+        if key not in states:
+            term = logic.product_term(dict(zip(inputs, key))) or "always"
+            raise VerifyError(f"{name}: no leakage_power group for state {term}")
+
+    return CellPower(name, instance, inputs, outputs, pg_types, cell["cell_leakage_power"],
+                     [states[key] for key in sorted(states)])
+
+
+def expected(cell, state):
+    """OpenSTA's figure for a state: its primary_power groups, or the flat cell_leakage_power."""
+    if cell.counted:
+        return sum(watts for pin, watts in state.groups.items() if cell.pg_types[pin] == COUNTED_TYPE)
+    if cell.cell_leakage_power is None:
+        raise VerifyError(f"{cell.name}: no primary_power group and no cell_leakage_power, so OpenSTA has no figure")
+    return cell.cell_leakage_power
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def relative_error(figure, reference):
+    if reference == 0:
+        return 0.0 if figure == 0 else math.inf
+    return (figure - reference) / reference
+
+
+def within(figure, reference):
+    return abs(relative_error(figure, reference)) <= RELATIVE_BOUND
+
+
+def share(part, total):
+    return part / total if total else None
+
+
+def largest(records, measure):
+    """Record of the greatest measure, the first on a tie; None when no record has one."""
+    best, best_value = None, None
+    for record in records:
+        value = measure(record)
+        if value is not None and (best_value is None or value > best_value):
+            best, best_value = record, value
+    return best
+
+
+def state_record(cell, state, figure):
+    reference = expected(cell, state)
+    error = relative_error(figure, reference)
+    offset = figure - state.total
+    dropped = {pin: watts for pin, watts in state.groups.items() if cell.pg_types[pin] != COUNTED_TYPE}
+    return {
+        "when":      state.when,
+        "groups":    dict(sorted(state.groups.items())),
+        "total":     state.total,
+        "liberty":   reference,
+        "opensta":   figure,
+        "error":     error if math.isfinite(error) else None,
+        "pass":      within(figure, reference),
+        "dropped":   dict(sorted(dropped.items())),
+        "offset":    offset,
+        "share":     share(offset, state.total),
+    }
+
+
+def dropped_summary(cell, records):
+    """Largest part OpenSTA leaves out per pg_pin, in watts and as a share of the state total."""
+    summary = {}
+    pins = sorted({pin for record in records for pin in record["dropped"]})
+    for pin in pins:
+        holding = [record for record in records if pin in record["dropped"]]
+        by_watts = largest(holding, lambda record: record["dropped"][pin])
+        by_share = largest(holding, lambda record: share(record["dropped"][pin], record["total"]))
+        summary[pin] = {
+            "pg_type":     cell.pg_types[pin],
+            "watts":       by_watts["dropped"][pin],
+            "watts_state": by_watts["when"],
+            "share":       None if by_share is None else share(by_share["dropped"][pin], by_share["total"]),
+            "share_state": None if by_share is None else by_share["when"],
+        }
+    return summary
+
+
+def offset_summary(records):
+    """Largest distance of OpenSTA's figure from the state total, by size."""
+    by_watts = largest(records, lambda record: abs(record["offset"]))
+    by_share = largest(records, lambda record: None if record["share"] is None else abs(record["share"]))
+    return {
+        "watts":       by_watts["offset"],
+        "watts_state": by_watts["when"],
+        "share":       None if by_share is None else by_share["share"],
+        "share_state": None if by_share is None else by_share["when"],
+    }
+
+
+def assess(cell, figures):
+    """Per-state record and summary of one cell; figures holds OpenSTA's figure by state index."""
+    records = []
+    for index, state in enumerate(cell.states):
+        if index not in figures:
+            raise VerifyError(f"{cell.name}: OpenSTA gave no figure for state {state.when or 'always'}")
+        records.append(state_record(cell, state, figures[index]))
+
+    worst = largest(records, lambda record: math.inf if record["error"] is None else abs(record["error"]))
+    return {
+        "instance":           cell.instance,
+        "basis":              cell.basis,
+        "cell_leakage_power": cell.cell_leakage_power,
+        "pg_types":           dict(sorted(cell.pg_types.items())),
+        "worst_error":        worst["error"],
+        "worst_state":        worst["when"],
+        "pass":               all(record["pass"] for record in records),
+        "dropped":            dropped_summary(cell, records),
+        "offset":             offset_summary(records),
+        "states":             records,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+def watts(value):
+    return f"{value:.4e} W"
+
+
+def percent(value, signed=False):
+    if value is None:
+        return "n/a"
+    return f"{value * 100:+.2f}%" if signed else f"{value * 100:.2f}%"
+
+
+def error_text(value):
+    return "infinite" if value is None else f"{value * 100:+.3g}%"
+
+
+def offset_text(summary):
+    offset = summary["offset"]
+    return (f"{watts(offset['watts'])} ({offset['watts_state'] or 'always'}), "
+            f"{percent(offset['share'], signed=True)} of a state total ({offset['share_state'] or 'always'})")
+
+
+def dropped_text(summary):
+    parts = []
+    for pin, entry in summary["dropped"].items():
+        parts.append(f"{entry['pg_type']} {pin} up to {watts(entry['watts'])} ({entry['watts_state'] or 'always'}), "
+                     f"up to {percent(entry['share'])} of a state total ({entry['share_state'] or 'always'})")
+    return "; ".join(parts)
+
+
+def miss_reason(summary):
+    """Reason of a dropped-part miss, or None when OpenSTA leaves nothing out."""
+    if not any(entry["watts"] != 0 for entry in summary["dropped"].values()):
+        return None
+    if summary["basis"] == COUNTED_TYPE:
+        return f"OpenSTA counts primary_power only and leaves out {dropped_text(summary)}"
+    return (f"no primary_power group, so OpenSTA reports the flat cell_leakage_power "
+            f"{watts(summary['cell_leakage_power'])} in every state and leaves out {dropped_text(summary)}; "
+            f"the flat figure is off a state total by up to {offset_text(summary)}")
+
+
+def cell_line(corner, name, summary):
+    words = [corner, name, summary["basis"], f"{len(summary['states'])} states",
+             f"worst error {error_text(summary['worst_error'])} ({summary['worst_state'] or 'always'})"]
+    if summary["dropped"]:
+        words.append(f"dropped {dropped_text(summary)}")
+    if summary["basis"] == FALLBACK:
+        words.append(f"flat figure off a state total by up to {offset_text(summary)}")
+    words.append("PASS" if summary["pass"] else "FAIL")
+    return "  ".join(words)
+
+
+def mismatch_lines(corner, name, summary):
+    lines = []
+    for record in summary["states"]:
+        if not record["pass"]:
+            lines.append(f"miss {corner} {name} state {record['when'] or 'always'}: OpenSTA {watts(record['opensta'])}, "
+                         f"Liberty {watts(record['liberty'])} ({summary['basis']}), error {error_text(record['error'])}, "
+                         f"bound {RELATIVE_BOUND:.1%}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA inputs
+# ----------------------------------------------------------------------------
+
+def port(cell, pin):
+    return f"{cell.instance}_{pin}"
+
+
+def netlist_text(cells):
+    """Verilog top with one instance a cell, each pin on its own port."""
+    ports = [port(cell, pin) for cell in cells for pin in cell.inputs + cell.outputs]
+    lines = ["// one instance a cell for verify power", f"module top ({', '.join(ports)});"]
+    for cell in cells:
+        for pin in cell.inputs:
+            lines.append(f"  input  {port(cell, pin)};")
+        for pin in cell.outputs:
+            lines.append(f"  output {port(cell, pin)};")
+    for cell in cells:
+        connections = ", ".join(f".{pin}({port(cell, pin)})" for pin in cell.inputs + cell.outputs)
+        lines.append(f"  {cell.name} {cell.instance} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def rounds(cells):
+    """Instances of each round; round k holds the k-th state of every cell that has one."""
+    count = max((len(cell.states) for cell in cells), default=0)
+    return [[cell for cell in cells if index < len(cell.states)] for index in range(count)]
+
+
+def states_text(cells):
+    lines = []
+    for index, members in enumerate(rounds(cells)):
+        instances = " ".join(cell.instance for cell in members)
+        cases = " ".join(f"{port(cell, pin)} {value}"
+                         for cell in members for pin, value in cell.states[index].vector.items())
+        lines.append(f"{index} {{{instances}}} {{{cases}}}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA report
+# ----------------------------------------------------------------------------
+
+def report_entries(block, index, where):
+    text = "\n".join(block)
+    try:
+        entries = json.loads(text)
+    except ValueError as error:
+        raise VerifyError(f"{where}: round {index}: report cannot be read ({error}): {text[:200]!r}") from None
+    if not isinstance(entries, list):
+        raise VerifyError(f"{where}: round {index}: report is no list of instances")
+
+    figures = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or sorted(entry) != sorted(REPORT_KEYS):
+            raise VerifyError(f"{where}: round {index}: report entry {entry!r} does not hold exactly {', '.join(REPORT_KEYS)}")
+        name = entry["name"]
+        if not isinstance(name, str):
+            raise VerifyError(f"{where}: round {index}: instance name {name!r} is no string")
+        for key in REPORT_KEYS[1:]:
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise VerifyError(f"{where}: round {index}: {name} {key} {value!r} is no finite number")
+        if name in figures:
+            raise VerifyError(f"{where}: round {index}: {name} is reported twice")
+        figures[name] = float(entry["leakage"])
+    return figures
+
+
+def parse_report(text, expected_rounds, where="OpenSTA"):
+    """{(instance, round): leakage W} from the script's output; any other line stops the check."""
+    blocks, current, ended = [], None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        if ended is not None:
+            raise VerifyError(f"{where}: line {number} after the end: {line!r}")
+        if re.match(r"\s*(Warning|Error)\b", line):
+            raise VerifyError(f"{where}: {line.strip()}")
+        marker = re.fullmatch(r"(round|end) (\d+)", line)
+        if marker and marker.group(1) == "round":
+            current = (int(marker.group(2)), [])
+            blocks.append(current)
+        elif marker:
+            ended = int(marker.group(2))
+        elif current is None:
+            raise VerifyError(f"{where}: line {number} cannot be read: {line!r}")
+        else:
+            current[1].append(line)
+
+    if ended is None:
+        raise VerifyError(f"{where}: the report stops before its end line")
+    if ended != len(blocks) or [index for index, _ in blocks] != list(range(len(blocks))):
+        raise VerifyError(f"{where}: rounds {[index for index, _ in blocks]} do not match the end count {ended}")
+    if len(blocks) != len(expected_rounds):
+        raise VerifyError(f"{where}: {len(blocks)} rounds reported, {len(expected_rounds)} run")
+
+    figures = {}
+    for (index, block), instances in zip(blocks, expected_rounds):
+        found = report_entries(block, index, where)
+        missing = [name for name in instances if name not in found]
+        if missing:
+            raise VerifyError(f"{where}: round {index}: no report line for {', '.join(missing)}")
+        extra = sorted(set(found) - set(instances))
+        if extra:
+            raise VerifyError(f"{where}: round {index}: unexpected report line for {', '.join(extra)}")
+        for name in instances:
+            figures[(name, index)] = found[name]
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def sta_tool():
+    tool = shutil.which("sta")
+    if tool is None:
+        raise VerifyError("no sta (OpenSTA) on PATH")
+    if not SCRIPT.is_file():
+        raise VerifyError(f"{SCRIPT}: no OpenSTA script")
+    return tool
+
+
+def run_sta(tool, folder, library, netlist, states):
+    environment = dict(os.environ,
+                       ARC_LEDGER_LIBERTY=str(Path(library).resolve()),
+                       ARC_LEDGER_NETLIST=str(Path(netlist).resolve()),
+                       ARC_LEDGER_STATES=str(Path(states).resolve()))
+    command = [tool, "-no_init", "-no_splash", "-exit", str(SCRIPT)]
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise VerifyError(f"OpenSTA ran past {STA_TIMEOUT} s in {folder}") from None
+    (Path(folder) / "sta.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = " | ".join(result.stdout.strip().splitlines()[-3:] + result.stderr.strip().splitlines()[-3:])
+        raise VerifyError(f"OpenSTA exited with {result.returncode} in {folder}: {tail}")
+    if result.stderr.strip():
+        raise VerifyError(f"OpenSTA wrote to stderr in {folder}: {result.stderr.strip().splitlines()[0]}")
+    return result.stdout
+
+
+def chosen_cells(library, names, where):
+    if names is None:
+        return sorted(library["cells"])
+    unknown = [name for name in names if name not in library["cells"]]
+    if unknown:
+        raise VerifyError(f"{where}: no cell {', '.join(unknown)}")
+    return list(dict.fromkeys(names))
+
+
+def check_corner(tool, names, corner, build):
+    """Run OpenSTA over every chosen cell at a corner and write its report."""
+    (Path(build) / "report" / f"verify_power_{corner.name}.json").unlink(missing_ok=True)
+    path = library_path(build, corner.name)
+    if not path.is_file():
+        raise VerifyError(f"{path}: no Liberty for {corner.name}; run lib at that corner first")
+    library = liberty.read_library(path)
+    chosen = chosen_cells(library, names, path)
+    if not chosen:
+        raise VerifyError(f"{path}: no cell to check")
+    cells = [cell_power(name, library["cells"][name], f"cell{index}") for index, name in enumerate(chosen)]
+
+    # inputs
+    folder = Path(build) / "runs" / "verify_power" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "top.v"
+    states = folder / "states.txt"
+    netlist.write_text(netlist_text(cells))
+    states.write_text(states_text(cells))
+    expected_rounds = [[cell.instance for cell in members] for members in rounds(cells)]
+
+    # OpenSTA
+    started = time.time()
+    print(f"verify power: {corner.name}: OpenSTA on {len(cells)} cells in {len(expected_rounds)} rounds",
+          file=sys.stderr)
+    text = run_sta(tool, folder, path, netlist, states)
+    figures = parse_report(text, expected_rounds, f"OpenSTA at {corner.name}")
+    print(f"verify power: {corner.name}: done in {time.time() - started:.1f} s", file=sys.stderr)
+
+    summaries = {}
+    for cell in cells:
+        summaries[cell.name] = assess(cell, {index: figures[(cell.instance, index)]
+                                             for index in range(len(cell.states))
+                                             if (cell.instance, index) in figures})
+    return write_report(build, corner, path, summaries)
+
+
+def write_report(build, corner, path, summaries):
+    misses, failures = [], []
+    for name, summary in summaries.items():
+        reason = miss_reason(summary)
+        if reason:
+            misses.append({"key": f"power:dropped:{name}/{corner.name}", "reason": reason})
+        failures += [{"cell": name, "when": record["when"], "opensta": record["opensta"],
+                      "liberty": record["liberty"], "error": record["error"]}
+                     for record in summary["states"] if not record["pass"]]
+    report = {
+        "check":          "power",
+        "corner":         corner.name,
+        "temperature":    corner.temperature,
+        "vdd":            corner.vdd,
+        "liberty":        str(path),
+        "relative_bound": RELATIVE_BOUND,
+        "status":         "FAIL" if failures else "PASS",
+        "cells":          summaries,
+        "failures":       failures,
+        "misses":         misses,
+    }
+    folder = Path(build) / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"verify_power_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
+    return report
+
+
+def main(cells, corners, build, jobs):
+    tool = sta_tool()
+    if not corners:
+        raise VerifyError("no corner to check")
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    build = Path(build)
+
+    with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
+        futures = [pool.submit(check_corner, tool, cells, corner, build) for corner in corners]
+        reports = [future.result() for future in futures]
+
+    # lines a cell and corner
+    failed, states, worst = False, 0, None
+    for report in reports:
+        for name, summary in report["cells"].items():
+            for line in mismatch_lines(report["corner"], name, summary):
+                print(line)
+            print(cell_line(report["corner"], name, summary))
+            failed |= not summary["pass"]
+            states += len(summary["states"])
+            size = math.inf if summary["worst_error"] is None else abs(summary["worst_error"])
+            if worst is None or size > worst[0]:
+                worst = (size, summary["worst_error"], name, report["corner"], summary["worst_state"])
+
+    drops = sum(len(report["misses"]) for report in reports)
+    cell_count = len({name for report in reports for name in report["cells"]})
+    print(f"verify power: {cell_count} cells at {len(reports)} corners, {states} states, worst error "
+          f"{error_text(worst[1])} ({worst[2]} {worst[3]} {worst[4] or 'always'}), {drops} dropped parts "
+          f"written to {build / 'report'}: {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0

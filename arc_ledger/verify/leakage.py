@@ -1,0 +1,578 @@
+# ----------------------------------------------------------------------------
+# verify/leakage.py : written leakage groups against fresh ngspice runs
+# ----------------------------------------------------------------------------
+
+import collections
+import concurrent.futures
+import functools
+import itertools
+import json
+import os
+import re
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit, logic, netlist, spice, stages
+from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
+from ..liberty import read_library
+from . import VerifyError, library_path
+
+
+RELATIVE_LIMIT = 0.05
+ABSOLUTE_LIMIT = 0.5e-12
+VOLTS_MATCH    = 1e-6
+POWER_TYPES    = ("primary_power", "backup_power", "nwell")
+GROUND_TYPES   = ("primary_ground", "pwell")
+DECK           = "verify_leakage.sp"
+STEM           = "verify_leakage"
+LABEL          = "verify leakage"
+
+
+# ----------------------------------------------------------------------------
+# Comparison rule
+# ----------------------------------------------------------------------------
+
+def limit(fresh):
+    """Allowed distance of a written current from the fresh one, in A."""
+    return max(RELATIVE_LIMIT * abs(fresh), ABSOLUTE_LIMIT)
+
+
+def share(written, fresh):
+    """Distance between the two currents as a share of the limit; above 1 fails."""
+    return abs(written - fresh) / limit(fresh)
+
+
+def agrees(written, fresh):
+    return abs(written - fresh) <= limit(fresh)
+
+
+@dataclass
+class Comparison:
+    cell:    str
+    corner:  str
+    when:    str
+    pg_pin:  str
+    liberty: float
+    fresh:   float
+
+    @property
+    def share(self):
+        return share(self.liberty, self.fresh)
+
+    @property
+    def passed(self):
+        return agrees(self.liberty, self.fresh)
+
+    @property
+    def place(self):
+        return f"{self.cell} {self.corner} {self.when or 'always'} {self.pg_pin}"
+
+    def text(self):
+        return (f"liberty {self.liberty:.6g} A, fresh {self.fresh:.6g} A, error {abs(self.liberty - self.fresh):.4g} A "
+                f"against a limit of {limit(self.fresh):.4g} A ({self.share:.3g} of limit)")
+
+    def record(self):
+        return {"cell": self.cell, "corner": self.corner, "when": self.when, "pg_pin": self.pg_pin,
+                "liberty_A": self.liberty, "fresh_A": self.fresh, "limit_A": limit(self.fresh),
+                "share_of_limit": self.share, "passed": self.passed}
+
+
+def worst(comparisons):
+    """The comparison furthest into its limit; a tie goes to the first place in name order."""
+    if not comparisons:
+        return None
+    return min(comparisons, key=lambda entry: (-entry.share, entry.place))
+
+
+def worst_text(comparison, brief=False):
+    if comparison is None:
+        return "worst none"
+    place = f"{comparison.when or 'always'} {comparison.pg_pin}" if brief else comparison.place
+    return f"worst {comparison.share:.3g} of limit ({place})"
+
+
+@dataclass
+class Failure:
+    cell:   str
+    corner: str
+    when:   str
+    pg_pin: str | None
+    reason: str
+
+    def line(self):
+        return f"FAIL {self.cell} {self.corner} {self.when or 'always'} {self.pg_pin or '-'}: {self.reason}"
+
+
+# ----------------------------------------------------------------------------
+# Liberty functions
+# ----------------------------------------------------------------------------
+
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01](?!\w))|(?P<operator>[!'&*|+^()]))")
+
+
+class FunctionParser:
+    """Liberty function text: ! and ' invert, then ^, then & * or a space, then | +."""
+
+    def __init__(self, text, pins, where):
+        self.text, self.pins, self.where = text, set(pins), where
+        self.tokens, self.position = [], 0
+        position, stripped = 0, text.rstrip()
+        while position < len(stripped):
+            match = TOKEN.match(stripped, position)
+            if not match:
+                self.fail(f"cannot read {stripped[position:]!r}")
+            self.tokens.append((match.lastgroup, match.group(match.lastgroup)))
+            position = match.end()
+
+    def fail(self, message):
+        raise VerifyError(f"{self.where}: function {self.text!r}: {message}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            self.fail("empty")
+        tree = self.either()
+        if self.position != len(self.tokens):
+            self.fail(f"unexpected {self.peek()[1]!r}")
+        return tree
+
+    def either(self):
+        tree = self.both()
+        while self.peek()[1] in ("|", "+"):
+            self.take()
+            tree = ("or", tree, self.both())
+        return tree
+
+    def both(self):
+        tree = self.exclusive()
+        while True:
+            kind, value = self.peek()
+            if value in ("&", "*"):
+                self.take()
+            elif kind not in ("name", "constant") and value not in ("!", "("):
+                return tree
+            tree = ("and", tree, self.exclusive())
+
+    def exclusive(self):
+        tree = self.inverted()
+        while self.peek()[1] == "^":
+            self.take()
+            tree = ("xor", tree, self.inverted())
+        return tree
+
+    def inverted(self):
+        if self.peek()[1] == "!":
+            self.take()
+            return ("not", self.inverted())
+        tree = self.operand()
+        while self.peek()[1] == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def operand(self):
+        kind, value = self.take()
+        if kind == "name":
+            if value not in self.pins:
+                self.fail(f"{value} is no input pin of the cell")
+            return ("pin", value)
+        if kind == "constant":
+            return ("constant", int(value))
+        if value == "(":
+            tree = self.either()
+            if self.take()[1] != ")":
+                self.fail("a parenthesis is not closed")
+            return tree
+        self.fail("ends early" if value is None else f"operand expected at {value!r}")
+
+
+def parse_function(text, pins, where="function"):
+    return FunctionParser(text, pins, where).parse()
+
+
+def evaluate(tree, vector):
+    """0 or 1 of a parsed function for {pin: 0 or 1}."""
+    kind = tree[0]
+    if kind == "pin":
+        return vector[tree[1]]
+    if kind == "constant":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], vector)
+    first, second = evaluate(tree[1], vector), evaluate(tree[2], vector)
+    return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+# ----------------------------------------------------------------------------
+# Held-state rule
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Fresh:
+    """Currents drawn from every source (A) and output voltages (V) at both gmin values."""
+    currents:      dict
+    currents_fine: dict
+    volts:         dict
+    volts_fine:    dict
+
+
+def output_held(volts, rail, vdd):
+    return abs(volts - rail) <= STRONG_SHARE * vdd
+
+
+def lost_reasons(fresh, targets, channel_pins, vdd):
+    """Why a fresh operating point is not the state the Liberty names; targets is {output: rail volts}."""
+    reasons = []
+    for gmin, volts in ((GMIN_COARSE, fresh.volts), (GMIN_FINE, fresh.volts_fine)):
+        for output, rail in targets.items():
+            if not output_held(volts[output], rail, vdd):
+                reasons.append(f"{output} is {volts[output]:.4g} V at gmin {gmin:g}, its function gives {rail:g} V")
+    for pin in channel_pins:
+        if gmin_moved(fresh.currents[pin], fresh.currents_fine[pin]):
+            reasons.append(f"{pin} moves from {fresh.currents[pin]:.4g} A to {fresh.currents_fine[pin]:.4g} A "
+                           f"between gmin {GMIN_COARSE:g} and {GMIN_FINE:g}")
+    for gmin, currents in ((GMIN_COARSE, fresh.currents), (GMIN_FINE, fresh.currents_fine)):
+        if not balanced(currents):
+            reasons.append(f"sources sum to {sum(currents.values()):.4g} A at gmin {gmin:g}")
+    return reasons
+
+
+# ----------------------------------------------------------------------------
+# Cell plan from the Liberty
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Group:
+    when:   str
+    vector: tuple
+    pg_pin: str
+    watts:  float
+
+
+@dataclass
+class CellPlan:
+    name:        str
+    corner:      object
+    inputs:      list
+    outputs:     list
+    ports:       list
+    functions:   dict
+    levels:      dict
+    targets:     dict
+    rails:       dict
+    types:       dict
+    unconnected: list
+    groups:      list
+
+    def vectors(self):
+        return list(itertools.product((0, 1), repeat=len(self.inputs)))
+
+    def assignment(self, vector):
+        return dict(zip(self.inputs, vector))
+
+    def when(self, vector):
+        return logic.product_term(self.assignment(vector))
+
+    def label(self, vector):
+        return "-".join(f"{pin}{value}" for pin, value in zip(self.inputs, vector)) or "always"
+
+    @property
+    def required(self):
+        return [pin for pin, kind in sorted(self.types.items()) if kind in POWER_TYPES and pin not in self.unconnected]
+
+    @property
+    def channel_pins(self):
+        return [pin for pin, kind in sorted(self.types.items()) if kind in CHANNEL_TYPES]
+
+    def output_rails(self, vector):
+        """{output: rail volts} that the Liberty functions give for one input vector."""
+        values = self.assignment(vector)
+        return {output: self.targets[output][evaluate(self.functions[output], values)] for output in self.outputs}
+
+
+def related_rails(cell, pin, rails, where):
+    power, ground = cell["pins"][pin]["related_power_pin"], cell["pins"][pin]["related_ground_pin"]
+    for rail in (power, ground):
+        if rail not in rails:
+            raise VerifyError(f"{where} pin {pin}: related pin {rail} is no pg_pin of the cell")
+    return rails[ground], rails[power]
+
+
+def plan_cell(name, cell, voltage_map, corner, view, where):
+    """Everything the runs and the comparison need from one parsed Liberty cell."""
+    label = f"{where}: cell {name}"
+    if cell["latch"] is not None:
+        raise VerifyError(f"{label}: holds a latch group, and no stored-state leakage deck is built")
+
+    # supplies
+    rails, types = {}, {}
+    for pin, data in sorted(cell["pg_pins"].items()):
+        kind, voltage_name = data["pg_type"], data["voltage_name"]
+        if kind in POWER_TYPES:
+            expected = corner.vdd
+        elif kind in GROUND_TYPES:
+            expected = 0.0
+        else:
+            raise VerifyError(f"{label} pg_pin {pin}: unknown pg_type {kind!r}")
+        if voltage_name not in voltage_map:
+            raise VerifyError(f"{label} pg_pin {pin}: voltage_name {voltage_name} is not in the voltage_map")
+        volts = voltage_map[voltage_name]
+        if abs(volts - expected) > VOLTS_MATCH:
+            raise VerifyError(f"{label} pg_pin {pin}: {voltage_name} is {volts:g} V in the voltage_map, "
+                              f"{kind} is {expected:g} V at {corner.name}")
+        rails[pin], types[pin] = volts, kind
+
+    # signal pins against the kit netlist
+    directions = {pin: data["direction"] for pin, data in cell["pins"].items()}
+    inputs = [pin for pin, direction in directions.items() if direction == "input"]
+    outputs = [pin for pin, direction in directions.items() if direction == "output"]
+    others = sorted(set(directions) - set(inputs) - set(outputs))
+    if others:
+        raise VerifyError(f"{label}: pins {', '.join(others)} are neither input nor output")
+    ports = list(view.graph.graph["ports"])
+    if set(ports) != set(rails) | set(directions):
+        raise VerifyError(f"{label}: kit ports {sorted(ports)} differ from the Liberty's pins "
+                          f"{sorted(set(rails) | set(directions))}")
+    if set(view.supplies) != set(rails) or set(view.inputs) != set(inputs) or set(view.outputs) != set(outputs):
+        raise VerifyError(f"{label}: the kit netlist has supplies {sorted(view.supplies)}, inputs {sorted(view.inputs)} "
+                          f"and outputs {sorted(view.outputs)}; the Liberty has {sorted(rails)}, {sorted(inputs)} "
+                          f"and {sorted(outputs)}")
+
+    levels = {pin: related_rails(cell, pin, rails, label) for pin in inputs}
+    targets = {pin: related_rails(cell, pin, rails, label) for pin in outputs}
+    functions = {}
+    for pin in outputs:
+        text = cell["pins"][pin]["function"]
+        if not text:
+            raise VerifyError(f"{label} pin {pin}: output has no function")
+        functions[pin] = parse_function(text, inputs, f"{label} pin {pin}")
+
+    # leakage groups
+    groups = []
+    for when, pg_pin, watts in cell["leakage"]:
+        try:
+            values = logic.assignment(when, inputs)
+        except logic.LogicError as error:
+            raise VerifyError(f"{label} leakage_power on {pg_pin}: {error}") from None
+        groups.append(Group(when, tuple(values[pin] for pin in inputs), pg_pin, watts))
+
+    return CellPlan(name, corner, inputs, outputs, ports, functions, levels, targets, rails, types,
+                    sorted(view.unconnected), groups)
+
+
+def group_failures(plan):
+    """Missing, doubled and misplaced groups: every state needs one group on every powered pg_pin."""
+    failures = []
+    corner = plan.corner.name
+    counts = collections.Counter((group.vector, group.pg_pin) for group in plan.groups)
+    for (vector, pin), count in sorted(counts.items()):
+        when = plan.when(vector)
+        if pin not in plan.types:
+            failures.append(Failure(plan.name, corner, when, pin, "group names no pg_pin of the cell"))
+        elif plan.types[pin] not in POWER_TYPES:
+            failures.append(Failure(plan.name, corner, when, pin, f"group on a pg_pin of pg_type {plan.types[pin]}"))
+        elif pin in plan.unconnected:
+            failures.append(Failure(plan.name, corner, when, pin, "group on a pg_pin that reaches no device"))
+        if count > 1:
+            failures.append(Failure(plan.name, corner, when, pin, f"{count} groups for one state"))
+
+    covered = {vector for vector, _ in counts}
+    for vector in plan.vectors():
+        when = plan.when(vector)
+        if vector not in covered:
+            failures.append(Failure(plan.name, corner, when, None, "state missing: no leakage_power group on any pg_pin"))
+            continue
+        for pin in plan.required:
+            if (vector, pin) not in counts:
+                failures.append(Failure(plan.name, corner, when, pin, "no leakage_power group"))
+    return failures
+
+
+def compare(plan, figures):
+    """Comparisons and failures of one cell at one corner; figures is {vector: Fresh}."""
+    comparisons, failures = [], []
+    corner = plan.corner.name
+    for vector in plan.vectors():
+        reasons = lost_reasons(figures[vector], plan.output_rails(vector), plan.channel_pins, plan.corner.vdd)
+        if reasons:
+            failures.append(Failure(plan.name, corner, plan.when(vector), None, "state lost: " + "; ".join(reasons)))
+
+    for group in plan.groups:
+        if plan.types.get(group.pg_pin) not in POWER_TYPES:
+            continue
+        fresh = figures[group.vector].currents[group.pg_pin]
+        comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / plan.rails[group.pg_pin], fresh)
+        comparisons.append(comparison)
+        if not comparison.passed:
+            failures.append(Failure(plan.name, corner, group.when, group.pg_pin, comparison.text()))
+    return comparisons, failures
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+def node(pin):
+    return pin.lower()
+
+
+def source(pin):
+    return f"v{node(pin)}"
+
+
+@functools.cache
+def kit_view(name, voltage_names):
+    return stages.build(netlist.kit_netlist(kit.library_of(name), name), list(voltage_names))
+
+
+def deck(plan, vector):
+    values = plan.assignment(vector)
+    sources = [f"{source(pin)} {node(pin)} 0 {volts:.10g}" for pin, volts in plan.rails.items()]
+    sources += [f"{source(pin)} {node(pin)} 0 {plan.levels[pin][values[pin]]:.10g}" for pin in plan.inputs]
+    prints = [f"print i({source(pin)})" for pin in [*plan.rails, *plan.inputs]]
+    prints += [f"print v({node(pin)})" for pin in plan.outputs]
+    return spice.template(
+        DECK,
+        cell=plan.name,
+        corner=plan.corner.name,
+        state=plan.when(vector) or "always",
+        temperature=f"{plan.corner.temperature:g}",
+        gmin_coarse=f"{GMIN_COARSE:g}",
+        gmin_fine=f"{GMIN_FINE:g}",
+        models=kit.model_lines(plan.corner.section),
+        cell_text=kit.subckt_text(kit.library_of(plan.name), plan.name),
+        instance=f"xcell {' '.join(node(port) for port in plan.ports)} {plan.name}",
+        sources="\n".join(sources),
+        prints="\n".join(prints),
+    )
+
+
+def read_fresh(blocks, plan, where):
+    figures = {}
+    for label in ("coarse", "fine"):
+        currents = {pin: -spice.need(blocks, label, f"i({source(pin)})", where) for pin in [*plan.rails, *plan.inputs]}
+        volts = {pin: spice.need(blocks, label, f"v({node(pin)})", where) for pin in plan.outputs}
+        figures[label] = (currents, volts)
+    return Fresh(figures["coarse"][0], figures["fine"][0], figures["coarse"][1], figures["fine"][1])
+
+
+def cell_folder(build, plan):
+    return Path(build) / "runs" / "verify_leakage" / plan.corner.name / plan.name
+
+
+def measure(plan, vector, build):
+    folder = cell_folder(build, plan) / plan.label(vector)
+    blocks = spice.run(deck(plan, vector), folder, STEM)
+    return read_fresh(blocks, plan, f"{folder}/{STEM}.log")
+
+
+def measure_all(plans, build, jobs):
+    """{(corner, cell): {vector: Fresh}}, one ngspice run a state, jobs runs at a time."""
+    for plan in plans:
+        shutil.rmtree(cell_folder(build, plan), ignore_errors=True)
+    runs = [(plan, vector) for plan in plans for vector in plan.vectors()]
+    figures = {(plan.corner.name, plan.name): {} for plan in plans}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(measure, plan, vector, build): (plan, vector) for plan, vector in runs}
+        try:
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                plan, vector = futures[future]
+                figures[(plan.corner.name, plan.name)][vector] = future.result()
+                print(f"[{LABEL} {done}/{len(runs)}] {plan.corner.name} {plan.name} {plan.when(vector) or 'always'}",
+                      file=sys.stderr, flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Whole check
+# ----------------------------------------------------------------------------
+
+def corner_plans(corner, build, cells):
+    path = library_path(build, corner.name)
+    library = read_library(path)
+    names = list(dict.fromkeys(cells)) if cells else sorted(library["cells"])
+    if not names:
+        raise VerifyError(f"{path}: the library holds no cell")
+    missing = [name for name in names if name not in library["cells"]]
+    if missing:
+        raise VerifyError(f"{path}: no cell {', '.join(missing)}")
+    voltage_names = tuple(sorted(library["voltage_map"]))
+    return path, [plan_cell(name, library["cells"][name], library["voltage_map"], corner,
+                            kit_view(name, voltage_names), str(path)) for name in names]
+
+
+def report_path(build, corner):
+    return Path(build) / "report" / f"verify_leakage_{corner.name}.json"
+
+
+def write_report(build, corner, path, comparisons, failures):
+    report = {
+        "check":       LABEL,
+        "corner":      corner.name,
+        "library":     str(path),
+        "temperature": corner.temperature,
+        "vdd":         corner.vdd,
+        "limits":      {"relative": RELATIVE_LIMIT, "absolute_A": ABSOLUTE_LIMIT},
+        "groups":      len(comparisons),
+        "worst":       worst(comparisons).record() if comparisons else None,
+        "verdict":     "FAIL" if failures else "PASS",
+        "comparisons": [comparison.record() for comparison in comparisons],
+        "failures":    [failure.line() for failure in failures],
+    }
+    target = report_path(build, corner)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(report, indent=2) + "\n")
+    return target
+
+
+def main(cells, corners, build, jobs):
+    corners = list(dict.fromkeys(corners))
+    if not corners:
+        raise VerifyError("no corner to check")
+    if jobs is not None and jobs < 1:
+        raise ValueError(f"jobs must be 1 or more, got {jobs}")
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+
+    # A report of an earlier run is removed first, so a check that stops
+    # on an error never leaves a verdict behind.
+    for corner in corners:
+        report_path(build, corner).unlink(missing_ok=True)
+
+    # every library read before the first run
+    planned = [(corner, *corner_plans(corner, build, cells)) for corner in corners]
+    figures = measure_all([plan for *_, plans in planned for plan in plans], build, jobs)
+
+    every_comparison, every_failure = [], []
+    for corner, path, plans in planned:
+        corner_comparisons, corner_failures = [], []
+        for plan in plans:
+            comparisons, failures = compare(plan, figures[(corner.name, plan.name)])
+            failures = group_failures(plan) + failures
+            for failure in failures:
+                print(failure.line())
+            verdict = "FAIL" if failures else "PASS"
+            print(f"{corner.name} {plan.name}: {len(comparisons)} groups, {worst_text(worst(comparisons), brief=True)}, {verdict}")
+            corner_comparisons += comparisons
+            corner_failures += failures
+        report = write_report(build, corner, path, corner_comparisons, corner_failures)
+        print(f"wrote {report}", file=sys.stderr)
+        every_comparison += corner_comparisons
+        every_failure += corner_failures
+
+    verdict = "FAIL" if every_failure else "PASS"
+    print(f"{LABEL}: {len(every_comparison)} groups at {len(corners)} corner{'s' if len(corners) > 1 else ''}, "
+          f"{worst_text(worst(every_comparison))}, {verdict}")
+    return 1 if every_failure else 0

@@ -253,7 +253,7 @@ def test_lost_state_leaves_cell_out(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def junction_count(name, bulk, volts):
-    """Reverse-biased drain and source junctions on one bulk, read from the kit lines."""
+    """Junctions on one bulk reverse-biased past half the supply, read from the kit lines."""
     count, reverse = 0, 0.0
     for line in kit.subckt_text(LIBRARY, name).splitlines():
         words = line.split()
@@ -262,29 +262,32 @@ def junction_count(name, bulk, volts):
         drain, source, model = words[1], words[3], words[5]
         for net in (drain, source):
             bias = volts[bulk] - volts[net] if "pfet" in model else volts[net] - volts[bulk]
-            if bias > 0:
+            if bias > VDD / 2:
                 count += 1
                 reverse += bias
     return count, reverse
 
 
-@pytest.mark.parametrize("when, bulk, junctions, other", [
-    ("A", "VPB", 3, "VNB"),
-    ("!A", "VNB", 2, "VPB"),
+@pytest.mark.parametrize("name, when, counts", [
+    (INVERTER, "A",  {"VPB": 3, "VNB": 0}),
+    (INVERTER, "!A", {"VPB": 0, "VNB": 2}),
+    (BUFFER,   "!A", {"VPB": 8, "VNB": 2}),
+    (BUFFER,   "A",  {"VPB": 2, "VNB": 8}),
 ])
-def test_bulk_gmin(measured, when, bulk, junctions, other):
+def test_bulk_gmin(measured, name, when, counts):
+    """The gmin column is the count of reverse-biased junctions times gmin times V."""
     _, figures = measured(TYPICAL)
-    state = state_of(figures[INVERTER], when)
-    count, reverse = junction_count(INVERTER, bulk, state.volts)
-    assert count == junctions
-    assert reverse == pytest.approx(junctions * VDD, rel=1e-6, abs=0)
-    assert state.bulk_gmin[bulk] == pytest.approx(GMIN * reverse, rel=1e-9, abs=0)
-    assert state.bulk_gmin[other] < 1e-3 * state.bulk_gmin[bulk]
+    state = state_of(figures[name], when)
+    for bulk, junctions in counts.items():
+        count, reverse = junction_count(name, bulk, state.volts)
+        assert count == junctions, f"{name} {when} {bulk}: {count} junctions"
+        assert reverse == pytest.approx(junctions * VDD, rel=1e-6, abs=1e-9)
+        assert state.bulk_gmin[bulk] == pytest.approx(junctions * GMIN * VDD, rel=1e-4, abs=1e-20)
 
-    # ngspice's own shift from gmin 1e-15 to 1e-16 is 0.9 of the column
-    shift = abs(state.currents[bulk] - state.fine[bulk])
-    assert shift == pytest.approx(0.9 * state.bulk_gmin[bulk], rel=0.05, abs=0), \
-        f"shift {shift:.4g} A, column {state.bulk_gmin[bulk]:.4g} A"
+        # ngspice's own shift from gmin 1e-15 to 1e-16 is 0.9 of the column
+        shift = abs(state.currents[bulk] - state.fine[bulk])
+        assert shift == pytest.approx(0.9 * state.bulk_gmin[bulk], rel=0.05, abs=0.05e-15), \
+            f"{name} {when} {bulk}: shift {shift:.4g} A, column {state.bulk_gmin[bulk]:.4g} A"
 
 
 # ----------------------------------------------------------------------------

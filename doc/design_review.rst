@@ -25,12 +25,12 @@ The findings are listed below in the order of the review.
      - Switch-level values without strength lost the weak nodes (a_145_75# of lpflow_inputiso0n_1 at about 1.48 V, a_150_297# of lpflow_inputiso1p_1 at about 0.41 V) in the 10% rail test.
      - high
      - Node values carry strength. Strong nets must lie within 10% of their rail, weak nets on their side of VDD/2.
-     - ``tests/test_switch.py`` (hand-made stacks in ``tests/cases/switch/stacks.spice``, both kit weak nodes); ``tests/test_leakage.py::test_every_state_held`` holds every state of the three written cells and of lpflow_clkbufkapwr_8 at tt_025C_1v80. The ss_n40C_1v44 half is open (``plan:corner:ss_n40C_1v44``).
+     - ``tests/test_switch.py`` (hand-made stacks in ``tests/cases/switch/stacks.spice``, both kit weak nodes); ``tests/test_leakage.py::test_every_state_held`` holds every state of four cells at tt_025C_1v80 and ss_n40C_1v44, and ``tests/test_corners.py::test_every_state_held_at_every_corner`` every state of the five combinational cells at all sixteen corners. The latch's states are open (``plan:latch``).
    * - DR-02
      - The gmin test on all rails marked correct states of wide cells lost, and a lost state left a hole in the cell.
      - high
      - The gmin test reads channel rails only, with 1% plus 50 fA. Bulk pins report their gmin term in a column of the leakage report. A lost state leaves the whole cell out at that corner.
-     - ``tests/test_leakage.py``: ``test_gmin_moved_limits``, ``test_bulk_gmin``, ``test_lost_state_leaves_cell_out`` and lpflow_clkbufkapwr_8 held in both states.
+     - ``tests/test_leakage.py``: ``test_gmin_moved_limits``, ``test_lost_state_leaves_cell_out``, lpflow_clkbufkapwr_8 held in both states, and ``test_bulk_gmin``, which holds the gmin column of both bulks of lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8 to the count of reverse-biased junctions times gmin times V (8 output pfets on VPB in state ``!A``) and to ngspice's own shift between the two gmin values. lpflow_clkbufkapwr_8 is written at the four sample corners.
    * - DR-03
      - The isolation rule took A as an enable in AND and OR forms and made both KAPWR cells isolation cells.
      - high
@@ -40,12 +40,12 @@ The findings are listed below in the order of the review.
      - OpenSTA 3.1.0 counts only primary_power leakage groups, so KAPWR cells read as a flat figure or 0 W.
      - high
      - No group for a pg_pin that reaches no device. ``verify power`` holds OpenSTA to the primary_power groups and lists what it drops.
-     - Groups: ``tests/test_leakage.py::test_inverter_vpwr_reaches_no_device``. ``verify power`` is open (``plan:verify:power``).
+     - Groups: ``tests/test_leakage.py::test_inverter_vpwr_reaches_no_device``. ``python3 -m arc_ledger verify power`` runs at every written corner in CI and holds OpenSTA to the primary_power groups, or to ``cell_leakage_power`` for the KAPWR cells, within 0.1%. What OpenSTA drops is reported per cell and corner and listed as ``power:dropped:*``. ``tests/test_verify_power.py::test_opensta_counts_primary_power_only`` measures the behaviour on a hand-written cell with VPWR, VPB and KAPWR groups.
    * - DR-05
      - An installed tool would run unpatched code in a fault's copy.
      - high
      - The tool runs as ``python3 -m arc_ledger`` from the root and is never installed.
-     - The Makefile installs only ``requirements.txt``. The faults check is open (``plan:fault:kapwr_to_vpwr`` and the two other fault rows).
+     - The Makefile installs only ``requirements.txt``. Sign-off's faults check plants ``tests/faults/kapwr_to_vpwr.patch``. The two other faults are open (``plan:fault:when_side_inverted``, ``plan:fault:stack_count``).
    * - DR-06
      - The rank fault was not reliably caught because of ties and small cells.
      - high
@@ -70,17 +70,17 @@ The findings are listed below in the order of the review.
      - The next release would not fit 60 minutes with sixteen corners in CI.
      - high
      - CI characterises a sample of four corners. Setup and hold are bisected in lockstep.
-     - Open (``plan:corner:tt_100C_1v80`` and the other sample rows, ``plan:setup-hold``).
+     - CI characterises the four-corner sample with ``make sample`` and prints its wall time and core count. Setup and hold and the hdll cells are open (``plan:setup-hold``, ``plan:hdll``).
    * - DR-11
      - The leakage faults checked all sixteen corners, and the ``when`` fault rebuilt timing.
      - medium
      - Each catching command is narrowed to the cell and corner its build touched.
-     - Open (fault rows in ``signoff/pending``).
+     - The KAPWR fault's build writes the leakage of lpflow_clkinvkapwr_2 alone at tt_025C_1v80 (``lib --leakage-only``) into ``build/fault``, and its command is ``verify leakage`` narrowed to that cell and corner. The ``when`` fault is open (``plan:fault:when_side_inverted``).
    * - DR-12
      - Corners that miss the kit median kept their Liberty and were no longer checked.
      - medium
      - A missed corner is marked left out with its measured median and run, no Liberty is written, and checks run over written corners.
-     - Open (``plan:corners-table-left-out``, ``plan:release``).
+     - ``arc_ledger/corners.py`` marks a corner left out with its median and run. ``tests/test_corners.py::test_left_out_corner_writes_no_liberty`` shows that no Liberty is written for it, a stale one is removed, and the miss is keyed ``arc_ledger:liberty:CORNER/present``. No corner of the CI sample misses now. ``make release`` is open (``plan:release``).
 
 3. Cases of the second review
 =============================

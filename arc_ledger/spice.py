@@ -71,25 +71,29 @@ def run(deck, folder, stem="deck", measures_may_fail=False):
     return parse(result.stdout, log_path, measures_may_fail)
 
 
+def screened(line, where, measures_may_fail):
+    """The stripped line, None for a tolerated failed measure; an ngspice error raises."""
+    stripped = line.strip()
+    if measures_may_fail and MEASURE.search(stripped):
+        return None
+    if ERRORS.search(stripped):
+        raise SpiceError(f"{where}: ngspice reports: {stripped}")
+    return stripped
+
+
 def check(text, source, measures_may_fail=False):
     """Fail on the first ngspice error line of a stream that carries no figures."""
     for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if measures_may_fail and MEASURE.search(stripped):
-            continue
-        if ERRORS.search(stripped):
-            raise SpiceError(f"{source}:{number}: ngspice reports: {stripped}")
+        screened(line, f"{source}:{number}", measures_may_fail)
 
 
 def parse(text, source="ngspice output", measures_may_fail=False):
     """Figure blocks opened by '@figures NAME' and closed by '@end'; every line inside must be 'name = value'."""
     blocks, current, name = {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if measures_may_fail and MEASURE.search(stripped):
+        stripped = screened(line, f"{source}:{number}", measures_may_fail)
+        if stripped is None:
             continue
-        if ERRORS.search(stripped):
-            raise SpiceError(f"{source}:{number}: ngspice reports: {stripped}")
         if stripped.startswith(BEGIN):
             if current is not None:
                 raise SpiceError(f"{source}:{number}: block {name} is not closed")

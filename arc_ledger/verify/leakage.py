@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, logic, netlist, spice, stages
-from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
+from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, node
 from ..liberty import read_library
 from . import VerifyError, library_path
 
@@ -420,10 +420,6 @@ def compare(plan, figures):
 # ----------------------------------------------------------------------------
 # Decks and runs
 # ----------------------------------------------------------------------------
-
-def node(pin):
-    return pin.lower()
-
 
 def source(pin):
     return f"v{node(pin)}"

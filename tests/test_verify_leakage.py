@@ -340,7 +340,7 @@ def test_unknown_cell_and_missing_library(tmp_path):
     stale = check.report_path(tmp_path, TYPICAL)
     stale.parent.mkdir(parents=True)
     stale.write_text('{"verdict": "PASS"}\n')
-    with pytest.raises(LibertyError, match="cannot read Liberty file"):
+    with pytest.raises(VerifyError, match="no Liberty for tt_025C_1v80"):
         check.main(None, [TYPICAL], tmp_path, 1)
     assert not stale.exists()
     install(tmp_path, case_text())

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import corners as corner_table
+from .. import liberty
 from ..flow import library_path
 
 
@@ -17,4 +18,19 @@ def chosen_corners(names):
     return [corner_table.corner(name) for name in names]
 
 
-__all__ = ["VerifyError", "chosen_corners", "library_path"]
+def written_cells(build, corner, names):
+    """(path, parsed library, cell names) of a corner's written Liberty; names None means every cell."""
+    path = library_path(build, corner.name)
+    if not path.is_file():
+        raise VerifyError(f"{path}: no Liberty for {corner.name}; run lib at that corner first")
+    library = liberty.read_library(path)
+    chosen = list(dict.fromkeys(names)) if names else sorted(library["cells"])
+    if not chosen:
+        raise VerifyError(f"{path}: the library holds no cell")
+    unknown = [name for name in chosen if name not in library["cells"]]
+    if unknown:
+        raise VerifyError(f"{path}: no cell {', '.join(unknown)}")
+    return path, library, chosen
+
+
+__all__ = ["VerifyError", "chosen_corners", "library_path", "written_cells"]

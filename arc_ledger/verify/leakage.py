@@ -16,8 +16,7 @@ from pathlib import Path
 
 from .. import kit, logic, netlist, spice, stages
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, node
-from ..liberty import read_library
-from . import VerifyError, library_path
+from . import VerifyError, written_cells
 
 
 RELATIVE_LIMIT = 0.05
@@ -497,14 +496,7 @@ def measure_all(plans, build, jobs):
 # ----------------------------------------------------------------------------
 
 def corner_plans(corner, build, cells):
-    path = library_path(build, corner.name)
-    library = read_library(path)
-    names = list(dict.fromkeys(cells)) if cells else sorted(library["cells"])
-    if not names:
-        raise VerifyError(f"{path}: the library holds no cell")
-    missing = [name for name in names if name not in library["cells"]]
-    if missing:
-        raise VerifyError(f"{path}: no cell {', '.join(missing)}")
+    path, library, names = written_cells(build, corner, cells)
     voltage_names = tuple(sorted(library["voltage_map"]))
     return path, [plan_cell(name, library["cells"][name], library["voltage_map"], corner,
                             kit_view(name, voltage_names), str(path)) for name in names]

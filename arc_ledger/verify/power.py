@@ -15,8 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import liberty, logic
-from . import VerifyError, library_path
+from .. import logic
+from . import VerifyError, written_cells
 
 
 RELATIVE_BOUND = 0.001
@@ -416,25 +416,10 @@ def run_sta(tool, folder, library, netlist, states):
     return result.stdout
 
 
-def chosen_cells(library, names, where):
-    if names is None:
-        return sorted(library["cells"])
-    unknown = [name for name in names if name not in library["cells"]]
-    if unknown:
-        raise VerifyError(f"{where}: no cell {', '.join(unknown)}")
-    return list(dict.fromkeys(names))
-
-
 def check_corner(tool, names, corner, build):
     """Run OpenSTA over every chosen cell at a corner and write its report."""
     (Path(build) / "report" / f"verify_power_{corner.name}.json").unlink(missing_ok=True)
-    path = library_path(build, corner.name)
-    if not path.is_file():
-        raise VerifyError(f"{path}: no Liberty for {corner.name}; run lib at that corner first")
-    library = liberty.read_library(path)
-    chosen = chosen_cells(library, names, path)
-    if not chosen:
-        raise VerifyError(f"{path}: no cell to check")
+    path, library, chosen = written_cells(build, corner, names)
     cells = [cell_power(name, library["cells"][name], f"cell{index}") for index, name in enumerate(chosen)]
 
     # inputs

@@ -137,7 +137,7 @@ def cell_liberty(result, header, timed=True):
     """The cell's Liberty view; without timing its pins carry no capacitance or limits."""
     view, cell_logic = result.view, result.logic
     limit = header.default_max_transition_seconds if timed else None
-    pg_pins = [PgPin(rail, kind, rail, view.related_bias.get(rail), rail not in view.unconnected)
+    pg_pins = [PgPin(rail, kind, rail, view.related_bias.get(rail))
                for rail, kind in sorted(view.supplies.items())]
     isolation = cell_logic.isolation or {}
     pins = []

@@ -66,10 +66,6 @@ class CellLeakage:
 # Deck
 # ----------------------------------------------------------------------------
 
-def node(name):
-    return name.lower()
-
-
 def rail_volts(view, vdd):
     return {pin: rail_level(kind, vdd) for pin, kind in view.supplies.items()}
 
@@ -78,13 +74,13 @@ def state_lines(index, logic, state, vdd):
     view = logic.view
     ports = view.graph.graph["ports"]
     lines = [f".subckt state{index}",
-             f"xc {' '.join(node(port) for port in ports)} {view.name}"]
+             f"xc {' '.join(spice.node(port) for port in ports)} {view.name}"]
     for pin, kind in view.supplies.items():
         level = "'vdd'" if kind in RAISED_TYPES else "0"
-        lines.append(f"v{node(pin)} {node(pin)} 0 {level}")
+        lines.append(f"v{spice.node(pin)} {spice.node(pin)} 0 {level}")
     for pin in view.inputs:
         level = "'vdd'" if state.vector[pin] else "0"
-        lines.append(f"v{node(pin)} {node(pin)} 0 {level}")
+        lines.append(f"v{spice.node(pin)} {spice.node(pin)} 0 {level}")
     lines += [".ends", f"xs{index} state{index}"]
     for net, level in sorted(state.evaluation.values.items()):
         if net in view.supplies or net in view.inputs or level.value == switch.X:
@@ -95,14 +91,14 @@ def state_lines(index, logic, state, vdd):
 
 def probe(index, view, net):
     if net in view.graph.graph["ports"]:
-        return f"xs{index}.{node(net)}"
+        return f"xs{index}.{spice.node(net)}"
     return f"xs{index}.xc.{net}"
 
 
 def state_prints(index, logic):
     view = logic.view
     sources = [*view.supplies, *view.inputs]
-    currents = [f"i(v.xs{index}.v{node(pin)})" for pin in sources]
+    currents = [f"i(v.xs{index}.v{spice.node(pin)})" for pin in sources]
     nets = [net for net in sorted(view.graph.nodes) if net not in view.supplies and net not in view.inputs]
     volts = [f"v({probe(index, view, net)})" for net in nets]
     return [f"print {name}" for name in currents + volts]
@@ -172,7 +168,7 @@ def read_state(blocks, corner, index, logic, state, source):
     figures = {}
     for label in ("coarse", "fine"):
         block = f"{corner.name}/{label}"
-        currents = {pin: -spice.need(blocks, block, f"i(v.xs{index}.v{node(pin)})", source)
+        currents = {pin: -spice.need(blocks, block, f"i(v.xs{index}.v{spice.node(pin)})", source)
                     for pin in [*view.supplies, *view.inputs]}
         volts = {net: spice.need(blocks, block, f"v({probe(index, view, net)})", source)
                  for net in view.graph.nodes if net not in view.supplies and net not in view.inputs}

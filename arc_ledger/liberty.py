@@ -225,6 +225,33 @@ def header_text(path: Path) -> str:
     return "".join(lines) + ("}\n" if closed else "")
 
 
+def load_unit_of(library, where: str) -> tuple:
+    """capacitive_load_unit as (value, unit)."""
+    load_unit = single(library, "capacitive_load_unit", where)
+    if not isinstance(load_unit, list) or len(load_unit) != 2:
+        raise LibertyError(f"{where}: capacitive_load_unit must hold a value and a unit")
+    value = (real(load_unit[0], f"{where}: capacitive_load_unit"),
+             text_of(load_unit[1], f"{where}: capacitive_load_unit"))
+    capacitance_scale(*value, where)
+    return value
+
+
+def voltage_map_of(library, where: str) -> list:
+    """[(supply, volts in voltage_unit)] in the order given; each supply once."""
+    voltage_map = []
+    for entry in library.get_attributes("voltage_map"):
+        if not isinstance(entry, list) or len(entry) != 2:
+            raise LibertyError(f"{where}: voltage_map entry {entry!r} must hold a name and a value")
+        name = text_of(entry[0], f"{where}: voltage_map")
+        voltage_map.append((name, real(entry[1], f"{where}: voltage_map {name}")))
+    if not voltage_map:
+        raise LibertyError(f"{where}: missing voltage_map")
+    names = [name for name, _ in voltage_map]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{where}: voltage_map names a supply twice")
+    return voltage_map
+
+
 def read_header(path) -> Header:
     path = Path(path)
     where = str(path)
@@ -238,12 +265,7 @@ def read_header(path) -> Header:
         units[name] = text_of(single(library, name, where), f"{where}: {name}")
         unit_scale(units[name], base, f"{where}: {name}")
 
-    load_unit = single(library, "capacitive_load_unit", where)
-    if not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise LibertyError(f"{where}: capacitive_load_unit must hold a value and a unit")
-    capacitive_load_unit = (real(load_unit[0], f"{where}: capacitive_load_unit"),
-                            text_of(load_unit[1], f"{where}: capacitive_load_unit"))
-    capacitance_scale(*capacitive_load_unit, where)
+    capacitive_load_unit = load_unit_of(library, where)
 
     # thresholds and nominal values
     thresholds = {name: real(single(library, name, where), f"{where}: {name}")
@@ -273,19 +295,7 @@ def read_header(path) -> Header:
         raise LibertyError(f"{where}: default_operating_conditions {default_conditions!r} "
                            f"names no operating_conditions group")
 
-    # supplies
-    voltage_map = []
-    for entry in library.get_attributes("voltage_map"):
-        if not isinstance(entry, list) or len(entry) != 2:
-            raise LibertyError(f"{where}: voltage_map entry {entry!r} must hold a name and a value")
-        name = text_of(entry[0], f"{where}: voltage_map")
-        voltage_map.append((name, real(entry[1], f"{where}: voltage_map {name}")))
-    if not voltage_map:
-        raise LibertyError(f"{where}: missing voltage_map")
-    names = [name for name, _ in voltage_map]
-    if len(set(names)) != len(names):
-        raise LibertyError(f"{where}: voltage_map names a supply twice")
-
+    voltage_map = voltage_map_of(library, where)
     max_transition = real(single(library, "default_max_transition", where),
                           f"{where}: default_max_transition")
 
@@ -355,22 +365,23 @@ def table_shape(table: Table, where: str) -> tuple:
     return index_1.size, index_2.size
 
 
-def template_name(shape: tuple) -> str:
-    return f"delay_template_{shape[0]}x{shape[1]}"
-
-
 def row_text(row, scale: float, digits: int) -> str:
     return quoted(", ".join(number(value / scale, digits) for value in row))
 
 
-def write_table(out: Lines, name: str, table: Table, header: Header, where: str):
-    time_unit = header.time_unit
-    capacitance_unit = header.capacitance_unit
-    out.open(name, quoted(template_name(table_shape(table, where))))
-    out.add(f"index_1 ({row_text(table.index_1, time_unit, 6)});")
-    out.add(f"index_2 ({row_text(table.index_2, capacitance_unit, 7)});")
+def grid_text(table: Table, header: Header, where: str) -> tuple:
+    """The two index rows of a table as they are written."""
+    table_shape(table, where)
+    return row_text(table.index_1, header.time_unit, 6), row_text(table.index_2, header.capacitance_unit, 7)
 
-    rows = [row_text(row, time_unit, 6) for row in np.asarray(table.values, dtype=float)]
+
+def write_table(out: Lines, name: str, table: Table, header: Header, templates: dict, where: str):
+    index_1, index_2 = grid_text(table, header, where)
+    out.open(name, quoted(templates[(index_1, index_2)]))
+    out.add(f"index_1 ({index_1});")
+    out.add(f"index_2 ({index_2});")
+
+    rows = [row_text(row, header.time_unit, 6) for row in np.asarray(table.values, dtype=float)]
     if len(rows) == 1:
         out.add(f"values ({rows[0]});")
     else:
@@ -381,7 +392,7 @@ def write_table(out: Lines, name: str, table: Table, header: Header, where: str)
     out.close()
 
 
-def write_pin(out: Lines, pin, header: Header, where: str):
+def write_pin(out: Lines, pin, header: Header, templates: dict, where: str):
     capacitance_unit = header.capacitance_unit
     time_unit = header.time_unit
 
@@ -418,12 +429,12 @@ def write_pin(out: Lines, pin, header: Header, where: str):
         for name in TABLE_NAMES:
             table = getattr(timing, name)
             if table is not None:
-                write_table(out, name, table, header, f"{label} {name}")
+                write_table(out, name, table, header, templates, f"{label} {name}")
         out.close()
     out.close()
 
 
-def write_cell(out: Lines, cell, header: Header):
+def write_cell(out: Lines, cell, header: Header, templates: dict):
     where = f"cell {cell.name}"
     leakage_unit = header.leakage_power_unit
 
@@ -462,21 +473,24 @@ def write_cell(out: Lines, cell, header: Header):
     for pin in sorted(cell.pins, key=lambda pin: (DIRECTION_ORDER.get(pin.direction, 9), pin.name)):
         if pin.direction not in DIRECTION_ORDER:
             raise LibertyError(f"{where} pin {pin.name}: unknown direction {pin.direction!r}")
-        write_pin(out, pin, header, where)
+        write_pin(out, pin, header, templates, where)
     out.close()
 
 
-def table_shapes(cells) -> list:
-    shapes = set()
+def table_templates(cells, header: Header) -> dict:
+    """{(index_1, index_2): template name}, one lu_table_template a distinct grid."""
+    grids = set()
     for cell in cells:
         for pin in cell.pins:
             for timing in pin.timing:
                 for name in TABLE_NAMES:
                     table = getattr(timing, name)
                     if table is not None:
-                        where = f"cell {cell.name} pin {pin.name} {name}"
-                        shapes.add(table_shape(table, where))
-    return sorted(shapes)
+                        grids.add(grid_text(table, header, f"cell {cell.name} pin {pin.name} {name}"))
+    size = lambda row: row.count(",") + 1
+    ordered = sorted(grids, key=lambda grid: (size(grid[0]), size(grid[1]), grid))
+    return {grid: f"delay_template_{size(grid[0])}x{size(grid[1])}_{number}"
+            for number, grid in enumerate(ordered, start=1)}
 
 
 def write_library(header: Header, cells, library_name: str, generator_comment: str) -> str:
@@ -519,14 +533,17 @@ def write_library(header: Header, cells, library_name: str, generator_comment: s
     out.attribute("default_max_transition", number(header.default_max_transition, 10))
 
     # table templates
-    for shape in table_shapes(cells):
-        out.open("lu_table_template", quoted(template_name(shape)))
+    templates = table_templates(cells, header)
+    for (index_1, index_2), name in templates.items():
+        out.open("lu_table_template", quoted(name))
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.add(f"index_1 ({index_1});")
+        out.add(f"index_2 ({index_2});")
         out.close()
 
     for cell in sorted(cells, key=lambda cell: cell.name):
-        write_cell(out, cell, header)
+        write_cell(out, cell, header, templates)
     out.close()
     return "\n".join(out.lines) + "\n"
 
@@ -549,21 +566,33 @@ def row_values(row, where: str) -> np.ndarray:
     return array
 
 
+def index_row(group, name: str, where: str):
+    """One index of a table or template, or None where it gives none."""
+    rows = single(group, name, where, required=False)
+    if rows is None:
+        return None
+    if not isinstance(rows, list) or len(rows) != 1:
+        raise LibertyError(f"{where}: {name} must be one quoted list")
+    return row_values(rows[0], f"{where} {name}")
+
+
 def read_table(group, templates: dict, time_unit: float, capacitance_unit: float,
                where: str) -> Table:
     template = group_name(group, where)
     if template not in templates:
         raise LibertyError(f"{where}: unknown table template {template!r}")
-    if templates[template] != ("input_net_transition", "total_output_net_capacitance"):
+    variables, grid = templates[template]
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
         raise LibertyError(f"{where}: template {template!r} has variables "
-                           f"{templates[template]}, not slew by load")
+                           f"{variables}, not slew by load")
 
+    # a table's own index overrides its template's
     indices = []
-    for name in ("index_1", "index_2"):
-        rows = single(group, name, where)
-        if not isinstance(rows, list) or len(rows) != 1:
-            raise LibertyError(f"{where}: {name} must be one quoted list")
-        indices.append(row_values(rows[0], f"{where} {name}"))
+    for position, name in enumerate(("index_1", "index_2")):
+        own = index_row(group, name, where)
+        if own is None and grid[position] is None:
+            raise LibertyError(f"{where}: no {name} in the table or its template {template!r}")
+        indices.append(grid[position] if own is None else own)
 
     rows = single(group, "values", where)
     if not isinstance(rows, list) or not rows:
@@ -697,26 +726,16 @@ def read_library(source) -> dict:
     for name in ("time_unit", "voltage_unit", "leakage_power_unit"):
         units[name] = unit_scale(text_of(single(library, name, where), where),
                                  UNIT_BASES[name], f"{where}: {name}")
-    load_unit = single(library, "capacitive_load_unit", where)
-    if not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise LibertyError(f"{where}: capacitive_load_unit must hold a value and a unit")
-    units["capacitance_unit"] = capacitance_scale(
-        real(load_unit[0], f"{where}: capacitive_load_unit"),
-        text_of(load_unit[1], f"{where}: capacitive_load_unit"), where)
-
-    voltage_map = {}
-    for entry in library.get_attributes("voltage_map"):
-        if not isinstance(entry, list) or len(entry) != 2:
-            raise LibertyError(f"{where}: voltage_map entry {entry!r} must hold a name and a value")
-        name = text_of(entry[0], f"{where}: voltage_map")
-        voltage_map[name] = real(entry[1], f"{where}: voltage_map {name}") * units["voltage_unit"]
+    units["capacitance_unit"] = capacitance_scale(*load_unit_of(library, where), where)
+    voltage_map = {name: volts * units["voltage_unit"] for name, volts in voltage_map_of(library, where)}
 
     templates = {}
     for template in library.get_groups("lu_table_template"):
         name = group_name(template, where)
         label = f"{where}: lu_table_template {name}"
-        templates[name] = (optional_text(template, "variable_1", label),
-                           optional_text(template, "variable_2", label))
+        templates[name] = ((optional_text(template, "variable_1", label),
+                            optional_text(template, "variable_2", label)),
+                           (index_row(template, "index_1", label), index_row(template, "index_2", label)))
 
     cells = {}
     for group in library.get_groups("cell"):

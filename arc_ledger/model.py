@@ -17,7 +17,6 @@ class PgPin:
     pg_type:          str
     voltage_name:     str
     related_bias_pin: str | None = None
-    reaches_device:   bool = True
 
 
 @dataclass

@@ -42,6 +42,11 @@ def template(name, **fields):
         raise SpiceError(f"{path}: no value for field {missing}") from None
 
 
+def node(pin):
+    """Deck node of a cell port."""
+    return pin.lower()
+
+
 def models(section):
     return kit.model_lines(section)
 

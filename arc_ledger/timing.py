@@ -129,23 +129,19 @@ class Fixture:
         self.runs = []
         self.count = 0
 
-    @staticmethod
-    def node(pin):
-        return pin.lower()
-
     def rail(self, pin):
         return rail_level(self.view.supplies[pin], self.vdd)
 
-    def deck(self, purpose, template="delay.sp"):
+    def deck(self, purpose):
         view = self.view
-        sources = [f"v{self.node(pin)} {self.node(pin)} 0 {self.rail(pin):.6g}" for pin in view.supplies]
-        sources += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in view.inputs]
-        loads = [f"c{self.node(pin)} {self.node(pin)} 0 {FIRST_LOAD:.6g}" for pin in view.outputs]
+        sources = [f"v{spice.node(pin)} {spice.node(pin)} 0 {self.rail(pin):.6g}" for pin in view.supplies]
+        sources += [f"v{spice.node(pin)} {spice.node(pin)} 0 pwl(0 0 1 0)" for pin in view.inputs]
+        loads = [f"c{spice.node(pin)} {spice.node(pin)} 0 {FIRST_LOAD:.6g}" for pin in view.outputs]
         library = kit.library_of(view.name)
-        return spice.template(template, purpose=purpose, cell=view.name, corner=self.corner.name,
+        return spice.template("transient.sp", purpose=purpose, cell=view.name, corner=self.corner.name,
                               abstol=f"{ABSTOL:g}", temperature=f"{self.corner.temperature:g}",
                               models=spice.models(self.corner.section), cell_text=kit.subckt_text(library, view.name),
-                              ports=" ".join(self.node(port) for port in view.graph.graph["ports"]),
+                              ports=" ".join(spice.node(port) for port in view.graph.graph["ports"]),
                               sources="\n".join(sources), loads="\n".join(loads), runs="\n".join(self.runs))
 
     def ramp(self, slew):
@@ -160,12 +156,12 @@ class Fixture:
             if pin == related:
                 low, high = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
                 end = START_DELAY + self.ramp(slew)
-                lines.append(f"alter @v{self.node(pin)}[pwl] = [ 0 {low:.6g} {START_DELAY:.6g} {low:.6g} {end:.6g} {high:.6g} ]")
+                lines.append(f"alter @v{spice.node(pin)}[pwl] = [ 0 {low:.6g} {START_DELAY:.6g} {low:.6g} {end:.6g} {high:.6g} ]")
             else:
                 level = self.vdd * side[pin]
-                lines.append(f"alter @v{self.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
+                lines.append(f"alter @v{spice.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
         for pin in self.view.outputs:
-            lines.append(f"alter c{self.node(pin)} = {load:.6g}")
+            lines.append(f"alter c{spice.node(pin)} = {load:.6g}")
         stop = START_DELAY + window
         lines.append(f"tran {window / 200:.6g} {stop:.6g}")
         lines += [line.format(stop=stop) for line in measures]
@@ -175,7 +171,7 @@ class Fixture:
 
     def delay_measures(self, name, related, output, input_edge, output_edge):
         levels = self.thresholds
-        into, out = self.node(related), self.node(output)
+        into, out = spice.node(related), spice.node(output)
         low, high = levels.lower * self.vdd, levels.upper * self.vdd
         first, second = (low, high) if output_edge == "rise" else (high, low)
         start, finish = levels.input * self.vdd, levels.output * self.vdd
@@ -183,8 +179,8 @@ class Fixture:
                 f"meas tran t_{name} trig v({out}) val={first:.6g} {output_edge}=1 targ v({out}) val={second:.6g} {output_edge}=1"]
 
 
-def run_deck(fixture, folder, stem, purpose, template="delay.sp"):
-    blocks = spice.run(fixture.deck(purpose, template), folder, stem, measures_may_fail=True)
+def run_deck(fixture, folder, stem, purpose):
+    blocks = spice.run(fixture.deck(purpose), folder, stem, measures_may_fail=True)
     return blocks, f"{folder}/{stem}.log"
 
 
@@ -201,7 +197,7 @@ def confirm(logic, corner, folder, thresholds=None):
     for number, arc in enumerate(logic.arcs + logic.blocked):
         for input_edge in ("rise", "fall"):
             name = f"c{number}{input_edge[0]}"
-            out = fixture.node(arc.output)
+            out = spice.node(arc.output)
             measures = [f"meas tran hi_{name} max v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
                         f"meas tran lo_{name} min v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
                         f"meas tran end_{name} find v({out}) at={{stop:.6g}}"]
@@ -255,11 +251,11 @@ def capacitance(logic, corner, arcs, folder, thresholds=None):
         if arc is None:
             raise TimingError(f"{logic.view.name}: input {pin} has no confirmed arc to measure its capacitance in")
         for input_edge in ("rise", "fall"):
-            name = f"q{fixture.node(pin)}{input_edge[0]}"
-            measures = [f"meas tran {name} integ i(v{fixture.node(pin)}) from=0 to={{stop:.6g}}"]
+            name = f"q{spice.node(pin)}{input_edge[0]}"
+            measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from=0 to={{stop:.6g}}"]
             fixture.transient(name, arc.side, pin, input_edge, CAP_SLEW, FIRST_LOAD, 2e-9, measures)
             names[(pin, input_edge)] = name
-    blocks, source = run_deck(fixture, folder, "capacitance", "input capacitance", "capacitance.sp")
+    blocks, source = run_deck(fixture, folder, "capacitance", "input capacitance, charge over swing")
     result = {}
     for pin in logic.view.inputs:
         values = []

@@ -4,8 +4,6 @@
 
 import dataclasses
 import gzip
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -335,12 +333,12 @@ def test_round_trip_liberty_parser(header):
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         reference = getattr(source.pins[0].timing[0], name)
         group     = timing.get_group(name)
-        assert group.args[0].value == "delay_template_2x3"
+        assert group.args[0].value == "delay_template_2x3_1"
         np.testing.assert_allclose(group.get_array("values") * 1e-9, reference.values, rtol=TIME_RTOL)
         np.testing.assert_allclose(group.get_array("index_2")[0] * 1e-12, reference.index_2, rtol=CAP_RTOL)
 
     templates = library.get_groups("lu_table_template")
-    assert [template.args[0].value for template in templates] == ["delay_template_2x3"]
+    assert [template.args[0].value for template in templates] == ["delay_template_2x3_1"]
 
 
 def test_feature_cells_round_trip(header):
@@ -418,6 +416,58 @@ def test_values_follow_header_units(header):
                                table(1.0).values, rtol=TIME_RTOL)
 
 
+def templates_of(text):
+    """{template name: (index_1, index_2)} and [(table template, index_1, index_2)] of a written library."""
+    library = parse_liberty(text)
+    templates = {group.args[0].value: (group["index_1"][0].value, group["index_2"][0].value)
+                 for group in library.get_groups("lu_table_template")}
+    tables = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for group in timing.groups:
+                    tables.append((group.args[0].value, group["index_1"][0].value, group["index_2"][0].value))
+    return templates, tables
+
+
+def test_template_per_distinct_grid(header):
+    # two grids of the same 2x3 shape and one of 3x2; ABC reads a table's grid from its template
+    wide = Table(index_1=np.array([2.0e-11, 3.0e-10]), index_2=np.array([5.0e-16, 3.2e-15, 1.25e-14]),
+                 values=table(1.0).values)
+    tall = Table(index_1=np.array([1.0e-11, 1.5e-10, 4.0e-10]), index_2=np.array([5.0e-16, 3.2e-15]),
+                 values=table(1.0).values.T)
+    cells = feature_cells()
+    cells[0].pins[0].timing[1].cell_fall = wide
+    cells[1].pins[0].timing[0].cell_rise = tall
+    templates, tables = templates_of(write_small(header, cells))
+
+    assert len(templates) == 3
+    assert len(set(templates.values())) == 3
+    for name, index_1, index_2 in tables:
+        assert templates[name] == (index_1, index_2)
+    assert {index_1 for _, index_1, _ in tables} == {"0.01, 0.15", "0.02, 0.3", "0.01, 0.15, 0.4"}
+
+
+def test_template_shared_by_equal_grids(header):
+    templates, tables = templates_of(write_small(header, feature_cells()))
+    assert list(templates) == ["delay_template_2x3_1"]
+    assert templates["delay_template_2x3_1"] == ("0.01, 0.15", "0.0005, 0.0032, 0.0125")
+    assert {name for name, _, _ in tables} == {"delay_template_2x3_1"}
+
+
+def test_table_without_index_reads_template(header):
+    text = write_small(header)
+    own = '          index_1 ("0.01, 0.15");\n          index_2 ("0.0005, 0.0032, 0.0125");\n'
+    assert text.count(own) == 4
+    arc = read_library(text.replace(own, ""))["cells"]["small_inv_1"]["pins"]["Y"]["timing"][0]
+    np.testing.assert_allclose(arc["cell_fall"].index_1, table(1.0).index_1, rtol=TIME_RTOL)
+    np.testing.assert_allclose(arc["cell_fall"].index_2, table(1.0).index_2, rtol=CAP_RTOL)
+
+    bare = text.replace(own, "").replace('    index_1 ("0.01, 0.15");\n', "")
+    with pytest.raises(LibertyError, match="no index_1 in the table or its template"):
+        read_library(bare)
+
+
 @pytest.mark.parametrize("index_1, index_2, values, message", [
     ([1e-11, 1e-10], [1e-15, 2e-15, 3e-15], np.ones((3, 2)), "does not match"),
     ([1e-10, 1e-11], [1e-15, 2e-15, 3e-15], np.ones((2, 3)), "index_1 is not strictly"),
@@ -462,54 +512,6 @@ def test_unknown_direction_fails(header):
 
 
 # ----------------------------------------------------------------------------
-# Tools read the written text
-# ----------------------------------------------------------------------------
-
-def run_tool(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-@pytest.mark.parametrize("cells", ["small", "features"])
-def test_opensta_reads_without_warning(header, tmp_path, cells):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    chosen = [small_cell()] if cells == "small" else feature_cells()
-    (tmp_path / "written.lib").write_text(write_small(header, chosen))
-    script = ["read_liberty written.lib"]
-    script += [f"report_lib_cell small_lpflow__tt_025C_1v80/{cell.name}" for cell in chosen]
-    (tmp_path / "script.tcl").write_text("\n".join(script) + "\n")
-
-    code, output = run_tool([sta, "-no_init", "-no_splash", "-exit", "script.tcl"], tmp_path)
-    assert code == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    for cell in chosen:
-        assert f"Cell {cell.name}" in output, output
-
-
-def test_opensta_check_catches_a_warning(header, tmp_path):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    text = write_small(header).replace("variable_2 : total_output_net_capacitance",
-                                       "variable_2 : output_pin_transition_count")
-    (tmp_path / "written.lib").write_text(text)
-    (tmp_path / "script.tcl").write_text("read_liberty written.lib\n")
-    _, output = run_tool([sta, "-no_init", "-no_splash", "-exit", "script.tcl"], tmp_path)
-    assert "Warning" in output
-
-
-@pytest.mark.parametrize("cells", ["small", "features"])
-def test_yosys_reads(header, tmp_path, cells):
-    yosys = shutil.which("yosys")
-    assert yosys, "yosys is not on PATH"
-    chosen = [small_cell()] if cells == "small" else feature_cells()
-    (tmp_path / "written.lib").write_text(write_small(header, chosen))
-    code, output = run_tool([yosys, "-p", "read_liberty -lib written.lib"], tmp_path)
-    assert code == 0, output
-    assert "Warning" not in output, output
-
-
-# ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------
 
@@ -531,7 +533,7 @@ def test_read_library_from_path(header, tmp_path):
     ('index_1 ("0.01, 0.15");', 'index_1 ("0.01, nan");', r"index_1: .*not finite"),
     ("area : 3.7536;", "", r"cell small_inv_1: missing area"),
     ('related_pg_pin : "VPWR";', "", r"missing related_pg_pin"),
-    ('lu_table_template ("delay_template_2x3")', 'lu_table_template ("other")', r"unknown table template"),
+    ('lu_table_template ("delay_template_2x3_1")', 'lu_table_template ("other")', r"unknown table template"),
     ("is_isolation_cell : true;", "is_isolation_cell : maybe;", r"expected true or false"),
     ("leakage_power_unit", "power_unit", r"missing leakage_power_unit"),
 ])

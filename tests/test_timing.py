@@ -67,7 +67,7 @@ class ModelDeck:
         self.needed, self.figures = needed, figures
         self.decks = []
 
-    def __call__(self, fixture, folder, stem, purpose, template="delay.sp"):
+    def __call__(self, fixture, folder, stem, purpose):
         runs = transients(fixture)
         self.decks.append(runs)
         blocks = {}

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, logic, netlist, spice, stages
-from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, node
+from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
 from . import VerifyError, written_cells
 
 
@@ -421,7 +421,7 @@ def compare(plan, figures):
 # ----------------------------------------------------------------------------
 
 def source(pin):
-    return f"v{node(pin)}"
+    return f"v{spice.node(pin)}"
 
 
 @functools.cache
@@ -431,10 +431,10 @@ def kit_view(name, voltage_names):
 
 def deck(plan, vector):
     values = plan.assignment(vector)
-    sources = [f"{source(pin)} {node(pin)} 0 {volts:.10g}" for pin, volts in plan.rails.items()]
-    sources += [f"{source(pin)} {node(pin)} 0 {plan.levels[pin][values[pin]]:.10g}" for pin in plan.inputs]
+    sources = [f"{source(pin)} {spice.node(pin)} 0 {volts:.10g}" for pin, volts in plan.rails.items()]
+    sources += [f"{source(pin)} {spice.node(pin)} 0 {plan.levels[pin][values[pin]]:.10g}" for pin in plan.inputs]
     prints = [f"print i({source(pin)})" for pin in [*plan.rails, *plan.inputs]]
-    prints += [f"print v({node(pin)})" for pin in plan.outputs]
+    prints += [f"print v({spice.node(pin)})" for pin in plan.outputs]
     return spice.template(
         DECK,
         cell=plan.name,
@@ -445,7 +445,7 @@ def deck(plan, vector):
         gmin_fine=f"{GMIN_FINE:g}",
         models=kit.model_lines(plan.corner.section),
         cell_text=kit.subckt_text(kit.library_of(plan.name), plan.name),
-        instance=f"xcell {' '.join(node(port) for port in plan.ports)} {plan.name}",
+        instance=f"xcell {' '.join(spice.node(port) for port in plan.ports)} {plan.name}",
         sources="\n".join(sources),
         prints="\n".join(prints),
     )
@@ -455,7 +455,7 @@ def read_fresh(blocks, plan, where):
     figures = {}
     for label in ("coarse", "fine"):
         currents = {pin: -spice.need(blocks, label, f"i({source(pin)})", where) for pin in [*plan.rails, *plan.inputs]}
-        volts = {pin: spice.need(blocks, label, f"v({node(pin)})", where) for pin in plan.outputs}
+        volts = {pin: spice.need(blocks, label, f"v({spice.node(pin)})", where) for pin in plan.outputs}
         figures[label] = (currents, volts)
     return Fresh(figures["coarse"][0], figures["fine"][0], figures["coarse"][1], figures["fine"][1])
 

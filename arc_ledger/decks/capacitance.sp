@@ -1,20 +1,0 @@
-* arc-ledger input capacitance, charge over swing: ${cell} at ${corner}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=${abstol}
-.temp ${temperature}
-${models}
-
-* cell
-${cell_text}
-
-* fixture
-xc ${ports} ${cell}
-${sources}
-${loads}
-
-.control
-set num_threads=1
-set numdgt=10
-${runs}
-quit
-.endc
-.end

@@ -57,7 +57,7 @@ The table below gives the steps of a characterisation.
 | switch level | `arc_ledger/switch.py` | ternary node values with strength for every input vector |
 | logic | `arc_ledger/logic.py` | function, arcs, senses, `when` product terms, isolation pins |
 | leakage | `arc_ledger/leakage.py`, `decks/leakage.sp` | current per state and pg_pin, every state and corner of a process section in one deck |
-| timing | `arc_ledger/timing.py`, `decks/delay.sp`, `decks/capacitance.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
+| timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
 | Liberty | `arc_ledger/liberty.py` | one library per corner, in a fixed order |
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.

@@ -6,6 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 JOBS   ?=
 BUILD  ?= build
+TESTS  ?= tests
 
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
 
@@ -24,9 +25,13 @@ sample: install
 verify: install
 	$(PYTHON) -m arc_ledger verify leakage --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify power --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify mapping --build $(BUILD) $(JOBS_FLAG)
 
+# pytest exits 5 when it collects no test; make reports every failure as 2, so say it here
 test: install
-	$(PYTHON) -m pytest -q tests
+	@status=0; $(PYTHON) -m pytest -q $(TESTS) || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no test in $(TESTS)" >&2; fi; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -7,11 +7,11 @@ import importlib
 import shlex
 import sys
 
-from . import corners, flow, kit, liberty, pending, spice
+from . import corners, flow, kit, leakage, lef, liberty, pending, spice, timing
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
-VERIFY_CHECKS  = ("leakage", "power")
+VERIFY_CHECKS  = ("leakage", "power", "mapping")
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +91,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     lib = commands.add_parser("lib", help="characterise cells at a corner and write Liberty")
-    lib.add_argument("--corner", action="append", dest="corners",
+    lib.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                      help=f"kit corner; repeat for more (default: {DEFAULT_CORNER})")
     lib.add_argument("--sample", action="store_true", help="every corner of the CI sample")
     lib.add_argument("--leakage-only", action="store_true", help="leakage groups only, no timing")
@@ -99,13 +99,14 @@ def parser():
     corners_run = commands.add_parser("leakage", help="leakage of every state at all sixteen kit corners")
 
     verify = commands.add_parser("verify", help="the project's own checks of a written library")
-    verify.add_argument("check", choices=VERIFY_CHECKS)
-    verify.add_argument("--corner", action="append", dest="corners",
+    verify.add_argument("check", choices=VERIFY_CHECKS, help="the check to run")
+    verify.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                         help="corner to check; repeat for more (default: every written corner)")
 
-    for command in (lib, corners_run, verify):
-        command.add_argument("--cell", action="append", dest="cells",
-                             help="full kit cell name; repeat for more (default: the five combinational cells)")
+    for command, default in ((lib, "the five combinational cells"), (corners_run, "the five combinational cells"),
+                             (verify, "every cell of the written library")):
+        command.add_argument("--cell", action="append", dest="cells", metavar="CELL",
+                             help=f"full kit cell name; repeat for more (default: {default})")
         command.add_argument("--jobs", type=int, default=None, help="parallel tool runs (default: core count)")
         command.add_argument("--build", default="build", help="build folder (default: build)")
 
@@ -129,7 +130,8 @@ def main(argv=None):
         if arguments.command == "lib":
             return characterise(arguments, cells)
         return leakage_corners(arguments, cells)
-    except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError) as error:
+    except (ValueError, OSError, spice.SpiceError, liberty.LibertyError, lef.LefError, leakage.LeakageError,
+            timing.TimingError, flow.FlowError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

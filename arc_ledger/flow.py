@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corner_table
-from . import kit, leakage, lef, liberty, logic, netlist, stages, timing
+from . import kit, leakage, lef, liberty, logic, netlist, spice, stages, timing
 from .model import CellLiberty, Latch, PgPin, Pin, TimingGroup
 
 
@@ -33,6 +33,23 @@ LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{corner}"
 def library_path(build, corner_name):
     name = LIBRARY_NAME.format(corner=corner_name)
     return Path(build) / "lib" / corner_name / f"{name}.lib"
+
+
+class FlowError(RuntimeError):
+    """An error that stops the run; it names the cell and where it arose."""
+
+
+KNOWN_ERRORS = (ValueError, OSError, timing.TimingError, leakage.LeakageError, liberty.LibertyError,
+                lef.LefError, spice.SpiceError)
+
+
+def cell_error(name, step, error):
+    """FlowError naming the cell, and the source line of an error that names no file of its own."""
+    text = f"{name}: {step}: {error}"
+    if not isinstance(error, KNOWN_ERRORS):
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        text = f"{name}: {step}: {type(error).__name__} {error} at {frame.filename}:{frame.lineno}"
+    return FlowError(text)
 
 
 @dataclass
@@ -85,9 +102,12 @@ class Progress:
 # ----------------------------------------------------------------------------
 
 def analyse(name, header):
+    """(view, logic) of a kit cell; pin directions are held against the CDL's PININFO."""
     library = kit.library_of(name)
     graph = netlist.kit_netlist(library, name)
     view = stages.build(graph, [entry[0] for entry in header.voltage_map])
+    cdl = netlist.kit_netlist(library, name, "cdl")
+    stages.check_directions(view, cdl.graph["pininfo"], cdl.graph["path"])
     return view, logic.analyse(view)
 
 
@@ -103,7 +123,7 @@ def time_cell(result, corner, header, folder, pool_size):
     for arc, reason in failed:
         result.misses.append(Miss(f"arc:{corner.name}:{result.name}:{arc.key}", f"unconfirmed: {reason}"))
     if not confirmed:
-        raise timing.TimingError("no arc was confirmed")
+        raise timing.MeasuredMiss("no arc was confirmed")
 
     result.capacitance, count = timing.capacitance(cell_logic, corner, confirmed, folder / "capacitance", levels)
     result.transients += count
@@ -206,10 +226,10 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     for name, result in results.items():
         try:
             result.view, result.logic = analyse(name, header)
-        except (ValueError, kit.KitError) as error:
-            result.left_out = f"analysis failed: {error}"
+        except Exception as error:
+            raise cell_error(name, "analysis", error) from error
 
-    analysed = [result for result in results.values() if not result.left_out]
+    analysed = list(results.values())
     runs_folder = build / "runs" / corner.name
     if runs_folder.exists():
         shutil.rmtree(runs_folder)
@@ -226,6 +246,7 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     timed = [result for result in analysed if not result.left_out and not leakage_only]
     progress = Progress(len(timed), f"timing {corner.name}")
     per_cell = max(1, jobs // max(1, len(timed)))
+    failure = None
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(time_cell, result, corner, header, runs_folder / result.name, per_cell): result
                    for result in timed}
@@ -233,24 +254,34 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
             result = futures[future]
             try:
                 future.result()
+            except timing.MeasuredMiss as miss:
+                result.left_out = f"timing: {miss}"
             except Exception as error:
-                result.left_out = f"timing failed: {error}"
-                traceback.print_exc()
+                failure = failure or cell_error(result.name, "timing", error)
+                for waiting in futures:
+                    waiting.cancel()
             progress.step(result.name)
     progress.close()
+    if failure:
+        raise failure
 
     for result in results.values():
         if not result.left_out and not result.arcs and not leakage_only:
             result.left_out = "no arc passed"
     written = [cell_liberty(result, header, not leakage_only) for result in results.values() if not result.left_out]
+    decks = len(list(runs_folder.rglob("*.sp")))
+    summary = write_summary(results, corner, build, time.time() - started, jobs, path, decks)
+    if not written:
+        raise FlowError(f"{corner.name}: no cell passed, so no library is written and {path} is left as it was; "
+                        f"the misses are in {build / 'report' / f'summary_{corner.name}.json'}")
+
     what = "leakage only, no timing" if leakage_only else "kit netlists and ngspice"
     text = liberty.write_library(header, written, LIBRARY_NAME.format(corner=corner.name),
                                  f"Generated by arc-ledger from {what}; do not edit. Command: {command}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-
-    decks = len(list(runs_folder.rglob("*.sp")))
-    summary = write_summary(results, corner, build, time.time() - started, jobs, path, decks)
+    partial = path.with_suffix(".lib.partial")
+    partial.write_text(text)
+    partial.replace(path)
     return path, summary
 
 
@@ -310,7 +341,12 @@ def leakage_corners(cells, build, jobs=None):
     build = Path(build)
     library = kit_library(cells)
     header = liberty.read_header(kit.liberty_path(library, corner_table.sample()[0].name))
-    analysed = [analyse(name, header) for name in cells]
+    analysed = []
+    for name in cells:
+        try:
+            analysed.append(analyse(name, header))
+        except Exception as error:
+            raise cell_error(name, "analysis", error) from error
     views = {view.name: view for view, _ in analysed}
 
     folder = build / "runs" / "leakage_corners"

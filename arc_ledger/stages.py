@@ -106,6 +106,22 @@ def supply_types(graph, voltage_names):
     return supplies
 
 
+def check_directions(view, pininfo, where):
+    """Hold the derived direction of every port against the CDL's PININFO (I, O or B)."""
+    if pininfo is None:
+        raise StageError(f"{where}: {view.name} has no PININFO line")
+    ports = view.graph.graph["ports"]
+    if set(pininfo) != set(ports):
+        raise StageError(f"{where}: PININFO of {view.name} names {sorted(pininfo)}, the cell has ports {sorted(ports)}")
+    expected = {pin: ("I",) for pin in view.inputs}
+    expected.update({pin: ("O",) for pin in view.outputs})
+    expected.update({pin: ("I", "B") for pin in view.supplies})
+    for port in ports:
+        if pininfo[port] not in expected[port]:
+            raise StageError(f"{where}: PININFO gives {view.name} {port} as {pininfo[port]}, "
+                             f"switch level expects {' or '.join(expected[port])}")
+
+
 def build(graph, voltage_names):
     name = graph.graph["name"]
     supplies = supply_types(graph, voltage_names)

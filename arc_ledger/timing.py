@@ -38,7 +38,11 @@ PILOT_WINDOW      = 2e-9
 
 
 class TimingError(RuntimeError):
-    pass
+    """A run or its figures cannot be used; the characterisation stops."""
+
+
+class MeasuredMiss(Exception):
+    """A measured outcome that leaves a part out: no arc confirmed, no crossing after the doublings."""
 
 
 @dataclass(frozen=True)
@@ -103,9 +107,12 @@ class ArcTiming:
 def limit_ratio(arc_timing):
     """Worst centre error of the final grid as a multiple of the refinement limit."""
     index_1, index_2 = arc_timing.index_1, arc_timing.index_2
-    cells = {(index_1[row], index_1[row + 1], index_2[column], index_2[column + 1])
-             for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)}
-    return max((ratio for bounds, ratio in arc_timing.ratios.items() if bounds in cells), default=0.0)
+    cells = [(index_1[row], index_1[row + 1], index_2[column], index_2[column + 1])
+             for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)]
+    unchecked = [bounds for bounds in cells if bounds not in arc_timing.ratios]
+    if not cells or unchecked:
+        raise TimingError(f"{arc_timing.arc.name}: {len(unchecked)} of {len(cells)} grid cells have no centre run")
+    return max(arc_timing.ratios[bounds] for bounds in cells)
 
 
 def output_edge_of(input_edge, sense):
@@ -213,17 +220,9 @@ def confirm(logic, corner, folder, thresholds=None):
         if any(value is None for value in values):
             raise TimingError(f"{source}: confirmation {name} of {arc.name} gave no figures")
         high, low, end = values
-        share = CONFIRM_SHARE * vdd
-        if arc.sense == "none":
-            settled = arc_output_level(logic, arc)
-            rail = vdd * settled
-            ok = max(abs(high - rail), abs(low - rail)) <= share
-            reason = f"output moved to {low:.3g}..{high:.3g} V, {arc.output} should stay at {rail:.3g} V"
-        else:
-            target = output_edge_of(input_edge, arc.sense)
-            ok = low <= share and high >= vdd - share and (end >= vdd - share if target == "rise" else end <= share)
-            reason = f"input {input_edge}: output spans {low:.3g}..{high:.3g} V and ends at {end:.3g} V, {target} expected"
-        verdict.setdefault(id(arc), []).append(None if ok else reason)
+        quiet = arc_output_level(logic, arc) if arc.sense == "none" else None
+        verdict.setdefault(id(arc), []).append(
+            confirmation_verdict(arc.sense, input_edge, high, low, end, vdd, quiet))
     for arc in logic.arcs + logic.blocked:
         reasons = [reason for reason in verdict[id(arc)] if reason]
         if reasons:
@@ -231,6 +230,26 @@ def confirm(logic, corner, folder, thresholds=None):
         elif arc.sense != "none":
             confirmed.append(arc)
     return confirmed, failed, fixture.count
+
+
+def confirmation_verdict(sense, input_edge, high, low, end, vdd, quiet=None):
+    """None when one confirmation transient passes, else its reason.
+
+    A switching arc must swing the output to within CONFIRM_SHARE of both rails and end on
+    the rail of its output edge; a blocked arc (sense none) must keep the output within
+    CONFIRM_SHARE of its quiet level (0 or 1).
+    """
+    share = CONFIRM_SHARE * vdd
+    if sense == "none":
+        rail = vdd * quiet
+        if max(abs(high - rail), abs(low - rail)) <= share:
+            return None
+        return f"output moved to {low:.3g}..{high:.3g} V, it should stay at {rail:.3g} V"
+    target = output_edge_of(input_edge, sense)
+    settled = end >= vdd - share if target == "rise" else end <= share
+    if low <= share and high >= vdd - share and settled:
+        return None
+    return f"input {input_edge}: output spans {low:.3g}..{high:.3g} V and ends at {end:.3g} V, {target} expected"
 
 
 def arc_output_level(logic, arc):
@@ -249,7 +268,7 @@ def capacitance(logic, corner, arcs, folder, thresholds=None):
     for pin in logic.view.inputs:
         arc = next((arc for arc in arcs if arc.related == pin), None)
         if arc is None:
-            raise TimingError(f"{logic.view.name}: input {pin} has no confirmed arc to measure its capacitance in")
+            raise MeasuredMiss(f"input {pin} has no confirmed arc to measure its capacitance in")
         for input_edge in ("rise", "fall"):
             name = f"q{spice.node(pin)}{input_edge[0]}"
             measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from=0 to={{stop:.6g}}"]
@@ -317,8 +336,8 @@ def measure_arcs(logic, corner, work, measured, folder, stem, thresholds=None):
         if not pending:
             return results, runs
     arc, point = pending[0]
-    raise TimingError(f"{logic.view.name} {arc.name}: no crossing at {len(pending)} points after "
-                      f"{WINDOW_DOUBLINGS} window doublings, first {point}")
+    raise MeasuredMiss(f"{arc.name}: no crossing at {len(pending)} points after "
+                       f"{WINDOW_DOUBLINGS} window doublings, first {point}")
 
 
 def measure_points(logic, corner, arc, points, measured, folder, stem, thresholds=None):
@@ -438,7 +457,12 @@ def characterise_arc(logic, corner, arc, slews, loads, seed_points, folder, thre
             for edge in ("rise", "fall"):
                 centre_points[(edge, slew, load)] = (row, column)
         points = wanted + [point for point in centre_points if point not in measured]
-        results, runs = measure_points(logic, corner, arc, points, measured, folder, f"round{round_number}", thresholds)
+        try:
+            results, runs = measure_points(logic, corner, arc, points, measured, folder, f"round{round_number}",
+                                           thresholds)
+        except MeasuredMiss as miss:
+            arc_timing.missing = f"round {round_number}: {miss}"
+            return arc_timing
         arc_timing.runs += runs
         measured.update(results)
         for point in wanted:

@@ -96,4 +96,4 @@ The case below came from a second reading of the plan. Its status follows the sh
      - status
    * - 1
      - Rows that the plan expects never to clear (ss 1.60 V corners over the 25% kit median, shipped-leakage median over 50%) would keep the list from emptying, so no release could be cut.
-     - Still open and listed as ``plan:release-scope``. The three written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 (``python3 -m arc_ledger lib --corner CORNER --build build/probe``, then sign-off's reference check): the kit medians were 19.9% and 21.9%, inside the 25% bound, so the ss rows are not yet shown to be permanent for these cells. The shipped-leakage study is not built, so its bound is not yet measured here.
+     - Still open and listed as ``plan:release-scope``. The five written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 with ``python3 -m arc_ledger lib --corner ss_n40C_1v60 --corner ss_100C_1v60 --build build/probe``, and ``signoff run signoff/probe_ss_1v60.toml --only reference`` compared them with the kit's tables. The kit medians were 21.5% (2,916 entries) and 23.0% (2,824 entries), inside the 25% bound, so the ss rows are not yet shown to be permanent for these cells. The latch is not characterised, so the six-cell figure is not measured here. The shipped-leakage study is not built, so its bound is not yet measured here either.

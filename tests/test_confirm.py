@@ -47,3 +47,62 @@ def test_sensitising_state_taken_as_quiet_fails(tmp_path):
     _, failed, _ = timing.confirm(cell, CORNER, tmp_path)
     assert [arc.key for arc, _ in failed] == ["A-X@SLEEP_B"]
     assert "should stay" in failed[0][1]
+
+
+# ----------------------------------------------------------------------------
+# Verdict of one transient, each rule just inside and just past its limit
+# ----------------------------------------------------------------------------
+
+VDD    = 1.8
+INSIDE = 0.0999 * VDD
+PAST   = 0.1001 * VDD
+
+
+def swing(target, low=0.0, high=VDD, end=None):
+    """Figures of a clean output edge towards target, with one of them moved."""
+    if end is None:
+        end = VDD if target == "rise" else 0.0
+    return {"high": high, "low": low, "end": end}
+
+
+@pytest.mark.parametrize("sense, input_edge, target", [
+    ("positive_unate", "rise", "rise"),
+    ("positive_unate", "fall", "fall"),
+    ("negative_unate", "rise", "fall"),
+    ("negative_unate", "fall", "rise"),
+])
+@pytest.mark.parametrize("rule", ["low", "high", "end"])
+def test_switching_rules_at_the_limit(sense, input_edge, target, rule):
+    if rule == "low":
+        inside, past = swing(target, low=INSIDE), swing(target, low=PAST)
+    elif rule == "high":
+        inside, past = swing(target, high=VDD - INSIDE), swing(target, high=VDD - PAST)
+    elif target == "rise":
+        inside, past = swing(target, end=VDD - INSIDE), swing(target, end=VDD - PAST)
+    else:
+        inside, past = swing(target, end=INSIDE), swing(target, end=PAST)
+    assert timing.confirmation_verdict(sense, input_edge, vdd=VDD, **inside) is None
+    reason = timing.confirmation_verdict(sense, input_edge, vdd=VDD, **past)
+    assert reason and f"{target} expected" in reason
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_end_on_the_other_rail_fails(input_edge):
+    target = timing.output_edge_of(input_edge, "negative_unate")
+    wrong = swing(target, end=0.0 if target == "rise" else VDD)
+    assert timing.confirmation_verdict("negative_unate", input_edge, vdd=VDD, **wrong)
+
+
+@pytest.mark.parametrize("quiet, moved, inside, past", [
+    (0, "high", INSIDE,       PAST),
+    (0, "low",  -INSIDE,      -PAST),
+    (1, "low",  VDD - INSIDE, VDD - PAST),
+    (1, "high", VDD + INSIDE, VDD + PAST),
+])
+def test_quiet_output_at_the_limit(quiet, moved, inside, past):
+    rail = VDD * quiet
+    for level, passes in ((inside, True), (past, False)):
+        figures = dict({"high": rail, "low": rail, "end": rail}, **{moved: level})
+        reason = timing.confirmation_verdict("none", "rise", vdd=VDD, quiet=quiet, **figures)
+        assert (reason is None) == passes, reason
+        assert passes or f"should stay at {rail:.3g} V" in reason

@@ -2,7 +2,6 @@
 # test_second_checks.py : timing figures against separate ngspice testbenches
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import shutil
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import kit, liberty, logic, netlist, stages, timing
+from arc_ledger import flow, kit, liberty, logic, netlist, stages, timing
 from arc_ledger.corners import corner as corner_named
 from arc_ledger.timing import ArcTiming
 
@@ -20,7 +19,6 @@ CASES    = Path(__file__).parent / "cases" / "timing"
 LIBRARY  = "sky130_fd_sc_hd"
 CORNER   = corner_named("tt_025C_1v80")
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
-ISOLATOR = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 LIMIT    = 1.5e-9
 FIGURE   = re.compile(r"^(\w+)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
 POWER    = {"VPWR", "KAPWR", "VPB"}
@@ -137,33 +135,90 @@ def test_max_capacitance_reaches_limit_at_its_load(analysed, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Input capacitance against an RC charge
+# Input capacitance against a resistor-driven step
 # ----------------------------------------------------------------------------
 
+INPUTS = {
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1":  ("A", "SLEEP"),
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1":  ("A", "SLEEP_B"),
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": ("A",),
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4":   ("A", "SLEEP"),
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8": ("A",),
+}
 RESISTOR = 20e3
+EDGE     = 1e-12
+SETTLE   = 3e-9
+TAIL     = 1e-9
+BOUND    = 0.05
 
 
-@pytest.mark.parametrize("cell", [INVERTER, ISOLATOR])
-def test_input_capacitance_against_rc_charge(analysed, tmp_path, cell):
-    cell_logic = analysed(cell)
-    arc = only_arc(cell_logic, "A")
-    figures, _ = timing.capacitance(cell_logic, CORNER, cell_logic.arcs, tmp_path / "capacitance")
-    charge = sum(figures["A"]) / 2
+def capacitance_cases():
+    return [pytest.param(cell, pin, id=f"{cell.split('__')[1]}-{pin}") for cell in INPUTS for pin in INPUTS[cell]]
 
-    first, second, edge = 1e-9, 6e-9, 1e-12
+
+@pytest.fixture(scope="module")
+def product_capacitance(analysed, tmp_path_factory):
+    found = {}
+
+    def measured(cell):
+        if cell not in found:
+            cell_logic = analysed(cell)
+            folder = tmp_path_factory.mktemp("capacitance")
+            found[cell], _ = timing.capacitance(cell_logic, CORNER, cell_logic.arcs, folder)
+        return found[cell]
+    return measured
+
+
+def step_charges(folder, cell_logic, pin):
+    """(rise, fall) charge over swing / VDD at pin, from a step through RESISTOR, settled at each edge."""
+    arc = next(arc for arc in cell_logic.arcs if arc.related == pin)
+    node = pin.lower()
     vdd = CORNER.vdd
-    output = cell_logic.view.outputs[0].lower()
-    stimulus = [f"vstep step 0 pwl(0 0 {first:g} 0 {first + edge:g} {vdd} {second:g} {vdd} {second + edge:g} 0)",
-                f"rdrive step a {RESISTOR:g}", f"c{output} {output} 0 {timing.FIRST_LOAD:g}", *held(arc.side)]
-    bench = simulate(tmp_path / "bench", cell, "input capacitance by RC charge", stimulus,
-                     [crossing("half_rise", "a", 0.5, "rise"), crossing("half_fall", "a", 0.5, "fall")],
-                     1e-12, 10e-9)
-    rise = (bench["half_rise"] - first - edge / 2) / (RESISTOR * math.log(2))
-    fall = (bench["half_fall"] - second - edge / 2) / (RESISTOR * math.log(2))
-    step_figure = (rise + fall) / 2
-    print(f"\n{cell} A: charge over swing {charge * 1e15:.3f} fF, RC charge {step_figure * 1e15:.3f} fF "
-          f"(rise {rise * 1e15:.3f}, fall {fall * 1e15:.3f})")
-    assert step_figure == pytest.approx(charge, rel=0.25, abs=0)
+    rise, fall = 0.5e-9, 0.5e-9 + SETTLE
+    stop = fall + SETTLE
+    stimulus = [f"vstep step 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {vdd} {fall:g} {vdd} {fall + EDGE:g} 0)",
+                f"rstep step {node} {RESISTOR:g}", *held(arc.side),
+                *[f"c{output.lower()} {output.lower()} 0 {timing.FIRST_LOAD:g}" for output in cell_logic.view.outputs]]
+    measures = [f"meas tran q_rise integ i(vstep) from={rise:g} to={fall:g}",
+                f"meas tran q_fall integ i(vstep) from={fall:g} to={stop:g}",
+                f"meas tran tail_rise integ i(vstep) from={fall - TAIL:g} to={fall:g}",
+                f"meas tran tail_fall integ i(vstep) from={stop - TAIL:g} to={stop:g}",
+                f"meas tran v_rise find v({node}) at={fall:g}",
+                f"meas tran v_fall find v({node}) at={stop:g}"]
+    bench = simulate(folder, cell_logic.view.name, f"input capacitance of {pin}, step through {RESISTOR:g} ohm",
+                     stimulus, measures, 2e-12, stop)
+
+    # Current leaves the step source on the rising edge, and i(vstep) integrates negative there.
+    assert bench["q_rise"] < 0 < bench["q_fall"], f"{pin}: charge signs {bench['q_rise']:g}, {bench['q_fall']:g}"
+    assert bench["v_rise"] == pytest.approx(vdd, abs=1e-4 * vdd)
+    assert bench["v_fall"] == pytest.approx(0, abs=1e-4 * vdd)
+    assert abs(bench["tail_rise"]) < 1e-3 * abs(bench["q_rise"])
+    assert abs(bench["tail_fall"]) < 1e-3 * abs(bench["q_fall"])
+    return -bench["q_rise"] / vdd, bench["q_fall"] / vdd
+
+
+def test_capacitance_cases_cover_every_written_cell():
+    assert set(INPUTS) == set(flow.DEFAULT_CELLS)
+
+
+@pytest.mark.parametrize("cell, pin", capacitance_cases())
+def test_input_capacitance_against_step_charge(analysed, product_capacitance, tmp_path, cell, pin):
+    cell_logic = analysed(cell)
+    measured = product_capacitance(cell)
+    assert set(measured) == set(cell_logic.view.inputs) == set(INPUTS[cell])
+
+    product = measured[pin]
+    bench = step_charges(tmp_path / "bench", cell_logic, pin)
+    errors = [abs(value / reference - 1) for value, reference in zip(product, bench)]
+    print(f"\n{cell} {pin}: product rise {product[0] * 1e15:.4f} fF, fall {product[1] * 1e15:.4f} fF; "
+          f"bench rise {bench[0] * 1e15:.4f} fF, fall {bench[1] * 1e15:.4f} fF; "
+          f"error rise {errors[0] * 100:.2f}%, fall {errors[1] * 100:.2f}%")
+
+    # Charge over the whole swing depends only on the settled states at either end, and rise and fall
+    # agree within about 1%. A swapped edge would still pass, as would a swapped pin on inputiso1p_1
+    # and inputiso0n_1, whose two inputs lie within 3% of each other. Each edge is held to its own anyway.
+    assert product[0] == pytest.approx(bench[0], rel=BOUND, abs=0)
+    assert product[1] == pytest.approx(bench[1], rel=BOUND, abs=0)
 
 
 # ----------------------------------------------------------------------------

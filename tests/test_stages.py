@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from arc_ledger.netlist import kit_netlist, read_cell
-from arc_ledger.stages import StageError, build
+from arc_ledger.stages import StageError, build, check_directions
 
 CASES    = Path(__file__).parent / "cases" / "switch" / "stages.spice"
+NETLISTS = Path(__file__).parent / "cases" / "netlist"
 LIBRARY  = "sky130_fd_sc_hd"
 PREFIX   = "sky130_fd_sc_hd__"
 VOLTAGES = ["VPWR", "KAPWR", "VGND", "VPB", "VNB"]
@@ -125,3 +126,40 @@ def test_unknown_supply_name():
 def test_names_without_port_ignored():
     view = build(kit_netlist(LIBRARY, PREFIX + "lpflow_inputiso1p_1"), VOLTAGES + ["VSS", "VPWRIN", "LOWLVPWR"])
     assert view.supplies == MAIN_RAILS
+
+
+# ----------------------------------------------------------------------------
+# Directions against PININFO
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(EXPECTED) + ["lpflow_isobufsrc_4", "lpflow_clkbufkapwr_8"])
+def test_kit_pininfo_agrees(cell):
+    cdl = kit_netlist(LIBRARY, PREFIX + cell, "cdl")
+    check_directions(kit_view(cell), cdl.graph["pininfo"], cdl.graph["path"])
+
+
+def pininfo_of(name):
+    return read_cell(NETLISTS / name, "inv").graph["pininfo"]
+
+
+def test_case_pininfo_agrees():
+    check_directions(build(read_cell(NETLISTS / "inverter.spice", "inv"), VOLTAGES), pininfo_of("inverter.cdl"), "case")
+
+
+@pytest.mark.parametrize("name, pininfo, message", [
+    ("inverter_swapped.cdl",       None,                          "gives inv A as O, switch level expects I"),
+    ("inverter_short_pininfo.cdl", None,                          r"names \['A', 'VGND', 'VPB', 'VPWR', 'Y'\]"),
+    ("inverter.cdl",               {"VPWR": "O"},                 "gives inv VPWR as O, switch level expects I or B"),
+    ("inverter.cdl",               {"Y": "B"},                    "gives inv Y as B, switch level expects O"),
+])
+def test_pininfo_mismatch_fails(name, pininfo, message):
+    view = build(read_cell(NETLISTS / "inverter.spice", "inv"), VOLTAGES)
+    given = dict(pininfo_of(name), **(pininfo or {}))
+    with pytest.raises(StageError, match=message):
+        check_directions(view, given, name)
+
+
+def test_missing_pininfo_fails():
+    view = build(read_cell(NETLISTS / "inverter.spice", "inv"), VOLTAGES)
+    with pytest.raises(StageError, match="no PININFO line"):
+        check_directions(view, None, "inverter.spice")

@@ -173,8 +173,8 @@ def test_point_that_never_crosses_fails(monkeypatch, figures):
     monkeypatch.setattr(timing, "run_deck", deck)
     measured = {("rise", 10e-12, 40e-15): Measured(100e-12, 150e-12)}
     before = dict(measured)
-    with pytest.raises(TimingError, match=rf"model_inv A->Y when always: no crossing at 1 points after "
-                                          rf"{WINDOW_DOUBLINGS} window doublings"):
+    with pytest.raises(timing.MeasuredMiss, match=rf"A->Y when always: no crossing at 1 points after "
+                                                  rf"{WINDOW_DOUBLINGS} window doublings"):
         timing.measure_points(LOGIC, CORNER, ARC, [QUICK, SLOW], measured, "runs", "unit")
 
     assert len(deck.decks) == WINDOW_DOUBLINGS + 1
@@ -430,6 +430,49 @@ def test_model_unmet_after_last_round_is_missing(monkeypatch):
     assert arc_timing.missing == (f"centre error {100 * arc_timing.worst:.2f}% after {timing.ROUNDS} rounds, "
                                   f"{len(arc_timing.index_1)}x{len(arc_timing.index_2)} points")
     assert arc_timing.worst > CENTRE_RELATIVE
+
+
+def test_no_crossing_in_refinement_leaves_arc_out(monkeypatch):
+    def never(*arguments):
+        raise timing.MeasuredMiss("A->Y when always: no crossing at 1 points after 3 window doublings")
+    monkeypatch.setattr(timing, "measure_points", never)
+    slews, loads = timing.grid(CORNER, LIMIT, MAX_CAP)
+    arc_timing = timing.characterise_arc(LOGIC, CORNER, ARC, slews, loads, {}, "runs")
+    assert arc_timing.missing == "round 1: A->Y when always: no crossing at 1 points after 3 window doublings"
+    assert arc_timing.points == {}
+
+
+# ----------------------------------------------------------------------------
+# Centre error of the final grid
+# ----------------------------------------------------------------------------
+
+def checked(index_1, index_2, ratios):
+    arc_timing = timing.ArcTiming(ARC, index_1, index_2)
+    arc_timing.ratios = dict(ratios)
+    return arc_timing
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.9), (0.9, 0.5)])
+def test_limit_ratio_takes_worst_cell_of_final_grid(first, second):
+    # the cell (1, 3) was split into (1, 2) and (2, 3); its ratio of 3 no longer counts
+    ratios = {(1, 2, 10, 20): first, (2, 3, 10, 20): second, (1, 3, 10, 20): 3.0}
+    assert timing.limit_ratio(checked([1, 2, 3], [10, 20], ratios)) == 0.9
+
+
+def test_limit_ratio_over_one_is_reported():
+    ratios = {(1, 2, 10, 20): 1.0001, (1, 2, 20, 40): 0.2}
+    assert timing.limit_ratio(checked([1, 2], [10, 20, 40], ratios)) == 1.0001
+
+
+@pytest.mark.parametrize("ratios", [{}, {(1, 2, 10, 20): 0.5}], ids=["none", "one_cell_missing"])
+def test_limit_ratio_without_every_cell_fails(ratios):
+    with pytest.raises(TimingError, match="grid cells have no centre run"):
+        timing.limit_ratio(checked([1, 2, 3], [10, 20], ratios))
+
+
+def test_limit_ratio_of_refined_model(monkeypatch):
+    arc_timing, _ = refine(monkeypatch, root_in_load)
+    assert 0 < timing.limit_ratio(arc_timing) <= 1
 
 
 # ----------------------------------------------------------------------------

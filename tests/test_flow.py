@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_flow.py : errors that stop a run and misses that leave a cell out
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from arc_ledger import flow, kit, timing
+from arc_ledger.__main__ import main
+
+CASES    = Path(__file__).parent / "cases" / "flow"
+LIBRARY  = "sky130_fd_sc_hd"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH    = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+CORNER   = "tt_025C_1v80"
+
+
+def fake_kit(root, spice=None, cdl=None):
+    """A PDK_ROOT whose sky130_fd_sc_hd netlists may be replaced; every other folder links to the kit."""
+    real = kit.pdk_root() / "sky130A"
+    cells = root / "sky130A" / "libs.ref" / LIBRARY
+    cells.mkdir(parents=True)
+    (root / "sky130A" / "libs.tech").symlink_to(real / "libs.tech")
+    for folder in (real / "libs.ref" / LIBRARY).iterdir():
+        given = {"spice": spice, "cdl": cdl}.get(folder.name)
+        if given is None:
+            (cells / folder.name).symlink_to(folder)
+        else:
+            (cells / folder.name).mkdir()
+            (cells / folder.name / f"{LIBRARY}.{folder.name}").write_text(given.read_text())
+    return root
+
+
+def run_lib(build, *words):
+    return main(["lib", "--corner", CORNER, "--build", str(build), "--jobs", "1", *words])
+
+
+# ----------------------------------------------------------------------------
+# Errors before any ngspice run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_model.spice",    "sky130_fd_sc_hd.spice:7: unknown model 'sky130_fd_pr__res_generic_po' on X3"),
+    ("missing_terminal.spice", "sky130_fd_sc_hd.spice:6: X2 needs 4 terminals, has 3"),
+    ("missing_ends.spice",     "sky130_fd_sc_hd.spice:10: subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_2 has no .ends"),
+])
+def test_garbled_kit_netlist_stops_the_run(tmp_path, monkeypatch, capsys, case, message):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", spice=CASES / case)))
+    assert run_lib(tmp_path / "build", "--cell", INVERTER) == 1
+    error = capsys.readouterr().err
+    assert f"{INVERTER}: analysis:" in error
+    assert message in error
+    assert not flow.library_path(tmp_path / "build", CORNER).exists()
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_swapped_pininfo_stops_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", cdl=CASES / "swapped_pininfo.cdl")))
+    assert run_lib(tmp_path / "build", "--cell", INVERTER) == 1
+    assert f"PININFO gives {INVERTER} A as O, switch level expects I" in capsys.readouterr().err
+    assert not flow.library_path(tmp_path / "build", CORNER).exists()
+
+
+def test_unsupported_cell_stops_the_run(tmp_path, capsys):
+    assert run_lib(tmp_path, "--cell", LATCH) == 1
+    assert f"{LATCH}: analysis:" in capsys.readouterr().err
+    assert not flow.library_path(tmp_path, CORNER).exists()
+
+
+# ----------------------------------------------------------------------------
+# Errors and misses in timing
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def previous(tmp_path):
+    """A library already in place from an earlier run."""
+    path = flow.library_path(tmp_path, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text("/* earlier run */\n")
+    return path
+
+
+def test_crash_in_capacitance_stops_the_run(tmp_path, monkeypatch, capsys, previous):
+    def broken(*arguments, **options):
+        return {}["A"]
+    monkeypatch.setattr(timing, "capacitance", broken)
+    assert run_lib(tmp_path, "--cell", INVERTER) == 1
+    error = capsys.readouterr().err
+    assert f"{INVERTER}: timing: KeyError 'A' at {__file__}:" in error
+    assert previous.read_text() == "/* earlier run */\n"
+    assert not list(previous.parent.glob("*.partial"))
+
+
+def test_no_cell_passed_leaves_library_in_place(tmp_path, monkeypatch, capsys, previous):
+    def unconfirmed(result, *arguments):
+        raise timing.MeasuredMiss("no arc was confirmed")
+    monkeypatch.setattr(flow, "time_cell", unconfirmed)
+    assert run_lib(tmp_path, "--cell", INVERTER) == 1
+    assert "no cell passed, so no library is written" in capsys.readouterr().err
+    assert previous.read_text() == "/* earlier run */\n"
+    summary = (tmp_path / "report" / f"summary_{CORNER}.json").read_text()
+    assert f"arc_ledger:liberty:{INVERTER}/{CORNER}/present" in summary
+    assert "timing: no arc was confirmed" in summary
+

@@ -41,6 +41,9 @@ class StateLeakage:
     def power(self, pin):
         return self.rails[pin] * self.currents[pin]
 
+    def written(self, pin):
+        return self.rails[pin] * resolved(self.currents[pin])
+
 
 @dataclass
 class CellLeakage:
@@ -53,13 +56,29 @@ class CellLeakage:
         return [state for state in self.states if state.lost]
 
     def groups(self, view):
-        pins = [pin for pin, kind in sorted(view.supplies.items())
-                if kind in POWER_GROUP_TYPES and pin not in view.unconnected]
-        return [LeakageGroup(state.when, pin, state.power(pin)) for state in self.states for pin in pins]
+        if self.lost:
+            raise LeakageError(f"{self.cell} at {self.corner}: no leakage group is written with state "
+                               f"{self.lost[0].when} lost ({self.lost[0].lost})")
+        return [LeakageGroup(state.when, pin, state.written(pin)) for state in self.states for pin in group_pins(view)]
 
     def cell_leakage_power(self, view):
         groups = self.groups(view)
         return sum(group.value for group in groups) / len(self.states)
+
+
+def group_pins(view):
+    """pg_pins that carry a leakage_power group: power types that reach a device."""
+    return [pin for pin, kind in sorted(view.supplies.items())
+            if kind in POWER_GROUP_TYPES and pin not in view.unconnected]
+
+
+def under_resolution(current):
+    return abs(current) < GMIN_ABSOLUTE
+
+
+def resolved(current):
+    """A group's current as written, 0 under the resolution of the gmin rule."""
+    return 0.0 if under_resolution(current) else current
 
 
 # ----------------------------------------------------------------------------
@@ -189,6 +208,13 @@ def read_state(blocks, corner, index, logic, state, source):
             reasons.append(f"{pin} moves from {currents[pin]:.4g} A to {fine[pin]:.4g} A between gmin 1e-15 and 1e-16")
     if not balanced(currents):
         reasons.append(f"sources sum to {sum(currents.values()):.4g} A")
+
+    # The sign rule covers the group pins alone. Ground pins return the current,
+    # so their figures are negative by nature, and like pwell and pins that reach
+    # no device they carry no group and are reported as measured.
+    for pin in group_pins(view):
+        if currents[pin] <= -GMIN_ABSOLUTE:
+            reasons.append(f"{pin} draws {currents[pin]:.4g} A, negative past the {GMIN_ABSOLUTE:g} A resolution")
     result.lost = "; ".join(reasons) or None
     return result
 
@@ -219,12 +245,16 @@ def write_report(results, views, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
-                         "power_W", "bulk_gmin_A", "lost"])
+                         "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"])
         for (corner, cell), result in sorted(results.items()):
             view = views[cell]
+            grouped = [] if result.lost else group_pins(view)
             for state in result.states:
                 for pin, kind in sorted(view.supplies.items()):
+                    zeroed = pin in grouped and under_resolution(state.currents[pin])
                     writer.writerow([corner, cell, state.when, pin, kind, f"{state.currents[pin]:.7g}",
                                      f"{state.fine[pin]:.7g}", f"{state.power(pin):.7g}",
                                      f"{state.bulk_gmin[pin]:.7g}" if pin in state.bulk_gmin else "",
-                                     state.lost or ""])
+                                     state.lost or "",
+                                     f"{state.written(pin):.7g}" if pin in grouped else "",
+                                     "yes" if zeroed else ""])

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import string
 from pathlib import Path
 
@@ -10,22 +11,24 @@ import pytest
 
 from arc_ledger import corners, flow, kit, leakage, liberty, logic, netlist, spice, stages, switch
 from arc_ledger.switch import Level
+from arc_ledger.verify import leakage as verify_leakage
 
-CASES     = Path(__file__).parent / "cases" / "leakage"
-LIBRARY   = "sky130_fd_sc_hd"
-PREFIX    = "sky130_fd_sc_hd__"
-SUPPLIES  = ["VPWR", "KAPWR", "VGND", "VPB", "VNB"]
-TYPICAL   = "tt_025C_1v80"
-SLOW      = "ss_n40C_1v44"
-VDD       = 1.8
-GMIN      = 1e-15
-HAND_RTOL = 0.10
+CASES      = Path(__file__).parent / "cases" / "leakage"
+LIBRARY    = "sky130_fd_sc_hd"
+PREFIX     = "sky130_fd_sc_hd__"
+SUPPLIES   = ["VPWR", "KAPWR", "VGND", "VPB", "VNB"]
+TYPICAL    = "tt_025C_1v80"
+SLOW       = "ss_n40C_1v44"
+VDD        = 1.8
+GMIN       = 1e-15
+HAND_RTOL  = 0.10
+RESOLUTION = 50e-15
 
-ISO_HIGH  = PREFIX + "lpflow_inputiso1p_1"
-ISO_LOW   = PREFIX + "lpflow_inputiso0n_1"
-INVERTER  = PREFIX + "lpflow_clkinvkapwr_2"
-BUFFER    = PREFIX + "lpflow_clkbufkapwr_8"
-CELLS     = (ISO_HIGH, ISO_LOW, INVERTER, BUFFER)
+ISO_HIGH   = PREFIX + "lpflow_inputiso1p_1"
+ISO_LOW    = PREFIX + "lpflow_inputiso0n_1"
+INVERTER   = PREFIX + "lpflow_clkinvkapwr_2"
+BUFFER     = PREFIX + "lpflow_clkbufkapwr_8"
+CELLS      = (ISO_HIGH, ISO_LOW, INVERTER, BUFFER)
 
 
 def analysed(name):
@@ -102,10 +105,11 @@ def test_groups(measured, name, pins, absent):
     assert len(keys) == len(set(keys)) == len(result.states) * len(pins)
     assert set(keys) == {(state.when, pin) for state in result.states for pin in pins}
     for group in groups:
-        state = state_of(result, group.when)
-        assert group.value == pytest.approx(VDD * state.currents[group.related_pg_pin], rel=1e-12, abs=0)
+        current = state_of(result, group.when).currents[group.related_pg_pin]
+        expected = VDD * current if abs(current) >= RESOLUTION else 0.0
+        assert group.value == pytest.approx(expected, rel=1e-12, abs=0)
 
-    totals = [sum(VDD * state.currents[pin] for pin in pins) for state in result.states]
+    totals = [sum(group.value for group in groups if group.when == state.when) for state in result.states]
     mean = sum(totals) / len(totals)
     assert result.cell_leakage_power(view) == pytest.approx(mean, rel=1e-12, abs=0)
     assert mean > 0
@@ -172,6 +176,157 @@ def test_balanced_needs_currents():
 
 
 # ----------------------------------------------------------------------------
+# Group currents at the gmin resolution
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter():
+    return analysed(INVERTER)
+
+
+def hand_state(view, when, currents, lost=None):
+    """An inverter state from supply currents in A, 0 where none is given."""
+    currents = {pin: 0.0 for pin in view.supplies} | {"A": 0.0} | currents
+    rails = leakage.rail_volts(view, VDD)
+    return leakage.StateLeakage(view.name, TYPICAL, when, {"A": int(when == "A")}, dict(rails), currents,
+                                dict(currents), rails, lost=lost)
+
+
+def hand_blocks(view, currents):
+    """ngspice figures of inverter state A (Y low); VGND returns what the others draw."""
+    currents = {"KAPWR": 1e-12, "VPB": 0.0, "VNB": 0.0, "VPWR": 0.0} | currents
+    currents["VGND"] = -sum(currents.values())
+    figures = {f"i(v.xs0.v{spice.node(pin)})": -value for pin, value in currents.items()}
+    figures["i(v.xs0.va)"] = 0.0
+    figures["v(xs0.y)"] = 0.0
+    return {f"{TYPICAL}/coarse": figures, f"{TYPICAL}/fine": dict(figures)}
+
+
+def read_hand_state(cell, currents):
+    state = next(entry for entry in cell.states if entry.when == "A")
+    blocks = hand_blocks(cell.view, currents)
+    return leakage.read_state(blocks, corners.corner(TYPICAL), 0, cell, state, "hand")
+
+
+def test_group_pins(inverter):
+    assert leakage.group_pins(inverter.view) == ["KAPWR", "VPB"]
+
+
+@pytest.mark.parametrize("current, written", [
+    (49.9e-15,  0.0),
+    (-49.9e-15, 0.0),
+    (50.0e-15,  50.0e-15),
+    (50.1e-15,  50.1e-15),
+    (0.0,       0.0),
+    (2e-12,     2e-12),
+])
+def test_resolution_limits(current, written):
+    assert leakage.resolved(current) == written
+    assert leakage.under_resolution(current) is (written == 0.0)
+
+
+@pytest.mark.parametrize("current", [49.9e-15, -49.9e-15, 50.0e-15, 50.1e-15])
+@pytest.mark.parametrize("pin", ["KAPWR", "VPB"])
+def test_group_pin_read_as_held(inverter, pin, current):
+    state = read_hand_state(inverter, {pin: current})
+    assert state.lost is None, state.lost
+    assert state.currents[pin] == current
+    assert state.written(pin) == (0.0 if abs(current) < RESOLUTION else VDD * current)
+
+
+@pytest.mark.parametrize("current", [-50.0e-15, -50.1e-15, -1e-12])
+@pytest.mark.parametrize("pin", ["KAPWR", "VPB"])
+def test_negative_group_pin_loses_state(inverter, pin, current):
+    state = read_hand_state(inverter, {pin: current})
+    assert state.lost is not None
+    assert f"{pin} draws {current:.4g} A" in state.lost, state.lost
+
+
+@pytest.mark.parametrize("pin", ["VNB", "VPWR"])
+def test_negative_report_pin_keeps_state(inverter, pin):
+    """pwell and a pin that reaches no device carry no group, so their sign is only reported."""
+    state = read_hand_state(inverter, {pin: -0.5e-12})
+    assert state.lost is None, state.lost
+    assert state.currents["VGND"] < -RESOLUTION
+
+
+def test_groups_written_zero(inverter):
+    view = inverter.view
+    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15}),
+              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -49.9e-15})]
+    result = leakage.CellLeakage(INVERTER, TYPICAL, states)
+    groups = {(group.when, group.related_pg_pin): group.value for group in result.groups(view)}
+    assert groups == {("!A", "KAPWR"): VDD * 2e-12, ("!A", "VPB"): 0.0,
+                      ("A", "KAPWR"): VDD * 3e-12, ("A", "VPB"): 0.0}
+
+
+def test_cell_leakage_power_follows_zeroed_groups(inverter):
+    view = inverter.view
+    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15}),
+              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": 30e-15})]
+    result = leakage.CellLeakage(INVERTER, TYPICAL, states)
+    written = VDD * (2e-12 + 3e-12) / 2
+    measured = VDD * (2e-12 + 49.9e-15 + 3e-12 + 30e-15) / 2
+    assert result.cell_leakage_power(view) == pytest.approx(written, rel=1e-12, abs=0)
+    assert result.cell_leakage_power(view) != pytest.approx(measured, rel=1e-6, abs=0)
+
+
+def test_lost_cell_writes_no_group(inverter):
+    view = inverter.view
+    states = [hand_state(view, "!A", {"KAPWR": 2e-12}),
+              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -60e-15}, lost="VPB draws -6e-14 A")]
+    result = leakage.CellLeakage(INVERTER, TYPICAL, states)
+    with pytest.raises(leakage.LeakageError, match="state A lost"):
+        result.groups(view)
+    with pytest.raises(leakage.LeakageError, match="state A lost"):
+        result.cell_leakage_power(view)
+
+
+def test_report_flags_zeroed_groups(inverter, tmp_path):
+    view = inverter.view
+    held = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15, "VNB": -1e-17, "VGND": -2.0499e-12}),
+            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": 50.1e-15, "VGND": -3.0501e-12})]
+    lost = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 10e-15}),
+            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -60e-15}, lost="VPB draws -6e-14 A")]
+    results = {(TYPICAL, INVERTER): leakage.CellLeakage(INVERTER, TYPICAL, held),
+               (SLOW, INVERTER): leakage.CellLeakage(INVERTER, SLOW, lost)}
+    path = tmp_path / "leakage.csv"
+    leakage.write_report(results, {INVERTER: view}, path)
+
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        rows = {(row["corner"], row["when"], row["pg_pin"]): row for row in reader}
+    assert reader.fieldnames == ["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
+                                 "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"]
+
+    # Measured figures kept beside the written ones
+    zeroed = rows[(TYPICAL, "!A", "VPB")]
+    assert float(zeroed["current_A"]) == 49.9e-15
+    assert float(zeroed["power_W"]) == pytest.approx(VDD * 49.9e-15, rel=1e-6)
+    assert (zeroed["group_W"], zeroed["zeroed"]) == ("0", "yes")
+    kept = rows[(TYPICAL, "A", "VPB")]
+    assert float(kept["group_W"]) == pytest.approx(VDD * 50.1e-15, rel=1e-6) and kept["zeroed"] == ""
+    assert float(rows[(TYPICAL, "!A", "KAPWR")]["group_W"]) == pytest.approx(VDD * 2e-12, rel=1e-6)
+    flagged = {key for key, row in rows.items() if row["zeroed"]}
+    assert flagged == {(TYPICAL, "!A", "VPB")}
+
+    # Report pins and a lost cell carry no group
+    for pin in ("VPWR", "VGND", "VNB"):
+        assert rows[(TYPICAL, "!A", pin)]["group_W"] == ""
+    assert float(rows[(TYPICAL, "!A", "VNB")]["current_A"]) == -1e-17
+    for key, row in rows.items():
+        if key[0] == SLOW:
+            assert (row["group_W"], row["zeroed"]) == ("", ""), key
+    assert rows[(SLOW, "A", "VPB")]["lost"] == "VPB draws -6e-14 A"
+
+
+@pytest.mark.parametrize("fresh", [14e-15, -14e-15, 49.9e-15, -49.9e-15])
+def test_zeroed_group_within_verify_limit(fresh):
+    """A group written as 0 agrees with any fresh current under the resolution."""
+    assert verify_leakage.agrees(0.0, fresh)
+
+
+# ----------------------------------------------------------------------------
 # Missing inputs
 # ----------------------------------------------------------------------------
 
@@ -232,15 +387,17 @@ def test_lost_state_leaves_cell_out(tmp_path, monkeypatch):
 
     monkeypatch.setattr(switch, "evaluate", wrong)
     monkeypatch.setattr(flow, "time_cell", lambda result, *rest: timed.append(result.name))
-    path, summary = flow.characterise([ISO_HIGH], TYPICAL, tmp_path, jobs=1)
+    with pytest.raises(flow.FlowError, match="no cell passed"):
+        flow.characterise([ISO_HIGH], TYPICAL, tmp_path, jobs=1)
 
     assert timed == []
+    summary = json.loads((tmp_path / "report" / f"summary_{TYPICAL}.json").read_text())
     assert summary["cells_written"] == []
     misses = {miss["key"]: miss["reason"] for miss in summary["misses"]}
     key = f"arc_ledger:liberty:{ISO_HIGH}/{TYPICAL}/present"
     assert key in misses, sorted(misses)
     assert "A&!SLEEP" in misses[key] and "a_68_297#" in misses[key]
-    assert f'cell ("{ISO_HIGH}")' not in path.read_text()
+    assert not flow.library_path(tmp_path, TYPICAL).exists()
 
     with open(tmp_path / "report" / f"leakage_{TYPICAL}.csv") as handle:
         rows = list(csv.DictReader(handle))

@@ -11,23 +11,34 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 | `make lib` | installs the Python packages of `requirements.txt` into the interpreter's environment and characterises the default cells at tt_025C_1v80 into `build/lib/tt_025C_1v80/` |
 | `make test` | installs the same packages and runs the tests |
 
-The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. Two more targets serve CI and review.
+The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
 | command | what it does |
 |---|---|
-| `make sample` | writes Liberty at every corner of the CI sample and runs leakage at all sixteen kit corners |
-| `make verify` | runs the project's own leakage checks (`verify leakage`, `verify power`) at every written corner |
+| `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95) and runs leakage at all sixteen kit corners |
+| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify mapping`) at every written corner |
 
-The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. The commands below narrow or widen a run.
+The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
 | command | what it does |
 |---|---|
-| `python3 -m arc_ledger lib --corner CORNER --cell CELL --jobs N` | one corner (repeat `--corner` for more); a narrowed run replaces that corner's library |
-| `python3 -m arc_ledger lib --sample` | every corner of the CI sample |
-| `python3 -m arc_ledger lib --leakage-only ...` | leakage groups only, no timing; the first comment of the file says so |
-| `python3 -m arc_ledger leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
-| `python3 -m arc_ledger verify leakage\|power --corner CORNER --cell CELL` | one own check, narrowed |
-| `python3 -m arc_ledger listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending` |
+| `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
+| `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
+| `verify leakage\|power\|mapping` | one own check of the written libraries (section 5) |
+| `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending` (`--pending FILE` names another list) |
+
+The options of `lib`, `leakage` and `verify` are these.
+
+| option | commands | meaning | default |
+|---|---|---|---|
+| `--corner CORNER` | lib, verify | kit corner; repeat for more | lib: tt_025C_1v80; verify: every written corner |
+| `--sample` | lib | every corner of the CI sample | off |
+| `--leakage-only` | lib | leakage groups and pins only, no timing; the first comment of the file says so | off |
+| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library |
+| `--jobs N` | all three | parallel tool runs, 1 or more | the core count |
+| `--build DIR` | all three | build folder | `build` |
+
+A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
 
 Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks.
 
@@ -36,11 +47,15 @@ The tools below come with the machine and are not installed by the project. `.ci
 | tool | use |
 |---|---|
 | ngspice | every leakage and timing figure |
-| `sta` (OpenSTA) | reads the written Liberty; `verify power` |
-| `yosys` | reads the written Liberty |
+| `sta` (OpenSTA) | `verify power` |
+| `yosys` | `verify mapping` |
 | `signoff` | the project's sign-off |
 
 The process kit is read from `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
+
+### Errors and misses
+
+Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell that holds storage, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place.
 
 ## 2. Sign-off
 
@@ -60,20 +75,27 @@ The table below gives the steps of a characterisation.
 | timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
 | Liberty | `arc_ledger/liberty.py` | one library per corner, in a fixed order |
 
+Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). A current under the gmin rule's resolution of 50 fA is written as 0, and the leakage CSV keeps its measured value and marks it `zeroed`. A negative current on such a pin at or past that resolution marks the state lost.
+
+Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
+
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.
 
 ## 4. Corners
 
 `arc_ledger/corners.py` holds the sixteen corners of the kit's sky130_fd_sc_hd Liberty set with their process section, temperature and supply. CI writes Liberty at a sample of four: tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44 and ff_100C_1v95. Leakage runs at all sixteen. A corner whose timing misses sign-off's kit median (25% for plain netlists) is marked left out in the table with its measured median and the run that measured it. No Liberty is written for it, and it stands in `signoff/pending` as `arc_ledger:liberty:CORNER/present`. In the CI run of the five-cell change (`bash .ci/run` on a clean clone, 2 cores) sign-off's kit medians were 11.8% at tt_025C_1v80, 12.4% at tt_100C_1v80, 20.6% at ss_n40C_1v44 and 9.7% at ff_100C_1v95, so no corner of the sample is left out.
 
-## 5. Own leakage checks
+## 5. Own checks
 
-The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35.
+The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35, and it maps a design with each written library. Each check runs at every written corner in CI, and a miss fails CI.
 
 | command | figure | bound |
 |---|---|---|
 | `verify leakage` | every leakage_power group against a fresh ngspice run of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`), against the Liberty's primary_power groups of that state | 0.1% |
+| `verify mapping` | Yosys synthesises `verify/designs/iso_ctrl.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
+
+`verify mapping` writes the library cells that ABC used, with their counts, to `build/report/verify_mapping_CORNER.json`. ABC never chooses lpflow_isobufsrc_4, because an inverter and lpflow_inputiso0n_1 together are smaller, so that cell's function is not exercised by this check.
 
 OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. It therefore leaves out the nwell (VPB) share of every cell, and every backup_power (KAPWR) group of lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, for which it reports the flat `cell_leakage_power` in every state. `verify power` holds those two cells to that fallback within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 

@@ -392,7 +392,13 @@ def test_real_run_passes(written, tmp_path, capsys):
     assert report["verdict"] == "PASS" and report["groups"] == 4
     pairs = {(entry["when"], entry["pg_pin"]) for entry in report["comparisons"]}
     assert pairs == {("A", "KAPWR"), ("!A", "KAPWR"), ("A", "VPB"), ("!A", "VPB")}
-    assert all(entry["share_of_limit"] < 0.01 for entry in report["comparisons"]), report["comparisons"]
+    # a group written as 0 under the 50 fA resolution differs by its fresh current, at most 0.1 of the 0.5 pA floor
+    for entry in report["comparisons"]:
+        if entry["liberty_A"] == 0:
+            assert abs(entry["fresh_A"]) < 50e-15 and entry["share_of_limit"] < 0.1, entry
+        else:
+            assert entry["share_of_limit"] < 0.01, entry
+    assert any(entry["liberty_A"] != 0 for entry in report["comparisons"])
 
     folder = tmp_path / "runs" / "verify_leakage" / TYPICAL.name / INVERTER
     assert sorted(entry.name for entry in folder.iterdir()) == ["A0", "A1"]

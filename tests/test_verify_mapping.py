@@ -67,6 +67,17 @@ def test_gates_map_and_prove(tmp_path, case_models, capsys):
     assert re.search(r"tt_025C_1v80\s+case_inv\s+\d+\s+proved", capsys.readouterr().out)
 
 
+def test_long_path_without_terminal_type(tmp_path, case_models, monkeypatch):
+    # ABC's commands name the temporary folder; past 80 columns on a terminal type
+    # without margins they once made Yosys and ABC wait on each other
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    build = placed(tmp_path / ("deep" * 30))
+    assert len(str(mapping.run_folder(build, CORNER))) > 120
+    assert mapping.main(None, [CORNER], build, 1) == 0
+    assert report(build)["proof"] == "proved"
+
+
 def test_wrong_function_fails_proof(tmp_path, case_models, capsys):
     build = placed(tmp_path, GATES.replace('"(A&B)"', '"(A|B)"'))
     assert mapping.main(None, [CORNER], build, 1) == 1

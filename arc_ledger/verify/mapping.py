@@ -138,9 +138,13 @@ def run_yosys(tool, folder):
     # Yosys keeps ABC's converted library in a cache under TMPDIR, keyed on the
     # path and mtime of the Liberty, and a cache hit skips the conversion and
     # its messages. Each run gets an empty TMPDIR of its own to avoid that.
+    # Yosys hands ABC its commands through readline. Where the terminal type has
+    # no automatic margins (TERM unset or dumb, as in CI), readline scrolls a
+    # command longer than COLUMNS sideways, Yosys never sees ABC's prompt and
+    # both wait for ever; a wide COLUMNS keeps each command on one line.
     temporary = folder / "tmp"
     temporary.mkdir()
-    environment = dict(os.environ, TMPDIR=str(temporary.resolve()))
+    environment = dict(os.environ, TMPDIR=str(temporary.resolve()), COLUMNS="4096")
     try:
         result = subprocess.run([tool, "-s", "mapping.ys"], cwd=folder, env=environment, capture_output=True,
                                 text=True, timeout=YOSYS_TIMEOUT)

@@ -8,7 +8,7 @@ import json
 
 import pytest
 
-from arc_ledger import corners, flow
+from arc_ledger import corners, flow, verify
 from arc_ledger.__main__ import main
 
 PREFIX   = "sky130_fd_sc_hd__"
@@ -136,3 +136,23 @@ def test_corners_order_by_temperature_and_supply(sixteen):
     assert kapwr["tt_100C_1v80"] > 5 * kapwr["tt_025C_1v80"]
     assert kapwr["ss_100C_1v60"] > kapwr["ss_100C_1v40"] > kapwr["ss_n40C_1v40"]
     assert kapwr["ff_n40C_1v95"] > kapwr["ff_n40C_1v56"]
+
+
+# ----------------------------------------------------------------------------
+# Corners and jobs of an own check
+# ----------------------------------------------------------------------------
+
+def test_run_plan_keeps_each_corner_once():
+    typical, hot = corners.corner("tt_025C_1v80"), corners.corner("tt_100C_1v80")
+    assert verify.run_plan([hot, typical, hot], 2) == ([hot, typical], 2)
+    assert verify.run_plan([typical], None)[1] >= 1
+
+
+@pytest.mark.parametrize("chosen, jobs, error, message", [
+    ([],               1,  verify.VerifyError, "no corner to check"),
+    (["tt_025C_1v80"], 0,  ValueError,         "jobs must be 1 or more, got 0"),
+    (["tt_025C_1v80"], -2, ValueError,         "jobs must be 1 or more, got -2"),
+])
+def test_run_plan_refuses(chosen, jobs, error, message):
+    with pytest.raises(error, match=message):
+        verify.run_plan([corners.corner(name) for name in chosen], jobs)

@@ -2,6 +2,8 @@
 # verify/__init__.py : shared parts of the project's own checks
 # ----------------------------------------------------------------------------
 
+import os
+
 from .. import corners as corner_table
 from .. import liberty
 from ..flow import library_path
@@ -16,6 +18,16 @@ def chosen_corners(names):
     if not names:
         return corner_table.written()
     return [corner_table.corner(name) for name in names]
+
+
+def run_plan(corners, jobs):
+    """(corners, jobs) of one check: each corner once, jobs 1 or more, the core count when not given."""
+    corners = list(dict.fromkeys(corners))
+    if not corners:
+        raise VerifyError("no corner to check")
+    if jobs is not None and jobs < 1:
+        raise ValueError(f"jobs must be 1 or more, got {jobs}")
+    return corners, jobs or len(os.sched_getaffinity(0)) or 1
 
 
 def written_cells(build, corner, names):
@@ -33,4 +45,4 @@ def written_cells(build, corner, names):
     return path, library, chosen
 
 
-__all__ = ["VerifyError", "chosen_corners", "library_path", "written_cells"]
+__all__ = ["VerifyError", "chosen_corners", "library_path", "run_plan", "written_cells"]

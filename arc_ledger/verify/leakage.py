@@ -7,7 +7,6 @@ import concurrent.futures
 import functools
 import itertools
 import json
-import os
 import re
 import shutil
 import sys
@@ -16,7 +15,7 @@ from pathlib import Path
 
 from .. import kit, logic, netlist, spice, stages
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
-from . import VerifyError, written_cells
+from . import VerifyError, run_plan, written_cells
 
 
 RELATIVE_LIMIT = 0.05
@@ -527,12 +526,7 @@ def write_report(build, corner, path, comparisons, failures):
 
 
 def main(cells, corners, build, jobs):
-    corners = list(dict.fromkeys(corners))
-    if not corners:
-        raise VerifyError("no corner to check")
-    if jobs is not None and jobs < 1:
-        raise ValueError(f"jobs must be 1 or more, got {jobs}")
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    corners, jobs = run_plan(corners, jobs)
 
     # A report of an earlier run is removed first, so a check that stops
     # on an error never leaves a verdict behind.

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit
-from . import VerifyError, written_cells
+from . import VerifyError, run_plan, written_cells
 
 
 FOLDER        = Path(__file__).resolve().parents[2] / "verify"
@@ -218,12 +218,7 @@ def table_lines(reports):
 
 
 def main(cells, corners, build, jobs):
-    corners = list(dict.fromkeys(corners))
-    if not corners:
-        raise VerifyError("no corner to check")
-    if jobs is not None and jobs < 1:
-        raise ValueError(f"jobs must be 1 or more, got {jobs}")
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    corners, jobs = run_plan(corners, jobs)
     tool = yosys_tool()
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import logic
-from . import VerifyError, written_cells
+from . import VerifyError, run_plan, written_cells
 
 
 RELATIVE_BOUND = 0.001
@@ -475,10 +475,8 @@ def write_report(build, corner, path, summaries):
 
 
 def main(cells, corners, build, jobs):
+    corners, jobs = run_plan(corners, jobs)
     tool = sta_tool()
-    if not corners:
-        raise VerifyError("no corner to check")
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     build = Path(build)
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:

@@ -42,7 +42,7 @@ class StateLeakage:
         return self.rails[pin] * self.currents[pin]
 
     def written(self, pin):
-        return self.rails[pin] * resolved(self.currents[pin])
+        return self.rails[pin] * resolved(self.currents[pin], self.rails[pin])
 
 
 @dataclass
@@ -72,13 +72,22 @@ def group_pins(view):
             if kind in POWER_GROUP_TYPES and pin not in view.unconnected]
 
 
-def under_resolution(current):
-    return abs(current) < GMIN_ABSOLUTE
+def resolution(volts):
+    """Smallest group current the operating point resolves: what gmin alone carries across the rail.
+
+    The gmin rule's 50 fA is a tolerance on the shift between two gmin values, not a
+    resolution; real currents of 10 to 50 fA at ss_n40C_1v44 shift by about 1 fA.
+    """
+    return GMIN_COARSE * volts
 
 
-def resolved(current):
-    """A group's current as written, 0 under the resolution of the gmin rule."""
-    return 0.0 if under_resolution(current) else current
+def under_resolution(current, volts):
+    return abs(current) < resolution(volts)
+
+
+def resolved(current, volts):
+    """A group's current as written, 0 under the resolution."""
+    return 0.0 if under_resolution(current, volts) else current
 
 
 # ----------------------------------------------------------------------------
@@ -213,8 +222,9 @@ def read_state(blocks, corner, index, logic, state, source):
     # so their figures are negative by nature, and like pwell and pins that reach
     # no device they carry no group and are reported as measured.
     for pin in group_pins(view):
-        if currents[pin] <= -GMIN_ABSOLUTE:
-            reasons.append(f"{pin} draws {currents[pin]:.4g} A, negative past the {GMIN_ABSOLUTE:g} A resolution")
+        if currents[pin] <= -resolution(rails[pin]):
+            reasons.append(f"{pin} draws {currents[pin]:.4g} A, negative past the {resolution(rails[pin]):.3g} A "
+                           f"resolution")
     result.lost = "; ".join(reasons) or None
     return result
 
@@ -251,7 +261,7 @@ def write_report(results, views, path):
             grouped = [] if result.lost else group_pins(view)
             for state in result.states:
                 for pin, kind in sorted(view.supplies.items()):
-                    zeroed = pin in grouped and under_resolution(state.currents[pin])
+                    zeroed = pin in grouped and under_resolution(state.currents[pin], state.rails[pin])
                     writer.writerow([corner, cell, state.when, pin, kind, f"{state.currents[pin]:.7g}",
                                      f"{state.fine[pin]:.7g}", f"{state.power(pin):.7g}",
                                      f"{state.bulk_gmin[pin]:.7g}" if pin in state.bulk_gmin else "",

@@ -22,7 +22,9 @@ SLOW       = "ss_n40C_1v44"
 VDD        = 1.8
 GMIN       = 1e-15
 HAND_RTOL  = 0.10
-RESOLUTION = 50e-15
+RESOLUTION = GMIN * VDD
+UNDER      = 0.999 * RESOLUTION
+OVER       = 1.001 * RESOLUTION
 
 ISO_HIGH   = PREFIX + "lpflow_inputiso1p_1"
 ISO_LOW    = PREFIX + "lpflow_inputiso0n_1"
@@ -213,19 +215,32 @@ def test_group_pins(inverter):
 
 
 @pytest.mark.parametrize("current, written", [
-    (49.9e-15,  0.0),
-    (-49.9e-15, 0.0),
-    (50.0e-15,  50.0e-15),
-    (50.1e-15,  50.1e-15),
+    (UNDER,  0.0),
+    (-UNDER, 0.0),
+    (RESOLUTION,  RESOLUTION),
+    (OVER,  OVER),
     (0.0,       0.0),
     (2e-12,     2e-12),
 ])
 def test_resolution_limits(current, written):
-    assert leakage.resolved(current) == written
-    assert leakage.under_resolution(current) is (written == 0.0)
+    assert leakage.resolved(current, VDD) == written
+    assert leakage.under_resolution(current, VDD) is (written == 0.0)
 
 
-@pytest.mark.parametrize("current", [49.9e-15, -49.9e-15, 50.0e-15, 50.1e-15])
+@pytest.mark.parametrize("volts", [1.44, 1.95])
+def test_resolution_follows_the_rail(volts):
+    assert leakage.resolution(volts) == GMIN * volts
+    assert leakage.resolved(0.999 * GMIN * volts, volts) == 0.0
+    assert leakage.resolved(1.001 * GMIN * volts, volts) == 1.001 * GMIN * volts
+
+
+def test_real_current_of_ten_femtoamps_is_written():
+    # VPWR of lpflow_inputiso0n_1 at ss_n40C_1v44 measured 11.44 fA at gmin 1e-15 and 10.14 fA at 1e-16
+    assert leakage.resolved(11.44e-15, 1.44) == 11.44e-15
+    assert not leakage.gmin_moved(11.44e-15, 10.14e-15)
+
+
+@pytest.mark.parametrize("current", [UNDER, -UNDER, RESOLUTION, OVER])
 @pytest.mark.parametrize("pin", ["KAPWR", "VPB"])
 def test_group_pin_read_as_held(inverter, pin, current):
     state = read_hand_state(inverter, {pin: current})
@@ -234,7 +249,7 @@ def test_group_pin_read_as_held(inverter, pin, current):
     assert state.written(pin) == (0.0 if abs(current) < RESOLUTION else VDD * current)
 
 
-@pytest.mark.parametrize("current", [-50.0e-15, -50.1e-15, -1e-12])
+@pytest.mark.parametrize("current", [-RESOLUTION, -OVER, -1e-12])
 @pytest.mark.parametrize("pin", ["KAPWR", "VPB"])
 def test_negative_group_pin_loses_state(inverter, pin, current):
     state = read_hand_state(inverter, {pin: current})
@@ -252,8 +267,8 @@ def test_negative_report_pin_keeps_state(inverter, pin):
 
 def test_groups_written_zero(inverter):
     view = inverter.view
-    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15}),
-              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -49.9e-15})]
+    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": UNDER}),
+              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -UNDER})]
     result = leakage.CellLeakage(INVERTER, TYPICAL, states)
     groups = {(group.when, group.related_pg_pin): group.value for group in result.groups(view)}
     assert groups == {("!A", "KAPWR"): VDD * 2e-12, ("!A", "VPB"): 0.0,
@@ -262,11 +277,11 @@ def test_groups_written_zero(inverter):
 
 def test_cell_leakage_power_follows_zeroed_groups(inverter):
     view = inverter.view
-    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15}),
-              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": 30e-15})]
+    states = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": UNDER}),
+              hand_state(view, "A", {"KAPWR": 3e-12, "VPB": 0.5 * RESOLUTION})]
     result = leakage.CellLeakage(INVERTER, TYPICAL, states)
     written = VDD * (2e-12 + 3e-12) / 2
-    measured = VDD * (2e-12 + 49.9e-15 + 3e-12 + 30e-15) / 2
+    measured = VDD * (2e-12 + UNDER + 3e-12 + 0.5 * RESOLUTION) / 2
     assert result.cell_leakage_power(view) == pytest.approx(written, rel=1e-12, abs=0)
     assert result.cell_leakage_power(view) != pytest.approx(measured, rel=1e-6, abs=0)
 
@@ -284,8 +299,8 @@ def test_lost_cell_writes_no_group(inverter):
 
 def test_report_flags_zeroed_groups(inverter, tmp_path):
     view = inverter.view
-    held = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 49.9e-15, "VNB": -1e-17, "VGND": -2.0499e-12}),
-            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": 50.1e-15, "VGND": -3.0501e-12})]
+    held = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": UNDER, "VNB": -1e-17, "VGND": -2.0499e-12}),
+            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": OVER, "VGND": -3.0501e-12})]
     lost = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 10e-15}),
             hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -60e-15}, lost="VPB draws -6e-14 A")]
     results = {(TYPICAL, INVERTER): leakage.CellLeakage(INVERTER, TYPICAL, held),
@@ -301,11 +316,11 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
 
     # Measured figures kept beside the written ones
     zeroed = rows[(TYPICAL, "!A", "VPB")]
-    assert float(zeroed["current_A"]) == 49.9e-15
-    assert float(zeroed["power_W"]) == pytest.approx(VDD * 49.9e-15, rel=1e-6)
+    assert float(zeroed["current_A"]) == UNDER
+    assert float(zeroed["power_W"]) == pytest.approx(VDD * UNDER, rel=1e-6)
     assert (zeroed["group_W"], zeroed["zeroed"]) == ("0", "yes")
     kept = rows[(TYPICAL, "A", "VPB")]
-    assert float(kept["group_W"]) == pytest.approx(VDD * 50.1e-15, rel=1e-6) and kept["zeroed"] == ""
+    assert float(kept["group_W"]) == pytest.approx(VDD * OVER, rel=1e-6) and kept["zeroed"] == ""
     assert float(rows[(TYPICAL, "!A", "KAPWR")]["group_W"]) == pytest.approx(VDD * 2e-12, rel=1e-6)
     flagged = {key for key, row in rows.items() if row["zeroed"]}
     assert flagged == {(TYPICAL, "!A", "VPB")}
@@ -320,7 +335,7 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
     assert rows[(SLOW, "A", "VPB")]["lost"] == "VPB draws -6e-14 A"
 
 
-@pytest.mark.parametrize("fresh", [14e-15, -14e-15, 49.9e-15, -49.9e-15])
+@pytest.mark.parametrize("fresh", [UNDER, -UNDER, 14e-15])
 def test_zeroed_group_within_verify_limit(fresh):
     """A group written as 0 agrees with any fresh current under the resolution."""
     assert verify_leakage.agrees(0.0, fresh)

@@ -75,7 +75,7 @@ The table below gives the steps of a characterisation.
 | timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
 | Liberty | `arc_ledger/liberty.py` | one library per corner, in a fixed order |
 
-Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). A current under the gmin rule's resolution of 50 fA is written as 0, and the leakage CSV keeps its measured value and marks it `zeroed`. A negative current on such a pin at or past that resolution marks the state lost.
+Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). A current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps its measured value and marks it `zeroed`. A negative current on such a pin at or past that resolution marks the state lost. The gmin rule's 50 fA is a tolerance on the shift between two gmin values, not a resolution: group currents of 11 to 46 fA at ss_n40C_1v44 shift by about 1 fA between gmin 1e-15 and 1e-16, and are written as measured.
 
 Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
 

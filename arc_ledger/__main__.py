@@ -7,7 +7,7 @@ import importlib
 import shlex
 import sys
 
-from . import corners, flow, kit, leakage, lef, liberty, pending, spice, timing
+from . import corners, flow, kit, liberty, pending, spice
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -130,8 +130,7 @@ def main(argv=None):
         if arguments.command == "lib":
             return characterise(arguments, cells)
         return leakage_corners(arguments, cells)
-    except (ValueError, OSError, spice.SpiceError, liberty.LibertyError, lef.LefError, leakage.LeakageError,
-            timing.TimingError, flow.FlowError) as error:
+    except (*flow.KNOWN_ERRORS, flow.FlowError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -103,12 +103,15 @@ class Progress:
 
 def analyse(name, header):
     """(view, logic) of a kit cell; pin directions are held against the CDL's PININFO."""
-    library = kit.library_of(name)
-    graph = netlist.kit_netlist(library, name)
-    view = stages.build(graph, [entry[0] for entry in header.voltage_map])
-    cdl = netlist.kit_netlist(library, name, "cdl")
-    stages.check_directions(view, cdl.graph["pininfo"], cdl.graph["path"])
-    return view, logic.analyse(view)
+    try:
+        library = kit.library_of(name)
+        graph = netlist.kit_netlist(library, name)
+        view = stages.build(graph, [entry[0] for entry in header.voltage_map])
+        cdl = netlist.kit_netlist(library, name, "cdl")
+        stages.check_directions(view, cdl.graph["pininfo"], cdl.graph["path"])
+        return view, logic.analyse(view)
+    except Exception as error:
+        raise cell_error(name, "analysis", error) from error
 
 
 # ----------------------------------------------------------------------------
@@ -224,10 +227,7 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     results = {name: CellResult(name) for name in cells}
 
     for name, result in results.items():
-        try:
-            result.view, result.logic = analyse(name, header)
-        except Exception as error:
-            raise cell_error(name, "analysis", error) from error
+        result.view, result.logic = analyse(name, header)
 
     analysed = list(results.values())
     runs_folder = build / "runs" / corner.name
@@ -341,12 +341,7 @@ def leakage_corners(cells, build, jobs=None):
     build = Path(build)
     library = kit_library(cells)
     header = liberty.read_header(kit.liberty_path(library, corner_table.sample()[0].name))
-    analysed = []
-    for name in cells:
-        try:
-            analysed.append(analyse(name, header))
-        except Exception as error:
-            raise cell_error(name, "analysis", error) from error
+    analysed = [analyse(name, header) for name in cells]
     views = {view.name: view for view, _ in analysed}
 
     folder = build / "runs" / "leakage_corners"

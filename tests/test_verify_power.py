@@ -17,6 +17,7 @@ CORNER    = corners.corner("tt_025C_1v80")
 NANOWATT  = 1e-9
 INSIDE    = 0.00099
 PAST      = 0.00101
+EDGES     = [(+INSIDE, True), (+PAST, False), (-INSIDE, True), (-PAST, False)]
 
 PG_TYPES = {
     "VPWR":  "primary_power",
@@ -88,12 +89,7 @@ def faked(monkeypatch, factor=1.0, drop_round=None):
 # Bound of 0.1% on each side
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset, passes", [
-    (+INSIDE, True),
-    (+PAST,   False),
-    (-INSIDE, True),
-    (-PAST,   False),
-])
+@pytest.mark.parametrize("offset, passes", EDGES)
 def test_bound_primary_power(offset, passes):
     cell = inverter(vpwr=[2e-13, 3e-13], vpb=[5e-12, 7e-12], flat=9e-12)
     summary = power.assess(cell, {0: 2e-13, 1: 3e-13 * (1 + offset)})
@@ -103,12 +99,7 @@ def test_bound_primary_power(offset, passes):
     assert summary["worst_error"] == pytest.approx(offset)
 
 
-@pytest.mark.parametrize("offset, passes", [
-    (+INSIDE, True),
-    (+PAST,   False),
-    (-INSIDE, True),
-    (-PAST,   False),
-])
+@pytest.mark.parametrize("offset, passes", EDGES)
 def test_bound_fallback(offset, passes):
     cell = inverter(vpwr=None, vpb=[5e-12, 7e-12], flat=4e-12, kapwr=[1e-13, 2e-13])
     summary = power.assess(cell, {0: 4e-12 * (1 + offset), 1: 4e-12})

@@ -11,7 +11,7 @@ from . import corners, flow, kit, liberty, pending, spice
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
-VERIFY_CHECKS  = ("leakage", "power", "mapping")
+VERIFY_CHECKS  = ("leakage", "power", "paths", "mapping")
 
 
 # ----------------------------------------------------------------------------
@@ -72,14 +72,18 @@ def run_check(arguments):
 
 def listed(arguments):
     try:
+        standing = pending.accuracy_rows(pending.rows(arguments.pending))
         missing = [miss for summary in arguments.summary for miss in pending.unlisted(summary, arguments.pending)]
     except pending.PendingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for key, check in standing:
+        print(f"accuracy check on the list: {key} ({check}): an accuracy check fails CI and never stands in "
+              f"{arguments.pending}", file=sys.stderr)
     for miss in missing:
         print(f"unlisted miss {miss['key']}: {miss['reason']}", file=sys.stderr)
-    print(f"{len(missing)} measured misses without a row in {arguments.pending}")
-    return 1 if missing else 0
+    print(f"{len(missing)} measured misses without a row, {len(standing)} accuracy rows in {arguments.pending}")
+    return 1 if missing or standing else 0
 
 
 # ----------------------------------------------------------------------------

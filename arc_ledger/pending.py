@@ -45,3 +45,33 @@ def unlisted(summary_path, pending_path):
         raise PendingError(f"{summary_path}: unreadable summary ({error})") from None
     keys = rows(pending_path)
     return [miss for miss in misses if not any(covers(pattern, miss["key"]) for pattern in keys)]
+
+
+# ----------------------------------------------------------------------------
+# Accuracy checks
+# ----------------------------------------------------------------------------
+
+def holds(parts, first, second):
+    return any(parts[index:index + 2] == [first, second] for index in range(len(parts) - 1))
+
+
+# Segments are compared literally, so a wildcard segment never names a check.
+ACCURACY_CHECKS = (
+    ("leakage against fresh ngspice",             lambda parts: holds(parts, "verify", "leakage")),
+    ("whole timed paths",                         lambda parts: holds(parts, "verify", "paths") or parts[0] == "paths"),
+    ("kit median",                                lambda parts: parts[1:2] == ["reference"]
+                                                                or any(part.startswith("kit_median") for part in parts)),
+    ("delay and slew on and between grid points", lambda parts: parts[1:2] == ["arcs"]),
+)
+
+
+def accuracy_rows(keys):
+    """(key, check) of every row that names an accuracy check, first matching check only."""
+    found = []
+    for key in keys:
+        parts = key.split(":")
+        for name, rule in ACCURACY_CHECKS:
+            if rule(parts):
+                found.append((key, name))
+                break
+    return found

@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The table below holds the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given.
+The table below holds the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -60,7 +60,7 @@ The findings are listed below in the order of the review.
      - A ``.nodeset`` on Q does not reach the latch's storage loop, so one state of each hold pair was measured wrongly.
      - medium
      - The verify deck writes the stored value through D and SLEEP_B in a transient and seeds the operating point from it.
-     - Open (``plan:latch``, ``plan:verify:leakage``).
+     - Open (``plan:latch``). ``verify leakage`` runs on the five written cells at every written corner, and its stored-state deck comes with the latch.
    * - DR-09
      - A window of three times slew plus delay never settled at heavy loads, and serial model loads broke the budget.
      - high

@@ -58,7 +58,7 @@ def summary(tmp_path, keys):
 
 def test_committed_list_reads():
     rows = pending.rows(ROOT / "signoff" / "pending")
-    assert "plan:verify:paths" in rows
+    assert "plan:verify:function" in rows
     assert all(len(reason.split()) >= 3 for reason in rows.values())
 
 

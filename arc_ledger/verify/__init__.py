@@ -2,11 +2,19 @@
 # verify/__init__.py : shared parts of the project's own checks
 # ----------------------------------------------------------------------------
 
+import json
 import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 from .. import corners as corner_table
 from .. import liberty
 from ..flow import library_path
+
+
+STA_TIMEOUT = 600
 
 
 class VerifyError(RuntimeError):
@@ -45,4 +53,73 @@ def written_cells(build, corner, names):
     return path, library, chosen
 
 
-__all__ = ["VerifyError", "chosen_corners", "library_path", "run_plan", "written_cells"]
+def check_report_path(build, check, corner):
+    return Path(build) / "report" / f"verify_{check}_{corner.name}.json"
+
+
+def save_report(target, report):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(report, indent=2) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+
+def sta_tool(script):
+    tool = shutil.which("sta")
+    if tool is None:
+        raise VerifyError("no sta (OpenSTA) on PATH")
+    if not Path(script).is_file():
+        raise VerifyError(f"{script}: no OpenSTA script")
+    return tool
+
+
+def run_sta(tool, script, folder, variables):
+    """stdout of one OpenSTA run of a script, its inputs passed as environment variables; sta.log keeps both streams."""
+    environment = dict(os.environ, **variables)
+    command = [tool, "-no_init", "-no_splash", "-exit", str(script)]
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise VerifyError(f"OpenSTA ran past {STA_TIMEOUT} s in {folder}") from None
+    (Path(folder) / "sta.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = " | ".join(result.stdout.strip().splitlines()[-3:] + result.stderr.strip().splitlines()[-3:])
+        raise VerifyError(f"OpenSTA exited with {result.returncode} in {folder}: {tail}")
+    if result.stderr.strip():
+        raise VerifyError(f"OpenSTA wrote to stderr in {folder}: {result.stderr.strip().splitlines()[0]}")
+    return result.stdout
+
+
+def report_blocks(text, opener, where, refused=()):
+    """[(label, lines)] and the end count of a script's output.
+
+    Blocks open with 'OPENER LABEL' and the output closes with 'end N'. A warning, an
+    error, a refused line or any line outside a block stops the check.
+    """
+    blocks, current, ended = [], None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        if ended is not None:
+            raise VerifyError(f"{where}: line {number} after the end: {line!r}")
+        if re.match(r"\s*(Warning|Error)\b", line) or line.strip() in refused:
+            raise VerifyError(f"{where}: {line.strip()}")
+        marker = re.fullmatch(rf"{re.escape(opener)} (\S+)|end (\d+)", line)
+        if marker and marker.group(1) is not None:
+            current = (marker.group(1), [])
+            blocks.append(current)
+        elif marker:
+            ended = int(marker.group(2))
+        elif current is None:
+            raise VerifyError(f"{where}: line {number} cannot be read: {line!r}")
+        else:
+            current[1].append(line)
+
+    if ended is None:
+        raise VerifyError(f"{where}: the report stops before its end line")
+    return blocks, ended
+
+
+__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "library_path", "report_blocks",
+           "run_plan", "run_sta", "save_report", "sta_tool", "written_cells"]

@@ -6,7 +6,6 @@ import collections
 import concurrent.futures
 import functools
 import itertools
-import json
 import re
 import shutil
 import sys
@@ -15,7 +14,7 @@ from pathlib import Path
 
 from .. import kit, logic, netlist, spice, stages
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
-from . import VerifyError, run_plan, written_cells
+from . import VerifyError, check_report_path, run_plan, save_report, written_cells
 
 
 RELATIVE_LIMIT = 0.05
@@ -502,7 +501,7 @@ def corner_plans(corner, build, cells):
 
 
 def report_path(build, corner):
-    return Path(build) / "report" / f"verify_leakage_{corner.name}.json"
+    return check_report_path(build, "leakage", corner)
 
 
 def write_report(build, corner, path, comparisons, failures):
@@ -520,8 +519,7 @@ def write_report(build, corner, path, comparisons, failures):
         "failures":    [failure.line() for failure in failures],
     }
     target = report_path(build, corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(report, indent=2) + "\n")
+    save_report(target, report)
     return target
 
 

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit
-from . import VerifyError, run_plan, written_cells
+from . import VerifyError, check_report_path, run_plan, save_report, written_cells
 
 
 FOLDER        = Path(__file__).resolve().parents[2] / "verify"
@@ -131,7 +131,7 @@ def run_folder(build, corner):
 
 
 def report_path(build, corner):
-    return Path(build) / "report" / f"verify_mapping_{corner.name}.json"
+    return check_report_path(build, "mapping", corner)
 
 
 def run_yosys(tool, folder):
@@ -198,8 +198,7 @@ def check_corner(tool, names, corner, build):
         "run":      str(folder),
     }
     target = report_path(build, corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(report, indent=2) + "\n")
+    save_report(target, report)
     return report
 
 

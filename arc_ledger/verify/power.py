@@ -5,10 +5,7 @@
 import itertools
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,14 +13,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import logic
-from . import VerifyError, run_plan, written_cells
+from . import VerifyError, check_report_path, report_blocks, run_plan, save_report, written_cells
+from . import run_sta as shared_run_sta, sta_tool as shared_sta_tool
 
 
 RELATIVE_BOUND = 0.001
 COUNTED_TYPE   = "primary_power"
 FALLBACK       = "cell_leakage_power"
 SCRIPT         = Path(__file__).resolve().parents[2] / "sta" / "leakage_power.tcl"
-STA_TIMEOUT    = 600
 REPORT_KEYS    = ("name", "internal", "switching", "leakage", "total")
 IDENTIFIER     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -345,27 +342,11 @@ def report_entries(block, index, where):
 
 def parse_report(text, expected_rounds, where="OpenSTA"):
     """{(instance, round): leakage W} from the script's output; any other line stops the check."""
-    blocks, current, ended = [], None, None
-    for number, line in enumerate(text.splitlines(), 1):
-        if ended is not None:
-            raise VerifyError(f"{where}: line {number} after the end: {line!r}")
-        if re.match(r"\s*(Warning|Error)\b", line):
-            raise VerifyError(f"{where}: {line.strip()}")
-        marker = re.fullmatch(r"(round|end) (\d+)", line)
-        if marker and marker.group(1) == "round":
-            current = (int(marker.group(2)), [])
-            blocks.append(current)
-        elif marker:
-            ended = int(marker.group(2))
-        elif current is None:
-            raise VerifyError(f"{where}: line {number} cannot be read: {line!r}")
-        else:
-            current[1].append(line)
-
-    if ended is None:
-        raise VerifyError(f"{where}: the report stops before its end line")
-    if ended != len(blocks) or [index for index, _ in blocks] != list(range(len(blocks))):
-        raise VerifyError(f"{where}: rounds {[index for index, _ in blocks]} do not match the end count {ended}")
+    blocks, ended = report_blocks(text, "round", where)
+    labels = [label for label, _ in blocks]
+    if ended != len(blocks) or labels != [str(index) for index in range(len(blocks))]:
+        raise VerifyError(f"{where}: rounds {labels} do not match the end count {ended}")
+    blocks = [(int(label), lines) for label, lines in blocks]
     if len(blocks) != len(expected_rounds):
         raise VerifyError(f"{where}: {len(blocks)} rounds reported, {len(expected_rounds)} run")
 
@@ -388,37 +369,18 @@ def parse_report(text, expected_rounds, where="OpenSTA"):
 # ----------------------------------------------------------------------------
 
 def sta_tool():
-    tool = shutil.which("sta")
-    if tool is None:
-        raise VerifyError("no sta (OpenSTA) on PATH")
-    if not SCRIPT.is_file():
-        raise VerifyError(f"{SCRIPT}: no OpenSTA script")
-    return tool
+    return shared_sta_tool(SCRIPT)
 
 
 def run_sta(tool, folder, library, netlist, states):
-    environment = dict(os.environ,
-                       ARC_LEDGER_LIBERTY=str(Path(library).resolve()),
-                       ARC_LEDGER_NETLIST=str(Path(netlist).resolve()),
-                       ARC_LEDGER_STATES=str(Path(states).resolve()))
-    command = [tool, "-no_init", "-no_splash", "-exit", str(SCRIPT)]
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                                timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise VerifyError(f"OpenSTA ran past {STA_TIMEOUT} s in {folder}") from None
-    (Path(folder) / "sta.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = " | ".join(result.stdout.strip().splitlines()[-3:] + result.stderr.strip().splitlines()[-3:])
-        raise VerifyError(f"OpenSTA exited with {result.returncode} in {folder}: {tail}")
-    if result.stderr.strip():
-        raise VerifyError(f"OpenSTA wrote to stderr in {folder}: {result.stderr.strip().splitlines()[0]}")
-    return result.stdout
+    return shared_run_sta(tool, SCRIPT, folder, {"ARC_LEDGER_LIBERTY": str(Path(library).resolve()),
+                                                 "ARC_LEDGER_NETLIST": str(Path(netlist).resolve()),
+                                                 "ARC_LEDGER_STATES":  str(Path(states).resolve())})
 
 
 def check_corner(tool, names, corner, build):
     """Run OpenSTA over every chosen cell at a corner and write its report."""
-    (Path(build) / "report" / f"verify_power_{corner.name}.json").unlink(missing_ok=True)
+    report_path(build, corner).unlink(missing_ok=True)
     path, library, chosen = written_cells(build, corner, names)
     cells = [cell_power(name, library["cells"][name], f"cell{index}") for index, name in enumerate(chosen)]
 
@@ -447,6 +409,10 @@ def check_corner(tool, names, corner, build):
     return write_report(build, corner, path, summaries)
 
 
+def report_path(build, corner):
+    return check_report_path(build, "power", corner)
+
+
 def write_report(build, corner, path, summaries):
     misses, failures = [], []
     for name, summary in summaries.items():
@@ -468,9 +434,7 @@ def write_report(build, corner, path, summaries):
         "failures":       failures,
         "misses":         misses,
     }
-    folder = Path(build) / "report"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"verify_power_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
+    save_report(report_path(build, corner), report)
     return report
 
 

@@ -1,0 +1,11 @@
+// Two stages, one short of a path.
+// launch slew: 50 ps
+// end load: 10 fF
+module two_stages (launch, capture);
+  input  launch;
+  output capture;
+  wire   n1, n2, n3;
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 u1 (.A(launch), .X(n1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2 u2 (.A(n1),     .Y(capture));
+endmodule

@@ -1,0 +1,12 @@
+// Side input SLEEP of u2 is driven by a net, not tied.
+// launch slew: 50 ps
+// end load: 10 fF
+module untied_side (launch, capture);
+  input  launch;
+  output capture;
+  wire   n1, n2, n3;
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 u1 (.A(launch), .X(n1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1  u2 (.A(n1), .SLEEP(n3), .X(n2));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 u3 (.A(n2),     .X(capture));
+endmodule

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# test_pending.py : accuracy rows in the list of open items
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from arc_ledger import pending
+from arc_ledger.__main__ import main
+
+
+ROOT   = Path(__file__).resolve().parents[1]
+REASON = "held open with a reason"
+
+LEAKAGE = "leakage against fresh ngspice"
+PATHS   = "whole timed paths"
+MEDIAN  = "kit median"
+ARCS    = "delay and slew on and between grid points"
+
+
+def run_listed(tmp_path, keys, misses=()):
+    listing = tmp_path / "pending"
+    listing.write_text("".join(f"{key}  {REASON}\n" for key in keys))
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({"misses": [{"key": key, "reason": "measured miss"} for key in misses]}))
+    return main(["listed", "--summary", str(summary), "--pending", str(listing)])
+
+
+# ----------------------------------------------------------------------------
+# Rows that fail
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, check", [
+    ("plan:verify:leakage",                                              LEAKAGE),
+    ("verify:leakage:sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80", LEAKAGE),
+    ("plan:verify:paths",                                                PATHS),
+    ("verify:paths:*",                                                   PATHS),
+    ("paths:iso_ctrl:tt_025C_1v80",                                      PATHS),
+    ("arc_ledger:reference",                                             MEDIAN),
+    ("arc_ledger:reference:tt_025C_1v80",                                MEDIAN),
+    ("arc_ledger:goals:kit_median_error_tt_025C_1v80_plain_pct",         MEDIAN),
+    ("arc_ledger:arcs",                                                  ARCS),
+    ("arc_ledger:arcs:tt_025C_1v80",                                     ARCS),
+])
+def test_accuracy_row_fails(tmp_path, capsys, key, check):
+    assert pending.accuracy_rows([key]) == [(key, check)]
+    assert run_listed(tmp_path, [key]) == 1
+    error = capsys.readouterr().err
+    assert f"accuracy check on the list: {key} ({check}): an accuracy check fails CI" in error
+    assert f"never stands in {tmp_path / 'pending'}" in error
+
+
+# ----------------------------------------------------------------------------
+# Rows that may stand
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", [
+    "arc_ledger:liberty:sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v28/present",
+    "arc_ledger:liberty:ss_n40C_1v28/present",
+    "arc:tt_025C_1v80:sky130_fd_sc_hd__lpflow_inputiso1p_1:A-X@SLEEP",
+    "power:dropped:sky130_fd_sc_hd__lpflow_inputiso1p_1/*",
+    "plan:predict",
+    "plan:corner:ss_n40C_1v28",
+    "plan:verify:function",
+    "plan:verify:mapping:latch",
+])
+def test_allowed_row_passes(tmp_path, capsys, key):
+    assert pending.accuracy_rows([key]) == []
+    assert run_listed(tmp_path, [key]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_study_figure_may_stand(tmp_path):
+    keys = ["plan:study:rank", "study:rank:sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80",
+            "study:shipped:tt_025C_1v80"]
+    assert pending.accuracy_rows(keys) == []
+    assert run_listed(tmp_path, keys) == 0
+
+
+@pytest.mark.parametrize("key", [
+    "plan:verify:leakagex",
+    "arcs:foo",
+    "x:y:reference",
+    "plan:verify:*",
+    "arc_ledger:*",
+])
+def test_lookalike_row_not_caught(tmp_path, key):
+    assert pending.accuracy_rows([key]) == []
+    assert run_listed(tmp_path, [key]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Reporting
+# ----------------------------------------------------------------------------
+
+def test_accuracy_row_and_unlisted_miss_both_reported(tmp_path, capsys):
+    assert run_listed(tmp_path, ["arc_ledger:arcs"], misses=["arc:tt_025C_1v80:cell:A-X@SLEEP"]) == 1
+    output = capsys.readouterr()
+    assert "accuracy check on the list: arc_ledger:arcs" in output.err
+    assert "unlisted miss arc:tt_025C_1v80:cell:A-X@SLEEP" in output.err
+    assert "1 measured misses without a row, 1 accuracy rows" in output.out
+
+
+def test_bad_list_gives_error(tmp_path, capsys):
+    listing = tmp_path / "pending"
+    listing.write_text("arc_ledger:arcs\n")
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({"misses": []}))
+    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 1
+    assert "needs a reason" in capsys.readouterr().err
+
+
+def test_committed_list_holds_no_accuracy_row():
+    assert pending.accuracy_rows(pending.rows(ROOT / "signoff" / "pending")) == []

@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# test_verify_paths.py : whole timed paths, OpenSTA against ngspice
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from arc_ledger import corners, liberty, spice
+from arc_ledger.verify import VerifyError, library_path, paths
+
+ROOT      = Path(__file__).resolve().parents[1]
+CASES     = Path(__file__).parent / "cases" / "verify_paths"
+SAMPLE    = ROOT / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib"
+CORNER    = corners.corner("tt_025C_1v80")
+DATA      = paths.PATHS / "data_chain.v"
+EDGES     = [(+0.0999, True), (+0.1001, False), (-0.0999, True), (-0.1001, False)]
+TABLE     = [(+0.0099, True), (+0.0101, False), (-0.0099, True), (-0.0101, False)]
+
+
+@pytest.fixture(scope="module")
+def library():
+    return liberty.read_library(SAMPLE)
+
+
+@pytest.fixture(scope="module")
+def data_chain(library):
+    design = paths.read_design(DATA)
+    return design, paths.chain(design, library)
+
+
+def report_text():
+    lines = (CASES / "data_chain_report.txt").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
+
+
+def sample_build(tmp_path):
+    target = library_path(tmp_path, CORNER.name)
+    target.parent.mkdir(parents=True)
+    shutil.copy(SAMPLE, target)
+    return tmp_path
+
+
+# ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset, passes", EDGES)
+def test_path_bound_each_side(offset, passes):
+    error = paths.relative_error(1e-9 * (1 + offset), 1e-9)
+    assert paths.within(error) is passes
+
+
+def path_figures(arrival, parts):
+    stages = [{"instance": f"u{number}", "edge": "rise", "slew": 1e-11, "load": 1e-15, "delay": part,
+               "transition": 1e-11, "arrival": 0.0} for number, part in enumerate(parts)]
+    return {"launch": "rise", "capture": "rise", "arrival": arrival, "transition": 1e-11, "stages": stages}
+
+
+@pytest.mark.parametrize("offset, passes", EDGES)
+def test_launch_record_path_bound(offset, passes):
+    parts = [1e-10, 2e-10, 3e-10]
+    record = paths.launch_record(path_figures(6e-10, parts), 6e-10 / (1 + offset), "rise", [1e-10, 3e-10, 6e-10],
+                                 parts)
+    assert record["pass"] is passes
+
+
+@pytest.mark.parametrize("offset, passes", TABLE)
+def test_launch_record_table_bound(offset, passes):
+    parts = [1e-10, 2e-10, 3e-10]
+    record = paths.launch_record(path_figures(6e-10 * (1 + offset), parts), 6e-10 * (1 + offset), "rise",
+                                 [1e-10, 3e-10, 6e-10], parts)
+    assert record["error"] == pytest.approx(0.0)
+    assert record["pass"] is passes
+
+
+def test_launch_record_capture_edge_differs():
+    parts = [1e-10, 2e-10, 3e-10]
+    record = paths.launch_record(path_figures(6e-10, parts), 6e-10, "fall", [1e-10, 3e-10, 6e-10], parts)
+    assert record["error"] == pytest.approx(0.0)
+    assert record["pass"] is False
+
+
+def test_non_positive_ngspice_delay_refused():
+    with pytest.raises(VerifyError, match="not above zero"):
+        paths.relative_error(1e-10, 0.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_path_either_order(order):
+    records = [{"path": "a", "error": 0.031}, {"path": "b", "error": -0.052}, {"path": "c", "error": 0.049}]
+    chosen = paths.worst([records[index] for index in order], lambda record: abs(record["error"]))
+    assert chosen["path"] == "b"
+
+
+def test_worst_path_in_report_either_order(tmp_path):
+    def result(error):
+        record = {"launch": "rise", "capture": "rise", "ngspice_edge": "rise", "opensta": 1e-10 * (1 + error),
+                  "ngspice": 1e-10, "error": error, "table_error": 0.0, "pass": True}
+        return {"launches": {"rise": record}}
+
+    for order in (("low", "high"), ("high", "low")):
+        results = {name: result({"low": -0.021, "high": 0.034}[name]) for name in order}
+        report = paths.write_report(tmp_path, CORNER, "x.lib", results)
+        assert report["worst"]["path"] == "high"
+        assert report["worst"]["error"] == pytest.approx(0.034)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA report
+# ----------------------------------------------------------------------------
+
+def test_report_sample_reads(data_chain):
+    design, stages = data_chain
+    reports = paths.parse_report(report_text(), design, stages)
+    assert set(reports) == {"rise", "fall"}
+    rise = reports["rise"]
+    assert rise["capture"] == "fall"
+    assert rise["arrival"] == pytest.approx(0.275110e-9)
+    assert rise["stages"][3]["load"] == pytest.approx(0.010e-12)
+    assert rise["stages"][0]["slew"] == pytest.approx(0.050e-9)
+    assert rise["stages"][1]["slew"] == pytest.approx(0.019256e-9)
+    assert sum(stage["delay"] for stage in rise["stages"]) == pytest.approx(rise["arrival"], rel=1e-5)
+
+
+def mutated(old, new, count=1):
+    text = report_text()
+    assert text.count(old) >= count and old
+    return text.replace(old, new, count)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("               0.031822    0.000000    0.130433 ^ u3/A (sky130_fd_sc_hd__lpflow_isobufsrc_4)\n", "",
+     "do not follow the chain"),
+    ("0.092314    0.222747 ^ u3/X", "0.0923x4    0.222747 ^ u3/X", "unreadable figures"),
+    ("                                       0.275110   data arrival time\n", "", "expected"),
+    ("0.275110   data arrival time", "0.27511O   data arrival time", "unreadable data arrival time"),
+    ("end 2\n", "", "stops before its end line"),
+    ("end 2\n", "end 3\n", "end count"),
+    ("end 2\n", "end 2\nlaunch rise\n", "after the end"),
+    ("launch fall\n", "launch rise\n", "launches"),
+    ("0.058922 ^ u1/X", "0.058922 v u1/X", "written senses"),
+    ("Path Type: max\n", "Warning: path_data.v line 3, module not found.\nPath Type: max\n", "Warning"),
+    ("Startpoint: launch (input port)\n", "No paths found.\n", "No paths found"),
+    ("   0.004496    0.047122    0.092314", "               0.047122    0.092314", "lack a slew or load"),
+    ("(Path is unconstrained)\n", "(Path is unconstrained)\nan extra line\n", "expected"),
+])
+def test_garbled_report_fails(data_chain, old, new, message):
+    design, stages = data_chain
+    with pytest.raises(VerifyError, match=message):
+        paths.parse_report(mutated(old, new), design, stages)
+
+
+def test_missing_report_fails(data_chain):
+    design, stages = data_chain
+    with pytest.raises(VerifyError, match="stops before its end line"):
+        paths.parse_report("", design, stages)
+
+
+# ----------------------------------------------------------------------------
+# ngspice figures
+# ----------------------------------------------------------------------------
+
+def deck_figures(design, stages, **override):
+    figures = {f"a_{paths.node(design.launch)}": 1.3e-11, "first": 0.0, "last": 1.8}
+    figures.update({f"a_{paths.node(stage.net_out)}": 1.3e-11 + 5e-11 * (number + 1)
+                    for number, stage in enumerate(stages)})
+    figures.update(override)
+    return {"rise": {name: value for name, value in figures.items() if value is not None}}
+
+
+def test_arrivals_read(data_chain):
+    design, stages = data_chain
+    delay, edge, times = paths.arrivals(deck_figures(design, stages), design, stages, "rise", 1.8, "deck")
+    assert delay == pytest.approx(2e-10)
+    assert edge == "rise"
+    assert times == pytest.approx([5e-11, 1e-10, 1.5e-10, 2e-10])
+
+
+@pytest.mark.parametrize("name", ["a_w_launch", "a_w_n2", "a_w_capture", "first", "last"])
+def test_missing_ngspice_measure_fails(data_chain, name):
+    design, stages = data_chain
+    with pytest.raises(VerifyError, match=f"no figure {name}"):
+        paths.arrivals(deck_figures(design, stages, **{name: None}), design, stages, "rise", 1.8, "deck")
+
+
+def test_capture_that_does_not_switch_fails(data_chain):
+    design, stages = data_chain
+    with pytest.raises(VerifyError, match="not across the swing"):
+        paths.arrivals(deck_figures(design, stages, last=0.85), design, stages, "rise", 1.8, "deck")
+
+
+def test_failed_ngspice_measure_stops_the_deck(tmp_path):
+    deck = "\n".join(["* failed measure", "v1 a 0 dc 0", "r1 a 0 1k", ".control", "tran 1n 10n",
+                      "meas tran a_x when v(a)=0.9 cross=1", "echo @figures rise", "print a_x", "echo @end",
+                      "quit", ".endc", ".end"])
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "path")
+
+
+def test_deck_ramp_rails_and_ties(data_chain, library):
+    design, stages = data_chain
+    header = liberty.read_header(SAMPLE)
+    thresholds = paths.timing.Thresholds.from_header(header.thresholds)
+    views = {stage.cell: paths.flow.analyse(stage.cell, header)[0] for stage in stages}
+    text = paths.deck_text(design, stages, CORNER, views, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
+
+    # 50 ps from 20 to 80% is a 83.3 ps ramp
+    assert "alter @vlaunch[pwl] = [ 0 0 1e-11 0 9.33333e-11 1.8 ]" in text
+    assert "alter @vlaunch[pwl] = [ 0 1.8 1e-11 1.8 9.33333e-11 0 ]" in text
+    assert "cend w_capture 0 1e-14" in text
+    assert ".temp 25" in text
+    assert "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" in text
+
+    # kit port order A KAPWR VGND VNB VPB VPWR Y; SLEEP tied low, SLEEP_B tied high
+    assert "xu4 w_n3 vdd 0 0 vdd vdd w_capture sky130_fd_sc_hd__lpflow_clkinvkapwr_2" in text
+    assert "xu1 w_launch 0 0 0 vdd vdd w_n1 sky130_fd_sc_hd__lpflow_inputiso1p_1" in text
+    assert "xu2 w_n1 vdd 0 0 vdd vdd w_n2 sky130_fd_sc_hd__lpflow_inputiso0n_1" in text
+
+
+# ----------------------------------------------------------------------------
+# Path files
+# ----------------------------------------------------------------------------
+
+def test_committed_paths_read(library):
+    chosen = paths.designs()
+    assert [design.name for design in chosen] == ["data_chain", "sleep_chain", "slow_chain"]
+    chains = [paths.chain(design, library) for design in chosen]
+    assert all(len(stages) >= paths.MIN_STAGES for stages in chains)
+    assert paths.uncovered(library, chains) == []
+    senses = {(stage.input, stage.sense) for stages in chains for stage in stages}
+    assert {("A", "positive_unate"), ("A", "negative_unate"), ("SLEEP", "positive_unate"),
+            ("SLEEP", "negative_unate"), ("SLEEP_B", "positive_unate")} <= senses
+
+
+def test_heavy_end_load_near_max_capacitance(library):
+    design = paths.read_design(paths.PATHS / "sleep_chain.v")
+    stages = paths.chain(design, library)
+    limit = library["cells"][stages[-1].cell]["pins"][stages[-1].output]["max_capacitance"]
+    assert paths.load_of(design, stages, library) == pytest.approx(0.9 * limit)
+
+
+def test_uncovered_arc_named(library):
+    chains = [paths.chain(paths.read_design(DATA), library)]
+    missing = paths.uncovered(library, chains)
+    assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X" in missing
+    assert "sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X" in missing
+    assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X" not in missing
+
+
+def test_three_stages_read(library):
+    assert len(paths.chain(paths.read_design(CASES / "three_stages.v"), library)) == 3
+
+
+@pytest.mark.parametrize("name, message", [
+    ("fanout_two",   "drives 2 cell inputs"),
+    ("untied_side",  "not tied"),
+    ("wrong_tie",    "do not meet the arc's when"),
+    ("two_stages",   "2 stages"),
+    ("unknown_cell", "not in the written library"),
+    ("off_chain",    "not on the chain"),
+])
+def test_bad_path_fails(library, name, message):
+    with pytest.raises(VerifyError, match=message):
+        paths.chain(paths.read_design(CASES / f"{name}.v"), library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("// launch slew: 50 ps", "// launch slew: 50 pss", "no number with one of the units"),
+    ("// launch slew: 50 ps", "", "no '// launch slew:' line"),
+    ("// end load: 10 fF", "// end load: 1.5 max_capacitance", "at most 1"),
+    ("// end load: 10 fF", "// end load: 10 fF\n// end load: 12 fF", "given twice"),
+    (".Y(capture));", ".Y(capture))", "no closing semicolon"),
+    (".X(n1));", ".X(n1))", "is not .PIN"),
+    ("  input  launch;", "  input  launch, n1;", "declared twice"),
+    ("wire   n1, n2, n3;", "wire   n1, n2, N3, n3;", "differ only in case"),
+    (".SLEEP(1'b0)", ".SLEEP(1'bx)", "not .PIN"),
+])
+def test_garbled_path_file_fails(tmp_path, old, new, message):
+    text = DATA.read_text()
+    assert text.count(old) >= 1
+    path = tmp_path / "data_chain.v"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(VerifyError, match=message):
+        paths.read_design(path)
+
+
+def test_missing_path_folder_fails(tmp_path):
+    with pytest.raises(VerifyError, match="no path file"):
+        paths.designs(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Whole check on the committed sample
+# ----------------------------------------------------------------------------
+
+def test_sample_paths_agree(tmp_path, capsys):
+    build = sample_build(tmp_path)
+    assert paths.main(None, [CORNER], build, 2) == 0
+    report = json.loads((build / "report" / f"verify_paths_{CORNER.name}.json").read_text())
+    assert report["status"] == "PASS"
+    records = [record for result in report["paths"].values() for record in result["launches"].values()]
+    assert len(records) == 6
+    for record in records:
+        assert abs(record["error"]) <= paths.RELATIVE_BOUND
+        assert abs(record["table_error"]) <= paths.TABLE_BOUND
+        assert record["ngspice_edge"] == record["capture"]
+    for result in report["paths"].values():
+        for record in result["launches"].values():
+            assert record["stages"][0]["slew"] == pytest.approx(result["slew"], abs=1e-15)
+            assert record["stages"][-1]["load"] == pytest.approx(result["load"], abs=1e-18)
+    assert "PASS" in capsys.readouterr().out.splitlines()[-1]
+
+
+def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library):
+    build = sample_build(tmp_path)
+    assert paths.main(None, [CORNER], build, 2) == 0
+    design = paths.read_design(DATA)
+    stages = paths.chain(design, library)
+    text = (build / "runs" / "verify_paths" / CORNER.name / "data_chain" / "sta.log").read_text()
+    report = paths.parse_report(text, design, stages)["rise"]
+    total, _ = paths.table_sum(report, stages)
+    assert abs(report["arrival"] - total) / total <= paths.TABLE_BOUND
+
+    swapped = {**report, "stages": [{**stage, "edge": "fall" if stage["edge"] == "rise" else "rise"}
+                                    for stage in report["stages"]]}
+    doubled = {**report, "stages": [{**stage, "load": 2 * stage["load"]} for stage in report["stages"]]}
+    for wrong in (swapped, doubled):
+        total, _ = paths.table_sum(wrong, stages)
+        assert abs(report["arrival"] - total) / total > paths.TABLE_BOUND
+
+
+def test_cell_option_refused(tmp_path):
+    with pytest.raises(VerifyError, match="takes no --cell"):
+        paths.main(["sky130_fd_sc_hd__lpflow_inputiso1p_1"], [CORNER], tmp_path, 1)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(VerifyError, match="no Liberty"):
+        paths.main(None, [CORNER], tmp_path, 1)

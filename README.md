@@ -16,7 +16,7 @@ The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_in
 | command | what it does |
 |---|---|
 | `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95) and runs leakage at all sixteen kit corners |
-| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify mapping`) at every written corner |
+| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify paths`, `verify mapping`) at every written corner |
 
 The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
@@ -24,8 +24,8 @@ The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another b
 |---|---|
 | `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
-| `verify leakage\|power\|mapping` | one own check of the written libraries (section 5) |
-| `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending` (`--pending FILE` names another list) |
+| `verify leakage\|power\|paths\|mapping` | one own check of the written libraries (section 5) |
+| `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
 The options of `lib`, `leakage` and `verify` are these.
 
@@ -34,7 +34,7 @@ The options of `lib`, `leakage` and `verify` are these.
 | `--corner CORNER` | lib, verify | kit corner; repeat for more | lib: tt_025C_1v80; verify: every written corner |
 | `--sample` | lib | every corner of the CI sample | off |
 | `--leakage-only` | lib | leakage groups and pins only, no timing; the first comment of the file says so | off |
-| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library |
+| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library (`verify paths` takes none) |
 | `--jobs N` | all three | parallel tool runs, 1 or more | the core count |
 | `--build DIR` | all three | build folder | `build` |
 
@@ -47,7 +47,7 @@ The tools below come with the machine and are not installed by the project. `.ci
 | tool | use |
 |---|---|
 | ngspice | every leakage and timing figure |
-| `sta` (OpenSTA) | `verify power` |
+| `sta` (OpenSTA) | `verify power`, `verify paths` |
 | `yosys` | `verify mapping` |
 | `signoff` | the project's sign-off |
 
@@ -87,17 +87,22 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ## 5. Own checks
 
-The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35, and it maps a design with each written library. Each check runs at every written corner in CI, and a miss fails CI.
+The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35. It also times whole paths of the written cells against ngspice and maps a design with each written library. Each check runs at every written corner in CI, and a miss fails CI.
 
 | command | figure | bound |
 |---|---|---|
 | `verify leakage` | every leakage_power group against a fresh ngspice run of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`), against the Liberty's primary_power groups of that state | 0.1% |
+| `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises `verify/designs/iso_ctrl.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
+
+The timed paths are chains of three or more written cells, each side input tied to the value that its arc's `when` names. Between them they use every written arc: the data arcs of all five cells, and the SLEEP and SLEEP_B arcs in both senses. A written arc that no path uses stops the check, and so does a path cell that the corner's library does not hold. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`.
 
 `verify mapping` writes the library cells that ABC used, with their counts, to `build/report/verify_mapping_CORNER.json`. ABC never chooses lpflow_isobufsrc_4, because an inverter and lpflow_inputiso0n_1 together are smaller, so that cell's function is not exercised by this check.
 
 OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. It therefore leaves out the nwell (VPB) share of every cell, and every backup_power (KAPWR) group of lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, for which it reports the flat `cell_leakage_power` in every state. `verify power` holds those two cells to that fallback within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
+
+An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 
 ## 6. Packages
 

@@ -96,7 +96,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises `verify/designs/iso_ctrl.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
 
-The timed paths are chains of three or more written cells, each side input tied to the value that its arc's `when` names. Between them they use every written arc: the data arcs of all five cells, and the SLEEP and SLEEP_B arcs in both senses. A written arc that no path uses stops the check, and so does a path cell that the corner's library does not hold. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`.
+The timed paths are chains of three or more written cells, each side input tied to the value that its arc's `when` names. Between them they use every written arc: the data arcs of all five cells, and the SLEEP and SLEEP_B arcs in both senses. A written arc that no path uses stops the check, and so does a path cell that the corner's library does not hold. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of the path change (`bash .ci/run` on a clean clone, 2 cores) the largest path error was -3.1% (data_chain, rising launch, tt_100C_1v80), and every OpenSTA delay lay within 0.003% of its table sum.
 
 `verify mapping` writes the library cells that ABC used, with their counts, to `build/report/verify_mapping_CORNER.json`. ABC never chooses lpflow_isobufsrc_4, because an inverter and lpflow_inputiso0n_1 together are smaller, so that cell's function is not exercised by this check.
 

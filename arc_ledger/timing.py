@@ -70,6 +70,10 @@ class Thresholds:
         return cls(pairs["input_threshold_pct"], pairs["output_threshold_pct"], pairs["slew_lower_threshold_pct"],
                    pairs["slew_upper_threshold_pct"], derate)
 
+    def ramp(self, slew):
+        """Full ramp whose lower-to-upper time is the index slew times the derate."""
+        return slew * self.derate / (self.upper - self.lower)
+
 
 DEFAULT_THRESHOLDS = Thresholds()
 
@@ -152,9 +156,7 @@ class Fixture:
                               sources="\n".join(sources), loads="\n".join(loads), runs="\n".join(self.runs))
 
     def ramp(self, slew):
-        """Full ramp whose lower-to-upper time is the index slew times the derate."""
-        share = self.thresholds.upper - self.thresholds.lower
-        return slew * self.thresholds.derate / share
+        return self.thresholds.ramp(slew)
 
     def transient(self, name, side, related, input_edge, slew, load, window, measures):
         """Add one transient: side inputs held, related switched at START_DELAY, every output loaded."""

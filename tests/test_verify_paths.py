@@ -91,7 +91,7 @@ def test_non_positive_ngspice_delay_refused():
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_worst_path_either_order(order):
     records = [{"path": "a", "error": 0.031}, {"path": "b", "error": -0.052}, {"path": "c", "error": 0.049}]
-    chosen = paths.worst([records[index] for index in order], lambda record: abs(record["error"]))
+    chosen = paths.largest([records[index] for index in order], lambda record: abs(record["error"]))
     assert chosen["path"] == "b"
 
 
@@ -144,6 +144,7 @@ def mutated(old, new, count=1):
     ("0.058922 ^ u1/X", "0.058922 v u1/X", "written senses"),
     ("Path Type: max\n", "Warning: path_data.v line 3, module not found.\nPath Type: max\n", "Warning"),
     ("Startpoint: launch (input port)\n", "No paths found.\n", "No paths found"),
+    ("Startpoint: launch (input port)\n", "Startpoint: n1 (input port)\n", "the report runs"),
     ("   0.004496    0.047122    0.092314", "               0.047122    0.092314", "lack a slew or load"),
     ("(Path is unconstrained)\n", "(Path is unconstrained)\nan extra line\n", "expected"),
 ])
@@ -321,14 +322,14 @@ def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library):
     stages = paths.chain(design, library)
     text = (build / "runs" / "verify_paths" / CORNER.name / "data_chain" / "sta.log").read_text()
     report = paths.parse_report(text, design, stages)["rise"]
-    total, _ = paths.table_sum(report, stages)
+    total = sum(paths.table_delays(report, stages))
     assert abs(report["arrival"] - total) / total <= paths.TABLE_BOUND
 
     swapped = {**report, "stages": [{**stage, "edge": "fall" if stage["edge"] == "rise" else "rise"}
                                     for stage in report["stages"]]}
     doubled = {**report, "stages": [{**stage, "load": 2 * stage["load"]} for stage in report["stages"]]}
     for wrong in (swapped, doubled):
-        total, _ = paths.table_sum(wrong, stages)
+        total = sum(paths.table_delays(wrong, stages))
         assert abs(report["arrival"] - total) / total > paths.TABLE_BOUND
 
 

@@ -53,6 +53,16 @@ def written_cells(build, corner, names):
     return path, library, chosen
 
 
+def largest(records, measure):
+    """Record of the greatest measure, the first on a tie; None when no record has one."""
+    best, best_value = None, None
+    for record in records:
+        value = measure(record)
+        if value is not None and (best_value is None or value > best_value):
+            best, best_value = record, value
+    return best
+
+
 def check_report_path(build, check, corner):
     return Path(build) / "report" / f"verify_{check}_{corner.name}.json"
 
@@ -121,5 +131,5 @@ def report_blocks(text, opener, where, refused=()):
     return blocks, ended
 
 
-__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "library_path", "report_blocks",
+__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "largest", "library_path", "report_blocks",
            "run_plan", "run_sta", "save_report", "sta_tool", "written_cells"]

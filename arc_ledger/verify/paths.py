@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import flow, kit, liberty, logic, spice, table, timing
 from ..stages import rail_level
-from . import VerifyError, check_report_path, report_blocks, run_plan, run_sta, save_report, sta_tool, written_cells
+from . import VerifyError, check_report_path, largest, report_blocks, run_plan, run_sta, save_report, sta_tool, written_cells
 
 
 ROOT           = Path(__file__).resolve().parents[2]
@@ -375,10 +375,11 @@ def parse_path(lines, design, stages, launch_edge, where):
     if len(lines) < len(FRAME) + len(TAIL) + 3:
         raise VerifyError(f"{where}: the path report holds {len(lines)} lines: {' | '.join(lines)[:200]}")
 
-    for pattern, line in zip(FRAME, lines):
-        if not pattern.fullmatch(line.rstrip()):
+    frame = [pattern.fullmatch(line.rstrip()) for pattern, line in zip(FRAME, lines)]
+    for pattern, line, match in zip(FRAME, lines, frame):
+        if not match:
             raise VerifyError(f"{where}: report line {line!r} where {pattern.pattern!r} was expected")
-    if not lines[0].startswith(f"Startpoint: {design.launch} ") or not lines[1].startswith(f"Endpoint: {design.capture} "):
+    if (frame[0].group(1), frame[1].group(1)) != (design.launch, design.capture):
         raise VerifyError(f"{where}: the report runs {lines[0]!r} to {lines[1]!r}")
     body, tail = lines[len(FRAME):-len(TAIL)], lines[-len(TAIL):]
     for pattern, line in zip(TAIL, tail):
@@ -431,15 +432,13 @@ def parse_report(text, design, stages, where="OpenSTA"):
     return {edge: parse_path(lines, design, stages, edge, f"{where} launch {edge}") for edge, lines in blocks}
 
 
-def table_sum(path, stages):
-    """Sum of the stages' table delays at the slews and loads OpenSTA reports."""
-    total, parts = 0.0, []
+def table_delays(path, stages):
+    """Each stage's table delay at the slew and load that OpenSTA reports for it."""
+    delays = []
     for stage, figure in zip(stages, path["stages"]):
         lookup = stage.arc[f"cell_{figure['edge']}"]
-        value = table.bilinear(lookup.index_1, lookup.index_2, lookup.values, figure["slew"], figure["load"])
-        parts.append(value)
-        total += value
-    return total, parts
+        delays.append(table.bilinear(lookup.index_1, lookup.index_2, lookup.values, figure["slew"], figure["load"]))
+    return delays
 
 
 # ----------------------------------------------------------------------------
@@ -483,7 +482,7 @@ def transient_lines(design, stages, edge, ramp, stop, thresholds, vdd):
 
 def deck_text(design, stages, corner, views, thresholds, load, windows):
     instances = {instance.name: instance for instance in design.instances}
-    ramp = design.slew * thresholds.derate / (thresholds.upper - thresholds.lower)
+    ramp = thresholds.ramp(design.slew)
     runs = []
     for edge in EDGES:
         stop = timing.START_DELAY + ramp + windows[edge]
@@ -529,16 +528,6 @@ def relative_error(opensta, ngspice):
 
 def within(error, bound=RELATIVE_BOUND):
     return abs(error) <= bound
-
-
-def worst(records, measure):
-    """Record of the greatest measure, the first on a tie; None for no record."""
-    best, best_value = None, None
-    for record in records:
-        value = measure(record)
-        if best_value is None or value > best_value:
-            best, best_value = record, value
-    return best
 
 
 def launch_record(path, ngspice_delay, ngspice_edge, ngspice_stages, parts):
@@ -603,8 +592,7 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
     launches = {}
     for edge in EDGES:
         delay, capture_edge, times = arrivals(blocks, design, stages, edge, corner.vdd, where)
-        _, parts = table_sum(reports[edge], stages)
-        launches[edge] = launch_record(reports[edge], delay, capture_edge, times, parts)
+        launches[edge] = launch_record(reports[edge], delay, capture_edge, times, table_delays(reports[edge], stages))
     return {"source": os.path.relpath(design.source, ROOT), "slew": design.slew, "load": load,
             "stages": [f"{stage.instance} {stage.cell} {stage.input}->{stage.output}" for stage in stages],
             "launches": launches}
@@ -643,7 +631,7 @@ def write_report(build, corner, path, results):
                  "ngspice": record["ngspice"], "error": record["error"], "table_error": record["table_error"],
                  "capture": record["capture"], "ngspice_edge": record["ngspice_edge"]}
                 for name, record in records if not record["pass"]]
-    largest = worst(records, lambda item: abs(item[1]["error"]))
+    name, record = largest(records, lambda item: abs(item[1]["error"]))
     report = {
         "check":          "paths",
         "corner":         corner.name,
@@ -653,7 +641,7 @@ def write_report(build, corner, path, results):
         "relative_bound": RELATIVE_BOUND,
         "table_bound":    TABLE_BOUND,
         "status":         "FAIL" if failures else "PASS",
-        "worst":          {"path": largest[0], "launch": largest[1]["launch"], "error": largest[1]["error"]},
+        "worst":          {"path": name, "launch": record["launch"], "error": record["error"]},
         "paths":          results,
         "failures":       failures,
     }
@@ -697,7 +685,7 @@ def main(cells, corners, build, jobs):
         worst_of = report["worst"]
         print(f"{report['corner']}  worst error {worst_of['error'] * 100:+.2f}% ({worst_of['path']} launch "
               f"{worst_of['launch']})")
-    table_worst = worst([record for report in reports for result in report["paths"].values()
+    table_worst = largest([record for report in reports for result in report["paths"].values()
                          for record in result["launches"].values()], lambda record: abs(record["table_error"]))
     count = sum(len(report["paths"]) for report in reports)
     print(f"verify paths: {len(chosen)} paths at {len(reports)} corners ({count} timed, both launches), bound "

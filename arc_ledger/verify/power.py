@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import logic
-from . import VerifyError, check_report_path, report_blocks, run_plan, save_report, written_cells
+from . import VerifyError, check_report_path, largest, report_blocks, run_plan, save_report, written_cells
 from . import run_sta as shared_run_sta, sta_tool as shared_sta_tool
 
 
@@ -122,16 +122,6 @@ def within(figure, reference):
 
 def share(part, total):
     return part / total if total else None
-
-
-def largest(records, measure):
-    """Record of the greatest measure, the first on a tie; None when no record has one."""
-    best, best_value = None, None
-    for record in records:
-        value = measure(record)
-        if value is not None and (best_value is None or value > best_value):
-            best, best_value = record, value
-    return best
 
 
 def state_record(cell, state, figure):

@@ -51,27 +51,61 @@ def unlisted(summary_path, pending_path):
 # Accuracy checks
 # ----------------------------------------------------------------------------
 
+LEAKAGE = "leakage against fresh ngspice"
+PATHS   = "whole timed paths"
+MEDIAN  = "kit median"
+ARCS    = "delay and slew on and between grid points"
+
+# Item keys of every accuracy check, filled in for each written corner and each
+# cell of the plan. A row whose pattern covers one of them is an accuracy row.
+ACCURACY_ITEMS = (
+    (LEAKAGE, "plan:verify:leakage"),
+    (LEAKAGE, "verify:leakage:{corner}"),
+    (LEAKAGE, "verify:leakage:{cell}/{corner}"),
+    (PATHS,   "plan:verify:paths"),
+    (PATHS,   "verify:paths:{corner}"),
+    (PATHS,   "paths:{corner}"),
+    (MEDIAN,  "arc_ledger:reference"),
+    (MEDIAN,  "arc_ledger:reference:{corner}/plain"),
+    (MEDIAN,  "arc_ledger:goals:kit_median_error_{corner}_plain_pct"),
+    (ARCS,    "arc_ledger:arcs"),
+    (ARCS,    "arc_ledger:arcs:{cell}/{corner}/leakage/mean"),
+)
+
+
 def holds(parts, first, second):
     return any(parts[index:index + 2] == [first, second] for index in range(len(parts) - 1))
 
 
-# Segments are compared literally, so a wildcard segment never names a check.
+# Segments are compared literally here; wildcards are met by the item keys above.
 ACCURACY_CHECKS = (
-    ("leakage against fresh ngspice",             lambda parts: holds(parts, "verify", "leakage")),
-    ("whole timed paths",                         lambda parts: holds(parts, "verify", "paths") or parts[0] == "paths"),
-    ("kit median",                                lambda parts: parts[1:2] == ["reference"]
-                                                                or any(part.startswith("kit_median") for part in parts)),
-    ("delay and slew on and between grid points", lambda parts: parts[1:2] == ["arcs"]),
+    (LEAKAGE, lambda parts: holds(parts, "verify", "leakage")),
+    (PATHS,   lambda parts: holds(parts, "verify", "paths") or parts[0] == "paths"),
+    (MEDIAN,  lambda parts: parts[1:2] == ["reference"] or any(part.startswith("kit_median") for part in parts)),
+    (ARCS,    lambda parts: parts[1:2] == ["arcs"]),
 )
 
 
-def accuracy_rows(keys):
-    """(key, check) of every row that names an accuracy check, first matching check only."""
+def accuracy_items(corners=None, cells=None):
+    """(check, key) of every accuracy item at the written corners for the cells of the plan."""
+    from . import corners as corner_table
+    from .flow import SCOPE_CELLS
+    names = [corner.name for corner in (corner_table.written() if corners is None else corners)]
+    cells = SCOPE_CELLS if cells is None else cells
+    found = []
+    for check, key in ACCURACY_ITEMS:
+        found += list(dict.fromkeys((check, key.format(corner=corner, cell=cell)) for corner in names for cell in cells))
+    return found
+
+
+def accuracy_rows(keys, items=None):
+    """(key, check) of every row that names an accuracy check or covers one of its items, first match only."""
+    items = accuracy_items() if items is None else items
     found = []
     for key in keys:
         parts = key.split(":")
-        for name, rule in ACCURACY_CHECKS:
-            if rule(parts):
-                found.append((key, name))
-                break
+        named = [name for name, rule in ACCURACY_CHECKS if rule(parts)]
+        covered = [check for check, item in items if covers(key, item)]
+        if named or covered:
+            found.append((key, (named or covered)[0]))
     return found

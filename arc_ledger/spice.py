@@ -19,7 +19,13 @@ FIGURE  = re.compile(r"^([A-Za-z_][\w.#()\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)
 ERRORS  = re.compile(r"^\s*(error|fatal)\b|\berror:|no such vector|simulation interrupted|"
                      r"timestep too small|singular matrix|could not find|unknown (subckt|model)|"
                      r"\bfailed!?\s*$|doAnalyses: iteration limit|checkvalid", re.I)
-MEASURE = re.compile(r"^Error: measure\b|^meas \w+ .* failed!$|^Warning from checkvalid: vector \S+ is not available", re.I)
+
+# A measure that ran and found no crossing, as ngspice 45 reports it: the error on
+# stderr, the echo of the measure on stdout, and the print of its missing figure.
+# A misnamed vector gives 'no such vector' instead and stays an error.
+NO_CROSSING = re.compile(r"^Error: measure\s+(\S+)\s+\w+\((?:TRIG|TARG|WHEN)\)\s*:\s*out of interval$", re.I)
+ECHOED      = re.compile(r"^meas \w+ (\S+) .* failed!$", re.I)
+UNAVAILABLE = re.compile(r"^Warning from checkvalid: vector (\S+) is not available", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -72,31 +78,45 @@ def run(deck, folder, stem="deck", measures_may_fail=False):
     error_path.write_text(result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path} and {error_path}")
-    check(result.stderr, error_path, measures_may_fail)
-    return parse(result.stdout, log_path, measures_may_fail)
+    missed = check(result.stderr, error_path, measures_may_fail)
+    return parse(result.stdout, log_path, missed)
 
 
-def screened(line, where, measures_may_fail):
-    """The stripped line, None for a tolerated failed measure; an ngspice error raises."""
+def screened(line, where, missed):
+    """The stripped line, None for a line about a measure of missed; an ngspice error raises."""
     stripped = line.strip()
-    if measures_may_fail and MEASURE.search(stripped):
-        return None
+    for pattern in (ECHOED, UNAVAILABLE):
+        match = pattern.search(stripped)
+        if match and match.group(1).lower() in missed:
+            return None
     if ERRORS.search(stripped):
         raise SpiceError(f"{where}: ngspice reports: {stripped}")
     return stripped
 
 
 def check(text, source, measures_may_fail=False):
-    """Fail on the first ngspice error line of a stream that carries no figures."""
+    """Names of the measures that found no crossing in the error stream; any other error line raises.
+
+    Without measures_may_fail, a measure without a crossing is an error too.
+    """
+    missed = set()
     for number, line in enumerate(text.splitlines(), 1):
-        screened(line, f"{source}:{number}", measures_may_fail)
+        crossing = NO_CROSSING.match(line.strip())
+        if measures_may_fail and crossing:
+            missed.add(crossing.group(1).lower())
+            continue
+        screened(line, f"{source}:{number}", missed)
+    return frozenset(missed)
 
 
-def parse(text, source="ngspice output", measures_may_fail=False):
-    """Figure blocks opened by '@figures NAME' and closed by '@end'; every line inside must be 'name = value'."""
+def parse(text, source="ngspice output", missed=frozenset()):
+    """Figure blocks opened by '@figures NAME' and closed by '@end'; every line inside must be 'name = value'.
+
+    missed names the measures that found no crossing; their echo lines are passed over.
+    """
     blocks, current, name = {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
-        stripped = screened(line, f"{source}:{number}", measures_may_fail)
+        stripped = screened(line, f"{source}:{number}", missed)
         if stripped is None:
             continue
         if stripped.startswith(BEGIN):

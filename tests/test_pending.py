@@ -7,17 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import pending
+from arc_ledger import corners, pending
 from arc_ledger.__main__ import main
+from arc_ledger.pending import ARCS, LEAKAGE, MEDIAN, PATHS
 
 
-ROOT   = Path(__file__).resolve().parents[1]
-REASON = "held open with a reason"
-
-LEAKAGE = "leakage against fresh ngspice"
-PATHS   = "whole timed paths"
-MEDIAN  = "kit median"
-ARCS    = "delay and slew on and between grid points"
+ROOT    = Path(__file__).resolve().parents[1]
+REASON  = "held open with a reason"
+WRITTEN = [corner.name for corner in corners.written()]
 
 
 def run_listed(tmp_path, keys, misses=()):
@@ -43,6 +40,15 @@ def run_listed(tmp_path, keys, misses=()):
     ("arc_ledger:goals:kit_median_error_tt_025C_1v80_plain_pct",         MEDIAN),
     ("arc_ledger:arcs",                                                  ARCS),
     ("arc_ledger:arcs:tt_025C_1v80",                                     ARCS),
+    ("*",                                                                LEAKAGE),
+    ("arc_ledger:*",                                                     MEDIAN),
+    ("arc_ledger:goals:*",                                               MEDIAN),
+    ("arc_ledger:goals:kit*",                                            MEDIAN),
+    ("arc_ledger:arcs*",                                                 ARCS),
+    ("arc_ledger:a*",                                                    ARCS),
+    ("plan:verify:*",                                                    LEAKAGE),
+    ("plan:verify:p*",                                                   PATHS),
+    ("verify:*",                                                         LEAKAGE),
 ])
 def test_accuracy_row_fails(tmp_path, capsys, key, check):
     assert pending.accuracy_rows([key]) == [(key, check)]
@@ -79,12 +85,44 @@ def test_study_figure_may_stand(tmp_path):
     assert run_listed(tmp_path, keys) == 0
 
 
+@pytest.mark.parametrize("corner", WRITTEN)
+@pytest.mark.parametrize("form, check", [
+    ("arc_ledger:reference:{corner}*",                   MEDIAN),
+    ("arc_ledger:goals:*{corner}*",                      MEDIAN),
+    ("arc_ledger:*:*/{corner}/*",                        ARCS),
+    ("arc_ledger:*:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/{corner}*", ARCS),
+    ("*:{corner}",                                       LEAKAGE),
+    ("p*:{corner}",                                      PATHS),
+])
+def test_wildcard_row_fails_at_every_written_corner(tmp_path, corner, form, check):
+    key = form.format(corner=corner)
+    assert pending.accuracy_rows([key]) == [(key, check)]
+    assert run_listed(tmp_path, [key]) == 1
+
+
+def test_items_at_each_corner_and_cell():
+    items = pending.accuracy_items([corners.corner("tt_025C_1v80"), corners.corner("ff_100C_1v95")], ["cell_a", "cell_b"])
+    keys = [key for _, key in items]
+    assert "arc_ledger:goals:kit_median_error_ff_100C_1v95_plain_pct" in keys
+    assert "arc_ledger:arcs:cell_b/tt_025C_1v80/leakage/mean" in keys
+    assert "verify:leakage:cell_a/ff_100C_1v95" in keys
+    assert len(keys) == len(set(keys)) == 1 + 2 + 4 + 1 + 2 + 2 + 1 + 2 + 2 + 1 + 4
+
+
+def test_wildcard_at_a_corner_not_written_is_not_covered():
+    items = pending.accuracy_items([corners.corner("tt_025C_1v80")], ["cell_a"])
+    assert pending.accuracy_rows(["arc_ledger:goals:*ss_n40C_1v28*"], items) == []
+    assert pending.accuracy_rows(["arc_ledger:goals:*tt_025C_1v80*"], items) == [("arc_ledger:goals:*tt_025C_1v80*",
+                                                                                   MEDIAN)]
+
+
 @pytest.mark.parametrize("key", [
     "plan:verify:leakagex",
     "arcs:foo",
     "x:y:reference",
-    "plan:verify:*",
-    "arc_ledger:*",
+    "plan:verify:f*",
+    "arc_ledger:liberty:*",
+    "power:dropped:*",
 ])
 def test_lookalike_row_not_caught(tmp_path, key):
     assert pending.accuracy_rows([key]) == []

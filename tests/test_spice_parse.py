@@ -2,11 +2,15 @@
 # test_spice_parse.py : ngspice figure blocks and error lines
 # ----------------------------------------------------------------------------
 
+import string
+from pathlib import Path
+
 import pytest
 
 from arc_ledger.spice import SpiceError, check, need, parse, run
 
 SOURCE = "deck.log"
+CASES  = Path(__file__).parent / "cases" / "spice"
 
 GOOD = """\
 Circuit: * leakage deck
@@ -22,14 +26,22 @@ TDELAY = 4.5e-11
 @end
 """
 
-# Measure without a crossing, as ngspice 45 prints it
-FAILED_MEASURE = """\
-Error: measure  tcross  when(WHEN) : out of interval
- meas tran tcross when v(a)=2 rise=1 failed!
+# Measure without a crossing, as ngspice 45 prints it on its two streams
+NO_CROSSING_ERR = """\
+Error: measure  tcross  trig(TARG) : out of interval
 Warning from checkvalid: vector tcross is not available or has zero length.
+"""
+NO_CROSSING_OUT = """\
+ meas tran tcross trig v(a) val=0.5 rise=1 targ v(b) val=2 rise=1 failed!
 @figures one
 tok = 1.500000e-09
 @end
+"""
+
+# The same measure on a misnamed node, as ngspice 45 prints it
+MISNAMED_ERR = """\
+Error: measure  tcross  trig(TARG) : no such vector as 'v(nosuch)'
+Warning from checkvalid: vector tcross is not available or has zero length.
 """
 
 
@@ -74,24 +86,88 @@ def test_bad_block(text, words):
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node \"x\"",
     "Error: unknown subckt: xc a x vgnd sky130_fd_sc_hd__nocell",
 ])
-@pytest.mark.parametrize("tolerant", [False, True])
-def test_error_line(line, tolerant):
+@pytest.mark.parametrize("missed", [frozenset(), frozenset({"tcross"})])
+def test_error_line(line, missed):
     text = GOOD.replace("Note: No compatibility", line + "\nNote: No compatibility")
-    assert failure(text, measures_may_fail=tolerant).startswith(f"deck.log:8: ngspice reports: {line.strip()}")
+    assert failure(text, missed=missed).startswith(f"deck.log:8: ngspice reports: {line.strip()}")
 
 
 def test_failed_measure():
-    assert failure(FAILED_MEASURE).startswith("deck.log:1: ngspice reports: Error: measure  tcross")
+    assert failure(NO_CROSSING_OUT).startswith("deck.log:1: ngspice reports: meas tran tcross")
+    with pytest.raises(SpiceError, match=r"deck.err.log:1: ngspice reports: Error: measure  tcross"):
+        check(NO_CROSSING_ERR, "deck.err.log")
 
-    blocks = parse(FAILED_MEASURE, SOURCE, measures_may_fail=True)
+    missed = check(NO_CROSSING_ERR, "deck.err.log", measures_may_fail=True)
+    assert missed == {"tcross"}
+    blocks = parse(NO_CROSSING_OUT, SOURCE, missed)
     assert blocks == {"one": {"tok": 1.5e-9}}
     with pytest.raises(SpiceError, match="deck.log: ngspice gave no figure tcross in block one"):
         need(blocks, "one", "tcross", SOURCE)
 
 
+def test_misnamed_vector_in_measure_fails():
+    with pytest.raises(SpiceError, match=r"deck.err.log:1: .*no such vector as 'v\(nosuch\)'"):
+        check(MISNAMED_ERR, "deck.err.log", measures_may_fail=True)
+
+
+def test_echo_of_another_measure_fails():
+    missed = check(NO_CROSSING_ERR, "deck.err.log", measures_may_fail=True)
+    text = NO_CROSSING_OUT.replace("meas tran tcross", "meas tran tother")
+    with pytest.raises(SpiceError, match=r"deck.log:1: ngspice reports: meas tran tother"):
+        parse(text, SOURCE, missed)
+    with pytest.raises(SpiceError, match=r"deck.err.log:1: .*vector tother is not available"):
+        check("Warning from checkvalid: vector tother is not available or has zero length.\n", "deck.err.log",
+              measures_may_fail=True)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tcross  find(AT) : out of interval",
+    "Error: measure  tcross  max(TRIG) : no such vector as 'v(nosuch)'",
+    "Error: no such vector as v(nosuch).",
+])
+def test_measure_errors_other_than_no_crossing_fail(line):
+    with pytest.raises(SpiceError, match="ngspice reports"):
+        check(line + "\n", "deck.err.log", measures_may_fail=True)
+
+
 def test_need_missing_block():
+    missed = check(NO_CROSSING_ERR, "deck.err.log", measures_may_fail=True)
     with pytest.raises(SpiceError, match="deck.log: ngspice gave no figure tok in block two"):
-        need(parse(FAILED_MEASURE, SOURCE, measures_may_fail=True), "two", "tok", SOURCE)
+        need(parse(NO_CROSSING_OUT, SOURCE, missed), "two", "tok", SOURCE)
+
+
+# ----------------------------------------------------------------------------
+# Real runs of a measure
+# ----------------------------------------------------------------------------
+
+# A 1 ns ramp into 1 kOhm and 1 pF (tau 1 ns): the output is tau (e^-1) = 0.368 V behind at 1 ns,
+# then closes the gap as e^-(t - 1 ns)/tau. It crosses 0.5 V at 1.2345 ns and stands at 0.9685 V at 4 ns.
+DELAY = 1.2345e-9 - 0.5e-9
+PEAK  = 1 - (1 - 0.3679) * 0.04979
+
+
+def measure_deck(target, level):
+    return string.Template((CASES / "measure.sp").read_text()).substitute(target=target, level=level)
+
+
+def test_run_measure_with_crossing(tmp_path):
+    blocks = run(measure_deck("out", 0.5), tmp_path, "cross", measures_may_fail=True)
+    assert blocks["step"]["delay"] == pytest.approx(DELAY, rel=0.01)
+
+
+def test_run_measure_without_crossing_leaves_figure_out(tmp_path):
+    blocks = run(measure_deck("out", 2.0), tmp_path, "short", measures_may_fail=True)
+    assert blocks == {"step": {"peak": pytest.approx(PEAK, rel=0.01)}}
+    assert "out of interval" in (tmp_path / "short.err.log").read_text()
+    with pytest.raises(SpiceError, match="out of interval"):
+        run(measure_deck("out", 2.0), tmp_path, "strict")
+
+
+def test_run_measure_on_misnamed_node_fails(tmp_path):
+    with pytest.raises(SpiceError) as error:
+        run(measure_deck("nosuch", 0.5), tmp_path, "misnamed", measures_may_fail=True)
+    assert "misnamed.err.log" in str(error.value)
+    assert "Error: measure  delay  trig(TARG) : no such vector as 'v(nosuch)'" in str(error.value)
 
 
 # ----------------------------------------------------------------------------
@@ -111,8 +187,10 @@ def test_error_stream_fails():
 
 def test_error_stream_of_warnings_passes():
     check(STDERR.splitlines()[0] + "\n", "deck.err.log")
-    check("Warning from checkvalid: vector d_p0 is not available or has zero length.\n", "deck.err.log",
-          measures_may_fail=True)
+    missed = check("Error: measure  d_p0  trig(TARG) : out of interval\n"
+                   "Warning from checkvalid: vector d_p0 is not available or has zero length.\n", "deck.err.log",
+                   measures_may_fail=True)
+    assert missed == {"d_p0"}
 
 
 def test_run_keeps_streams_apart(tmp_path):

@@ -551,3 +551,45 @@ def test_missing_threshold_fails():
     del values["output_threshold_pct_rise"]
     with pytest.raises(TimingError, match="output_threshold_pct_rise"):
         timing.Thresholds.from_header(values)
+
+
+# ----------------------------------------------------------------------------
+# Real decks: only a measure without a crossing is a measured miss
+# ----------------------------------------------------------------------------
+
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    from arc_ledger import corners, flow, kit, liberty
+    header = liberty.read_header(kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80"))
+    _, cell_logic = flow.analyse(INVERTER, header)
+    return cell_logic, corners.corner("tt_025C_1v80")
+
+
+def test_misnamed_node_in_delay_measure_stops_the_run(monkeypatch, tmp_path, inverter):
+    cell_logic, corner = inverter
+    measures = Fixture.delay_measures
+
+    def misnamed(self, name, related, output, input_edge, output_edge):
+        return [line.replace(f"v({output.lower()})", "v(nosuch)") for line in
+                measures(self, name, related, output, input_edge, output_edge)]
+
+    monkeypatch.setattr(Fixture, "delay_measures", misnamed)
+    with pytest.raises(timing.spice.SpiceError, match=r"no such vector as 'v\(nosuch\)'"):
+        timing.measure_points(cell_logic, corner, cell_logic.arcs[0], [("rise", 50e-12, 5e-15)], {}, tmp_path, "p")
+
+
+def test_unreached_level_in_delay_measure_is_a_measured_miss(monkeypatch, tmp_path, inverter):
+    cell_logic, corner = inverter
+    measures = Fixture.delay_measures
+
+    def unreached(self, name, related, output, input_edge, output_edge):
+        lines = measures(self, name, related, output, input_edge, output_edge)
+        return [lines[0].rsplit(" val=", 1)[0] + f" val={2 * corner.vdd:g} {output_edge}=1", lines[1]]
+
+    monkeypatch.setattr(Fixture, "delay_measures", unreached)
+    with pytest.raises(timing.MeasuredMiss, match=rf"no crossing at 1 points after {WINDOW_DOUBLINGS} window doublings"):
+        timing.measure_points(cell_logic, corner, cell_logic.arcs[0], [("rise", 50e-12, 5e-15)], {}, tmp_path, "p")
+    assert len(list(tmp_path.glob("p_*.sp"))) == WINDOW_DOUBLINGS + 1

@@ -41,8 +41,11 @@ class StateLeakage:
     def power(self, pin):
         return self.rails[pin] * self.currents[pin]
 
+    def free(self, pin):
+        return gmin_free(self.currents[pin], self.fine[pin])
+
     def written(self, pin):
-        return self.rails[pin] * resolved(self.currents[pin], self.rails[pin])
+        return self.rails[pin] * resolved(self.free(pin), self.rails[pin])
 
 
 @dataclass
@@ -72,12 +75,17 @@ def group_pins(view):
             if kind in POWER_GROUP_TYPES and pin not in view.unconnected]
 
 
-def resolution(volts):
-    """Smallest group current the operating point resolves: what gmin alone carries across the rail.
+def gmin_free(coarse, fine):
+    """Current at gmin 0, on the straight line through the operating points at gmin 1e-15 and 1e-16.
 
-    The gmin rule's 50 fA is a tolerance on the shift between two gmin values, not a
-    resolution; real currents of 10 to 50 fA at ss_n40C_1v44 shift by about 1 fA.
+    Each gmin conductance carries gmin times the voltage across its junction, so the
+    current is linear in gmin, and the step of 1e-15 to 1e-16 is 0.9 of the whole term.
     """
+    return coarse - GMIN_COARSE / (GMIN_COARSE - GMIN_FINE) * (coarse - fine)
+
+
+def resolution(volts):
+    """Smallest group current the operating point resolves: what gmin alone carries across the rail."""
     return GMIN_COARSE * volts
 
 
@@ -222,9 +230,9 @@ def read_state(blocks, corner, index, logic, state, source):
     # so their figures are negative by nature, and like pwell and pins that reach
     # no device they carry no group and are reported as measured.
     for pin in group_pins(view):
-        if currents[pin] <= -resolution(rails[pin]):
-            reasons.append(f"{pin} draws {currents[pin]:.4g} A, negative past the {resolution(rails[pin]):.3g} A "
-                           f"resolution")
+        if result.free(pin) <= -resolution(rails[pin]):
+            reasons.append(f"{pin} draws {result.free(pin):.4g} A without gmin, negative past the "
+                           f"{resolution(rails[pin]):.3g} A resolution")
     result.lost = "; ".join(reasons) or None
     return result
 
@@ -255,15 +263,15 @@ def write_report(results, views, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
-                         "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"])
+                         "current_gmin_free_A", "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"])
         for (corner, cell), result in sorted(results.items()):
             view = views[cell]
             grouped = [] if result.lost else group_pins(view)
             for state in result.states:
                 for pin, kind in sorted(view.supplies.items()):
-                    zeroed = pin in grouped and under_resolution(state.currents[pin], state.rails[pin])
+                    zeroed = pin in grouped and under_resolution(state.free(pin), state.rails[pin])
                     writer.writerow([corner, cell, state.when, pin, kind, f"{state.currents[pin]:.7g}",
-                                     f"{state.fine[pin]:.7g}", f"{state.power(pin):.7g}",
+                                     f"{state.fine[pin]:.7g}", f"{state.free(pin):.7g}", f"{state.power(pin):.7g}",
                                      f"{state.bulk_gmin[pin]:.7g}" if pin in state.bulk_gmin else "",
                                      state.lost or "",
                                      f"{state.written(pin):.7g}" if pin in grouped else "",

@@ -11,7 +11,6 @@ import pytest
 
 from arc_ledger import corners, flow, kit, leakage, liberty, logic, netlist, spice, stages, switch
 from arc_ledger.switch import Level
-from arc_ledger.verify import leakage as verify_leakage
 
 CASES      = Path(__file__).parent / "cases" / "leakage"
 LIBRARY    = "sky130_fd_sc_hd"
@@ -22,6 +21,7 @@ SLOW       = "ss_n40C_1v44"
 VDD        = 1.8
 GMIN       = 1e-15
 HAND_RTOL  = 0.10
+STEP       = 10 / 9
 RESOLUTION = GMIN * VDD
 UNDER      = 0.999 * RESOLUTION
 OVER       = 1.001 * RESOLUTION
@@ -107,9 +107,11 @@ def test_groups(measured, name, pins, absent):
     assert len(keys) == len(set(keys)) == len(result.states) * len(pins)
     assert set(keys) == {(state.when, pin) for state in result.states for pin in pins}
     for group in groups:
-        current = state_of(result, group.when).currents[group.related_pg_pin]
-        expected = VDD * current if abs(current) >= RESOLUTION else 0.0
-        assert group.value == pytest.approx(expected, rel=1e-12, abs=0)
+        state = state_of(result, group.when)
+        coarse, fine = state.currents[group.related_pg_pin], state.fine[group.related_pg_pin]
+        free = coarse - STEP * (coarse - fine)
+        expected = VDD * free if abs(free) >= RESOLUTION else 0.0
+        assert group.value == pytest.approx(expected, rel=1e-9, abs=0)
 
     totals = [sum(group.value for group in groups if group.when == state.when) for state in result.states]
     mean = sum(totals) / len(totals)
@@ -186,27 +188,27 @@ def inverter():
     return analysed(INVERTER)
 
 
-def hand_state(view, when, currents, lost=None):
-    """An inverter state from supply currents in A, 0 where none is given."""
+def hand_state(view, when, currents, lost=None, fine=None):
+    """An inverter state from supply currents in A, 0 where none is given; fine overrides gmin 1e-16."""
     currents = {pin: 0.0 for pin in view.supplies} | {"A": 0.0} | currents
     rails = leakage.rail_volts(view, VDD)
     return leakage.StateLeakage(view.name, TYPICAL, when, {"A": int(when == "A")}, dict(rails), currents,
-                                dict(currents), rails, lost=lost)
+                                dict(currents) | (fine or {}), rails, lost=lost)
 
 
-def hand_blocks(view, currents):
+def hand_figures(currents):
     """ngspice figures of inverter state A (Y low); VGND returns what the others draw."""
     currents = {"KAPWR": 1e-12, "VPB": 0.0, "VNB": 0.0, "VPWR": 0.0} | currents
     currents["VGND"] = -sum(currents.values())
     figures = {f"i(v.xs0.v{spice.node(pin)})": -value for pin, value in currents.items()}
     figures["i(v.xs0.va)"] = 0.0
     figures["v(xs0.y)"] = 0.0
-    return {f"{TYPICAL}/coarse": figures, f"{TYPICAL}/fine": dict(figures)}
+    return figures
 
 
-def read_hand_state(cell, currents):
+def read_hand_state(cell, currents, fine=None):
     state = next(entry for entry in cell.states if entry.when == "A")
-    blocks = hand_blocks(cell.view, currents)
+    blocks = {f"{TYPICAL}/coarse": hand_figures(currents), f"{TYPICAL}/fine": hand_figures(currents | (fine or {}))}
     return leakage.read_state(blocks, corners.corner(TYPICAL), 0, cell, state, "hand")
 
 
@@ -234,10 +236,56 @@ def test_resolution_follows_the_rail(volts):
     assert leakage.resolved(1.001 * GMIN * volts, volts) == 1.001 * GMIN * volts
 
 
-def test_real_current_of_ten_femtoamps_is_written():
-    # VPWR of lpflow_inputiso0n_1 at ss_n40C_1v44 measured 11.44 fA at gmin 1e-15 and 10.14 fA at 1e-16
-    assert leakage.resolved(11.44e-15, 1.44) == 11.44e-15
-    assert not leakage.gmin_moved(11.44e-15, 10.14e-15)
+# ----------------------------------------------------------------------------
+# Current without gmin (DR-26)
+# ----------------------------------------------------------------------------
+
+def test_gmin_free_by_hand():
+    # 11.44 fA at gmin 1e-15 and 10.14 fA at 1e-16: 11.44 - (10/9)(1.30) = 9.995556 fA.
+    # A factor of 1 gives 10.14 fA and a swapped pair 11.58 fA, both far outside 1e-6.
+    assert leakage.gmin_free(11.44e-15, 10.14e-15) == pytest.approx(9.995556e-15, rel=1e-6, abs=0)
+    assert leakage.gmin_free(10.14e-15, 11.44e-15) == pytest.approx(11.584444e-15, rel=1e-6, abs=0)
+    assert leakage.gmin_free(2e-12, 2e-12) == 2e-12
+
+
+def test_written_group_is_gmin_free_by_hand(measured):
+    """VPWR of lpflow_inputiso0n_1 at ss_n40C_1v44, state !A&!SLEEP_B, against the formula worked here."""
+    _, figures = measured(SLOW)
+    state = state_of(figures[ISO_LOW], "!A&!SLEEP_B")
+    coarse, fine, rail = state.currents["VPWR"], state.fine["VPWR"], state.rails["VPWR"]
+    hand = coarse - STEP * (coarse - fine)
+    print(f"\nVPWR: {coarse:.4g} A at gmin 1e-15, {fine:.4g} A at 1e-16, {hand:.4g} A without gmin")
+
+    # The gmin term must stand well clear of the tolerance, or a factor of 1 or a swapped pair would pass
+    assert coarse - fine > 0.05 * coarse and hand > GMIN * rail
+    assert state.written("VPWR") == pytest.approx(rail * hand, rel=1e-6, abs=0)
+    assert state.written("VPWR") != pytest.approx(rail * fine, rel=0.01, abs=0)
+    assert state.written("VPWR") != pytest.approx(rail * (fine - STEP * (fine - coarse)), rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("corner_name", [TYPICAL, SLOW])
+def test_zeroed_groups_lie_under_resolution(measured, corner_name):
+    """A group is written as 0 exactly when its gmin-free current lies under gmin times its rail."""
+    cells, figures = measured(corner_name)
+    zeroed = 0
+    for name in CELLS:
+        result = figures[name]
+        for group in result.groups(cells[name].view):
+            state = state_of(result, group.when)
+            pin = group.related_pg_pin
+            rail = state.rails[pin]
+            free = state.currents[pin] - STEP * (state.currents[pin] - state.fine[pin])
+            if group.value == 0:
+                zeroed += 1
+                assert abs(free) < GMIN * rail, (name, group.when, pin, free)
+            else:
+                assert abs(free) >= GMIN * rail and group.value == pytest.approx(rail * free, rel=1e-9, abs=0)
+    assert zeroed > 0
+
+
+def fine_for(free, coarse):
+    """Current at gmin 1e-16 that puts the gmin-free current at free."""
+    return coarse - (coarse - free) / STEP
 
 
 @pytest.mark.parametrize("current", [UNDER, -UNDER, RESOLUTION, OVER])
@@ -255,6 +303,20 @@ def test_negative_group_pin_loses_state(inverter, pin, current):
     state = read_hand_state(inverter, {pin: current})
     assert state.lost is not None
     assert f"{pin} draws {current:.4g} A" in state.lost, state.lost
+
+
+@pytest.mark.parametrize("free, lost", [(-OVER, True), (-1e-12, True), (-UNDER, False), (UNDER, False)])
+@pytest.mark.parametrize("coarse", [3e-15, -3e-15])
+@pytest.mark.parametrize("pin", ["KAPWR", "VPB"])
+def test_sign_rule_on_gmin_free_current(inverter, pin, coarse, free, lost):
+    """The measured current at gmin 1e-15 lies on the other side or further out; the gmin-free one decides."""
+    state = read_hand_state(inverter, {pin: coarse}, fine={pin: fine_for(free, coarse)})
+    assert state.free(pin) == pytest.approx(free, rel=1e-9, abs=0)
+    if not lost:
+        assert state.lost is None, state.lost
+        assert state.written(pin) == 0.0
+        return
+    assert state.lost is not None and f"{pin} draws {state.free(pin):.4g} A without gmin" in state.lost, state.lost
 
 
 @pytest.mark.parametrize("pin", ["VNB", "VPWR"])
@@ -300,7 +362,8 @@ def test_lost_cell_writes_no_group(inverter):
 def test_report_flags_zeroed_groups(inverter, tmp_path):
     view = inverter.view
     held = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": UNDER, "VNB": -1e-17, "VGND": -2.0499e-12}),
-            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": OVER, "VGND": -3.0501e-12})]
+            hand_state(view, "A", {"KAPWR": 3e-12, "VPB": OVER, "VGND": -3.0501e-12},
+                       fine={"KAPWR": fine_for(2.9e-12, 3e-12)})]
     lost = [hand_state(view, "!A", {"KAPWR": 2e-12, "VPB": 10e-15}),
             hand_state(view, "A", {"KAPWR": 3e-12, "VPB": -60e-15}, lost="VPB draws -6e-14 A")]
     results = {(TYPICAL, INVERTER): leakage.CellLeakage(INVERTER, TYPICAL, held),
@@ -312,7 +375,15 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
         reader = csv.DictReader(handle)
         rows = {(row["corner"], row["when"], row["pg_pin"]): row for row in reader}
     assert reader.fieldnames == ["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
-                                 "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"]
+                                 "current_gmin_free_A", "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"]
+
+    # Both operating points and the gmin-free current, which alone is written
+    moved = rows[(TYPICAL, "A", "KAPWR")]
+    assert float(moved["current_A"]) == 3e-12
+    assert float(moved["current_gmin_1e-16_A"]) == pytest.approx(fine_for(2.9e-12, 3e-12), rel=1e-6)
+    assert float(moved["current_gmin_free_A"]) == pytest.approx(2.9e-12, rel=1e-6)
+    assert float(moved["power_W"]) == pytest.approx(VDD * 3e-12, rel=1e-6)
+    assert float(moved["group_W"]) == pytest.approx(VDD * 2.9e-12, rel=1e-6)
 
     # Measured figures kept beside the written ones
     zeroed = rows[(TYPICAL, "!A", "VPB")]
@@ -333,12 +404,6 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
         if key[0] == SLOW:
             assert (row["group_W"], row["zeroed"]) == ("", ""), key
     assert rows[(SLOW, "A", "VPB")]["lost"] == "VPB draws -6e-14 A"
-
-
-@pytest.mark.parametrize("fresh", [UNDER, -UNDER, 14e-15])
-def test_zeroed_group_within_verify_limit(fresh):
-    """A group written as 0 agrees with any fresh current under the resolution."""
-    assert verify_leakage.agrees(0.0, fresh)
 
 
 # ----------------------------------------------------------------------------

@@ -2,26 +2,36 @@
 # test_verify_leakage.py : fresh leakage check, its rules and real runs
 # ----------------------------------------------------------------------------
 
+import gzip
 import json
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, flow, liberty
+from arc_ledger import corners, flow, kit, liberty
 from arc_ledger.__main__ import main as command
 from arc_ledger.liberty import LibertyError
 from arc_ledger.verify import VerifyError, library_path
 from arc_ledger.verify import leakage as check
 
+ROOT     = Path(__file__).parents[1]
 CASES    = Path(__file__).parent / "cases" / "verify_leakage"
 TYPICAL  = corners.corner("tt_025C_1v80")
 SLOW     = corners.corner("ss_n40C_1v44")
-INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+PREFIX   = "sky130_fd_sc_hd__"
+INVERTER = PREFIX + "lpflow_clkinvkapwr_2"
 PICO     = 1e-12
+GMIN     = 1e-15
 JOBS     = 2
 HIGH     = (1,)
 LOW      = (0,)
+SHIPPED  = {"KAPWR": "backup_power", "VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+            "VPWR": "primary_power"}
 
 
 def case_text():
@@ -33,15 +43,28 @@ def group_text(when, pin, value):
             f'      value : {value};\n    }}\n')
 
 
+PG_VPWR = '    pg_pin ("VPWR") {\n      pg_type : "primary_power";\n      voltage_name : "VPWR";\n    }\n'
+PG_VDDX = '    pg_pin ("VDDX") {\n      pg_type : "primary_power";\n      voltage_name : "VPWR";\n    }\n'
+
+
 def edited(text, old, new):
     assert old in text, f"{old!r} is not in the case"
     return text.replace(old, new)
 
 
-def plan_of(text, corner=TYPICAL):
+def kit_text():
+    return kit.subckt_text("sky130_fd_sc_hd", INVERTER)
+
+
+def kit_of(subckt):
+    ports, reached = check.subckt_scan(subckt, "case")
+    return check.KitCell(ports, reached, dict(SHIPPED))
+
+
+def plan_of(text, corner=TYPICAL, subckt=None):
     library = liberty.read_library(text)
-    view = check.kit_view(INVERTER, tuple(sorted(library["voltage_map"])))
-    return check.plan_cell(INVERTER, library["cells"][INVERTER], library["voltage_map"], corner, view, "case")
+    kit_cell = check.read_kit_cell(INVERTER, corner.name) if subckt is None else kit_of(subckt)
+    return check.plan_cell(INVERTER, library["cells"][INVERTER], library["voltage_map"], corner, kit_cell, "case")
 
 
 def matching(plan):
@@ -58,9 +81,10 @@ def matching(plan):
     return figures
 
 
-def plant(fresh, pin, value, fine_only=False, through="VGND"):
-    """Set one source current and return its difference through another, so the sum stays zero."""
-    for currents in (fresh.currents_fine,) if fine_only else (fresh.currents, fresh.currents_fine):
+def plant(fresh, pin, value, points=("coarse", "fine"), through="VGND"):
+    """Set one source current at the named gmin points and return its difference through another."""
+    tables = {"coarse": fresh.currents, "fine": fresh.currents_fine}
+    for currents in (tables[point] for point in points):
         currents[through] -= value - currents[pin]
         currents[pin] = value
 
@@ -135,8 +159,8 @@ def test_floor_in_cell(fresh, passed):
 
 
 def test_worst_in_either_order():
-    small = check.Comparison(INVERTER, TYPICAL.name, "A", "KAPWR", 1.0 * PICO, 1.2 * PICO)
-    large = check.Comparison(INVERTER, TYPICAL.name, "!A", "VPB", 100 * PICO, 104 * PICO)
+    small = check.Comparison(INVERTER, TYPICAL.name, "A", "KAPWR", 1.0 * PICO, 1.2 * PICO, 1.2 * PICO, 1.2 * PICO)
+    large = check.Comparison(INVERTER, TYPICAL.name, "!A", "VPB", 100 * PICO, 104 * PICO, 104 * PICO, 104 * PICO)
     assert small.share == pytest.approx(0.4) and large.share == pytest.approx(4 / 5.2)
     assert check.worst([small, large]) is large
     assert check.worst([large, small]) is large
@@ -221,7 +245,7 @@ def wrong_level_fine(fresh):
 
 
 def moved_channel(fresh):
-    plant(fresh, "KAPWR", 1.02 * PICO + 51e-15, fine_only=True)
+    plant(fresh, "KAPWR", 1.02 * PICO + 51e-15, points=("fine",))
 
 
 def unbalanced(fresh):
@@ -247,15 +271,76 @@ def test_lost_state(change, reason):
 def test_inside_gmin_and_balance_limits():
     plan = plan_of(case_text())
     figures = matching(plan)
-    plant(figures[HIGH], "KAPWR", 1.01 * PICO + 49e-15, fine_only=True)
+    plant(figures[HIGH], "KAPWR", 1.01 * PICO + 49e-15, points=("fine",))
     figures[LOW].currents["A"] = 0.9e-15
+    assert failures_of(plan, figures) == []
+
+
+# ----------------------------------------------------------------------------
+# Fresh figure at gmin 1e-16 and the check's own extrapolation (DR-23)
+# ----------------------------------------------------------------------------
+
+def test_own_extrapolation_by_hand():
+    # 11.44 fA at gmin 1e-15 and 10.14 fA at 1e-16: 10.14 - 1.30 / 9 = 9.995556 fA at gmin 0.
+    # A factor of 1 gives 8.84 fA or 10.14 fA, and a swapped pair 11.58 fA.
+    fresh = check.Fresh({"VPWR": 11.44e-15}, {"VPWR": 10.14e-15}, {}, {})
+    swapped = check.Fresh({"VPWR": 10.14e-15}, {"VPWR": 11.44e-15}, {}, {})
+    assert fresh.extrapolated("VPWR") == pytest.approx(9.995556e-15, rel=1e-6, abs=0)
+    assert swapped.extrapolated("VPWR") == pytest.approx(11.584444e-15, rel=1e-6, abs=0)
+
+
+# VPB of state A is written as 20 pA; a fresh 21.1 pA or 19.0 pA lies past the 5% limit, 20.9 pA inside
+@pytest.mark.parametrize("coarse, fine, passed", [
+    (21.1 * PICO, 20.0 * PICO, True),
+    (20.0 * PICO, 21.1 * PICO, False),
+    (19.0 * PICO, 20.9 * PICO, True),
+    (20.9 * PICO, 19.0 * PICO, False),
+])
+def test_held_against_gmin_fine_point(coarse, fine, passed):
+    plan = plan_of(case_text())
+    figures = matching(plan)
+    plant(figures[HIGH], "VPB", coarse, through="VNB")
+    plant(figures[HIGH], "VPB", fine, points=("fine",), through="VNB")
+    comparisons, failures = check.compare(plan, figures)
+    assert [(failure.when, failure.pg_pin) for failure in failures] == ([] if passed else [("A", "VPB")])
+
+    record = next(entry.record() for entry in comparisons if (entry.when, entry.pg_pin) == ("A", "VPB"))
+    assert (record["fresh_A"], record["fresh_gmin_1e-15_A"]) == (fine, coarse)
+    assert record["extrapolated_A"] == pytest.approx(fine - (coarse - fine) / 9, rel=1e-9, abs=0)
+    if not passed:
+        assert f"fresh {fine:.6g} A at gmin 1e-16" in failures[0].reason, failures[0].reason
+
+
+@pytest.mark.parametrize("share, lost", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("pin, value, through", [("KAPWR", "0.0018", "VGND"), ("VPB", "0.036", "VNB")])
+def test_negative_extrapolation_loses_state(pin, value, through, share, lost):
+    """1 fA at gmin 1e-15, and a gmin 1e-16 point whose line reaches -share of gmin times the rail at gmin 0."""
+    plan = plan_of(edited(case_text(), group_text("A", pin, value), group_text("A", pin, "0")))
+    figures = matching(plan)
+    coarse, target = 1e-15, -share * GMIN * 1.8
+    plant(figures[HIGH], pin, coarse, through=through)
+    plant(figures[HIGH], pin, (9 * target + coarse) / 10, points=("fine",), through=through)
+    assert figures[HIGH].extrapolated(pin) == pytest.approx(target, rel=1e-9, abs=0)
+    failures = failures_of(plan, figures)
+    if not lost:
+        assert failures == []
+        return
+    assert [(failure.when, failure.pg_pin) for failure in failures] == [("A", None)]
+    assert f"{pin} draws {target:.4g} A at gmin 0, negative past the 1.8e-15 A resolution" in failures[0].reason
+
+
+@pytest.mark.parametrize("pin, through", [("VPWR", "VGND"), ("VNB", "VGND")])
+def test_negative_current_without_group_is_no_loss(pin, through):
+    plan = plan_of(case_text())
+    figures = matching(plan)
+    plant(figures[HIGH], pin, -1 * PICO, through=through)
     assert failures_of(plan, figures) == []
 
 
 def test_bulk_move_is_no_loss():
     plan = plan_of(case_text())
     figures = matching(plan)
-    plant(figures[HIGH], "VPB", 40 * PICO, fine_only=True, through="VNB")
+    plant(figures[HIGH], "VPB", 40 * PICO, points=("coarse",), through="VNB")
     assert failures_of(plan, figures) == []
 
 
@@ -310,6 +395,77 @@ def test_when_with_spaces_names_its_state():
 
 
 # ----------------------------------------------------------------------------
+# Pins that need a group, from the kit itself (DR-20)
+# ----------------------------------------------------------------------------
+
+def test_subckt_scan_of_kit_inverter():
+    ports, reached = check.subckt_scan(kit_text(), "kit")
+    assert ports == ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert reached == {"A", "KAPWR", "VGND", "VNB", "VPB", "Y"}
+    plan = plan_of(case_text())
+    assert (plan.required, plan.unconnected) == (["KAPWR", "VPB"], ["VPWR"])
+
+
+def test_port_on_bulk_terminal_only_needs_groups():
+    plan = plan_of(case_text(), subckt=(CASES / "bulk_only.spice").read_text())
+    assert (plan.required, plan.unconnected) == (["KAPWR", "VPB", "VPWR"], [])
+    found = [(failure.when, failure.pg_pin, failure.reason) for failure in check.group_failures(plan)]
+    assert found == [("!A", "VPWR", "no leakage_power group"), ("A", "VPWR", "no leakage_power group")]
+
+
+def test_subckt_scan_joins_continuation_lines():
+    text = kit_text().replace(" w=", "\n+ w=").replace("X3 VGND A", "X3 VGND\n+ A")
+    assert check.subckt_scan(text, "case") == check.subckt_scan(kit_text(), "case")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X3 VGND A Y VNB sky130_fd_pr__nfet_01v8", "R3 VGND Y 1k"),
+    ("X3 VGND A Y VNB", "X3 VGND A Y"),
+    ("X3 VGND A Y VNB sky130_fd_pr__nfet_01v8", "X3 VGND A Y VNB nfet_01v8"),
+    (".ends", ""),
+])
+def test_garbled_subckt_stops_the_check(old, new):
+    with pytest.raises(VerifyError, match="cannot read|closed by .ends"):
+        check.subckt_scan(edited(kit_text(), old, new), "case")
+
+
+def test_shipped_pg_pins():
+    assert check.shipped_pg_types(kit.liberty_path("sky130_fd_sc_hd", TYPICAL.name), INVERTER) == SHIPPED
+    assert check.read_kit_cell(INVERTER, SLOW.name).pg_types == SHIPPED
+
+
+def test_shipped_pg_pins_from_gzip(tmp_path):
+    path = tmp_path / "shipped.lib.gz"
+    with gzip.open(path, "wt") as handle:
+        handle.write(case_text())
+    assert check.shipped_pg_types(path, INVERTER) == SHIPPED
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    (INVERTER,                   PREFIX + "lpflow_other_2", VerifyError,  "not in the shipped Liberty"),
+    ('      pg_type : "nwell";\n', "",                      LibertyError, "missing pg_type"),
+    ('pg_type : "nwell";',       "pg_type : ;",             VerifyError,  "unknown pg_type ';'"),
+    ('pg_type : "nwell";',       'pg_type "nwell";',        LibertyError, "cannot be parsed"),
+    ("  }\n}\n",                 "",                        VerifyError,  "not closed"),
+    (PG_VPWR,                    PG_VPWR * 2,               VerifyError,  "given twice"),
+])
+def test_garbled_shipped_liberty_stops_the_check(tmp_path, old, new, error, message):
+    path = tmp_path / "shipped.lib"
+    path.write_text(edited(case_text(), old, new))
+    with pytest.raises(error, match=message):
+        check.shipped_pg_types(path, INVERTER)
+
+
+def test_shipped_cell_without_pg_pins_or_file_stops_the_check(tmp_path):
+    path = tmp_path / "shipped.lib"
+    path.write_text(re.sub(r'    pg_pin \("\w+"\) \{.*?\n    \}\n', "", case_text(), flags=re.S))
+    with pytest.raises(VerifyError, match="no pg_pin"):
+        check.shipped_pg_types(path, INVERTER)
+    with pytest.raises(VerifyError, match="cannot read the shipped Liberty"):
+        check.shipped_pg_types(tmp_path / "none.lib", INVERTER)
+
+
+# ----------------------------------------------------------------------------
 # Inputs that stop the check
 # ----------------------------------------------------------------------------
 
@@ -322,6 +478,10 @@ def test_when_with_spaces_names_its_state():
     ('function : "!A";',            'function : "!A&";',            VerifyError,  "ends early"),
     ('voltage_map ("KAPWR", 1.8);', 'voltage_map ("KAPWR", 1.6);',  VerifyError,  "1.6 V in the voltage_map"),
     ('direction : "input";',        'direction : "inout";',         VerifyError,  "neither input nor output"),
+    ('pg_type : "backup_power";',   'pg_type : "primary_power";',   VerifyError,  "differ from the shipped"),
+    ('pg_pin ("VPWR")',             'pg_pin ("VDDX")',              VerifyError,  "differ from the shipped"),
+    (PG_VPWR,                       "",                             VerifyError,  "differ from the shipped"),
+    (PG_VPWR,                       PG_VPWR + PG_VDDX,              VerifyError,  "differ from the shipped"),
 ])
 def test_garbled_library_stops_the_check(tmp_path, old, new, error, message):
     install(tmp_path, edited(case_text(), old, new))
@@ -389,19 +549,46 @@ def test_real_run_passes(written, tmp_path, capsys):
     assert lines[-1].startswith("verify leakage: 4 groups at 1 corner, worst ") and lines[-1].endswith(", PASS")
 
     report = json.loads((tmp_path / "report" / f"verify_leakage_{TYPICAL.name}.json").read_text())
-    assert report["verdict"] == "PASS" and report["groups"] == 4
+    assert report["verdict"] == "PASS" and report["groups"] == 4 and report["fresh_gmin"] == 1e-16
     pairs = {(entry["when"], entry["pg_pin"]) for entry in report["comparisons"]}
     assert pairs == {("A", "KAPWR"), ("!A", "KAPWR"), ("A", "VPB"), ("!A", "VPB")}
-    # a group written as 0 under the 50 fA resolution differs by its fresh current, at most 0.1 of the 0.5 pA floor
+
+    # A group written as 0 must have a current under gmin times its rail without gmin
     for entry in report["comparisons"]:
+        coarse, fine = entry["fresh_gmin_1e-15_A"], entry["fresh_A"]
+        assert entry["extrapolated_A"] == pytest.approx(fine - (coarse - fine) / 9, rel=1e-9, abs=1e-24)
         if entry["liberty_A"] == 0:
-            assert abs(entry["fresh_A"]) < 50e-15 and entry["share_of_limit"] < 0.1, entry
+            assert abs(entry["extrapolated_A"]) < GMIN * TYPICAL.vdd, entry
         else:
             assert entry["share_of_limit"] < 0.01, entry
-    assert any(entry["liberty_A"] != 0 for entry in report["comparisons"])
+    zeroed = [entry for entry in report["comparisons"] if entry["liberty_A"] == 0]
+    assert 0 < len(zeroed) < len(report["comparisons"])
 
     folder = tmp_path / "runs" / "verify_leakage" / TYPICAL.name / INVERTER
     assert sorted(entry.name for entry in folder.iterdir()) == ["A0", "A1"]
+
+
+def test_copy_with_kapwr_on_no_device_fails(tmp_path):
+    """A copy whose stage analysis lists KAPWR as reaching no device writes no KAPWR group, and the check says so."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    subprocess.run(["git", "apply", str(CASES / "kapwr_no_device.patch")], cwd=copy, check=True)
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(copy), os.environ.get("PYTHONPATH", "")]))
+    cell = ["--corner", TYPICAL.name, "--cell", INVERTER, "--jobs", "1"]
+
+    def run(*words):
+        return subprocess.run([sys.executable, "-m", "arc_ledger", *words, *cell], cwd=copy, env=environment,
+                              capture_output=True, text=True)
+
+    built = run("lib", "--leakage-only")
+    assert built.returncode == 0, built.stderr
+    library = liberty.read_library(flow.library_path(copy / "build", TYPICAL.name))
+    assert {pin for _, pin, _ in library["cells"][INVERTER]["leakage"]} == {"VPB"}
+
+    checked = run("verify", "leakage")
+    assert checked.returncode == 1, checked.stdout + checked.stderr
+    failures = [line for line in checked.stdout.splitlines() if line.startswith("FAIL ")]
+    assert failures == [f"FAIL {INVERTER} {TYPICAL.name} {when} KAPWR: no leakage_power group" for when in ("!A", "A")]
 
 
 def test_real_run_catches_value_and_lost_states(written, tmp_path, capsys):

@@ -5,6 +5,7 @@
 import collections
 import concurrent.futures
 import functools
+import gzip
 import itertools
 import re
 import shutil
@@ -12,8 +13,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, logic, netlist, spice, stages
-from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved
+from .. import kit, liberty, logic, spice
+from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
 from . import VerifyError, check_report_path, run_plan, save_report, written_cells
 
 
@@ -47,12 +48,14 @@ def agrees(written, fresh):
 
 @dataclass
 class Comparison:
-    cell:    str
-    corner:  str
-    when:    str
-    pg_pin:  str
-    liberty: float
-    fresh:   float
+    cell:         str
+    corner:       str
+    when:         str
+    pg_pin:       str
+    liberty:      float
+    fresh:        float
+    coarse:       float
+    extrapolated: float
 
     @property
     def share(self):
@@ -67,13 +70,15 @@ class Comparison:
         return f"{self.cell} {self.corner} {self.when or 'always'} {self.pg_pin}"
 
     def text(self):
-        return (f"liberty {self.liberty:.6g} A, fresh {self.fresh:.6g} A, error {abs(self.liberty - self.fresh):.4g} A "
-                f"against a limit of {limit(self.fresh):.4g} A ({self.share:.3g} of limit)")
+        return (f"liberty {self.liberty:.6g} A, fresh {self.fresh:.6g} A at gmin {GMIN_FINE:g}, "
+                f"error {abs(self.liberty - self.fresh):.4g} A against a limit of {limit(self.fresh):.4g} A "
+                f"({self.share:.3g} of limit); extrapolated to gmin 0 {self.extrapolated:.6g} A")
 
     def record(self):
         return {"cell": self.cell, "corner": self.corner, "when": self.when, "pg_pin": self.pg_pin,
-                "liberty_A": self.liberty, "fresh_A": self.fresh, "limit_A": limit(self.fresh),
-                "share_of_limit": self.share, "passed": self.passed}
+                "liberty_A": self.liberty, "fresh_A": self.fresh, f"fresh_gmin_{GMIN_COARSE:g}_A": self.coarse,
+                "extrapolated_A": self.extrapolated, "limit_A": limit(self.fresh), "share_of_limit": self.share,
+                "passed": self.passed}
 
 
 def worst(comparisons):
@@ -221,13 +226,21 @@ class Fresh:
     volts:         dict
     volts_fine:    dict
 
+    def extrapolated(self, pin):
+        """The check's own current at gmin 0, carried on from the gmin 1e-16 point along both points' line."""
+        fine = self.currents_fine[pin]
+        return fine - GMIN_FINE * (self.currents[pin] - fine) / (GMIN_COARSE - GMIN_FINE)
+
 
 def output_held(volts, rail, vdd):
     return abs(volts - rail) <= STRONG_SHARE * vdd
 
 
-def lost_reasons(fresh, targets, channel_pins, vdd):
-    """Why a fresh operating point is not the state the Liberty names; targets is {output: rail volts}."""
+def lost_reasons(fresh, targets, channel_pins, powered, vdd):
+    """Why a fresh operating point is not the state the Liberty names.
+
+    targets is {output: rail volts}, and powered is {pg_pin: rail volts} of the pins that need a group.
+    """
     reasons = []
     for gmin, volts in ((GMIN_COARSE, fresh.volts), (GMIN_FINE, fresh.volts_fine)):
         for output, rail in targets.items():
@@ -240,7 +253,87 @@ def lost_reasons(fresh, targets, channel_pins, vdd):
     for gmin, currents in ((GMIN_COARSE, fresh.currents), (GMIN_FINE, fresh.currents_fine)):
         if not balanced(currents):
             reasons.append(f"sources sum to {sum(currents.values()):.4g} A at gmin {gmin:g}")
+    for pin, rail in powered.items():
+        if fresh.extrapolated(pin) <= -resolution(rail):
+            reasons.append(f"{pin} draws {fresh.extrapolated(pin):.4g} A at gmin 0, negative past the "
+                           f"{resolution(rail):.3g} A resolution")
     return reasons
+
+
+# ----------------------------------------------------------------------------
+# Kit cell: subckt ports and shipped pg_pins
+# ----------------------------------------------------------------------------
+
+@dataclass
+class KitCell:
+    ports:    list
+    reached:  set
+    pg_types: dict
+
+
+BRACE = re.compile(r"[{}]")
+
+
+def subckt_scan(text, where):
+    """(ports, ports on a device terminal) of one kit subckt; a line it cannot read stops the check."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    if len(lines) < 2 or lines[0].split()[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
+        raise VerifyError(f"{where}: no .subckt block closed by .ends")
+    ports = lines[0].split()[2:]
+    terminals = set()
+    for line in lines[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) != 6 or words[0][0] not in "Xx" or not words[5].startswith("sky130_fd_pr__"):
+            raise VerifyError(f"{where}: cannot read {line.strip()!r} as X drain gate source bulk model")
+        terminals.update(words[1:5])
+    return ports, terminals & set(ports)
+
+
+def shipped_pg_types(path, name):
+    """{pg_pin: pg_type} of a cell in the kit's shipped Liberty; no value is taken from there."""
+    path, where = Path(path), f"{path}: cell {name}"
+    try:
+        text = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
+    except (OSError, EOFError, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: cannot read the shipped Liberty ({error})") from None
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text, re.M)
+    if not start:
+        raise VerifyError(f"{where}: not in the shipped Liberty")
+
+    # whole cell group, parsed on its own
+    depth = 0
+    for brace in BRACE.finditer(text, start.end() - 1):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            break
+    if depth:
+        raise VerifyError(f"{where}: the cell group is not closed")
+    group = liberty.parse_text(f"library (shipped) {{\n{text[start.start():brace.end()]}\n}}\n", where)
+
+    kinds = {}
+    for pg_pin in group.get_groups("cell")[0].get_groups("pg_pin"):
+        pin = liberty.group_name(pg_pin, where)
+        label = f"{where} pg_pin {pin}"
+        if pin in kinds:
+            raise VerifyError(f"{label}: given twice")
+        kinds[pin] = liberty.text_of(liberty.single(pg_pin, "pg_type", label), label)
+        if kinds[pin] not in POWER_TYPES + GROUND_TYPES:
+            raise VerifyError(f"{label}: unknown pg_type {kinds[pin]!r}")
+    if not kinds:
+        raise VerifyError(f"{where}: no pg_pin in the shipped Liberty")
+    return kinds
+
+
+@functools.cache
+def read_kit_cell(name, corner_name):
+    library = kit.library_of(name)
+    ports, reached = subckt_scan(kit.subckt_text(library, name), f"{kit.netlist_path(library)}: .subckt {name}")
+    return KitCell(ports, reached, shipped_pg_types(kit.liberty_path(library, corner_name), name))
 
 
 # ----------------------------------------------------------------------------
@@ -290,6 +383,10 @@ class CellPlan:
     def channel_pins(self):
         return [pin for pin, kind in sorted(self.types.items()) if kind in CHANNEL_TYPES]
 
+    @property
+    def powered(self):
+        return {pin: self.rails[pin] for pin in self.required}
+
     def output_rails(self, vector):
         """{output: rail volts} that the Liberty functions give for one input vector."""
         values = self.assignment(vector)
@@ -304,13 +401,17 @@ def related_rails(cell, pin, rails, where):
     return rails[ground], rails[power]
 
 
-def plan_cell(name, cell, voltage_map, corner, view, where):
+def plan_cell(name, cell, voltage_map, corner, kit_cell, where):
     """Everything the runs and the comparison need from one parsed Liberty cell."""
     label = f"{where}: cell {name}"
     if cell["latch"] is not None:
         raise VerifyError(f"{label}: holds a latch group, and no stored-state leakage deck is built")
 
-    # supplies
+    # supplies, named and typed as the kit ships them
+    written = {pin: data["pg_type"] for pin, data in cell["pg_pins"].items()}
+    if written != kit_cell.pg_types:
+        raise VerifyError(f"{label}: pg_pins {sorted(written.items())} differ from the shipped Liberty's "
+                          f"{sorted(kit_cell.pg_types.items())}")
     rails, types = {}, {}
     for pin, data in sorted(cell["pg_pins"].items()):
         kind, voltage_name = data["pg_type"], data["voltage_name"]
@@ -335,14 +436,10 @@ def plan_cell(name, cell, voltage_map, corner, view, where):
     others = sorted(set(directions) - set(inputs) - set(outputs))
     if others:
         raise VerifyError(f"{label}: pins {', '.join(others)} are neither input nor output")
-    ports = list(view.graph.graph["ports"])
+    ports = list(kit_cell.ports)
     if set(ports) != set(rails) | set(directions):
         raise VerifyError(f"{label}: kit ports {sorted(ports)} differ from the Liberty's pins "
                           f"{sorted(set(rails) | set(directions))}")
-    if set(view.supplies) != set(rails) or set(view.inputs) != set(inputs) or set(view.outputs) != set(outputs):
-        raise VerifyError(f"{label}: the kit netlist has supplies {sorted(view.supplies)}, inputs {sorted(view.inputs)} "
-                          f"and outputs {sorted(view.outputs)}; the Liberty has {sorted(rails)}, {sorted(inputs)} "
-                          f"and {sorted(outputs)}")
 
     levels = {pin: related_rails(cell, pin, rails, label) for pin in inputs}
     targets = {pin: related_rails(cell, pin, rails, label) for pin in outputs}
@@ -362,8 +459,9 @@ def plan_cell(name, cell, voltage_map, corner, view, where):
             raise VerifyError(f"{label} leakage_power on {pg_pin}: {error}") from None
         groups.append(Group(when, tuple(values[pin] for pin in inputs), pg_pin, watts))
 
-    return CellPlan(name, corner, inputs, outputs, ports, functions, levels, targets, rails, types,
-                    sorted(view.unconnected), groups)
+    unconnected = sorted(pin for pin in rails if pin not in kit_cell.reached)
+    return CellPlan(name, corner, inputs, outputs, ports, functions, levels, targets, rails, types, unconnected,
+                    groups)
 
 
 def group_failures(plan):
@@ -399,15 +497,18 @@ def compare(plan, figures):
     comparisons, failures = [], []
     corner = plan.corner.name
     for vector in plan.vectors():
-        reasons = lost_reasons(figures[vector], plan.output_rails(vector), plan.channel_pins, plan.corner.vdd)
+        reasons = lost_reasons(figures[vector], plan.output_rails(vector), plan.channel_pins, plan.powered,
+                               plan.corner.vdd)
         if reasons:
             failures.append(Failure(plan.name, corner, plan.when(vector), None, "state lost: " + "; ".join(reasons)))
 
     for group in plan.groups:
         if plan.types.get(group.pg_pin) not in POWER_TYPES:
             continue
-        fresh = figures[group.vector].currents[group.pg_pin]
-        comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / plan.rails[group.pg_pin], fresh)
+        fresh = figures[group.vector]
+        comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / plan.rails[group.pg_pin],
+                                fresh.currents_fine[group.pg_pin], fresh.currents[group.pg_pin],
+                                fresh.extrapolated(group.pg_pin))
         comparisons.append(comparison)
         if not comparison.passed:
             failures.append(Failure(plan.name, corner, group.when, group.pg_pin, comparison.text()))
@@ -420,11 +521,6 @@ def compare(plan, figures):
 
 def source(pin):
     return f"v{spice.node(pin)}"
-
-
-@functools.cache
-def kit_view(name, voltage_names):
-    return stages.build(netlist.kit_netlist(kit.library_of(name), name), list(voltage_names))
 
 
 def deck(plan, vector):
@@ -495,9 +591,8 @@ def measure_all(plans, build, jobs):
 
 def corner_plans(corner, build, cells):
     path, library, names = written_cells(build, corner, cells)
-    voltage_names = tuple(sorted(library["voltage_map"]))
     return path, [plan_cell(name, library["cells"][name], library["voltage_map"], corner,
-                            kit_view(name, voltage_names), str(path)) for name in names]
+                            read_kit_cell(name, corner.name), str(path)) for name in names]
 
 
 def report_path(build, corner):
@@ -512,6 +607,7 @@ def write_report(build, corner, path, comparisons, failures):
         "temperature": corner.temperature,
         "vdd":         corner.vdd,
         "limits":      {"relative": RELATIVE_LIMIT, "absolute_A": ABSOLUTE_LIMIT},
+        "fresh_gmin":  GMIN_FINE,
         "groups":      len(comparisons),
         "worst":       worst(comparisons).record() if comparisons else None,
         "verdict":     "FAIL" if failures else "PASS",

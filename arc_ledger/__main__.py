@@ -7,7 +7,7 @@ import importlib
 import shlex
 import sys
 
-from . import corners, flow, kit, liberty, pending, spice
+from . import corners, flow, kit, liberty, pending, spice, timing
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -64,8 +64,8 @@ def run_check(arguments):
     try:
         chosen = verify.chosen_corners(arguments.corners)
         return module.main(arguments.cells, chosen, arguments.build, arguments.jobs)
-    except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError,
-            verify.VerifyError) as error:
+    except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError, flow.FlowError,
+            timing.TimingError, verify.VerifyError) as error:
         print(f"error: verify {arguments.check}: {error}", file=sys.stderr)
         return 2
 

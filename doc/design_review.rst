@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The table below holds the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -82,7 +82,57 @@ The findings are listed below in the order of the review.
      - A missed corner is marked left out with its measured median and run, no Liberty is written, and checks run over written corners.
      - ``arc_ledger/corners.py`` marks a corner left out with its median and run. ``tests/test_corners.py::test_left_out_corner_writes_no_liberty`` shows that no Liberty is written for it, a stale one is removed, and the miss is keyed ``arc_ledger:liberty:CORNER/present``. No corner of the CI sample misses now. ``make release`` is open (``plan:release``).
 
-3. Cases of the second review
+3. Findings at the review of the five cells
+===========================================
+
+The findings below came from the review of the five-cell work. DR-22 is open. Each other row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-20
+     - ``verify leakage`` took the pins that need a group from the product's stage analysis, so a product that marked KAPWR as reaching no device would write no KAPWR group and still pass.
+     - high
+     - The check takes pg_pin names and ``pg_type`` from the shipped Liberty (no value), requires the written cell to hold the same set, and scans the kit subckt itself. A power, backup or nwell port on a device terminal needs a group in every state, one on none has none. Ground and pwell ports are held by the balance.
+     - ``tests/test_verify_leakage.py``: ``test_copy_with_kapwr_on_no_device_fails`` builds a copy patched with ``tests/cases/verify_leakage/kapwr_no_device.patch`` and requires the two KAPWR failures; ``test_port_on_bulk_terminal_only_needs_groups``; ``test_subckt_scan_of_kit_inverter``; the pg_pin set rows of ``test_garbled_library_stops_the_check`` (kind changed, renamed, missing, extra). Sign-off's faults check runs ``kapwr_to_vpwr``.
+   * - DR-21
+     - With a cell left out at one corner, ``verify paths`` stopped, a sound arc could stand on no timed path, and the one mapping design failed where a cell it needs was left out.
+     - medium
+     - Every written arc has a chain of three copies of its own cell beside the mixed chains. A chain through a left-out cell or arc is reported as not timed with its reason, and the check fails only where a written arc stands on no timed path. The mapping designs are split by the cells that they need (``bus_low.v``, ``bus_high.v``, ``handshake.v``), and a design that needs an absent cell is reported as not mapped. Every report of a run is cleared before any work.
+     - ``tests/test_verify_paths.py``: ``test_left_out_cell_leaves_every_other_arc_timed`` (lpflow_inputiso0n_1 removed from a copy of the tt sample), ``test_left_out_arc_keeps_its_cell_timed`` (the SLEEP arc of lpflow_inputiso1p_1 removed), ``test_written_arc_on_no_timed_path_fails``. ``tests/test_verify_mapping.py``: ``test_left_out_cell_leaves_only_its_designs_unmapped``. The clearing of old reports is tested for paths, power and mapping.
+   * - DR-22
+     - Sixteen corners with the own checks and sign-off come to about 56 minutes on 2 cores.
+     - high
+     - One pool for every corner and cell, the bisection as a sweep, and a benchmark rebuilt from measured runs.
+     - Open (``plan:benchmark``, ``plan:release``).
+   * - DR-23
+     - A check that shared the product's gmin extrapolation would pass a swapped pair of operating points.
+     - medium
+     - ``verify leakage`` holds each written gmin-free value against its own plain operating point at gmin 1e-16 S and reports its own extrapolation beside it. It does not import the product's formula.
+     - ``tests/test_verify_leakage.py``: ``test_own_extrapolation_by_hand``, ``test_held_against_gmin_fine_point`` (just inside and past 5% in both orders), ``test_negative_extrapolation_loses_state``. ``tests/test_leakage.py::test_gmin_free_by_hand`` holds the product's formula to a hand calculation that a factor of 1 against 10/9 or a swapped pair misses by far.
+   * - DR-24
+     - A measure on a misnamed vector was read as a measure without a crossing, so a deck fault left an arc out with exit 0.
+     - high
+     - Only ``Error: measure NAME ...(TRIG|TARG|WHEN) : out of interval`` is tolerated, and the echo and print of that measure alone are passed over. Every other ngspice error line stops the run.
+     - ``tests/test_spice_parse.py::test_run_measure_on_misnamed_node_fails`` runs ngspice on ``tests/cases/spice/measure.sp`` with a misnamed node; ``tests/test_timing.py::test_misnamed_node_in_delay_measure_stops_the_run`` does the same through the delay measures of lpflow_clkinvkapwr_2, and ``test_unreached_level_in_delay_measure_is_a_measured_miss`` keeps the real miss.
+   * - DR-25
+     - The accuracy guard of ``listed`` compared key segments literally, so wildcard rows such as ``arc_ledger:*`` passed.
+     - high
+     - A row is also an accuracy row when its pattern covers a key of a fixed list of accuracy item keys, filled in at every written corner for every cell of the plan.
+     - ``tests/test_pending.py``: ``*``, ``arc_ledger:*``, ``arc_ledger:goals:*``, ``arc_ledger:goals:kit*`` and ``arc_ledger:arcs*`` fail, and six wildcard forms fail at each written corner.
+   * - DR-26
+     - The written currents carried the simulator's gmin conductances.
+     - medium
+     - The written current is ``I(1e-15) - (10/9)(I(1e-15) - I(1e-16))``. The resolution and sign rules apply to it, and the leakage CSV keeps both measured values beside it.
+     - ``tests/test_leakage.py``: ``test_gmin_free_by_hand``, ``test_written_group_is_gmin_free_by_hand``, ``test_zeroed_groups_lie_under_resolution``, ``test_sign_rule_on_gmin_free_current``. The figures of the CI run are in the README.
+
+4. Cases of the second review
 =============================
 
 The case below came from a second reading of the plan. Its status follows the shortest runs that could show it.

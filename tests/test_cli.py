@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import kit, pending
+from arc_ledger import flow, kit, pending, timing
 from arc_ledger.__main__ import main
+from arc_ledger.verify import paths
 
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,6 +29,15 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_bad_input_fails_with_message(words, message, tmp_path, capsys):
     assert main(["lib", "--build", str(tmp_path), *words]) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error", [flow.FlowError("cell x: analysis: no .subckt"), timing.TimingError("no crossing")])
+def test_verify_names_flow_and_timing_errors(error, tmp_path, monkeypatch, capsys):
+    def stopped(*arguments):
+        raise error
+    monkeypatch.setattr(paths, "main", stopped)
+    assert main(["verify", "paths", "--build", str(tmp_path), "--corner", "tt_025C_1v80"]) == 2
+    assert capsys.readouterr().err == f"error: verify paths: {error}\n"
 
 
 def test_nokit_library():

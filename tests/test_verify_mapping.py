@@ -5,20 +5,29 @@
 import collections
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
 from arc_ledger import corners
 from arc_ledger.verify import VerifyError, library_path, mapping
+from test_verify_paths import without
 
-CASES  = Path(__file__).parent / "cases" / "verify_mapping"
-GATES  = (CASES / "gates.lib").read_text()
-MODELS = CASES / "gates.v"
-CORNER = corners.corner("tt_025C_1v80")
-CELLS  = {"case_inv", "case_buf", "case_and2", "case_or2"}
-GRID   = '    index_1 ("0.01, 0.5");\n    index_2 ("0.001, 0.1");\n'
-PROOF  = "SAT proof finished - no model found: SUCCESS!\n"
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = Path(__file__).parent / "cases" / "verify_mapping"
+GATES    = (CASES / "gates.lib").read_text()
+MODELS   = CASES / "gates.v"
+DESIGNS  = CASES / "designs"
+SAMPLE   = (ROOT / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib").read_text()
+CORNER   = corners.corner("tt_025C_1v80")
+SECOND   = corners.corner("tt_100C_1v80")
+CELLS    = {"case_inv", "case_buf", "case_and2", "case_or2"}
+GRID     = '    index_1 ("0.01, 0.5");\n    index_2 ("0.001, 0.1");\n'
+PROOF    = "SAT proof finished - no model found: SUCCESS!\n"
+ISO1P    = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+BUFFER   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
 
 
 def placed(tmp_path, text=GATES):
@@ -33,14 +42,14 @@ def without_cell(name):
     return "  cell (".join(part for part in GATES.split("  cell (") if not part.startswith(f'"{name}"'))
 
 
-def stat_text(by_type, total=None, module="\\iso_ctrl"):
+def stat_text(by_type, total=None, module="\\case_ctrl"):
     total = sum(by_type.values()) if total is None else total
     return json.dumps({"modules": {module: {"num_cells": total, "num_cells_by_type": by_type}}})
 
 
 def instances(build):
     """Cell count by type in the mapped netlist of the run."""
-    text = (mapping.run_folder(build, CORNER) / "mapped.v").read_text()
+    text = (mapping.run_folder(build, CORNER, mapping.read_design(DESIGNS / "case_ctrl.v")) / "mapped.v").read_text()
     return collections.Counter(re.findall(r"^  (\w+) \w+ \($", text, re.MULTILINE))
 
 
@@ -51,6 +60,19 @@ def report(build):
 @pytest.fixture
 def case_models(monkeypatch):
     monkeypatch.setattr(mapping, "model_files", lambda names: [MODELS])
+    monkeypatch.setattr(mapping, "DESIGNS", DESIGNS)
+
+
+def design_folder(tmp_path, name, text=None):
+    """A folder holding one design, the committed one of that name unless text is given."""
+    folder = tmp_path / "designs"
+    folder.mkdir()
+    (folder / f"{name}.v").write_text(text or (mapping.DESIGNS / f"{name}.v").read_text())
+    return folder
+
+
+def design_report(build, name):
+    return report(build)["designs"][name]
 
 
 # ----------------------------------------------------------------------------
@@ -60,11 +82,12 @@ def case_models(monkeypatch):
 def test_gates_map_and_prove(tmp_path, case_models, capsys):
     build = placed(tmp_path)
     assert mapping.main(None, [CORNER], build, 1) == 0
-    result = report(build)
+    assert report(build)["status"] == "PASS" and report(build)["not_mapped"] == {}
+    result = design_report(build, "case_ctrl")
     assert result["status"] == "PASS" and result["proof"] == "proved"
     assert result["cells"] == {name: instances(build)[name] for name in sorted(CELLS)}
     assert all(count > 0 for count in result["cells"].values())
-    assert re.search(r"tt_025C_1v80\s+case_inv\s+\d+\s+proved", capsys.readouterr().out)
+    assert re.search(r"tt_025C_1v80\s+case_ctrl\s+case_inv\s+\d+\s+proved", capsys.readouterr().out)
 
 
 def test_long_path_without_terminal_type(tmp_path, case_models, monkeypatch):
@@ -73,15 +96,15 @@ def test_long_path_without_terminal_type(tmp_path, case_models, monkeypatch):
     monkeypatch.delenv("TERM", raising=False)
     monkeypatch.delenv("COLUMNS", raising=False)
     build = placed(tmp_path / ("deep" * 30))
-    assert len(str(mapping.run_folder(build, CORNER))) > 120
+    assert len(str(build)) > 120
     assert mapping.main(None, [CORNER], build, 1) == 0
-    assert report(build)["proof"] == "proved"
+    assert design_report(build, "case_ctrl")["proof"] == "proved"
 
 
 def test_wrong_function_fails_proof(tmp_path, case_models, capsys):
     build = placed(tmp_path, GATES.replace('"(A&B)"', '"(A|B)"'))
     assert mapping.main(None, [CORNER], build, 1) == 1
-    assert report(build)["proof"] == "disproved"
+    assert design_report(build, "case_ctrl")["proof"] == "disproved"
     assert "the mapped netlist differs from the design" in capsys.readouterr().out
 
 
@@ -89,8 +112,11 @@ def test_wrong_function_fails_proof(tmp_path, case_models, capsys):
     GATES.replace(GRID, "").replace("{ values (", '{ index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); values ('),
     without_cell("case_inv"),
 ], ids=["templates without index", "no inverter"])
-def test_abc_failure_stops(tmp_path, case_models, text):
-    build = placed(tmp_path, text)
+def test_abc_failure_stops(tmp_path, case_models, monkeypatch, text):
+    # the design leaves the inverter off its needs, so ABC meets a library without one
+    design = (DESIGNS / "case_ctrl.v").read_text().replace("needs: case_inv ", "needs: ")
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, "case_ctrl", design))
+    build = placed(tmp_path / "build", text)
     with pytest.raises(VerifyError, match="yosys exited with 1: ERROR: ABC"):
         mapping.main(None, [CORNER], build, 1)
     assert not mapping.report_path(build, CORNER).exists()
@@ -112,24 +138,24 @@ def test_output_failures(tmp_path, case_models, monkeypatch, by_type, log, failu
     monkeypatch.setattr(mapping, "run_yosys", fake)
     build = placed(tmp_path)
     assert mapping.main(None, [CORNER], build, 1) == 1
-    assert report(build)["failures"] == [failure]
+    assert report(build)["failures"] == [f"case_ctrl: {failure}"]
 
 
 def test_stat_counts():
-    counts, unmapped = mapping.cell_counts(stat_text({"case_inv": 3, "$_OR_": 1}), CELLS, "stat")
+    counts, unmapped = mapping.cell_counts(stat_text({"case_inv": 3, "$_OR_": 1}), "case_ctrl", CELLS, "stat")
     assert counts == {"case_and2": 0, "case_buf": 0, "case_inv": 3, "case_or2": 0}
     assert unmapped == {"$_OR_": 1}
 
 
 @pytest.mark.parametrize("text, message", [
-    ('{"modules": {"\\\\iso_ctrl": ', "cannot be read"),
+    ('{"modules": {"\\\\case_ctrl": ', "cannot be read"),
     (stat_text({"case_inv": 3}, module="\\other"), "exactly the module"),
     (stat_text({"case_inv": 3}, total=4), "add up to 3"),
     (stat_text({"case_inv": "3"}, total=3), "no positive whole number"),
 ])
 def test_stat_refused(text, message):
     with pytest.raises(VerifyError, match=message):
-        mapping.cell_counts(text, CELLS, "stat")
+        mapping.cell_counts(text, "case_ctrl", CELLS, "stat")
 
 
 @pytest.mark.parametrize("log, returncode, result", [
@@ -173,3 +199,101 @@ def test_missing_liberty_stops(tmp_path):
 def test_unknown_cell_stops(tmp_path, case_models):
     with pytest.raises(VerifyError, match="no cell case_none"):
         mapping.main(["case_none"], [CORNER], placed(tmp_path), 1)
+
+
+# ----------------------------------------------------------------------------
+# Designs and the cells they need
+# ----------------------------------------------------------------------------
+
+def test_committed_designs_read():
+    chosen = mapping.designs(mapping.DESIGNS)
+    assert [design.name for design in chosen] == ["bus_high", "bus_low", "handshake"]
+    assert all(design.needs[:2] == [INVERTER, BUFFER] for design in chosen)
+    assert {name for design in chosen for name in design.needs} == set(re.findall(r'cell \("(\w+)"\)', SAMPLE)) - {
+        "sky130_fd_sc_hd__lpflow_isobufsrc_4"}
+
+
+@pytest.mark.parametrize("name", ["bus_high", "bus_low", "handshake"])
+def test_design_maps_on_its_needs_alone(tmp_path, monkeypatch, name):
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, name))
+    needs = mapping.read_design(mapping.DESIGNS / f"{name}.v").needs
+    text = SAMPLE
+    for cell in set(re.findall(r'cell \("(\w+)"\)', SAMPLE)) - set(needs):
+        text = without(text, cell)
+    build = placed(tmp_path / "build", text)
+    assert mapping.main(None, [CORNER], build, 1) == 0
+    result = design_report(build, name)
+    assert result["proof"] == "proved" and result["failures"] == []
+    assert sorted(result["cells"]) == sorted(needs)
+
+
+def test_left_out_cell_leaves_only_its_designs_unmapped(tmp_path, capsys):
+    build = placed(tmp_path, without(SAMPLE, ISO1P))
+    (build / "report").mkdir()
+    shutil.copy(CASES / "summary_tt_025C_1v80.json", build / "report")
+    assert mapping.main(None, [CORNER], build, 3) == 0
+
+    result = report(build)
+    assert result["status"] == "PASS"
+    assert sorted(result["designs"]) == ["bus_low"]
+    assert all(entry["proof"] == "proved" and entry["failures"] == [] for entry in result["designs"].values())
+    reason = {"reason": f"{ISO1P} is not in the written library",
+              "miss": {"key": f"arc_ledger:liberty:{ISO1P}/tt_025C_1v80/present",
+                       "reason": "case miss: cell left out for the mapping tests"}}
+    assert result["not_mapped"] == {"bus_high": [reason], "handshake": [reason]}
+    out = capsys.readouterr().out
+    assert f"handshake  not mapped: {ISO1P} is not in the written library (miss arc_ledger:liberty:" in out
+    assert "1 of 3 designs mapped" in out.splitlines()[-1] and "PASS" in out.splitlines()[-1]
+
+
+@pytest.mark.parametrize("cell", [INVERTER, BUFFER])
+def test_inverter_or_buffer_left_out_leaves_every_design_unmapped(tmp_path, capsys, cell):
+    build = placed(tmp_path, without(SAMPLE, cell))
+    assert mapping.main(None, [CORNER], build, 1) == 0
+    result = report(build)
+    assert result["designs"] == {} and len(result["not_mapped"]) == 3
+    assert "0 of 3 designs mapped" in capsys.readouterr().out.splitlines()[-1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("// needs: case_inv case_buf case_and2 case_or2\n", "", "0 '// needs:' lines"),
+    ("// needs: case_inv case_buf case_and2 case_or2\n",
+     "// needs: case_inv case_buf case_and2 case_or2\n// needs: case_inv\n", "2 '// needs:' lines"),
+    ("needs: case_inv case_buf", "needs: case_inv, case_buf", "is not '// needs: CELL CELL ...'"),
+    ("needs: case_inv case_buf case_and2 case_or2", "needs:", "is not '// needs: CELL CELL ...'"),
+    ("needs: case_inv case_buf", "needs case_inv case_buf", "is not '// needs: CELL CELL ...'"),
+    ("needs: case_inv case_buf", "needs: case_inv case_inv", "named twice"),
+    ("module case_ctrl (", "module other_ctrl (", "named case_ctrl as its file"),
+])
+def test_garbled_design_stops(tmp_path, old, new, message):
+    text = (DESIGNS / "case_ctrl.v").read_text()
+    assert old in text
+    path = tmp_path / "case_ctrl.v"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(VerifyError, match=message):
+        mapping.read_design(path)
+
+
+def test_need_without_model_stops(tmp_path, case_models, monkeypatch):
+    design = (DESIGNS / "case_ctrl.v").read_text().replace("needs: case_inv", "needs: case_nand2 case_inv")
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, "case_ctrl", design))
+    with pytest.raises(VerifyError, match="needed cells case_nand2 have no kit model"):
+        mapping.main(None, [CORNER], placed(tmp_path / "build"), 1)
+
+
+def test_missing_design_folder_stops(tmp_path, case_models, monkeypatch):
+    monkeypatch.setattr(mapping, "DESIGNS", tmp_path / "none")
+    with pytest.raises(VerifyError, match="no design"):
+        mapping.main(None, [CORNER], placed(tmp_path), 1)
+
+
+def test_old_reports_cleared_before_the_run(tmp_path, case_models):
+    # tt_025C_1v80 has no Liberty, so the run stops before it reaches tt_100C_1v80
+    old = mapping.report_path(tmp_path, SECOND)
+    old.parent.mkdir(parents=True)
+    old.write_text('{"status": "PASS"}\n')
+    library_path(tmp_path, SECOND.name).parent.mkdir(parents=True)
+    library_path(tmp_path, SECOND.name).write_text(GATES)
+    with pytest.raises(VerifyError, match="no Liberty"):
+        mapping.main(None, [CORNER, SECOND], tmp_path, 1)
+    assert not old.exists()

@@ -15,7 +15,12 @@ ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "verify_paths"
 SAMPLE    = ROOT / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib"
 CORNER    = corners.corner("tt_025C_1v80")
+SECOND    = corners.corner("tt_100C_1v80")
 DATA      = paths.PATHS / "data_chain.v"
+MIXED     = ["data_chain", "sleep_chain", "slow_chain"]
+ISO0N     = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+ISO1P     = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+INVERTER  = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 EDGES     = [(+0.0999, True), (+0.1001, False), (-0.0999, True), (-0.1001, False)]
 TABLE     = [(+0.0099, True), (+0.0101, False), (-0.0099, True), (-0.0101, False)]
 
@@ -26,9 +31,18 @@ def library():
 
 
 @pytest.fixture(scope="module")
-def data_chain(library):
-    design = paths.read_design(DATA)
-    return design, paths.chain(design, library)
+def header():
+    return liberty.read_header(SAMPLE)
+
+
+def chain_of(path, library, header):
+    design = paths.read_design(path)
+    return paths.chain(design, library, paths.kit_views([design], header))
+
+
+@pytest.fixture(scope="module")
+def data_chain(library, header):
+    return paths.read_design(DATA), chain_of(DATA, library, header)
 
 
 def report_text():
@@ -36,11 +50,51 @@ def report_text():
     return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
 
 
-def sample_build(tmp_path):
+def sample_build(tmp_path, text=None, summary=False):
+    """A build holding the text (the tt sample when None) as the tt Liberty, and the case summary if asked."""
     target = library_path(tmp_path, CORNER.name)
     target.parent.mkdir(parents=True)
-    shutil.copy(SAMPLE, target)
+    target.write_text(text or SAMPLE.read_text())
+    if summary:
+        (tmp_path / "report").mkdir()
+        shutil.copy(CASES / "summary_tt_025C_1v80.json", tmp_path / "report")
     return tmp_path
+
+
+def group_span(text, opener, start=0):
+    """(first, past) of the group that opener starts, from its line to the line of its closing brace."""
+    first = text.rindex("\n", 0, text.index(opener, start)) + 1
+    depth = 0
+    for position in range(text.index("{", first), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return first, text.index("\n", position) + 1
+    raise ValueError(f"{opener} is not closed")
+
+
+def without(text, cell, related=None):
+    """Liberty text less a cell, or less the cell's arc from the related pin."""
+    first, past = group_span(text, f'cell ("{cell}")')
+    if related is not None:
+        pin = text.index(f'related_pin : "{related}";', first, past)
+        first, past = group_span(text, "timing () {", text.rindex("timing () {", first, pin))
+    return text[:first] + text[past:]
+
+
+def read_report(build, corner=CORNER):
+    return json.loads(paths.report_path(build, corner).read_text())
+
+
+def timed_arcs(report):
+    return {stage.split(None, 1)[1] for result in report["paths"].values() for stage in result["stages"]}
+
+
+def written_arcs(library_text, tmp_path):
+    path = tmp_path / "written.lib"
+    path.write_text(library_text)
+    cells = liberty.read_library(path)["cells"]
+    return {f"{name} {arc['related_pin']}->{output}" for name, cell in cells.items()
+            for output, entry in cell["pins"].items() for arc in entry["timing"]}
 
 
 # ----------------------------------------------------------------------------
@@ -103,7 +157,7 @@ def test_worst_path_in_report_either_order(tmp_path):
 
     for order in (("low", "high"), ("high", "low")):
         results = {name: result({"low": -0.021, "high": 0.034}[name]) for name in order}
-        report = paths.write_report(tmp_path, CORNER, "x.lib", results)
+        report = paths.write_report(tmp_path, CORNER, "x.lib", results, {}, [])
         assert report["worst"]["path"] == "high"
         assert report["worst"]["error"] == pytest.approx(0.034)
 
@@ -201,11 +255,10 @@ def test_failed_ngspice_measure_stops_the_deck(tmp_path):
         spice.run(deck, tmp_path, "path")
 
 
-def test_deck_ramp_rails_and_ties(data_chain, library):
+def test_deck_ramp_rails_and_ties(data_chain, header):
     design, stages = data_chain
-    header = liberty.read_header(SAMPLE)
     thresholds = paths.timing.Thresholds.from_header(header.thresholds)
-    views = {stage.cell: paths.flow.analyse(stage.cell, header)[0] for stage in stages}
+    views = paths.kit_views([design], header)
     text = paths.deck_text(design, stages, CORNER, views, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
 
     # 50 ps from 20 to 80% is a 83.3 ps ramp
@@ -225,34 +278,57 @@ def test_deck_ramp_rails_and_ties(data_chain, library):
 # Path files
 # ----------------------------------------------------------------------------
 
-def test_committed_paths_read(library):
+def committed_chains(library, header):
     chosen = paths.designs()
-    assert [design.name for design in chosen] == ["data_chain", "sleep_chain", "slow_chain"]
-    chains = [paths.chain(design, library) for design in chosen]
-    assert all(len(stages) >= paths.MIN_STAGES for stages in chains)
-    assert paths.uncovered(library, chains) == []
-    senses = {(stage.input, stage.sense) for stages in chains for stage in stages}
+    views = paths.kit_views(chosen, header)
+    return {design.name: (design, paths.chain(design, library, views)) for design in chosen}
+
+
+def test_committed_paths_read(library, header):
+    chains = committed_chains(library, header)
+    assert set(MIXED) < set(chains)
+    assert all(len(stages) >= paths.MIN_STAGES for _, stages in chains.values())
+    assert paths.uncovered(library, [stages for _, stages in chains.values()]) == []
+    senses = {(stage.input, stage.sense) for _, stages in chains.values() for stage in stages}
     assert {("A", "positive_unate"), ("A", "negative_unate"), ("SLEEP", "positive_unate"),
             ("SLEEP", "negative_unate"), ("SLEEP_B", "positive_unate")} <= senses
 
 
-def test_heavy_end_load_near_max_capacitance(library):
+def test_every_written_arc_has_a_chain_of_its_own_cell(library, header):
+    chains = committed_chains(library, header)
+    own = {(stages[0].cell, stages[0].input, stages[0].output) for _, stages in chains.values()
+           if len({(stage.cell, stage.input, stage.output) for stage in stages}) == 1 and len(stages) >= 3}
+    written = {(name, arc["related_pin"], output) for name, cell in library["cells"].items()
+               for output, entry in cell["pins"].items() for arc in entry["timing"]}
+    assert len(written) == 8
+    assert own == written
+
+
+def test_launch_slew_and_end_load_inside_the_tables(library, header):
+    for design, stages in committed_chains(library, header).values():
+        first, last = stages[0].arc["cell_rise"], stages[-1].arc["cell_rise"]
+        assert first.index_1[0] <= design.slew <= first.index_1[-1], design.name
+        load = paths.load_of(design, stages, library)
+        assert last.index_2[0] <= load <= last.index_2[-1], design.name
+
+
+def test_heavy_end_load_near_max_capacitance(library, header):
     design = paths.read_design(paths.PATHS / "sleep_chain.v")
-    stages = paths.chain(design, library)
+    stages = chain_of(design.source, library, header)
     limit = library["cells"][stages[-1].cell]["pins"][stages[-1].output]["max_capacitance"]
     assert paths.load_of(design, stages, library) == pytest.approx(0.9 * limit)
 
 
-def test_uncovered_arc_named(library):
-    chains = [paths.chain(paths.read_design(DATA), library)]
+def test_uncovered_arc_named(library, header):
+    chains = [chain_of(DATA, library, header)]
     missing = paths.uncovered(library, chains)
     assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X" in missing
     assert "sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X" in missing
     assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X" not in missing
 
 
-def test_three_stages_read(library):
-    assert len(paths.chain(paths.read_design(CASES / "three_stages.v"), library)) == 3
+def test_three_stages_read(library, header):
+    assert len(chain_of(CASES / "three_stages.v", library, header)) == 3
 
 
 @pytest.mark.parametrize("name, message", [
@@ -260,12 +336,22 @@ def test_three_stages_read(library):
     ("untied_side",  "not tied"),
     ("wrong_tie",    "do not meet the arc's when"),
     ("two_stages",   "2 stages"),
-    ("unknown_cell", "not in the written library"),
     ("off_chain",    "not on the chain"),
+    ("no_kit_cell",  "no_kit_cell.v: sky130_fd_sc_hd__lpflow_nocell_1: analysis: .* not found"),
 ])
-def test_bad_path_fails(library, name, message):
+def test_bad_path_fails(library, header, name, message):
     with pytest.raises(VerifyError, match=message):
-        paths.chain(paths.read_design(CASES / f"{name}.v"), library)
+        chain_of(CASES / f"{name}.v", library, header)
+
+
+def test_written_arc_without_its_table_fails(header, tmp_path):
+    text = SAMPLE.read_text()
+    first, past = group_span(text, f'cell ("{INVERTER}")')
+    table_first, table_past = group_span(text, "cell_fall (", first)
+    path = tmp_path / "no_table.lib"
+    path.write_text(text[:table_first] + text[table_past:])
+    with pytest.raises(VerifyError, match="has no cell_fall table"):
+        chain_of(CASES / "three_stages.v", liberty.read_library(path), header)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -303,7 +389,7 @@ def test_sample_paths_agree(tmp_path, capsys):
     report = json.loads((build / "report" / f"verify_paths_{CORNER.name}.json").read_text())
     assert report["status"] == "PASS"
     records = [record for result in report["paths"].values() for record in result["launches"].values()]
-    assert len(records) == 6
+    assert len(records) == 2 * len(paths.designs())
     for record in records:
         assert abs(record["error"]) <= paths.RELATIVE_BOUND
         assert abs(record["table_error"]) <= paths.TABLE_BOUND
@@ -312,14 +398,14 @@ def test_sample_paths_agree(tmp_path, capsys):
         for record in result["launches"].values():
             assert record["stages"][0]["slew"] == pytest.approx(result["slew"], abs=1e-15)
             assert record["stages"][-1]["load"] == pytest.approx(result["load"], abs=1e-18)
+    assert report["not_timed"] == {} and report["uncovered"] == []
     assert "PASS" in capsys.readouterr().out.splitlines()[-1]
 
 
-def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library):
+def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library, data_chain):
     build = sample_build(tmp_path)
     assert paths.main(None, [CORNER], build, 2) == 0
-    design = paths.read_design(DATA)
-    stages = paths.chain(design, library)
+    design, stages = data_chain
     text = (build / "runs" / "verify_paths" / CORNER.name / "data_chain" / "sta.log").read_text()
     report = paths.parse_report(text, design, stages)["rise"]
     total = sum(paths.table_delays(report, stages))
@@ -341,3 +427,102 @@ def test_cell_option_refused(tmp_path):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(VerifyError, match="no Liberty"):
         paths.main(None, [CORNER], tmp_path, 1)
+
+
+# ----------------------------------------------------------------------------
+# Cells and arcs left out
+# ----------------------------------------------------------------------------
+
+def test_kit_cell_not_written_leaves_its_stage_without_arc(library, header):
+    stages = chain_of(CASES / "unknown_cell.v", library, header)
+    assert [stage.arc is None for stage in stages] == [False, True, False]
+    reasons = paths.not_timed(stages, library, CORNER, {})
+    assert reasons == [{"instances": ["u2"], "reason": "sky130_fd_sc_hd__inv_1 is not in the written library"}]
+
+
+def test_left_out_cell_leaves_every_other_arc_timed(tmp_path, capsys):
+    text = without(SAMPLE.read_text(), ISO0N)
+    build = sample_build(tmp_path, text, summary=True)
+    assert paths.main(None, [CORNER], build, 3) == 0
+
+    report = read_report(build)
+    assert report["status"] == "PASS" and report["uncovered"] == []
+    skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
+    assert set(report["not_timed"]) == skipped
+    assert set(report["paths"]) == {design.name for design in paths.designs()} - skipped
+    assert report["not_timed"]["inputiso0n_a_chain"] == [{
+        "instances": ["u1", "u2", "u3"], "reason": f"{ISO0N} is not in the written library",
+        "miss": {"key": f"arc_ledger:liberty:{ISO0N}/tt_025C_1v80/present",
+                 "reason": "case miss: cell left out for the path tests"}}]
+    assert timed_arcs(report) == written_arcs(text, tmp_path)
+    out = capsys.readouterr().out
+    assert f"data_chain  not timed: {ISO0N} is not in the written library (miss arc_ledger:liberty:" in out
+    assert "PASS" in out.splitlines()[-1]
+
+
+def test_left_out_arc_keeps_its_cell_timed(tmp_path, capsys):
+    text = without(SAMPLE.read_text(), ISO1P, "SLEEP")
+    build = sample_build(tmp_path, text, summary=True)
+    assert paths.main(None, [CORNER], build, 3) == 0
+
+    report = read_report(build)
+    assert report["status"] == "PASS" and report["uncovered"] == []
+    assert set(report["not_timed"]) == {"sleep_chain", "slow_chain", "inputiso1p_sleep_chain"}
+    assert report["not_timed"]["slow_chain"] == [{
+        "instances": ["u4"], "reason": f"arc SLEEP-X@!A of {ISO1P} is not in the written library",
+        "miss": {"key": f"arc:tt_025C_1v80:{ISO1P}:SLEEP-X@!A",
+                 "reason": "case miss: arc left out for the path tests"}}]
+    assert f"{ISO1P} A->X" in timed_arcs(report)
+    assert timed_arcs(report) == written_arcs(text, tmp_path)
+    assert "inputiso1p_sleep_chain  not timed: arc SLEEP-X@!A" in capsys.readouterr().out
+
+
+def test_written_arc_on_no_timed_path_fails(tmp_path, monkeypatch, capsys):
+    # the mixed chains alone: without the inverter only sleep_chain is timed
+    folder = tmp_path / "paths"
+    folder.mkdir()
+    for name in MIXED:
+        shutil.copy(paths.PATHS / f"{name}.v", folder)
+    monkeypatch.setattr(paths, "PATHS", folder)
+    build = sample_build(tmp_path / "build", without(SAMPLE.read_text(), INVERTER))
+    assert paths.main(None, [CORNER], build, 2) == 1
+
+    report = read_report(build)
+    assert report["status"] == "FAIL"
+    assert set(report["paths"]) == {"sleep_chain"} and set(report["not_timed"]) == {"data_chain", "slow_chain"}
+    assert report["uncovered"] == [f"{ISO0N} A->X", f"{ISO1P} A->X", "sky130_fd_sc_hd__lpflow_isobufsrc_4 A->X"]
+    out = capsys.readouterr().out
+    assert f"no timed path uses {ISO1P} A->X  FAIL" in out
+    assert "FAIL" in out.splitlines()[-1]
+
+
+def test_library_without_arcs_stops(tmp_path):
+    text = SAMPLE.read_text()
+    while "timing () {" in text:
+        first, past = group_span(text, "timing () {")
+        text = text[:first] + text[past:]
+    with pytest.raises(VerifyError, match="no path can be timed"):
+        paths.main(None, [CORNER], sample_build(tmp_path, text), 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "unreadable summary"),
+    ('{"corner": "tt_025C_1v80"}', "unreadable summary"),
+    ('{"misses": [{"key": "arc:x"}]}', "unreadable summary"),
+    ('{"misses": [{"key": "arc:x", "reason": 3}]}', "no text"),
+])
+def test_garbled_summary_stops(tmp_path, text, message):
+    build = sample_build(tmp_path, summary=True)
+    (build / "report" / "summary_tt_025C_1v80.json").write_text(text)
+    with pytest.raises(VerifyError, match=message):
+        paths.main(None, [CORNER], build, 1)
+
+
+def test_old_reports_cleared_before_the_run(tmp_path):
+    # tt_025C_1v80 has no Liberty, so the run stops before it reaches tt_100C_1v80
+    old = paths.report_path(tmp_path, SECOND)
+    old.parent.mkdir(parents=True)
+    old.write_text('{"status": "PASS"}\n')
+    with pytest.raises(VerifyError, match="no Liberty"):
+        paths.main(None, [CORNER, SECOND], tmp_path, 1)
+    assert not old.exists()

@@ -241,6 +241,19 @@ def test_missing_sta_stops(tmp_path, monkeypatch):
         power.main(None, [CORNER], placed(tmp_path), 1)
 
 
+def test_old_reports_cleared_before_the_run(tmp_path, monkeypatch):
+    # the run stops on the missing tool before it reaches either corner
+    monkeypatch.setenv("PATH", str(tmp_path))
+    second = corners.corner("tt_100C_1v80")
+    old = [power.report_path(tmp_path, corner) for corner in (CORNER, second)]
+    old[0].parent.mkdir(parents=True)
+    for path in old:
+        path.write_text('{"status": "PASS"}\n')
+    with pytest.raises(VerifyError, match="no sta"):
+        power.main(None, [CORNER, second], placed(tmp_path), 1)
+    assert not any(path.exists() for path in old)
+
+
 def test_missing_liberty_stops(tmp_path, monkeypatch):
     faked(monkeypatch)
     with pytest.raises(VerifyError, match="no Liberty for tt_025C_1v80"):

@@ -67,6 +67,13 @@ def check_report_path(build, check, corner):
     return Path(build) / "report" / f"verify_{check}_{corner.name}.json"
 
 
+def clear_reports(build, check, corners):
+    # Every report of the run goes before any work, so a run that stops on an
+    # error at one corner leaves no verdict of an earlier run at another.
+    for corner in corners:
+        check_report_path(build, check, corner).unlink(missing_ok=True)
+
+
 def save_report(target, report):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(report, indent=2) + "\n")
@@ -131,5 +138,5 @@ def report_blocks(text, opener, where, refused=()):
     return blocks, ended
 
 
-__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "largest", "library_path", "report_blocks",
-           "run_plan", "run_sta", "save_report", "sta_tool", "written_cells"]
+__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "clear_reports", "largest",
+           "library_path", "report_blocks", "run_plan", "run_sta", "save_report", "sta_tool", "written_cells"]

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from .. import kit, liberty, logic, spice
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
-from . import VerifyError, check_report_path, run_plan, save_report, written_cells
+from . import VerifyError, check_report_path, clear_reports, run_plan, save_report, written_cells
 
 
 RELATIVE_LIMIT = 0.05
@@ -622,10 +622,7 @@ def write_report(build, corner, path, comparisons, failures):
 def main(cells, corners, build, jobs):
     corners, jobs = run_plan(corners, jobs)
 
-    # A report of an earlier run is removed first, so a check that stops
-    # on an error never leaves a verdict behind.
-    for corner in corners:
-        report_path(build, corner).unlink(missing_ok=True)
+    clear_reports(build, "leakage", corners)
 
     # every library read before the first run
     planned = [(corner, *corner_plans(corner, build, cells)) for corner in corners]

@@ -9,34 +9,75 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from . import VerifyError, check_report_path, run_plan, save_report, written_cells
+from . import VerifyError, check_report_path, clear_reports, left_out, run_plan, save_report, written_cells
 
 
 FOLDER        = Path(__file__).resolve().parents[2] / "verify"
-DESIGN        = FOLDER / "designs" / "iso_ctrl.v"
+DESIGNS       = FOLDER / "designs"
 SCRIPT        = FOLDER / "mapping.ys"
 ABC_SCRIPT    = FOLDER / "abc.script"
-TOP           = "iso_ctrl"
 YOSYS_TIMEOUT = 300
 FINISHED      = "SAT proof finished"
 PROVED        = "SAT proof finished - no model found: SUCCESS!"
 DISPROVED     = "SAT proof finished - model found: FAIL!"
 LABEL         = "verify mapping"
 WARNING       = re.compile(r"(^|:\s*)warnings?\b", re.IGNORECASE)
+MODULE        = re.compile(r"^\s*module\s+([A-Za-z_]\w*)", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
 
+@dataclass
+class Design:
+    name:   str
+    source: Path
+    needs:  list
+
+
+# ABC maps on no library that lacks an inverter, a buffer or a two-input AND
+# or OR, so every design needs lpflow_clkinvkapwr_2, lpflow_clkbufkapwr_8 and
+# lpflow_inputiso0n_1 (AND) or lpflow_inputiso1p_1 (OR), whatever it uses.
+def read_design(path):
+    """A design file: one module named as the file and one '// needs:' line naming the written cells it needs."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: cannot read design ({error})") from None
+
+    lines = [line for line in text.splitlines() if re.match(r"\s*//\s*needs\b", line)]
+    if len(lines) != 1:
+        raise VerifyError(f"{path}: {len(lines)} '// needs:' lines; a design has exactly one")
+    match = re.fullmatch(r"\s*//\s*needs:((?:\s+[A-Za-z_]\w*)+)\s*", lines[0])
+    if not match:
+        raise VerifyError(f"{path}: {lines[0].strip()!r} is not '// needs: CELL CELL ...'")
+    needs = match.group(1).split()
+    if len(set(needs)) != len(needs):
+        raise VerifyError(f"{path}: a cell is named twice in {lines[0].strip()!r}")
+
+    if MODULE.findall(text) != [path.stem]:
+        raise VerifyError(f"{path}: a design holds one module, named {path.stem} as its file")
+    return Design(path.stem, path, needs)
+
+
+def designs(folder):
+    files = sorted(Path(folder).glob("*.v"))
+    if not files:
+        raise VerifyError(f"{folder}: no design")
+    return [read_design(path) for path in files]
+
+
 def yosys_tool():
     tool = shutil.which("yosys")
     if tool is None:
         raise VerifyError("no yosys on PATH")
-    for path in (DESIGN, SCRIPT, ABC_SCRIPT):
+    for path in (SCRIPT, ABC_SCRIPT):
         if not path.is_file():
             raise VerifyError(f"{path}: missing")
     return tool
@@ -59,9 +100,21 @@ def quoted(path):
     return f'"{text}"'
 
 
-def script_text(liberty, models):
+def modelled(models):
+    """Module names of the model files."""
+    names = set()
+    for path in models:
+        try:
+            names |= set(MODULE.findall(Path(path).read_text()))
+        except (OSError, UnicodeDecodeError) as error:
+            raise VerifyError(f"{path}: cannot read models ({error})") from None
+    return names
+
+
+def script_text(design, liberty, models):
     return SCRIPT.read_text().format(
-        design=quoted(DESIGN),
+        design=quoted(design.source),
+        top=design.name,
         liberty=quoted(liberty),
         abc_script=quoted(ABC_SCRIPT),
         models=" ".join(quoted(path) for path in models),
@@ -95,27 +148,27 @@ def proof_result(log, returncode, where):
     raise VerifyError(f"{where}: the proof gave no result ({finished or 'no SAT result line'})")
 
 
-def cell_counts(text, library_cells, where):
+def cell_counts(text, top, library_cells, where):
     """({library cell: count}, {other cell type: count}) of the mapped top from stat -json."""
     try:
         data = json.loads(text)
     except ValueError as error:
         raise VerifyError(f"{where}: stat output cannot be read ({error})") from None
     modules = data.get("modules") if isinstance(data, dict) else None
-    if not isinstance(modules, dict) or list(modules) != [f"\\{TOP}"]:
-        raise VerifyError(f"{where}: stat output does not hold exactly the module {TOP}")
-    entry = modules[f"\\{TOP}"]
+    if not isinstance(modules, dict) or list(modules) != [f"\\{top}"]:
+        raise VerifyError(f"{where}: stat output does not hold exactly the module {top}")
+    entry = modules[f"\\{top}"]
     by_type = entry.get("num_cells_by_type") if isinstance(entry, dict) else None
     total = entry.get("num_cells") if isinstance(entry, dict) else None
     if not isinstance(by_type, dict) or not isinstance(total, int) or isinstance(total, bool):
-        raise VerifyError(f"{where}: stat output has no cell counts for {TOP}")
+        raise VerifyError(f"{where}: stat output has no cell counts for {top}")
     for name, count in by_type.items():
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise VerifyError(f"{where}: stat count {count!r} of {name} is no positive whole number")
     if sum(by_type.values()) != total:
         raise VerifyError(f"{where}: stat counts {total} cells, its types add up to {sum(by_type.values())}")
     if total == 0:
-        raise VerifyError(f"{where}: the mapped {TOP} holds no cell")
+        raise VerifyError(f"{where}: the mapped {top} holds no cell")
 
     counts = {name: by_type.get(name, 0) for name in sorted(library_cells)}
     unmapped = {name: count for name, count in sorted(by_type.items()) if name not in library_cells}
@@ -126,8 +179,8 @@ def cell_counts(text, library_cells, where):
 # Run
 # ----------------------------------------------------------------------------
 
-def run_folder(build, corner):
-    return Path(build) / "runs" / "verify_mapping" / corner.name
+def run_folder(build, corner, design):
+    return Path(build) / "runs" / "verify_mapping" / corner.name / design.name
 
 
 def report_path(build, corner):
@@ -157,48 +210,75 @@ def run_yosys(tool, folder):
     return result.returncode, log
 
 
-def check_corner(tool, names, corner, build):
-    """Map and prove the design on one corner's written Liberty, then write its report."""
-    report_path(build, corner).unlink(missing_ok=True)
-    path, library, chosen = written_cells(build, corner, names)
-    models = model_files(library["cells"])
+@dataclass
+class Plan:
+    corner:  object
+    path:    Path
+    library: dict
+    named:   list
+    models:  list
+    absent:  dict
 
-    folder = run_folder(build, corner)
+
+def plan_corner(corner, build, names, chosen):
+    """A corner's written library, its models and the designs it cannot map, with their reasons."""
+    path, library, named = written_cells(build, corner, names)
+    needed = {name for design in chosen for name in design.needs}
+    models = model_files(sorted(set(library["cells"]) | needed))
+    known = modelled(models)
+    for design in chosen:
+        unknown = [name for name in design.needs if name not in known]
+        if unknown:
+            raise VerifyError(f"{design.source}: needed cells {', '.join(unknown)} have no kit model")
+
+    misses = left_out.summary_misses(build, corner)
+    absent = {}
+    for design in chosen:
+        reasons = [left_out.absent_cell(name, corner, misses) for name in design.needs if name not in library["cells"]]
+        if reasons:
+            absent[design.name] = reasons
+    return Plan(corner, path, library, named if names else [], models, absent)
+
+
+def map_design(tool, plan, design, build):
+    """Map and prove one design on a corner's written Liberty."""
+    folder = run_folder(build, plan.corner, design)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "mapping.ys").write_text(script_text(path, models))
+    (folder / "mapping.ys").write_text(script_text(design, plan.path, plan.models))
 
-    print(f"{LABEL}: {corner.name}: yosys on {path}", file=sys.stderr)
+    print(f"{LABEL}: {plan.corner.name}: yosys on {design.name}", file=sys.stderr)
     returncode, log = run_yosys(tool, folder)
-    where = f"yosys at {corner.name}"
+    where = f"yosys on {design.name} at {plan.corner.name}"
     proof = proof_result(log, returncode, where)
     stat = folder / "stat.json"
     if not stat.is_file():
         raise VerifyError(f"{where}: no stat output in {folder}")
-    counts, unmapped = cell_counts(stat.read_text(), set(library["cells"]), where)
+    counts, unmapped = cell_counts(stat.read_text(), design.name, set(plan.library["cells"]), where)
 
     # failures
     failures = [f"warning: {line}" for line in warning_lines(log)]
     failures += [f"unmapped cell {name} ({count})" for name, count in unmapped.items()]
     if proof != "proved":
         failures.append(f"the mapped netlist differs from the design, counterexample in {folder / 'yosys.log'}")
+    return {"design": str(design.source), "needs": design.needs, "cells": counts, "unmapped": unmapped,
+            "proof": proof, "status": "FAIL" if failures else "PASS", "failures": failures, "run": str(folder)}
 
+
+def write_report(build, plan, results):
+    failures = [f"{name}: {failure}" for name, result in results.items() for failure in result["failures"]]
     report = {
-        "check":    "mapping",
-        "corner":   corner.name,
-        "liberty":  str(path),
-        "design":   str(DESIGN),
-        "models":   [str(model) for model in models],
-        "named":    chosen if names else [],
-        "cells":    counts,
-        "unmapped": unmapped,
-        "proof":    proof,
-        "status":   "FAIL" if failures else "PASS",
-        "failures": failures,
-        "run":      str(folder),
+        "check":      "mapping",
+        "corner":     plan.corner.name,
+        "liberty":    str(plan.path),
+        "models":     [str(model) for model in plan.models],
+        "named":      plan.named,
+        "designs":    results,
+        "not_mapped": plan.absent,
+        "status":     "FAIL" if failures else "PASS",
+        "failures":   failures,
     }
-    target = report_path(build, corner)
-    save_report(target, report)
+    save_report(report_path(build, plan.corner), report)
     return report
 
 
@@ -207,31 +287,45 @@ def check_corner(tool, names, corner, build):
 # ----------------------------------------------------------------------------
 
 def table_lines(reports):
-    rows = [(report["corner"], name, str(count), report["proof"])
+    rows = [(report["corner"], design, name, str(count), result["proof"])
             for report in reports
-            for name, count in [*report["cells"].items(), *report["unmapped"].items()]]
-    heading = ("corner", "cell", "count", "proof")
-    widths = [max(len(row[column]) for row in [heading, *rows]) for column in range(4)]
-    return [f"{row[0]:<{widths[0]}}  {row[1]:<{widths[1]}}  {row[2]:>{widths[2]}}  {row[3]}"
+            for design, result in report["designs"].items()
+            for name, count in [*result["cells"].items(), *result["unmapped"].items()]]
+    heading = ("corner", "design", "cell", "count", "proof")
+    widths = [max(len(row[column]) for row in [heading, *rows]) for column in range(5)]
+    aligns = ("<", "<", "<", ">", "<")
+    return ["  ".join(f"{text:{align}{width}}" for text, align, width in zip(row, aligns, widths)).rstrip()
             for row in [heading, *rows]]
 
 
 def main(cells, corners, build, jobs):
     corners, jobs = run_plan(corners, jobs)
+    clear_reports(build, "mapping", corners)
     tool = yosys_tool()
+    chosen = designs(DESIGNS)
 
-    with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
-        futures = [pool.submit(check_corner, tool, cells, corner, build) for corner in corners]
-        reports = [future.result() for future in futures]
+    # every library read before the first run
+    plans = [plan_corner(corner, build, cells, chosen) for corner in corners]
+    runs = [(plan, design) for plan in plans for design in chosen if design.name not in plan.absent]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
+        futures = [pool.submit(map_design, tool, plan, design, build) for plan, design in runs]
+        results = [future.result() for future in futures]
+    reports = []
+    for plan in plans:
+        done = {design.name: result for (owner, design), result in zip(runs, results) if owner is plan}
+        reports.append(write_report(build, plan, done))
 
     for line in table_lines(reports):
         print(line)
     for report in reports:
+        for name, reasons in report["not_mapped"].items():
+            print(f"{report['corner']}  {name}  not mapped: {'; '.join(map(left_out.text, reasons))}")
         for failure in report["failures"]:
             print(f"FAIL {report['corner']}: {failure}")
 
     failed = any(report["failures"] for report in reports)
-    mapped = sum(sum(report["cells"].values()) for report in reports)
-    print(f"{LABEL}: {TOP} at {len(reports)} corner{'s' if len(reports) > 1 else ''}, {mapped} library cells "
-          f"placed, reports in {Path(build) / 'report'}: {'FAIL' if failed else 'PASS'}")
+    placed = sum(sum(result["cells"].values()) for result in results)
+    print(f"{LABEL}: {len(results)} of {len(chosen) * len(reports)} designs mapped at {len(reports)} "
+          f"corner{'s' if len(reports) > 1 else ''}, {placed} library cells placed, reports in "
+          f"{Path(build) / 'report'}: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

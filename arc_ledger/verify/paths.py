@@ -14,7 +14,8 @@ from pathlib import Path
 
 from .. import flow, kit, liberty, logic, spice, table, timing
 from ..stages import rail_level
-from . import VerifyError, check_report_path, largest, report_blocks, run_plan, run_sta, save_report, sta_tool, written_cells
+from . import (VerifyError, check_report_path, clear_reports, largest, left_out, report_blocks, run_plan, run_sta,
+               save_report, sta_tool, written_cells)
 
 
 ROOT           = Path(__file__).resolve().parents[2]
@@ -196,20 +197,47 @@ class Stage:
     net_out:  str
     side:     dict
     sense:    str
-    arc:      dict
+    arc:      dict | None
+    key:      str
 
 
-def output_pin(instance, cell, where):
-    outputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "output"]
-    if len(outputs) != 1:
-        raise VerifyError(f"{where}: {instance.cell} has {len(outputs)} outputs; a path stage needs one")
-    return outputs[0]
+def kit_views(chosen, header):
+    """{cell: (view, logic)} of every cell of the path files, from the kit netlists."""
+    views = {}
+    for design in chosen:
+        for instance in design.instances:
+            if instance.cell not in views:
+                try:
+                    views[instance.cell] = flow.analyse(instance.cell, header)
+                except flow.FlowError as error:
+                    raise VerifyError(f"{design.source}: {error}") from None
+    return views
 
 
-def stage_arc(instance, cell, input_pin, output, ties, where):
-    """The written arc from input_pin to output; the ties must be its when condition."""
+def kit_arc(instance, cell_logic, input_pin, output, ties, where):
+    """The kit netlist's arc from input_pin to output whose when the ties meet."""
+    arcs = [arc for arc in cell_logic.arcs if (arc.related, arc.output) == (input_pin, output)]
+    if not arcs:
+        raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has no arc {input_pin}->{output}")
+    for arc in arcs:
+        if arc.side == ties:
+            return arc
+    raise VerifyError(f"{where}: {instance.name} side inputs {ties} do not meet the arc's when "
+                      f"{' or '.join(repr(arc.when) for arc in arcs)}")
+
+
+def stage_arc(instance, library, input_pin, output, ties, where):
+    """The written arc from input_pin to output, None where the library lacks it; the ties must be its when."""
+    cell = library["cells"].get(instance.cell)
+    if cell is None:
+        return None
+    for pin in (input_pin, output):
+        if pin not in cell["pins"]:
+            raise VerifyError(f"{where}: the written {instance.cell} has no pin {pin}")
     arcs = [arc for arc in cell["pins"][output]["timing"] if arc["related_pin"] == input_pin]
-    if len(arcs) != 1:
+    if not arcs:
+        return None
+    if len(arcs) > 1:
         raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has {len(arcs)} written arcs "
                           f"{input_pin}->{output}; a path stage needs one")
     arc = arcs[0]
@@ -233,13 +261,15 @@ def stage_arc(instance, cell, input_pin, output, ties, where):
     return arc
 
 
-def chain(design, library):
-    """Stages from the launch port to the capture port; every instance on it once, fanout one."""
+def chain(design, library, views):
+    """Stages from the launch port to the capture port; every instance on it once, fanout one.
+
+    Pins and arcs are read on the kit views, so a stage whose cell or arc the
+    written library lacks is still checked, and carries no written arc.
+    """
     where = design.source
     by_net = {}
     for instance in design.instances:
-        if instance.cell not in library["cells"]:
-            raise VerifyError(f"{where}: {instance.cell} is not in the written library")
         for pin, net in instance.connections.items():
             if net not in TIES:
                 by_net.setdefault(net, []).append((instance, pin))
@@ -248,10 +278,10 @@ def chain(design, library):
     while net != design.capture:
         cell_sinks = []
         for instance, pin in by_net.get(net, []):
-            cell = library["cells"][instance.cell]
-            if pin not in cell["pins"]:
+            view = views[instance.cell][0]
+            if pin not in view.inputs + view.outputs:
                 raise VerifyError(f"{where}: {instance.cell} has no pin {pin}")
-            if cell["pins"][pin]["direction"] == "input":
+            if pin in view.inputs:
                 cell_sinks.append((instance, pin))
         if len(cell_sinks) != 1:
             raise VerifyError(f"{where}: net {net} drives {len(cell_sinks)} cell inputs; a path net drives one")
@@ -260,9 +290,11 @@ def chain(design, library):
             raise VerifyError(f"{where}: the chain loops at {instance.name}")
         seen.add(instance.name)
 
-        cell = library["cells"][instance.cell]
-        output = output_pin(instance, cell, where)
-        pins = {pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"}
+        view, cell_logic = views[instance.cell]
+        if len(view.outputs) != 1:
+            raise VerifyError(f"{where}: {instance.cell} has {len(view.outputs)} outputs; a path stage needs one")
+        output = view.outputs[0]
+        pins = set(view.inputs)
         missing = sorted((pins | {output}) - set(instance.connections))
         if missing or set(instance.connections) - pins - {output}:
             raise VerifyError(f"{where}: {instance.name} must connect exactly the pins of {instance.cell}")
@@ -274,9 +306,11 @@ def chain(design, library):
         net_out = instance.connections[output]
         if net_out in TIES:
             raise VerifyError(f"{where}: {instance.name}.{output} is tied to a constant")
-        arc = stage_arc(instance, cell, input_pin, output, ties, where)
-        result.append(Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties,
-                            arc["timing_sense"], arc))
+        netlist_arc = kit_arc(instance, cell_logic, input_pin, output, ties, where)
+        arc = stage_arc(instance, library, input_pin, output, ties, where)
+        sense = netlist_arc.sense if arc is None else arc["timing_sense"]
+        result.append(Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties, sense, arc,
+                            netlist_arc.key))
         net = net_out
 
     unused = sorted({instance.name for instance in design.instances} - seen)
@@ -287,8 +321,22 @@ def chain(design, library):
     return result
 
 
+def not_timed(stages, library, corner, misses):
+    """Reasons of a chain's stages whose cell or arc the written library lacks, one a reason."""
+    found = {}
+    for stage in stages:
+        if stage.cell not in library["cells"]:
+            reason = left_out.absent_cell(stage.cell, corner, misses)
+        elif stage.arc is None:
+            reason = left_out.absent_arc(stage.cell, stage.key, corner, misses)
+        else:
+            continue
+        found.setdefault(reason["reason"], {"instances": [], **reason})["instances"].append(stage.instance)
+    return list(found.values())
+
+
 def uncovered(library, chains):
-    """Written cells and arcs that no path uses, as text."""
+    """Written arcs that no timed path uses, as text."""
     used = {(stage.cell, stage.input, stage.output) for stages in chains for stage in stages}
     missing = []
     for name, cell in sorted(library["cells"].items()):
@@ -494,7 +542,7 @@ def deck_text(design, stages, corner, views, thresholds, load, windows):
         temperature=f"{corner.temperature:g}", models=spice.models(corner.section),
         cell_text="\n".join(kit.subckt_text(library, cell) for cell in cells), vdd=f"{corner.vdd:.6g}",
         launch=node(design.launch),
-        instances="\n".join(instance_line(stage.cell, instances[stage.instance], views[stage.cell], corner.vdd)
+        instances="\n".join(instance_line(stage.cell, instances[stage.instance], views[stage.cell][0], corner.vdd)
                             for stage in stages),
         capture=node(design.capture), load=f"{load:.6g}", runs="\n".join(runs))
 
@@ -599,33 +647,35 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
 
 
 def check_corner(tool, chosen, corner, build, jobs):
-    report_path(build, corner).unlink(missing_ok=True)
     path, library, _ = written_cells(build, corner, None)
     header = liberty.read_header(path)
-    chains = {design.name: chain(design, library) for design in chosen}
-    missing = uncovered(library, chains.values())
-    if missing:
-        raise VerifyError(f"{path}: no path uses {'; '.join(missing)}")
+    views = kit_views(chosen, header)
+    chains = {design.name: chain(design, library, views) for design in chosen}
 
-    views = {}
-    for name in sorted({stage.cell for stages in chains.values() for stage in stages}):
-        views[name], _ = flow.analyse(name, header)
+    # chains through a left-out cell or arc
+    misses = left_out.summary_misses(build, corner)
+    skipped = {name: not_timed(stages, library, corner, misses) for name, stages in chains.items()}
+    skipped = {name: reasons for name, reasons in skipped.items() if reasons}
+    timed = [design for design in chosen if design.name not in skipped]
+    if not timed:
+        raise VerifyError(f"{path}: no path can be timed at {corner.name}; the library holds none of their arcs")
+    missing = uncovered(library, [chains[design.name] for design in timed])
 
     started = time.time()
-    print(f"verify paths: {corner.name}: {len(chosen)} paths", file=sys.stderr)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
+    print(f"verify paths: {corner.name}: {len(timed)} paths", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=min(jobs, len(timed))) as pool:
         futures = {design.name: pool.submit(check_path, tool, design, chains[design.name], corner, path,
-                                            library, header, views, build) for design in chosen}
+                                            library, header, views, build) for design in timed}
         results = {name: future.result() for name, future in futures.items()}
     print(f"verify paths: {corner.name}: done in {time.time() - started:.1f} s", file=sys.stderr)
-    return write_report(build, corner, path, results)
+    return write_report(build, corner, path, results, skipped, missing)
 
 
 def report_path(build, corner):
     return check_report_path(build, "paths", corner)
 
 
-def write_report(build, corner, path, results):
+def write_report(build, corner, path, results, skipped, missing):
     records = [(name, record) for name, result in results.items() for record in result["launches"].values()]
     failures = [{"path": name, "launch": record["launch"], "opensta": record["opensta"],
                  "ngspice": record["ngspice"], "error": record["error"], "table_error": record["table_error"],
@@ -640,9 +690,11 @@ def write_report(build, corner, path, results):
         "liberty":        str(path),
         "relative_bound": RELATIVE_BOUND,
         "table_bound":    TABLE_BOUND,
-        "status":         "FAIL" if failures else "PASS",
+        "status":         "FAIL" if failures or missing else "PASS",
         "worst":          {"path": name, "launch": record["launch"], "error": record["error"]},
         "paths":          results,
+        "not_timed":      skipped,
+        "uncovered":      missing,
         "failures":       failures,
     }
     save_report(report_path(build, corner), report)
@@ -670,9 +722,10 @@ def main(cells, corners, build, jobs):
     if cells:
         raise VerifyError("verify paths times the path files as they are and takes no --cell")
     corners, jobs = run_plan(corners, jobs)
+    clear_reports(build, "paths", corners)
     tool = sta_tool(SCRIPT)
     build = Path(build)
-    chosen = designs()
+    chosen = designs(PATHS)
 
     reports = [check_corner(tool, chosen, corner, build, jobs) for corner in corners]
 
@@ -682,13 +735,19 @@ def main(cells, corners, build, jobs):
             for record in result["launches"].values():
                 print(launch_line(report["corner"], name, record))
                 failed |= not record["pass"]
+        for name, reasons in report["not_timed"].items():
+            print(f"{report['corner']}  {name}  not timed: {'; '.join(map(left_out.text, reasons))}")
+        for arc in report["uncovered"]:
+            print(f"{report['corner']}  no timed path uses {arc}  FAIL")
+            failed = True
         worst_of = report["worst"]
         print(f"{report['corner']}  worst error {worst_of['error'] * 100:+.2f}% ({worst_of['path']} launch "
               f"{worst_of['launch']})")
     table_worst = largest([record for report in reports for result in report["paths"].values()
                          for record in result["launches"].values()], lambda record: abs(record["table_error"]))
     count = sum(len(report["paths"]) for report in reports)
-    print(f"verify paths: {len(chosen)} paths at {len(reports)} corners ({count} timed, both launches), bound "
-          f"{RELATIVE_BOUND:.0%}, table sum within {abs(table_worst['table_error']) * 100:.3f}% (bound "
-          f"{TABLE_BOUND:.0%}), written to {build / 'report'}: {'FAIL' if failed else 'PASS'}")
+    skipped = sum(len(report["not_timed"]) for report in reports)
+    print(f"verify paths: {len(chosen)} paths at {len(reports)} corners ({count} timed, both launches, {skipped} not "
+          f"timed), bound {RELATIVE_BOUND:.0%}, table sum within {abs(table_worst['table_error']) * 100:.3f}% "
+          f"(bound {TABLE_BOUND:.0%}), written to {build / 'report'}: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

@@ -13,7 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import logic
-from . import VerifyError, check_report_path, largest, report_blocks, run_plan, save_report, written_cells
+from . import (VerifyError, check_report_path, clear_reports, largest, report_blocks, run_plan, save_report,
+               written_cells)
 from . import run_sta as shared_run_sta, sta_tool as shared_sta_tool
 
 
@@ -370,7 +371,6 @@ def run_sta(tool, folder, library, netlist, states):
 
 def check_corner(tool, names, corner, build):
     """Run OpenSTA over every chosen cell at a corner and write its report."""
-    report_path(build, corner).unlink(missing_ok=True)
     path, library, chosen = written_cells(build, corner, names)
     cells = [cell_power(name, library["cells"][name], f"cell{index}") for index, name in enumerate(chosen)]
 
@@ -430,6 +430,7 @@ def write_report(build, corner, path, summaries):
 
 def main(cells, corners, build, jobs):
     corners, jobs = run_plan(corners, jobs)
+    clear_reports(build, "power", corners)
     tool = sta_tool()
     build = Path(build)
 

@@ -1,4 +1,4 @@
-// A cell that the written library does not hold.
+// A kit cell that the written library does not hold.
 // launch slew: 50 ps
 // end load: 10 fF
 module unknown_cell (launch, capture);

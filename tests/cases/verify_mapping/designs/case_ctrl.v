@@ -1,8 +1,9 @@
 // ----------------------------------------------------------------------------
-// iso_ctrl.v : isolated bus and handshake for the mapping check
+// case_ctrl.v : isolated bus and handshake on the case gates
 // ----------------------------------------------------------------------------
+// needs: case_inv case_buf case_and2 case_or2
 
-module iso_ctrl (
+module case_ctrl (
   input  wire       sleep,
   input  wire [3:0] bus,
   input  wire       request,

@@ -1,0 +1,12 @@
+// Three lpflow_isobufsrc_4 through A, SLEEP held low.
+// launch slew: 30 ps
+// end load: 40 fF
+module isobufsrc_a_chain (launch, capture);
+  input  launch;
+  output capture;
+  wire   n1, n2;
+
+  sky130_fd_sc_hd__lpflow_isobufsrc_4 u1 (.A(launch), .SLEEP(1'b0), .X(n1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4 u2 (.A(n1),     .SLEEP(1'b0), .X(n2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4 u3 (.A(n2),     .SLEEP(1'b0), .X(capture));
+endmodule

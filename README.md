@@ -75,7 +75,7 @@ The table below gives the steps of a characterisation.
 | timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
 | Liberty | `arc_ledger/liberty.py` | one library per corner, in a fixed order |
 
-Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). GMIN_FIGURES A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
+Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) the gmin term was a median 12.5% of the measured current on the primary_power and backup_power groups at ss_n40C_1v44 (12.6% at most), 1.4% at tt_025C_1v80 (7.7% at most), and under 0.1% at tt_100C_1v80 and ff_100C_1v95. At ss_n40C_1v44, 11.44 fA at gmin 1e-15 (lpflow_inputiso0n_1, `!A&!SLEEP_B`, VPWR) falls to 10.14 fA at 1e-16 and is written as 10.00 fA. A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
 
 Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
 
@@ -83,7 +83,7 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ## 4. Corners
 
-`arc_ledger/corners.py` holds the sixteen corners of the kit's sky130_fd_sc_hd Liberty set with their process section, temperature and supply. CI writes Liberty at a sample of four: tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44 and ff_100C_1v95. Leakage runs at all sixteen. A corner whose timing misses sign-off's kit median (25% for plain netlists) is marked left out in the table with its measured median and the run that measured it. No Liberty is written for it, and it stands in `signoff/pending` as `arc_ledger:liberty:CORNER/present`. In the CI run of the five-cell change (`bash .ci/run` on a clean clone, 2 cores) sign-off's kit medians were 11.8% at tt_025C_1v80, 12.4% at tt_100C_1v80, 20.6% at ss_n40C_1v44 and 9.7% at ff_100C_1v95, so no corner of the sample is left out.
+`arc_ledger/corners.py` holds the sixteen corners of the kit's sky130_fd_sc_hd Liberty set with their process section, temperature and supply. CI writes Liberty at a sample of four: tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44 and ff_100C_1v95. Leakage runs at all sixteen. A corner whose timing misses sign-off's kit median (25% for plain netlists) is marked left out in the table with its measured median and the run that measured it. No Liberty is written for it, and it stands in `signoff/pending` as `arc_ledger:liberty:CORNER/present`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) sign-off's kit medians were 11.8% at tt_025C_1v80, 12.4% at tt_100C_1v80, 20.6% at ss_n40C_1v44 and 9.7% at ff_100C_1v95, so no corner of the sample is left out.
 
 ## 5. Own checks
 
@@ -98,9 +98,9 @@ The project checks its leakage figures itself, because sign-off compares leakage
 
 `verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
 
-The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names. Every written arc has a chain of three copies of its own cell (`verify/paths/*_chain.v` named after the cell and pin), each output driving the same pin of the next copy. Three mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. PATH_FIGURES
+The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy. Three mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
 
-The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that ABC used in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. MAPPING_FIGURES
+The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that ABC used in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the same run every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
 
 OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. It therefore leaves out the nwell (VPB) share of every cell, and every backup_power (KAPWR) group of lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, for which it reports the flat `cell_leakage_power` in every state. `verify power` holds those two cells to that fallback within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 

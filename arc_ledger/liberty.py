@@ -203,12 +203,18 @@ class Header:
         return self.default_max_transition * self.time_unit
 
 
-def header_text(path: Path) -> str:
-    """Text before the first cell group, with the library brace closed."""
+def open_text(path: Path):
+    """A text handle on a Liberty file, gzipped or plain."""
+    path = Path(path)
     try:
-        handle = gzip.open(path, "rt") if path.suffix == ".gz" else path.open()
+        return gzip.open(path, "rt") if path.suffix == ".gz" else path.open()
     except OSError as error:
         raise LibertyError(f"{path}: cannot open Liberty file ({error.strerror})") from None
+
+
+def header_text(path: Path) -> str:
+    """Text before the first cell group, with the library brace closed."""
+    handle = open_text(path)
 
     lines = []
     closed = False

@@ -34,17 +34,26 @@ def covers(pattern, key):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
 
 
-def unlisted(summary_path, pending_path):
-    """Misses of a characterisation summary that no row of the list covers."""
+def summary_misses(summary_path):
+    """{key: reason} of every miss of a characterisation summary."""
     summary_path = Path(summary_path)
     if not summary_path.is_file():
         raise PendingError(f"{summary_path}: no characterisation summary")
     try:
-        misses = json.loads(summary_path.read_text())["misses"]
-    except (ValueError, KeyError, TypeError) as error:
+        found = {miss["key"]: miss["reason"] for miss in json.loads(summary_path.read_text())["misses"]}
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
         raise PendingError(f"{summary_path}: unreadable summary ({error})") from None
+    if not all(isinstance(text, str) for pair in found.items() for text in pair):
+        raise PendingError(f"{summary_path}: a miss key or reason is no text")
+    return found
+
+
+def unlisted(summary_path, pending_path):
+    """Misses of a characterisation summary that no row of the list covers."""
+    misses = summary_misses(summary_path)
     keys = rows(pending_path)
-    return [miss for miss in misses if not any(covers(pattern, miss["key"]) for pattern in keys)]
+    return [{"key": key, "reason": reason} for key, reason in misses.items()
+            if not any(covers(pattern, key) for pattern in keys)]
 
 
 # ----------------------------------------------------------------------------

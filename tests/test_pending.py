@@ -152,3 +152,17 @@ def test_bad_list_gives_error(tmp_path, capsys):
 
 def test_committed_list_holds_no_accuracy_row():
     assert pending.accuracy_rows(pending.rows(ROOT / "signoff" / "pending")) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json",                                   "unreadable summary"),
+    ('{"misses": [{"key": "arc:x"}]}',              "unreadable summary"),
+    ('{"misses": [{"key": "arc:x", "reason": 3}]}', "a miss key or reason is no text"),
+])
+def test_garbled_summary_gives_error(tmp_path, capsys, text, message):
+    listing = tmp_path / "pending"
+    listing.write_text(f"plan:predict  {REASON}\n")
+    summary = tmp_path / "summary.json"
+    summary.write_text(text)
+    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 1
+    assert message in capsys.readouterr().err

@@ -5,7 +5,6 @@
 import collections
 import concurrent.futures
 import functools
-import gzip
 import itertools
 import re
 import shutil
@@ -298,8 +297,9 @@ def shipped_pg_types(path, name):
     """{pg_pin: pg_type} of a cell in the kit's shipped Liberty; no value is taken from there."""
     path, where = Path(path), f"{path}: cell {name}"
     try:
-        text = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
-    except (OSError, EOFError, UnicodeDecodeError) as error:
+        with liberty.open_text(path) as handle:
+            text = handle.read()
+    except (liberty.LibertyError, OSError, EOFError, UnicodeDecodeError) as error:
         raise VerifyError(f"{path}: cannot read the shipped Liberty ({error})") from None
     start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text, re.M)
     if not start:

@@ -2,9 +2,9 @@
 # verify/left_out.py : parts a written library lacks, with their misses
 # ----------------------------------------------------------------------------
 
-import json
 from pathlib import Path
 
+from .. import pending
 from . import VerifyError
 
 
@@ -14,13 +14,9 @@ def summary_misses(build, corner):
     if not path.exists():
         return {}
     try:
-        misses = json.loads(path.read_text())["misses"]
-        found = {miss["key"]: miss["reason"] for miss in misses}
-    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
-        raise VerifyError(f"{path}: unreadable summary ({error})") from None
-    if not all(isinstance(text, str) for pair in found.items() for text in pair):
-        raise VerifyError(f"{path}: a miss key or reason is no text")
-    return found
+        return pending.summary_misses(path)
+    except pending.PendingError as error:
+        raise VerifyError(str(error)) from None
 
 
 def record(reason, key, misses):

@@ -63,6 +63,11 @@ def run_check(arguments):
     module = importlib.import_module(f".verify.{arguments.check}", __package__)
     try:
         chosen = verify.chosen_corners(arguments.corners)
+        if arguments.leakage_only:
+            if arguments.check != "leakage":
+                raise verify.VerifyError(f"verify {arguments.check} checks the timed library; only verify leakage "
+                                         f"takes --leakage-only")
+            return module.main(arguments.cells, chosen, arguments.build, arguments.jobs, untimed=True)
         return module.main(arguments.cells, chosen, arguments.build, arguments.jobs)
     except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError, flow.FlowError,
             timing.TimingError, verify.VerifyError) as error:
@@ -98,7 +103,8 @@ def parser():
     lib.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                      help=f"kit corner; repeat for more (default: {DEFAULT_CORNER})")
     lib.add_argument("--sample", action="store_true", help="every corner of the CI sample")
-    lib.add_argument("--leakage-only", action="store_true", help="leakage groups only, no timing")
+    lib.add_argument("--leakage-only", action="store_true",
+                     help="leakage groups only, no timing, written as a library and reports of their own name")
 
     corners_run = commands.add_parser("leakage", help="leakage of every state at all sixteen kit corners")
 
@@ -106,6 +112,8 @@ def parser():
     verify.add_argument("check", choices=VERIFY_CHECKS, help="the check to run")
     verify.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                         help="corner to check; repeat for more (default: every written corner)")
+    verify.add_argument("--leakage-only", action="store_true",
+                        help="check the library written by lib --leakage-only (verify leakage only)")
 
     for command, default in ((lib, "the five combinational cells"), (corners_run, "the five combinational cells"),
                              (verify, "every cell of the written library")):

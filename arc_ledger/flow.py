@@ -27,11 +27,17 @@ DEFAULT_CELLS = (
 SCOPE_CELLS = DEFAULT_CELLS + (
     "sky130_fd_sc_hd__lpflow_inputisolatch_1",
 )
-LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{corner}"
+LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{run}"
+UNTIMED      = "_untimed"
 
 
-def library_path(build, corner_name):
-    name = LIBRARY_NAME.format(corner=corner_name)
+def run_name(corner_name, untimed=False):
+    """Name of a corner's run: a leakage-only run gets its own library and reports beside the timed ones."""
+    return corner_name + (UNTIMED if untimed else "")
+
+
+def library_path(build, corner_name, untimed=False):
+    name = LIBRARY_NAME.format(run=run_name(corner_name, untimed))
     return Path(build) / "lib" / corner_name / f"{name}.lib"
 
 
@@ -72,6 +78,37 @@ class CellResult:
     transients:  int = 0
 
 
+class Staged:
+    """Files of one run, each written beside its target and moved in place by commit.
+
+    Leaving the block without a commit, on an error or an interrupt, removes the
+    partial files, so the reports and library of the previous run stay as they were.
+    """
+
+    def __init__(self):
+        self.files = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        for partial, _ in self.files:
+            partial.unlink(missing_ok=True)
+        self.files = []
+
+    def write(self, path, text):
+        path = Path(path)
+        partial = path.with_name(path.name + ".partial")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.files.append((partial, path))
+        partial.write_text(text)
+
+    def commit(self):
+        for partial, path in self.files:
+            partial.replace(path)
+        self.files = []
+
+
 class Progress:
     """Counts finished jobs; a bar with tqdm on a terminal, a line a job elsewhere."""
 
@@ -108,7 +145,7 @@ def analyse(name, header):
         graph = netlist.kit_netlist(library, name)
         view = stages.build(graph, [entry[0] for entry in header.voltage_map])
         cdl = netlist.kit_netlist(library, name, "cdl")
-        stages.check_directions(view, cdl.graph["pininfo"], cdl.graph["path"])
+        stages.check_directions(view, cdl.graph["pininfo"], cdl.graph["pininfo_at"])
         return view, logic.analyse(view)
     except Exception as error:
         raise cell_error(name, "analysis", error) from error
@@ -211,39 +248,72 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     """Characterise cells at one corner and write its Liberty; a left-out corner gets none.
 
     With leakage_only, no timing runs and the cells are written with their pins,
-    functions and leakage groups alone.
+    functions and leakage groups alone, into a library and reports of their own
+    name, so the timed ones stay. The library, the leakage CSV and the summary are
+    put in place together at the end, or not at all.
     """
     started = time.time()
     corner = corner_table.corner(corner_name)
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     build = Path(build)
     library = kit_library(cells)
-    path = library_path(build, corner.name)
+    run = run_name(corner.name, leakage_only)
+    path = library_path(build, corner.name, leakage_only)
     if corner.left_out is not None:
-        if path.exists():
-            path.unlink()
-        return None, write_left_out(corner, build)
+        with Staged() as staged:
+            summary = left_out_summary(corner)
+            staged.write(summary_path(build, run), summary_text(summary))
+            path.unlink(missing_ok=True)
+            staged.commit()
+        return None, summary
     header = liberty.read_header(kit.liberty_path(library, corner.name))
     results = {name: CellResult(name) for name in cells}
 
     for name, result in results.items():
         result.view, result.logic = analyse(name, header)
 
-    analysed = list(results.values())
-    runs_folder = build / "runs" / corner.name
-    if runs_folder.exists():
-        shutil.rmtree(runs_folder)
-    figures = leakage.characterise(corner.section, [corner], [result.logic for result in analysed],
-                                   runs_folder / "leakage")
-    for result in analysed:
-        result.leakage = figures[(corner.name, result.name)]
-        if result.leakage.lost:
-            lost = result.leakage.lost[0]
-            result.left_out = f"state {lost.when} lost: {lost.lost}"
-    views = {result.name: result.view for result in analysed}
-    leakage.write_report(figures, views, build / "report" / f"leakage_{corner.name}.csv")
+    with Staged() as staged:
+        analysed = list(results.values())
+        runs_folder = build / "runs" / run
+        if runs_folder.exists():
+            shutil.rmtree(runs_folder)
+        figures = leakage.characterise(corner.section, [corner], [result.logic for result in analysed],
+                                       runs_folder / "leakage")
+        for result in analysed:
+            result.leakage = figures[(corner.name, result.name)]
+            if result.leakage.lost:
+                lost = result.leakage.lost[0]
+                result.left_out = f"state {lost.when} lost: {lost.lost}"
+        views = {result.name: result.view for result in analysed}
+        staged.write(build / "report" / f"leakage_{run}.csv", leakage.report_text(figures, views))
 
-    timed = [result for result in analysed if not result.left_out and not leakage_only]
+        timed = [result for result in analysed if not result.left_out and not leakage_only]
+        time_cells(timed, corner, header, runs_folder, jobs)
+
+        for result in results.values():
+            if not result.left_out and not result.arcs and not leakage_only:
+                result.left_out = "no arc passed"
+        written = [cell_liberty(result, header, not leakage_only) for result in results.values() if not result.left_out]
+        decks = len(list(runs_folder.rglob("*.sp")))
+        summary = run_summary(results, corner, time.time() - started, jobs, path if written else None, decks)
+        report = summary_path(build, run)
+        if not written:
+            staged.write(report, summary_text(summary))
+            staged.commit()
+            raise FlowError(f"{corner.name}: no cell passed, so no library is written and {path} is left as it was; "
+                            f"the misses are in {report}")
+
+        what = "leakage only, no timing" if leakage_only else "kit netlists and ngspice"
+        text = liberty.write_library(header, written, LIBRARY_NAME.format(run=run),
+                                     f"Generated by arc-ledger from {what}; do not edit. Command: {command}")
+        staged.write(path, text)
+        staged.write(report, summary_text(summary))
+        staged.commit()
+    return path, summary
+
+
+def time_cells(timed, corner, header, runs_folder, jobs):
+    """Time every cell in a pool; a measured miss leaves its cell out, any other error stops the run."""
     progress = Progress(len(timed), f"timing {corner.name}")
     per_cell = max(1, jobs // max(1, len(timed)))
     failure = None
@@ -265,53 +335,39 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     if failure:
         raise failure
 
-    for result in results.values():
-        if not result.left_out and not result.arcs and not leakage_only:
-            result.left_out = "no arc passed"
-    written = [cell_liberty(result, header, not leakage_only) for result in results.values() if not result.left_out]
-    decks = len(list(runs_folder.rglob("*.sp")))
-    summary = write_summary(results, corner, build, time.time() - started, jobs, path, decks)
-    if not written:
-        raise FlowError(f"{corner.name}: no cell passed, so no library is written and {path} is left as it was; "
-                        f"the misses are in {build / 'report' / f'summary_{corner.name}.json'}")
 
-    what = "leakage only, no timing" if leakage_only else "kit netlists and ngspice"
-    text = liberty.write_library(header, written, LIBRARY_NAME.format(corner=corner.name),
-                                 f"Generated by arc-ledger from {what}; do not edit. Command: {command}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".lib.partial")
-    partial.write_text(text)
-    partial.replace(path)
-    return path, summary
+# ----------------------------------------------------------------------------
+# Summaries
+# ----------------------------------------------------------------------------
+
+def summary_path(build, name):
+    return Path(build) / "report" / f"summary_{name}.json"
 
 
-def write_left_out(corner, build):
+def summary_text(summary):
+    return json.dumps(summary, indent=2) + "\n"
+
+
+def left_out_summary(corner):
     """Summary of a corner that the table leaves out: no cell, one miss."""
     reason = (f"corner left out: sign-off's kit median was {corner.left_out.median_pct:.1f}% "
               f"({corner.left_out.run}); no Liberty is written")
-    summary = {"corner": corner.name, "library": None, "cells_written": [], "states": 0, "leakage_groups": 0,
-               "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "wall_seconds": 0.0, "jobs": 0,
-               "centre_error_to_limit": {}, "grid_points": {},
-               "misses": [{"key": f"arc_ledger:liberty:{corner.name}/present", "reason": reason}]}
-    return save_summary(summary, build, f"summary_{corner.name}.json")
+    return {"corner": corner.name, "library": None, "cells_written": [], "states": 0, "leakage_groups": 0,
+            "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "wall_seconds": 0.0, "jobs": 0,
+            "centre_error_to_limit": {}, "grid_points": {},
+            "misses": [{"key": f"arc_ledger:liberty:{corner.name}/present", "reason": reason}]}
 
 
-def save_summary(summary, build, name):
-    report = Path(build) / "report" / name
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps(summary, indent=2) + "\n")
-    return summary
-
-
-def write_summary(results, corner, build, seconds, jobs, path, decks):
+def run_summary(results, corner, seconds, jobs, path, decks):
+    """Summary of one corner's run; path is None when no library is written."""
     misses = []
     for result in results.values():
         if result.left_out:
             misses.append({"key": f"arc_ledger:liberty:{result.name}/{corner.name}/present", "reason": result.left_out})
         misses += [{"key": miss.key, "reason": miss.reason} for miss in result.misses]
-    summary = {
+    return {
         "corner": corner.name,
-        "library": str(path),
+        "library": None if path is None else str(path),
         "cells_written": sorted(name for name, result in results.items() if not result.left_out),
         "states": sum(len(result.leakage.states) for result in results.values() if result.leakage and not result.left_out),
         "leakage_groups": sum(len(result.leakage.groups(result.view)) for result in results.values()
@@ -327,7 +383,6 @@ def write_summary(results, corner, build, seconds, jobs, path, decks):
                         for name, result in results.items() for arc in result.arcs},
         "misses": misses,
     }
-    return save_summary(summary, build, f"summary_{corner.name}.json")
 
 
 # ----------------------------------------------------------------------------
@@ -354,7 +409,6 @@ def leakage_corners(cells, build, jobs=None):
                 for section in corner_table.SECTIONS]
         for run in runs:
             figures.update(run.result())
-    leakage.write_report(figures, views, build / "report" / "leakage_corners.csv")
 
     misses, corners_seen = [], {}
     for (corner_name, cell), result in sorted(figures.items()):
@@ -371,4 +425,8 @@ def leakage_corners(cells, build, jobs=None):
         "wall_seconds": round(time.time() - started, 1),
         "misses": misses,
     }
-    return save_summary(summary, build, "summary_leakage.json"), figures
+    with Staged() as staged:
+        staged.write(build / "report" / "leakage_corners.csv", leakage.report_text(figures, views))
+        staged.write(summary_path(build, "leakage"), summary_text(summary))
+        staged.commit()
+    return summary, figures

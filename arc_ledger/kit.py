@@ -98,10 +98,22 @@ def model_lines(section):
     return "\n".join(lines)
 
 
+def cut_note(text):
+    """Words naming a file's last line when it ends inside that line, as a file cut short does."""
+    if not text or text.endswith("\n"):
+        return ""
+    return f" (the file ends inside line {text.count(chr(10)) + 1})"
+
+
 def subckt_text(library, cell):
     """The cell's .subckt block of the kit SPICE, as the kit writes it."""
-    text = netlist_path(library).read_text()
-    match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-    if not match:
-        raise KitError(f"{netlist_path(library)}: no .subckt {cell}")
-    return match.group(0)
+    path = netlist_path(library)
+    text = path.read_text()
+    start = re.search(rf"^\.subckt {re.escape(cell)}(?=\s)", text, re.M | re.I)
+    if not start:
+        raise KitError(f"{path}: no .subckt {cell}{cut_note(text)}")
+    end = re.compile(r"^\.ends\b.*?$", re.M | re.I).search(text, start.end())
+    if not end:
+        line = text.count("\n", 0, start.start()) + 1
+        raise KitError(f"{path}:{line}: .subckt {cell} has no .ends{cut_note(text)}")
+    return text[start.start():end.end()]

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import io
 from dataclasses import dataclass, field
 
 from . import kit, spice, switch
@@ -258,9 +259,9 @@ def characterise(section, corners, cells, folder):
     return results
 
 
-def write_report(results, views, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
+def report_text(results, views):
+    """CSV of every state and pg_pin: both measured currents, the gmin-free one and the written group."""
+    with io.StringIO(newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "cell", "when", "pg_pin", "pg_type", "current_A", "current_gmin_1e-16_A",
                          "current_gmin_free_A", "power_W", "bulk_gmin_A", "lost", "group_W", "zeroed"])
@@ -276,3 +277,4 @@ def write_report(results, views, path):
                                      state.lost or "",
                                      f"{state.written(pin):.7g}" if pin in grouped else "",
                                      "yes" if zeroed else ""])
+        return handle.getvalue()

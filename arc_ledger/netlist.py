@@ -131,41 +131,44 @@ def read_cell(path, cell, kind=None):
     if kind not in KINDS:
         raise NetlistError(f"{path}: unknown netlist kind {kind!r}")
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read netlist ({error.strerror})") from None
+    lines = text.splitlines()
 
     header = re.compile(r"\s*\.subckt\s+" + re.escape(cell) + r"(\s|$)", re.I)
     start  = next((index for index, line in enumerate(lines) if header.match(line)), None)
     if start is None:
-        raise NetlistError(f"{path}: subckt {cell} not found")
+        raise NetlistError(f"{path}: subckt {cell} not found{kit.cut_note(text)}")
 
-    ports, pininfo, devices, closed = None, None, [], False
-    for number, text in logical_lines(lines, start):
+    ports, pininfo, pininfo_line, devices, closed = None, None, None, [], False
+    for number, line in logical_lines(lines, start):
         where = f"{path}:{number}"
-        lower = text.lower()
+        lower = line.lower()
         if ports is None:
-            ports = text.split()[2:]
+            ports = line.split()[2:]
         elif lower.startswith(".ends"):
-            name = text.split()[1:]
+            name = line.split()[1:]
             if name and name[0].lower() != cell.lower():
                 raise NetlistError(f"{where}: .ends {name[0]} closes subckt {cell}")
             closed = True
             break
         elif lower.startswith("*.pininfo") and kind == "cdl":
-            pininfo = parse_pininfo(text, ports, where)
-        elif not text or text.startswith("*"):
+            pininfo, pininfo_line = parse_pininfo(line, ports, where), number
+        elif not line or line.startswith("*"):
             continue
         elif lower.startswith(".subckt"):
             raise NetlistError(f"{where}: subckt {cell} has no .ends")
-        elif text[0] in "XxMm":
-            devices.append((number, parse_device(text, where)))
+        elif line[0] in "XxMm":
+            devices.append((number, parse_device(line, where)))
         else:
-            raise NetlistError(f"{where}: unknown model or statement {text.split()[0]!r}")
+            raise NetlistError(f"{where}: unknown model or statement {line.split()[0]!r}")
     if not closed:
-        raise NetlistError(f"{path}:{start + 1}: subckt {cell} has no .ends")
+        raise NetlistError(f"{path}:{start + 1}: subckt {cell} has no .ends{kit.cut_note(text)}")
 
-    graph = nx.MultiGraph(name=cell, ports=ports, path=str(path), pininfo=pininfo)
+    # where a PININFO check points: its own line, or the .subckt line when there is none
+    at = f"{path}:{pininfo_line or start + 1}"
+    graph = nx.MultiGraph(name=cell, ports=ports, path=str(path), pininfo=pininfo, pininfo_at=at)
     graph.add_nodes_from(ports)
     merge_fingers(graph, devices)
     return graph

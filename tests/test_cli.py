@@ -40,6 +40,22 @@ def test_verify_names_flow_and_timing_errors(error, tmp_path, monkeypatch, capsy
     assert capsys.readouterr().err == f"error: verify paths: {error}\n"
 
 
+@pytest.mark.parametrize("check", ["power", "paths", "mapping"])
+def test_only_verify_leakage_takes_leakage_only(check, tmp_path, capsys):
+    assert main(["verify", check, "--leakage-only", "--build", str(tmp_path), "--corner", "tt_025C_1v80"]) == 2
+    assert f"verify {check} checks the timed library; only verify leakage takes --leakage-only" in capsys.readouterr().err
+
+
+def test_verify_leakage_only_needs_its_own_library(tmp_path, capsys):
+    timed = flow.library_path(tmp_path, "tt_025C_1v80")
+    timed.parent.mkdir(parents=True)
+    timed.write_text("/* timed */\n")
+    assert main(["verify", "leakage", "--leakage-only", "--build", str(tmp_path), "--corner", "tt_025C_1v80"]) == 2
+    error = capsys.readouterr().err
+    assert "sky130_fd_sc_hd_lpflow__tt_025C_1v80_untimed.lib: no Liberty for tt_025C_1v80" in error
+    assert "run lib --leakage-only at that corner first" in error
+
+
 def test_nokit_library():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.library_folder("nokit")

@@ -2,6 +2,7 @@
 # test_flow.py : errors that stop a run and misses that leave a cell out
 # ----------------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import pytest
@@ -55,10 +56,21 @@ def test_garbled_kit_netlist_stops_the_run(tmp_path, monkeypatch, capsys, case, 
     assert not (tmp_path / "build" / "runs").exists()
 
 
+@pytest.mark.parametrize("case, message", [
+    ("cut_in_device.spice", f"sky130_fd_sc_hd.spice:3: .subckt {INVERTER} has no .ends (the file ends inside line 6)"),
+    ("cut_in_name.spice",   f"sky130_fd_sc_hd.spice: no .subckt {INVERTER} (the file ends inside line 3)"),
+])
+def test_netlist_cut_short_names_file_and_line(tmp_path, monkeypatch, capsys, case, message):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", spice=CASES / case)))
+    assert run_lib(tmp_path / "build", "--cell", INVERTER) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
 def test_swapped_pininfo_stops_the_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", cdl=CASES / "swapped_pininfo.cdl")))
     assert run_lib(tmp_path / "build", "--cell", INVERTER) == 1
-    assert f"PININFO gives {INVERTER} A as O, switch level expects I" in capsys.readouterr().err
+    assert f"sky130_fd_sc_hd.cdl:4: PININFO gives {INVERTER} A as O, switch level expects I" in capsys.readouterr().err
     assert not flow.library_path(tmp_path / "build", CORNER).exists()
 
 
@@ -103,3 +115,56 @@ def test_no_cell_passed_leaves_library_in_place(tmp_path, monkeypatch, capsys, p
     assert f"arc_ledger:liberty:{INVERTER}/{CORNER}/present" in summary
     assert "timing: no arc was confirmed" in summary
 
+
+
+# ----------------------------------------------------------------------------
+# Files of an earlier run
+# ----------------------------------------------------------------------------
+
+def earlier_files(build, untimed=False):
+    """Library, leakage CSV and summary of an earlier run, each holding one known line."""
+    run = flow.run_name(CORNER, untimed)
+    files = [flow.library_path(build, CORNER, untimed), build / "report" / f"leakage_{run}.csv",
+             build / "report" / f"summary_{run}.json"]
+    for path in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"earlier {path.name}\n")
+    return files
+
+
+def unchanged(files):
+    return all(path.read_text() == f"earlier {path.name}\n" for path in files)
+
+
+def test_unwritable_library_leaves_every_file_of_the_earlier_run(tmp_path, capsys):
+    files = earlier_files(tmp_path, untimed=True)
+    files[0].with_name(files[0].name + ".partial").mkdir()
+    assert run_lib(tmp_path, "--cell", INVERTER, "--leakage-only") == 1
+    assert f"{files[0].name}.partial" in capsys.readouterr().err
+    assert unchanged(files)
+    assert not list((tmp_path / "report").glob("*.partial"))
+
+
+def test_interrupt_leaves_every_file_of_the_earlier_run(tmp_path, monkeypatch):
+    def interrupted(*arguments):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(flow, "time_cell", interrupted)
+    files = earlier_files(tmp_path)
+    with pytest.raises(KeyboardInterrupt):
+        flow.characterise([INVERTER], CORNER, tmp_path, 1, "test")
+    assert (tmp_path / "runs" / CORNER / "leakage").is_dir()
+    assert unchanged(files)
+    assert not list(tmp_path.rglob("*.partial"))
+
+
+def test_leakage_only_run_keeps_the_timed_library(tmp_path, capsys):
+    files = earlier_files(tmp_path)
+    assert run_lib(tmp_path, "--cell", INVERTER, "--leakage-only") == 0
+    assert unchanged(files)
+    untimed = flow.library_path(tmp_path, CORNER, untimed=True)
+    assert untimed.name == f"sky130_fd_sc_hd_lpflow__{CORNER}_untimed.lib"
+    assert f"wrote {untimed}" in capsys.readouterr().out
+    assert f'library ("sky130_fd_sc_hd_lpflow__{CORNER}_untimed")' in untimed.read_text()
+    summary = json.loads((tmp_path / "report" / f"summary_{CORNER}_untimed.json").read_text())
+    assert summary["library"] == str(untimed) and summary["cells_written"] == [INVERTER]
+    assert (tmp_path / "report" / f"leakage_{CORNER}_untimed.csv").read_text().startswith("corner,cell,when,")

@@ -369,7 +369,7 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
     results = {(TYPICAL, INVERTER): leakage.CellLeakage(INVERTER, TYPICAL, held),
                (SLOW, INVERTER): leakage.CellLeakage(INVERTER, SLOW, lost)}
     path = tmp_path / "leakage.csv"
-    leakage.write_report(results, {INVERTER: view}, path)
+    path.write_text(leakage.report_text(results, {INVERTER: view}))
 
     with open(path) as handle:
         reader = csv.DictReader(handle)
@@ -590,4 +590,5 @@ def test_leakage_only_library(tmp_path):
                                                                     for pin in ("KAPWR", "VPB")}
     assert written["pins"]["Y"]["function"] == "!A" and written["pins"]["Y"]["timing"] == []
     assert written["pins"]["A"]["capacitance"] is None
-    assert list((tmp_path / "runs" / TYPICAL).iterdir()) == [tmp_path / "runs" / TYPICAL / "leakage"]
+    runs = tmp_path / "runs" / f"{TYPICAL}_untimed"
+    assert list(runs.iterdir()) == [runs / "leakage"]

@@ -582,10 +582,10 @@ def test_copy_with_kapwr_on_no_device_fails(tmp_path):
 
     built = run("lib", "--leakage-only")
     assert built.returncode == 0, built.stderr
-    library = liberty.read_library(flow.library_path(copy / "build", TYPICAL.name))
+    library = liberty.read_library(flow.library_path(copy / "build", TYPICAL.name, untimed=True))
     assert {pin for _, pin, _ in library["cells"][INVERTER]["leakage"]} == {"VPB"}
 
-    checked = run("verify", "leakage")
+    checked = run("verify", "leakage", "--leakage-only")
     assert checked.returncode == 1, checked.stdout + checked.stderr
     failures = [line for line in checked.stdout.splitlines() if line.startswith("FAIL ")]
     assert failures == [f"FAIL {INVERTER} {TYPICAL.name} {when} KAPWR: no leakage_power group" for when in ("!A", "A")]

@@ -11,10 +11,11 @@ from pathlib import Path
 
 from .. import corners as corner_table
 from .. import liberty
-from ..flow import library_path
+from ..flow import library_path, run_name
 
 
 STA_TIMEOUT = 600
+IDENTIFIER  = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class VerifyError(RuntimeError):
@@ -38,11 +39,12 @@ def run_plan(corners, jobs):
     return corners, jobs or len(os.sched_getaffinity(0)) or 1
 
 
-def written_cells(build, corner, names):
+def written_cells(build, corner, names, untimed=False):
     """(path, parsed library, cell names) of a corner's written Liberty; names None means every cell."""
-    path = library_path(build, corner.name)
+    path = library_path(build, corner.name, untimed)
     if not path.is_file():
-        raise VerifyError(f"{path}: no Liberty for {corner.name}; run lib at that corner first")
+        command = "lib --leakage-only" if untimed else "lib"
+        raise VerifyError(f"{path}: no Liberty for {corner.name}; run {command} at that corner first")
     library = liberty.read_library(path)
     chosen = list(dict.fromkeys(names)) if names else sorted(library["cells"])
     if not chosen:
@@ -63,15 +65,15 @@ def largest(records, measure):
     return best
 
 
-def check_report_path(build, check, corner):
-    return Path(build) / "report" / f"verify_{check}_{corner.name}.json"
+def check_report_path(build, check, corner, untimed=False):
+    return Path(build) / "report" / f"verify_{check}_{run_name(corner.name, untimed)}.json"
 
 
-def clear_reports(build, check, corners):
+def clear_reports(build, check, corners, untimed=False):
     # Every report of the run goes before any work, so a run that stops on an
     # error at one corner leaves no verdict of an earlier run at another.
     for corner in corners:
-        check_report_path(build, check, corner).unlink(missing_ok=True)
+        check_report_path(build, check, corner, untimed).unlink(missing_ok=True)
 
 
 def save_report(target, report):
@@ -138,5 +140,5 @@ def report_blocks(text, opener, where, refused=()):
     return blocks, ended
 
 
-__all__ = ["STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "clear_reports", "largest",
+__all__ = ["IDENTIFIER", "STA_TIMEOUT", "VerifyError", "check_report_path", "chosen_corners", "clear_reports", "largest",
            "library_path", "report_blocks", "run_plan", "run_sta", "save_report", "sta_tool", "written_cells"]

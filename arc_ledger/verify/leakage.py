@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import kit, liberty, logic, spice
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
-from . import VerifyError, check_report_path, clear_reports, run_plan, save_report, written_cells
+from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, written_cells
 
 
 RELATIVE_LIMIT = 0.05
@@ -81,10 +81,8 @@ class Comparison:
 
 
 def worst(comparisons):
-    """The comparison furthest into its limit; a tie goes to the first place in name order."""
-    if not comparisons:
-        return None
-    return min(comparisons, key=lambda entry: (-entry.share, entry.place))
+    """The comparison furthest into its limit, the first on a tie; None for no comparison."""
+    return largest(comparisons, lambda comparison: comparison.share)
 
 
 def worst_text(comparison, brief=False):
@@ -589,17 +587,17 @@ def measure_all(plans, build, jobs):
 # Whole check
 # ----------------------------------------------------------------------------
 
-def corner_plans(corner, build, cells):
-    path, library, names = written_cells(build, corner, cells)
+def corner_plans(corner, build, cells, untimed=False):
+    path, library, names = written_cells(build, corner, cells, untimed)
     return path, [plan_cell(name, library["cells"][name], library["voltage_map"], corner,
                             read_kit_cell(name, corner.name), str(path)) for name in names]
 
 
-def report_path(build, corner):
-    return check_report_path(build, "leakage", corner)
+def report_path(build, corner, untimed=False):
+    return check_report_path(build, "leakage", corner, untimed)
 
 
-def write_report(build, corner, path, comparisons, failures):
+def write_report(build, corner, path, comparisons, failures, untimed=False):
     report = {
         "check":       LABEL,
         "corner":      corner.name,
@@ -614,18 +612,18 @@ def write_report(build, corner, path, comparisons, failures):
         "comparisons": [comparison.record() for comparison in comparisons],
         "failures":    [failure.line() for failure in failures],
     }
-    target = report_path(build, corner)
+    target = report_path(build, corner, untimed)
     save_report(target, report)
     return target
 
 
-def main(cells, corners, build, jobs):
+def main(cells, corners, build, jobs, untimed=False):
     corners, jobs = run_plan(corners, jobs)
 
-    clear_reports(build, "leakage", corners)
+    clear_reports(build, "leakage", corners, untimed)
 
     # every library read before the first run
-    planned = [(corner, *corner_plans(corner, build, cells)) for corner in corners]
+    planned = [(corner, *corner_plans(corner, build, cells, untimed)) for corner in corners]
     figures = measure_all([plan for *_, plans in planned for plan in plans], build, jobs)
 
     every_comparison, every_failure = [], []
@@ -640,7 +638,7 @@ def main(cells, corners, build, jobs):
             print(f"{corner.name} {plan.name}: {len(comparisons)} groups, {worst_text(worst(comparisons), brief=True)}, {verdict}")
             corner_comparisons += comparisons
             corner_failures += failures
-        report = write_report(build, corner, path, corner_comparisons, corner_failures)
+        report = write_report(build, corner, path, corner_comparisons, corner_failures, untimed)
         print(f"wrote {report}", file=sys.stderr)
         every_comparison += corner_comparisons
         every_failure += corner_failures

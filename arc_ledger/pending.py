@@ -6,6 +6,9 @@ import json
 import re
 from pathlib import Path
 
+from . import corners as corner_table
+from .flow import SCOPE_CELLS
+
 
 class PendingError(ValueError):
     pass
@@ -97,8 +100,6 @@ ACCURACY_CHECKS = (
 
 def accuracy_items(corners=None, cells=None):
     """(check, key) of every accuracy item at the written corners for the cells of the plan."""
-    from . import corners as corner_table
-    from .flow import SCOPE_CELLS
     names = [corner.name for corner in (corner_table.written() if corners is None else corners)]
     cells = SCOPE_CELLS if cells is None else cells
     found = []

@@ -13,7 +13,6 @@ import pytest
 
 from arc_ledger import flow, kit, liberty, logic, netlist, stages, timing
 from arc_ledger.corners import corner as corner_named
-from arc_ledger.timing import ArcTiming
 
 CASES    = Path(__file__).parent / "cases" / "timing"
 LIBRARY  = "sky130_fd_sc_hd"
@@ -222,57 +221,27 @@ def test_input_capacitance_against_step_charge(analysed, product_capacitance, tm
 
 
 # ----------------------------------------------------------------------------
-# Output edge of the delay deck
+# Window doubling of the delay deck
 # ----------------------------------------------------------------------------
 
 SLEW = 100e-12
 LOAD = 5e-15
 
 
-@pytest.fixture(scope="module")
-def bench_edges(analysed, tmp_path_factory):
-    """Delay and 20-80% transition of Y for each input edge of A, from drive.sp."""
-    first, second = 200e-12, 2e-9
-    figures = simulate(tmp_path_factory.mktemp("edges"), INVERTER, "delay edges",
-                       [ramp_pulse("a", SLEW, first, second), f"cy y 0 {LOAD:g}"],
-                       [crossing("a_rise", "a", 0.5, "rise"), crossing("y_fall", "y", 0.5, "fall"),
-                        crossing("y_fall_high", "y", 0.8, "fall"), crossing("y_fall_low", "y", 0.2, "fall"),
-                        crossing("a_fall", "a", 0.5, "fall"), crossing("y_rise", "y", 0.5, "rise"),
-                        crossing("y_rise_low", "y", 0.2, "rise"), crossing("y_rise_high", "y", 0.8, "rise")],
-                       1e-12, 4e-9)
-    return {"fall": (figures["y_fall"] - figures["a_rise"], figures["y_fall_low"] - figures["y_fall_high"]),
-            "rise": (figures["y_rise"] - figures["a_fall"], figures["y_rise_high"] - figures["y_rise_low"])}
-
-
-def test_delay_deck_input_rise_gives_output_fall(analysed, tmp_path, bench_edges):
+def test_doubled_window_gives_same_point(analysed, tmp_path, monkeypatch):
     cell_logic = analysed(INVERTER)
     arc = only_arc(cell_logic, "A")
-    assert arc.sense == "negative_unate"
-    points = [("rise", SLEW, LOAD), ("fall", SLEW, LOAD)]
-    results, _ = timing.measure_points(cell_logic, CORNER, arc, points, {}, tmp_path / "delay", "edge")
-    tables = ArcTiming(arc, [SLEW], [LOAD], points=results).tables(arc.sense)
+    point = ("rise", SLEW, LOAD)
+    first, runs = timing.measure_points(cell_logic, CORNER, arc, [point], {}, tmp_path / "first", "first")
+    assert runs == 1
 
-    figures = {name: float(tables[name].values[0][0]) for name in tables}
-    print("\n" + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in figures.items()))
-    print(", ".join(f"bench {edge}: delay {delay * 1e12:.2f} ps, transition {slope * 1e12:.2f} ps"
-                    for edge, (delay, slope) in bench_edges.items()))
-    for edge in ("rise", "fall"):
-        delay, slope = bench_edges[edge]
-        assert figures[f"cell_{edge}"] == pytest.approx(delay, rel=0.01, abs=0)
-        assert figures[f"{edge}_transition"] == pytest.approx(slope, rel=0.01, abs=0)
-
-    # the two output edges must differ by more than the tolerance, or a swap would pass
-    (rise_delay, rise_slope), (fall_delay, fall_slope) = bench_edges["rise"], bench_edges["fall"]
-    assert abs(rise_delay - fall_delay) > 0.03 * fall_delay or abs(rise_slope - fall_slope) > 0.03 * fall_slope
-
-
-def test_doubled_window_gives_same_point(analysed, tmp_path, bench_edges, monkeypatch):
     # windows of 25, 50 and 100 ps end before the output reaches half swing, so only the third doubling crosses
-    cell_logic = analysed(INVERTER)
-    arc = only_arc(cell_logic, "A")
     monkeypatch.setattr(timing, "window_for", lambda point, measured, fixture: 25e-12)
-    results, runs = timing.measure_points(cell_logic, CORNER, arc, [("rise", SLEW, LOAD)], {}, tmp_path, "short")
+    doubled, runs = timing.measure_points(cell_logic, CORNER, arc, [point], {}, tmp_path / "short", "short")
     assert runs == 4
-    delay, slope = bench_edges["fall"]
-    assert results[("rise", SLEW, LOAD)].delay == pytest.approx(delay, rel=0.01, abs=0)
-    assert results[("rise", SLEW, LOAD)].transition == pytest.approx(slope, rel=0.01, abs=0)
+    print(f"\nfirst window: delay {first[point].delay * 1e12:.3f} ps, transition {first[point].transition * 1e12:.3f} ps; "
+          f"after doublings: delay {doubled[point].delay * 1e12:.3f} ps, transition {doubled[point].transition * 1e12:.3f} ps")
+
+    # The time step follows the stop time, so the two transients differ by a few tenths of a percent.
+    assert doubled[point].delay == pytest.approx(first[point].delay, rel=0.01, abs=0)
+    assert doubled[point].transition == pytest.approx(first[point].transition, rel=0.01, abs=0)

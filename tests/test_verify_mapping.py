@@ -196,9 +196,11 @@ def test_missing_liberty_stops(tmp_path):
         mapping.main(None, [CORNER], tmp_path, 1)
 
 
-def test_unknown_cell_stops(tmp_path, case_models):
-    with pytest.raises(VerifyError, match="no cell case_none"):
-        mapping.main(["case_none"], [CORNER], placed(tmp_path), 1)
+@pytest.mark.parametrize("cells", [["case_inv"], ["case_none"]])
+def test_cell_is_refused(tmp_path, case_models, cells):
+    with pytest.raises(VerifyError, match="maps each design on the whole written library and takes no --cell"):
+        mapping.main(cells, [CORNER], placed(tmp_path), 1)
+    assert not (tmp_path / "runs").exists()
 
 
 # ----------------------------------------------------------------------------

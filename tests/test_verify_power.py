@@ -125,6 +125,18 @@ def test_largest_picks_greater(order):
     assert picked["when"] == "large"
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_cell_over_corners_either_order(order):
+    cells = [("tt_025C_1v80", "small", {"worst_error": -0.0004}), ("ff_100C_1v95", "large", {"worst_error": -0.0009})]
+    reports = [{"corner": cells[index][0], "cells": {cells[index][1]: cells[index][2]}} for index in order]
+    assert power.worst_cell(reports)[:2] == ("ff_100C_1v95", "large")
+
+
+def test_worst_cell_without_figure_is_worst():
+    reports = [{"corner": "tt_025C_1v80", "cells": {"large": {"worst_error": 0.5}, "none": {"worst_error": None}}}]
+    assert power.worst_cell(reports)[1] == "none"
+
+
 @pytest.mark.parametrize("vpb", [[4e-12, 9e-12], [9e-12, 4e-12]])
 def test_largest_drop_either_order(vpb):
     # the larger nwell group by watts is not the larger by share

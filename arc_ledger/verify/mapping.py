@@ -215,14 +215,13 @@ class Plan:
     corner:  object
     path:    Path
     library: dict
-    named:   list
     models:  list
     absent:  dict
 
 
-def plan_corner(corner, build, names, chosen):
+def plan_corner(corner, build, chosen):
     """A corner's written library, its models and the designs it cannot map, with their reasons."""
-    path, library, named = written_cells(build, corner, names)
+    path, library, _ = written_cells(build, corner, None)
     needed = {name for design in chosen for name in design.needs}
     models = model_files(sorted(set(library["cells"]) | needed))
     known = modelled(models)
@@ -237,7 +236,7 @@ def plan_corner(corner, build, names, chosen):
         reasons = [left_out.absent_cell(name, corner, misses) for name in design.needs if name not in library["cells"]]
         if reasons:
             absent[design.name] = reasons
-    return Plan(corner, path, library, named if names else [], models, absent)
+    return Plan(corner, path, library, models, absent)
 
 
 def map_design(tool, plan, design, build):
@@ -272,7 +271,6 @@ def write_report(build, plan, results):
         "corner":     plan.corner.name,
         "liberty":    str(plan.path),
         "models":     [str(model) for model in plan.models],
-        "named":      plan.named,
         "designs":    results,
         "not_mapped": plan.absent,
         "status":     "FAIL" if failures else "PASS",
@@ -299,13 +297,15 @@ def table_lines(reports):
 
 
 def main(cells, corners, build, jobs):
+    if cells:
+        raise VerifyError("verify mapping maps each design on the whole written library and takes no --cell")
     corners, jobs = run_plan(corners, jobs)
     clear_reports(build, "mapping", corners)
     tool = yosys_tool()
     chosen = designs(DESIGNS)
 
     # every library read before the first run
-    plans = [plan_corner(corner, build, cells, chosen) for corner in corners]
+    plans = [plan_corner(corner, build, chosen) for corner in corners]
     runs = [(plan, design) for plan in plans for design in chosen if design.name not in plan.absent]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
         futures = [pool.submit(map_design, tool, plan, design, build) for plan, design in runs]

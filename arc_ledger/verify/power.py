@@ -5,7 +5,6 @@
 import itertools
 import json
 import math
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,8 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import logic
-from . import (VerifyError, check_report_path, clear_reports, largest, report_blocks, run_plan, save_report,
-               written_cells)
+from . import (IDENTIFIER, VerifyError, check_report_path, clear_reports, largest, report_blocks, run_plan,
+               save_report, written_cells)
 from . import run_sta as shared_run_sta, sta_tool as shared_sta_tool
 
 
@@ -23,7 +22,6 @@ COUNTED_TYPE   = "primary_power"
 FALLBACK       = "cell_leakage_power"
 SCRIPT         = Path(__file__).resolve().parents[2] / "sta" / "leakage_power.tcl"
 REPORT_KEYS    = ("name", "internal", "switching", "leakage", "total")
-IDENTIFIER     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 @dataclass
@@ -174,6 +172,17 @@ def offset_summary(records):
     }
 
 
+def error_size(error):
+    """Size of a relative error for picking the worst; a state with no figure to compare is the worst."""
+    return math.inf if error is None else abs(error)
+
+
+def worst_cell(reports):
+    """(corner, cell, summary) of the largest worst error over every report."""
+    rows = [(report["corner"], name, summary) for report in reports for name, summary in report["cells"].items()]
+    return largest(rows, lambda row: error_size(row[2]["worst_error"]))
+
+
 def assess(cell, figures):
     """Per-state record and summary of one cell; figures holds OpenSTA's figure by state index."""
     records = []
@@ -182,7 +191,7 @@ def assess(cell, figures):
             raise VerifyError(f"{cell.name}: OpenSTA gave no figure for state {state.when or 'always'}")
         records.append(state_record(cell, state, figures[index]))
 
-    worst = largest(records, lambda record: math.inf if record["error"] is None else abs(record["error"]))
+    worst = largest(records, lambda record: error_size(record["error"]))
     return {
         "instance":           cell.instance,
         "basis":              cell.basis,
@@ -439,7 +448,7 @@ def main(cells, corners, build, jobs):
         reports = [future.result() for future in futures]
 
     # lines a cell and corner
-    failed, states, worst = False, 0, None
+    failed, states = False, 0
     for report in reports:
         for name, summary in report["cells"].items():
             for line in mismatch_lines(report["corner"], name, summary):
@@ -447,13 +456,11 @@ def main(cells, corners, build, jobs):
             print(cell_line(report["corner"], name, summary))
             failed |= not summary["pass"]
             states += len(summary["states"])
-            size = math.inf if summary["worst_error"] is None else abs(summary["worst_error"])
-            if worst is None or size > worst[0]:
-                worst = (size, summary["worst_error"], name, report["corner"], summary["worst_state"])
 
+    corner, name, summary = worst_cell(reports)
     drops = sum(len(report["misses"]) for report in reports)
     cell_count = len({name for report in reports for name in report["cells"]})
     print(f"verify power: {cell_count} cells at {len(reports)} corners, {states} states, worst error "
-          f"{error_text(worst[1])} ({worst[2]} {worst[3]} {worst[4] or 'always'}), {drops} dropped parts "
-          f"written to {build / 'report'}: {'FAIL' if failed else 'PASS'}")
+          f"{error_text(summary['worst_error'])} ({name} {corner} {summary['worst_state'] or 'always'}), "
+          f"{drops} dropped parts written to {build / 'report'}: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

@@ -8,15 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, liberty, spice
-from arc_ledger.verify import VerifyError, library_path, paths
+from arc_ledger import corners, liberty, spice, timing
+from arc_ledger.verify import VerifyError, largest, library_path, path_chains, path_deck, path_files, path_sta, paths
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "verify_paths"
 SAMPLE    = ROOT / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib"
 CORNER    = corners.corner("tt_025C_1v80")
 SECOND    = corners.corner("tt_100C_1v80")
-DATA      = paths.PATHS / "data_chain.v"
+DATA      = path_files.PATHS / "data_chain.v"
 MIXED     = ["data_chain", "sleep_chain", "slow_chain"]
 ISO0N     = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
 ISO1P     = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
@@ -36,13 +36,13 @@ def header():
 
 
 def chain_of(path, library, header):
-    design = paths.read_design(path)
-    return paths.chain(design, library, paths.kit_views([design], header))
+    design = path_files.read_design(path)
+    return path_chains.chain(design, library, path_chains.kit_views([design], header))
 
 
 @pytest.fixture(scope="module")
 def data_chain(library, header):
-    return paths.read_design(DATA), chain_of(DATA, library, header)
+    return path_files.read_design(DATA), chain_of(DATA, library, header)
 
 
 def report_text():
@@ -145,7 +145,7 @@ def test_non_positive_ngspice_delay_refused():
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_worst_path_either_order(order):
     records = [{"path": "a", "error": 0.031}, {"path": "b", "error": -0.052}, {"path": "c", "error": 0.049}]
-    chosen = paths.largest([records[index] for index in order], lambda record: abs(record["error"]))
+    chosen = largest([records[index] for index in order], lambda record: abs(record["error"]))
     assert chosen["path"] == "b"
 
 
@@ -163,12 +163,30 @@ def test_worst_path_in_report_either_order(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Summary line
+# ----------------------------------------------------------------------------
+
+def test_summary_counts_one_path_not_timed(tmp_path):
+    def result(table_error):
+        return {"launches": {edge: {"table_error": table_error} for edge in ("rise", "fall")}}
+
+    # three path files at two corners, chain_c not timed at the second
+    chosen = ["chain_a", "chain_b", "chain_c"]
+    reports = [{"paths": {name: result(2e-5) for name in chosen}, "not_timed": {}},
+               {"paths": {name: result(-4e-5) for name in chosen[:2]}, "not_timed": {"chain_c": []}}]
+    line = paths.summary_line(chosen, reports, tmp_path, False)
+    assert line.startswith("verify paths: 3 path files at 2 corners, 5 of 6 path-corner runs timed (10 launches), "
+                           "1 not timed, bound 10%, table sum within 0.004% (bound 1%), ")
+    assert line.endswith(f"written to {tmp_path / 'report'}: PASS")
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA report
 # ----------------------------------------------------------------------------
 
 def test_report_sample_reads(data_chain):
     design, stages = data_chain
-    reports = paths.parse_report(report_text(), design, stages)
+    reports = path_sta.parse_report(report_text(), design, stages)
     assert set(reports) == {"rise", "fall"}
     rise = reports["rise"]
     assert rise["capture"] == "fall"
@@ -205,13 +223,13 @@ def mutated(old, new, count=1):
 def test_garbled_report_fails(data_chain, old, new, message):
     design, stages = data_chain
     with pytest.raises(VerifyError, match=message):
-        paths.parse_report(mutated(old, new), design, stages)
+        path_sta.parse_report(mutated(old, new), design, stages)
 
 
 def test_missing_report_fails(data_chain):
     design, stages = data_chain
     with pytest.raises(VerifyError, match="stops before its end line"):
-        paths.parse_report("", design, stages)
+        path_sta.parse_report("", design, stages)
 
 
 # ----------------------------------------------------------------------------
@@ -219,8 +237,8 @@ def test_missing_report_fails(data_chain):
 # ----------------------------------------------------------------------------
 
 def deck_figures(design, stages, **override):
-    figures = {f"a_{paths.node(design.launch)}": 1.3e-11, "first": 0.0, "last": 1.8}
-    figures.update({f"a_{paths.node(stage.net_out)}": 1.3e-11 + 5e-11 * (number + 1)
+    figures = {f"a_{path_deck.node(design.launch)}": 1.3e-11, "first": 0.0, "last": 1.8}
+    figures.update({f"a_{path_deck.node(stage.net_out)}": 1.3e-11 + 5e-11 * (number + 1)
                     for number, stage in enumerate(stages)})
     figures.update(override)
     return {"rise": {name: value for name, value in figures.items() if value is not None}}
@@ -228,7 +246,7 @@ def deck_figures(design, stages, **override):
 
 def test_arrivals_read(data_chain):
     design, stages = data_chain
-    delay, edge, times = paths.arrivals(deck_figures(design, stages), design, stages, "rise", 1.8, "deck")
+    delay, edge, times = path_deck.arrivals(deck_figures(design, stages), design, stages, "rise", 1.8, "deck")
     assert delay == pytest.approx(2e-10)
     assert edge == "rise"
     assert times == pytest.approx([5e-11, 1e-10, 1.5e-10, 2e-10])
@@ -238,13 +256,13 @@ def test_arrivals_read(data_chain):
 def test_missing_ngspice_measure_fails(data_chain, name):
     design, stages = data_chain
     with pytest.raises(VerifyError, match=f"no figure {name}"):
-        paths.arrivals(deck_figures(design, stages, **{name: None}), design, stages, "rise", 1.8, "deck")
+        path_deck.arrivals(deck_figures(design, stages, **{name: None}), design, stages, "rise", 1.8, "deck")
 
 
 def test_capture_that_does_not_switch_fails(data_chain):
     design, stages = data_chain
     with pytest.raises(VerifyError, match="not across the swing"):
-        paths.arrivals(deck_figures(design, stages, last=0.85), design, stages, "rise", 1.8, "deck")
+        path_deck.arrivals(deck_figures(design, stages, last=0.85), design, stages, "rise", 1.8, "deck")
 
 
 def test_failed_ngspice_measure_stops_the_deck(tmp_path):
@@ -257,9 +275,9 @@ def test_failed_ngspice_measure_stops_the_deck(tmp_path):
 
 def test_deck_ramp_rails_and_ties(data_chain, header):
     design, stages = data_chain
-    thresholds = paths.timing.Thresholds.from_header(header.thresholds)
-    views = paths.kit_views([design], header)
-    text = paths.deck_text(design, stages, CORNER, views, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
+    thresholds = timing.Thresholds.from_header(header.thresholds)
+    views = path_chains.kit_views([design], header)
+    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
 
     # 50 ps from 20 to 80% is a 83.3 ps ramp
     assert "alter @vlaunch[pwl] = [ 0 0 1e-11 0 9.33333e-11 1.8 ]" in text
@@ -279,16 +297,16 @@ def test_deck_ramp_rails_and_ties(data_chain, header):
 # ----------------------------------------------------------------------------
 
 def committed_chains(library, header):
-    chosen = paths.designs()
-    views = paths.kit_views(chosen, header)
-    return {design.name: (design, paths.chain(design, library, views)) for design in chosen}
+    chosen = path_files.designs()
+    views = path_chains.kit_views(chosen, header)
+    return {design.name: (design, path_chains.chain(design, library, views)) for design in chosen}
 
 
 def test_committed_paths_read(library, header):
     chains = committed_chains(library, header)
     assert set(MIXED) < set(chains)
-    assert all(len(stages) >= paths.MIN_STAGES for _, stages in chains.values())
-    assert paths.uncovered(library, [stages for _, stages in chains.values()]) == []
+    assert all(len(stages) >= path_chains.MIN_STAGES for _, stages in chains.values())
+    assert path_chains.uncovered(library, [stages for _, stages in chains.values()]) == []
     senses = {(stage.input, stage.sense) for _, stages in chains.values() for stage in stages}
     assert {("A", "positive_unate"), ("A", "negative_unate"), ("SLEEP", "positive_unate"),
             ("SLEEP", "negative_unate"), ("SLEEP_B", "positive_unate")} <= senses
@@ -308,20 +326,20 @@ def test_launch_slew_and_end_load_inside_the_tables(library, header):
     for design, stages in committed_chains(library, header).values():
         first, last = stages[0].arc["cell_rise"], stages[-1].arc["cell_rise"]
         assert first.index_1[0] <= design.slew <= first.index_1[-1], design.name
-        load = paths.load_of(design, stages, library)
+        load = path_chains.load_of(design, stages, library)
         assert last.index_2[0] <= load <= last.index_2[-1], design.name
 
 
 def test_heavy_end_load_near_max_capacitance(library, header):
-    design = paths.read_design(paths.PATHS / "sleep_chain.v")
+    design = path_files.read_design(path_files.PATHS / "sleep_chain.v")
     stages = chain_of(design.source, library, header)
     limit = library["cells"][stages[-1].cell]["pins"][stages[-1].output]["max_capacitance"]
-    assert paths.load_of(design, stages, library) == pytest.approx(0.9 * limit)
+    assert path_chains.load_of(design, stages, library) == pytest.approx(0.9 * limit)
 
 
 def test_uncovered_arc_named(library, header):
     chains = [chain_of(DATA, library, header)]
-    missing = paths.uncovered(library, chains)
+    missing = path_chains.uncovered(library, chains)
     assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X" in missing
     assert "sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X" in missing
     assert "sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X" not in missing
@@ -371,12 +389,12 @@ def test_garbled_path_file_fails(tmp_path, old, new, message):
     path = tmp_path / "data_chain.v"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(VerifyError, match=message):
-        paths.read_design(path)
+        path_files.read_design(path)
 
 
 def test_missing_path_folder_fails(tmp_path):
     with pytest.raises(VerifyError, match="no path file"):
-        paths.designs(tmp_path)
+        path_files.designs(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -389,7 +407,7 @@ def test_sample_paths_agree(tmp_path, capsys):
     report = json.loads((build / "report" / f"verify_paths_{CORNER.name}.json").read_text())
     assert report["status"] == "PASS"
     records = [record for result in report["paths"].values() for record in result["launches"].values()]
-    assert len(records) == 2 * len(paths.designs())
+    assert len(records) == 2 * len(path_files.designs())
     for record in records:
         assert abs(record["error"]) <= paths.RELATIVE_BOUND
         assert abs(record["table_error"]) <= paths.TABLE_BOUND
@@ -407,15 +425,15 @@ def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library, data
     assert paths.main(None, [CORNER], build, 2) == 0
     design, stages = data_chain
     text = (build / "runs" / "verify_paths" / CORNER.name / "data_chain" / "sta.log").read_text()
-    report = paths.parse_report(text, design, stages)["rise"]
-    total = sum(paths.table_delays(report, stages))
+    report = path_sta.parse_report(text, design, stages)["rise"]
+    total = sum(path_sta.table_delays(report, stages))
     assert abs(report["arrival"] - total) / total <= paths.TABLE_BOUND
 
     swapped = {**report, "stages": [{**stage, "edge": "fall" if stage["edge"] == "rise" else "rise"}
                                     for stage in report["stages"]]}
     doubled = {**report, "stages": [{**stage, "load": 2 * stage["load"]} for stage in report["stages"]]}
     for wrong in (swapped, doubled):
-        total = sum(paths.table_delays(wrong, stages))
+        total = sum(path_sta.table_delays(wrong, stages))
         assert abs(report["arrival"] - total) / total > paths.TABLE_BOUND
 
 
@@ -436,7 +454,7 @@ def test_missing_library_fails(tmp_path):
 def test_kit_cell_not_written_leaves_its_stage_without_arc(library, header):
     stages = chain_of(CASES / "unknown_cell.v", library, header)
     assert [stage.arc is None for stage in stages] == [False, True, False]
-    reasons = paths.not_timed(stages, library, CORNER, {})
+    reasons = path_chains.not_timed(stages, library, CORNER, {})
     assert reasons == [{"instances": ["u2"], "reason": "sky130_fd_sc_hd__inv_1 is not in the written library"}]
 
 
@@ -449,7 +467,7 @@ def test_left_out_cell_leaves_every_other_arc_timed(tmp_path, capsys):
     assert report["status"] == "PASS" and report["uncovered"] == []
     skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
     assert set(report["not_timed"]) == skipped
-    assert set(report["paths"]) == {design.name for design in paths.designs()} - skipped
+    assert set(report["paths"]) == {design.name for design in path_files.designs()} - skipped
     assert report["not_timed"]["inputiso0n_a_chain"] == [{
         "instances": ["u1", "u2", "u3"], "reason": f"{ISO0N} is not in the written library",
         "miss": {"key": f"arc_ledger:liberty:{ISO0N}/tt_025C_1v80/present",
@@ -482,7 +500,7 @@ def test_written_arc_on_no_timed_path_fails(tmp_path, monkeypatch, capsys):
     folder = tmp_path / "paths"
     folder.mkdir()
     for name in MIXED:
-        shutil.copy(paths.PATHS / f"{name}.v", folder)
+        shutil.copy(path_files.PATHS / f"{name}.v", folder)
     monkeypatch.setattr(paths, "PATHS", folder)
     build = sample_build(tmp_path / "build", without(SAMPLE.read_text(), INVERTER))
     assert paths.main(None, [CORNER], build, 2) == 1

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, flow, kit, leakage, liberty, logic, netlist, spice, stages, switch
+from arc_ledger import corners, flow, kit, leakage, logic, netlist, spice, stages, switch
+from arc_ledger.liberty.reader import read_library
 from arc_ledger.switch import Level
 
 CASES      = Path(__file__).parent / "cases" / "leakage"
@@ -583,7 +584,7 @@ def test_hand_check_nfets_off(measured, single_device):
 
 def test_leakage_only_library(tmp_path):
     path, summary = flow.characterise([INVERTER], TYPICAL, tmp_path, jobs=1, command="test", leakage_only=True)
-    written = liberty.read_library(path)["cells"][INVERTER]
+    written = read_library(path)["cells"][INVERTER]
     assert "leakage only, no timing" in path.read_text().splitlines()[0]
     assert summary["arcs_written"] == 0 and summary["transients"] == 0
     assert {(when, pin) for when, pin, _ in written["leakage"]} == {(when, pin) for when in ("A", "!A")

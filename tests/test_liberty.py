@@ -12,8 +12,10 @@ from liberty.parser import parse_liberty
 
 from arc_ledger import kit
 from arc_ledger.corners import CORNERS
-from arc_ledger.liberty import (LibertyError, number, read_header, read_library,
-                                write_library)
+from arc_ledger.liberty import LibertyError
+from arc_ledger.liberty.header import read_header
+from arc_ledger.liberty.reader import read_library
+from arc_ledger.liberty.writer import number, write_library
 from arc_ledger.model import (CellLiberty, Latch, LeakageGroup, PgPin, Pin, Table,
                               TimingGroup)
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import flow, kit, liberty, logic, netlist, stages, timing
+from arc_ledger import flow, kit, logic, netlist, stages, timing
+from arc_ledger.liberty.header import read_header
 from arc_ledger.corners import corner as corner_named
 from arc_ledger.timing import ArcTiming
 
@@ -27,7 +28,7 @@ GROUND   = {"VGND", "VNB"}
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty.read_header(kit.liberty_path(LIBRARY, CORNER.name))
+    return read_header(kit.liberty_path(LIBRARY, CORNER.name))
 
 
 @pytest.fixture(scope="module")

@@ -562,8 +562,9 @@ INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 @pytest.fixture(scope="module")
 def inverter():
-    from arc_ledger import corners, flow, kit, liberty
-    header = liberty.read_header(kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80"))
+    from arc_ledger import corners, flow, kit
+    from arc_ledger.liberty.header import read_header
+    header = read_header(kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80"))
     _, cell_logic = flow.analyse(INVERTER, header)
     return cell_logic, corners.corner("tt_025C_1v80")
 

@@ -13,9 +13,10 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, flow, kit, liberty
+from arc_ledger import corners, flow, kit
 from arc_ledger.__main__ import main as command
 from arc_ledger.liberty import LibertyError
+from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, library_path
 from arc_ledger.verify import leakage as check
 
@@ -62,7 +63,7 @@ def kit_of(subckt):
 
 
 def plan_of(text, corner=TYPICAL, subckt=None):
-    library = liberty.read_library(text)
+    library = read_library(text)
     kit_cell = check.read_kit_cell(INVERTER, corner.name) if subckt is None else kit_of(subckt)
     return check.plan_cell(INVERTER, library["cells"][INVERTER], library["voltage_map"], corner, kit_cell, "case")
 
@@ -582,7 +583,7 @@ def test_copy_with_kapwr_on_no_device_fails(tmp_path):
 
     built = run("lib", "--leakage-only")
     assert built.returncode == 0, built.stderr
-    library = liberty.read_library(flow.library_path(copy / "build", TYPICAL.name))
+    library = read_library(flow.library_path(copy / "build", TYPICAL.name))
     assert {pin for _, pin, _ in library["cells"][INVERTER]["leakage"]} == {"VPB"}
 
     checked = run("verify", "leakage")

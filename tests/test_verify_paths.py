@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, liberty, spice
+from arc_ledger import corners, spice
+from arc_ledger.liberty.header import read_header
+from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, library_path, paths
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -27,12 +29,12 @@ TABLE     = [(+0.0099, True), (+0.0101, False), (-0.0099, True), (-0.0101, False
 
 @pytest.fixture(scope="module")
 def library():
-    return liberty.read_library(SAMPLE)
+    return read_library(SAMPLE)
 
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty.read_header(SAMPLE)
+    return read_header(SAMPLE)
 
 
 def chain_of(path, library, header):
@@ -92,7 +94,7 @@ def timed_arcs(report):
 def written_arcs(library_text, tmp_path):
     path = tmp_path / "written.lib"
     path.write_text(library_text)
-    cells = liberty.read_library(path)["cells"]
+    cells = read_library(path)["cells"]
     return {f"{name} {arc['related_pin']}->{output}" for name, cell in cells.items()
             for output, entry in cell["pins"].items() for arc in entry["timing"]}
 
@@ -351,7 +353,7 @@ def test_written_arc_without_its_table_fails(header, tmp_path):
     path = tmp_path / "no_table.lib"
     path.write_text(text[:table_first] + text[table_past:])
     with pytest.raises(VerifyError, match="has no cell_fall table"):
-        chain_of(CASES / "three_stages.v", liberty.read_library(path), header)
+        chain_of(CASES / "three_stages.v", read_library(path), header)
 
 
 @pytest.mark.parametrize("old, new, message", [

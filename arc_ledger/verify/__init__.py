@@ -10,8 +10,8 @@ import subprocess
 from pathlib import Path
 
 from .. import corners as corner_table
-from .. import liberty
 from ..flow import library_path
+from ..liberty.reader import read_library
 
 
 STA_TIMEOUT = 600
@@ -43,7 +43,7 @@ def written_cells(build, corner, names):
     path = library_path(build, corner.name)
     if not path.is_file():
         raise VerifyError(f"{path}: no Liberty for {corner.name}; run lib at that corner first")
-    library = liberty.read_library(path)
+    library = read_library(path)
     chosen = list(dict.fromkeys(names)) if names else sorted(library["cells"])
     if not chosen:
         raise VerifyError(f"{path}: the library holds no cell")

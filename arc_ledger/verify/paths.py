@@ -12,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import flow, kit, liberty, logic, spice, table, timing
+from .. import flow, kit, logic, spice, table, timing
+from ..liberty.header import read_header
 from ..stages import rail_level
 from . import (VerifyError, check_report_path, clear_reports, largest, left_out, report_blocks, run_plan, run_sta,
                save_report, sta_tool, written_cells)
@@ -648,7 +649,7 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
 
 def check_corner(tool, chosen, corner, build, jobs):
     path, library, _ = written_cells(build, corner, None)
-    header = liberty.read_header(path)
+    header = read_header(path)
     views = kit_views(chosen, header)
     chains = {design.name: chain(design, library, views) for design in chosen}
 

@@ -73,7 +73,7 @@ The table below gives the steps of a characterisation.
 | logic | `arc_ledger/logic.py` | function, arcs, senses, `when` product terms, isolation pins |
 | leakage | `arc_ledger/leakage.py`, `decks/leakage.sp` | current per state and pg_pin, every state and corner of a process section in one deck |
 | timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
-| Liberty | `arc_ledger/liberty.py` | one library per corner, in a fixed order |
+| Liberty | `arc_ledger/liberty/header.py`, `writer.py`, `reader.py` | one library per corner, in a fixed order |
 
 Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) the gmin term was a median 12.5% of the measured current on the primary_power and backup_power groups at ss_n40C_1v44 (12.6% at most), 1.4% at tt_025C_1v80 (7.7% at most), and under 0.1% at tt_100C_1v80 and ff_100C_1v95. At ss_n40C_1v44, 11.44 fA at gmin 1e-15 (lpflow_inputiso0n_1, `!A&!SLEEP_B`, VPWR) falls to 10.14 fA at 1e-16 and is written as 10.00 fA. A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
 

@@ -10,8 +10,8 @@ import subprocess
 from pathlib import Path
 
 from .. import corners as corner_table
-from .. import liberty
 from ..flow import library_path, run_name
+from ..liberty.reader import read_library
 
 
 STA_TIMEOUT = 600
@@ -45,7 +45,7 @@ def written_cells(build, corner, names, untimed=False):
     if not path.is_file():
         command = "lib --leakage-only" if untimed else "lib"
         raise VerifyError(f"{path}: no Liberty for {corner.name}; run {command} at that corner first")
-    library = liberty.read_library(path)
+    library = read_library(path)
     chosen = list(dict.fromkeys(names)) if names else sorted(library["cells"])
     if not chosen:
         raise VerifyError(f"{path}: the library holds no cell")

@@ -6,14 +6,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import VerifyError
+from . import IDENTIFIER, VerifyError
 
 
 ROOT       = Path(__file__).resolve().parents[2]
 PATHS      = ROOT / "verify" / "paths"
 UNITS      = {"ps": 1e-12, "ns": 1e-9, "ff": 1e-15, "pf": 1e-12}
 TIES       = {"1'b0": 0, "1'b1": 1}
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import liberty, spice, timing
+from .. import spice, timing
+from ..liberty.header import read_header
 from . import (VerifyError, check_report_path, clear_reports, largest, left_out, run_plan, run_sta, save_report,
                sta_tool, written_cells)
 from .path_chains import EDGES, chain, kit_views, load_of, not_timed, uncovered
@@ -108,7 +109,7 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
 
 def check_corner(tool, chosen, corner, build, jobs):
     path, library, _ = written_cells(build, corner, None)
-    header = liberty.read_header(path)
+    header = read_header(path)
     views = kit_views(chosen, header)
     chains = {design.name: chain(design, library, views) for design in chosen}
 

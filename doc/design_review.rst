@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-12 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -75,12 +75,48 @@ The findings are listed below in the order of the review.
      - The leakage faults checked all sixteen corners, and the ``when`` fault rebuilt timing.
      - medium
      - Each catching command is narrowed to the cell and corner its build touched.
-     - The KAPWR fault's build writes the leakage of lpflow_clkinvkapwr_2 alone at tt_025C_1v80 (``lib --leakage-only``) into ``build/fault``, and its command is ``verify leakage`` narrowed to that cell and corner. The ``when`` fault is open (``plan:fault:when_side_inverted``).
+     - The KAPWR fault's build rewrites the tt_025C_1v80 library in the fault's copy of the project with lpflow_clkinvkapwr_2 alone (``lib --corner tt_025C_1v80 --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2``, timed, about 20 s on 2 cores), and its command is ``verify leakage`` narrowed to that cell and corner. The clean copy runs the same command on the full library of the CI build. The ``when`` fault is open (``plan:fault:when_side_inverted``).
    * - DR-12
      - Corners that miss the kit median kept their Liberty and were no longer checked.
      - medium
      - A missed corner is marked left out with its measured median and run, no Liberty is written, and checks run over written corners.
      - ``arc_ledger/corners.py`` marks a corner left out with its median and run. ``tests/test_corners.py::test_left_out_corner_writes_no_liberty`` shows that no Liberty is written for it, a stale one is removed, and the miss is keyed ``arc_ledger:liberty:CORNER/present``. No corner of the CI sample misses now. ``make release`` is open (``plan:release``).
+
+   * - DR-13
+     - The 50% bound on the shipped-leakage median cannot be met by the written library, whose combined model sections miss the kit's leakage sections (``tt_leak``, ``leak``) by 68 to 99.9%.
+     - high
+     - The bound stays on the written library. Each corner that misses it is listed with its median, worst cells and direction, and holds the release back. ``study shipped`` also runs the leakage sections with geometry from the netlist.
+     - Open (``plan:study:shipped``, ``plan:release-scope``). No shipped-leakage median is measured in this repository yet.
+   * - DR-14
+     - Every stage cycle was taken as storage, so a cell of transmission-gate XOR stages was refused.
+     - medium
+     - A cycle is storage only where some input vector holds either seeded value.
+     - Open (``plan:storage``). Today every stage cycle is refused, which ``tests/test_flow.py::test_unsupported_cell_stops_the_run`` shows on lpflow_inputisolatch_1.
+   * - DR-15
+     - A device with zero junction areas still carries the model's default junction current, about 10 fA reverse-biased, beside gmin times V.
+     - low
+     - The bulk-pin rule and the study text name this current.
+     - Open (``plan:study:temperature``). The leakage CSV holds the gmin term of each bulk pin (``bulk_gmin_A``) but not the default junction current.
+   * - DR-16
+     - The leakage sections belong to neither kit model library, and ``corners/tt/leak.spice`` loaded alone stops ngspice on an undefined ``mc_mm_switch``.
+     - medium
+     - The two files are named, with ``.param mc_mm_switch=0 mc_pr_switch=0`` ahead of them.
+     - Open (``plan:study:shipped``). No deck of the project loads the leakage sections yet.
+   * - DR-17
+     - In the latch's loop a_476_47# takes !D on transparent vectors, so taking it as the storage net gives ``data_in`` "!D" and ``IQ_N``, against the shipped cell.
+     - medium
+     - IQ is the loop net whose transparent value equals the data input.
+     - Open (``plan:storage``, ``plan:latch``, ``plan:verify:function``).
+   * - DR-18
+     - Merged fingers lose their order, so the diffusion-length estimate cannot place the four SLEEP fingers of lpflow_isobufsrc_4, and perimeters from a merged width are wrong (8.53 um against 10.12 um).
+     - medium
+     - The study reads the unmerged devices.
+     - Open (``plan:study:shipped``). The product merges fingers (DR-07), and the unmerged reader of the study is not built.
+   * - DR-19
+     - Holding the release for every missed corner could block it for good at ss 1.60 V.
+     - medium
+     - The rule stands, and the medians of the six cells decide. Sign-off's ``wider`` is not used, because it would ease the arcs gate.
+     - Open (``plan:release-scope``, ``plan:release``). The five cells measured 21.5% at ss_n40C_1v60 and 23.0% at ss_100C_1v60 against the 25% bound (section 4). The six-cell medians need the latch.
 
 3. Findings at the review of the five cells
 ===========================================
@@ -145,5 +181,5 @@ The case below came from a second reading of the plan. Its status follows the sh
      - failing case
      - status
    * - 1
-     - Rows that the plan expects never to clear (ss 1.60 V corners over the 25% kit median, shipped-leakage median over 50%) would keep the list from emptying, so no release could be cut.
-     - Still open and listed as ``plan:release-scope``. The five written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 with ``python3 -m arc_ledger lib --corner ss_n40C_1v60 --corner ss_100C_1v60 --build build/probe``, and ``signoff run signoff/probe_ss_1v60.toml --only reference`` compared them with the kit's tables. The kit medians were 21.5% (2,916 entries) and 23.0% (2,824 entries), inside the 25% bound, so the ss rows are not yet shown to be permanent for these cells. The latch is not characterised, so the six-cell figure is not measured here. The shipped-leakage study is not built, so its bound is not yet measured here either.
+     - Rows that might never clear (the ss 1.60 V corners against the 25% kit median, the shipped-leakage median against 50%) would keep the list from emptying, so no release could be cut.
+     - Open and listed as ``plan:release-scope``. The five written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 with ``python3 -m arc_ledger lib --corner ss_n40C_1v60 --corner ss_100C_1v60 --build build/probe``, and ``signoff run signoff/probe_ss_1v60.toml --only reference`` compared them with the kit's tables. The kit medians were 21.5% (2,916 entries) and 23.0% (2,824 entries), inside the 25% bound, so for these five cells the ss 1.60 V rows can clear. The six-cell medians need the latch, and the shipped-leakage median needs ``study shipped``. Neither is measured yet.

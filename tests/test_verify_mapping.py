@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from arc_ledger import corners
-from arc_ledger.verify import VerifyError, library_path, mapping
+from arc_ledger.verify import VerifyError, library_path, mapping, save_report
 from test_verify_paths import without
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -299,3 +299,17 @@ def test_old_reports_cleared_before_the_run(tmp_path, case_models):
     with pytest.raises(VerifyError, match="no Liberty"):
         mapping.main(None, [CORNER, SECOND], tmp_path, 1)
     assert not old.exists()
+
+
+def test_report_that_cannot_be_written_leaves_no_part(tmp_path):
+    target = mapping.report_path(tmp_path, CORNER)
+    target.parent.mkdir(parents=True)
+    target.with_name(target.name + ".partial").mkdir()
+    with pytest.raises(OSError):
+        save_report(target, {"status": "PASS"})
+    assert not target.exists()
+
+    target.with_name(target.name + ".partial").rmdir()
+    save_report(target, {"status": "PASS"})
+    assert json.loads(target.read_text()) == {"status": "PASS"}
+    assert [path.name for path in target.parent.iterdir()] == [target.name]

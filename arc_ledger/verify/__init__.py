@@ -78,7 +78,9 @@ def clear_reports(build, check, corners, untimed=False):
 
 def save_report(target, report):
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(report, indent=2) + "\n")
+    partial = target.with_name(target.name + ".partial")
+    partial.write_text(json.dumps(report, indent=2) + "\n")
+    partial.replace(target)
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,8 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 | `make lib` | installs the Python packages of `requirements.txt` into the interpreter's environment and characterises the default cells at tt_025C_1v80 into `build/lib/tt_025C_1v80/` |
 | `make test` | installs the same packages and runs the tests |
 
+On a clean clone of commit 4e1a859 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 77 s (73 s of it characterisation, 97 ngspice runs) and `make test` 71 s (864 tests). On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
+
 The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
 | command | what it does |
@@ -33,14 +35,14 @@ The options of `lib`, `leakage` and `verify` are these.
 |---|---|---|---|
 | `--corner CORNER` | lib, verify | kit corner; repeat for more | lib: tt_025C_1v80; verify: every written corner |
 | `--sample` | lib | every corner of the CI sample | off |
-| `--leakage-only` | lib | leakage groups and pins only, no timing; the first comment of the file says so | off |
-| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library (`verify paths` takes none) |
+| `--leakage-only` | lib, verify | lib: leakage groups and pins only, no timing, written as `sky130_fd_sc_hd_lpflow__CORNER_untimed.lib` with reports `leakage_CORNER_untimed.csv` and `summary_CORNER_untimed.json`, so the timed library and its reports stay; verify: `verify leakage` checks that library | off |
+| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library (`verify paths` and `verify mapping` take none) |
 | `--jobs N` | all three | parallel tool runs, 1 or more | the core count |
 | `--build DIR` | all three | build folder | `build` |
 
 A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
 
-Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks.
+Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were.
 
 The tools below come with the machine and are not installed by the project. `.ci/run` fails with the tool's name when one is missing.
 
@@ -53,9 +55,17 @@ The tools below come with the machine and are not installed by the project. `.ci
 
 The process kit is read from `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
-### Errors and misses
+### 1.1 Errors, misses and exit codes
 
-Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell that holds storage, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place.
+Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell that holds storage, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place. Its summary names no library.
+
+The commands end with the exit codes below.
+
+| code | `lib`, `leakage` | `verify` | `listed` |
+|---|---|---|---|
+| 0 | the library and reports were written; misses are printed and must stand in `signoff/pending` | every figure lies within its bound | every miss has a row, and no row is an accuracy check |
+| 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, or a written arc stands on no timed path | a miss has no row, a row is an accuracy check, or a file cannot be read |
+| 2 | a bad option (from the argument parser, or `--jobs` under 1) | the check could not run: a missing tool, library or report, a garbled input or a failed run | a bad option |
 
 ## 2. Sign-off
 
@@ -102,7 +112,14 @@ The timed paths are chains of three or more cells, each side input tied to the v
 
 The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that ABC used in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the same run every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
 
-OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. It therefore leaves out the nwell (VPB) share of every cell, and every backup_power (KAPWR) group of lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, for which it reports the flat `cell_leakage_power` in every state. `verify power` holds those two cells to that fallback within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
+OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. What it leaves out therefore depends on the kind of cell, as the table below gives.
+
+| cells | groups written per state | OpenSTA reports per state | left out |
+|---|---|---|---|
+| lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4 | VPWR (primary_power), VPB (nwell) | the VPWR group | the VPB group |
+| lpflow_clkinvkapwr_2, lpflow_clkbufkapwr_8 | KAPWR (backup_power), VPB (nwell); VPWR reaches no device | the flat `cell_leakage_power`, the mean over the states of the sum of the KAPWR and VPB groups | the difference between states, because every state gets the same figure |
+
+`verify power` holds the first three cells to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 
 An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at every written corner for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 

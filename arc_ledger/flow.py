@@ -94,8 +94,10 @@ class Staged:
         return self
 
     def __exit__(self, *exception):
+        # only files are removed, so a cleanup never hides the error that ended the block
         for partial, _ in self.files:
-            partial.unlink(missing_ok=True)
+            if partial.is_file():
+                partial.unlink()
         self.files = []
 
     def write(self, path, text):

@@ -143,6 +143,7 @@ def test_unwritable_library_leaves_every_file_of_the_earlier_run(tmp_path, capsy
     assert f"{files[0].name}.partial" in capsys.readouterr().err
     assert unchanged(files)
     assert not list((tmp_path / "report").glob("*.partial"))
+    assert files[0].with_name(files[0].name + ".partial").is_dir()
 
 
 def test_interrupt_leaves_every_file_of_the_earlier_run(tmp_path, monkeypatch):

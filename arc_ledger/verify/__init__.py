@@ -10,7 +10,7 @@ import subprocess
 from pathlib import Path
 
 from .. import corners as corner_table
-from ..flow import library_path, run_name
+from ..flow import Staged, library_path, run_name
 from ..liberty.reader import read_library
 
 
@@ -77,10 +77,9 @@ def clear_reports(build, check, corners, untimed=False):
 
 
 def save_report(target, report):
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_name(target.name + ".partial")
-    partial.write_text(json.dumps(report, indent=2) + "\n")
-    partial.replace(target)
+    with Staged() as staged:
+        staged.write(target, json.dumps(report, indent=2) + "\n")
+        staged.commit()
 
 
 # ----------------------------------------------------------------------------

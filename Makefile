@@ -20,6 +20,7 @@ lib: install
 
 sample: install
 	$(PYTHON) -m arc_ledger lib --sample --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger lib --leakage-only --corner tt_025C_1v80 --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger leakage --build $(BUILD) $(JOBS_FLAG)
 
 verify: install

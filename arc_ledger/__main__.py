@@ -115,7 +115,7 @@ def parser():
     verify.add_argument("--leakage-only", action="store_true",
                         help="check the library written by lib --leakage-only (verify leakage only)")
 
-    for command, default in ((lib, "the five combinational cells"), (corners_run, "the five combinational cells"),
+    for command, default in ((lib, "the six cells of the first release"), (corners_run, "the six cells of the first release"),
                              (verify, "every cell of the written library")):
         command.add_argument("--cell", action="append", dest="cells", metavar="CELL",
                              help=f"full kit cell name; repeat for more (default: {default})")

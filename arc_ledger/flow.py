@@ -25,10 +25,9 @@ DEFAULT_CELLS = (
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
     "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-)
-SCOPE_CELLS = DEFAULT_CELLS + (
     "sky130_fd_sc_hd__lpflow_inputisolatch_1",
 )
+SCOPE_CELLS = DEFAULT_CELLS
 LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{run}"
 UNTIMED      = "_untimed"
 
@@ -204,12 +203,13 @@ def cell_liberty(result, header, timed=True):
     pg_pins = [PgPin(rail, kind, rail, view.related_bias.get(rail))
                for rail, kind in sorted(view.supplies.items())]
     isolation = cell_logic.isolation or {}
+    latch = cell_logic.latch
     pins = []
     for pin in view.inputs:
         rise, fall = result.capacitance[pin] if timed else (None, None)
         pins.append(Pin(pin, "input", view.related_power[pin], view.related_ground[pin],
                         capacitance=(rise + fall) / 2 if timed else None, rise_capacitance=rise, fall_capacitance=fall,
-                        max_transition=limit,
+                        max_transition=limit, clock=latch is not None and pin == latch.enable,
                         isolation_cell_enable_pin=pin == isolation.get("enable"),
                         isolation_cell_data_pin=pin in isolation.get("data", [])))
     for pin in view.outputs:
@@ -218,9 +218,9 @@ def cell_liberty(result, header, timed=True):
             arc = arc_timing.arc
             if arc.output != pin:
                 continue
-            tables = arc_timing.tables(arc.sense)
+            tables = arc_timing.tables()
             groups.append(TimingGroup(arc.related, cell_logic.senses[(arc.related, arc.output)], arc.when,
-                                      cell_rise=tables["cell_rise"], cell_fall=tables["cell_fall"],
+                                      timing_type=arc.timing_type, cell_rise=tables["cell_rise"], cell_fall=tables["cell_fall"],
                                       rise_transition=tables["rise_transition"], fall_transition=tables["fall_transition"]))
         pins.append(Pin(pin, "output", view.related_power[pin], view.related_ground[pin],
                         function=cell_logic.functions[pin], power_down_function=view.power_down_function(pin),
@@ -228,7 +228,8 @@ def cell_liberty(result, header, timed=True):
                         timing=groups))
     return CellLiberty(result.name, lef.cell_area(lef.kit_lef(kit.library_of(result.name)), result.name),
                        pg_pins, pins, result.leakage.groups(view), result.leakage.cell_leakage_power(view),
-                       is_isolation_cell=bool(cell_logic.isolation), always_on=view.always_on, latch=None)
+                       is_isolation_cell=bool(cell_logic.isolation), always_on=view.always_on,
+                       latch=Latch(latch.enable_function, latch.data) if latch else None)
 
 
 # ----------------------------------------------------------------------------

@@ -52,6 +52,7 @@ class Pin:
     fall_capacitance:          float | None = None
     max_capacitance:           float | None = None
     max_transition:            float | None = None
+    clock:                     bool = False
     isolation_cell_enable_pin: bool = False
     isolation_cell_data_pin:   bool = False
     timing:                    list = field(default_factory=list)

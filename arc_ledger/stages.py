@@ -75,10 +75,6 @@ class CellView:
         power, ground = self.related_power[pin], self.related_ground[pin]
         return f"(!{power} | {ground})"
 
-    def storage_cycles(self):
-        """Stage cycles of the stage graph; each marks storage."""
-        return [cycle for cycle in nx.simple_cycles(self.stage_graph())]
-
     def stage_graph(self):
         graph = nx.DiGraph()
         graph.add_nodes_from(stage.index for stage in self.stages)

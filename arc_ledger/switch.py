@@ -55,19 +55,27 @@ def _conductance(data):
     return data["w"] / data["l"] * ratio
 
 
-def _best_path(graph, net, rails):
+def _toward(graph, rail, supplies):
+    """The graph without every supply but rail: a path that enters another rail ends there."""
+    return nx.restricted_view(graph, [node for node in supplies if node != rail and node in graph], [])
+
+
+def _best_path(graph, net, rails, supplies):
     best = 0.0
     for rail in rails:
-        if rail not in graph or not nx.has_path(graph, net, rail):
+        if rail not in graph:
             continue
-        for path in nx.all_simple_edge_paths(graph, net, rail):
-            resistance = sum(1.0 / _conductance(graph.edges[edge]) for edge in path)
+        part = _toward(graph, rail, supplies)
+        if not nx.has_path(part, net, rail):
+            continue
+        for path in nx.all_simple_edge_paths(part, net, rail):
+            resistance = sum(1.0 / _conductance(part.edges[edge]) for edge in path)
             best = max(best, 1.0 / resistance)
     return best
 
 
-def _reaches(graph, net, rails):
-    return any(rail in graph and nx.has_path(graph, net, rail) for rail in rails)
+def _reaches(graph, net, rails, supplies):
+    return any(rail in graph and nx.has_path(_toward(graph, rail, supplies), net, rail) for rail in rails)
 
 
 def evaluate_stage(view, stage, values):
@@ -88,12 +96,13 @@ def evaluate_stage(view, stage, values):
             sure.add_edge(first, second, key=key, **data)
             (sure_p if data["polarity"] == "p" else sure_n).add_edge(first, second, key=key, **data)
 
+    supplies = list(view.supplies)
     result = {}
     for net in stage.nets:
-        up, down = _reaches(sure, net, powers), _reaches(sure, net, grounds)
-        may_up, may_down = _reaches(maybe, net, powers), _reaches(maybe, net, grounds)
+        up, down = _reaches(sure, net, powers, supplies), _reaches(sure, net, grounds, supplies)
+        may_up, may_down = _reaches(maybe, net, powers, supplies), _reaches(maybe, net, grounds, supplies)
         if up and down:
-            pull_up, pull_down = _best_path(sure, net, powers), _best_path(sure, net, grounds)
+            pull_up, pull_down = _best_path(sure, net, powers, supplies), _best_path(sure, net, grounds, supplies)
             if pull_up >= FIGHT_MARGIN * pull_down:
                 result[net] = Level(1, False)
             elif pull_down >= FIGHT_MARGIN * pull_up:
@@ -101,9 +110,9 @@ def evaluate_stage(view, stage, values):
             else:
                 result[net] = UNKNOWN
         elif up and not may_down:
-            result[net] = Level(1, _reaches(sure_p, net, powers))
+            result[net] = Level(1, _reaches(sure_p, net, powers, supplies))
         elif down and not may_up:
-            result[net] = Level(0, _reaches(sure_n, net, grounds))
+            result[net] = Level(0, _reaches(sure_n, net, grounds, supplies))
         elif up or down or may_up or may_down:
             result[net] = UNKNOWN
         else:
@@ -117,18 +126,53 @@ def evaluate_stage(view, stage, values):
 # Whole cell
 # ----------------------------------------------------------------------------
 
-def storage_nets(view):
-    """One net a stage cycle: the net of the cycle that drives the most gates."""
-    chosen = []
-    for cycle in view.storage_cycles():
-        members = set(cycle)
-        candidates = [net for stage in view.stages if stage.index in members for net in stage.drives
-                      if any(net in other.gates for other in view.stages if other.index in members)]
-        gate_count = {net: sum(net in stage.gates for stage in view.stages) for net in candidates}
-        best = sorted(candidates, key=lambda net: (-gate_count[net], net))
-        if best and best[0] not in chosen:
-            chosen.append(best[0])
-    return chosen
+@dataclass
+class Loop:
+    """A bistable stage cycle: its stages, and its nets that gate another stage of the cycle."""
+    stages: list
+    nets:   list
+    vector: dict
+
+
+def cycles(view):
+    """Stage cycles of the stage graph, one a strongly connected part, with their loop nets."""
+    graph = view.stage_graph()
+    found = []
+    for members in nx.strongly_connected_components(graph):
+        index = min(members)
+        if len(members) == 1 and not graph.has_edge(index, index):
+            continue
+        gates = {gate for stage in view.stages if stage.index in members for gate in stage.gates}
+        nets = sorted(net for stage in view.stages if stage.index in members for net in stage.drives if net in gates)
+        found.append((sorted(members), nets))
+    return sorted(found)
+
+
+def holds_both(view, vector, net):
+    """Whether the cell, seeded with 0 and with 1 on net, settles with net still at each seed."""
+    settled = []
+    for seed in (0, 1):
+        try:
+            settled.append(evaluate(view, vector, {net: seed}).value(net))
+        except SwitchError:
+            return False
+    return settled == [0, 1]
+
+
+def loops(view):
+    """Stage cycles that store: for some input vector, one of their loop nets holds either seeded value.
+
+    A cycle that holds no seed under any vector, such as a chain of transmission-gate
+    XOR stages whose pass network gates itself, is combinational.
+    """
+    found = []
+    for members, nets in cycles(view):
+        for net in nets:
+            vector = next((vector for vector in vectors(view) if holds_both(view, vector, net)), None)
+            if vector is not None:
+                found.append(Loop(members, nets, vector))
+                break
+    return found
 
 
 def stage_order(view, storage=()):

@@ -33,6 +33,8 @@ CONFIRM_LOAD      = 5e-15
 CONFIRM_SHARE     = 0.10
 CAP_SLEW          = 50e-12
 START_DELAY       = 10e-12
+PREPARE_SLEW      = 50e-12
+HOLD_SETTLE       = 0.5e-9
 ABSTOL            = 1e-9
 PILOT_WINDOW      = 2e-9
 
@@ -96,13 +98,13 @@ class ArcTiming:
     rounds:    int = 0
     runs:      int = 0
 
-    def tables(self, sense):
-        """Liberty tables keyed by name, from the input edge that makes each output edge."""
+    def tables(self):
+        """Liberty tables keyed by name, from the transient that makes each output edge."""
         result = {}
-        for input_edge in ("rise", "fall"):
-            output_edge = output_edge_of(input_edge, sense)
-            delay = np.array([[self.points[(input_edge, slew, load)].delay for load in self.index_2] for slew in self.index_1])
-            transition = np.array([[self.points[(input_edge, slew, load)].transition for load in self.index_2] for slew in self.index_1])
+        for label in ("rise", "fall"):
+            output_edge = arc_output_edge(self.arc, label)
+            delay = np.array([[self.points[(label, slew, load)].delay for load in self.index_2] for slew in self.index_1])
+            transition = np.array([[self.points[(label, slew, load)].transition for load in self.index_2] for slew in self.index_1])
             result[f"cell_{output_edge}"] = Table(np.array(self.index_1), np.array(self.index_2), delay)
             result[f"{output_edge}_transition"] = Table(np.array(self.index_1), np.array(self.index_2), transition)
         return result
@@ -123,6 +125,25 @@ def output_edge_of(input_edge, sense):
     if sense == "positive_unate":
         return input_edge
     return "fall" if input_edge == "rise" else "rise"
+
+
+# A combinational arc's transients are labelled by the input edge. An enable arc
+# always switches its enable the same way, so its transients are labelled by the
+# output edge instead; both kinds keep the labels rise and fall.
+
+def input_edge_of(arc, label):
+    if arc.edge:
+        return "rise" if arc.timing_type == "rising_edge" else "fall"
+    return label
+
+
+def arc_output_edge(arc, label):
+    return label if arc.edge else output_edge_of(label, arc.sense)
+
+
+def prepared(arc):
+    """Whether a transient of arc first writes the stored value through the pins."""
+    return arc.edge or bool(arc.store)
 
 
 # ----------------------------------------------------------------------------
@@ -171,21 +192,77 @@ class Fixture:
                 lines.append(f"alter @v{spice.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
         for pin in self.view.outputs:
             lines.append(f"alter c{spice.node(pin)} = {load:.6g}")
-        stop = START_DELAY + window
+        self.finish(lines, name, START_DELAY, window, measures)
+
+    def finish(self, lines, name, start, window, measures):
+        stop = start + window
         lines.append(f"tran {window / 200:.6g} {stop:.6g}")
-        lines += [line.format(stop=stop) for line in measures]
+        lines += [line.format(start=start, stop=stop) for line in measures]
         lines += [f"echo @figures {name}", *[f"print {measure.split()[2]}" for measure in measures], "echo @end", "destroy all"]
         self.runs.extend(lines)
         self.count += 1
 
-    def delay_measures(self, name, related, output, input_edge, output_edge):
+    def start_of(self, arc):
+        """Time at which the measured edge of a transient of arc begins."""
+        if not prepared(arc):
+            return START_DELAY
+        return START_DELAY + 2 * (self.ramp(PREPARE_SLEW) + HOLD_SETTLE)
+
+    def prepared(self, name, arc, label, slew, load, window, measures):
+        """Add one transient of a latch arc that writes the stored value through the pins first.
+
+        The latch opens with the data input at the stored value, closes, and the data
+        input moves to its value before the measured edge. The measured edge is then
+        the enable opening (an enable arc) or the data input moving in hold.
+        """
+        latch = self.logic.latch
+        if arc.edge:
+            value, stored = self.logic.edge_case(arc, label)
+        else:
+            stored = arc.store[arc.output] ^ latch.inverted
+            value = 0 if label == "rise" else 1
+        opened, closed = self.vdd * latch.active, self.vdd * (1 - latch.active)
+        ramp = self.ramp(PREPARE_SLEW)
+        close = START_DELAY + ramp
+        write = close + HOLD_SETTLE
+        start = self.start_of(arc)
+        end = start + self.ramp(slew)
+
+        enable = [(0, opened), (START_DELAY, opened), (close, closed)]
+        data = [(0, self.vdd * stored), (write, self.vdd * stored), (write + ramp, self.vdd * value)]
+        if arc.edge:
+            enable += [(start, closed), (end, opened)]
+        else:
+            data += [(start, self.vdd * value), (end, self.vdd * (1 - value))]
+        lines = []
+        for pin in self.view.inputs:
+            points = {latch.enable: enable, latch.data: data}.get(pin)
+            if points is None:
+                raise TimingError(f"{self.view.name}: input {pin} is neither the enable nor the data input of the latch")
+            pairs = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+            lines.append(f"alter @v{spice.node(pin)}[pwl] = [ {pairs} ]")
+        for pin in self.view.outputs:
+            lines.append(f"alter c{spice.node(pin)} = {load:.6g}")
+        self.finish(lines, name, start, window, measures)
+
+    def arc_transient(self, name, arc, label, slew, load, window, measures):
+        if prepared(arc):
+            self.prepared(name, arc, label, slew, load, window, measures)
+        else:
+            self.transient(name, arc.side, arc.related, label, slew, load, window, measures)
+
+    def delay_measures(self, name, related, output, input_edge, output_edge, after=None):
+        """Delay and output transition; after, where given, skips the crossings of a preparation."""
         levels = self.thresholds
         into, out = spice.node(related), spice.node(output)
         low, high = levels.lower * self.vdd, levels.upper * self.vdd
         first, second = (low, high) if output_edge == "rise" else (high, low)
         start, finish = levels.input * self.vdd, levels.output * self.vdd
-        return [f"meas tran d_{name} trig v({into}) val={start:.6g} {input_edge}=1 targ v({out}) val={finish:.6g} {output_edge}=1",
-                f"meas tran t_{name} trig v({out}) val={first:.6g} {output_edge}=1 targ v({out}) val={second:.6g} {output_edge}=1"]
+        delay = f" td={after:.6g}" if after is not None else ""
+        return [f"meas tran d_{name} trig v({into}) val={start:.6g}{delay} {input_edge}=1 "
+                f"targ v({out}) val={finish:.6g}{delay} {output_edge}=1",
+                f"meas tran t_{name} trig v({out}) val={first:.6g}{delay} {output_edge}=1 "
+                f"targ v({out}) val={second:.6g}{delay} {output_edge}=1"]
 
 
 def run_deck(fixture, folder, stem, purpose):
@@ -204,27 +281,28 @@ def confirm(logic, corner, folder, thresholds=None):
     window = 4e-9
     jobs = []
     for number, arc in enumerate(logic.arcs + logic.blocked):
-        for input_edge in ("rise", "fall"):
-            name = f"c{number}{input_edge[0]}"
+        for label in ("rise", "fall"):
+            name = f"c{number}{label[0]}"
             out = spice.node(arc.output)
-            measures = [f"meas tran hi_{name} max v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
-                        f"meas tran lo_{name} min v({out}) from={START_DELAY:.6g} to={{stop:.6g}}",
+            measures = [f"meas tran hi_{name} max v({out}) from={{start:.6g}} to={{stop:.6g}}",
+                        f"meas tran lo_{name} min v({out}) from={{start:.6g}} to={{stop:.6g}}",
                         f"meas tran end_{name} find v({out}) at={{stop:.6g}}"]
-            fixture.transient(name, arc.side, arc.related, input_edge, CONFIRM_SLEW, CONFIRM_LOAD, window, measures)
-            jobs.append((arc, input_edge, name))
+            fixture.arc_transient(name, arc, label, CONFIRM_SLEW, CONFIRM_LOAD, window, measures)
+            jobs.append((arc, label, name))
     blocks, source = run_deck(fixture, folder, "confirm", "arc confirmation")
 
     confirmed, failed = [], []
     verdict = {}
-    for arc, input_edge, name in jobs:
+    for arc, label, name in jobs:
         block = blocks.get(name, {})
         values = [block.get(f"{key}_{name}".lower()) for key in ("hi", "lo", "end")]
         if any(value is None for value in values):
             raise TimingError(f"{source}: confirmation {name} of {arc.name} gave no figures")
         high, low, end = values
         quiet = arc_output_level(logic, arc) if arc.sense == "none" else None
+        target = arc_output_edge(arc, label) if arc.sense != "none" else None
         verdict.setdefault(id(arc), []).append(
-            confirmation_verdict(arc.sense, input_edge, high, low, end, vdd, quiet))
+            confirmation_verdict(arc.sense, input_edge_of(arc, label), high, low, end, vdd, quiet, target))
     for arc in logic.arcs + logic.blocked:
         reasons = [reason for reason in verdict[id(arc)] if reason]
         if reasons:
@@ -234,12 +312,12 @@ def confirm(logic, corner, folder, thresholds=None):
     return confirmed, failed, fixture.count
 
 
-def confirmation_verdict(sense, input_edge, high, low, end, vdd, quiet=None):
+def confirmation_verdict(sense, input_edge, high, low, end, vdd, quiet=None, target=None):
     """None when one confirmation transient passes, else its reason.
 
     A switching arc must swing the output to within CONFIRM_SHARE of both rails and end on
-    the rail of its output edge; a blocked arc (sense none) must keep the output within
-    CONFIRM_SHARE of its quiet level (0 or 1).
+    the rail of its output edge (target, by default the one its sense gives); a blocked arc
+    (sense none) must keep the output within CONFIRM_SHARE of its quiet level (0 or 1).
     """
     share = CONFIRM_SHARE * vdd
     if sense == "none":
@@ -247,7 +325,7 @@ def confirmation_verdict(sense, input_edge, high, low, end, vdd, quiet=None):
         if max(abs(high - rail), abs(low - rail)) <= share:
             return None
         return f"output moved to {low:.3g}..{high:.3g} V, it should stay at {rail:.3g} V"
-    target = output_edge_of(input_edge, sense)
+    target = target or output_edge_of(input_edge, sense)
     settled = end >= vdd - share if target == "rise" else end <= share
     if low <= share and high >= vdd - share and settled:
         return None
@@ -255,6 +333,8 @@ def confirmation_verdict(sense, input_edge, high, low, end, vdd, quiet=None):
 
 
 def arc_output_level(logic, arc):
+    if arc.output in arc.store:
+        return arc.store[arc.output]
     key = tuple({**arc.side, arc.related: 0}[pin] for pin in logic.view.inputs)
     return logic.table[key][arc.output]
 
@@ -273,8 +353,16 @@ def capacitance(logic, corner, arcs, folder, thresholds=None):
             raise MeasuredMiss(f"input {pin} has no confirmed arc to measure its capacitance in")
         for input_edge in ("rise", "fall"):
             name = f"q{spice.node(pin)}{input_edge[0]}"
-            measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from=0 to={{stop:.6g}}"]
-            fixture.transient(name, arc.side, pin, input_edge, CAP_SLEW, FIRST_LOAD, 2e-9, measures)
+            if arc.edge and input_edge == input_edge_of(arc, "rise"):
+                measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from={{start:.6g}} to={{stop:.6g}}"]
+                fixture.prepared(name, arc, "rise", CAP_SLEW, FIRST_LOAD, 2e-9, measures)
+            else:
+                # an enable closing from the transparent state needs no preparation
+                side = {pin: value for pin, value in arc.side.items()}
+                if arc.edge:
+                    side = {logic.latch.data: 0}
+                measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from=0 to={{stop:.6g}}"]
+                fixture.transient(name, side, pin, input_edge, CAP_SLEW, FIRST_LOAD, 2e-9, measures)
             names[(pin, input_edge)] = name
     blocks, source = run_deck(fixture, folder, "capacitance", "input capacitance, charge over swing")
     result = {}
@@ -316,11 +404,12 @@ def measure_arcs(logic, corner, work, measured, folder, stem, thresholds=None):
         fixture = Fixture(logic, corner, thresholds)
         names = {}
         for number, (arc, point) in enumerate(pending):
-            input_edge, slew, load = point
+            label, slew, load = point
             name = f"p{number}"
-            output_edge = output_edge_of(input_edge, arc.sense)
-            fixture.transient(name, arc.side, arc.related, input_edge, slew, load, windows[(id(arc), point)],
-                              fixture.delay_measures(name, arc.related, arc.output, input_edge, output_edge))
+            after = fixture.start_of(arc) if prepared(arc) else None
+            measures = fixture.delay_measures(name, arc.related, arc.output, input_edge_of(arc, label),
+                                              arc_output_edge(arc, label), after)
+            fixture.arc_transient(name, arc, label, slew, load, windows[(id(arc), point)], measures)
             names[name] = (arc, point)
         purpose = f"delay {pending[0][0].name}" if len({id(arc) for arc, _ in pending}) == 1 else "delay"
         blocks, source = run_deck(fixture, folder, f"{stem}_{attempt}", purpose)

@@ -45,7 +45,7 @@ The findings are listed below in the order of the review.
      - An installed tool would run unpatched code in a fault's copy.
      - high
      - The tool runs as ``python3 -m arc_ledger`` from the root and is never installed.
-     - The Makefile installs only ``requirements.txt``. Sign-off's faults check plants ``tests/faults/kapwr_to_vpwr.patch``. The two other faults are open (``plan:fault:when_side_inverted``, ``plan:fault:stack_count``).
+     - The Makefile installs only ``requirements.txt``. Sign-off's faults check plants ``tests/faults/kapwr_to_vpwr.patch`` and ``tests/faults/when_side_inverted.patch``. The rank fault is open (``plan:fault:stack_count``).
    * - DR-06
      - The rank fault was not reliably caught because of ties and small cells.
      - high
@@ -75,7 +75,7 @@ The findings are listed below in the order of the review.
      - The leakage faults checked all sixteen corners, and the ``when`` fault rebuilt timing.
      - medium
      - Each catching command is narrowed to the cell and corner its build touched.
-     - The KAPWR fault's build rewrites the tt_025C_1v80 library in the fault's copy of the project with lpflow_clkinvkapwr_2 alone (``lib --corner tt_025C_1v80 --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2``, timed, about 20 s on 2 cores), and its command is ``verify leakage`` narrowed to that cell and corner. The clean copy runs the same command on the full library of the CI build. The ``when`` fault is open (``plan:fault:when_side_inverted``).
+     - The KAPWR fault's build rewrites the tt_025C_1v80 library in the fault's copy of the project with lpflow_clkinvkapwr_2 alone (``lib --corner tt_025C_1v80 --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2``, timed, about 20 s on 2 cores), and its command is ``verify leakage`` narrowed to that cell and corner. The clean copy runs the same command on the full library of the CI build. The ``when`` fault rebuilds leakage only: its build writes the copy's leakage-only tt_025C_1v80 library with lpflow_isobufsrc_4 alone (``lib --leakage-only``, one ngspice run), and its command is ``verify leakage --leakage-only`` narrowed to that cell and corner. ``make sample`` writes the full leakage-only library at tt_025C_1v80, on which the clean copy runs the command.
    * - DR-12
      - Corners that miss the kit median kept their Liberty and were no longer checked.
      - medium
@@ -91,7 +91,7 @@ The findings are listed below in the order of the review.
      - Every stage cycle was taken as storage, so a cell of transmission-gate XOR stages was refused.
      - medium
      - A cycle is storage only where some input vector holds either seeded value.
-     - Open (``plan:storage``). Today every stage cycle is refused, which ``tests/test_flow.py::test_unsupported_cell_stops_the_run`` shows on lpflow_inputisolatch_1.
+     - ``tests/test_switch.py``: ``test_cross_coupled_pair_is_storage`` and ``test_xor_chain_cycles_are_not_storage`` on ``tests/cases/switch/storage.spice``, where each stage of a chain of two transmission-gate XOR stages gates itself and holds no seed. ``tests/test_logic.py::test_xor_chain_is_combinational`` gives its function and non_unate arcs. A cell whose storage is no latch of one enable and one data input is refused (``test_storage_that_is_no_simple_latch``, and ``tests/test_flow.py::test_unsupported_cell_stops_the_run`` on sky130_fd_sc_hd__dfxtp_1).
    * - DR-15
      - A device with zero junction areas still carries the model's default junction current, about 10 fA reverse-biased, beside gmin times V.
      - low
@@ -106,7 +106,7 @@ The findings are listed below in the order of the review.
      - In the latch's loop a_476_47# takes !D on transparent vectors, so taking it as the storage net gives ``data_in`` "!D" and ``IQ_N``, against the shipped cell.
      - medium
      - IQ is the loop net whose transparent value equals the data input.
-     - Open (``plan:storage``, ``plan:latch``, ``plan:verify:function``).
+     - ``tests/test_logic.py::test_iq_is_the_loop_net_that_follows_data`` takes a_629_21# as IQ and shows a_476_47# at !D on both transparent vectors; ``test_latch_group_from_switch_level`` gives enable SLEEP_B, ``data_in`` D and function IQ. ``verify function`` compares the latch group with the shipped cell at every written corner.
    * - DR-18
      - Merged fingers lose their order, so the diffusion-length estimate cannot place the four SLEEP fingers of lpflow_isobufsrc_4, and perimeters from a merged width are wrong (8.53 um against 10.12 um).
      - medium

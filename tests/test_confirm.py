@@ -50,6 +50,29 @@ def test_sensitising_state_taken_as_quiet_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Latch: enable edge and data in hold, each after a hold phase
+# ----------------------------------------------------------------------------
+
+def test_latch_arcs_switch_after_hold_and_data_stays_held(tmp_path):
+    cell = analysed("lpflow_inputisolatch_1")
+    confirmed, failed, count = timing.confirm(cell, CORNER, tmp_path)
+    assert failed == []
+    assert [arc.key for arc in confirmed] == ["D-Q@SLEEP_B", "SLEEP_B-Q@rising_edge"]
+    assert count == 2 * (len(cell.arcs) + len(cell.blocked)) == 8
+
+
+def test_latch_hold_rows_taken_wrong_fail_the_enable_arc(tmp_path):
+    # with the hold rows of the table inverted, each enable transient stores the value
+    # that the edge should write, so Q never moves
+    cell = analysed("lpflow_inputisolatch_1")
+    cell.table = {key: ({"Q": 1 - row["Q"]} if key[1] == 0 else row) for key, row in cell.table.items()}
+    confirmed, failed, _ = timing.confirm(cell, CORNER, tmp_path)
+    assert [arc.key for arc in confirmed] == ["D-Q@SLEEP_B"]
+    assert [arc.key for arc, _ in failed] == ["SLEEP_B-Q@rising_edge"]
+    assert "output spans" in failed[0][1]
+
+
+# ----------------------------------------------------------------------------
 # Verdict of one transient, each rule just inside and just past its limit
 # ----------------------------------------------------------------------------
 

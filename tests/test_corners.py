@@ -109,7 +109,7 @@ def test_every_state_held_at_every_corner(sixteen):
     assert summary["ngspice_runs"] == 3
     assert set(summary["corners"]) == set(corners.CORNERS)
     assert {row["corner"] for row in rows} == set(corners.CORNERS)
-    assert all(counts == {"states": 16, "lost": 0} for counts in summary["corners"].values())
+    assert all(counts == {"states": 22, "lost": 0} for counts in summary["corners"].values())
     assert summary["misses"] == []
     assert len(figures) == 16 * len(flow.DEFAULT_CELLS)
 

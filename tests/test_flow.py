@@ -13,7 +13,7 @@ from arc_ledger.__main__ import main
 CASES    = Path(__file__).parent / "cases" / "flow"
 LIBRARY  = "sky130_fd_sc_hd"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
-LATCH    = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 CORNER   = "tt_025C_1v80"
 
 
@@ -75,8 +75,9 @@ def test_swapped_pininfo_stops_the_run(tmp_path, monkeypatch, capsys):
 
 
 def test_unsupported_cell_stops_the_run(tmp_path, capsys):
-    assert run_lib(tmp_path, "--cell", LATCH) == 1
-    assert f"{LATCH}: analysis:" in capsys.readouterr().err
+    # master and slave share one stage cycle, which no seed of one net holds alone
+    assert run_lib(tmp_path, "--cell", FLIP_FLOP) == 1
+    assert f"{FLIP_FLOP}: analysis: {FLIP_FLOP}: at CLK&!D the loop on a_1059_315# neither holds" in capsys.readouterr().err
     assert not flow.library_path(tmp_path, CORNER).exists()
 
 

@@ -122,3 +122,72 @@ def test_product_term_order():
     assert product_term({"B": 1, "A": 0}) == "B&!A"
     assert product_term({"A": 0, "B": 1}) == "!A&B"
     assert product_term({}) == ""
+
+
+# ----------------------------------------------------------------------------
+# Storage and the latch
+# ----------------------------------------------------------------------------
+
+LATCH = "lpflow_inputisolatch_1"
+
+
+def test_latch_group_from_switch_level():
+    logic = kit_logic(LATCH)
+    latch = logic.latch
+    assert (latch.enable, latch.active, latch.data, latch.output, latch.inverted) == ("SLEEP_B", 1, "D", "Q", False)
+    assert latch.enable_function == "SLEEP_B"
+    assert logic.functions == {"Q": "IQ"}
+    assert logic.isolation == {"enable": "SLEEP_B", "data": ["D"], "active": 0}
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_iq_is_the_loop_net_that_follows_data(data):
+    # a_476_47# takes !D while transparent; taking it as IQ would give data_in !D and IQ_N
+    logic = kit_logic(LATCH)
+    assert logic.latch.net == "a_629_21#"
+    state = next(state for state in logic.states if state.vector == {"D": data, "SLEEP_B": 1})
+    assert (state.evaluation.value("a_629_21#"), state.evaluation.value("a_476_47#")) == (data, 1 - data)
+
+
+def test_latch_states_and_table():
+    logic = kit_logic(LATCH)
+    assert [state.when for state in logic.states] == [
+        "!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&SLEEP_B"]
+    for state in logic.states:
+        stored = state.store.get("Q", state.vector["D"])
+        assert state.evaluation.value("a_629_21#") == stored
+        assert state.evaluation.value("Q") == stored
+    assert sorted(logic.table) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    assert all(row["Q"] == key[-1] for key, row in logic.table.items())
+
+
+def test_latch_arcs():
+    logic = kit_logic(LATCH)
+    assert [(arc.name, arc.sense, arc.timing_type) for arc in logic.arcs] == [
+        ("D->Q when SLEEP_B", "positive_unate", "combinational"),
+        ("SLEEP_B->Q rising_edge", "non_unate", "rising_edge")]
+    assert [arc.key for arc in logic.arcs] == ["D-Q@SLEEP_B", "SLEEP_B-Q@rising_edge"]
+    assert [arc.name for arc in logic.blocked] == ["D->Q when !SLEEP_B&!Q", "D->Q when !SLEEP_B&Q"]
+    assert logic.senses == {("D", "Q"): "positive_unate", ("SLEEP_B", "Q"): "non_unate"}
+
+    enable = logic.arcs[1]
+    assert logic.edge_case(enable, "rise") == (1, 0)
+    assert logic.edge_case(enable, "fall") == (0, 1)
+
+
+def test_xor_chain_is_combinational():
+    logic = case_logic("xorchain", "storage.spice")
+    assert logic.latch is None
+    assert logic.functions == {"Y": "((!A&!B&C)|(!A&!C&B)|(!B&!C&A)|(A&B&C))"}
+    assert logic.senses == {(pin, "Y"): "non_unate" for pin in ("A", "B", "C")}
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("pair",      "pair: the loop on N1, N2 holds at every vector, so no input can write it"),
+    ("twoenable", "twoenable: the loop on S, SB is transparent at !D&G1&G2, D&G1&G2, which no single input level "
+                  "selects; only a latch of one enable and one data input is characterised"),
+])
+def test_storage_that_is_no_simple_latch(cell, words):
+    with pytest.raises(LogicError) as error:
+        case_logic(cell, "storage.spice")
+    assert str(error.value) == words

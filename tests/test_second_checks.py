@@ -144,6 +144,7 @@ INPUTS = {
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": ("A",),
     "sky130_fd_sc_hd__lpflow_isobufsrc_4":   ("A", "SLEEP"),
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8": ("A",),
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1": ("D", "SLEEP_B"),
 }
 RESISTOR = 20e3
 EDGE     = 1e-12
@@ -172,12 +173,14 @@ def product_capacitance(analysed, tmp_path_factory):
 def step_charges(folder, cell_logic, pin):
     """(rise, fall) charge over swing / VDD at pin, from a step through RESISTOR, settled at each edge."""
     arc = next(arc for arc in cell_logic.arcs if arc.related == pin)
+    # the enable only drives an inverter, so the stored value does not reach its charge
+    side = {cell_logic.latch.data: 0} if arc.edge else arc.side
     node = pin.lower()
     vdd = CORNER.vdd
     rise, fall = 0.5e-9, 0.5e-9 + SETTLE
     stop = fall + SETTLE
     stimulus = [f"vstep step 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {vdd} {fall:g} {vdd} {fall + EDGE:g} 0)",
-                f"rstep step {node} {RESISTOR:g}", *held(arc.side),
+                f"rstep step {node} {RESISTOR:g}", *held(side),
                 *[f"c{output.lower()} {output.lower()} 0 {timing.FIRST_LOAD:g}" for output in cell_logic.view.outputs]]
     measures = [f"meas tran q_rise integ i(vstep) from={rise:g} to={fall:g}",
                 f"meas tran q_fall integ i(vstep) from={fall:g} to={stop:g}",

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from arc_ledger import switch
 from arc_ledger.netlist import kit_netlist, read_cell
 from arc_ledger.stages import StageError, build, check_directions
 
@@ -94,12 +95,12 @@ def test_stage_split():
     assert [stage.nets for stage in view.stages] == [["X"], ["a_150_297#", "a_68_297#"]]
     assert view.driver["X"].gates == ["a_68_297#"]
     assert view.stages[1].gates   == ["A", "SLEEP"]
-    assert view.storage_cycles()  == []
+    assert switch.cycles(view)    == []
 
 
 def test_latch_has_one_cycle():
     view = kit_view("lpflow_inputisolatch_1")
-    assert len(view.storage_cycles()) == 1
+    assert switch.cycles(view) == [([3, 4], ["a_476_47#", "a_629_21#"])]
 
 
 # ----------------------------------------------------------------------------

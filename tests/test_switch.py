@@ -132,7 +132,8 @@ def test_pass_gate_open():
 @pytest.mark.parametrize("data", [0, 1])
 def test_latch_hold_and_transparent(data):
     view = kit_view("lpflow_inputisolatch_1")
-    assert switch.storage_nets(view) == ["a_476_47#"]
+    [loop] = switch.loops(view)
+    assert loop.nets == ["a_476_47#", "a_629_21#"]
     net = "a_476_47#"
 
     hold = [evaluate(view, {"D": data, "SLEEP_B": 0}, {net: start}) for start in (0, 1)]
@@ -142,6 +143,31 @@ def test_latch_hold_and_transparent(data):
     open_ = [evaluate(view, {"D": data, "SLEEP_B": 1}, {net: start}) for start in (0, 1)]
     assert {run.value(net) for run in open_} == {1 - data}
     assert {run.value("Q") for run in open_} == {data}
+
+
+def storage_view(cell):
+    return case_view(cell, "storage.spice")
+
+
+def test_cross_coupled_pair_is_storage():
+    [loop] = switch.loops(storage_view("pair"))
+    assert (loop.nets, loop.vector) == (["N1", "N2"], {})
+
+
+def test_xor_chain_cycles_are_not_storage():
+    view = storage_view("xorchain")
+    assert switch.cycles(view) == [([1], ["BB"]), ([3], ["Y1B"])]
+    assert switch.loops(view) == []
+
+
+def test_path_through_a_rail_is_no_path():
+    # B2's inverter is gated by BB, still X on the first pass, so B2 may reach both
+    # rails; BB must not reach ground through VPWR and B2
+    view = storage_view("xorchain")
+    values = {"VPWR": STRONG_1, "VGND": STRONG_0, "A": STRONG_0, "B": STRONG_0, "AB": STRONG_1}
+    result = evaluate_stage(view, view.stages[1], values)
+    assert result["BB"] == STRONG_1
+    assert result["B2"] == UNKNOWN
 
 
 # ----------------------------------------------------------------------------
@@ -155,7 +181,8 @@ def test_missing_input():
 
 def test_ring_does_not_settle():
     view = case_view("ring")
-    assert switch.storage_nets(view) == ["N1"]
+    assert switch.cycles(view) == [([0, 1, 2], ["N1", "N2", "Y"])]
+    assert switch.loops(view) == []
     values = evaluate(view, {}).values
     assert [values[net] for net in ("N1", "N2", "Y")] == [UNKNOWN] * 3
     with pytest.raises(SwitchError, match="ring: vector {} does not settle within 12 stage evaluations"):

@@ -22,7 +22,8 @@ LIMIT   = 1.5e-9
 MAX_CAP = 400e-15
 LOGIC   = SimpleNamespace(view=SimpleNamespace(name="model_inv", inputs=["A"], outputs=["Y"]))
 CORNER  = SimpleNamespace(name="tt_025C_1v80", vdd=VDD)
-ARC     = SimpleNamespace(related="A", output="Y", sense="negative_unate", side={}, name="A->Y when always")
+ARC     = SimpleNamespace(related="A", output="Y", sense="negative_unate", side={}, store={}, edge=False,
+                          timing_type="combinational", name="A->Y when always")
 
 
 def plain(edge, slew, load):
@@ -481,12 +482,12 @@ def test_limit_ratio_of_refined_model(monkeypatch):
 
 @pytest.mark.parametrize("sense, rise_from", [("negative_unate", "fall"), ("positive_unate", "rise")])
 def test_tables_take_output_edge_from_sense(sense, rise_from):
-    arc_timing = ArcTiming(ARC, SLEWS, LOADS)
+    arc_timing = ArcTiming(SimpleNamespace(**{**vars(ARC), "sense": sense}), SLEWS, LOADS)
     for edge in ("rise", "fall"):
         for slew in SLEWS:
             for load in LOADS:
                 arc_timing.points[(edge, slew, load)] = plain(edge, slew, load)
-    tables = arc_timing.tables(sense)
+    tables = arc_timing.tables()
     fall_from = "rise" if rise_from == "fall" else "fall"
     for name, edge, attribute in (("cell_rise", rise_from, "delay"), ("rise_transition", rise_from, "transition"),
                                   ("cell_fall", fall_from, "delay"), ("fall_transition", fall_from, "transition")):
@@ -573,9 +574,9 @@ def test_misnamed_node_in_delay_measure_stops_the_run(monkeypatch, tmp_path, inv
     cell_logic, corner = inverter
     measures = Fixture.delay_measures
 
-    def misnamed(self, name, related, output, input_edge, output_edge):
+    def misnamed(self, name, related, output, input_edge, output_edge, after=None):
         return [line.replace(f"v({output.lower()})", "v(nosuch)") for line in
-                measures(self, name, related, output, input_edge, output_edge)]
+                measures(self, name, related, output, input_edge, output_edge, after)]
 
     monkeypatch.setattr(Fixture, "delay_measures", misnamed)
     with pytest.raises(timing.spice.SpiceError, match=r"no such vector as 'v\(nosuch\)'"):
@@ -586,11 +587,106 @@ def test_unreached_level_in_delay_measure_is_a_measured_miss(monkeypatch, tmp_pa
     cell_logic, corner = inverter
     measures = Fixture.delay_measures
 
-    def unreached(self, name, related, output, input_edge, output_edge):
-        lines = measures(self, name, related, output, input_edge, output_edge)
+    def unreached(self, name, related, output, input_edge, output_edge, after=None):
+        lines = measures(self, name, related, output, input_edge, output_edge, after)
         return [lines[0].rsplit(" val=", 1)[0] + f" val={2 * corner.vdd:g} {output_edge}=1", lines[1]]
 
     monkeypatch.setattr(Fixture, "delay_measures", unreached)
     with pytest.raises(timing.MeasuredMiss, match=rf"no crossing at 1 points after {WINDOW_DOUBLINGS} window doublings"):
         timing.measure_points(cell_logic, corner, cell_logic.arcs[0], [("rise", 50e-12, 5e-15)], {}, tmp_path, "p")
     assert len(list(tmp_path.glob("p_*.sp"))) == WINDOW_DOUBLINGS + 1
+
+
+# ----------------------------------------------------------------------------
+# Latch transients: the stored value is written through the pins first
+# ----------------------------------------------------------------------------
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+@pytest.fixture(scope="module")
+def latch():
+    from arc_ledger import corners, flow, kit
+    from arc_ledger.liberty.header import read_header
+    header = read_header(kit.liberty_path("sky130_fd_sc_hd", "tt_025C_1v80"))
+    _, cell_logic = flow.analyse(LATCH, header)
+    return cell_logic, corners.corner("tt_025C_1v80")
+
+
+def waveforms(fixture):
+    """{pin: [(time, volts)]} of every pwl alter in the fixture's runs."""
+    found = {}
+    for line in fixture.runs:
+        match = re.match(r"^alter @v(\w+)\[pwl\] = \[ (.*) \]$", line)
+        if match:
+            found[match.group(1)] = [float(word) for word in match.group(2).split()]
+    return found
+
+
+def flat(points):
+    return [value for point in points for value in point]
+
+
+@pytest.mark.parametrize("label, stored, data", [("rise", 0, 1), ("fall", 1, 0)])
+def test_enable_edge_after_hold_phase(latch, label, stored, data):
+    cell_logic, corner = latch
+    arc = next(arc for arc in cell_logic.arcs if arc.edge)
+    fixture = Fixture(cell_logic, corner)
+    slew = 200e-12
+    measures = fixture.delay_measures("p0", arc.related, arc.output, timing.input_edge_of(arc, label),
+                                      timing.arc_output_edge(arc, label), fixture.start_of(arc))
+    fixture.arc_transient("p0", arc, label, slew, 5e-15, 1e-9, measures)
+    start = fixture.start_of(arc)
+    ramp = fixture.ramp(timing.PREPARE_SLEW)
+    assert start == pytest.approx(START_DELAY + 2 * (ramp + timing.HOLD_SETTLE))
+
+    # open with D at the stored value, close, move D, then open at start
+    pins = waveforms(fixture)
+    assert pins["sleep_b"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + ramp, 0), (start, 0),
+                                             (start + slew / SLEW_SHARE, VDD)]))
+    moved = START_DELAY + ramp + timing.HOLD_SETTLE
+    assert pins["d"] == pytest.approx(flat([(0, VDD * stored), (moved, VDD * stored), (moved + ramp, VDD * data)]))
+
+    # crossings of the hold phase are skipped, and the stop is counted from start
+    delay = next(line for line in fixture.runs if line.startswith("meas tran d_p0"))
+    assert delay.endswith(f"td={start:.6g} rise=1 targ v(q) val=0.9 td={start:.6g} {label}=1")
+    assert f"tran {1e-9 / 200:.6g} {start + 1e-9:.6g}" in fixture.runs
+
+
+@pytest.mark.parametrize("label, before", [("rise", 0), ("fall", 1)])
+def test_data_edge_in_hold_keeps_stored_value(latch, label, before):
+    cell_logic, corner = latch
+    arc = next(arc for arc in cell_logic.blocked if arc.store == {"Q": 1})
+    fixture = Fixture(cell_logic, corner)
+    fixture.arc_transient("c0", arc, label, 100e-12, 5e-15, 1e-9, [])
+    pins = waveforms(fixture)
+    start, ramp = fixture.start_of(arc), fixture.ramp(timing.PREPARE_SLEW)
+    moved = START_DELAY + ramp + timing.HOLD_SETTLE
+    assert pins["sleep_b"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + ramp, 0)]))
+    assert pins["d"] == pytest.approx(flat([(0, VDD), (moved, VDD), (moved + ramp, VDD * before), (start, VDD * before),
+                                       (start + 100e-12 / SLEW_SHARE, VDD * (1 - before))]))
+
+
+def test_combinational_arc_keeps_plain_transient(latch):
+    cell_logic, corner = latch
+    arc = next(arc for arc in cell_logic.arcs if not arc.edge)
+    fixture = Fixture(cell_logic, corner)
+    assert fixture.start_of(arc) == START_DELAY
+    fixture.arc_transient("p0", arc, "fall", 100e-12, 5e-15, 1e-9, [])
+    pins = waveforms(fixture)
+    assert pins["sleep_b"] == flat([(0, VDD), (1, VDD)])
+    assert pins["d"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + 100e-12 / SLEW_SHARE, 0)]))
+
+
+def test_enable_arc_tables_take_output_edge_from_label(latch):
+    cell_logic, _ = latch
+    arc = next(arc for arc in cell_logic.arcs if arc.edge)
+    assert [timing.input_edge_of(arc, label) for label in ("rise", "fall")] == ["rise", "rise"]
+    arc_timing = ArcTiming(arc, SLEWS, LOADS)
+    for label in ("rise", "fall"):
+        for slew in SLEWS:
+            for load in LOADS:
+                arc_timing.points[(label, slew, load)] = plain(label, slew, load)
+    tables = arc_timing.tables()
+    assert tables["cell_rise"].values[0][0] == plain("rise", SLEWS[0], LOADS[0]).delay
+    assert tables["cell_fall"].values[0][0] == plain("fall", SLEWS[0], LOADS[0]).delay

@@ -107,6 +107,8 @@ def write_pin(out: Lines, pin, header: Header, templates: dict, where: str):
 
     out.open("pin", quoted(pin.name))
     out.attribute("direction", quoted(pin.direction))
+    if pin.clock:
+        out.attribute("clock", "true")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         value = getattr(pin, name)
         if value is not None:

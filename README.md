@@ -13,11 +13,11 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 
 On a clean clone of commit 4e1a859 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 77 s (73 s of it characterisation, 97 ngspice runs) and `make test` 71 s (864 tests). On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
 
-The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
+The default cells are the six cells of the first release, all of sky130_fd_sc_hd: the five combinational cells lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, and the isolation latch lpflow_inputisolatch_1. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
 | command | what it does |
 |---|---|
-| `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95) and runs leakage at all sixteen kit corners |
+| `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95), a leakage-only library at tt_025C_1v80 (on which the clean copy of the `when` fault runs its command), and leakage at all sixteen kit corners |
 | `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify paths`, `verify mapping`) at every written corner |
 
 The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
@@ -36,7 +36,7 @@ The options of `lib`, `leakage` and `verify` are these.
 | `--corner CORNER` | lib, verify | kit corner; repeat for more | lib: tt_025C_1v80; verify: every written corner |
 | `--sample` | lib | every corner of the CI sample | off |
 | `--leakage-only` | lib, verify | lib: leakage groups and pins only, no timing, written as `sky130_fd_sc_hd_lpflow__CORNER_untimed.lib` with reports `leakage_CORNER_untimed.csv` and `summary_CORNER_untimed.json`, so the timed library and its reports stay; verify: `verify leakage` checks that library | off |
-| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the five default cells; verify: every cell of the library (`verify paths` and `verify mapping` take none) |
+| `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the six default cells; verify: every cell of the library (`verify paths` and `verify mapping` take none) |
 | `--jobs N` | all three | parallel tool runs, 1 or more | the core count |
 | `--build DIR` | all three | build folder | `build` |
 
@@ -57,7 +57,7 @@ The process kit is read from `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky1
 
 ### 1.1 Errors, misses and exit codes
 
-Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell that holds storage, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place. Its summary names no library.
+Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell whose storage is no latch of one enable and one data input, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place. Its summary names no library.
 
 The commands end with the exit codes below.
 
@@ -87,7 +87,20 @@ The table below gives the steps of a characterisation.
 
 Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) the gmin term was a median 12.5% of the measured current on the primary_power and backup_power groups at ss_n40C_1v44 (12.6% at most), 1.4% at tt_025C_1v80 (7.7% at most), and under 0.1% at tt_100C_1v80 and ff_100C_1v95. At ss_n40C_1v44, 11.44 fA at gmin 1e-15 (lpflow_inputiso0n_1, `!A&!SLEEP_B`, VPWR) falls to 10.14 fA at 1e-16 and is written as 10.00 fA. A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
 
-Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
+A cycle of stages is storage only where switch level finds it bistable: for some input vector, one of its loop nets holds either value that it is seeded with. A cycle that holds no seed, such as a chain of transmission-gate XOR stages whose pass network gates its own inverter, is combinational. For a storage loop each input vector is evaluated from both seeds. It is a hold vector when both seeds stay, and a transparent vector when both settle to one value. The enable is the one input whose level selects the transparent vectors, the data input is the other one, and IQ is the loop net whose transparent value equals the data input (a_629_21# in lpflow_inputisolatch_1, where a_476_47# takes !D). A cell with more loops, more inputs, or transparent vectors that no single input level selects is refused with an error. The table below gives what the latch adds to a cell.
+
+| item | latch rule |
+|---|---|
+| function | each output over the inputs and IQ, with the vectors that never occur as don't-cares (`IQ` on Q) |
+| latch group | `latch ("IQ","IQ_N")` with `enable` (`SLEEP_B`) and `data_in` (`D`); the enable pin carries `clock : true` |
+| states | the transparent vectors, and the hold vectors once for each stored value, whose `when` names it through the output (`D&!SLEEP_B&Q`): six states |
+| leakage deck | `.nodeset` of every net from the switch-level values of the state, which puts the loop in its stored value; the held-state rule then holds it there |
+| arcs | D to Q `combinational`, `positive_unate`, `when` the transparent level; SLEEP_B to Q `rising_edge`, `non_unate`, whose `cell_rise` comes from a stored 0 and D at 1, and `cell_fall` from a stored 1 and D at 0 |
+| transients of an enable arc or of D in hold | the latch opens with D at the stored value, closes after a 50 ps edge, D moves after 0.5 ns, and the measured edge starts 0.5 ns later; measures skip the crossings before it |
+| confirmation | the enable edge must move Q rail to rail, and D moving in hold must leave Q within 10% of its stored rail |
+| setup and hold | not written in this release (`plan:setup-hold`) |
+
+Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. A latch enable's opening edge is integrated from the start of the measured edge after the hold phase, and its closing edge from the transparent state with D low. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.
 

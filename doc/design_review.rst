@@ -25,7 +25,7 @@ The findings are listed below in the order of the review.
      - Switch-level values without strength lost the weak nodes (a_145_75# of lpflow_inputiso0n_1 at about 1.48 V, a_150_297# of lpflow_inputiso1p_1 at about 0.41 V) in the 10% rail test.
      - high
      - Node values carry strength. Strong nets must lie within 10% of their rail, weak nets on their side of VDD/2.
-     - ``tests/test_switch.py`` (hand-made stacks in ``tests/cases/switch/stacks.spice``, both kit weak nodes); ``tests/test_leakage.py::test_every_state_held`` holds every state of four cells at tt_025C_1v80 and ss_n40C_1v44, and ``tests/test_corners.py::test_every_state_held_at_every_corner`` every state of the five combinational cells at all sixteen corners. The latch's states are open (``plan:latch``).
+     - ``tests/test_switch.py`` (hand-made stacks in ``tests/cases/switch/stacks.spice``, both kit weak nodes); ``tests/test_leakage.py::test_every_state_held`` holds every state of four cells at tt_025C_1v80 and ss_n40C_1v44, and ``tests/test_corners.py::test_every_state_held_at_every_corner`` all 22 states of the six cells at all sixteen corners, the latch's four held states seeded by ``.nodeset`` from switch level.
    * - DR-02
      - The gmin test on all rails marked correct states of wide cells lost, and a lost state left a hole in the cell.
      - high

@@ -90,6 +90,42 @@ def test_weak_nets_held_on_their_side(measured):
 
 
 # ----------------------------------------------------------------------------
+# Latch: stored value seeded from switch level and held
+# ----------------------------------------------------------------------------
+
+LATCH = PREFIX + "lpflow_inputisolatch_1"
+
+
+def stored_value(state):
+    return state.store.get("Q", state.vector["D"])
+
+
+def test_latch_deck_seeds_both_loop_nets():
+    cell = analysed(LATCH)
+    text = leakage.deck("tt", [corners.corner(TYPICAL)], [cell])
+    assert len(cell.states) == 6
+    for index, state in enumerate(cell.states):
+        stored = stored_value(state)
+        assert f".nodeset v(xs{index}.xc.a_629_21#)={VDD * stored:g}" in text
+        assert f".nodeset v(xs{index}.xc.a_476_47#)={VDD * (1 - stored):g}" in text
+        assert f".nodeset v(xs{index}.q)={VDD * stored:g}" in text
+
+
+@pytest.mark.parametrize("corner_name", [TYPICAL, SLOW])
+def test_latch_states_keep_their_stored_value(tmp_path, corner_name):
+    corner = corners.corner(corner_name)
+    cell = analysed(LATCH)
+    result = leakage.characterise(corner.section, [corner], [cell], tmp_path)[(corner_name, LATCH)]
+    assert [state.when for state in result.states] == [
+        "!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&SLEEP_B"]
+    assert result.lost == []
+    for figure, state in zip(result.states, cell.states):
+        stored = stored_value(state)
+        for net in ("a_629_21#", "Q"):
+            assert abs(figure.volts[net] - corner.vdd * stored) < 0.1 * corner.vdd, f"{figure.when}: {net}"
+
+
+# ----------------------------------------------------------------------------
 # Leakage groups
 # ----------------------------------------------------------------------------
 

@@ -20,7 +20,8 @@ set rounds [split [read -nonewline $handle] "\n"]
 close $handle
 
 # One round holds one state of every instance that still has one. The
-# instances share no port, which keeps their case values apart.
+# instances share no port, which keeps their case values apart. A latch's
+# stored value comes as a case on the instance's own pin (cellN/Q).
 set count 0
 foreach line $rounds {
   lassign $line round instances cases

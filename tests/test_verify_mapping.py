@@ -11,23 +11,29 @@ from pathlib import Path
 import pytest
 
 from arc_ledger import corners
-from arc_ledger.verify import VerifyError, library_path, mapping, save_report
+from arc_ledger.flow import SCOPE_CELLS
+from arc_ledger.verify import VerifyError, library_path, mapping, primitives, save_report
 from test_verify_paths import without
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = Path(__file__).parent / "cases" / "verify_mapping"
 GATES    = (CASES / "gates.lib").read_text()
 MODELS   = CASES / "gates.v"
+TABLES   = CASES / "primitives.v"
 DESIGNS  = CASES / "designs"
 SAMPLE   = (ROOT / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib").read_text()
 CORNER   = corners.corner("tt_025C_1v80")
 SECOND   = corners.corner("tt_100C_1v80")
 CELLS    = {"case_inv", "case_buf", "case_and2", "case_or2"}
 GRID     = '    index_1 ("0.01, 0.5");\n    index_2 ("0.001, 0.1");\n'
-PROOF    = "SAT proof finished - no model found: SUCCESS!\n"
+PROOF    = "Induction step proven: SUCCESS!\n"
+FAILED   = ("ERROR: Called with -verify and proof did fail!\n"
+            "SAT temporal induction proof finished - model found for base case: FAIL!\n")
 ISO1P    = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+LATCH    = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 BUFFER   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+DESIGN_NAMES = ["bus_high", "bus_hold", "bus_low", "handshake"]
 
 
 def placed(tmp_path, text=GATES):
@@ -40,6 +46,18 @@ def placed(tmp_path, text=GATES):
 
 def without_cell(name):
     return "  cell (".join(part for part in GATES.split("  cell (") if not part.startswith(f'"{name}"'))
+
+
+def with_cell(text, path):
+    """Library text with the cell group of a case file added before its closing brace."""
+    cell = path.read_text()
+    cell = cell[cell.index("  cell ("):]
+    return text[:text.rstrip().rindex("}")] + cell + "}\n"
+
+
+# The committed sample may predate the latch, so the tests add a case latch cell where it lacks one.
+SAMPLE_LATCH = SAMPLE if f'cell ("{LATCH}")' in SAMPLE else with_cell(SAMPLE, CASES / "inputisolatch.lib")
+GATES_LATCH  = with_cell(GATES, CASES / "latch_cell.lib")
 
 
 def stat_text(by_type, total=None, module="\\case_ctrl"):
@@ -60,6 +78,7 @@ def report(build):
 @pytest.fixture
 def case_models(monkeypatch):
     monkeypatch.setattr(mapping, "model_files", lambda names: [MODELS])
+    monkeypatch.setattr(mapping, "primitive_files", lambda names: [TABLES])
     monkeypatch.setattr(mapping, "DESIGNS", DESIGNS)
 
 
@@ -106,6 +125,33 @@ def test_wrong_function_fails_proof(tmp_path, case_models, capsys):
     assert mapping.main(None, [CORNER], build, 1) == 1
     assert design_report(build, "case_ctrl")["proof"] == "disproved"
     assert "the mapped netlist differs from the design" in capsys.readouterr().out
+
+
+def test_latch_design_maps_and_proves(tmp_path, case_models, monkeypatch):
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, "case_hold", (CASES / "case_hold.v").read_text()))
+    build = placed(tmp_path / "build", GATES_LATCH)
+    assert mapping.main(None, [CORNER], build, 1) == 0
+    result = design_report(build, "case_hold")
+    assert result["proof"] == "proved" and result["failures"] == []
+    assert result["cells"]["case_latch"] == 4 and result["unmapped"] == {}
+    assert "\\$_DLATCH_P_ latch (.E(enable), .D(data), .Q(Q));" in (Path(result["run"]) / "primitives.v").read_text()
+
+
+def test_wrong_latch_enable_fails_proof(tmp_path, case_models, monkeypatch, capsys):
+    # the Liberty claims an active-low enable, the model's table is active high
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, "case_hold", (CASES / "case_hold.v").read_text()))
+    build = placed(tmp_path / "build", GATES_LATCH.replace('enable : "G";', 'enable : "!G";'))
+    assert mapping.main(None, [CORNER], build, 1) == 1
+    assert design_report(build, "case_hold")["proof"] == "disproved"
+    assert "case_hold: the mapped netlist differs from the design" in capsys.readouterr().out
+
+
+def test_latch_cell_without_latch_group_stops(tmp_path, case_models, monkeypatch):
+    monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, "case_hold", (CASES / "case_hold.v").read_text()))
+    text = re.sub(r'    latch \("IQ", "IQ_N"\) \{[^}]*\}\n', "", GATES_LATCH).replace('function : "IQ";', "")
+    assert 'latch ("IQ"' not in text
+    with pytest.raises(VerifyError, match="D latches are not supported"):
+        mapping.main(None, [CORNER], placed(tmp_path / "build", text), 1)
 
 
 @pytest.mark.parametrize("text", [
@@ -159,8 +205,8 @@ def test_stat_refused(text, message):
 
 
 @pytest.mark.parametrize("log, returncode, result", [
-    (PROOF, 0, "proved"),
-    ("SAT proof finished - model found: FAIL!\nERROR: Called with -verify and proof did fail!\n", 1, "disproved"),
+    ("Induction step failed. Incrementing induction length.\n" + PROOF, 0, "proved"),
+    (FAILED, 1, "disproved"),
 ])
 def test_proof_result(log, returncode, result):
     assert mapping.proof_result(log, returncode, "yosys") == result
@@ -170,6 +216,9 @@ def test_proof_result(log, returncode, result):
     ("End of script.\n", 0, "no result"),
     ("ERROR: ABC failed with status B\n", 1, "exited with 1"),
     (PROOF, 139, "exited with 139"),
+    ("ERROR: Called with -verify and proof did fail!\nReached maximum number of time steps -> proof failed.\n", 1,
+     "reached 8 steps without a result"),
+    (PROOF + PROOF, 0, "no result"),
 ])
 def test_proof_undecided_stops(log, returncode, message):
     with pytest.raises(VerifyError, match=message):
@@ -209,18 +258,19 @@ def test_cell_is_refused(tmp_path, case_models, cells):
 
 def test_committed_designs_read():
     chosen = mapping.designs(mapping.DESIGNS)
-    assert [design.name for design in chosen] == ["bus_high", "bus_low", "handshake"]
+    assert [design.name for design in chosen] == DESIGN_NAMES
     assert all(design.needs[:2] == [INVERTER, BUFFER] for design in chosen)
-    assert {name for design in chosen for name in design.needs} == set(re.findall(r'cell \("(\w+)"\)', SAMPLE)) - {
+    assert {name for design in chosen for name in design.needs} == set(SCOPE_CELLS) - {
         "sky130_fd_sc_hd__lpflow_isobufsrc_4"}
+    assert [design.name for design in chosen if LATCH in design.needs] == ["bus_hold"]
 
 
-@pytest.mark.parametrize("name", ["bus_high", "bus_low", "handshake"])
+@pytest.mark.parametrize("name", DESIGN_NAMES)
 def test_design_maps_on_its_needs_alone(tmp_path, monkeypatch, name):
     monkeypatch.setattr(mapping, "DESIGNS", design_folder(tmp_path, name))
     needs = mapping.read_design(mapping.DESIGNS / f"{name}.v").needs
-    text = SAMPLE
-    for cell in set(re.findall(r'cell \("(\w+)"\)', SAMPLE)) - set(needs):
+    text = SAMPLE_LATCH
+    for cell in set(re.findall(r'cell \("(\w+)"\)', SAMPLE_LATCH)) - set(needs):
         text = without(text, cell)
     build = placed(tmp_path / "build", text)
     assert mapping.main(None, [CORNER], build, 1) == 0
@@ -230,14 +280,14 @@ def test_design_maps_on_its_needs_alone(tmp_path, monkeypatch, name):
 
 
 def test_left_out_cell_leaves_only_its_designs_unmapped(tmp_path, capsys):
-    build = placed(tmp_path, without(SAMPLE, ISO1P))
+    build = placed(tmp_path, without(SAMPLE_LATCH, ISO1P))
     (build / "report").mkdir()
     shutil.copy(CASES / "summary_tt_025C_1v80.json", build / "report")
     assert mapping.main(None, [CORNER], build, 3) == 0
 
     result = report(build)
     assert result["status"] == "PASS"
-    assert sorted(result["designs"]) == ["bus_low"]
+    assert sorted(result["designs"]) == ["bus_hold", "bus_low"]
     assert all(entry["proof"] == "proved" and entry["failures"] == [] for entry in result["designs"].values())
     reason = {"reason": f"{ISO1P} is not in the written library",
               "miss": {"key": f"arc_ledger:liberty:{ISO1P}/tt_025C_1v80/present",
@@ -245,16 +295,33 @@ def test_left_out_cell_leaves_only_its_designs_unmapped(tmp_path, capsys):
     assert result["not_mapped"] == {"bus_high": [reason], "handshake": [reason]}
     out = capsys.readouterr().out
     assert f"handshake  not mapped: {ISO1P} is not in the written library (miss arc_ledger:liberty:" in out
-    assert "1 of 3 designs mapped" in out.splitlines()[-1] and "PASS" in out.splitlines()[-1]
+    assert "2 of 4 designs mapped" in out.splitlines()[-1] and "PASS" in out.splitlines()[-1]
+
+
+def test_left_out_latch_leaves_only_latch_design_unmapped(tmp_path, capsys):
+    build = placed(tmp_path, without(SAMPLE_LATCH, LATCH))
+    (build / "report").mkdir()
+    shutil.copy(CASES / "summary_tt_025C_1v80.json", build / "report")
+    assert mapping.main(None, [CORNER], build, 3) == 0
+
+    result = report(build)
+    assert sorted(result["designs"]) == ["bus_high", "bus_low", "handshake"]
+    assert all(entry["proof"] == "proved" and entry["failures"] == [] for entry in result["designs"].values())
+    assert result["not_mapped"] == {"bus_hold": [{
+        "reason": f"{LATCH} is not in the written library",
+        "miss": {"key": f"arc_ledger:liberty:{LATCH}/tt_025C_1v80/present",
+                 "reason": "case miss: latch left out for the mapping tests"}}]}
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "3 of 4 designs mapped" in last and last.endswith("PASS")
 
 
 @pytest.mark.parametrize("cell", [INVERTER, BUFFER])
 def test_inverter_or_buffer_left_out_leaves_every_design_unmapped(tmp_path, capsys, cell):
-    build = placed(tmp_path, without(SAMPLE, cell))
+    build = placed(tmp_path, without(SAMPLE_LATCH, cell))
     assert mapping.main(None, [CORNER], build, 1) == 0
     result = report(build)
-    assert result["designs"] == {} and len(result["not_mapped"]) == 3
-    assert "0 of 3 designs mapped" in capsys.readouterr().out.splitlines()[-1]
+    assert result["designs"] == {} and len(result["not_mapped"]) == 4
+    assert "0 of 4 designs mapped" in capsys.readouterr().out.splitlines()[-1]
 
 
 @pytest.mark.parametrize("old, new, message", [

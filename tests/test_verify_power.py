@@ -13,6 +13,7 @@ from arc_ledger.verify import VerifyError, library_path, power
 
 CASES     = Path(__file__).parent / "cases" / "verify_power"
 LIBRARY   = CASES / "mixed_kapwr.lib"
+LATCH     = CASES / "latch.lib"
 CORNER    = corners.corner("tt_025C_1v80")
 NANOWATT  = 1e-9
 INSIDE    = 0.00099
@@ -35,13 +36,24 @@ KAPWR_KAPWR = [0.0419, 0.0433]
 KAPWR_VPB   = [0.0521, 0.0547]
 KAPWR_FLAT  = 0.0613
 
+# figures of the case latch in nW by state
+LATCH_VPWR = {"!D&!SLEEP_B&!Q": 0.0107, "!D&!SLEEP_B&Q": 0.0109, "!D&SLEEP_B": 0.0101,
+              "D&!SLEEP_B&!Q":  0.0113, "D&!SLEEP_B&Q":  0.0127, "D&SLEEP_B":  0.0103}
+LATCH_VPB  = {"!D&!SLEEP_B&!Q": 0.0197, "!D&!SLEEP_B&Q": 0.0229, "!D&SLEEP_B": 0.0211,
+              "D&!SLEEP_B&!Q":  0.0233, "D&!SLEEP_B&Q":  0.0191, "D&SLEEP_B":  0.0223}
 
-def cell_dict(inputs, groups, flat=None):
+
+def cell_dict(inputs, groups, flat=None, latch=None, output="X"):
     """Parsed-Liberty shape of a cell; groups are (when, pg_pin, W)."""
     pins = {pin: {"direction": "input"} for pin in inputs}
-    pins["X"] = {"direction": "output"}
+    pins[output] = {"direction": "output"}
     pg_pins = {pin: {"pg_type": kind, "voltage_name": pin} for pin, kind in PG_TYPES.items()}
-    return {"leakage": list(groups), "cell_leakage_power": flat, "pg_pins": pg_pins, "pins": pins}
+    return {"leakage": list(groups), "cell_leakage_power": flat, "pg_pins": pg_pins, "pins": pins, "latch": latch}
+
+
+def latch_cell(whens, latch={"enable": "SLEEP_B", "data_in": "D"}):
+    groups = [(when, "VPWR", 1e-13) for when in sorted(whens)]
+    return power.cell_power("latch", cell_dict(["D", "SLEEP_B"], groups, latch=latch, output="Q"), "cell0")
 
 
 def inverter(vpwr, vpb, flat=None, kapwr=None):
@@ -208,6 +220,32 @@ def test_rounds_hold_each_state_once():
     assert "  gate cell1 (.A(cell1_A), .B(cell1_B), .X(cell1_X));" in power.netlist_text([two, four])
 
 
+def test_latch_states_set_stored_value_on_instance_pin():
+    cell = latch_cell(LATCH_VPWR)
+    assert [state.when for state in cell.states] == ["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B",
+                                                     "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&SLEEP_B"]
+    lines = power.states_text([cell]).splitlines()
+    assert lines[1] == "1 {cell0} {cell0_D 0 cell0_SLEEP_B 0 cell0/Q 1}"
+    assert lines[2] == "2 {cell0} {cell0_D 0 cell0_SLEEP_B 1}"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda whens: whens - {"D&!SLEEP_B&Q"},                    "no leakage_power group for state D&!SLEEP_B&Q"),
+    (lambda whens: whens - {"!D&!SLEEP_B&Q", "!D&!SLEEP_B&!Q"}, "no leakage_power group for state !D&!SLEEP_B"),
+    (lambda whens: whens | {"D&!SLEEP_B"},                      "states D&!SLEEP_B and D&!SLEEP_B&!Q overlap"),
+    (lambda whens: whens | {"D&SLEEP_B&Q"},                     "states D&SLEEP_B and D&SLEEP_B&Q overlap"),
+    (lambda whens: whens - {"!D&SLEEP_B"} | {"!D&SLEEP_B&Q&Q"}, "Q is named twice"),
+])
+def test_latch_state_set_refused(change, message):
+    with pytest.raises(VerifyError, match=message):
+        latch_cell(change(set(LATCH_VPWR)))
+
+
+def test_output_in_when_without_latch_group_stops():
+    with pytest.raises(VerifyError, match="names output Q, and the cell holds no latch group"):
+        latch_cell(LATCH_VPWR, latch=None)
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA report
 # ----------------------------------------------------------------------------
@@ -335,3 +373,31 @@ def test_opensta_warning_stops(tmp_path):
     text = LIBRARY.read_text().replace('function : "!A";', 'function : "!A";\n      timing () { related_pin : "Q"; }')
     with pytest.raises(VerifyError, match="Warning"):
         power.main(None, [CORNER], placed(tmp_path, text), 1)
+
+
+def test_opensta_takes_each_latch_state_from_case_on_q(tmp_path):
+    """With the stored value set on the instance's Q pin, OpenSTA takes the
+    VPWR group of each of the six latch states alone."""
+    assert power.main(None, [CORNER], placed(tmp_path, LATCH.read_text()), 1) == 0
+    report = json.loads((tmp_path / "report" / "verify_power_tt_025C_1v80.json").read_text())
+    latch = report["cells"]["case_latch"]
+    assert latch["basis"] == "primary_power"
+    assert {record["when"]: record["opensta"] / NANOWATT for record in latch["states"]} == pytest.approx(
+        LATCH_VPWR, rel=1e-6)
+    assert latch["dropped"]["VPB"]["watts"] == pytest.approx(0.0233 * NANOWATT)
+    assert [miss["key"] for miss in report["misses"]] == ["power:dropped:case_latch/tt_025C_1v80"]
+
+
+def test_opensta_without_case_on_q_misses_held_states(tmp_path, monkeypatch, capsys):
+    """A case on the output port leaves Q unknown to OpenSTA. It then gives every
+    held state the mean of all six groups at its default duty of 0.5 a pin, and
+    the check fails on each held state."""
+    monkeypatch.setattr(power, "case_pin", power.port)
+    assert power.main(None, [CORNER], placed(tmp_path, LATCH.read_text()), 1) == 1
+    report = json.loads((tmp_path / "report" / "verify_power_tt_025C_1v80.json").read_text())
+    held = [when for when in LATCH_VPWR if "&Q" in when or "&!Q" in when]
+    assert sorted(failure["when"] for failure in report["failures"]) == sorted(held)
+    mean = (sum(LATCH_VPWR[when] for when in held) / 8 + (LATCH_VPWR["!D&SLEEP_B"] + LATCH_VPWR["D&SLEEP_B"]) / 4)
+    for failure in report["failures"]:
+        assert failure["opensta"] == pytest.approx(mean * NANOWATT, rel=1e-6)
+    assert "miss tt_025C_1v80 case_latch state D&!SLEEP_B&Q: OpenSTA 1.0800e-11 W" in capsys.readouterr().out

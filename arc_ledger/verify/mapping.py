@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from . import VerifyError, check_report_path, clear_reports, left_out, run_plan, save_report, written_cells
+from . import (VerifyError, check_report_path, clear_reports, left_out, primitives, run_plan, save_report,
+               written_cells)
 
 
 FOLDER        = Path(__file__).resolve().parents[2] / "verify"
@@ -21,9 +22,10 @@ DESIGNS       = FOLDER / "designs"
 SCRIPT        = FOLDER / "mapping.ys"
 ABC_SCRIPT    = FOLDER / "abc.script"
 YOSYS_TIMEOUT = 300
-FINISHED      = "SAT proof finished"
-PROVED        = "SAT proof finished - no model found: SUCCESS!"
-DISPROVED     = "SAT proof finished - model found: FAIL!"
+STEPS         = 8
+PROVED        = "Induction step proven: SUCCESS!"
+DISPROVED     = "SAT temporal induction proof finished - model found for base case: FAIL!"
+UNDECIDED     = "Reached maximum number of time steps -> proof failed."
 LABEL         = "verify mapping"
 WARNING       = re.compile(r"(^|:\s*)warnings?\b", re.IGNORECASE)
 MODULE        = re.compile(r"^\s*module\s+([A-Za-z_]\w*)", re.MULTILINE)
@@ -83,14 +85,22 @@ def yosys_tool():
     return tool
 
 
-def model_files(names):
-    """The kit's Verilog models of every kit library that holds one of the cells."""
+def kit_files(names, file_name, what):
+    """One Verilog file of every kit library that holds one of the cells."""
     try:
         libraries = sorted({kit.library_of(name) for name in names})
-        return [kit.existing(kit.library_folder(library) / "verilog" / f"{library}.v",
-                             f"Verilog models of {library}") for library in libraries]
+        return [kit.existing(kit.library_folder(library) / "verilog" / file_name.format(library=library),
+                             f"{what} of {library}") for library in libraries]
     except kit.KitError as error:
         raise VerifyError(str(error)) from None
+
+
+def model_files(names):
+    return kit_files(names, "{library}.v", "Verilog models")
+
+
+def primitive_files(names):
+    return kit_files(names, "primitives.v", "Verilog primitives")
 
 
 def quoted(path):
@@ -113,11 +123,11 @@ def modelled(models):
 
 def script_text(design, liberty, models):
     return SCRIPT.read_text().format(
-        design=quoted(design.source),
         top=design.name,
         liberty=quoted(liberty),
         abc_script=quoted(ABC_SCRIPT),
         models=" ".join(quoted(path) for path in models),
+        steps=STEPS,
     )
 
 
@@ -138,11 +148,13 @@ def error_line(log):
 
 def proof_result(log, returncode, where):
     """The proof's result, proved or disproved; any other ending of the run stops the check."""
-    finished = [line.strip() for line in log.splitlines() if line.startswith(FINISHED)]
+    finished = [line.strip() for line in log.splitlines() if line.strip() in (PROVED, DISPROVED, UNDECIDED)]
     if returncode == 0 and finished == [PROVED]:
         return "proved"
     if returncode != 0 and finished == [DISPROVED]:
         return "disproved"
+    if UNDECIDED in finished:
+        raise VerifyError(f"{where}: the induction reached {STEPS} steps without a result")
     if returncode != 0:
         raise VerifyError(f"{where}: yosys exited with {returncode}: {error_line(log)}")
     raise VerifyError(f"{where}: the proof gave no result ({finished or 'no SAT result line'})")
@@ -212,18 +224,20 @@ def run_yosys(tool, folder):
 
 @dataclass
 class Plan:
-    corner:  object
-    path:    Path
-    library: dict
-    models:  list
-    absent:  dict
+    corner:     object
+    path:       Path
+    library:    dict
+    models:     list
+    primitives: str
+    absent:     dict
 
 
 def plan_corner(corner, build, chosen):
     """A corner's written library, its models and the designs it cannot map, with their reasons."""
     path, library, _ = written_cells(build, corner, None)
     needed = {name for design in chosen for name in design.needs}
-    models = model_files(sorted(set(library["cells"]) | needed))
+    cells = sorted(set(library["cells"]) | needed)
+    models = model_files(cells)
     known = modelled(models)
     for design in chosen:
         unknown = [name for name in design.needs if name not in known]
@@ -236,7 +250,7 @@ def plan_corner(corner, build, chosen):
         reasons = [left_out.absent_cell(name, corner, misses) for name in design.needs if name not in library["cells"]]
         if reasons:
             absent[design.name] = reasons
-    return Plan(corner, path, library, models, absent)
+    return Plan(corner, path, library, models, primitives.models_text(primitive_files(cells)), absent)
 
 
 def map_design(tool, plan, design, build):
@@ -245,6 +259,8 @@ def map_design(tool, plan, design, build):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "mapping.ys").write_text(script_text(design, plan.path, plan.models))
+    (folder / "primitives.v").write_text(plan.primitives)
+    shutil.copyfile(design.source, folder / "design.v")
 
     print(f"{LABEL}: {plan.corner.name}: yosys on {design.name}", file=sys.stderr)
     returncode, log = run_yosys(tool, folder)

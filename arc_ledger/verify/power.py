@@ -59,12 +59,50 @@ class CellPower:
 # States of the Liberty
 # ----------------------------------------------------------------------------
 
+def named_pins(when):
+    return [literal.strip().removeprefix("!").strip() for literal in when.split("&") if literal.strip()]
+
+
+def state_vector(name, when, inputs, outputs, latch):
+    """{pin: 0 or 1} of a when; every input once, and on a latch an output at most once."""
+    named = [pin for pin in outputs if pin in named_pins(when)]
+    if named and not latch:
+        raise VerifyError(f"{name}: when {when!r} names output {', '.join(named)}, and the cell holds no latch group")
+    try:
+        return logic.assignment(when, inputs + named)
+    except logic.LogicError as error:
+        raise VerifyError(f"{name}: {error}") from None
+
+
+def check_states(name, inputs, outputs, states):
+    """Stop on an input vector, or a stored value of one, that no state or two states hold."""
+    for key in itertools.product((0, 1), repeat=len(inputs)):
+        vector = dict(zip(inputs, key))
+        matching = [state for state in states if all(state.vector[pin] == vector[pin] for pin in inputs)]
+        if not matching:
+            raise VerifyError(f"{name}: no leakage_power group for state {logic.product_term(vector) or 'always'}")
+        named = [pin for pin in outputs if any(pin in state.vector for state in matching)]
+        for values in itertools.product((0, 1), repeat=len(named)):
+            full = {**vector, **dict(zip(named, values))}
+            holding = [state for state in matching
+                       if all(state.vector[pin] == full[pin] for pin in named if pin in state.vector)]
+            if not holding:
+                raise VerifyError(f"{name}: no leakage_power group for state {logic.product_term(full)}")
+            if len(holding) > 1:
+                raise VerifyError(f"{name}: states {' and '.join(state.when for state in holding)} overlap")
+
+
 def cell_power(name, cell, instance):
-    """Leakage states of a parsed Liberty cell, every input vector present."""
+    """Leakage states of a parsed Liberty cell, every input vector present.
+
+    A latch's held states also name the stored value through the output, once
+    for each value.
+    """
     pg_types = {pin: entry["pg_type"] for pin, entry in cell["pg_pins"].items()}
     inputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
     outputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "output"]
     inouts = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "inout"]
+    latch = cell["latch"] is not None
     if inouts:
         raise VerifyError(f"{name}: inout pin {', '.join(inouts)} has no case value in this check")
     for word in [name] + inputs + outputs:
@@ -76,22 +114,15 @@ def cell_power(name, cell, instance):
     for when, pg_pin, watts in cell["leakage"]:
         if pg_pin not in pg_types:
             raise VerifyError(f"{name}: leakage_power when {when!r} names {pg_pin}, which is no pg_pin of the cell")
-        try:
-            vector = logic.assignment(when, inputs)
-        except logic.LogicError as error:
-            raise VerifyError(f"{name}: {error}") from None
-        key = tuple(vector[pin] for pin in inputs)
+        vector = state_vector(name, when, inputs, outputs, latch)
+        key = tuple(vector.get(pin, -1) for pin in inputs + outputs)
         state = states.setdefault(key, State(when, vector))
         if pg_pin in state.groups:
             raise VerifyError(f"{name}: two leakage_power groups for {pg_pin} in state {state.when or 'always'}")
         state.groups[pg_pin] = watts
 
-    # every input vector
-    for key in itertools.product((0, 1), repeat=len(inputs)):
-        if key not in states:
-            term = logic.product_term(dict(zip(inputs, key))) or "always"
-            raise VerifyError(f"{name}: no leakage_power group for state {term}")
-
+    # every input vector and stored value
+    check_states(name, inputs, outputs, states.values())
     return CellPower(name, instance, inputs, outputs, pg_types, cell["cell_leakage_power"],
                      [states[key] for key in sorted(states)])
 
@@ -130,6 +161,7 @@ def state_record(cell, state, figure):
     dropped = {pin: watts for pin, watts in state.groups.items() if cell.pg_types[pin] != COUNTED_TYPE}
     return {
         "when":      state.when,
+        "cases":     {case_pin(cell, pin): value for pin, value in state.vector.items()},
         "groups":    dict(sorted(state.groups.items())),
         "total":     state.total,
         "liberty":   reference,
@@ -278,6 +310,14 @@ def port(cell, pin):
     return f"{cell.instance}_{pin}"
 
 
+# OpenSTA 3.1.0 takes a state's group alone only where its when is 1 on the
+# propagated case values, and a latch output (function IQ) is unknown to it.
+# The stored value is therefore set on the instance's own Q pin. A case on the
+# output port does not reach it, because values propagate from driver to load.
+def case_pin(cell, pin):
+    return f"{cell.instance}/{pin}" if pin in cell.outputs else port(cell, pin)
+
+
 def netlist_text(cells):
     """Verilog top with one instance a cell, each pin on its own port."""
     ports = [port(cell, pin) for cell in cells for pin in cell.inputs + cell.outputs]
@@ -304,7 +344,7 @@ def states_text(cells):
     lines = []
     for index, members in enumerate(rounds(cells)):
         instances = " ".join(cell.instance for cell in members)
-        cases = " ".join(f"{port(cell, pin)} {value}"
+        cases = " ".join(f"{case_pin(cell, pin)} {value}"
                          for cell in members for pin, value in cell.states[index].vector.items())
         lines.append(f"{index} {{{instances}}} {{{cases}}}")
     return "\n".join(lines) + "\n"

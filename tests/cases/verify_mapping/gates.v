@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// gates.v : true logic of the cells in gates.lib
+// gates.v : true logic of the case cells
 // ----------------------------------------------------------------------------
 
 module case_inv (input A, output Y);
@@ -16,4 +16,8 @@ endmodule
 
 module case_or2 (input A, input B, output X);
   assign X = A | B;
+endmodule
+
+module case_latch (input D, input G, output Q);
+  case_dlatch latch0 (Q, D, G);
 endmodule

@@ -102,15 +102,17 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | command | figure | bound |
 |---|---|---|
 | `verify leakage` | every leakage_power group against a fresh ngspice operating point at gmin 1e-16 S of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
-| `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`), against the Liberty's primary_power groups of that state | 0.1% |
+| `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`) and a latch's stored value on the instance's Q pin, against the Liberty's primary_power groups of that state | 0.1% |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
-| `verify mapping` | Yosys synthesises each design of `verify/designs/*.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
+| `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
 `verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
 
 The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy. Three mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
 
-The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that ABC used in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the same run every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
+The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. `bus_hold.v` holds a four-bit bus in latches while its `sleep_b` input is low and needs lpflow_inputisolatch_1 and lpflow_inputiso0n_1. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that Yosys placed in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the CI run of commit 507ae46, before `bus_hold.v` was added, every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
+
+The designs are read with Yosys's built-in slang frontend, because `read_verilog` warns on every latch it infers and every warning fails the check. Latches are mapped onto the library's latch group with `dfflibmap` before ABC maps the logic around them. Yosys reads no UDP, so the check writes the kit's primitive tables (`verilog/primitives.v`) as two-valued models into each run folder. A level-sensitive table becomes a Yosys latch with its enable and data functions, and a combinational table becomes an assignment. A table with an edge, an x output or a toggle is left out with a comment, so a cell whose model uses one stops the check at Yosys's hierarchy check. In the proof the latches of both sides become registers behind a multiplexer (`async2sync`) and start at 0, and `sat -tempinduct` proves the outputs equal for every input sequence from that start. A proof that reaches 8 induction steps without a result stops the check, and a design without a latch is proved at length 1. On the first build that holds the latch (the four sample corners, run by hand) every design mapped and proved at every corner, and `bus_hold.v` took four lpflow_inputisolatch_1 and one lpflow_inputiso0n_1 and was proved at induction length 1. Copies of the tt_025C_1v80 library with the latch's enable written as `!SLEEP_B`, or its `data_in` as `!D`, failed the proof of `bus_hold.v`.
 
 OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. What it leaves out therefore depends on the kind of cell, as the table below gives.
 
@@ -118,8 +120,11 @@ OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and fal
 |---|---|---|---|
 | lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4 | VPWR (primary_power), VPB (nwell) | the VPWR group | the VPB group |
 | lpflow_clkinvkapwr_2, lpflow_clkbufkapwr_8 | KAPWR (backup_power), VPB (nwell); VPWR reaches no device | the flat `cell_leakage_power`, the mean over the states of the sum of the KAPWR and VPB groups | the difference between states, because every state gets the same figure |
+| lpflow_inputisolatch_1 | VPWR (primary_power), VPB (nwell), in two transparent and four held states | the VPWR group of the state, with a held state's stored value set on the instance's Q pin | the VPB group |
 
-`verify power` holds the first three cells to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
+OpenSTA takes a state's group alone only where its `when` is 1 on the pin values that case analysis propagates. The latch's output (function `IQ`) is unknown to that propagation, so `verify power` sets the stored value of a held state (`D&!SLEEP_B&Q`) on the instance's own Q pin. A case on the output port does not reach the pin, because values propagate from a driver to its loads. Without the case on Q, OpenSTA gives every held state the mean of all six groups at its default duty of 0.5 a pin, which `tests/test_verify_power.py` holds on a case latch. A transparent state (`D&SLEEP_B`) names the inputs only, and OpenSTA takes its group exactly. On the first build that holds the latch (the four sample corners, run by hand) OpenSTA's figure of each of the six states lay within 0.00001% of its VPWR group at every corner. The VPB group that it leaves out reached 3.3% of a state's total at ff_100C_1v95 and 97.1% at tt_025C_1v80.
+
+`verify power` holds the three isolation gates and the latch to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 
 An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at every written corner for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 

@@ -25,6 +25,7 @@ sample: install
 verify: install
 	$(PYTHON) -m arc_ledger verify leakage --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify power --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify function --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify paths --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify mapping --build $(BUILD) $(JOBS_FLAG)
 

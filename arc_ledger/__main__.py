@@ -11,7 +11,7 @@ from . import corners, flow, kit, liberty, pending, spice, timing
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
-VERIFY_CHECKS  = ("leakage", "power", "paths", "mapping")
+VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
 
 
 # ----------------------------------------------------------------------------

@@ -35,7 +35,7 @@ The findings are listed below in the order of the review.
      - The isolation rule took A as an enable in AND and OR forms and made both KAPWR cells isolation cells.
      - high
      - The enable is the SLEEP or SLEEP_B port of a cell of two or more inputs, held against the function. A name whose polarity disagrees is an error.
-     - ``tests/test_logic.py`` (enable and data pins of the three cells, swapped polarity case that must fail). The comparison with the shipped cell is open (``plan:verify:function``).
+     - ``tests/test_logic.py`` (enable and data pins of the three cells, swapped polarity case that must fail). ``python3 -m arc_ledger verify function`` holds ``is_isolation_cell`` and both pin flags of every written cell to the kit's shipped cell at every written corner in CI, and ``tests/test_verify_function.py`` makes each flag differ on either side.
    * - DR-04
      - OpenSTA 3.1.0 counts only primary_power leakage groups, so KAPWR cells read as a flat figure or 0 W.
      - high

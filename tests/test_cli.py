@@ -84,7 +84,7 @@ def summary(tmp_path, keys):
 
 def test_committed_list_reads():
     rows = pending.rows(ROOT / "signoff" / "pending")
-    assert "plan:verify:function" in rows
+    assert "plan:predict" in rows
     assert all(len(reason.split()) >= 3 for reason in rows.values())
 
 

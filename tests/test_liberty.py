@@ -366,7 +366,7 @@ def test_feature_cells_round_trip(header):
     assert keeper["pins"]["Y"]["related_power_pin"] == "KAPWR"
 
     latch = written["small_isolatch_1"]
-    assert latch["latch"] == {"enable": "SLEEP_B", "data_in": "D"}
+    assert latch["latch"] == {"names": ("IQ", "IQ_N"), "enable": "SLEEP_B", "data_in": "D"}
     assert latch["pins"]["Q"]["timing"][1]["timing_type"] == "rising_edge"
 
 
@@ -546,6 +546,32 @@ def test_unreadable_value_fails(header, old, new, message):
     assert old in text
     with pytest.raises(LibertyError, match=message):
         read_library(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("group, names", [
+    ('latch ("IQ","IQ_N")', ("IQ", "IQ_N")),
+    ('latch ("IQ")',        ("IQ", None)),
+    ('latch ("IQ","")',     ("IQ", None)),
+])
+def test_latch_names(header, group, names):
+    text = write_small(header, feature_cells())
+    assert 'latch ("IQ","IQ_N")' in text
+    cell = read_library(text.replace('latch ("IQ","IQ_N")', group))["cells"]["small_isolatch_1"]
+    assert cell["latch"]["names"] == names
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('latch ("IQ","IQ_N")', "latch ()",              r"small_isolatch_1 latch: expected one or two variable names"),
+    ('latch ("IQ","IQ_N")', 'latch ("","IQ_N")',     r"small_isolatch_1 latch: expected one or two variable names"),
+    ('latch ("IQ","IQ_N")', 'latch ("IQ","IQ_N","X")', r"small_isolatch_1 latch: expected one or two variable names"),
+    ('pg_pin ("VGND")',     'pg_pin ("VPWR")',       r"small_isolatch_1 pg_pin VPWR: given twice"),
+])
+def test_garbled_latch_or_pg_pin_fails(header, old, new, message):
+    text = write_small(header, feature_cells())
+    start = text.index('cell ("small_isolatch_1")')
+    assert old in text[start:]
+    with pytest.raises(LibertyError, match=message):
+        read_library(text[:start] + text[start:].replace(old, new, 1))
 
 
 def test_garbled_library_fails(header, tmp_path):

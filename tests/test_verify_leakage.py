@@ -172,46 +172,6 @@ def test_worst_in_either_order():
 # Functions and output rails
 # ----------------------------------------------------------------------------
 
-VECTORS = [(0, 0), (0, 1), (1, 0), (1, 1)]
-
-
-@pytest.mark.parametrize("text, ones", [
-    ("!A",         [(0, 0), (0, 1)]),
-    ("A'",         [(0, 0), (0, 1)]),
-    ("!!A",        [(1, 0), (1, 1)]),
-    ("A&B",        [(1, 1)]),
-    ("A B",        [(1, 1)]),
-    ("A*B",        [(1, 1)]),
-    ("A|B",        [(0, 1), (1, 0), (1, 1)]),
-    ("A+B",        [(0, 1), (1, 0), (1, 1)]),
-    ("A^B",        [(0, 1), (1, 0)]),
-    ("!A&B",       [(0, 1)]),
-    ("!(A&B)",     [(0, 0), (0, 1), (1, 0)]),
-    ("(!A|B)&A",   [(1, 1)]),
-    ("A|B&!A",     [(0, 1), (1, 0), (1, 1)]),
-    ("(B&!A) | 0", [(0, 1)]),
-    ("A&1",        [(1, 0), (1, 1)]),
-])
-def test_function(text, ones):
-    tree = check.parse_function(text, ["A", "B"])
-    assert [vector for vector in VECTORS if check.evaluate(tree, dict(zip("AB", vector)))] == ones
-
-
-@pytest.mark.parametrize("text, message", [
-    ("",       "empty"),
-    ("A&",     "ends early"),
-    ("(A|B",   "not closed"),
-    ("A)",     "unexpected"),
-    ("A&&B",   "operand expected"),
-    ("C",      "no input pin"),
-    ("A$B",    "cannot read"),
-    ("10",     "cannot read"),
-])
-def test_garbled_function(text, message):
-    with pytest.raises(VerifyError, match=message):
-        check.parse_function(text, ["A", "B"])
-
-
 @pytest.mark.parametrize("volts, rail, expected", [
     (1.6201, 1.8, True),
     (1.6199, 1.8, False),

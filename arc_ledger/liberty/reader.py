@@ -131,6 +131,29 @@ def read_pin(group, templates: dict, units: dict, where: str) -> dict:
     return pin
 
 
+def latch_names(group, where: str) -> tuple:
+    """(state, inverse) of a latch group; the inverse is None where the group leaves it out or empty."""
+    names = [text_of(value, where) for value in group.args]
+    if not 1 <= len(names) <= 2 or not names[0]:
+        raise LibertyError(f"{where}: expected one or two variable names, found {group.args!r}")
+    return (names[0], names[1] if len(names) == 2 and names[1] else None)
+
+
+def read_latch(group, where: str):
+    """Variable names, enable and data_in of a cell's latch group, or None for a cell without one."""
+    latches = group.get_groups("latch")
+    if len(latches) > 1:
+        raise LibertyError(f"{where}: more than one latch group")
+    if not latches:
+        return None
+    label = f"{where} latch"
+    return {
+        "names":   latch_names(latches[0], label),
+        "enable":  text_of(single(latches[0], "enable", label), label),
+        "data_in": text_of(single(latches[0], "data_in", label), label),
+    }
+
+
 def read_cell(group, templates: dict, units: dict, where: str) -> dict:
     leakage_unit = units["leakage_power_unit"]
     cell = {
@@ -153,22 +176,15 @@ def read_cell(group, templates: dict, units: dict, where: str) -> dict:
     for pg_pin in group.get_groups("pg_pin"):
         name = group_name(pg_pin, where)
         label = f"{where} pg_pin {name}"
+        if name in cell["pg_pins"]:
+            raise LibertyError(f"{label}: given twice")
         cell["pg_pins"][name] = {
             "pg_type":          text_of(single(pg_pin, "pg_type", label), label),
             "voltage_name":     text_of(single(pg_pin, "voltage_name", label), label),
             "related_bias_pin": optional_text(pg_pin, "related_bias_pin", label),
         }
 
-    latches = group.get_groups("latch")
-    if len(latches) > 1:
-        raise LibertyError(f"{where}: more than one latch group")
-    cell["latch"] = None
-    if latches:
-        label = f"{where} latch"
-        cell["latch"] = {
-            "enable":  text_of(single(latches[0], "enable", label), label),
-            "data_in": text_of(single(latches[0], "data_in", label), label),
-        }
+    cell["latch"] = read_latch(group, where)
 
     cell["pins"] = {}
     for pin in group.get_groups("pin"):

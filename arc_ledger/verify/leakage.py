@@ -6,15 +6,15 @@ import collections
 import concurrent.futures
 import functools
 import itertools
-import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, liberty, logic, spice
+from .. import kit, logic, spice
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
-from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, written_cells
+from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, shipped, written_cells
+from .expression import evaluate, parse_function
 
 
 RELATIVE_LIMIT = 0.05
@@ -105,113 +105,6 @@ class Failure:
 
 
 # ----------------------------------------------------------------------------
-# Liberty functions
-# ----------------------------------------------------------------------------
-
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01](?!\w))|(?P<operator>[!'&*|+^()]))")
-
-
-class FunctionParser:
-    """Liberty function text: ! and ' invert, then ^, then & * or a space, then | +."""
-
-    def __init__(self, text, pins, where):
-        self.text, self.pins, self.where = text, set(pins), where
-        self.tokens, self.position = [], 0
-        position, stripped = 0, text.rstrip()
-        while position < len(stripped):
-            match = TOKEN.match(stripped, position)
-            if not match:
-                self.fail(f"cannot read {stripped[position:]!r}")
-            self.tokens.append((match.lastgroup, match.group(match.lastgroup)))
-            position = match.end()
-
-    def fail(self, message):
-        raise VerifyError(f"{self.where}: function {self.text!r}: {message}")
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
-
-    def take(self):
-        token = self.peek()
-        self.position += 1
-        return token
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("empty")
-        tree = self.either()
-        if self.position != len(self.tokens):
-            self.fail(f"unexpected {self.peek()[1]!r}")
-        return tree
-
-    def either(self):
-        tree = self.both()
-        while self.peek()[1] in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.exclusive()
-        while True:
-            kind, value = self.peek()
-            if value in ("&", "*"):
-                self.take()
-            elif kind not in ("name", "constant") and value not in ("!", "("):
-                return tree
-            tree = ("and", tree, self.exclusive())
-
-    def exclusive(self):
-        tree = self.inverted()
-        while self.peek()[1] == "^":
-            self.take()
-            tree = ("xor", tree, self.inverted())
-        return tree
-
-    def inverted(self):
-        if self.peek()[1] == "!":
-            self.take()
-            return ("not", self.inverted())
-        tree = self.operand()
-        while self.peek()[1] == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def operand(self):
-        kind, value = self.take()
-        if kind == "name":
-            if value not in self.pins:
-                self.fail(f"{value} is no input pin of the cell")
-            return ("pin", value)
-        if kind == "constant":
-            return ("constant", int(value))
-        if value == "(":
-            tree = self.either()
-            if self.take()[1] != ")":
-                self.fail("a parenthesis is not closed")
-            return tree
-        self.fail("ends early" if value is None else f"operand expected at {value!r}")
-
-
-def parse_function(text, pins, where="function"):
-    return FunctionParser(text, pins, where).parse()
-
-
-def evaluate(tree, vector):
-    """0 or 1 of a parsed function for {pin: 0 or 1}."""
-    kind = tree[0]
-    if kind == "pin":
-        return vector[tree[1]]
-    if kind == "constant":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], vector)
-    first, second = evaluate(tree[1], vector), evaluate(tree[2], vector)
-    return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
-
-
-# ----------------------------------------------------------------------------
 # Held-state rule
 # ----------------------------------------------------------------------------
 
@@ -268,9 +161,6 @@ class KitCell:
     pg_types: dict
 
 
-BRACE = re.compile(r"[{}]")
-
-
 def subckt_scan(text, where):
     """(ports, ports on a device terminal) of one kit subckt; a line it cannot read stops the check."""
     lines = []
@@ -293,35 +183,14 @@ def subckt_scan(text, where):
 
 def shipped_pg_types(path, name):
     """{pg_pin: pg_type} of a cell in the kit's shipped Liberty; no value is taken from there."""
-    path, where = Path(path), f"{path}: cell {name}"
-    try:
-        with liberty.open_text(path) as handle:
-            text = handle.read()
-    except (liberty.LibertyError, OSError, EOFError, UnicodeDecodeError) as error:
-        raise VerifyError(f"{path}: cannot read the shipped Liberty ({error})") from None
-    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text, re.M)
-    if not start:
+    where = f"{path}: cell {name}"
+    groups = shipped.cell_groups(path, [name])
+    if name not in groups:
         raise VerifyError(f"{where}: not in the shipped Liberty")
-
-    # whole cell group, parsed on its own
-    depth = 0
-    for brace in BRACE.finditer(text, start.end() - 1):
-        depth += 1 if brace.group() == "{" else -1
-        if depth == 0:
-            break
-    if depth:
-        raise VerifyError(f"{where}: the cell group is not closed")
-    group = liberty.parse_text(f"library (shipped) {{\n{text[start.start():brace.end()]}\n}}\n", where)
-
-    kinds = {}
-    for pg_pin in group.get_groups("cell")[0].get_groups("pg_pin"):
-        pin = liberty.group_name(pg_pin, where)
-        label = f"{where} pg_pin {pin}"
-        if pin in kinds:
-            raise VerifyError(f"{label}: given twice")
-        kinds[pin] = liberty.text_of(liberty.single(pg_pin, "pg_type", label), label)
-        if kinds[pin] not in POWER_TYPES + GROUND_TYPES:
-            raise VerifyError(f"{label}: unknown pg_type {kinds[pin]!r}")
+    kinds = shipped.pg_types(groups[name], where)
+    for pin, kind in kinds.items():
+        if kind not in POWER_TYPES + GROUND_TYPES:
+            raise VerifyError(f"{where} pg_pin {pin}: unknown pg_type {kind!r}")
     if not kinds:
         raise VerifyError(f"{where}: no pg_pin in the shipped Liberty")
     return kinds

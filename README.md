@@ -18,7 +18,7 @@ The default cells are the five combinational cells of sky130_fd_sc_hd: lpflow_in
 | command | what it does |
 |---|---|
 | `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95) and runs leakage at all sixteen kit corners |
-| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify paths`, `verify mapping`) at every written corner |
+| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify function`, `verify paths`, `verify mapping`) at every written corner |
 
 The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
@@ -26,7 +26,7 @@ The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another b
 |---|---|
 | `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
-| `verify leakage\|power\|paths\|mapping` | one own check of the written libraries (section 5) |
+| `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5) |
 | `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
 The options of `lib`, `leakage` and `verify` are these.
@@ -64,7 +64,7 @@ The commands end with the exit codes below.
 | code | `lib`, `leakage` | `verify` | `listed` |
 |---|---|---|---|
 | 0 | the library and reports were written; misses are printed and must stand in `signoff/pending` | every figure lies within its bound | every miss has a row, and no row is an accuracy check |
-| 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, or a written arc stands on no timed path | a miss has no row, a row is an accuracy check, or a file cannot be read |
+| 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, a written arc stands on no timed path, or a written cell differs from the shipped one or is missing from either library | a miss has no row, a row is an accuracy check, or a file cannot be read |
 | 2 | a bad option (from the argument parser, or `--jobs` under 1) | the check could not run: a missing tool, library or report, a garbled input or a failed run | a bad option |
 
 ## 2. Sign-off
@@ -97,16 +97,19 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ## 5. Own checks
 
-The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35. It also times whole paths of the written cells against ngspice and maps a design with each written library. Each check runs at every written corner in CI, and a miss fails CI.
+The project checks its leakage figures itself, because sign-off compares leakage only within a factor of 1.35. It also compares each written cell's function and attributes with the kit's shipped cell, times whole paths of the written cells against ngspice and maps a design with each written library. Each check runs at every written corner in CI, and a miss fails CI.
 
 | command | figure | bound |
 |---|---|---|
 | `verify leakage` | every leakage_power group against a fresh ngspice operating point at gmin 1e-16 S of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`), against the Liberty's primary_power groups of that state | 0.1% |
+| `verify function` | each output's function by truth table over every input vector (for a latch, with both stored values), the latch group's `enable` and `data_in` by truth table, `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin`, `always_on`, the signal pins with their directions and the pg_pins with their `pg_type`, against the same cell of the kit's shipped Liberty of the corner | every vector and every attribute equal |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
 
 `verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
+
+`verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all five cells agree with the kit's tt_025C_1v80 Liberty.
 
 The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy. Three mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
 

@@ -29,8 +29,8 @@ INVERTER = PREFIX + "lpflow_clkinvkapwr_2"
 PICO     = 1e-12
 GMIN     = 1e-15
 JOBS     = 2
-HIGH     = (1,)
-LOW      = (0,)
+HIGH     = check.State((1,))
+LOW      = check.State((0,))
 SHIPPED  = {"KAPWR": "backup_power", "VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
             "VPWR": "primary_power"}
 
@@ -58,8 +58,8 @@ def kit_text():
 
 
 def kit_of(subckt):
-    ports, reached = check.subckt_scan(subckt, "case")
-    return check.KitCell(ports, reached, dict(SHIPPED))
+    ports, reached, internal = check.subckt_scan(subckt, "case")
+    return check.KitCell(ports, reached, dict(SHIPPED), internal)
 
 
 def plan_of(text, corner=TYPICAL, subckt=None):
@@ -71,14 +71,15 @@ def plan_of(text, corner=TYPICAL, subckt=None):
 def matching(plan):
     """Fresh figures that agree exactly with every group and hold every state."""
     figures = {}
-    for vector in plan.vectors():
+    for state in plan.states():
         currents = {pin: 0.0 for pin in [*plan.rails, *plan.inputs]}
         for group in plan.groups:
-            if group.vector == vector:
+            if plan.state_of(group)[0] == state:
                 currents[group.pg_pin] = group.watts / plan.rails[group.pg_pin]
         currents["VGND"] = -sum(currents.values())
-        volts = plan.output_rails(vector)
-        figures[vector] = check.Fresh(dict(currents), dict(currents), dict(volts), dict(volts))
+        volts = plan.output_rails(state)
+        written = dict(volts) if state.stored is not None else {}
+        figures[state] = check.Fresh(dict(currents), dict(currents), dict(volts), dict(volts), written)
     return figures
 
 
@@ -400,9 +401,10 @@ def test_when_with_spaces_names_its_state():
 # ----------------------------------------------------------------------------
 
 def test_subckt_scan_of_kit_inverter():
-    ports, reached = check.subckt_scan(kit_text(), "kit")
+    ports, reached, internal = check.subckt_scan(kit_text(), "kit")
     assert ports == ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert reached == {"A", "KAPWR", "VGND", "VNB", "VPB", "Y"}
+    assert internal == []
     plan = plan_of(case_text())
     assert (plan.required, plan.unconnected) == (["KAPWR", "VPB"], ["VPWR"])
 

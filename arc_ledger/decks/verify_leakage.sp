@@ -14,7 +14,7 @@ ${instance}
 
 * supplies and inputs
 ${sources}
-
+${nodesets}
 .control
 set num_threads=1
 set numdgt=10

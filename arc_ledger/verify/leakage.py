@@ -9,7 +9,7 @@ import itertools
 import re
 import shutil
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, liberty, logic, spice
@@ -23,8 +23,20 @@ VOLTS_MATCH    = 1e-6
 POWER_TYPES    = ("primary_power", "backup_power", "nwell")
 GROUND_TYPES   = ("primary_ground", "pwell")
 DECK           = "verify_leakage.sp"
+WRITE_DECK     = "verify_leakage_write.sp"
 STEM           = "verify_leakage"
+WRITE_STEM     = "verify_leakage_write"
 LABEL          = "verify leakage"
+INSTANCE       = "xcell"
+STORED         = ("IQ", "IQ_N")
+
+# The write holds each of its three input vectors for WRITE_PHASE. At ss_n40C_1v44
+# (-40 C, 1.44 V) the enable buffer and loop of lpflow_inputisolatch_1 settle within
+# 1% of their rails 0.4 ns after the enable closes, so 5 ns leaves a wide margin.
+# Nodes between two off devices drift on leakage for longer and are left to the op.
+WRITE_PHASE    = 5e-9
+WRITE_RAMP     = 100e-12
+WRITE_STEP     = 10e-12
 
 
 # ----------------------------------------------------------------------------
@@ -211,17 +223,28 @@ def evaluate(tree, vector):
     return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
 
 
+def variables(tree):
+    """Pins a parsed function reads."""
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(variables(branch) for branch in tree[1:] if isinstance(branch, tuple)))
+
+
 # ----------------------------------------------------------------------------
 # Held-state rule
 # ----------------------------------------------------------------------------
 
 @dataclass
 class Fresh:
-    """Currents drawn from every source (A) and output voltages (V) at both gmin values."""
+    """Currents drawn from every source (A) and output voltages (V) at both gmin values.
+
+    written holds the output voltages at the end of the write transient of a held state.
+    """
     currents:      dict
     currents_fine: dict
     volts:         dict
     volts_fine:    dict
+    written:       dict = field(default_factory=dict)
 
     def extrapolated(self, pin):
         """The check's own current at gmin 0, carried on from the gmin 1e-16 point along both points' line."""
@@ -239,6 +262,9 @@ def lost_reasons(fresh, targets, channel_pins, powered, vdd):
     targets is {output: rail volts}, and powered is {pg_pin: rail volts} of the pins that need a group.
     """
     reasons = []
+    for output, volts in fresh.written.items():
+        if not output_held(volts, targets[output], vdd):
+            reasons.append(f"{output} is {volts:.4g} V after the write, its function gives {targets[output]:g} V")
     for gmin, volts in ((GMIN_COARSE, fresh.volts), (GMIN_FINE, fresh.volts_fine)):
         for output, rail in targets.items():
             if not output_held(volts[output], rail, vdd):
@@ -266,13 +292,17 @@ class KitCell:
     ports:    list
     reached:  set
     pg_types: dict
+    internal: list = field(default_factory=list)
 
 
 BRACE = re.compile(r"[{}]")
 
 
 def subckt_scan(text, where):
-    """(ports, ports on a device terminal) of one kit subckt; a line it cannot read stops the check."""
+    """(ports, ports on a device terminal, internal nodes in order) of one kit subckt.
+
+    A line it cannot read stops the check.
+    """
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -282,13 +312,13 @@ def subckt_scan(text, where):
     if len(lines) < 2 or lines[0].split()[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
         raise VerifyError(f"{where}: no .subckt block closed by .ends")
     ports = lines[0].split()[2:]
-    terminals = set()
+    terminals = {}
     for line in lines[1:-1]:
         words = [word for word in line.split() if "=" not in word]
         if len(words) != 6 or words[0][0] not in "Xx" or not words[5].startswith("sky130_fd_pr__"):
             raise VerifyError(f"{where}: cannot read {line.strip()!r} as X drain gate source bulk model")
-        terminals.update(words[1:5])
-    return ports, terminals & set(ports)
+        terminals.update(dict.fromkeys(words[1:5]))
+    return ports, set(terminals) & set(ports), [node for node in terminals if node not in ports]
 
 
 def shipped_pg_types(path, name):
@@ -330,20 +360,46 @@ def shipped_pg_types(path, name):
 @functools.cache
 def read_kit_cell(name, corner_name):
     library = kit.library_of(name)
-    ports, reached = subckt_scan(kit.subckt_text(library, name), f"{kit.netlist_path(library)}: .subckt {name}")
-    return KitCell(ports, reached, shipped_pg_types(kit.liberty_path(library, corner_name), name))
+    ports, reached, internal = subckt_scan(kit.subckt_text(library, name),
+                                           f"{kit.netlist_path(library)}: .subckt {name}")
+    return KitCell(ports, reached, shipped_pg_types(kit.liberty_path(library, corner_name), name), internal)
 
 
 # ----------------------------------------------------------------------------
 # Cell plan from the Liberty
 # ----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class State:
+    """Input values in the plan's input order, and IQ of a held state (None where the inputs set it)."""
+    vector: tuple
+    stored: int | None = None
+
+
 @dataclass
 class Group:
-    when:   str
-    vector: tuple
-    pg_pin: str
-    watts:  float
+    when:    str
+    vector:  tuple
+    outputs: dict
+    pg_pin:  str
+    watts:   float
+
+
+@dataclass
+class Latch:
+    """Parsed latch group, with the output that names the stored value in a held state's when."""
+    enable:   tuple
+    data_in:  tuple
+    output:   str
+    inverted: bool
+    opening:  dict
+    writing:  dict
+
+    def output_value(self, stored):
+        return 1 - stored if self.inverted else stored
+
+    def stored(self, output_value):
+        return 1 - output_value if self.inverted else output_value
 
 
 @dataclass
@@ -360,6 +416,8 @@ class CellPlan:
     types:       dict
     unconnected: list
     groups:      list
+    internal:    list
+    latch:       Latch | None = None
 
     def vectors(self):
         return list(itertools.product((0, 1), repeat=len(self.inputs)))
@@ -367,11 +425,28 @@ class CellPlan:
     def assignment(self, vector):
         return dict(zip(self.inputs, vector))
 
-    def when(self, vector):
-        return logic.product_term(self.assignment(vector))
+    def transparent(self, vector):
+        return self.latch is not None and evaluate(self.latch.enable, self.assignment(vector)) == 1
 
-    def label(self, vector):
-        return "-".join(f"{pin}{value}" for pin, value in zip(self.inputs, vector)) or "always"
+    def states(self):
+        """Each input vector once, and a held vector of a latch once for each stored value."""
+        found = []
+        for vector in self.vectors():
+            if self.latch is None or self.transparent(vector):
+                found.append(State(vector))
+            else:
+                found += [State(vector, 1), State(vector, 0)]
+        return found
+
+    def when(self, state):
+        values = self.assignment(state.vector)
+        if state.stored is not None:
+            values[self.latch.output] = self.latch.output_value(state.stored)
+        return logic.product_term(values)
+
+    def label(self, state):
+        label = "-".join(f"{pin}{value}" for pin, value in zip(self.inputs, state.vector)) or "always"
+        return label if state.stored is None else f"{label}-IQ{state.stored}"
 
     @property
     def required(self):
@@ -385,10 +460,47 @@ class CellPlan:
     def powered(self):
         return {pin: self.rails[pin] for pin in self.required}
 
-    def output_rails(self, vector):
-        """{output: rail volts} that the Liberty functions give for one input vector."""
-        values = self.assignment(vector)
+    def stored_value(self, state):
+        """IQ of a latch: the data input where the enable is active, else the held value."""
+        if state.stored is not None:
+            return state.stored
+        return evaluate(self.latch.data_in, self.assignment(state.vector))
+
+    def output_rails(self, state):
+        """{output: rail volts} that the Liberty functions give for one state."""
+        values = self.assignment(state.vector)
+        if self.latch is not None:
+            stored = self.stored_value(state)
+            values.update(IQ=stored, IQ_N=1 - stored)
         return {output: self.targets[output][evaluate(self.functions[output], values)] for output in self.outputs}
+
+    def write_vectors(self, state):
+        """Input vectors of a held state's write: open with the data at the stored value, closed, the state's own."""
+        final = self.assignment(state.vector)
+        opened = {**final, **self.latch.opening, **self.latch.writing[state.stored]}
+        closed = {**opened, **{pin: final[pin] for pin in self.latch.opening}}
+        return opened, closed, final
+
+    def state_of(self, group):
+        """(State, None) of a parsed group, or (None, why it names no state of the cell)."""
+        named = group.outputs
+        if self.latch is None:
+            if named:
+                return None, (f"when names output {', '.join(named)}, and the inputs alone set the state of "
+                              f"a combinational cell")
+            return State(group.vector), None
+        output = self.latch.output
+        others = [pin for pin in named if pin != output]
+        if others:
+            return None, f"when names output {', '.join(others)}, which does not give the stored value"
+        if self.transparent(group.vector):
+            if named:
+                return None, (f"transparent state names output {output}, and the data input sets the stored "
+                              f"value while the enable is active")
+            return State(group.vector), None
+        if not named:
+            return None, f"held state does not name the stored value through {output}"
+        return State(group.vector, self.latch.stored(named[output])), None
 
 
 def related_rails(cell, pin, rails, where):
@@ -399,11 +511,55 @@ def related_rails(cell, pin, rails, where):
     return rails[ground], rails[power]
 
 
+def first_assignment(tree, pins, value):
+    """{pin: 0 or 1} of the first values of pins, in binary order, for which a function gives value; None if none."""
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        assignment = dict(zip(pins, values))
+        if evaluate(tree, assignment) == value:
+            return assignment
+    return None
+
+
+def plan_latch(texts, inputs, functions, label):
+    """Latch of a cell from its latch group and output functions; a shape the write cannot drive stops the check."""
+    where = f"{label} latch"
+    enable = parse_function(texts["enable"], inputs, f"{where} enable")
+    data_in = parse_function(texts["data_in"], inputs, f"{where} data_in")
+    enable_pins = [pin for pin in inputs if pin in variables(enable)]
+    data_pins = [pin for pin in inputs if pin in variables(data_in)]
+    shared = [pin for pin in enable_pins if pin in data_pins]
+    if shared:
+        raise VerifyError(f"{where}: enable and data_in both read {', '.join(shared)}")
+
+    opening = first_assignment(enable, enable_pins, 1)
+    if opening is None or first_assignment(enable, enable_pins, 0) is None:
+        state = "never" if opening is None else "always"
+        raise VerifyError(f"{where}: enable {texts['enable']!r} is {state} active")
+    writing = {value: first_assignment(data_in, data_pins, value) for value in (0, 1)}
+    if None in writing.values():
+        raise VerifyError(f"{where}: data_in {texts['data_in']!r} cannot take both values")
+
+    # the output that names the stored value in a held when
+    storing = [pin for pin, tree in functions.items() if tree in (("pin", "IQ"), ("pin", "IQ_N"))]
+    if len(storing) != 1:
+        found = "no output" if not storing else f"outputs {', '.join(storing)}"
+        raise VerifyError(f"{where}: {found} with function IQ or IQ_N; exactly one must name the stored value")
+    output = storing[0]
+    return Latch(enable, data_in, output, functions[output] == ("pin", "IQ_N"), opening, writing)
+
+
+def when_names(term):
+    """Pin names of the literals of a product term, split as logic.assignment splits them."""
+    names = set()
+    for literal in term.split("&") if term.strip() else []:
+        literal = literal.strip()
+        names.add(literal[1:].strip() if literal.startswith("!") else literal)
+    return names
+
+
 def plan_cell(name, cell, voltage_map, corner, kit_cell, where):
     """Everything the runs and the comparison need from one parsed Liberty cell."""
     label = f"{where}: cell {name}"
-    if cell["latch"] is not None:
-        raise VerifyError(f"{label}: holds a latch group, and no stored-state leakage deck is built")
 
     # supplies, named and typed as the kit ships them
     written = {pin: data["pg_type"] for pin, data in cell["pg_pins"].items()}
@@ -439,36 +595,49 @@ def plan_cell(name, cell, voltage_map, corner, kit_cell, where):
         raise VerifyError(f"{label}: kit ports {sorted(ports)} differ from the Liberty's pins "
                           f"{sorted(set(rails) | set(directions))}")
 
+    # functions, of the inputs and a latch's stored value
     levels = {pin: related_rails(cell, pin, rails, label) for pin in inputs}
     targets = {pin: related_rails(cell, pin, rails, label) for pin in outputs}
+    known = inputs + list(STORED) if cell["latch"] is not None else inputs
     functions = {}
     for pin in outputs:
         text = cell["pins"][pin]["function"]
         if not text:
             raise VerifyError(f"{label} pin {pin}: output has no function")
-        functions[pin] = parse_function(text, inputs, f"{label} pin {pin}")
+        functions[pin] = parse_function(text, known, f"{label} pin {pin}")
+    latch = None if cell["latch"] is None else plan_latch(cell["latch"], inputs, functions, label)
 
-    # leakage groups
+    # leakage groups, whose when may name an output
     groups = []
     for when, pg_pin, watts in cell["leakage"]:
+        named = [pin for pin in outputs if pin in when_names(when)]
         try:
-            values = logic.assignment(when, inputs)
+            values = logic.assignment(when, inputs + named)
         except logic.LogicError as error:
             raise VerifyError(f"{label} leakage_power on {pg_pin}: {error}") from None
-        groups.append(Group(when, tuple(values[pin] for pin in inputs), pg_pin, watts))
+        groups.append(Group(when, tuple(values[pin] for pin in inputs), {pin: values[pin] for pin in named},
+                            pg_pin, watts))
 
     unconnected = sorted(pin for pin in rails if pin not in kit_cell.reached)
     return CellPlan(name, corner, inputs, outputs, ports, functions, levels, targets, rails, types, unconnected,
-                    groups)
+                    groups, list(kit_cell.internal), latch)
 
 
 def group_failures(plan):
-    """Missing, doubled and misplaced groups: every state needs one group on every powered pg_pin."""
+    """Missing, doubled, misplaced and unknown groups: every state needs one group on every powered pg_pin."""
     failures = []
     corner = plan.corner.name
-    counts = collections.Counter((group.vector, group.pg_pin) for group in plan.groups)
-    for (vector, pin), count in sorted(counts.items()):
-        when = plan.when(vector)
+    counts = collections.Counter()
+    for group in plan.groups:
+        state, reason = plan.state_of(group)
+        if state is None:
+            failures.append(Failure(plan.name, corner, group.when, group.pg_pin, reason))
+        else:
+            counts[(state, group.pg_pin)] += 1
+
+    order = {state: position for position, state in enumerate(plan.states())}
+    for (state, pin), count in sorted(counts.items(), key=lambda item: (order[item[0][0]], item[0][1])):
+        when = plan.when(state)
         if pin not in plan.types:
             failures.append(Failure(plan.name, corner, when, pin, "group names no pg_pin of the cell"))
         elif plan.types[pin] not in POWER_TYPES:
@@ -478,32 +647,33 @@ def group_failures(plan):
         if count > 1:
             failures.append(Failure(plan.name, corner, when, pin, f"{count} groups for one state"))
 
-    covered = {vector for vector, _ in counts}
-    for vector in plan.vectors():
-        when = plan.when(vector)
-        if vector not in covered:
+    covered = {state for state, _ in counts}
+    for state in plan.states():
+        when = plan.when(state)
+        if state not in covered:
             failures.append(Failure(plan.name, corner, when, None, "state missing: no leakage_power group on any pg_pin"))
             continue
         for pin in plan.required:
-            if (vector, pin) not in counts:
+            if (state, pin) not in counts:
                 failures.append(Failure(plan.name, corner, when, pin, "no leakage_power group"))
     return failures
 
 
 def compare(plan, figures):
-    """Comparisons and failures of one cell at one corner; figures is {vector: Fresh}."""
+    """Comparisons and failures of one cell at one corner; figures is {State: Fresh}."""
     comparisons, failures = [], []
     corner = plan.corner.name
-    for vector in plan.vectors():
-        reasons = lost_reasons(figures[vector], plan.output_rails(vector), plan.channel_pins, plan.powered,
+    for state in plan.states():
+        reasons = lost_reasons(figures[state], plan.output_rails(state), plan.channel_pins, plan.powered,
                                plan.corner.vdd)
         if reasons:
-            failures.append(Failure(plan.name, corner, plan.when(vector), None, "state lost: " + "; ".join(reasons)))
+            failures.append(Failure(plan.name, corner, plan.when(state), None, "state lost: " + "; ".join(reasons)))
 
     for group in plan.groups:
-        if plan.types.get(group.pg_pin) not in POWER_TYPES:
+        state, _ = plan.state_of(group)
+        if state is None or plan.types.get(group.pg_pin) not in POWER_TYPES:
             continue
-        fresh = figures[group.vector]
+        fresh = figures[state]
         comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / plan.rails[group.pg_pin],
                                 fresh.currents_fine[group.pg_pin], fresh.currents[group.pg_pin],
                                 fresh.extrapolated(group.pg_pin))
@@ -521,25 +691,70 @@ def source(pin):
     return f"v{spice.node(pin)}"
 
 
-def deck(plan, vector):
-    values = plan.assignment(vector)
-    sources = [f"{source(pin)} {spice.node(pin)} 0 {volts:.10g}" for pin, volts in plan.rails.items()]
+def instance_node(node):
+    return f"{INSTANCE}.{spice.node(node)}"
+
+
+def seeded_nodes(plan):
+    """Nodes that a held state's write reads at its end and its op is seeded on: internal nodes and outputs."""
+    return [instance_node(node) for node in plan.internal] + [spice.node(pin) for pin in plan.outputs]
+
+
+def supplies(plan):
+    return [f"{source(pin)} {spice.node(pin)} 0 {volts:.10g}" for pin, volts in plan.rails.items()]
+
+
+def common_fields(plan, state):
+    return {
+        "cell":        plan.name,
+        "corner":      plan.corner.name,
+        "state":       plan.when(state) or "always",
+        "temperature": f"{plan.corner.temperature:g}",
+        "models":      kit.model_lines(plan.corner.section),
+        "cell_text":   kit.subckt_text(kit.library_of(plan.name), plan.name),
+        "instance":    f"{INSTANCE} {' '.join(spice.node(port) for port in plan.ports)} {plan.name}",
+    }
+
+
+def deck(plan, state, seeds=None):
+    """Operating point of one state at both gmin values; seeds {node: volts} set a held state's stored value."""
+    values = plan.assignment(state.vector)
+    sources = supplies(plan)
     sources += [f"{source(pin)} {spice.node(pin)} 0 {plan.levels[pin][values[pin]]:.10g}" for pin in plan.inputs]
     prints = [f"print i({source(pin)})" for pin in [*plan.rails, *plan.inputs]]
     prints += [f"print v({spice.node(pin)})" for pin in plan.outputs]
+    nodesets = ""
+    if seeds:
+        nodesets = "\n* stored value, from the write\n"
+        nodesets += "".join(f".nodeset v({node})={volts:.10g}\n" for node, volts in seeds.items())
     return spice.template(
         DECK,
-        cell=plan.name,
-        corner=plan.corner.name,
-        state=plan.when(vector) or "always",
-        temperature=f"{plan.corner.temperature:g}",
+        **common_fields(plan, state),
         gmin_coarse=f"{GMIN_COARSE:g}",
         gmin_fine=f"{GMIN_FINE:g}",
-        models=kit.model_lines(plan.corner.section),
-        cell_text=kit.subckt_text(kit.library_of(plan.name), plan.name),
-        instance=f"xcell {' '.join(spice.node(port) for port in plan.ports)} {plan.name}",
         sources="\n".join(sources),
+        nodesets=nodesets,
         prints="\n".join(prints),
+    )
+
+
+def write_deck(plan, state):
+    """Transient that writes a held state's stored value through the pins and prints every seeded node at its end."""
+    vectors = plan.write_vectors(state)
+    sources = supplies(plan)
+    for pin in plan.inputs:
+        points = []
+        for phase, vector in enumerate(vectors):
+            volts = plan.levels[pin][vector[pin]]
+            points += [phase * WRITE_PHASE + (WRITE_RAMP if phase else 0), volts, (phase + 1) * WRITE_PHASE, volts]
+        sources.append(f"{source(pin)} {spice.node(pin)} 0 pwl({' '.join(f'{point:.10g}' for point in points)})")
+    return spice.template(
+        WRITE_DECK,
+        **common_fields(plan, state),
+        step=f"{WRITE_STEP:g}",
+        stop=f"{len(vectors) * WRITE_PHASE:g}",
+        sources="\n".join(sources),
+        prints="\n".join(f"print v({node})[last]" for node in seeded_nodes(plan)),
     )
 
 
@@ -552,29 +767,41 @@ def read_fresh(blocks, plan, where):
     return Fresh(figures["coarse"][0], figures["fine"][0], figures["coarse"][1], figures["fine"][1])
 
 
+def read_seeds(blocks, plan, where):
+    return {node: spice.need(blocks, "final", f"v({node})[last]", where) for node in seeded_nodes(plan)}
+
+
 def cell_folder(build, plan):
     return Path(build) / "runs" / "verify_leakage" / plan.corner.name / plan.name
 
 
-def measure(plan, vector, build):
-    folder = cell_folder(build, plan) / plan.label(vector)
-    blocks = spice.run(deck(plan, vector), folder, STEM)
-    return read_fresh(blocks, plan, f"{folder}/{STEM}.log")
+def measure(plan, state, build):
+    """Fresh figures of one state: one run, or the write and then the seeded run for a held state."""
+    folder = cell_folder(build, plan) / plan.label(state)
+    seeds = None
+    if state.stored is not None:
+        blocks = spice.run(write_deck(plan, state), folder, WRITE_STEM)
+        seeds = read_seeds(blocks, plan, f"{folder}/{WRITE_STEM}.log")
+    blocks = spice.run(deck(plan, state, seeds), folder, STEM)
+    fresh = read_fresh(blocks, plan, f"{folder}/{STEM}.log")
+    if seeds is not None:
+        fresh.written = {pin: seeds[spice.node(pin)] for pin in plan.outputs}
+    return fresh
 
 
 def measure_all(plans, build, jobs):
-    """{(corner, cell): {vector: Fresh}}, one ngspice run a state, jobs runs at a time."""
+    """{(corner, cell): {State: Fresh}}, jobs states at a time."""
     for plan in plans:
         shutil.rmtree(cell_folder(build, plan), ignore_errors=True)
-    runs = [(plan, vector) for plan in plans for vector in plan.vectors()]
+    runs = [(plan, state) for plan in plans for state in plan.states()]
     figures = {(plan.corner.name, plan.name): {} for plan in plans}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(measure, plan, vector, build): (plan, vector) for plan, vector in runs}
+        futures = {pool.submit(measure, plan, state, build): (plan, state) for plan, state in runs}
         try:
             for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                plan, vector = futures[future]
-                figures[(plan.corner.name, plan.name)][vector] = future.result()
-                print(f"[{LABEL} {done}/{len(runs)}] {plan.corner.name} {plan.name} {plan.when(vector) or 'always'}",
+                plan, state = futures[future]
+                figures[(plan.corner.name, plan.name)][state] = future.result()
+                print(f"[{LABEL} {done}/{len(runs)}] {plan.corner.name} {plan.name} {plan.when(state) or 'always'}",
                       file=sys.stderr, flush=True)
         except BaseException:
             for future in futures:

@@ -108,3 +108,10 @@ def evaluate(tree, vector):
         return 1 - evaluate(tree[1], vector)
     first, second = evaluate(tree[1], vector), evaluate(tree[2], vector)
     return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+def variables(tree):
+    """Pins a parsed function reads."""
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(variables(branch) for branch in tree[1:] if isinstance(branch, tuple)))

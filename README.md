@@ -114,13 +114,15 @@ The project checks its leakage figures itself, because sign-off compares leakage
 
 | command | figure | bound |
 |---|---|---|
-| `verify leakage` | every leakage_power group against a fresh ngspice operating point at gmin 1e-16 S of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
+| `verify leakage` | every leakage_power group against a fresh ngspice operating point at gmin 1e-16 S of one cell instance in one state, with the inputs taken from the group's `when`, a latch's stored value written through its pins, and no switch-level values | 5% or 0.5 pA, whichever is larger |
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`) and a latch's stored value on the instance's Q pin, against the Liberty's primary_power groups of that state | 0.1% |
 | `verify function` | each output's function by truth table over every input vector (for a latch, with both stored values), the latch group's `enable` and `data_in` by truth table, `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin`, `always_on`, the signal pins with their directions and the pg_pins with their `pg_type`, against the same cell of the kit's shipped Liberty of the corner | every vector and every attribute equal |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
 `verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
+
+The states of a latch are taken from its Liberty alone. Each input vector on which the latch group's `enable` is true is one transparent state, and its `when` names the inputs only. Each other vector is two held states, one for each stored value, and their `when` names that value through the output whose function is IQ or IQ_N (with IQ_N, Q means a stored 0). The cell must hold groups for exactly these states. A held state takes two runs, because a `.nodeset` on Q does not reach the loop (a_476_47# and a_629_21# of lpflow_inputisolatch_1). The first run (`decks/verify_leakage_write.sp`) is a transient that opens the latch with the data input at the stored value, closes it and then sets the data input to the state's value, holding each step for 5 ns. The final voltage of every node of the cell instance seeds the `op` of the second run by `.nodeset`. The output must sit on the rail that its function gives for the state, at the end of the write and at both gmin values, or the state is lost. With a `.nodeset` on Q alone, ngspice at tt_025C_1v80 puts the loop at D's value in every held state, so the two held states whose stored value differs from D would be measured in the wrong state.
 
 `verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all five cells agree with the kit's tt_025C_1v80 Liberty.
 

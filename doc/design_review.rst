@@ -60,7 +60,7 @@ The findings are listed below in the order of the review.
      - A ``.nodeset`` on Q does not reach the latch's storage loop, so one state of each hold pair was measured wrongly.
      - medium
      - The verify deck writes the stored value through D and SLEEP_B in a transient and seeds the operating point from it.
-     - Open (``plan:latch``). ``verify leakage`` runs on the five written cells at every written corner, and its stored-state deck comes with the latch.
+     - ``verify leakage`` writes a held state's stored value in a transient (``decks/verify_leakage_write.sp``) and seeds its operating point with the final node voltages, at every written corner in CI. ``tests/test_verify_leakage_latch.py`` holds Q, a_629_21# and a_476_47# of each held state at the rail its ``when`` names, after the write and at both gmin values, at tt_025C_1v80 and ss_n40C_1v44, and shows that a ``.nodeset`` on Q alone loses at least one held state. ``tests/test_verify_leakage.py::test_product_latch_passes_with_every_held_state`` checks the product's latch at both corners.
    * - DR-09
      - A window of three times slew plus delay never settled at heavy loads, and serial model loads broke the budget.
      - high

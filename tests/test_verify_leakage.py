@@ -531,6 +531,24 @@ def test_real_run_passes(written, tmp_path, capsys):
     assert sorted(entry.name for entry in folder.iterdir()) == ["A0", "A1"]
 
 
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, corners.corner("ss_n40C_1v44")], ids=lambda corner: corner.name)
+def test_product_latch_passes_with_every_held_state(tmp_path, capsys, corner):
+    """The product's leakage-only latch, seeded by .nodeset, against the check's own write through the pins."""
+    path, summary = flow.characterise([LATCH], corner.name, tmp_path, JOBS, "test", leakage_only=True)
+    assert summary["cells_written"] == [LATCH]
+    install(tmp_path, path.read_text(), corner)
+    words = ["verify", "leakage", "--build", str(tmp_path), "--corner", corner.name, "--cell", LATCH,
+             "--jobs", str(JOBS)]
+    assert command(words) == 0
+    report = json.loads((tmp_path / "report" / f"verify_leakage_{corner.name}.json").read_text())
+    assert report["verdict"] == "PASS" and report["groups"] == 12
+    assert {entry["when"] for entry in report["comparisons"]} == {
+        "D&SLEEP_B", "!D&SLEEP_B", "D&!SLEEP_B&Q", "D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&!SLEEP_B&!Q"}
+
+
 def test_copy_with_kapwr_on_no_device_fails(tmp_path):
     """A copy whose stage analysis lists KAPWR as reaching no device writes no KAPWR group, and the check says so."""
     copy = tmp_path / "copy"

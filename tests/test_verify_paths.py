@@ -23,6 +23,10 @@ MIXED     = ["data_chain", "sleep_chain", "slow_chain"]
 ISO0N     = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
 ISO1P     = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 INVERTER  = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH     = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LATCH_LIB = CASES / "latch.lib"
+D_CHAIN   = path_files.PATHS / "inputisolatch_d_chain.v"
+EN_CHAIN  = path_files.PATHS / "inputisolatch_sleep_b_chain.v"
 EDGES     = [(+0.0999, True), (+0.1001, False), (-0.0999, True), (-0.1001, False)]
 TABLE     = [(+0.0099, True), (+0.0101, False), (-0.0099, True), (-0.0101, False)]
 
@@ -83,6 +87,12 @@ def without(text, cell, related=None):
     return text[:first] + text[past:]
 
 
+def absent_chains(library):
+    """Committed chains through a cell that the library does not hold."""
+    return {design.name for design in path_files.designs()
+            if any(instance.cell not in library["cells"] for instance in design.instances)}
+
+
 def read_report(build, corner=CORNER):
     return json.loads(paths.report_path(build, corner).read_text())
 
@@ -112,7 +122,8 @@ def test_path_bound_each_side(offset, passes):
 def path_figures(arrival, parts):
     stages = [{"instance": f"u{number}", "edge": "rise", "slew": 1e-11, "load": 1e-15, "delay": part,
                "transition": 1e-11, "arrival": 0.0} for number, part in enumerate(parts)]
-    return {"launch": "rise", "capture": "rise", "arrival": arrival, "transition": 1e-11, "stages": stages}
+    return {"launch": "rise", "first": "rise", "capture": "rise", "arrival": arrival, "transition": 1e-11,
+            "stages": stages}
 
 
 @pytest.mark.parametrize("offset, passes", EDGES)
@@ -153,7 +164,8 @@ def test_worst_path_either_order(order):
 
 def test_worst_path_in_report_either_order(tmp_path):
     def result(error):
-        record = {"launch": "rise", "capture": "rise", "ngspice_edge": "rise", "opensta": 1e-10 * (1 + error),
+        record = {"launch": "rise", "enable_launch": False, "first": "rise", "capture": "rise",
+                  "ngspice_edge": "rise", "opensta": 1e-10 * (1 + error),
                   "ngspice": 1e-10, "error": error, "table_error": 0.0, "pass": True}
         return {"launches": {"rise": record}}
 
@@ -217,8 +229,10 @@ def mutated(old, new, count=1):
     ("launch fall\n", "launch rise\n", "launches"),
     ("0.058922 ^ u1/X", "0.058922 v u1/X", "written senses"),
     ("Path Type: max\n", "Warning: path_data.v line 3, module not found.\nPath Type: max\n", "Warning"),
-    ("Startpoint: launch (input port)\n", "No paths found.\n", "No paths found"),
-    ("Startpoint: launch (input port)\n", "Startpoint: n1 (input port)\n", "the report runs"),
+    ("Startpoint: launch (input port clocked by virtual)\n", "No paths found.\n", "No paths found"),
+    ("Startpoint: launch (input port clocked by virtual)\n", "Startpoint: n1 (input port clocked by virtual)\n",
+     "the report runs"),
+    ("Startpoint: launch (input port clocked by virtual)\n", "Startpoint: launch (input port)\n", "the report runs"),
     ("   0.004496    0.047122    0.092314", "               0.047122    0.092314", "lack a slew or load"),
     ("(Path is unconstrained)\n", "(Path is unconstrained)\nan extra line\n", "expected"),
 ])
@@ -314,18 +328,37 @@ def test_committed_paths_read(library, header):
             ("SLEEP", "negative_unate"), ("SLEEP_B", "positive_unate")} <= senses
 
 
+def own_cell_arcs(chains):
+    """First-stage arcs of the chains made of one cell alone, three copies or more."""
+    return {(stages[0].cell, stages[0].input, stages[0].output) for _, stages in chains.values()
+            if len({stage.cell for stage in stages}) == 1 and len(stages) >= 3}
+
+
+def written_arc_set(library):
+    return {(name, arc["related_pin"], output) for name, cell in library["cells"].items()
+            for output, entry in cell["pins"].items() for arc in entry["timing"]}
+
+
 def test_every_written_arc_has_a_chain_of_its_own_cell(library, header):
     chains = committed_chains(library, header)
-    own = {(stages[0].cell, stages[0].input, stages[0].output) for _, stages in chains.values()
-           if len({(stage.cell, stage.input, stage.output) for stage in stages}) == 1 and len(stages) >= 3}
-    written = {(name, arc["related_pin"], output) for name, cell in library["cells"].items()
-               for output, entry in cell["pins"].items() for arc in entry["timing"]}
-    assert len(written) == 8
-    assert own == written
+    written = written_arc_set(library)
+    assert len(written) >= 8
+    assert own_cell_arcs(chains) >= written
+    plain = {(cell, pin, output) for cell, pin, output in own_cell_arcs(chains) if cell != LATCH}
+    assert plain == {arc for arc in written if arc[0] != LATCH}
+
+
+def test_both_latch_arcs_have_a_chain_of_their_cell(header):
+    latch = read_library(LATCH_LIB)
+    chains = committed_chains(latch, header)
+    assert written_arc_set(latch) == {(LATCH, "D", "Q"), (LATCH, "SLEEP_B", "Q")}
+    assert own_cell_arcs(chains) >= written_arc_set(latch)
 
 
 def test_launch_slew_and_end_load_inside_the_tables(library, header):
     for design, stages in committed_chains(library, header).values():
+        if any(stage.arc is None for stage in stages):
+            continue
         first, last = stages[0].arc["cell_rise"], stages[-1].arc["cell_rise"]
         assert first.index_1[0] <= design.slew <= first.index_1[-1], design.name
         load = path_chains.load_of(design, stages, library)
@@ -400,6 +433,279 @@ def test_missing_path_folder_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Latch paths
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def latch_library():
+    return read_library(LATCH_LIB)
+
+
+def latch_cell(library, latch, function):
+    """The hand-made latch cell with another latch group and function of Q."""
+    cell = library["cells"][LATCH]
+    return {**cell, "latch": latch, "pins": {**cell["pins"], "Q": {**cell["pins"]["Q"], "function": function}}}
+
+
+def test_latch_data_chain_read(latch_library, header):
+    stages = chain_of(D_CHAIN, latch_library, header)
+    assert [(stage.input, stage.side, stage.sense, stage.key) for stage in stages] == \
+        [("D", {"SLEEP_B": 1}, "positive_unate", "D-Q@SLEEP_B")] * 3
+    assert stages[0].launch_edge is None and stages[0].preparation is None
+    assert path_chains.edges(stages, "fall") == ("fall", ["fall"] * 3)
+
+
+def test_latch_enable_chain_read(latch_library, header):
+    stages = chain_of(EN_CHAIN, latch_library, header)
+    first = stages[0]
+    assert (first.input, first.prepared, first.side, first.sense) == ("SLEEP_B", "D", {}, "non_unate")
+    assert first.key == "SLEEP_B-Q@rising_edge"
+    assert first.launch_edge == "rise"
+    assert first.preparation == {"rise": (0, 1), "fall": (1, 0)}
+    assert [(stage.input, stage.side) for stage in stages[1:]] == [("D", {"SLEEP_B": 1})] * 2
+    assert path_chains.edges(stages, "fall") == ("rise", ["fall"] * 3)
+
+
+def test_latch_enable_arc_uncovered_without_its_chain(latch_library, header):
+    data = chain_of(D_CHAIN, latch_library, header)
+    enable = chain_of(EN_CHAIN, latch_library, header)
+    assert path_chains.uncovered(latch_library, [data]) == [f"{LATCH} SLEEP_B->Q"]
+    assert path_chains.uncovered(latch_library, [data, enable]) == []
+
+
+@pytest.mark.parametrize("name, message", [
+    ("latch_tied_enable",       r"u1.SLEEP_B of .* is tied to 1'b1; a latch pin is held through a port"),
+    ("latch_held_closed",       r"side inputs \{'SLEEP_B': 0\} do not meet the arc's when 'SLEEP_B'"),
+    ("latch_prepared_late",     "u2 takes the prepared port but is not the first stage"),
+    ("latch_prepared_twice",    "prepared port data drives 2 pins"),
+    ("latch_enable_unprepared", "SLEEP_B->Q is rising_edge; an edge arc is timed only as the first stage"),
+])
+def test_bad_latch_path_fails(latch_library, header, name, message):
+    with pytest.raises(VerifyError, match=message):
+        chain_of(CASES / f"{name}.v", latch_library, header)
+
+
+def test_unused_held_port_fails(latch_library, header, tmp_path):
+    text = D_CHAIN.read_text().replace("// held: enable 1", "// held: enable 1\n// held: spare 0")
+    path = tmp_path / D_CHAIN.name
+    path.write_text(text.replace("input  launch, enable;", "input  launch, enable, spare;")
+                    .replace("(launch, enable, capture)", "(launch, enable, spare, capture)"))
+    with pytest.raises(VerifyError, match="held port spare drives no pin"):
+        chain_of(path, latch_library, header)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("latch_tied_enable", "a latch pin is held through a port"),
+    ("latch_held_closed", "do not meet the arc's when 'SLEEP_B'"),
+])
+def test_bad_latch_path_fails_where_the_latch_is_not_written(library, header, name, message):
+    with pytest.raises(VerifyError, match=message):
+        chain_of(CASES / f"{name}.v", library, header)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("// held: enable 1", "// held: enable 2", "no port name followed by 0 or 1"),
+    ("// held: enable 1", "// held: enable 1\n// held: enable 0", "held twice"),
+    ("// prepared: data", "// prepared: data\n// prepared: data", "given twice"),
+    ("// prepared: data", "// prepared: nothing", "no input port"),
+    ("// prepared: data", "// prepared: data\n// held: data 1", "both held and prepared"),
+    ("// prepared: data", "", "exactly one launch input"),
+    ("// held: enable 1", "", "exactly one launch input"),
+])
+def test_garbled_latch_path_file_fails(tmp_path, old, new, message):
+    text = EN_CHAIN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / EN_CHAIN.name
+    path.write_text(text.replace(old, new))
+    with pytest.raises(VerifyError, match=message):
+        path_files.read_design(path)
+
+
+@pytest.mark.parametrize("data_in, function, expected", [
+    ("D",  "IQ",   {"rise": (0, 1), "fall": (1, 0)}),
+    ("!D", "IQ",   {"rise": (1, 0), "fall": (0, 1)}),
+    ("D",  "IQ_N", {"rise": (1, 0), "fall": (0, 1)}),
+    ("!D", "IQ_N", {"rise": (0, 1), "fall": (1, 0)}),
+])
+def test_latch_preparation(latch_library, data_in, function, expected):
+    cell = latch_cell(latch_library, {"enable": "SLEEP_B", "data_in": data_in}, function)
+    instance = path_files.Instance(LATCH, "u1", {})
+    arc = path_chains.stage_arc(instance, latch_library, "SLEEP_B", "Q", {}, "D", "case")
+    assert path_chains.preparation(instance, cell, "SLEEP_B", "Q", "D", arc, "case") == expected
+
+
+@pytest.mark.parametrize("latch, function, message", [
+    (None,                                          "IQ", "no latch group"),
+    ({"enable": "!SLEEP_B", "data_in": "D"},        "IQ", "is not the rising_edge pin SLEEP_B"),
+    ({"enable": "SLEEP_B",  "data_in": "SLEEP_B"},  "IQ", "is not the prepared pin D"),
+    ({"enable": "SLEEP_B",  "data_in": "D"},        "D",  "must show IQ or IQ_N"),
+])
+def test_latch_preparation_refused(latch_library, latch, function, message):
+    cell = latch_cell(latch_library, latch, function)
+    instance = path_files.Instance(LATCH, "u1", {})
+    arc = path_chains.stage_arc(instance, latch_library, "SLEEP_B", "Q", {}, "D", "case")
+    with pytest.raises(VerifyError, match=message):
+        path_chains.preparation(instance, cell, "SLEEP_B", "Q", "D", arc, "case")
+
+
+def with_arc_changes(library, related, **changes):
+    cell = library["cells"][LATCH]
+    timing = [{**arc, **changes} if arc["related_pin"] == related else arc for arc in cell["pins"]["Q"]["timing"]]
+    pins = {**cell["pins"], "Q": {**cell["pins"]["Q"], "timing": timing}}
+    return {**library, "cells": {LATCH: {**cell, "pins": pins}}}
+
+
+@pytest.mark.parametrize("related, changes, ties, prepared, message", [
+    ("SLEEP_B", {},                                 {},             None,      "an edge arc is timed only as"),
+    ("SLEEP_B", {"timing_sense": "positive_unate"}, {},             "D",       "moves the output both ways"),
+    ("SLEEP_B", {"timing_type": "setup_rising"},    {},             "D",       "setup_rising, which this check"),
+    ("D",       {},                                 {"SLEEP_B": 1}, "SLEEP_B", "is no enable edge"),
+    ("D",       {"timing_sense": "non_unate"},      {"SLEEP_B": 1}, None,      "non_unate, which this check"),
+])
+def test_written_latch_arc_refused(latch_library, related, changes, ties, prepared, message):
+    library = with_arc_changes(latch_library, related, **changes)
+    with pytest.raises(VerifyError, match=message):
+        path_chains.stage_arc(path_files.Instance(LATCH, "u1", {}), library, related, "Q", ties, prepared, "case")
+
+
+def hand_stages(latch_library):
+    """The enable chain's stages built without the kit views."""
+    arcs = {arc["related_pin"]: arc for arc in latch_library["cells"][LATCH]["pins"]["Q"]["timing"]}
+    first = path_chains.Stage("u1", LATCH, "SLEEP_B", "Q", "launch", "n1", {}, "non_unate", arcs["SLEEP_B"],
+                              "SLEEP_B-Q@rising_edge", "D", {"rise": (0, 1), "fall": (1, 0)})
+    rest = [path_chains.Stage(name, LATCH, "D", "Q", into, out, {"SLEEP_B": 1}, "positive_unate", arcs["D"],
+                              "D-Q@SLEEP_B") for name, into, out in (("u2", "n1", "n2"), ("u3", "n2", "capture"))]
+    return [first, *rest]
+
+
+def test_prepared_deck_lines(latch_library, header):
+    design = path_files.read_design(EN_CHAIN)
+    stages = hand_stages(latch_library)
+    thresholds = timing.Thresholds.from_header(header.thresholds)
+    lines = path_deck.prepared_lines(design, stages, "rise", 2.5e-10, 1e-9, 2e-9, thresholds, 1.8)
+
+    # open with D at the stored 0, close, D to 1 in hold, open again as the launch
+    assert lines[0] == "alter @vlaunch[pwl] = [ 0 1.8 1e-11 1.8 2.6e-10 0 2.51e-09 0 2.76e-09 1.8 ]"
+    assert lines[1] == "alter @vprepared[pwl] = [ 0 0 1.26e-09 0 1.51e-09 1.8 ]"
+    assert lines[2] == "tran 1.125e-11 4.76e-09"
+    assert "meas tran a_w_n1 when v(w_n1)=0.9 cross=1 td=2.51e-09" in lines
+    assert "meas tran first find v(w_capture) at=2.51e-09" in lines
+    fall = path_deck.prepared_lines(design, stages, "fall", 2.5e-10, 1e-9, 2e-9, thresholds, 1.8)
+    assert fall[1] == "alter @vprepared[pwl] = [ 0 1.8 1.26e-09 1.8 1.51e-09 0 ]"
+
+
+def test_latch_deck_text(latch_library, header):
+    thresholds = timing.Thresholds.from_header(header.thresholds)
+    windows = {"rise": 1e-9, "fall": 1e-9}
+    design = path_files.read_design(EN_CHAIN)
+    views = path_chains.kit_views([design], header)
+    stages = path_chains.chain(design, latch_library, views)
+    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, windows)
+    assert "vlaunch w_launch 0 pwl(0 0 1 0)\nvprepared w_data 0 pwl(0 0 1 0)\n" in text
+    # kit port order D SLEEP_B VGND VNB VPB VPWR Q; the held enable on vdd
+    assert f"xu1 w_data w_launch 0 0 vdd vdd w_n1 {LATCH}" in text
+    assert f"xu2 w_n1 vdd 0 0 vdd vdd w_n2 {LATCH}" in text
+    assert text.count("alter @vprepared[pwl]") == 2
+
+    design = path_files.read_design(D_CHAIN)
+    stages = path_chains.chain(design, latch_library, views)
+    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, windows)
+    assert "vprepared" not in text and " td=" not in text
+    assert f"xu1 w_launch vdd 0 0 vdd vdd w_n1 {LATCH}" in text
+
+
+def run_latch_sta(design_path, library, header, folder):
+    design = path_files.read_design(design_path)
+    stages = chain_of(design_path, library, header)
+    folder.mkdir()
+    load = path_chains.load_of(design, stages, library)
+    text = paths.run_path_sta(paths.sta_tool(paths.SCRIPT), folder, LATCH_LIB, design, stages, load)
+    return design, stages, text
+
+
+def test_latch_data_chain_timed_by_hand(latch_library, header, tmp_path):
+    design, stages, text = run_latch_sta(D_CHAIN, latch_library, header, tmp_path / "sta")
+    rise = path_sta.parse_report(text, design, stages)["rise"]
+
+    # tables run 0.01 to 0.5 ns by 1 to 20 fF; D pins load 1.7 fF, the end 5 fF
+    near, far = 0.7 / 19, 4.0 / 19
+    first = 0.1 + 0.1 * 0.05 / 0.49 + 0.2 * near
+    # OpenSTA 3.1.0 gives a transparent latch's Q the slew of its enable arc at the held port's zero slew,
+    # 0.04 + 0.26 * near, not the 0.03 + 0.17 * near of the D arc.
+    slew = 0.04 + 0.26 * near
+    second = 0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * near
+    third = 0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * far
+    assert [stage["slew"] for stage in rise["stages"]] == pytest.approx([60e-12, slew * 1e-9, slew * 1e-9], abs=1e-15)
+    assert rise["arrival"] == pytest.approx((first + second + third) * 1e-9, abs=2e-15)
+    assert sum(path_sta.table_delays(rise, stages)) == pytest.approx(rise["arrival"], rel=1e-5)
+
+
+def test_latch_enable_chain_timed_by_hand(latch_library, header, tmp_path):
+    design, stages, text = run_latch_sta(EN_CHAIN, latch_library, header, tmp_path / "sta")
+    reports = path_sta.parse_report(text, design, stages)
+    near, far = 0.7 / 19, 9.0 / 19
+
+    # the enable edge at the launch slew of 150 ps, Q rise and Q fall
+    enable_rise = 0.2 + 0.1 * 0.14 / 0.49 + 0.2 * near
+    enable_fall = 0.25 + 0.1 * 0.14 / 0.49 + 0.3 * near
+    for case, delay in (("rise", enable_rise), ("fall", enable_fall)):
+        report = reports[case]
+        assert (report["launch"], report["first"], report["capture"]) == ("rise", case, case)
+        assert report["stages"][0]["slew"] == pytest.approx(150e-12, abs=1e-15)
+        assert report["stages"][0]["delay"] == pytest.approx(delay * 1e-9, abs=2e-15)
+        assert sum(path_sta.table_delays(report, stages)) == pytest.approx(report["arrival"], rel=1e-5)
+    slew = 0.04 + 0.26 * near
+    rest = (0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * near) + (0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * far)
+    assert reports["rise"]["arrival"] == pytest.approx((enable_rise + rest) * 1e-9, abs=3e-15)
+
+    # the other Q edge's tables are off by more than the bound
+    swapped = {**reports["rise"], "stages": [{**stage, "edge": "fall"} for stage in reports["rise"]["stages"]]}
+    total = sum(path_sta.table_delays(swapped, stages))
+    assert abs(reports["rise"]["arrival"] - total) / total > paths.TABLE_BOUND
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Startpoint: u1 (positive level-sensitive latch clocked by launch)",
+     "Startpoint: u1 (negative level-sensitive latch clocked by launch)", "the report runs"),
+    ("Startpoint: u1 (positive level-sensitive latch clocked by launch)",
+     "Startpoint: launch (input port clocked by virtual)", "the report runs"),
+    ("output fall\n", "launch fall\n", "launches 'output'"),
+    ("^ u1/Q", "v u1/Q", "written senses"),
+    ("^ launch (in)", "v launch (in)", "launches on"),
+    ("^ u1/SLEEP_B", "v u1/SLEEP_B", "written senses"),
+])
+def test_garbled_latch_report_fails(latch_library, header, tmp_path, old, new, message):
+    design, stages, text = run_latch_sta(EN_CHAIN, latch_library, header, tmp_path / "sta")
+    assert old in text
+    with pytest.raises(VerifyError, match=message):
+        path_sta.parse_report(text.replace(old, new, 1), design, stages)
+
+
+def test_latch_paths_run_through_ngspice(tmp_path, monkeypatch):
+    # The hand-made tables are no measurement, so only the run is held: both cases
+    # of both chains timed, and every capture edge in ngspice that of OpenSTA.
+    folder = tmp_path / "paths"
+    folder.mkdir()
+    for path in (D_CHAIN, EN_CHAIN):
+        shutil.copy(path, folder)
+    monkeypatch.setattr(paths, "PATHS", folder)
+    build = sample_build(tmp_path / "build", LATCH_LIB.read_text())
+    paths.main(None, [CORNER], build, 2)
+
+    report = read_report(build)
+    assert set(report["paths"]) == {"inputisolatch_d_chain", "inputisolatch_sleep_b_chain"}
+    assert report["uncovered"] == [] and report["not_timed"] == {}
+    enable = report["paths"]["inputisolatch_sleep_b_chain"]["launches"]
+    assert [(record["launch"], record["first"], record["enable_launch"]) for record in enable.values()] == \
+        [("rise", "rise", True), ("rise", "fall", True)]
+    for result in report["paths"].values():
+        for record in result["launches"].values():
+            assert record["ngspice_edge"] == record["capture"]
+            assert all(stage["ngspice_delay"] > 0 for stage in record["stages"])
+            assert abs(record["table_error"]) <= 1e-5
+
+
+# ----------------------------------------------------------------------------
 # Whole check on the committed sample
 # ----------------------------------------------------------------------------
 
@@ -409,7 +715,8 @@ def test_sample_paths_agree(tmp_path, capsys):
     report = json.loads((build / "report" / f"verify_paths_{CORNER.name}.json").read_text())
     assert report["status"] == "PASS"
     records = [record for result in report["paths"].values() for record in result["launches"].values()]
-    assert len(records) == 2 * len(path_files.designs())
+    absent = absent_chains(read_library(SAMPLE))
+    assert len(records) == 2 * (len(path_files.designs()) - len(absent))
     for record in records:
         assert abs(record["error"]) <= paths.RELATIVE_BOUND
         assert abs(record["table_error"]) <= paths.TABLE_BOUND
@@ -418,7 +725,7 @@ def test_sample_paths_agree(tmp_path, capsys):
         for record in result["launches"].values():
             assert record["stages"][0]["slew"] == pytest.approx(result["slew"], abs=1e-15)
             assert record["stages"][-1]["load"] == pytest.approx(result["load"], abs=1e-18)
-    assert report["not_timed"] == {} and report["uncovered"] == []
+    assert set(report["not_timed"]) == absent and report["uncovered"] == []
     assert "PASS" in capsys.readouterr().out.splitlines()[-1]
 
 
@@ -468,6 +775,7 @@ def test_left_out_cell_leaves_every_other_arc_timed(tmp_path, capsys):
     report = read_report(build)
     assert report["status"] == "PASS" and report["uncovered"] == []
     skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
+    skipped |= absent_chains(read_library(SAMPLE))
     assert set(report["not_timed"]) == skipped
     assert set(report["paths"]) == {design.name for design in path_files.designs()} - skipped
     assert report["not_timed"]["inputiso0n_a_chain"] == [{
@@ -487,7 +795,8 @@ def test_left_out_arc_keeps_its_cell_timed(tmp_path, capsys):
 
     report = read_report(build)
     assert report["status"] == "PASS" and report["uncovered"] == []
-    assert set(report["not_timed"]) == {"sleep_chain", "slow_chain", "inputiso1p_sleep_chain"}
+    assert set(report["not_timed"]) == {"sleep_chain", "slow_chain", "inputiso1p_sleep_chain"} | \
+        absent_chains(read_library(SAMPLE))
     assert report["not_timed"]["slow_chain"] == [{
         "instances": ["u4"], "reason": f"arc SLEEP-X@!A of {ISO1P} is not in the written library",
         "miss": {"key": f"arc:tt_025C_1v80:{ISO1P}:SLEEP-X@!A",
@@ -504,7 +813,11 @@ def test_written_arc_on_no_timed_path_fails(tmp_path, monkeypatch, capsys):
     for name in MIXED:
         shutil.copy(path_files.PATHS / f"{name}.v", folder)
     monkeypatch.setattr(paths, "PATHS", folder)
-    build = sample_build(tmp_path / "build", without(SAMPLE.read_text(), INVERTER))
+    text = without(SAMPLE.read_text(), INVERTER)
+    if f'cell ("{LATCH}")' in text:
+        # no mixed chain here times the latch, so it leaves the sample too
+        text = without(text, LATCH)
+    build = sample_build(tmp_path / "build", text)
     assert paths.main(None, [CORNER], build, 2) == 1
 
     report = read_report(build)

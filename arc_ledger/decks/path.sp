@@ -8,7 +8,7 @@ ${cell_text}
 
 * path
 vvdd vdd 0 ${vdd}
-vlaunch ${launch} 0 pwl(0 0 1 0)
+vlaunch ${launch} 0 pwl(0 0 1 0)${prepared}
 ${instances}
 cend ${capture} 0 ${load}
 

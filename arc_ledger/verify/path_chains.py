@@ -12,6 +12,7 @@ from .path_files import TIES
 MIN_STAGES = 3
 EDGES      = ("rise", "fall")
 SENSES     = ("positive_unate", "negative_unate")
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
 
 
 # ----------------------------------------------------------------------------
@@ -20,16 +21,24 @@ SENSES     = ("positive_unate", "negative_unate")
 
 @dataclass
 class Stage:
-    instance: str
-    cell:     str
-    input:    str
-    output:   str
-    net_in:   str
-    net_out:  str
-    side:     dict
-    sense:    str
-    arc:      dict | None
-    key:      str
+    """One instance on a chain; prepared names the data pin of a latch whose enable launches the path."""
+    instance:    str
+    cell:        str
+    input:       str
+    output:      str
+    net_in:      str
+    net_out:     str
+    side:        dict
+    sense:       str
+    arc:         dict | None
+    key:         str
+    prepared:    str | None = None
+    preparation: dict | None = None
+
+    @property
+    def launch_edge(self):
+        """Enable edge that launches the path, or None for a stage passing data."""
+        return EDGE_TYPES[self.arc["timing_type"]] if self.prepared and self.arc else None
 
 
 def kit_views(chosen, header):
@@ -57,8 +66,11 @@ def kit_arc(instance, cell_logic, input_pin, output, ties, where):
                       f"{' or '.join(repr(arc.when) for arc in arcs)}")
 
 
-def stage_arc(instance, library, input_pin, output, ties, where):
-    """The written arc from input_pin to output, None where the library lacks it; the ties must be its when."""
+def stage_arc(instance, library, input_pin, output, ties, prepared, where):
+    """The written arc from input_pin to output, None where the library lacks it; the ties must be its when.
+
+    An edge arc is timed only where its stage launches the path with its data pin prepared.
+    """
     cell = library["cells"].get(instance.cell)
     if cell is None:
         return None
@@ -72,7 +84,21 @@ def stage_arc(instance, library, input_pin, output, ties, where):
         raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has {len(arcs)} written arcs "
                           f"{input_pin}->{output}; a path stage needs one")
     arc = arcs[0]
-    if arc["timing_sense"] not in SENSES:
+    kind = arc["timing_type"] or "combinational"
+    if kind in EDGE_TYPES:
+        if prepared is None:
+            raise VerifyError(f"{where}: {instance.name} arc {input_pin}->{output} is {kind}; an edge arc is "
+                              f"timed only as the first stage, with the data pin on the prepared port")
+        if arc["timing_sense"] != "non_unate":
+            raise VerifyError(f"{where}: {instance.name} arc {input_pin}->{output} is {kind} and "
+                              f"{arc['timing_sense']}; the check times an enable edge that moves the output both ways")
+    elif kind != "combinational":
+        raise VerifyError(f"{where}: {instance.name} arc {input_pin}->{output} is {kind}, which this check does "
+                          f"not time")
+    elif prepared is not None:
+        raise VerifyError(f"{where}: {instance.name} has its pin {prepared} on the prepared port, but its arc "
+                          f"{input_pin}->{output} is no enable edge")
+    elif arc["timing_sense"] not in SENSES:
         raise VerifyError(f"{where}: {instance.name} arc {input_pin}->{output} is {arc['timing_sense']}, "
                           f"which this check does not time")
     if arc["when"]:
@@ -92,6 +118,53 @@ def stage_arc(instance, library, input_pin, output, ties, where):
     return arc
 
 
+def preparation(instance, cell, input_pin, output, prepared, arc, where):
+    """{output edge: (data before, data after)} that writes the stored value and then the new one.
+
+    The latch opens with the data pin at the value that stores the output's level
+    before the edge, closes, and the data pin moves to the value of the level after.
+    """
+    active = "" if arc["timing_type"] == "rising_edge" else "!"
+    latch = cell["latch"]
+    if latch is None:
+        raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has an enable edge but no latch group")
+    if latch["enable"].replace(" ", "") != f"{active}{input_pin}":
+        raise VerifyError(f"{where}: {instance.name} latch enable {latch['enable']!r} is not the "
+                          f"{arc['timing_type']} pin {input_pin}")
+    data = latch["data_in"].replace(" ", "")
+    if data not in (prepared, f"!{prepared}"):
+        raise VerifyError(f"{where}: {instance.name} latch data_in {latch['data_in']!r} is not the prepared pin "
+                          f"{prepared}")
+    function = (cell["pins"][output]["function"] or "").replace(" ", "")
+    if function not in ("IQ", "IQ_N"):
+        raise VerifyError(f"{where}: {instance.name} output {output} has function {function!r}; a prepared "
+                          f"latch must show IQ or IQ_N")
+    flip = (function == "IQ_N") ^ (data != prepared)
+    return {edge: (before ^ flip, (1 - before) ^ flip) for edge, before in (("rise", 0), ("fall", 1))}
+
+
+def side_levels(design, instance, pins, storage, where):
+    """({pin: level} of the side inputs, the pin on the prepared port or None)."""
+    levels, prepared = {}, None
+    for pin in pins:
+        net = instance.connections[pin]
+        if net in TIES:
+            # OpenSTA 3.1.0 gives the output of a latch whose pin is tied in the
+            # netlist no slew, and the latches after it no delay, where a port
+            # held by set_case_analysis gives both.
+            if storage:
+                raise VerifyError(f"{where}: {instance.name}.{pin} of {instance.cell} is tied to {net}; a latch "
+                                  f"pin is held through a port ('// held: PORT LEVEL')")
+            levels[pin] = TIES[net]
+        elif net in design.held:
+            levels[pin] = design.held[net]
+        elif net == design.prepared:
+            prepared = pin
+        else:
+            raise VerifyError(f"{where}: side input {instance.name}.{pin} is not tied to 1'b0 or 1'b1 or held")
+    return levels, prepared
+
+
 def chain(design, library, views):
     """Stages from the launch port to the capture port; every instance on it once, fanout one.
 
@@ -104,6 +177,12 @@ def chain(design, library, views):
         for pin, net in instance.connections.items():
             if net not in TIES:
                 by_net.setdefault(net, []).append((instance, pin))
+    if design.prepared is not None and len(by_net.get(design.prepared, [])) != 1:
+        raise VerifyError(f"{where}: prepared port {design.prepared} drives {len(by_net.get(design.prepared, []))} "
+                          f"pins; it drives the data pin of the first stage alone")
+    for port in sorted(design.held):
+        if port not in by_net:
+            raise VerifyError(f"{where}: held port {port} drives no pin")
 
     result, net, seen = [], design.launch, set()
     while net != design.capture:
@@ -129,19 +208,21 @@ def chain(design, library, views):
         missing = sorted((pins | {output}) - set(instance.connections))
         if missing or set(instance.connections) - pins - {output}:
             raise VerifyError(f"{where}: {instance.name} must connect exactly the pins of {instance.cell}")
-        ties = {}
-        for pin in sorted(pins - {input_pin}):
-            if instance.connections[pin] not in TIES:
-                raise VerifyError(f"{where}: side input {instance.name}.{pin} is not tied to 1'b0 or 1'b1")
-            ties[pin] = TIES[instance.connections[pin]]
+        ties, prepared = side_levels(design, instance, sorted(pins - {input_pin}), cell_logic.storage, where)
+        if prepared is not None and result:
+            raise VerifyError(f"{where}: {instance.name} takes the prepared port but is not the first stage")
         net_out = instance.connections[output]
-        if net_out in TIES:
-            raise VerifyError(f"{where}: {instance.name}.{output} is tied to a constant")
+        if net_out in TIES or net_out in design.held or net_out == design.prepared:
+            raise VerifyError(f"{where}: {instance.name}.{output} drives a constant or an input port")
+        arc = stage_arc(instance, library, input_pin, output, ties, prepared, where)
         netlist_arc = kit_arc(instance, cell_logic, input_pin, output, ties, where)
-        arc = stage_arc(instance, library, input_pin, output, ties, where)
         sense = netlist_arc.sense if arc is None else arc["timing_sense"]
-        result.append(Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties, sense, arc,
-                            netlist_arc.key))
+        stage = Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties, sense, arc,
+                      netlist_arc.key, prepared)
+        if prepared is not None and arc is not None:
+            stage.preparation = preparation(instance, library["cells"][instance.cell], input_pin, output, prepared,
+                                            arc, where)
+        result.append(stage)
         net = net_out
 
     unused = sorted({instance.name for instance in design.instances} - seen)
@@ -186,13 +267,22 @@ def uncovered(library, chains):
 # Edges and end load
 # ----------------------------------------------------------------------------
 
-def edges(stages, launch_edge):
-    """Output edge of every stage for a launch edge, by the written senses."""
-    result, edge = [], launch_edge
-    for stage in stages:
+def edges(stages, case):
+    """(launch edge, output edge of every stage) of one case, by the written senses.
+
+    The case is the launch edge, or the first stage's output edge where an enable
+    edge launches the path.
+    """
+    first = stages[0]
+    if first.launch_edge is not None:
+        launch, result, rest = first.launch_edge, [case], stages[1:]
+    else:
+        launch, result, rest = case, [], stages
+    edge = case
+    for stage in rest:
         edge = timing.output_edge_of(edge, stage.sense)
         result.append(edge)
-    return result
+    return launch, result
 
 
 def load_of(design, stages, library):

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import IDENTIFIER, VerifyError
@@ -28,7 +28,11 @@ class Instance:
 
 @dataclass
 class Design:
-    """One path file: a chain of cell instances between one input and one output port."""
+    """One path file: a chain of cell instances from its launch port to its output port.
+
+    Other input ports are held at a level (held, {port: 0 or 1}) or carry the data that
+    the deck writes into a latch before its enable launches the path (prepared).
+    """
     name:      str
     source:    str
     module:    str
@@ -37,6 +41,8 @@ class Design:
     slew:      float
     load:      tuple
     instances: list
+    held:      dict = field(default_factory=dict)
+    prepared:  str | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -63,6 +69,20 @@ def end_load(text, where):
             raise VerifyError(f"{where}: end load share {share} must lie above 0 and at most 1")
         return ("share", share)
     return ("fixed", quantity(text, where))
+
+
+def held_port(text, where):
+    """(port, level) of a '// held: PORT 0|1' line."""
+    match = re.fullmatch(r"([A-Za-z_]\w*)\s+([01])", text.strip())
+    if not match:
+        raise VerifyError(f"{where}: {text.strip()!r} is no port name followed by 0 or 1")
+    return match.group(1), int(match.group(2))
+
+
+def prepared_port(text, where):
+    if not IDENTIFIER.fullmatch(text.strip()):
+        raise VerifyError(f"{where}: {text.strip()!r} is no port name")
+    return text.strip()
 
 
 # ----------------------------------------------------------------------------
@@ -99,18 +119,26 @@ def read_design(path):
         raise VerifyError(f"{where}: cannot read path file ({error})") from None
 
     # settings
-    settings = {}
+    settings, held = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
-        match = re.fullmatch(r"\s*//\s*(launch slew|end load)\s*:\s*(.*)", line)
-        if match:
-            if match.group(1) in settings:
-                raise VerifyError(f"{where}:{number}: {match.group(1)} is given twice")
-            settings[match.group(1)] = (match.group(2), f"{where}:{number}")
+        match = re.fullmatch(r"\s*//\s*(launch slew|end load|held|prepared)\s*:\s*(.*)", line)
+        if not match:
+            continue
+        if match.group(1) == "held":
+            port, level = held_port(match.group(2), f"{where}:{number}")
+            if port in held:
+                raise VerifyError(f"{where}:{number}: port {port} is held twice")
+            held[port] = level
+            continue
+        if match.group(1) in settings:
+            raise VerifyError(f"{where}:{number}: {match.group(1)} is given twice")
+        settings[match.group(1)] = (match.group(2), f"{where}:{number}")
     for name in ("launch slew", "end load"):
         if name not in settings:
             raise VerifyError(f"{where}: no '// {name}:' line")
     slew = quantity(*settings["launch slew"])
     load = end_load(*settings["end load"])
+    prepared = prepared_port(*settings["prepared"]) if "prepared" in settings else None
 
     # module
     code = re.sub(r"//[^\n]*", "", text)
@@ -145,8 +173,17 @@ def read_design(path):
 
     inputs = [name for name in ports if directions.get(name) == "input"]
     outputs = [name for name in ports if directions.get(name) == "output"]
-    if sorted(ports) != sorted(directions) or len(inputs) != 1 or len(outputs) != 1:
-        raise VerifyError(f"{where}: the module needs exactly one input and one output port, each declared")
+    if sorted(ports) != sorted(directions) or len(outputs) != 1:
+        raise VerifyError(f"{where}: the module needs exactly one output port, and every port declared")
+    for port in list(held) + ([prepared] if prepared else []):
+        if port not in inputs:
+            raise VerifyError(f"{where}: held or prepared port {port} is no input port of the module")
+    if prepared in held:
+        raise VerifyError(f"{where}: port {prepared} is both held and prepared")
+    launches = [name for name in inputs if name not in held and name != prepared]
+    if len(launches) != 1:
+        raise VerifyError(f"{where}: the module needs exactly one launch input beside its held and prepared ports, "
+                          f"found {len(launches)}")
     names = [instance.name for instance in instances]
     if len(set(names)) != len(names):
         raise VerifyError(f"{where}: an instance name is used twice")
@@ -158,7 +195,7 @@ def read_design(path):
     lowered = [net.lower() for net in nets]
     if len(set(lowered)) != len(lowered):
         raise VerifyError(f"{where}: two nets differ only in case, which SPICE does not tell apart")
-    return Design(path.stem, where, module, inputs[0], outputs[0], slew, load, instances)
+    return Design(path.stem, where, module, launches[0], outputs[0], slew, load, instances, held, prepared)
 
 
 def designs(folder=PATHS):

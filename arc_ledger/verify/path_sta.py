@@ -51,8 +51,13 @@ def report_row(line, where):
 # Report paths
 # ----------------------------------------------------------------------------
 
+# clock names of sta/time_paths.tcl
+VIRTUAL_CLOCK = "virtual"
+LAUNCH_CLOCK  = "launch"
+LATCH_SENSES  = {"rise": "positive", "fall": "negative"}
+
 FRAME = (
-    re.compile(r"Startpoint: (\S+) \(input port\)"),
+    re.compile(r"Startpoint: (\S+) \((.*)\)"),
     re.compile(r"Endpoint: (\S+) \(output port\)"),
     re.compile(r"Path Group: unconstrained"),
     re.compile(r"Path Type: max"),
@@ -67,7 +72,16 @@ TAIL = (
 )
 
 
-def parse_path(lines, design, stages, launch_edge, where):
+def start_of(design, stages):
+    """(startpoint, its description, rows before the first stage) that OpenSTA reports for the path."""
+    first = stages[0]
+    if first.launch_edge is None:
+        return design.launch, f"input port clocked by {VIRTUAL_CLOCK}", ["input external delay", f"{design.launch} (in)"]
+    return (first.instance, f"{LATCH_SENSES[first.launch_edge]} level-sensitive latch clocked by {LAUNCH_CLOCK}",
+            [f"{design.launch} (in)"])
+
+
+def parse_path(lines, design, stages, case, where):
     """Stage rows of one report_checks path, held against the chain; times and slews in s, loads in F."""
     lines = list(lines)
     while lines and not lines[-1].strip():
@@ -79,8 +93,10 @@ def parse_path(lines, design, stages, launch_edge, where):
     for pattern, line, match in zip(FRAME, lines, frame):
         if not match:
             raise VerifyError(f"{where}: report line {line!r} where {pattern.pattern!r} was expected")
-    if (frame[0].group(1), frame[1].group(1)) != (design.launch, design.capture):
-        raise VerifyError(f"{where}: the report runs {lines[0]!r} to {lines[1]!r}")
+    start, description, head = start_of(design, stages)
+    if frame[0].groups() != (start, description) or frame[1].group(1) != design.capture:
+        raise VerifyError(f"{where}: the report runs {lines[0]!r} to {lines[1]!r}; {start} ({description}) to "
+                          f"{design.capture} was asked")
     body, tail = lines[len(FRAME):-len(TAIL)], lines[-len(TAIL):]
     for pattern, line in zip(TAIL, tail):
         if not pattern.fullmatch(line.rstrip()):
@@ -93,7 +109,7 @@ def parse_path(lines, design, stages, launch_edge, where):
 
     # rows in chain order
     rows = [report_row(line, where) for line in body]
-    expected = ["input external delay", f"{design.launch} (in)"]
+    expected = list(head)
     for stage in stages:
         expected += [f"{stage.instance}/{stage.input} ({stage.cell})", f"{stage.instance}/{stage.output} ({stage.cell})"]
     expected.append(f"{design.capture} (out)")
@@ -101,12 +117,12 @@ def parse_path(lines, design, stages, launch_edge, where):
     if found != expected:
         raise VerifyError(f"{where}: report rows {found} do not follow the chain {expected}")
 
-    outputs = edges(stages, launch_edge)
-    if rows[0].edge != launch_edge or rows[1].edge != launch_edge:
-        raise VerifyError(f"{where}: the report launches on {rows[1].edge}, {launch_edge} was asked")
+    launch_edge, outputs = edges(stages, case)
+    if any(row.edge != launch_edge for row in rows[:len(head)]):
+        raise VerifyError(f"{where}: the report launches on {rows[len(head) - 1].edge}, {launch_edge} was asked")
     figures = []
     for number, stage in enumerate(stages):
-        entry, out = rows[2 + 2 * number], rows[3 + 2 * number]
+        entry, out = rows[len(head) + 2 * number], rows[len(head) + 1 + 2 * number]
         if out.edge != outputs[number] or entry.edge != (launch_edge if number == 0 else outputs[number - 1]):
             raise VerifyError(f"{where}: {stage.instance} switches {entry.edge} to {out.edge}; the written senses "
                               f"give {outputs[number]}")
@@ -119,17 +135,23 @@ def parse_path(lines, design, stages, launch_edge, where):
     if end.edge != outputs[-1] or not math.isclose(end.arrival, total, abs_tol=1e-9):
         raise VerifyError(f"{where}: the capture row ({end.edge}, {end.arrival}) disagrees with the path end "
                           f"({outputs[-1]}, {total})")
-    return {"launch": launch_edge, "capture": outputs[-1], "arrival": total * NS,
+    return {"launch": launch_edge, "first": outputs[0], "capture": outputs[-1], "arrival": total * NS,
             "transition": figures[-1]["transition"], "stages": figures}
 
 
+def case_word(stages):
+    """What the two cases of a path name: the launch edge, or the first stage's output edge."""
+    return "launch" if stages[0].launch_edge is None else "output"
+
+
 def parse_report(text, design, stages, where="OpenSTA"):
-    """{launch edge: parsed path} from the script's output; any other line stops the check."""
-    blocks, ended = report_blocks(text, "launch", where, refused=("No paths found.",))
+    """{case: parsed path} from the script's output; any other line stops the check."""
+    word = case_word(stages)
+    blocks, ended = report_blocks(text, word, where, refused=("No paths found.",))
     if [edge for edge, _ in blocks] != list(EDGES) or ended != len(blocks):
-        raise VerifyError(f"{where}: launches {[edge for edge, _ in blocks]} and end count {ended} do not "
-                          f"match {list(EDGES)}")
-    return {edge: parse_path(lines, design, stages, edge, f"{where} launch {edge}") for edge, lines in blocks}
+        raise VerifyError(f"{where}: launches '{word}' {[edge for edge, _ in blocks]} and end count {ended} do "
+                          f"not match {list(EDGES)}")
+    return {edge: parse_path(lines, design, stages, edge, f"{where} {word} {edge}") for edge, lines in blocks}
 
 
 def table_delays(path, stages):

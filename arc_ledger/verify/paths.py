@@ -39,7 +39,7 @@ def within(error, bound=RELATIVE_BOUND):
     return abs(error) <= bound
 
 
-def launch_record(path, ngspice_delay, ngspice_edge, ngspice_stages, parts):
+def launch_record(path, ngspice_delay, ngspice_edge, ngspice_stages, parts, enable_launch=False):
     error = relative_error(path["arrival"], ngspice_delay)
     table_total = sum(parts)
     table_error = (path["arrival"] - table_total) / table_total
@@ -52,6 +52,8 @@ def launch_record(path, ngspice_delay, ngspice_edge, ngspice_stages, parts):
         previous = arrival
     return {
         "launch":        path["launch"],
+        "enable_launch": enable_launch,
+        "first":         path["first"],
         "capture":       path["capture"],
         "ngspice_edge":  ngspice_edge,
         "opensta":       path["arrival"],
@@ -68,14 +70,20 @@ def launch_record(path, ngspice_delay, ngspice_edge, ngspice_stages, parts):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_path_sta(tool, folder, library, design, load):
-    return run_sta(tool, SCRIPT, folder, {"ARC_LEDGER_LIBERTY": str(Path(library).resolve()),
-                                          "ARC_LEDGER_NETLIST": str(Path(design.source).resolve()),
-                                          "ARC_LEDGER_TOP":     design.module,
-                                          "ARC_LEDGER_LAUNCH":  design.launch,
-                                          "ARC_LEDGER_CAPTURE": design.capture,
-                                          "ARC_LEDGER_SLEW_NS": f"{design.slew / NS:.9g}",
-                                          "ARC_LEDGER_LOAD_PF": f"{load / PF:.9g}"})
+def run_path_sta(tool, folder, library, design, stages, load):
+    first = stages[0]
+    enabled = first.launch_edge is not None
+    return run_sta(tool, SCRIPT, folder, {
+        "ARC_LEDGER_LIBERTY":      str(Path(library).resolve()),
+        "ARC_LEDGER_NETLIST":      str(Path(design.source).resolve()),
+        "ARC_LEDGER_TOP":          design.module,
+        "ARC_LEDGER_LAUNCH":       design.launch,
+        "ARC_LEDGER_CAPTURE":      design.capture,
+        "ARC_LEDGER_SLEW_NS":      f"{design.slew / NS:.9g}",
+        "ARC_LEDGER_LOAD_PF":      f"{load / PF:.9g}",
+        "ARC_LEDGER_HELD":         " ".join(f"{port} {level}" for port, level in sorted(design.held.items())),
+        "ARC_LEDGER_ENABLE":       f"{first.instance}/{first.input}" if enabled else "",
+        "ARC_LEDGER_FIRST_OUTPUT": f"{first.instance}/{first.output}" if enabled else ""})
 
 
 def check_path(tool, design, stages, corner, path, library, header, views, build):
@@ -87,7 +95,7 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
     load = load_of(design, stages, library)
     thresholds = timing.Thresholds.from_header(header.thresholds)
 
-    text = run_path_sta(tool, folder, path, design, load)
+    text = run_path_sta(tool, folder, path, design, stages, load)
     reports = parse_report(text, design, stages, f"OpenSTA {design.name} at {corner.name}")
 
     windows = {edge: WINDOW_FACTOR * (reports[edge]["arrival"] + reports[edge]["transition"]) for edge in EDGES}
@@ -101,7 +109,8 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
     launches = {}
     for edge in EDGES:
         delay, capture_edge, times = arrivals(blocks, design, stages, edge, corner.vdd, where)
-        launches[edge] = launch_record(reports[edge], delay, capture_edge, times, table_delays(reports[edge], stages))
+        launches[edge] = launch_record(reports[edge], delay, capture_edge, times, table_delays(reports[edge], stages),
+                                       stages[0].launch_edge is not None)
     return {"source": os.path.relpath(design.source, ROOT), "slew": design.slew, "load": load,
             "stages": [f"{stage.instance} {stage.cell} {stage.input}->{stage.output}" for stage in stages],
             "launches": launches}
@@ -138,9 +147,10 @@ def report_path(build, corner):
 
 def write_report(build, corner, path, results, skipped, missing):
     records = [(name, record) for name, result in results.items() for record in result["launches"].values()]
-    failures = [{"path": name, "launch": record["launch"], "opensta": record["opensta"],
-                 "ngspice": record["ngspice"], "error": record["error"], "table_error": record["table_error"],
-                 "capture": record["capture"], "ngspice_edge": record["ngspice_edge"]}
+    failures = [{"path": name, "launch": record["launch"], "enable_launch": record["enable_launch"],
+                 "first": record["first"], "opensta": record["opensta"], "ngspice": record["ngspice"],
+                 "error": record["error"], "table_error": record["table_error"], "capture": record["capture"],
+                 "ngspice_edge": record["ngspice_edge"]}
                 for name, record in records if not record["pass"]]
     name, record = largest(records, lambda item: abs(item[1]["error"]))
     report = {
@@ -152,7 +162,8 @@ def write_report(build, corner, path, results, skipped, missing):
         "relative_bound": RELATIVE_BOUND,
         "table_bound":    TABLE_BOUND,
         "status":         "FAIL" if failures or missing else "PASS",
-        "worst":          {"path": name, "launch": record["launch"], "error": record["error"]},
+        "worst":          {"path": name, "launch": record["launch"], "first": record["first"],
+                           "enable_launch": record["enable_launch"], "error": record["error"]},
         "paths":          results,
         "not_timed":      skipped,
         "uncovered":      missing,
@@ -170,11 +181,16 @@ def picoseconds(value):
     return f"{value / 1e-12:.1f} ps"
 
 
+def case_text(record):
+    """'launch rise', and the first stage's output edge where an enable launches the path."""
+    return f"launch {record['launch']}" + (f" output {record['first']}" if record["enable_launch"] else "")
+
+
 def launch_line(corner, name, record):
     verdict = "PASS" if record["pass"] else "FAIL"
     edge = record["capture"] if record["ngspice_edge"] == record["capture"] else \
         f"{record['capture']} (ngspice {record['ngspice_edge']})"
-    return (f"{corner}  {name}  launch {record['launch']} capture {edge}  OpenSTA {picoseconds(record['opensta'])}  "
+    return (f"{corner}  {name}  {case_text(record)} capture {edge}  OpenSTA {picoseconds(record['opensta'])}  "
             f"ngspice {picoseconds(record['ngspice'])}  error {record['error'] * 100:+.2f}%  "
             f"table sum {record['table_error'] * 100:+.3f}%  {verdict}")
 
@@ -217,7 +233,7 @@ def main(cells, corners, build, jobs):
             print(f"{report['corner']}  no timed path uses {arc}  FAIL")
             failed = True
         worst_of = report["worst"]
-        print(f"{report['corner']}  worst error {worst_of['error'] * 100:+.2f}% ({worst_of['path']} launch "
-              f"{worst_of['launch']})")
+        print(f"{report['corner']}  worst error {worst_of['error'] * 100:+.2f}% ({worst_of['path']} "
+              f"{case_text(worst_of)})")
     print(summary_line(chosen, reports, build, failed))
     return 1 if failed else 0

@@ -1,0 +1,14 @@
+// A latch launched on its enable with its data pin held instead of prepared.
+// launch slew: 60 ps
+// end load: 5 fF
+// held: enable 1
+// held: data 1
+module latch_enable_unprepared (launch, data, enable, capture);
+  input  launch, data, enable;
+  output capture;
+  wire   n1, n2;
+
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 u1 (.D(data), .SLEEP_B(launch), .Q(n1));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 u2 (.D(n1),   .SLEEP_B(enable), .Q(n2));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 u3 (.D(n2),   .SLEEP_B(enable), .Q(capture));
+endmodule

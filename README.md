@@ -103,12 +103,35 @@ The project checks its leakage figures itself, because sign-off compares leakage
 |---|---|---|
 | `verify leakage` | every leakage_power group against a fresh ngspice operating point at gmin 1e-16 S of one cell instance in one state, with the inputs taken from the group's `when` and no switch-level values | 5% or 0.5 pA, whichever is larger |
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`), against the Liberty's primary_power groups of that state | 0.1% |
-| `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch, timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
+| `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch (for a rising and a falling output of the first stage where a latch enable launches the chain), timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v` and maps it with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT, with the gates taken from the kit's Verilog models | every cell mapped, proof decided and passed, no warning |
 
 `verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
 
-The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy. Three mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. Two comment lines of each file give its launch slew and end load, and `sleep_chain.v` ends in lpflow_clkbufkapwr_8 at 0.9 of its `max_capacitance`. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
+The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains of that commit were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
+
+A path file is one Verilog module with one output port, one launch input and the comment lines of the table below. Every other input port is held or prepared.
+
+| comment line | meaning |
+|---|---|
+| `// launch slew: 50 ps` | slew of the launch ramp |
+| `// end load: 10 fF` | capacitor on the capture port, or a share of the last cell's `max_capacitance` (`0.9 max_capacitance` in `sleep_chain.v`) |
+| `// held: PORT 1` | an input port held at 0 or 1 by `set_case_analysis` in OpenSTA and on a rail in ngspice, one line for each port |
+| `// prepared: PORT` | the data input of a latch whose enable launches the path, written by the ngspice deck before the launch |
+
+The latch lpflow_inputisolatch_1 is timed on two chains of its own and in `latch_chain.v`. `inputisolatch_d_chain.v` passes the launch through D of three latches whose SLEEP_B is held at 1, so each latch is transparent. `inputisolatch_sleep_b_chain.v` launches on SLEEP_B of the first latch, with its D on the prepared port, and Q then passes through D of two transparent latches. Its enable arc therefore needs the D arc too, and `latch_chain.v` times the enable arc into lpflow_inputiso1p_1 and lpflow_clkinvkapwr_2 without it. A path launched on an enable edge is compared for both output edges of its first stage (Q rise and Q fall), each on the rising edge of SLEEP_B. For each, the ngspice deck opens the latch with D at the stored value, closes it, moves D while the latch holds, and opens it again as the launch. Each step is given the measured window to settle (4 times OpenSTA's arrival plus its end transition). The written latch group and the function of Q give the stored and the new value of D. Crossings before the launch are passed over, and the capture net must still hold the stored value when the launch begins, so a latch that does not hold stops the check with an error. An enable edge is timed only in the first stage of a path, and a prepared port must drive the data pin of that stage alone.
+
+OpenSTA 3.1.0 times the latch arcs only in some settings. The table below gives what `report_checks -unconstrained` reported for chains of three latches, on a library holding the latch cell in its written form.
+
+| setting | OpenSTA 3.1.0 |
+|---|---|
+| D launched from an unclocked input port, SLEEP_B tied or held at 1 | no path past the first D pin, which ends the path as a latch data endpoint |
+| D launched with an input delay on a virtual clock, SLEEP_B tied to 1'b1 in the netlist | a path through all three latches, but Q gets a slew of 0 and the second and third latches a delay of 0 |
+| D launched with an input delay on a virtual clock, SLEEP_B on a port held at 1 by `set_case_analysis` | the D arc's table delay at every latch |
+| SLEEP_B on an ideal clock | the enable arc's delay at a slew of 0 |
+| SLEEP_B on a propagated clock from the launch port, reported from the enable pin through Q rising or falling | the enable arc's table delay at the launch slew |
+
+The script therefore clocks every data launch on a virtual clock that no check uses, which left every figure of the other chains unchanged, and launches an enable edge on a propagated clock. A latch pin tied to 1'b0 or 1'b1 in a path file is refused, and the pin is held through a port instead. The slew that OpenSTA gives Q of a transparent latch comes from the transition table of the SLEEP_B arc at the held port's zero slew, not from that of the D arc. Both arcs drive Q through the same output stage, and the table sum is looked up at the reported slews, so it covers the latch stages as it does the others.
 
 The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that ABC used in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the same run every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
 

@@ -416,6 +416,8 @@ def test_committed_sample_matches_the_kit(tmp_path, capsys):
     assert command(["verify", "function", "--build", str(build), "--corner", TYPICAL.name]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert fail_lines(lines) == []
-    assert len(verdicts(lines)) == 5 and set(verdicts(lines).values()) == {"PASS"}
+    assert len(verdicts(lines)) == 6 and set(verdicts(lines).values()) == {"PASS"}
     report = json.loads(check.report_path(build, TYPICAL).read_text())
     assert report["cells"][PREFIX + "lpflow_isobufsrc_4"]["functions"]["X"]["shipped"] == "(A&!SLEEP)"
+    latch = report["cells"][PREFIX + "lpflow_inputisolatch_1"]
+    assert latch["functions"]["Q"]["written"] == latch["functions"]["Q"]["shipped"] == "IQ"

@@ -124,7 +124,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 
 The states of a latch are taken from its Liberty alone. Each input vector on which the latch group's `enable` is true is one transparent state, and its `when` names the inputs only. Each other vector is two held states, one for each stored value, and their `when` names that value through the output whose function is IQ or IQ_N (with IQ_N, Q means a stored 0). The cell must hold groups for exactly these states. A held state takes two runs, because a `.nodeset` on Q does not reach the loop (a_476_47# and a_629_21# of lpflow_inputisolatch_1). The first run (`decks/verify_leakage_write.sp`) is a transient that opens the latch with the data input at the stored value, closes it and then sets the data input to the state's value, holding each step for 5 ns. The final voltage of every node of the cell instance seeds the `op` of the second run by `.nodeset`. The output must sit on the rail that its function gives for the state, at the end of the write and at both gmin values, or the state is lost. With a `.nodeset` on Q alone, ngspice at tt_025C_1v80 puts the loop at D's value in every held state, so the two held states whose stored value differs from D would be measured in the wrong state.
 
-`verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all five cells agree with the kit's tt_025C_1v80 Liberty.
+`verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all six cells agree with the kit's tt_025C_1v80 Liberty, the latch group and the function `IQ` of lpflow_inputisolatch_1 included.
 
 The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains of that commit were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
 

@@ -116,7 +116,7 @@ The findings are listed below in the order of the review.
      - Holding the release for every missed corner could block it for good at ss 1.60 V.
      - medium
      - The rule stands, and the medians of the six cells decide. Sign-off's ``wider`` is not used, because it would ease the arcs gate.
-     - Open (``plan:release-scope``, ``plan:release``). The five cells measured 21.5% at ss_n40C_1v60 and 23.0% at ss_100C_1v60 against the 25% bound (section 4). The six-cell medians need the latch.
+     - Open (``plan:release-scope``, ``plan:release``). The five cells measured 21.5% at ss_n40C_1v60 and 23.0% at ss_100C_1v60 against the 25% bound (section 4). The latch is written now, and with it the medians of the four sample corners rose by 0.4 to 0.7 points to 12.4%, 12.8%, 21.3% and 10.0% (CI run of commit 9514639). The six-cell medians at the two ss 1.60 V corners are not measured yet.
 
 3. Findings at the review of the five cells
 ===========================================
@@ -140,7 +140,7 @@ The findings below came from the review of the five-cell work. DR-22 is open. Ea
    * - DR-21
      - With a cell left out at one corner, ``verify paths`` stopped, a sound arc could stand on no timed path, and the one mapping design failed where a cell it needs was left out.
      - medium
-     - Every written arc has a chain of three copies of its own cell beside the mixed chains. A chain through a left-out cell or arc is reported as not timed with its reason, and the check fails only where a written arc stands on no timed path. The mapping designs are split by the cells that they need (``bus_low.v``, ``bus_high.v``, ``handshake.v``), and a design that needs an absent cell is reported as not mapped. Every report of a run is cleared before any work.
+     - Every written arc has a chain of three copies of its own cell beside the mixed chains. A chain through a left-out cell or arc is reported as not timed with its reason, and the check fails only where a written arc stands on no timed path. The mapping designs are split by the cells that they need (``bus_low.v``, ``bus_high.v``, ``handshake.v``, and ``bus_hold.v`` for the latch), and a design that needs an absent cell is reported as not mapped. Every report of a run is cleared before any work.
      - ``tests/test_verify_paths.py``: ``test_left_out_cell_leaves_every_other_arc_timed`` (lpflow_inputiso0n_1 removed from a copy of the tt sample), ``test_left_out_arc_keeps_its_cell_timed`` (the SLEEP arc of lpflow_inputiso1p_1 removed), ``test_written_arc_on_no_timed_path_fails``. ``tests/test_verify_mapping.py``: ``test_left_out_cell_leaves_only_its_designs_unmapped``. The clearing of old reports is tested for paths, power and mapping.
    * - DR-22
      - Sixteen corners with the own checks and sign-off come to about 56 minutes on 2 cores.

@@ -11,7 +11,7 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 | `make lib` | installs the Python packages of `requirements.txt` into the interpreter's environment and characterises the default cells at tt_025C_1v80 into `build/lib/tt_025C_1v80/` |
 | `make test` | installs the same packages and runs the tests |
 
-On a clean clone of commit 4e1a859 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 77 s (73 s of it characterisation, 97 ngspice runs) and `make test` 71 s (864 tests). On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
+On a clean clone of commit 9514639 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 126 s (121 s of it characterisation, 114 ngspice runs) and `make test` 137 s (1078 tests). On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
 
 The default cells are the six cells of the first release, all of sky130_fd_sc_hd: the five combinational cells lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, and the isolation latch lpflow_inputisolatch_1. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
@@ -79,13 +79,13 @@ The table below gives the steps of a characterisation.
 |---|---|---|
 | netlist | `arc_ledger/netlist.py` | channel graph with parallel fingers merged |
 | stages | `arc_ledger/stages.py` | channel-connected stages, pg_pins and supply domains |
-| switch level | `arc_ledger/switch.py` | ternary node values with strength for every input vector |
-| logic | `arc_ledger/logic.py` | function, arcs, senses, `when` product terms, isolation pins |
+| switch level | `arc_ledger/switch.py` | ternary node values with strength for every input vector, and the stage cycles that store |
+| logic | `arc_ledger/logic.py` | function, arcs, senses, `when` product terms, isolation pins, latch group |
 | leakage | `arc_ledger/leakage.py`, `decks/leakage.sp` | current per state and pg_pin, every state and corner of a process section in one deck |
 | timing | `arc_ledger/timing.py`, `decks/transient.sp` | confirmed arcs, NLDM tables, pin capacitance, `max_capacitance` |
 | Liberty | `arc_ledger/liberty/header.py`, `writer.py`, `reader.py` | one library per corner, in a fixed order |
 
-Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) the gmin term was a median 12.5% of the measured current on the primary_power and backup_power groups at ss_n40C_1v44 (12.6% at most), 1.4% at tt_025C_1v80 (7.7% at most), and under 0.1% at tt_100C_1v80 and ff_100C_1v95. At ss_n40C_1v44, 11.44 fA at gmin 1e-15 (lpflow_inputiso0n_1, `!A&!SLEEP_B`, VPWR) falls to 10.14 fA at 1e-16 and is written as 10.00 fA. A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
+Leakage is written per state and per pg_pin that reaches a device (primary_power, backup_power and nwell). Each state is solved at gmin 1e-15 S and again at 1e-16 S. Because gmin stands across every reverse-biased junction, the current is linear in gmin, and the written current is the gmin-free value I(1e-15) - (10/9)(I(1e-15) - I(1e-16)). In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) the gmin term was a median 12.5% of the measured current on the primary_power and backup_power groups that are not written as 0 at ss_n40C_1v44 (12.6% at most), 1.8% at tt_025C_1v80 (7.7% at most), and under 0.1% at tt_100C_1v80 and ff_100C_1v95. At ss_n40C_1v44, 11.44 fA at gmin 1e-15 (lpflow_inputiso0n_1, `!A&!SLEEP_B`, VPWR) falls to 10.14 fA at 1e-16 and is written as 10.00 fA. A gmin-free current under the resolution of the operating point, gmin (1e-15 S) times the pin's rail voltage (1.8 fA at 1.8 V), is written as 0, and the leakage CSV keeps both measured values and the gmin-free one and marks the group `zeroed`. A gmin-free current on such a pin below zero by the resolution or more marks the state lost. The gmin rule's 50 fA is a tolerance on the shift of a channel rail's current between the two gmin values, not a resolution.
 
 A cycle of stages is storage only where switch level finds it bistable: for some input vector, one of its loop nets holds either value that it is seeded with. A cycle that holds no seed, such as a chain of transmission-gate XOR stages whose pass network gates its own inverter, is combinational. For a storage loop each input vector is evaluated from both seeds. It is a hold vector when both seeds stay, and a transparent vector when both settle to one value. The enable is the one input whose level selects the transparent vectors, the data input is the other one, and IQ is the loop net whose transparent value equals the data input (a_629_21# in lpflow_inputisolatch_1, where a_476_47# takes !D). A cell with more loops, more inputs, or transparent vectors that no single input level selects is refused with an error. The table below gives what the latch adds to a cell.
 
@@ -106,7 +106,7 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ## 4. Corners
 
-`arc_ledger/corners.py` holds the sixteen corners of the kit's sky130_fd_sc_hd Liberty set with their process section, temperature and supply. CI writes Liberty at a sample of four: tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44 and ff_100C_1v95. Leakage runs at all sixteen. A corner whose timing misses sign-off's kit median (25% for plain netlists) is marked left out in the table with its measured median and the run that measured it. No Liberty is written for it, and it stands in `signoff/pending` as `arc_ledger:liberty:CORNER/present`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) sign-off's kit medians were 11.8% at tt_025C_1v80, 12.4% at tt_100C_1v80, 20.6% at ss_n40C_1v44 and 9.7% at ff_100C_1v95, so no corner of the sample is left out.
+`arc_ledger/corners.py` holds the sixteen corners of the kit's sky130_fd_sc_hd Liberty set with their process section, temperature and supply. CI writes Liberty at a sample of four: tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44 and ff_100C_1v95. Leakage runs at all sixteen. A corner whose timing misses sign-off's kit median (25% for plain netlists) is marked left out in the table with its measured median and the run that measured it. No Liberty is written for it, and it stands in `signoff/pending` as `arc_ledger:liberty:CORNER/present`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores), with the six cells, sign-off's kit medians were 12.4% at tt_025C_1v80, 12.8% at tt_100C_1v80, 21.3% at ss_n40C_1v44 and 10.0% at ff_100C_1v95, so no corner of the sample is left out. The five combinational cells alone had given 11.8%, 12.4%, 20.6% and 9.7% in the CI run of commit 507ae46.
 
 ## 5. Own checks
 
@@ -126,7 +126,7 @@ The states of a latch are taken from its Liberty alone. Each input vector on whi
 
 `verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all six cells agree with the kit's tt_025C_1v80 Liberty, the latch group and the function `IQ` of lpflow_inputisolatch_1 included.
 
-The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 507ae46 (`bash .ci/run` on a clean clone, 2 cores) all 11 chains of that commit were timed at every corner. The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), and every OpenSTA delay lay within 0.004% of its table sum.
+The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) all 14 chains were timed at every corner (112 launches). The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), the largest on a chain through the latch +2.1% (latch_chain, Q falling, ff_100C_1v95), and every OpenSTA delay lay within 0.004% of its table sum.
 
 A path file is one Verilog module with one output port, one launch input and the comment lines of the table below. Every other input port is held or prepared.
 
@@ -151,9 +151,9 @@ OpenSTA 3.1.0 times the latch arcs only in some settings. The table below gives 
 
 The script therefore clocks every data launch on a virtual clock that no check uses, which left every figure of the other chains unchanged, and launches an enable edge on a propagated clock. A latch pin tied to 1'b0 or 1'b1 in a path file is refused, and the pin is held through a port instead. The slew that OpenSTA gives Q of a transparent latch comes from the transition table of the SLEEP_B arc at the held port's zero slew, not from that of the D arc. Both arcs drive Q through the same output stage, and the table sum is looked up at the reported slews, so it covers the latch stages as it does the others.
 
-The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. `bus_hold.v` holds a four-bit bus in latches while its `sleep_b` input is low and needs lpflow_inputisolatch_1 and lpflow_inputiso0n_1. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that Yosys placed in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the CI run of commit 507ae46, before `bus_hold.v` was added, every design mapped and proved at all four corners, and ABC used all five cells: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`.
+The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. `bus_hold.v` holds a four-bit bus in latches while its `sleep_b` input is low and needs lpflow_inputisolatch_1 and lpflow_inputiso0n_1. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that Yosys placed in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the CI run of commit 9514639 every design mapped and proved at all four corners (72 library cells placed), and all six cells were used: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`, and lpflow_inputisolatch_1 four times in `bus_hold.v`.
 
-The designs are read with Yosys's built-in slang frontend, because `read_verilog` warns on every latch it infers and every warning fails the check. Latches are mapped onto the library's latch group with `dfflibmap` before ABC maps the logic around them. Yosys reads no UDP, so the check writes the kit's primitive tables (`verilog/primitives.v`) as two-valued models into each run folder. A level-sensitive table becomes a Yosys latch with its enable and data functions, and a combinational table becomes an assignment. A table with an edge, an x output or a toggle is left out with a comment, so a cell whose model uses one stops the check at Yosys's hierarchy check. In the proof the latches of both sides become registers behind a multiplexer (`async2sync`) and start at 0, and `sat -tempinduct` proves the outputs equal for every input sequence from that start. A proof that reaches 8 induction steps without a result stops the check, and a design without a latch is proved at length 1. On the first build that holds the latch (the four sample corners, run by hand) every design mapped and proved at every corner, and `bus_hold.v` took four lpflow_inputisolatch_1 and one lpflow_inputiso0n_1 and was proved at induction length 1. Copies of the tt_025C_1v80 library with the latch's enable written as `!SLEEP_B`, or its `data_in` as `!D`, failed the proof of `bus_hold.v`.
+The designs are read with Yosys's built-in slang frontend, because `read_verilog` warns on every latch it infers and every warning fails the check. Latches are mapped onto the library's latch group with `dfflibmap` before ABC maps the logic around them. Yosys reads no UDP, so the check writes the kit's primitive tables (`verilog/primitives.v`) as two-valued models into each run folder. A level-sensitive table becomes a Yosys latch with its enable and data functions, and a combinational table becomes an assignment. A table with an edge, an x output or a toggle is left out with a comment, so a cell whose model uses one stops the check at Yosys's hierarchy check. In the proof the latches of both sides become registers behind a multiplexer (`async2sync`) and start at 0, and `sat -tempinduct` proves the outputs equal for every input sequence from that start. A proof that reaches 8 induction steps without a result stops the check, and a design without a latch is proved at length 1. In the CI run of commit 9514639 `bus_hold.v` took four lpflow_inputisolatch_1 and one lpflow_inputiso0n_1 at every corner. A run on the first build that held the latch, outside CI, proved it at induction length 1, and copies of the tt_025C_1v80 library with the latch's enable written as `!SLEEP_B`, or its `data_in` as `!D`, failed the proof of `bus_hold.v`.
 
 OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and falls back to `cell_leakage_power` where a cell has none. What it leaves out therefore depends on the kind of cell, as the table below gives.
 
@@ -163,7 +163,7 @@ OpenSTA 3.1.0 counts only the leakage_power groups of primary_power pins and fal
 | lpflow_clkinvkapwr_2, lpflow_clkbufkapwr_8 | KAPWR (backup_power), VPB (nwell); VPWR reaches no device | the flat `cell_leakage_power`, the mean over the states of the sum of the KAPWR and VPB groups | the difference between states, because every state gets the same figure |
 | lpflow_inputisolatch_1 | VPWR (primary_power), VPB (nwell), in two transparent and four held states | the VPWR group of the state, with a held state's stored value set on the instance's Q pin | the VPB group |
 
-OpenSTA takes a state's group alone only where its `when` is 1 on the pin values that case analysis propagates. The latch's output (function `IQ`) is unknown to that propagation, so `verify power` sets the stored value of a held state (`D&!SLEEP_B&Q`) on the instance's own Q pin. A case on the output port does not reach the pin, because values propagate from a driver to its loads. Without the case on Q, OpenSTA gives every held state the mean of all six groups at its default duty of 0.5 a pin, which `tests/test_verify_power.py` holds on a case latch. A transparent state (`D&SLEEP_B`) names the inputs only, and OpenSTA takes its group exactly. On the first build that holds the latch (the four sample corners, run by hand) OpenSTA's figure of each of the six states lay within 0.00001% of its VPWR group at every corner. The VPB group that it leaves out reached 3.3% of a state's total at ff_100C_1v95 and 97.1% at tt_025C_1v80.
+OpenSTA takes a state's group alone only where its `when` is 1 on the pin values that case analysis propagates. The latch's output (function `IQ`) is unknown to that propagation, so `verify power` sets the stored value of a held state (`D&!SLEEP_B&Q`) on the instance's own Q pin. A case on the output port does not reach the pin, because values propagate from a driver to its loads. Without the case on Q, OpenSTA gives every held state the mean of all six groups at its default duty of 0.5 a pin, which `tests/test_verify_power.py` holds on a case latch. A transparent state (`D&SLEEP_B`) names the inputs only, and OpenSTA takes its group exactly. In the CI run of commit 9514639 OpenSTA's figure of each of the latch's six states lay within 0.00001% of its VPWR group at all four corners. The VPB group that it leaves out reached 3.3% of a state's total at ff_100C_1v95 and 97.1% at tt_025C_1v80.
 
 `verify power` holds the three isolation gates and the latch to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 

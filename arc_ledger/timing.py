@@ -358,9 +358,7 @@ def capacitance(logic, corner, arcs, folder, thresholds=None):
                 fixture.prepared(name, arc, "rise", CAP_SLEW, FIRST_LOAD, 2e-9, measures)
             else:
                 # an enable closing from the transparent state needs no preparation
-                side = {pin: value for pin, value in arc.side.items()}
-                if arc.edge:
-                    side = {logic.latch.data: 0}
+                side = {logic.latch.data: 0} if arc.edge else arc.side
                 measures = [f"meas tran {name} integ i(v{spice.node(pin)}) from=0 to={{stop:.6g}}"]
                 fixture.transient(name, side, pin, input_edge, CAP_SLEW, FIRST_LOAD, 2e-9, measures)
             names[(pin, input_edge)] = name

@@ -526,6 +526,7 @@ def test_garbled_latch_path_file_fails(tmp_path, old, new, message):
     ("!D", "IQ",   {"rise": (1, 0), "fall": (0, 1)}),
     ("D",  "IQ_N", {"rise": (1, 0), "fall": (0, 1)}),
     ("!D", "IQ_N", {"rise": (0, 1), "fall": (1, 0)}),
+    ("(!D)", "(IQ)", {"rise": (1, 0), "fall": (0, 1)}),
 ])
 def test_latch_preparation(latch_library, data_in, function, expected):
     cell = latch_cell(latch_library, {"enable": "SLEEP_B", "data_in": data_in}, function)
@@ -539,6 +540,9 @@ def test_latch_preparation(latch_library, data_in, function, expected):
     ({"enable": "!SLEEP_B", "data_in": "D"},        "IQ", "is not the rising_edge pin SLEEP_B"),
     ({"enable": "SLEEP_B",  "data_in": "SLEEP_B"},  "IQ", "is not the prepared pin D"),
     ({"enable": "SLEEP_B",  "data_in": "D"},        "D",  "must show IQ or IQ_N"),
+    ({"enable": "SLEEP_B&D", "data_in": "D"},       "IQ", "is not the rising_edge pin SLEEP_B"),
+    ({"enable": "SLEEP_B",  "data_in": "D&SLEEP_B"}, "IQ", "is not the prepared pin D"),
+    ({"enable": "SLEEP_B",  "data_in": "D"},        "IQ&", "function 'IQ&': ends early"),
 ])
 def test_latch_preparation_refused(latch_library, latch, function, message):
     cell = latch_cell(latch_library, latch, function)

@@ -6,12 +6,14 @@ from dataclasses import dataclass
 
 from .. import flow, logic, timing
 from . import VerifyError, left_out
+from .expression import evaluate, parse_function, variables
 from .path_files import TIES
 
 
 MIN_STAGES = 3
 EDGES      = ("rise", "fall")
 SENSES     = ("positive_unate", "negative_unate")
+STORED     = ("IQ", "IQ_N")
 EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
 
 
@@ -124,22 +126,24 @@ def preparation(instance, cell, input_pin, output, prepared, arc, where):
     The latch opens with the data pin at the value that stores the output's level
     before the edge, closes, and the data pin moves to the value of the level after.
     """
-    active = "" if arc["timing_type"] == "rising_edge" else "!"
     latch = cell["latch"]
     if latch is None:
         raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has an enable edge but no latch group")
-    if latch["enable"].replace(" ", "") != f"{active}{input_pin}":
-        raise VerifyError(f"{where}: {instance.name} latch enable {latch['enable']!r} is not the "
-                          f"{arc['timing_type']} pin {input_pin}")
-    data = latch["data_in"].replace(" ", "")
-    if data not in (prepared, f"!{prepared}"):
-        raise VerifyError(f"{where}: {instance.name} latch data_in {latch['data_in']!r} is not the prepared pin "
-                          f"{prepared}")
-    function = (cell["pins"][output]["function"] or "").replace(" ", "")
-    if function not in ("IQ", "IQ_N"):
-        raise VerifyError(f"{where}: {instance.name} output {output} has function {function!r}; a prepared "
-                          f"latch must show IQ or IQ_N")
-    flip = (function == "IQ_N") ^ (data != prepared)
+    label = f"{where}: {instance.name} latch"
+    inputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
+    enable = parse_function(latch["enable"], inputs, f"{label} enable")
+    data = parse_function(latch["data_in"], inputs, f"{label} data_in")
+    active = 1 if arc["timing_type"] == "rising_edge" else 0
+    if variables(enable) != {input_pin} or evaluate(enable, {input_pin: active}) != 1:
+        raise VerifyError(f"{label} enable {latch['enable']!r} is not the {arc['timing_type']} pin {input_pin}")
+    if variables(data) != {prepared}:
+        raise VerifyError(f"{label} data_in {latch['data_in']!r} is not the prepared pin {prepared}")
+    function = parse_function(cell["pins"][output]["function"] or "", inputs + list(STORED),
+                              f"{where}: {instance.name} output {output}")
+    if function not in (("pin", name) for name in STORED):
+        raise VerifyError(f"{where}: {instance.name} output {output} has function "
+                          f"{cell['pins'][output]['function']!r}; a prepared latch must show IQ or IQ_N")
+    flip = (function == ("pin", STORED[1])) ^ (evaluate(data, {prepared: 1}) == 0)
     return {edge: (before ^ flip, (1 - before) ^ flip) for edge, before in (("rise", 0), ("fall", 1))}
 
 

@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from . import corners as corner_table
-from .flow import SCOPE_CELLS
+from .outputs import SCOPE_CELLS
 
 
 class PendingError(ValueError):

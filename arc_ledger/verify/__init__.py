@@ -10,7 +10,7 @@ import subprocess
 from pathlib import Path
 
 from .. import corners as corner_table
-from ..flow import Staged, library_path, run_name
+from ..outputs import Staged, library_path, run_name
 from ..liberty.reader import read_library
 
 

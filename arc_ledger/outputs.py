@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# outputs.py : cells of the plan, build file names, staged writes
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+
+DEFAULT_CELLS = (
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1",
+)
+SCOPE_CELLS = DEFAULT_CELLS
+LIBRARY_NAME = "sky130_fd_sc_hd_lpflow__{run}"
+UNTIMED      = "_untimed"
+
+
+def run_name(corner_name, untimed=False):
+    """Name of a corner's run: a leakage-only run gets its own library and reports beside the timed ones."""
+    return corner_name + (UNTIMED if untimed else "")
+
+
+def library_path(build, corner_name, untimed=False):
+    name = LIBRARY_NAME.format(run=run_name(corner_name, untimed))
+    return Path(build) / "lib" / corner_name / f"{name}.lib"
+
+
+class Staged:
+    """Files of one run, each written beside its target and moved in place by commit.
+
+    Leaving the block without a commit, on an error or an interrupt, removes the
+    partial files, so the reports and library of the previous run stay as they were.
+    """
+
+    def __init__(self):
+        self.files = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        # only files are removed, so a cleanup never hides the error that ended the block
+        for partial, _ in self.files:
+            if partial.is_file():
+                partial.unlink()
+        self.files = []
+
+    def write(self, path, text):
+        path = Path(path)
+        partial = path.with_name(path.name + ".partial")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.files.append((partial, path))
+        partial.write_text(text)
+
+    def commit(self):
+        for partial, path in self.files:
+            partial.replace(path)
+        self.files = []

@@ -18,6 +18,7 @@ from arc_ledger.__main__ import main as command
 from arc_ledger.liberty import LibertyError
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, library_path
+from arc_ledger.verify import kit_cell
 from arc_ledger.verify import leakage as check
 
 ROOT     = Path(__file__).parents[1]
@@ -58,14 +59,14 @@ def kit_text():
 
 
 def kit_of(subckt):
-    ports, reached, internal = check.subckt_scan(subckt, "case")
-    return check.KitCell(ports, reached, dict(SHIPPED), internal)
+    ports, reached, internal = kit_cell.subckt_scan(subckt, "case")
+    return kit_cell.KitCell(ports, reached, dict(SHIPPED), internal)
 
 
 def plan_of(text, corner=TYPICAL, subckt=None):
     library = read_library(text)
-    kit_cell = check.read_kit_cell(INVERTER, corner.name) if subckt is None else kit_of(subckt)
-    return check.plan_cell(INVERTER, library["cells"][INVERTER], library["voltage_map"], corner, kit_cell, "case")
+    scanned = kit_cell.read_kit_cell(INVERTER, corner.name) if subckt is None else kit_of(subckt)
+    return check.plan_cell(INVERTER, library["cells"][INVERTER], library["voltage_map"], corner, scanned, "case")
 
 
 def matching(plan):
@@ -361,7 +362,7 @@ def test_when_with_spaces_names_its_state():
 # ----------------------------------------------------------------------------
 
 def test_subckt_scan_of_kit_inverter():
-    ports, reached, internal = check.subckt_scan(kit_text(), "kit")
+    ports, reached, internal = kit_cell.subckt_scan(kit_text(), "kit")
     assert ports == ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert reached == {"A", "KAPWR", "VGND", "VNB", "VPB", "Y"}
     assert internal == []
@@ -378,7 +379,7 @@ def test_port_on_bulk_terminal_only_needs_groups():
 
 def test_subckt_scan_joins_continuation_lines():
     text = kit_text().replace(" w=", "\n+ w=").replace("X3 VGND A", "X3 VGND\n+ A")
-    assert check.subckt_scan(text, "case") == check.subckt_scan(kit_text(), "case")
+    assert kit_cell.subckt_scan(text, "case") == kit_cell.subckt_scan(kit_text(), "case")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -389,19 +390,19 @@ def test_subckt_scan_joins_continuation_lines():
 ])
 def test_garbled_subckt_stops_the_check(old, new):
     with pytest.raises(VerifyError, match="cannot read|closed by .ends"):
-        check.subckt_scan(edited(kit_text(), old, new), "case")
+        kit_cell.subckt_scan(edited(kit_text(), old, new), "case")
 
 
 def test_shipped_pg_pins():
-    assert check.shipped_pg_types(kit.liberty_path("sky130_fd_sc_hd", TYPICAL.name), INVERTER) == SHIPPED
-    assert check.read_kit_cell(INVERTER, SLOW.name).pg_types == SHIPPED
+    assert kit_cell.shipped_pg_types(kit.liberty_path("sky130_fd_sc_hd", TYPICAL.name), INVERTER) == SHIPPED
+    assert kit_cell.read_kit_cell(INVERTER, SLOW.name).pg_types == SHIPPED
 
 
 def test_shipped_pg_pins_from_gzip(tmp_path):
     path = tmp_path / "shipped.lib.gz"
     with gzip.open(path, "wt") as handle:
         handle.write(case_text())
-    assert check.shipped_pg_types(path, INVERTER) == SHIPPED
+    assert kit_cell.shipped_pg_types(path, INVERTER) == SHIPPED
 
 
 @pytest.mark.parametrize("old, new, error, message", [
@@ -416,16 +417,16 @@ def test_garbled_shipped_liberty_stops_the_check(tmp_path, old, new, error, mess
     path = tmp_path / "shipped.lib"
     path.write_text(edited(case_text(), old, new))
     with pytest.raises(error, match=message):
-        check.shipped_pg_types(path, INVERTER)
+        kit_cell.shipped_pg_types(path, INVERTER)
 
 
 def test_shipped_cell_without_pg_pins_or_file_stops_the_check(tmp_path):
     path = tmp_path / "shipped.lib"
     path.write_text(re.sub(r'    pg_pin \("\w+"\) \{.*?\n    \}\n', "", case_text(), flags=re.S))
     with pytest.raises(VerifyError, match="no pg_pin"):
-        check.shipped_pg_types(path, INVERTER)
+        kit_cell.shipped_pg_types(path, INVERTER)
     with pytest.raises(VerifyError, match="cannot read the shipped Liberty"):
-        check.shipped_pg_types(tmp_path / "none.lib", INVERTER)
+        kit_cell.shipped_pg_types(tmp_path / "none.lib", INVERTER)
 
 
 # ----------------------------------------------------------------------------

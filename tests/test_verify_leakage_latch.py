@@ -11,6 +11,7 @@ from arc_ledger import corners, spice
 from arc_ledger.liberty import LibertyError
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError
+from arc_ledger.verify import kit_cell
 from arc_ledger.verify import leakage as check
 from test_verify_leakage import CASES, INVERTER, case_text, edited, failures_of, install, matching, plan_of
 
@@ -32,7 +33,7 @@ def latch_plan(text=None, corner=TYPICAL):
     text = re.sub(r'(voltage_map \("VP\w+", *)1\.8\)', rf"\g<1>{corner.vdd:g})", text)
     library = read_library(text)
     return check.plan_cell(LATCH, library["cells"][LATCH], library["voltage_map"], corner,
-                           check.read_kit_cell(LATCH, corner.name), "case")
+                           kit_cell.read_kit_cell(LATCH, corner.name), "case")
 
 
 def state_named(plan, when):

@@ -4,7 +4,6 @@
 
 import collections
 import concurrent.futures
-import functools
 import itertools
 import shutil
 import sys
@@ -13,15 +12,14 @@ from pathlib import Path
 
 from .. import kit, logic, spice
 from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
-from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, shipped, written_cells
+from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, written_cells
 from .expression import evaluate, parse_function, variables
+from .kit_cell import GROUND_TYPES, POWER_TYPES, read_kit_cell
 
 
 RELATIVE_LIMIT = 0.05
 ABSOLUTE_LIMIT = 0.5e-12
 VOLTS_MATCH    = 1e-6
-POWER_TYPES    = ("primary_power", "backup_power", "nwell")
-GROUND_TYPES   = ("primary_ground", "pwell")
 DECK           = "verify_leakage.sp"
 WRITE_DECK     = "verify_leakage_write.sp"
 STEM           = "verify_leakage"
@@ -167,64 +165,6 @@ def lost_reasons(fresh, targets, channel_pins, powered, vdd):
             reasons.append(f"{pin} draws {fresh.extrapolated(pin):.4g} A at gmin 0, negative past the "
                            f"{resolution(rail):.3g} A resolution")
     return reasons
-
-
-# ----------------------------------------------------------------------------
-# Kit cell: subckt ports and shipped pg_pins
-# ----------------------------------------------------------------------------
-
-@dataclass
-class KitCell:
-    ports:    list
-    reached:  set
-    pg_types: dict
-    internal: list = field(default_factory=list)
-
-
-def subckt_scan(text, where):
-    """(ports, ports on a device terminal, internal nodes in order) of one kit subckt.
-
-    A line it cannot read stops the check.
-    """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    if len(lines) < 2 or lines[0].split()[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
-        raise VerifyError(f"{where}: no .subckt block closed by .ends")
-    ports = lines[0].split()[2:]
-    terminals = {}
-    for line in lines[1:-1]:
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) != 6 or words[0][0] not in "Xx" or not words[5].startswith("sky130_fd_pr__"):
-            raise VerifyError(f"{where}: cannot read {line.strip()!r} as X drain gate source bulk model")
-        terminals.update(dict.fromkeys(words[1:5]))
-    return ports, set(terminals) & set(ports), [node for node in terminals if node not in ports]
-
-
-def shipped_pg_types(path, name):
-    """{pg_pin: pg_type} of a cell in the kit's shipped Liberty; no value is taken from there."""
-    where = f"{path}: cell {name}"
-    groups = shipped.cell_groups(path, [name])
-    if name not in groups:
-        raise VerifyError(f"{where}: not in the shipped Liberty")
-    kinds = shipped.pg_types(groups[name], where)
-    for pin, kind in kinds.items():
-        if kind not in POWER_TYPES + GROUND_TYPES:
-            raise VerifyError(f"{where} pg_pin {pin}: unknown pg_type {kind!r}")
-    if not kinds:
-        raise VerifyError(f"{where}: no pg_pin in the shipped Liberty")
-    return kinds
-
-
-@functools.cache
-def read_kit_cell(name, corner_name):
-    library = kit.library_of(name)
-    ports, reached, internal = subckt_scan(kit.subckt_text(library, name),
-                                           f"{kit.netlist_path(library)}: .subckt {name}")
-    return KitCell(ports, reached, shipped_pg_types(kit.liberty_path(library, corner_name), name), internal)
 
 
 # ----------------------------------------------------------------------------

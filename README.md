@@ -67,6 +67,23 @@ The commands end with the exit codes below.
 | 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, a written arc stands on no timed path, or a written cell differs from the shipped one or is missing from either library | a miss has no row, a row is an accuracy check, or a file cannot be read |
 | 2 | a bad option (from the argument parser, or `--jobs` under 1) | the check could not run: a missing tool, library or report, a garbled input or a failed run | a bad option |
 
+### 1.2 The written Liberty
+
+Each library is named `sky130_fd_sc_hd_lpflow__CORNER.lib`. Its units, thresholds, operating conditions and voltage map are read from the header of the kit's shipped Liberty of the same corner (`arc_ledger/liberty/header.py`), and no figure of a cell is taken from that file. For the sky130_fd_sc_hd corners the units are those below.
+
+| quantity | unit |
+|---|---|
+| time (delays, slews, table indices) | 1 ns |
+| capacitance (pin capacitance, loads, `max_capacitance`) | 1 pF |
+| voltage | 1 V |
+| current | 1 mA |
+| leakage power (`leakage_power`, `cell_leakage_power`) | 1 nW |
+| pulling resistance | 1 kohm |
+
+Delays run from 50% of the input to 50% of the output, and slews are taken from 20% to 80% with `slew_derate_from_library` at 1. Leakage is written per state and per pg_pin, so a tool that reads only the primary_power groups sees part of a cell's leakage (section 5 gives what OpenSTA 3.1.0 leaves out).
+
+A held state of the latch names its stored value through Q (`D&!SLEEP_B&Q`). OpenSTA finds that state only when the stored value is set on the instance's own Q pin by `set_case_analysis`. Without it OpenSTA falls back to a mix of every state of the cell. On the committed tt_025C_1v80 sample, with D and SLEEP_B set by case analysis and no case on Q, OpenSTA 3.1.0 reported 0.394 pW for each of the four held states, and with the case on `cell0/Q` 0.250 pW (D at 0, Q at 0), 0.533 pW (D 0, Q 1), 0.299 pW (D 1, Q 0) and 0.529 pW (D 1, Q 1).
+
 ## 2. Sign-off
 
 `signoff run signoff/arc_ledger.toml` is the project's sign-off. It simulates the written Liberty again against the kit netlists at every written corner and compares its tables with the kit's own. It also plants the faults of `tests/faults/` in a copy of the project and requires each to be caught. Only a last line of SIGNOFF PASS is signed off. Every item not yet met, and every part of the plan not yet built, stands in `signoff/pending`, which CI prints. No release is cut while that list holds a row.

@@ -3,15 +3,19 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, spice, timing
+from arc_ledger import corners, flow, spice, timing
 from arc_ledger.liberty.header import read_header
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, largest, library_path, path_chains, path_deck, path_files, path_sta, paths
+from arc_ledger.verify.kit_cell import KitCell
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "verify_paths"
@@ -22,6 +26,8 @@ DATA      = path_files.PATHS / "data_chain.v"
 MIXED     = ["data_chain", "sleep_chain", "slow_chain"]
 ISO0N     = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
 ISO1P     = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+ISOBUF    = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+CLKBUF    = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
 INVERTER  = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 LATCH     = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 LATCH_LIB = CASES / "latch.lib"
@@ -43,7 +49,7 @@ def header():
 
 def chain_of(path, library, header):
     design = path_files.read_design(path)
-    return path_chains.chain(design, library, path_chains.kit_views([design], header))
+    return path_chains.chain(design, library, path_chains.kit_cells([design], CORNER))
 
 
 @pytest.fixture(scope="module")
@@ -65,6 +71,18 @@ def sample_build(tmp_path, text=None, summary=False):
         (tmp_path / "report").mkdir()
         shutil.copy(CASES / "summary_tt_025C_1v80.json", tmp_path / "report")
     return tmp_path
+
+
+def summary_with(build, keys):
+    """A summary of the tt corner holding a case miss under each key."""
+    folder = build / "report"
+    folder.mkdir(exist_ok=True)
+    misses = [{"key": key, "reason": "case miss"} for key in keys]
+    (folder / f"summary_{CORNER.name}.json").write_text(json.dumps({"corner": CORNER.name, "misses": misses}))
+
+
+def cell_key(cell):
+    return f"arc_ledger:liberty:{cell}/{CORNER.name}/present"
 
 
 def group_span(text, opener, start=0):
@@ -292,8 +310,8 @@ def test_failed_ngspice_measure_stops_the_deck(tmp_path):
 def test_deck_ramp_rails_and_ties(data_chain, header):
     design, stages = data_chain
     thresholds = timing.Thresholds.from_header(header.thresholds)
-    views = path_chains.kit_views([design], header)
-    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
+    kits = path_chains.kit_cells([design], CORNER)
+    text = path_deck.deck_text(design, stages, CORNER, kits, thresholds, 1e-14, {"rise": 1e-9, "fall": 1e-9})
 
     # 50 ps from 20 to 80% is a 83.3 ps ramp
     assert "alter @vlaunch[pwl] = [ 0 0 1e-11 0 9.33333e-11 1.8 ]" in text
@@ -314,8 +332,8 @@ def test_deck_ramp_rails_and_ties(data_chain, header):
 
 def committed_chains(library, header):
     chosen = path_files.designs()
-    views = path_chains.kit_views(chosen, header)
-    return {design.name: (design, path_chains.chain(design, library, views)) for design in chosen}
+    kits = path_chains.kit_cells(chosen, CORNER)
+    return {design.name: (design, path_chains.chain(design, library, kits)) for design in chosen}
 
 
 def test_committed_paths_read(library, header):
@@ -390,7 +408,7 @@ def test_three_stages_read(library, header):
     ("wrong_tie",    "do not meet the arc's when"),
     ("two_stages",   "2 stages"),
     ("off_chain",    "not on the chain"),
-    ("no_kit_cell",  "no_kit_cell.v: sky130_fd_sc_hd__lpflow_nocell_1: analysis: .* not found"),
+    ("no_kit_cell",  "no_kit_cell.v: sky130_fd_sc_hd__lpflow_nocell_1: .*: no .subckt sky130_fd_sc_hd__lpflow_nocell_1"),
 ])
 def test_bad_path_fails(library, header, name, message):
     with pytest.raises(VerifyError, match=message):
@@ -405,6 +423,79 @@ def test_written_arc_without_its_table_fails(header, tmp_path):
     path.write_text(text[:table_first] + text[table_past:])
     with pytest.raises(VerifyError, match="has no cell_fall table"):
         chain_of(CASES / "three_stages.v", read_library(path), header)
+
+
+def test_kit_cell_pins(header):
+    design = path_files.read_design(path_files.PATHS / "latch_chain.v")
+    kits = path_chains.kit_cells([design], CORNER)
+    assert (kits[ISO1P].ports, kits[ISO1P].inputs, kits[ISO1P].outputs, kits[ISO1P].storage) == \
+        (["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], ["A", "SLEEP"], ["X"], False)
+    assert (kits[LATCH].inputs, kits[LATCH].outputs, kits[LATCH].storage) == (["D", "SLEEP_B"], ["Q"], True)
+    assert kits[INVERTER].pg_types["KAPWR"] == "backup_power"
+
+
+@pytest.mark.parametrize("directions, pg_types, message", [
+    ({"A": "input"},                                {"VGND": "primary_ground", "VPWR": "primary_power"},
+     "are not the shipped pins"),
+    ({"A": "input", "Y": "output", "B": "input"},   {"VGND": "primary_ground", "VPWR": "primary_power"},
+     "are not the shipped pins"),
+    ({"A": "input", "Y": "output"},                 {"VGND": "primary_ground", "VPWR": "primary_power",
+                                                     "VPB": "nwell"}, "are not the shipped pins"),
+    ({"A": "input", "Y": "inout"},                  {"VGND": "primary_ground", "VPWR": "primary_power"},
+     "pin Y is inout"),
+])
+def test_kit_cell_against_the_shipped_pins_refused(monkeypatch, directions, pg_types, message):
+    found = KitCell(["A", "VGND", "VPWR", "Y"], set(), pg_types, [], directions)
+    monkeypatch.setattr(path_chains, "read_kit_cell", lambda name, corner_name: found)
+    with pytest.raises(VerifyError, match=message):
+        path_chains.kit_cell_of(INVERTER, CORNER, "case")
+
+
+def with_pin_changes(library, cell, pin, **changes):
+    entry = library["cells"][cell]
+    pins = {**entry["pins"], pin: {**entry["pins"][pin], **changes}}
+    return {**library, "cells": {**library["cells"], cell: {**entry, "pins": pins}}}
+
+
+def with_when(library, cell, related, output, when):
+    timing = [{**arc, "when": when} if arc["related_pin"] == related else arc
+              for arc in library["cells"][cell]["pins"][output]["timing"]]
+    return with_pin_changes(library, cell, output, timing=timing)
+
+
+@pytest.mark.parametrize("when, message", [
+    ("!A",        None),
+    ("(!A)",      None),
+    ("A'",        None),
+    ("A",         "do not meet the arc's when 'A'"),
+    ("!A&SLEEP",  "do not meet the arc's when"),
+    ("!A|A",      "do not meet the arc's when"),
+    ("!A&A",      "do not meet the arc's when"),
+    ("0",         "do not meet the arc's when"),
+    ("!A&",       "function '!A&': ends early"),
+    ("!B",        "B is no input pin"),
+])
+def test_written_when_selects_the_ties_alone(library, when, message):
+    changed = with_when(library, ISO1P, "SLEEP", "X", when)
+    instance = path_files.Instance(ISO1P, "u1", {})
+    if message is None:
+        arc = path_chains.stage_arc(instance, changed, "SLEEP", "X", {"A": 0}, None, "case")
+        assert arc["when"] == when
+    else:
+        with pytest.raises(VerifyError, match=message):
+            path_chains.stage_arc(instance, changed, "SLEEP", "X", {"A": 0}, None, "case")
+
+
+def test_written_when_without_side_inputs_refused(library):
+    changed = with_when(library, CLKBUF, "A", "X", "A")
+    with pytest.raises(VerifyError, match=r"side inputs \{\} do not meet the arc's when 'A'"):
+        path_chains.stage_arc(path_files.Instance(CLKBUF, "u1", {}), changed, "A", "X", {}, None, "case")
+
+
+def test_written_pin_direction_held(library):
+    changed = with_pin_changes(library, ISO1P, "X", direction="input")
+    with pytest.raises(VerifyError, match="the written .* has no output pin X"):
+        path_chains.stage_arc(path_files.Instance(ISO1P, "u1", {}), changed, "SLEEP", "X", {"A": 0}, None, "case")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -449,8 +540,8 @@ def latch_cell(library, latch, function):
 
 def test_latch_data_chain_read(latch_library, header):
     stages = chain_of(D_CHAIN, latch_library, header)
-    assert [(stage.input, stage.side, stage.sense, stage.key) for stage in stages] == \
-        [("D", {"SLEEP_B": 1}, "positive_unate", "D-Q@SLEEP_B")] * 3
+    assert [(stage.input, stage.side, stage.sense, stage.arc["when"]) for stage in stages] == \
+        [("D", {"SLEEP_B": 1}, "positive_unate", "SLEEP_B")] * 3
     assert stages[0].launch_edge is None and stages[0].preparation is None
     assert path_chains.edges(stages, "fall") == ("fall", ["fall"] * 3)
 
@@ -459,7 +550,7 @@ def test_latch_enable_chain_read(latch_library, header):
     stages = chain_of(EN_CHAIN, latch_library, header)
     first = stages[0]
     assert (first.input, first.prepared, first.side, first.sense) == ("SLEEP_B", "D", {}, "non_unate")
-    assert first.key == "SLEEP_B-Q@rising_edge"
+    assert first.arc["timing_type"] == "rising_edge"
     assert first.launch_edge == "rise"
     assert first.preparation == {"rise": (0, 1), "fall": (1, 0)}
     assert [(stage.input, stage.side) for stage in stages[1:]] == [("D", {"SLEEP_B": 1})] * 2
@@ -496,11 +587,19 @@ def test_unused_held_port_fails(latch_library, header, tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("latch_tied_enable", "a latch pin is held through a port"),
-    ("latch_held_closed", "do not meet the arc's when 'SLEEP_B'"),
+    ("latch_held_closed", None),
 ])
-def test_bad_latch_path_fails_where_the_latch_is_not_written(library, header, name, message):
-    with pytest.raises(VerifyError, match=message):
-        chain_of(CASES / f"{name}.v", library, header)
+def test_bad_latch_path_where_the_latch_is_not_written(header, tmp_path, name, message):
+    # A tied latch pin is refused on the kit's latch group alone. A latch held
+    # closed is caught only against a written when, so here it reads without arcs.
+    path = tmp_path / "no_latch.lib"
+    path.write_text(without(SAMPLE.read_text(), LATCH))
+    library = read_library(path)
+    if message:
+        with pytest.raises(VerifyError, match=message):
+            chain_of(CASES / f"{name}.v", library, header)
+    else:
+        assert [stage.arc for stage in chain_of(CASES / f"{name}.v", library, header)] == [None] * 3
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -576,9 +675,9 @@ def hand_stages(latch_library):
     """The enable chain's stages built without the kit views."""
     arcs = {arc["related_pin"]: arc for arc in latch_library["cells"][LATCH]["pins"]["Q"]["timing"]}
     first = path_chains.Stage("u1", LATCH, "SLEEP_B", "Q", "launch", "n1", {}, "non_unate", arcs["SLEEP_B"],
-                              "SLEEP_B-Q@rising_edge", "D", {"rise": (0, 1), "fall": (1, 0)})
-    rest = [path_chains.Stage(name, LATCH, "D", "Q", into, out, {"SLEEP_B": 1}, "positive_unate", arcs["D"],
-                              "D-Q@SLEEP_B") for name, into, out in (("u2", "n1", "n2"), ("u3", "n2", "capture"))]
+                              "D", {"rise": (0, 1), "fall": (1, 0)})
+    rest = [path_chains.Stage(name, LATCH, "D", "Q", into, out, {"SLEEP_B": 1}, "positive_unate", arcs["D"])
+            for name, into, out in (("u2", "n1", "n2"), ("u3", "n2", "capture"))]
     return [first, *rest]
 
 
@@ -602,9 +701,9 @@ def test_latch_deck_text(latch_library, header):
     thresholds = timing.Thresholds.from_header(header.thresholds)
     windows = {"rise": 1e-9, "fall": 1e-9}
     design = path_files.read_design(EN_CHAIN)
-    views = path_chains.kit_views([design], header)
-    stages = path_chains.chain(design, latch_library, views)
-    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, windows)
+    kits = path_chains.kit_cells([design], CORNER)
+    stages = path_chains.chain(design, latch_library, kits)
+    text = path_deck.deck_text(design, stages, CORNER, kits, thresholds, 1e-14, windows)
     assert "vlaunch w_launch 0 pwl(0 0 1 0)\nvprepared w_data 0 pwl(0 0 1 0)\n" in text
     # kit port order D SLEEP_B VGND VNB VPB VPWR Q; the held enable on vdd
     assert f"xu1 w_data w_launch 0 0 vdd vdd w_n1 {LATCH}" in text
@@ -612,8 +711,8 @@ def test_latch_deck_text(latch_library, header):
     assert text.count("alter @vprepared[pwl]") == 2
 
     design = path_files.read_design(D_CHAIN)
-    stages = path_chains.chain(design, latch_library, views)
-    text = path_deck.deck_text(design, stages, CORNER, views, thresholds, 1e-14, windows)
+    stages = path_chains.chain(design, latch_library, kits)
+    text = path_deck.deck_text(design, stages, CORNER, kits, thresholds, 1e-14, windows)
     assert "vprepared" not in text and " td=" not in text
     assert f"xu1 w_launch vdd 0 0 vdd vdd w_n1 {LATCH}" in text
 
@@ -765,10 +864,13 @@ def test_missing_library_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_kit_cell_not_written_leaves_its_stage_without_arc(library, header):
-    stages = chain_of(CASES / "unknown_cell.v", library, header)
+    design = path_files.read_design(CASES / "unknown_cell.v")
+    kits = path_chains.kit_cells([design], CORNER)
+    stages = path_chains.chain(design, library, kits)
     assert [stage.arc is None for stage in stages] == [False, True, False]
-    reasons = path_chains.not_timed(stages, library, CORNER, {})
+    reasons = path_chains.not_timed(stages, library, CORNER, {}, kits)
     assert reasons == [{"instances": ["u2"], "reason": "sky130_fd_sc_hd__inv_1 is not in the written library"}]
+    assert paths.without_miss({"unknown_cell": reasons}) == ["unknown_cell"]
 
 
 def test_left_out_cell_leaves_every_other_arc_timed(tmp_path, capsys):
@@ -817,15 +919,14 @@ def test_written_arc_on_no_timed_path_fails(tmp_path, monkeypatch, capsys):
     for name in MIXED:
         shutil.copy(path_files.PATHS / f"{name}.v", folder)
     monkeypatch.setattr(paths, "PATHS", folder)
-    text = without(SAMPLE.read_text(), INVERTER)
-    if f'cell ("{LATCH}")' in text:
-        # no mixed chain here times the latch, so it leaves the sample too
-        text = without(text, LATCH)
+    # no mixed chain here times the latch, so it leaves the sample too; both misses stand
+    text = without(without(SAMPLE.read_text(), INVERTER), LATCH)
     build = sample_build(tmp_path / "build", text)
+    summary_with(build, [cell_key(INVERTER), cell_key(LATCH)])
     assert paths.main(None, [CORNER], build, 2) == 1
 
     report = read_report(build)
-    assert report["status"] == "FAIL"
+    assert report["status"] == "FAIL" and report["without_miss"] == []
     assert set(report["paths"]) == {"sleep_chain"} and set(report["not_timed"]) == {"data_chain", "slow_chain"}
     assert report["uncovered"] == [f"{ISO0N} A->X", f"{ISO1P} A->X", "sky130_fd_sc_hd__lpflow_isobufsrc_4 A->X"]
     out = capsys.readouterr().out
@@ -833,13 +934,114 @@ def test_written_arc_on_no_timed_path_fails(tmp_path, monkeypatch, capsys):
     assert "FAIL" in out.splitlines()[-1]
 
 
-def test_library_without_arcs_stops(tmp_path):
+def test_left_out_cell_without_miss_fails(tmp_path, capsys):
+    text = without(SAMPLE.read_text(), ISO0N)
+    build = sample_build(tmp_path, text)
+    assert paths.main(None, [CORNER], build, 2) == 1
+
+    # every written arc is still timed, so the missing miss alone fails the check
+    report = read_report(build)
+    skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
+    assert report["status"] == "FAIL" and report["uncovered"] == [] and report["failures"] == []
+    assert set(report["not_timed"]) == skipped and report["without_miss"] == sorted(skipped)
+    assert timed_arcs(report) == written_arcs(text, tmp_path)
+    out = capsys.readouterr().out
+    assert (f"inputiso0n_a_chain  not timed: {ISO0N} is not in the written library, and no miss of it stands in "
+            f"the summary  FAIL") in out
+    assert "FAIL" in out.splitlines()[-1]
+
+
+def test_left_out_cell_with_miss_of_another_corner_fails(tmp_path):
+    build = sample_build(tmp_path, without(SAMPLE.read_text(), ISO0N))
+    summary_with(build, [f"arc_ledger:liberty:{ISO0N}/{SECOND.name}/present"])
+    assert paths.main(None, [CORNER], build, 2) == 1
+    assert "inputiso0n_a_chain" in read_report(build)["without_miss"]
+
+
+@pytest.mark.parametrize("key", [
+    f"arc:tt_025C_1v80:{ISO1P}:SLEEP-X@A",
+    f"arc:tt_100C_1v80:{ISO1P}:SLEEP-X@!A",
+    f"arc:tt_025C_1v80:{ISO1P}:A-X@!SLEEP",
+])
+def test_left_out_arc_without_its_miss_fails(tmp_path, capsys, key):
+    text = without(SAMPLE.read_text(), ISO1P, "SLEEP")
+    build = sample_build(tmp_path, text)
+    summary_with(build, [key])
+    assert paths.main(None, [CORNER], build, 2) == 1
+
+    report = read_report(build)
+    assert report["status"] == "FAIL" and report["uncovered"] == []
+    assert report["without_miss"] == ["inputiso1p_sleep_chain", "sleep_chain", "slow_chain"]
+    assert timed_arcs(report) == written_arcs(text, tmp_path)
+    assert (f"inputiso1p_sleep_chain  not timed: arc SLEEP->X of {ISO1P} (A=0) is not in the written library, and "
+            f"no miss of it stands in the summary  FAIL") in capsys.readouterr().out
+
+
+def hand_stage(cell, input_pin, output, side, prepared=None):
+    return path_chains.Stage("u1", cell, input_pin, output, "n0", "n1", side, None, None, prepared)
+
+
+@pytest.mark.parametrize("stage, condition, found", [
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "!A",           True),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "(!A)",         True),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "A",            False),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "!A&!SLEEP",    False),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "always",       False),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "rising_edge",  False),
+    (hand_stage(ISO1P, "SLEEP", "X", {"A": 0}),           "!A&",          False),
+    (hand_stage(CLKBUF, "A", "X", {}),                    "always",       True),
+    (hand_stage(CLKBUF, "A", "X", {}),                    "rising_edge",  False),
+    (hand_stage(LATCH, "SLEEP_B", "Q", {}, "D"),          "rising_edge",  True),
+    (hand_stage(LATCH, "SLEEP_B", "Q", {}, "D"),          "always",       False),
+    (hand_stage(LATCH, "D", "Q", {"SLEEP_B": 1}),         "SLEEP_B",      True),
+    (hand_stage(LATCH, "D", "Q", {"SLEEP_B": 1}),         "!SLEEP_B",     False),
+    (hand_stage(LATCH, "D", "Q", {"SLEEP_B": 1}),         "rising_edge",  False),
+])
+def test_arc_miss_by_pins_and_condition(stage, condition, found):
+    pins = {ISO1P: ["A", "SLEEP"], CLKBUF: ["A"], LATCH: ["D", "SLEEP_B"]}[stage.cell]
+    key = f"{stage.input}-{stage.output}@{condition}"
+    misses = {f"arc:{CORNER.name}:{stage.cell}:{key}": "case miss"}
+    assert path_chains.arc_miss(stage, CORNER, misses, pins) == (key if found else None)
+    assert path_chains.arc_miss(stage, SECOND, misses, pins) is None
+
+
+def test_corner_with_no_chain_timed_fails(tmp_path, monkeypatch, capsys):
+    # one chain through the one arc of a library, whose miss stands
+    folder = tmp_path / "paths"
+    folder.mkdir()
+    shutil.copy(path_files.PATHS / "clkbufkapwr_a_chain.v", folder)
+    monkeypatch.setattr(paths, "PATHS", folder)
     text = SAMPLE.read_text()
     while "timing () {" in text:
         first, past = group_span(text, "timing () {")
         text = text[:first] + text[past:]
-    with pytest.raises(VerifyError, match="no path can be timed"):
-        paths.main(None, [CORNER], sample_build(tmp_path, text), 1)
+    build = sample_build(tmp_path / "build", text)
+    summary_with(build, [f"arc:{CORNER.name}:{CLKBUF}:A-X@always"])
+    assert paths.main(None, [CORNER], build, 1) == 1
+
+    report = read_report(build)
+    assert report["status"] == "FAIL" and report["paths"] == {} and report["worst"] is None
+    assert report["without_miss"] == [] and report["uncovered"] == []
+    assert report["not_timed"]["clkbufkapwr_a_chain"][0]["miss"]["key"] == f"arc:{CORNER.name}:{CLKBUF}:A-X@always"
+    out = capsys.readouterr().out
+    assert f"{CORNER.name}  no path is timed  FAIL" in out
+    assert "FAIL" in out.splitlines()[-1]
+
+
+def test_library_without_arcs_fails(tmp_path, capsys):
+    text = SAMPLE.read_text()
+    while "timing () {" in text:
+        first, past = group_span(text, "timing () {")
+        text = text[:first] + text[past:]
+    build = sample_build(tmp_path, text)
+    assert paths.main(None, [CORNER], build, 1) == 1
+
+    report = read_report(build)
+    assert report["status"] == "FAIL" and report["paths"] == {} and report["worst"] is None
+    assert report["without_miss"] == sorted(design.name for design in path_files.designs())
+    out = capsys.readouterr().out
+    assert f"{CORNER.name}  no path is timed  FAIL" in out
+    assert "table sum no launch" in out.splitlines()[-1] and "FAIL" in out.splitlines()[-1]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -863,3 +1065,48 @@ def test_old_reports_cleared_before_the_run(tmp_path):
     with pytest.raises(VerifyError, match="no Liberty"):
         paths.main(None, [CORNER, SECOND], tmp_path, 1)
     assert not old.exists()
+
+
+# ----------------------------------------------------------------------------
+# Arcs from the written Liberty, not the product's analysis
+# ----------------------------------------------------------------------------
+
+DROPPED_ARC = CASES / "isobufsrc_sleep_arc_dropped.patch"
+
+
+def project_copy(target):
+    """The files of the project that git tracks, copied into target."""
+    listed = subprocess.run(["git", "-C", str(ROOT), "ls-files", "-z"], capture_output=True, check=True).stdout
+    for name in filter(None, listed.decode().split("\0")):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target / name)
+    return target
+
+
+def copy_run(copy, arguments):
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    return subprocess.run([sys.executable, *arguments], cwd=copy, env=environment, capture_output=True, text=True)
+
+
+def test_arc_dropped_by_the_analysis_still_timed(tmp_path, header):
+    copy = project_copy(tmp_path / "copy")
+    subprocess.run(["patch", "-p1", "--batch", "--quiet", "-i", str(DROPPED_ARC)], cwd=copy, check=True)
+
+    # the patched analysis gives lpflow_isobufsrc_4 one arc fewer
+    script = ("import sys\nfrom arc_ledger import flow\nfrom arc_ledger.liberty.header import read_header\n"
+              "print(' '.join(arc.key for arc in flow.analyse(sys.argv[1], read_header(sys.argv[2]))[1].arcs))")
+    patched = copy_run(copy, ["-c", script, ISOBUF, str(SAMPLE)])
+    assert patched.returncode == 0, patched.stderr
+    clean = [arc.key for arc in flow.analyse(ISOBUF, header)[1].arcs]
+    assert sorted(clean) == ["A-X@!SLEEP", "SLEEP-X@A"]
+    assert patched.stdout.split() == ["A-X@!SLEEP"]
+
+    # verify paths from the patched copy on the library written without the bug
+    build = sample_build(tmp_path / "build")
+    result = copy_run(copy, ["-m", "arc_ledger", "verify", "paths", "--corner", CORNER.name, "--build", str(build),
+                             "--jobs", "2"])
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    report = read_report(build)
+    assert report["status"] == "PASS" and report["not_timed"] == {}
+    assert f"{ISOBUF} SLEEP->X" in timed_arcs(report)
+    assert report["paths"]["isobufsrc_sleep_chain"]["stages"][0] == f"u1 {ISOBUF} SLEEP->X"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# verify/kit_cell.py : kit subckt ports and shipped pg_pin types
+# verify/kit_cell.py : kit subckt ports and shipped pin kinds
 # ----------------------------------------------------------------------------
 
 import functools
@@ -15,10 +15,21 @@ GROUND_TYPES = ("primary_ground", "pwell")
 
 @dataclass
 class KitCell:
-    ports:    list
-    reached:  set
-    pg_types: dict
-    internal: list = field(default_factory=list)
+    """Ports in the subckt's order; pg_pin types, pin directions and storage from the shipped Liberty."""
+    ports:      list
+    reached:    set
+    pg_types:   dict
+    internal:   list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
+    storage:    bool = False
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if self.directions.get(port) == "input"]
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if self.directions.get(port) == "output"]
 
 
 def subckt_scan(text, where):
@@ -44,13 +55,16 @@ def subckt_scan(text, where):
     return ports, set(terminals) & set(ports), [node for node in terminals if node not in ports]
 
 
-def shipped_pg_types(path, name):
-    """{pg_pin: pg_type} of a cell in the kit's shipped Liberty; no value is taken from there."""
-    where = f"{path}: cell {name}"
+def shipped_cell(path, name):
+    """The cell's parsed group of the kit's shipped Liberty; no value is taken from there."""
     groups = shipped.cell_groups(path, [name])
     if name not in groups:
-        raise VerifyError(f"{where}: not in the shipped Liberty")
-    kinds = shipped.pg_types(groups[name], where)
+        raise VerifyError(f"{path}: cell {name}: not in the shipped Liberty")
+    return groups[name]
+
+
+def pg_types_of(group, where):
+    kinds = shipped.pg_types(group, where)
     for pin, kind in kinds.items():
         if kind not in POWER_TYPES + GROUND_TYPES:
             raise VerifyError(f"{where} pg_pin {pin}: unknown pg_type {kind!r}")
@@ -59,9 +73,18 @@ def shipped_pg_types(path, name):
     return kinds
 
 
+def shipped_pg_types(path, name):
+    """{pg_pin: pg_type} of a cell in the kit's shipped Liberty."""
+    return pg_types_of(shipped_cell(path, name), f"{path}: cell {name}")
+
+
 @functools.cache
 def read_kit_cell(name, corner_name):
     library = kit.library_of(name)
     ports, reached, internal = subckt_scan(kit.subckt_text(library, name),
                                            f"{kit.netlist_path(library)}: .subckt {name}")
-    return KitCell(ports, reached, shipped_pg_types(kit.liberty_path(library, corner_name), name), internal)
+    path = kit.liberty_path(library, corner_name)
+    group = shipped_cell(path, name)
+    where = f"{path}: cell {name}"
+    return KitCell(ports, reached, pg_types_of(group, where), internal, shipped.pin_directions(group, where),
+                   shipped.stores(group))

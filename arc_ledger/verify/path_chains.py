@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
-# verify/path_chains.py : path chains against the library and kit views
+# verify/path_chains.py : path chains against the library and kit cells
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from itertools import product
 
-from .. import flow, logic, timing
+from .. import kit, timing
 from . import VerifyError, left_out
 from .expression import evaluate, parse_function, variables
+from .kit_cell import read_kit_cell
 from .path_files import TIES
 
 
@@ -31,9 +33,8 @@ class Stage:
     net_in:      str
     net_out:     str
     side:        dict
-    sense:       str
+    sense:       str | None
     arc:         dict | None
-    key:         str
     prepared:    str | None = None
     preparation: dict | None = None
 
@@ -43,29 +44,47 @@ class Stage:
         return EDGE_TYPES[self.arc["timing_type"]] if self.prepared and self.arc else None
 
 
-def kit_views(chosen, header):
-    """{cell: (view, logic)} of every cell of the path files, from the kit netlists."""
-    views = {}
+def kit_cells(chosen, corner):
+    """{cell: KitCell} of every cell of the path files.
+
+    Ports and their order come from the kit netlist, pg_pins, directions and
+    storage from the shipped Liberty, and arcs from the written Liberty alone.
+    """
+    cells = {}
     for design in chosen:
         for instance in design.instances:
-            if instance.cell not in views:
-                try:
-                    views[instance.cell] = flow.analyse(instance.cell, header)
-                except flow.FlowError as error:
-                    raise VerifyError(f"{design.source}: {error}") from None
-    return views
+            if instance.cell not in cells:
+                cells[instance.cell] = kit_cell_of(instance.cell, corner, design.source)
+    return cells
 
 
-def kit_arc(instance, cell_logic, input_pin, output, ties, where):
-    """The kit netlist's arc from input_pin to output whose when the ties meet."""
-    arcs = [arc for arc in cell_logic.arcs if (arc.related, arc.output) == (input_pin, output)]
-    if not arcs:
-        raise VerifyError(f"{where}: {instance.name} ({instance.cell}) has no arc {input_pin}->{output}")
-    for arc in arcs:
-        if arc.side == ties:
-            return arc
-    raise VerifyError(f"{where}: {instance.name} side inputs {ties} do not meet the arc's when "
-                      f"{' or '.join(repr(arc.when) for arc in arcs)}")
+def kit_cell_of(name, corner, where):
+    try:
+        found = read_kit_cell(name, corner.name)
+    except (kit.KitError, VerifyError) as error:
+        raise VerifyError(f"{where}: {name}: {error}") from None
+    signals = [port for port in found.ports if port not in found.pg_types]
+    if sorted(signals) != sorted(found.directions) or not set(found.pg_types) <= set(found.ports):
+        raise VerifyError(f"{where}: {name}: kit ports {found.ports} are not the shipped pins "
+                          f"{sorted(found.directions)} and pg_pins {sorted(found.pg_types)}")
+    for pin in signals:
+        if found.directions[pin] not in ("input", "output"):
+            raise VerifyError(f"{where}: {name} pin {pin} is {found.directions[pin]}; a path cell has inputs and "
+                              f"outputs alone")
+    return found
+
+
+def selects(when, ties, pins, where):
+    """Whether the when names exactly the side inputs and holds at their levels alone."""
+    tree = parse_function(when, pins, where)
+    if variables(tree) != set(ties):
+        return False
+    names = sorted(ties)
+    for levels in product((0, 1), repeat=len(names)):
+        vector = dict(zip(names, levels))
+        if evaluate(tree, vector) != (vector == ties):
+            return False
+    return True
 
 
 def stage_arc(instance, library, input_pin, output, ties, prepared, where):
@@ -76,9 +95,9 @@ def stage_arc(instance, library, input_pin, output, ties, prepared, where):
     cell = library["cells"].get(instance.cell)
     if cell is None:
         return None
-    for pin in (input_pin, output):
-        if pin not in cell["pins"]:
-            raise VerifyError(f"{where}: the written {instance.cell} has no pin {pin}")
+    for pin, direction in ((input_pin, "input"), (output, "output")):
+        if cell["pins"].get(pin, {}).get("direction") != direction:
+            raise VerifyError(f"{where}: the written {instance.cell} has no {direction} pin {pin}")
     arcs = [arc for arc in cell["pins"][output]["timing"] if arc["related_pin"] == input_pin]
     if not arcs:
         return None
@@ -104,11 +123,8 @@ def stage_arc(instance, library, input_pin, output, ties, prepared, where):
         raise VerifyError(f"{where}: {instance.name} arc {input_pin}->{output} is {arc['timing_sense']}, "
                           f"which this check does not time")
     if arc["when"]:
-        try:
-            wanted = logic.assignment(arc["when"], sorted(ties))
-        except logic.LogicError as error:
-            raise VerifyError(f"{where}: {instance.name}: {error}") from None
-        if wanted != ties:
+        inputs = [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
+        if not selects(arc["when"], ties, inputs, f"{where}: {instance.name} arc {input_pin}->{output} when"):
             raise VerifyError(f"{where}: {instance.name} side inputs {ties} do not meet the arc's when "
                               f"{arc['when']!r}")
     elif ties:
@@ -169,11 +185,11 @@ def side_levels(design, instance, pins, storage, where):
     return levels, prepared
 
 
-def chain(design, library, views):
+def chain(design, library, kits):
     """Stages from the launch port to the capture port; every instance on it once, fanout one.
 
-    Pins and arcs are read on the kit views, so a stage whose cell or arc the
-    written library lacks is still checked, and carries no written arc.
+    Pins are read on the kit cells, so a stage whose cell or arc the written
+    library lacks is still checked, and carries no arc.
     """
     where = design.source
     by_net = {}
@@ -192,10 +208,10 @@ def chain(design, library, views):
     while net != design.capture:
         cell_sinks = []
         for instance, pin in by_net.get(net, []):
-            view = views[instance.cell][0]
-            if pin not in view.inputs + view.outputs:
+            kit_of = kits[instance.cell]
+            if pin not in kit_of.inputs + kit_of.outputs:
                 raise VerifyError(f"{where}: {instance.cell} has no pin {pin}")
-            if pin in view.inputs:
+            if pin in kit_of.inputs:
                 cell_sinks.append((instance, pin))
         if len(cell_sinks) != 1:
             raise VerifyError(f"{where}: net {net} drives {len(cell_sinks)} cell inputs; a path net drives one")
@@ -204,25 +220,23 @@ def chain(design, library, views):
             raise VerifyError(f"{where}: the chain loops at {instance.name}")
         seen.add(instance.name)
 
-        view, cell_logic = views[instance.cell]
-        if len(view.outputs) != 1:
-            raise VerifyError(f"{where}: {instance.cell} has {len(view.outputs)} outputs; a path stage needs one")
-        output = view.outputs[0]
-        pins = set(view.inputs)
+        kit_of = kits[instance.cell]
+        if len(kit_of.outputs) != 1:
+            raise VerifyError(f"{where}: {instance.cell} has {len(kit_of.outputs)} outputs; a path stage needs one")
+        output = kit_of.outputs[0]
+        pins = set(kit_of.inputs)
         missing = sorted((pins | {output}) - set(instance.connections))
         if missing or set(instance.connections) - pins - {output}:
             raise VerifyError(f"{where}: {instance.name} must connect exactly the pins of {instance.cell}")
-        ties, prepared = side_levels(design, instance, sorted(pins - {input_pin}), cell_logic.storage, where)
+        ties, prepared = side_levels(design, instance, sorted(pins - {input_pin}), kit_of.storage, where)
         if prepared is not None and result:
             raise VerifyError(f"{where}: {instance.name} takes the prepared port but is not the first stage")
         net_out = instance.connections[output]
         if net_out in TIES or net_out in design.held or net_out == design.prepared:
             raise VerifyError(f"{where}: {instance.name}.{output} drives a constant or an input port")
         arc = stage_arc(instance, library, input_pin, output, ties, prepared, where)
-        netlist_arc = kit_arc(instance, cell_logic, input_pin, output, ties, where)
-        sense = netlist_arc.sense if arc is None else arc["timing_sense"]
-        stage = Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties, sense, arc,
-                      netlist_arc.key, prepared)
+        stage = Stage(instance.name, instance.cell, input_pin, output, net, net_out, ties,
+                      None if arc is None else arc["timing_sense"], arc, prepared)
         if prepared is not None and arc is not None:
             stage.preparation = preparation(instance, library["cells"][instance.cell], input_pin, output, prepared,
                                             arc, where)
@@ -241,14 +255,55 @@ def chain(design, library, views):
 # Coverage
 # ----------------------------------------------------------------------------
 
-def not_timed(stages, library, corner, misses):
-    """Reasons of a chain's stages whose cell or arc the written library lacks, one a reason."""
+def arc_miss(stage, corner, misses, pins):
+    """The arc key of the summary's miss of a stage's arc that the written library lacks, or None.
+
+    A key names the arc by its pins and its edge type, or its when, which the
+    stage's side inputs must select as they would a written arc's.
+    """
+    head = f"arc:{corner.name}:{stage.cell}:{stage.input}-{stage.output}@"
+    for key in sorted(misses):
+        if not key.startswith(head):
+            continue
+        condition = key[len(head):]
+        if stage.prepared is not None:
+            found = condition in EDGE_TYPES
+        elif condition == "always":
+            found = not stage.side
+        elif condition in EDGE_TYPES:
+            found = False
+        else:
+            try:
+                found = selects(condition, stage.side, pins, key)
+            except VerifyError:
+                found = False
+        if found:
+            return f"{stage.input}-{stage.output}@{condition}"
+    return None
+
+
+def side_text(stage):
+    if stage.prepared is not None:
+        return f"{stage.prepared} prepared"
+    return " ".join(f"{pin}={level}" for pin, level in sorted(stage.side.items())) or "no side input"
+
+
+def not_timed(stages, library, corner, misses, kits):
+    """Reasons of a chain's stages whose cell or arc the written library lacks, one a reason.
+
+    A reason without a miss of the corner's summary is a failure of the check.
+    """
     found = {}
     for stage in stages:
         if stage.cell not in library["cells"]:
             reason = left_out.absent_cell(stage.cell, corner, misses)
         elif stage.arc is None:
-            reason = left_out.absent_arc(stage.cell, stage.key, corner, misses)
+            arc_key = arc_miss(stage, corner, misses, kits[stage.cell].inputs)
+            if arc_key is None:
+                reason = {"reason": f"arc {stage.input}->{stage.output} of {stage.cell} ({side_text(stage)}) is not "
+                                    f"in the written library"}
+            else:
+                reason = left_out.absent_arc(stage.cell, arc_key, corner, misses)
         else:
             continue
         found.setdefault(reason["reason"], {"instances": [], **reason})["instances"].append(stage.instance)

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from .. import kit, spice, timing
-from ..stages import rail_level
 from . import VerifyError
+from .kit_cell import POWER_TYPES
 from .path_chains import EDGES
 from .path_files import TIES
 
@@ -17,12 +17,12 @@ def node(net):
     return f"w_{net.lower()}"
 
 
-def instance_line(stage_cell, instance, view, vdd, levels):
+def instance_line(stage_cell, instance, kit_of, levels):
     """Subckt call of one instance in the kit's port order; pg pins on their rails, ties and held ports on vdd or 0."""
     nodes = []
-    for port in view.graph.graph["ports"]:
-        if port in view.supplies:
-            nodes.append("vdd" if rail_level(view.supplies[port], vdd) == vdd else "0")
+    for port in kit_of.ports:
+        if port in kit_of.pg_types:
+            nodes.append("vdd" if kit_of.pg_types[port] in POWER_TYPES else "0")
         elif port in instance.connections:
             net = instance.connections[port]
             nodes.append(("vdd" if levels[net] else "0") if net in levels else node(net))
@@ -88,7 +88,7 @@ def prepared_lines(design, stages, case, ramp, settle, window, thresholds, vdd):
     return run_lines(sources, step, stop, measure_lines(design, stages, thresholds, vdd, stop, step, start), case)
 
 
-def deck_text(design, stages, corner, views, thresholds, load, windows):
+def deck_text(design, stages, corner, kits, thresholds, load, windows):
     instances = {instance.name: instance for instance in design.instances}
     levels = {**TIES, **design.held}
     ramp = thresholds.ramp(design.slew)
@@ -107,8 +107,8 @@ def deck_text(design, stages, corner, views, thresholds, load, windows):
         temperature=f"{corner.temperature:g}", models=spice.models(corner.section),
         cell_text="\n".join(kit.subckt_text(library, cell) for cell in cells), vdd=f"{corner.vdd:.6g}",
         launch=node(design.launch), prepared=prepared,
-        instances="\n".join(instance_line(stage.cell, instances[stage.instance], views[stage.cell][0], corner.vdd,
-                                          levels) for stage in stages),
+        instances="\n".join(instance_line(stage.cell, instances[stage.instance], kits[stage.cell], levels)
+                             for stage in stages),
         capture=node(design.capture), load=f"{load:.6g}", runs="\n".join(runs))
 
 

@@ -13,7 +13,7 @@ from .. import spice, timing
 from ..liberty.header import read_header
 from . import (VerifyError, check_report_path, clear_reports, largest, left_out, run_plan, run_sta, save_report,
                sta_tool, written_cells)
-from .path_chains import EDGES, chain, kit_views, load_of, not_timed, uncovered
+from .path_chains import EDGES, chain, kit_cells, load_of, not_timed, uncovered
 from .path_deck import arrivals, deck_text
 from .path_files import PATHS, ROOT, designs
 from .path_sta import NS, PF, parse_report, table_delays
@@ -86,7 +86,7 @@ def run_path_sta(tool, folder, library, design, stages, load):
         "ARC_LEDGER_FIRST_OUTPUT": f"{first.instance}/{first.output}" if enabled else ""})
 
 
-def check_path(tool, design, stages, corner, path, library, header, views, build):
+def check_path(tool, design, stages, corner, path, library, header, kits, build):
     """OpenSTA and ngspice on one path at one corner."""
     folder = Path(build) / "runs" / "verify_paths" / corner.name / design.name
     if folder.exists():
@@ -99,7 +99,7 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
     reports = parse_report(text, design, stages, f"OpenSTA {design.name} at {corner.name}")
 
     windows = {edge: WINDOW_FACTOR * (reports[edge]["arrival"] + reports[edge]["transition"]) for edge in EDGES}
-    deck = deck_text(design, stages, corner, views, thresholds, load, windows)
+    deck = deck_text(design, stages, corner, kits, thresholds, load, windows)
     where = f"ngspice {design.name} at {corner.name}"
     try:
         blocks = spice.run(deck, folder, "path")
@@ -119,30 +119,35 @@ def check_path(tool, design, stages, corner, path, library, header, views, build
 def check_corner(tool, chosen, corner, build, jobs):
     path, library, _ = written_cells(build, corner, None)
     header = read_header(path)
-    views = kit_views(chosen, header)
-    chains = {design.name: chain(design, library, views) for design in chosen}
+    kits = kit_cells(chosen, corner)
+    chains = {design.name: chain(design, library, kits) for design in chosen}
 
     # chains through a left-out cell or arc
     misses = left_out.summary_misses(build, corner)
-    skipped = {name: not_timed(stages, library, corner, misses) for name, stages in chains.items()}
+    skipped = {name: not_timed(stages, library, corner, misses, kits) for name, stages in chains.items()}
     skipped = {name: reasons for name, reasons in skipped.items() if reasons}
     timed = [design for design in chosen if design.name not in skipped]
-    if not timed:
-        raise VerifyError(f"{path}: no path can be timed at {corner.name}; the library holds none of their arcs")
     missing = uncovered(library, [chains[design.name] for design in timed])
 
     started = time.time()
     print(f"verify paths: {corner.name}: {len(timed)} paths", file=sys.stderr)
-    with ThreadPoolExecutor(max_workers=min(jobs, len(timed))) as pool:
-        futures = {design.name: pool.submit(check_path, tool, design, chains[design.name], corner, path,
-                                            library, header, views, build) for design in timed}
-        results = {name: future.result() for name, future in futures.items()}
+    results = {}
+    if timed:
+        with ThreadPoolExecutor(max_workers=min(jobs, len(timed))) as pool:
+            futures = {design.name: pool.submit(check_path, tool, design, chains[design.name], corner, path,
+                                                library, header, kits, build) for design in timed}
+            results = {name: future.result() for name, future in futures.items()}
     print(f"verify paths: {corner.name}: done in {time.time() - started:.1f} s", file=sys.stderr)
     return write_report(build, corner, path, results, skipped, missing)
 
 
 def report_path(build, corner):
     return check_report_path(build, "paths", corner)
+
+
+def without_miss(skipped):
+    """Chains not timed for a cell or arc whose miss does not stand in the corner's summary."""
+    return sorted(name for name, reasons in skipped.items() if any("miss" not in reason for reason in reasons))
 
 
 def write_report(build, corner, path, results, skipped, missing):
@@ -152,7 +157,12 @@ def write_report(build, corner, path, results, skipped, missing):
                  "error": record["error"], "table_error": record["table_error"], "capture": record["capture"],
                  "ngspice_edge": record["ngspice_edge"]}
                 for name, record in records if not record["pass"]]
-    name, record = largest(records, lambda item: abs(item[1]["error"]))
+    unexplained = without_miss(skipped)
+    worst = None
+    if records:
+        name, record = largest(records, lambda item: abs(item[1]["error"]))
+        worst = {"path": name, "launch": record["launch"], "first": record["first"],
+                 "enable_launch": record["enable_launch"], "error": record["error"]}
     report = {
         "check":          "paths",
         "corner":         corner.name,
@@ -161,11 +171,11 @@ def write_report(build, corner, path, results, skipped, missing):
         "liberty":        str(path),
         "relative_bound": RELATIVE_BOUND,
         "table_bound":    TABLE_BOUND,
-        "status":         "FAIL" if failures or missing else "PASS",
-        "worst":          {"path": name, "launch": record["launch"], "first": record["first"],
-                           "enable_launch": record["enable_launch"], "error": record["error"]},
+        "status":         "FAIL" if failures or missing or unexplained or not results else "PASS",
+        "worst":          worst,
         "paths":          results,
         "not_timed":      skipped,
+        "without_miss":   unexplained,
         "uncovered":      missing,
         "failures":       failures,
     }
@@ -195,18 +205,25 @@ def launch_line(corner, name, record):
             f"table sum {record['table_error'] * 100:+.3f}%  {verdict}")
 
 
+def not_timed_text(reason):
+    if "miss" in reason:
+        return left_out.text(reason)
+    return f"{reason['reason']}, and no miss of it stands in the summary"
+
+
 def summary_line(chosen, reports, build, failed):
     """Closing line of the check, with its counts."""
     records = [record for report in reports for result in report["paths"].values()
                for record in result["launches"].values()]
     table_worst = largest(records, lambda record: abs(record["table_error"]))
+    table_text = "no launch" if table_worst is None else f"within {abs(table_worst['table_error']) * 100:.3f}%"
     runs = len(chosen) * len(reports)
     timed = sum(len(report["paths"]) for report in reports)
     skipped = sum(len(report["not_timed"]) for report in reports)
     corner_word = "corner" if len(reports) == 1 else "corners"
     return (f"verify paths: {len(chosen)} path files at {len(reports)} {corner_word}, {timed} of {runs} "
             f"path-corner runs timed ({len(records)} launches), {skipped} not timed, bound {RELATIVE_BOUND:.0%}, "
-            f"table sum within {abs(table_worst['table_error']) * 100:.3f}% (bound {TABLE_BOUND:.0%}), "
+            f"table sum {table_text} (bound {TABLE_BOUND:.0%}), "
             f"written to {Path(build) / 'report'}: {'FAIL' if failed else 'PASS'}")
 
 
@@ -223,17 +240,20 @@ def main(cells, corners, build, jobs):
 
     failed = False
     for report in reports:
+        corner = report["corner"]
         for name, result in report["paths"].items():
             for record in result["launches"].values():
-                print(launch_line(report["corner"], name, record))
-                failed |= not record["pass"]
+                print(launch_line(corner, name, record))
         for name, reasons in report["not_timed"].items():
-            print(f"{report['corner']}  {name}  not timed: {'; '.join(map(left_out.text, reasons))}")
+            verdict = "  FAIL" if name in report["without_miss"] else ""
+            print(f"{corner}  {name}  not timed: {'; '.join(map(not_timed_text, reasons))}{verdict}")
         for arc in report["uncovered"]:
-            print(f"{report['corner']}  no timed path uses {arc}  FAIL")
-            failed = True
-        worst_of = report["worst"]
-        print(f"{report['corner']}  worst error {worst_of['error'] * 100:+.2f}% ({worst_of['path']} "
-              f"{case_text(worst_of)})")
+            print(f"{corner}  no timed path uses {arc}  FAIL")
+        if report["worst"] is None:
+            print(f"{corner}  no path is timed  FAIL")
+        else:
+            print(f"{corner}  worst error {report['worst']['error'] * 100:+.2f}% ({report['worst']['path']} "
+                  f"{case_text(report['worst'])})")
+        failed |= report["status"] == "FAIL"
     print(summary_line(chosen, reports, build, failed))
     return 1 if failed else 0

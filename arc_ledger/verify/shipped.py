@@ -61,3 +61,20 @@ def pg_types(group, where):
             raise VerifyError(f"{label}: given twice")
         kinds[pin] = liberty.text_of(liberty.single(pg_pin, "pg_type", label), label)
     return kinds
+
+
+def pin_directions(group, where):
+    """{pin: direction} of the signal pins of a parsed cell group."""
+    directions = {}
+    for pin_group in group.get_groups("pin"):
+        pin = liberty.group_name(pin_group, where)
+        label = f"{where} pin {pin}"
+        if pin in directions:
+            raise VerifyError(f"{label}: given twice")
+        directions[pin] = liberty.text_of(liberty.single(pin_group, "direction", label), f"{label} direction")
+    return directions
+
+
+def stores(group):
+    """Whether a parsed cell group holds a latch, flip-flop or state table."""
+    return any(group.get_groups(kind) for kind in ("latch", "ff", "statetable"))

@@ -2,8 +2,10 @@
 # test_verify_leakage.py : fresh leakage check, its rules and real runs
 # ----------------------------------------------------------------------------
 
+import ast
 import gzip
 import json
+import math
 import os
 import re
 import shutil
@@ -18,11 +20,12 @@ from arc_ledger.__main__ import main as command
 from arc_ledger.liberty import LibertyError
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, library_path
-from arc_ledger.verify import kit_cell
+from arc_ledger.verify import expression, kit_cell
 from arc_ledger.verify import leakage as check
 
 ROOT     = Path(__file__).parents[1]
 CASES    = Path(__file__).parent / "cases" / "verify_leakage"
+FAULTS   = Path(__file__).parent / "faults"
 TYPICAL  = corners.corner("tt_025C_1v80")
 SLOW     = corners.corner("ss_n40C_1v44")
 PREFIX   = "sky130_fd_sc_hd__"
@@ -104,6 +107,35 @@ def install(build, text, corner=TYPICAL):
     return path
 
 
+def patched_copy(tmp_path, patch):
+    """Copy of the project with one patch applied, and the environment that runs its own code."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(copy), os.environ.get("PYTHONPATH", "")]))
+    return copy, environment
+
+
+def run_python(copy, environment, code):
+    result = subprocess.run([sys.executable, "-c", code], cwd=copy, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def product_imports(path):
+    """Modules of arc_ledger that a module of verify/ imports, by their name under arc_ledger."""
+    names = set()
+    for node in ast.walk(ast.parse(Path(path).read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level == 2:
+            names |= {node.module.split(".")[0]} if node.module else {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module.startswith("arc_ledger"):
+            parts = node.module.split(".")
+            names |= {parts[1]} if len(parts) > 1 else {alias.name for alias in node.names}
+        elif isinstance(node, ast.Import):
+            names |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("arc_ledger.")}
+    return names
+
+
 # ----------------------------------------------------------------------------
 # Comparison rule
 # ----------------------------------------------------------------------------
@@ -168,6 +200,96 @@ def test_worst_in_either_order():
     assert check.worst([small, large]) is large
     assert check.worst([large, small]) is large
     assert check.worst([]) is None
+
+
+# ----------------------------------------------------------------------------
+# Comparisons under the floor
+# ----------------------------------------------------------------------------
+
+# 5% of 10 pA is the floor: a fresh current under 10 pA either way leaves the limit to the floor
+@pytest.mark.parametrize("fresh, under", [(9.999, True), (10.001, False), (-9.999, True), (-10.001, False),
+                                          (0.0, True)])
+def test_under_floor(fresh, under):
+    assert check.under_floor(fresh * PICO) is under
+    assert (check.limit(fresh * PICO) == check.ABSOLUTE_LIMIT) is under
+
+
+@pytest.mark.parametrize("written, fresh, error", [
+    (0.0,          0.3 * PICO,  1.0),
+    (0.3 * PICO,   0.25 * PICO, 0.2),
+    (0.2 * PICO,   0.25 * PICO, 0.2),
+    (-0.2 * PICO, -0.25 * PICO, 0.2),
+    (0.0,          0.0,         0.0),
+    (0.1 * PICO,   0.0,         math.inf),
+])
+def test_relative_error_against_fresh(written, fresh, error):
+    assert check.relative_error(written, fresh) == pytest.approx(error, rel=1e-12)
+
+
+def floor_comparison(when, written, fresh):
+    return check.Comparison(INVERTER, TYPICAL.name, when, "VPB", written * PICO, fresh * PICO, fresh * PICO,
+                            fresh * PICO)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2)])
+def test_floor_largest_in_either_order(order):
+    # the zeroed 20 pA group has the largest relative error, but its limit is 5% of 20 pA
+    comparisons = [floor_comparison("!A", 0.2, 0.25), floor_comparison("A", 0.3, 0.2), floor_comparison("B", 0, 20)]
+    floor = check.floor_of([comparisons[index] for index in order])
+    assert (floor.under, floor.total, floor.largest) == (2, 3, comparisons[1])
+    assert floor.largest_error == pytest.approx(0.5)
+    assert floor.text() == (f"2 of 3 comparisons under the 0.5 pA floor, largest relative error 50.00% "
+                            f"({INVERTER} {TYPICAL.name} A VPB)")
+    record = floor.record()
+    assert (record["limit_A"], record["under"], record["of"], record["zeros_within_resolution"]) == (0.5e-12, 2, 3, 0)
+    assert record["largest_relative_error"] == pytest.approx(0.5) and record["largest"]["when"] == "A"
+
+
+def test_floor_without_comparison_under_it():
+    floor = check.floor_of([floor_comparison("A", 20, 20.5)])
+    assert floor.text() == "0 of 1 comparisons under the 0.5 pA floor"
+    assert floor.record() == {"limit_A": 0.5e-12, "under": 0, "of": 1, "zeros_within_resolution": 0,
+                              "largest_relative_error": None, "largest": None}
+    assert check.floor_of([]).text() == "0 of 0 comparisons under the 0.5 pA floor"
+
+
+def test_floor_of_fresh_zero_is_infinite():
+    floor = check.floor_of([floor_comparison("!A", 0.2, 0.25), floor_comparison("A", 0.1, 0)])
+    assert floor.largest.when == "A" and floor.largest_error == math.inf
+    assert floor.text().endswith("largest relative error infinite (" + floor.largest.place + ")")
+    assert floor.record()["largest_relative_error"] is None and floor.record()["largest"]["relative_error"] is None
+
+
+# A zero written for a gmin-free current of 1.8 fA or more at 1.8 V is a measured miss of 100%
+@pytest.mark.parametrize("extrapolated, zeros", [(1.799e-15, 1), (1.801e-15, 0), (-1.799e-15, 1), (-1.801e-15, 0)])
+def test_zero_within_resolution_counted_apart(extrapolated, zeros):
+    zero = check.Comparison(INVERTER, TYPICAL.name, "A", "VPB", 0.0, 2e-15, 3e-15, extrapolated, 1.8)
+    other = floor_comparison("!A", 0.2, 0.25)
+    for comparisons in ([zero, other], [other, zero]):
+        floor = check.floor_of(comparisons)
+        assert (floor.under, floor.zeros) == (2, zeros) and zero.resolved_zero is bool(zeros)
+        assert floor.largest is (other if zeros else zero)
+        assert floor.largest_error == pytest.approx(0.2 if zeros else 1.0)
+        assert ("(1 written as 0 within the resolution)" in floor.text()) is bool(zeros)
+        assert floor.record()["zeros_within_resolution"] == zeros
+
+
+def test_written_value_is_no_zero_within_resolution():
+    assert not check.Comparison(INVERTER, TYPICAL.name, "A", "VPB", 1e-15, 1e-15, 1e-15, 1e-15, 1.8).resolved_zero
+
+
+# VPB of state A written as 10 pA, fresh just under and just over it
+@pytest.mark.parametrize("fresh, under", [(9.999, 3), (10.001, 2)])
+def test_floor_count_in_cell(fresh, under):
+    plan = plan_of(edited(case_text(), group_text("A", "VPB", "0.036"), group_text("A", "VPB", "0.018")))
+    figures = matching(plan)
+    plant(figures[HIGH], "VPB", fresh * PICO, through="VNB")
+    comparisons, failures = check.compare(plan, figures)
+    assert failures == []
+    floor = check.floor_of(comparisons)
+    assert (floor.under, floor.total) == (under, 4)
+    expected = [("A", "KAPWR"), ("!A", "VPB"), ("A", "VPB")][:under]
+    assert [(entry.when, entry.pg_pin) for entry in comparisons if entry.floored] == expected
 
 
 # ----------------------------------------------------------------------------
@@ -358,6 +480,92 @@ def test_when_with_spaces_names_its_state():
 
 
 # ----------------------------------------------------------------------------
+# When conditions, read by the check's own parser
+# ----------------------------------------------------------------------------
+
+ISOLATION = ["A", "SLEEP"]
+
+
+@pytest.mark.parametrize("text, state", [
+    ("A&!SLEEP",     {"A": 1, "SLEEP": 0}),
+    ("(!A)&SLEEP",   {"A": 0, "SLEEP": 1}),
+    ("A*!SLEEP",     {"A": 1, "SLEEP": 0}),
+    (" SLEEP' !A ",  {"A": 0, "SLEEP": 0}),
+    ("!(!A|!SLEEP)", {"A": 1, "SLEEP": 1}),
+    ("!SLEEP&A&!X",  {"A": 1, "SLEEP": 0, "X": 0}),
+])
+def test_when_spellings_of_one_state(text, state):
+    found = expression.when_state(text, ISOLATION, ["X"], "case")
+    assert found == state and list(found) == list(state)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A&SLEEP&A",         "A is named twice"),
+    ("A&!A&SLEEP&!SLEEP", "A, SLEEP are named twice"),
+    ("A&SLEEP&B",         "B is no signal pin of the cell"),
+    ("A&SLEEP&VPWR",      "VPWR is no signal pin of the cell"),
+    ("A&&SLEEP",          "operand expected at '&'"),
+    ("A&SLEEP)",          "unexpected ')'"),
+    ("(A&SLEEP",          "a parenthesis is not closed"),
+    ("A&SLEEP#",          "cannot read '#'"),
+    ("A",                 "no value for SLEEP"),
+    ("",                  "no value for A, SLEEP"),
+    ("A|SLEEP",           "true in 3 of the 4 states of A, SLEEP, not in exactly one"),
+    ("A^SLEEP",           "true in 2 of the 4 states of A, SLEEP"),
+    ("A&(SLEEP|X)",       "true in 3 of the 8 states of A, SLEEP, X"),
+    ("A&SLEEP&0",         "true in 0 of the 4 states"),
+])
+def test_when_of_no_single_state_stops(text, message):
+    with pytest.raises(VerifyError, match=re.escape(f"case: when {text!r}: ") + ".*" + re.escape(message)):
+        expression.when_state(text, ISOLATION, ["X"], "case")
+
+
+def test_empty_when_of_cell_without_inputs():
+    assert expression.when_state(" ", [], ["X"], "case") == {}
+
+
+def test_state_printer_reads_back():
+    assert expression.product_term({"A": 1, "SLEEP": 0}) == "A&!SLEEP"
+    assert expression.product_term({}) == ""
+    for values in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        state = dict(zip(ISOLATION, values))
+        assert expression.when_state(expression.product_term(state), ISOLATION, [], "case") == state
+
+
+@pytest.mark.parametrize("old, new, vector", [("!A", "(!A)", (0,)), ("!A", "A'", (0,)), ("A", "!!A", (1,)),
+                                              ("A", "A''", (1,))])
+def test_other_spelling_names_the_same_state(old, new, vector):
+    plan = plan_of(edited(case_text(), f'when : "{old}";', f'when : "{new}";'))
+    assert check.group_failures(plan) == []
+    assert [group.vector for group in plan.groups if group.when == new] == [vector, vector]
+
+
+def test_check_reads_whens_without_product_code():
+    assert not product_imports(ROOT / "arc_ledger" / "verify" / "leakage.py") & {"logic", "flow"}
+
+
+def test_state_labels_hold_in_copy_with_inverted_when_printer(tmp_path):
+    """The when_side_inverted fault prints the product's whens wrong; the check's own labels stay right."""
+    copy, environment = patched_copy(tmp_path, FAULTS / "when_side_inverted.patch")
+    code = (
+        "import json\n"
+        "from arc_ledger import corners, logic\n"
+        "from arc_ledger.liberty.reader import read_library\n"
+        "from arc_ledger.verify import kit_cell, leakage\n"
+        "corner = corners.corner('tt_025C_1v80')\n"
+        "name = 'sky130_fd_sc_hd__lpflow_inputisolatch_1'\n"
+        "library = read_library(open('tests/cases/verify_leakage/latch.lib').read())\n"
+        "plan = leakage.plan_cell(name, library['cells'][name], library['voltage_map'], corner,\n"
+        "                         kit_cell.read_kit_cell(name, corner.name), 'case')\n"
+        "print(json.dumps([logic.product_term({'A': 1, 'SLEEP': 0}), [plan.when(state) for state in plan.states()],\n"
+        "                  [failure.line() for failure in leakage.group_failures(plan)]]))\n")
+    product, labels, failures = run_python(copy, environment, code)
+    assert product == "A&SLEEP"
+    assert labels == ["!D&!SLEEP_B&Q", "!D&!SLEEP_B&!Q", "!D&SLEEP_B", "D&!SLEEP_B&Q", "D&!SLEEP_B&!Q", "D&SLEEP_B"]
+    assert failures == []
+
+
+# ----------------------------------------------------------------------------
 # Pins that need a group, from the kit itself (DR-20)
 # ----------------------------------------------------------------------------
 
@@ -436,7 +644,7 @@ def test_shipped_cell_without_pg_pins_or_file_stops_the_check(tmp_path):
 @pytest.mark.parametrize("old, new, error, message", [
     ("value : 0.036;",              "value : 0.0x36;",              LibertyError, "expected a number"),
     ("value : 0.036;",              "value : ;",                    LibertyError, "expected a number"),
-    ('when : "A";',                 'when : "A&B";',                VerifyError,  "'B' is no pin"),
+    ('when : "A";',                 'when : "A&B";',                VerifyError,  "B is no signal pin of the cell"),
     ('when : "A";',                 'when : "A&!A";',               VerifyError,  "named twice"),
     ('when : "A";',                 'when : "";',                   VerifyError,  "no value for A"),
     ('function : "!A";',            'function : "!A&";',            VerifyError,  "ends early"),
@@ -511,9 +719,22 @@ def test_real_run_passes(written, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith(f"{TYPICAL.name} {INVERTER}: 4 groups, worst ") and lines[0].endswith(", PASS")
     assert lines[-1].startswith("verify leakage: 4 groups at 1 corner, worst ") and lines[-1].endswith(", PASS")
+    corner = re.fullmatch(rf"{TYPICAL.name}: 4 groups, worst [0-9.e-]+ of limit \({INVERTER} {TYPICAL.name} \S+ \w+\), "
+                          r"(\d) of 4 comparisons under the 0\.5 pA floor( \(\d written as 0 within the resolution\))?"
+                          r"(, largest relative error [0-9.]+% \(.*\))?, PASS",
+                          lines[-2])
+    assert corner, lines[-2]
 
     report = json.loads((tmp_path / "report" / f"verify_leakage_{TYPICAL.name}.json").read_text())
     assert report["verdict"] == "PASS" and report["groups"] == 4 and report["fresh_gmin"] == 1e-16
+    under = [entry for entry in report["comparisons"] if entry["under_floor"]]
+    assert all((0.05 * abs(entry["fresh_A"]) < 0.5e-12) is entry["under_floor"] for entry in report["comparisons"])
+    assert (report["floor"]["under"], report["floor"]["of"]) == (len(under), 4) == (int(corner.group(1)), 4)
+    zeros = [entry for entry in under if entry["zero_within_resolution"]]
+    assert zeros and all(entry["liberty_A"] == 0 for entry in zeros)
+    assert report["floor"]["zeros_within_resolution"] == len(zeros)
+    assert report["floor"]["largest_relative_error"] == max(entry["relative_error"] for entry in under
+                                                            if entry not in zeros)
     pairs = {(entry["when"], entry["pg_pin"]) for entry in report["comparisons"]}
     assert pairs == {("A", "KAPWR"), ("!A", "KAPWR"), ("A", "VPB"), ("!A", "VPB")}
 
@@ -552,10 +773,7 @@ def test_product_latch_passes_with_every_held_state(tmp_path, capsys, corner):
 
 def test_copy_with_kapwr_on_no_device_fails(tmp_path):
     """A copy whose stage analysis lists KAPWR as reaching no device writes no KAPWR group, and the check says so."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
-    subprocess.run(["git", "apply", str(CASES / "kapwr_no_device.patch")], cwd=copy, check=True)
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(copy), os.environ.get("PYTHONPATH", "")]))
+    copy, environment = patched_copy(tmp_path, CASES / "kapwr_no_device.patch")
     cell = ["--corner", TYPICAL.name, "--cell", INVERTER, "--jobs", "1"]
 
     def run(*words):

@@ -10,13 +10,14 @@ import pytest
 from arc_ledger import corners, spice
 from arc_ledger.liberty import LibertyError
 from arc_ledger.liberty.reader import read_library
-from arc_ledger.verify import VerifyError
+from arc_ledger.verify import VerifyError, library_path
 from arc_ledger.verify import kit_cell
 from arc_ledger.verify import leakage as check
 from test_verify_leakage import CASES, INVERTER, case_text, edited, failures_of, install, matching, plan_of
 
 TYPICAL = corners.corner("tt_025C_1v80")
 SLOW    = corners.corner("ss_n40C_1v44")
+HOT     = corners.corner("tt_100C_1v80")
 LATCH   = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 JOBS    = 2
 SHARE   = 0.10
@@ -102,6 +103,18 @@ def test_when_order_and_spaces_name_the_state():
     assert check.group_failures(latch_plan(text)) == []
 
 
+@pytest.mark.parametrize("old, new, state", [
+    ("D&!SLEEP_B&Q",  "D*SLEEP_B'*Q",      check.State((1, 0), 1)),
+    ("!D&!SLEEP_B&!Q", "!(D|SLEEP_B|Q)",   check.State((0, 0), 0)),
+    ("!D&SLEEP_B",    "(!D)&SLEEP_B",      check.State((0, 1))),
+    ("D&SLEEP_B",     "!(!D|!SLEEP_B)",    check.State((1, 1))),
+])
+def test_other_spelling_names_the_same_latch_state(old, new, state):
+    plan = latch_plan(edited(latch_text(), f'when : "{old}";', f'when : "{new}";'))
+    assert check.group_failures(plan) == []
+    assert [plan.state_of(group) for group in plan.groups if group.when == new] == [(state, None)] * 2
+
+
 # ----------------------------------------------------------------------------
 # Groups of the states
 # ----------------------------------------------------------------------------
@@ -152,7 +165,16 @@ def test_when_naming_output_of_combinational_cell_fails():
     ('function : "IQ";',      'function : "IQ&D";',         VerifyError,  "no output with function IQ or IQ_N"),
     ('function : "IQ";',      'function : "IQX";',          VerifyError,  "IQX is no input pin"),
     ('when : "D&!SLEEP_B&Q";', 'when : "D&!SLEEP_B&Q&!Q";', VerifyError,  "Q is named twice"),
-    ('when : "D&SLEEP_B";',   'when : "D&SLEEP_B&IQ";',     VerifyError,  "'IQ' is no pin"),
+    ('when : "D&SLEEP_B";',   'when : "D&SLEEP_B&IQ";',     VerifyError,  "IQ is no signal pin of the cell"),
+    ('when : "D&SLEEP_B";',   'when : "D&SLEEP_B&VPWR";',   VerifyError,  "VPWR is no signal pin of the cell"),
+    ('when : "D&!SLEEP_B&Q";', 'when : "D&!SLEEP_B&Q&D";',  VerifyError,  "D is named twice"),
+    ('when : "D&SLEEP_B";',   'when : "D&&SLEEP_B";',       VerifyError,  "operand expected at '&'"),
+    ('when : "D&SLEEP_B";',   'when : "D&SLEEP_B)";',       VerifyError,  "unexpected ')'"),
+    ('when : "D&SLEEP_B";',   'when : "SLEEP_B";',          VerifyError,  "no value for D"),
+    ('when : "D&SLEEP_B";',   'when : "D|SLEEP_B";',        VerifyError,
+     "true in 3 of the 4 states of D, SLEEP_B, not in exactly one"),
+    ('when : "D&!SLEEP_B&Q";', 'when : "D&(!SLEEP_B|Q)";',  VerifyError,
+     "true in 3 of the 8 states of D, SLEEP_B, Q, not in exactly one"),
 ])
 def test_garbled_latch_stops_the_check(tmp_path, old, new, error, message):
     install(tmp_path, edited(latch_text(), old, new))
@@ -279,3 +301,56 @@ def test_real_run_of_latch_holds_every_state(tmp_path, capsys):
         ["D0-SLEEP_B0-IQ1", "D0-SLEEP_B0-IQ0", "D0-SLEEP_B1", "D1-SLEEP_B0-IQ1", "D1-SLEEP_B0-IQ0", "D1-SLEEP_B1"])
     assert (folder / "D1-SLEEP_B0-IQ0" / f"{check.WRITE_STEM}.log").is_file()
     assert not (folder / "D1-SLEEP_B1" / f"{check.WRITE_STEM}.sp").exists()
+
+
+# ----------------------------------------------------------------------------
+# Groups that pass on the floor alone
+# ----------------------------------------------------------------------------
+
+def product_latch(corner):
+    """The product's leakage-only library of the latch at a corner, as its first line's command writes it."""
+    return (CASES / f"latch_{corner.name}.lib").read_text()
+
+
+def zeroed(text, pins):
+    """Copy of a library with every group on the named pg_pins written as 0."""
+    names = "|".join(pins)
+    text, count = re.subn(rf'(related_pg_pin : "(?:{names})";\s*value : )[-+0-9.eE]+;', r"\g<1>0;", text)
+    assert count == 6 * len(pins)
+    return text
+
+
+# At ss_n40C_1v44 every group, and at tt_025C_1v80 every VPWR group, lies under 0.3 pA, so
+# a library that writes them all as 0 stays within the floor. At tt_100C_1v80 the VPWR groups
+# lie between 22 and 29 pA, and the same zeroed copy fails on all six.
+@pytest.mark.parametrize("corner, pins, passed, worst, under", [
+    (SLOW,    ("VPB", "VPWR"), True,  0.579, 12),
+    (TYPICAL, ("VPWR",),       True,  0.594, 12),
+    (HOT,     ("VPWR",),       False, 20.0,  6),
+], ids=[SLOW.name, TYPICAL.name, HOT.name])
+def test_zeroed_latch_groups(tmp_path, capsys, corner, pins, passed, worst, under):
+    path = library_path(tmp_path, corner.name, untimed=True)
+    path.parent.mkdir(parents=True)
+    path.write_text(zeroed(product_latch(corner), pins))
+    assert check.main([LATCH], [corner], tmp_path, JOBS, untimed=True) == (0 if passed else 1)
+
+    report = json.loads(check.report_path(tmp_path, corner, untimed=True).read_text())
+    assert report["verdict"] == ("PASS" if passed else "FAIL") and report["groups"] == 12
+    assert report["worst"]["share_of_limit"] == pytest.approx(worst, rel=0.01)
+    floor = report["floor"]
+    assert (floor["under"], floor["of"], floor["zeros_within_resolution"]) == (under, 12, 0)
+    lines = capsys.readouterr().out.splitlines()
+    assert f"{under} of 12 comparisons under the 0.5 pA floor, largest relative error " in lines[-2], lines[-2]
+
+    if passed:
+        # every zeroed group is under the floor and 100% off its fresh current
+        assert floor["largest_relative_error"] == 1.0 and floor["largest"]["pg_pin"] in pins
+        assert lines[-2].startswith(f"{corner.name}: 12 groups, worst ") and lines[-2].endswith(", PASS")
+        return
+
+    # the six zeroed groups fail on their value, and the VPB groups under the floor agree
+    failed = [entry for entry in report["comparisons"] if not entry["passed"]]
+    assert sorted(entry["when"] for entry in failed) == sorted(STATES)
+    assert {entry["pg_pin"] for entry in failed} == {"VPWR"} and not any(entry["under_floor"] for entry in failed)
+    assert len(report["failures"]) == 6 and not [line for line in report["failures"] if "state lost" in line]
+    assert floor["largest"]["pg_pin"] == "VPB" and floor["largest_relative_error"] < 0.01

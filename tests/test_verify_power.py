@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 
 from arc_ledger import corners
 from arc_ledger.verify import VerifyError, library_path, power
+from test_verify_leakage import FAULTS, ROOT, patched_copy, product_imports, run_python
 
 CASES     = Path(__file__).parent / "cases" / "verify_power"
 LIBRARY   = CASES / "mixed_kapwr.lib"
@@ -244,6 +246,59 @@ def test_latch_state_set_refused(change, message):
 def test_output_in_when_without_latch_group_stops():
     with pytest.raises(VerifyError, match="names output Q, and the cell holds no latch group"):
         latch_cell(LATCH_VPWR, latch=None)
+
+
+# isolation gate states, each when spelled another way
+SPELLINGS = {"(!A)&!SLEEP": {"A": 0, "SLEEP": 0}, "!A*SLEEP": {"A": 0, "SLEEP": 1},
+             "SLEEP' A":    {"A": 1, "SLEEP": 0}, "!(!A|!SLEEP)": {"A": 1, "SLEEP": 1}}
+
+
+def test_when_spellings_name_their_states():
+    groups = [(when, "VPWR", 1e-13) for when in SPELLINGS]
+    cell = power.cell_power("gate", cell_dict(["A", "SLEEP"], groups), "cell0")
+    assert {state.when: state.vector for state in cell.states} == SPELLINGS
+    assert power.states_text([cell]).splitlines()[2] == "2 {cell0} {cell0_A 1 cell0_SLEEP 0}"
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A&!SLEEP&A", "A is named twice"),
+    ("A&!SLEEP&B", "B is no signal pin of the cell"),
+    ("A&!SLEEP&",  "ends early"),
+    ("A&(!SLEEP",  "a parenthesis is not closed"),
+    ("A",          "no value for SLEEP"),
+    ("A|!SLEEP",   "true in 3 of the 4 states of A, SLEEP, not in exactly one"),
+])
+def test_when_of_no_single_state_stops(when, message):
+    groups = [(other, "VPWR", 1e-13) for other in ("!A&!SLEEP", "!A&SLEEP", "A&SLEEP", when)]
+    with pytest.raises(VerifyError, match=re.escape(f"gate: when {when!r}: ") + ".*" + re.escape(message)):
+        power.cell_power("gate", cell_dict(["A", "SLEEP"], groups), "cell0")
+
+
+def test_check_reads_whens_without_product_code():
+    assert not product_imports(ROOT / "arc_ledger" / "verify" / "power.py") & {"logic", "flow"}
+
+
+def test_missing_state_named_right_in_copy_with_inverted_when_printer(tmp_path):
+    """The when_side_inverted fault prints the product's whens wrong; the check names a missing state right."""
+    copy, environment = patched_copy(tmp_path, FAULTS / "when_side_inverted.patch")
+    code = (
+        "import json\n"
+        "from arc_ledger import logic\n"
+        "from arc_ledger.verify import VerifyError, power\n"
+        "pins = {'D': {'direction': 'input'}, 'SLEEP_B': {'direction': 'input'}, 'Q': {'direction': 'output'}}\n"
+        "whens = ['!D&!SLEEP_B&!Q', '!D&!SLEEP_B&Q', '!D&SLEEP_B', 'D&!SLEEP_B&!Q', 'D&SLEEP_B']\n"
+        "cell = {'leakage': [(when, 'VPWR', 1e-13) for when in whens], 'cell_leakage_power': None,\n"
+        "        'pg_pins': {'VPWR': {'pg_type': 'primary_power', 'voltage_name': 'VPWR'}}, 'pins': pins,\n"
+        "        'latch': {'enable': 'SLEEP_B', 'data_in': 'D'}}\n"
+        "try:\n"
+        "    power.cell_power('latch', cell, 'cell0')\n"
+        "    message = None\n"
+        "except VerifyError as error:\n"
+        "    message = str(error)\n"
+        "print(json.dumps([logic.product_term({'A': 1, 'SLEEP': 0}), message]))\n")
+    product, message = run_python(copy, environment, code)
+    assert product == "A&SLEEP"
+    assert message == "latch: no leakage_power group for state D&!SLEEP_B&Q"
 
 
 # ----------------------------------------------------------------------------

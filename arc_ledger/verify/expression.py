@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# verify/expression.py : Liberty function text parsed and evaluated
+# verify/expression.py : Liberty function and when text parsed and evaluated
 # ----------------------------------------------------------------------------
 
+import itertools
 import re
 
 from . import VerifyError
@@ -12,6 +13,9 @@ TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01](?!\w))|(?P<o
 
 class FunctionParser:
     """Liberty function text: ! and ' invert, then ^, then & * or a space, then | +."""
+
+    what  = "function"
+    known = "input pin"
 
     def __init__(self, text, pins, where):
         self.text, self.pins, self.where = text, set(pins), where
@@ -25,7 +29,7 @@ class FunctionParser:
             position = match.end()
 
     def fail(self, message):
-        raise VerifyError(f"{self.where}: function {self.text!r}: {message}")
+        raise VerifyError(f"{self.where}: {self.what} {self.text!r}: {message}")
 
     def peek(self):
         return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
@@ -81,7 +85,7 @@ class FunctionParser:
         kind, value = self.take()
         if kind == "name":
             if value not in self.pins:
-                self.fail(f"{value} is no input pin of the cell")
+                self.fail(f"{value} is no {self.known} of the cell")
             return ("pin", value)
         if kind == "constant":
             return ("constant", int(value))
@@ -91,6 +95,13 @@ class FunctionParser:
                 self.fail("a parenthesis is not closed")
             return tree
         self.fail("ends early" if value is None else f"operand expected at {value!r}")
+
+
+class WhenParser(FunctionParser):
+    """A when condition, which may also name an output."""
+
+    what  = "when"
+    known = "signal pin"
 
 
 def parse_function(text, pins, where="function"):
@@ -115,3 +126,44 @@ def variables(tree):
     if tree[0] == "pin":
         return {tree[1]}
     return set().union(*(variables(branch) for branch in tree[1:] if isinstance(branch, tuple)))
+
+
+def named(tree):
+    """Pins a parsed function reads, once for every time it names them."""
+    if tree[0] == "pin":
+        return [tree[1]]
+    return [pin for branch in tree[1:] if isinstance(branch, tuple) for pin in named(branch)]
+
+
+# ----------------------------------------------------------------------------
+# States named by a when
+# ----------------------------------------------------------------------------
+
+def when_state(text, inputs, outputs, where):
+    """{pin: 0 or 1} of the one state a when names: every input, then the outputs it reads.
+
+    Any spelling of one full product term is taken, such as (!A)&SLEEP or A*!SLEEP. An empty
+    when is 1, so it names a state only on a cell without inputs.
+    """
+    parser = WhenParser(text, [*inputs, *outputs], where)
+    tree = parser.parse() if text.strip() else ("constant", 1)
+    names = named(tree)
+
+    twice = [pin for pin in dict.fromkeys(names) if names.count(pin) > 1]
+    if twice:
+        parser.fail(f"{', '.join(twice)} {'is' if len(twice) == 1 else 'are'} named twice")
+    missing = [pin for pin in inputs if pin not in names]
+    if missing:
+        parser.fail(f"no value for {', '.join(missing)}")
+
+    pins = [*inputs, *(pin for pin in outputs if pin in names)]
+    vectors = [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+    true = [vector for vector in vectors if evaluate(tree, vector) == 1]
+    if len(true) != 1:
+        parser.fail(f"true in {len(true)} of the {len(vectors)} states of {', '.join(pins)}, not in exactly one")
+    return true[0]
+
+
+def product_term(values):
+    """When text of one state of {pin: 0 or 1}, in its own order."""
+    return "&".join(pin if value else f"!{pin}" for pin, value in values.items())

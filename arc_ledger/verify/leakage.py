@@ -5,15 +5,17 @@
 import collections
 import concurrent.futures
 import itertools
+import math
 import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit, logic, spice
-from ..leakage import CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution
+from .. import kit, spice
+from ..leakage import (CHANNEL_TYPES, GMIN_COARSE, GMIN_FINE, STRONG_SHARE, balanced, gmin_moved, resolution,
+                       under_resolution)
 from . import VerifyError, check_report_path, clear_reports, largest, run_plan, save_report, written_cells
-from .expression import evaluate, parse_function, variables
+from .expression import evaluate, parse_function, product_term, variables, when_state
 from .kit_cell import GROUND_TYPES, POWER_TYPES, read_kit_cell
 
 
@@ -55,6 +57,18 @@ def agrees(written, fresh):
     return abs(written - fresh) <= limit(fresh)
 
 
+def under_floor(fresh):
+    """True where 5% of the fresh current is less than the floor, so the floor alone sets the limit."""
+    return RELATIVE_LIMIT * abs(fresh) < ABSOLUTE_LIMIT
+
+
+def relative_error(written, fresh):
+    """Distance between the two currents as a share of the fresh one; infinite for a fresh 0 alone."""
+    if fresh == 0:
+        return 0.0 if written == 0 else math.inf
+    return abs(written - fresh) / abs(fresh)
+
+
 @dataclass
 class Comparison:
     cell:         str
@@ -65,6 +79,7 @@ class Comparison:
     fresh:        float
     coarse:       float
     extrapolated: float
+    rail:         float = 0.0
 
     @property
     def share(self):
@@ -73,6 +88,19 @@ class Comparison:
     @property
     def passed(self):
         return agrees(self.liberty, self.fresh)
+
+    @property
+    def floored(self):
+        return under_floor(self.fresh)
+
+    @property
+    def relative_error(self):
+        return relative_error(self.liberty, self.fresh)
+
+    @property
+    def resolved_zero(self):
+        """A group written as 0 whose own gmin-free current lies within the resolution of the rail."""
+        return self.liberty == 0 and under_resolution(self.extrapolated, self.rail)
 
     @property
     def place(self):
@@ -87,7 +115,13 @@ class Comparison:
         return {"cell": self.cell, "corner": self.corner, "when": self.when, "pg_pin": self.pg_pin,
                 "liberty_A": self.liberty, "fresh_A": self.fresh, f"fresh_gmin_{GMIN_COARSE:g}_A": self.coarse,
                 "extrapolated_A": self.extrapolated, "limit_A": limit(self.fresh), "share_of_limit": self.share,
-                "passed": self.passed}
+                "under_floor": self.floored, "relative_error": finite(self.relative_error),
+                "zero_within_resolution": self.resolved_zero, "passed": self.passed}
+
+
+def finite(value):
+    """A figure for the JSON report, which holds an infinite one as null."""
+    return value if math.isfinite(value) else None
 
 
 def worst(comparisons):
@@ -100,6 +134,47 @@ def worst_text(comparison, brief=False):
         return "worst none"
     place = f"{comparison.when or 'always'} {comparison.pg_pin}" if brief else comparison.place
     return f"worst {comparison.share:.3g} of limit ({place})"
+
+
+# ----------------------------------------------------------------------------
+# Comparisons under the floor
+# ----------------------------------------------------------------------------
+
+# A group that the product writes as 0 under its resolution is 100% off any fresh
+# current, so such zeros are counted apart and left out of the largest error.
+@dataclass
+class Floor:
+    """Comparisons whose limit is the floor alone, and the largest relative error among them."""
+    under:   int
+    total:   int
+    zeros:   int
+    largest: Comparison | None
+
+    @property
+    def largest_error(self):
+        return None if self.largest is None else self.largest.relative_error
+
+    def text(self):
+        words = f"{self.under} of {self.total} comparisons under the {ABSOLUTE_LIMIT * 1e12:g} pA floor"
+        if self.zeros:
+            words += f" ({self.zeros} written as 0 within the resolution)"
+        if self.largest is None:
+            return words
+        error = self.largest_error
+        figure = f"{error:.2%}" if math.isfinite(error) else "infinite"
+        return f"{words}, largest relative error {figure} ({self.largest.place})"
+
+    def record(self):
+        return {"limit_A": ABSOLUTE_LIMIT, "under": self.under, "of": self.total, "zeros_within_resolution": self.zeros,
+                "largest_relative_error": None if self.largest is None else finite(self.largest_error),
+                "largest": None if self.largest is None else self.largest.record()}
+
+
+def floor_of(comparisons):
+    under = [comparison for comparison in comparisons if comparison.floored]
+    measured = [comparison for comparison in under if not comparison.resolved_zero]
+    return Floor(len(under), len(comparisons), len(under) - len(measured),
+                 largest(measured, lambda comparison: comparison.relative_error))
 
 
 @dataclass
@@ -244,7 +319,7 @@ class CellPlan:
         values = self.assignment(state.vector)
         if state.stored is not None:
             values[self.latch.output] = self.latch.output_value(state.stored)
-        return logic.product_term(values)
+        return product_term(values)
 
     def label(self, state):
         label = "-".join(f"{pin}{value}" for pin, value in zip(self.inputs, state.vector)) or "always"
@@ -350,15 +425,6 @@ def plan_latch(texts, inputs, functions, label):
     return Latch(enable, data_in, output, functions[output] == ("pin", "IQ_N"), opening, writing)
 
 
-def when_names(term):
-    """Pin names of the literals of a product term, split as logic.assignment splits them."""
-    names = set()
-    for literal in term.split("&") if term.strip() else []:
-        literal = literal.strip()
-        names.add(literal[1:].strip() if literal.startswith("!") else literal)
-    return names
-
-
 def plan_cell(name, cell, voltage_map, corner, kit_cell, where):
     """Everything the runs and the comparison need from one parsed Liberty cell."""
     label = f"{where}: cell {name}"
@@ -412,13 +478,9 @@ def plan_cell(name, cell, voltage_map, corner, kit_cell, where):
     # leakage groups, whose when may name an output
     groups = []
     for when, pg_pin, watts in cell["leakage"]:
-        named = [pin for pin in outputs if pin in when_names(when)]
-        try:
-            values = logic.assignment(when, inputs + named)
-        except logic.LogicError as error:
-            raise VerifyError(f"{label} leakage_power on {pg_pin}: {error}") from None
-        groups.append(Group(when, tuple(values[pin] for pin in inputs), {pin: values[pin] for pin in named},
-                            pg_pin, watts))
+        values = when_state(when, inputs, outputs, f"{label} leakage_power on {pg_pin}")
+        groups.append(Group(when, tuple(values[pin] for pin in inputs),
+                            {pin: values[pin] for pin in outputs if pin in values}, pg_pin, watts))
 
     unconnected = sorted(pin for pin in rails if pin not in kit_cell.reached)
     return CellPlan(name, corner, inputs, outputs, ports, functions, levels, targets, rails, types, unconnected,
@@ -476,9 +538,10 @@ def compare(plan, figures):
         if state is None or plan.types.get(group.pg_pin) not in POWER_TYPES:
             continue
         fresh = figures[state]
-        comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / plan.rails[group.pg_pin],
+        rail = plan.rails[group.pg_pin]
+        comparison = Comparison(plan.name, corner, group.when, group.pg_pin, group.watts / rail,
                                 fresh.currents_fine[group.pg_pin], fresh.currents[group.pg_pin],
-                                fresh.extrapolated(group.pg_pin))
+                                fresh.extrapolated(group.pg_pin), rail)
         comparisons.append(comparison)
         if not comparison.passed:
             failures.append(Failure(plan.name, corner, group.when, group.pg_pin, comparison.text()))
@@ -637,6 +700,7 @@ def write_report(build, corner, path, comparisons, failures, untimed=False):
         "fresh_gmin":  GMIN_FINE,
         "groups":      len(comparisons),
         "worst":       worst(comparisons).record() if comparisons else None,
+        "floor":       floor_of(comparisons).record(),
         "verdict":     "FAIL" if failures else "PASS",
         "comparisons": [comparison.record() for comparison in comparisons],
         "failures":    [failure.line() for failure in failures],
@@ -668,6 +732,8 @@ def main(cells, corners, build, jobs, untimed=False):
             corner_comparisons += comparisons
             corner_failures += failures
         report = write_report(build, corner, path, corner_comparisons, corner_failures, untimed)
+        print(f"{corner.name}: {len(corner_comparisons)} groups, {worst_text(worst(corner_comparisons))}, "
+              f"{floor_of(corner_comparisons).text()}, {'FAIL' if corner_failures else 'PASS'}")
         print(f"wrote {report}", file=sys.stderr)
         every_comparison += corner_comparisons
         every_failure += corner_failures

@@ -11,10 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import logic
 from . import (IDENTIFIER, VerifyError, check_report_path, clear_reports, largest, report_blocks, run_plan,
                save_report, written_cells)
 from . import run_sta as shared_run_sta, sta_tool as shared_sta_tool
+from .expression import product_term, when_state
 
 
 RELATIVE_BOUND = 0.001
@@ -59,19 +59,13 @@ class CellPower:
 # States of the Liberty
 # ----------------------------------------------------------------------------
 
-def named_pins(when):
-    return [literal.strip().removeprefix("!").strip() for literal in when.split("&") if literal.strip()]
-
-
 def state_vector(name, when, inputs, outputs, latch):
     """{pin: 0 or 1} of a when; every input once, and on a latch an output at most once."""
-    named = [pin for pin in outputs if pin in named_pins(when)]
+    vector = when_state(when, inputs, outputs, name)
+    named = [pin for pin in outputs if pin in vector]
     if named and not latch:
         raise VerifyError(f"{name}: when {when!r} names output {', '.join(named)}, and the cell holds no latch group")
-    try:
-        return logic.assignment(when, inputs + named)
-    except logic.LogicError as error:
-        raise VerifyError(f"{name}: {error}") from None
+    return vector
 
 
 def check_states(name, inputs, outputs, states):
@@ -80,14 +74,14 @@ def check_states(name, inputs, outputs, states):
         vector = dict(zip(inputs, key))
         matching = [state for state in states if all(state.vector[pin] == vector[pin] for pin in inputs)]
         if not matching:
-            raise VerifyError(f"{name}: no leakage_power group for state {logic.product_term(vector) or 'always'}")
+            raise VerifyError(f"{name}: no leakage_power group for state {product_term(vector) or 'always'}")
         named = [pin for pin in outputs if any(pin in state.vector for state in matching)]
         for values in itertools.product((0, 1), repeat=len(named)):
             full = {**vector, **dict(zip(named, values))}
             holding = [state for state in matching
                        if all(state.vector[pin] == full[pin] for pin in named if pin in state.vector)]
             if not holding:
-                raise VerifyError(f"{name}: no leakage_power group for state {logic.product_term(full)}")
+                raise VerifyError(f"{name}: no leakage_power group for state {product_term(full)}")
             if len(holding) > 1:
                 raise VerifyError(f"{name}: states {' and '.join(state.when for state in holding)} overlap")
 

@@ -315,13 +315,101 @@ def test_left_out_latch_leaves_only_latch_design_unmapped(tmp_path, capsys):
     assert "3 of 4 designs mapped" in last and last.endswith("PASS")
 
 
-@pytest.mark.parametrize("cell", [INVERTER, BUFFER])
-def test_inverter_or_buffer_left_out_leaves_every_design_unmapped(tmp_path, capsys, cell):
-    build = placed(tmp_path, without(SAMPLE_LATCH, cell))
-    assert mapping.main(None, [CORNER], build, 1) == 0
+def only(text, kept):
+    """Library text holding the named cells alone."""
+    for cell in set(re.findall(r'cell \("(\w+)"\)', text)) - set(kept):
+        text = without(text, cell)
+    return text
+
+
+def summary(build, cells, corner=CORNER.name, owner=CORNER.name):
+    """The owner corner's characterisation summary, with a present miss at the corner for each cell."""
+    path = build / "report" / f"summary_{owner}.json"
+    path.parent.mkdir(exist_ok=True)
+    misses = [{"key": f"arc_ledger:liberty:{cell}/{corner}/present", "reason": "case miss of the mapping tests"}
+              for cell in cells]
+    path.write_text(json.dumps({"corner": owner, "misses": misses}))
+
+
+@pytest.mark.parametrize("text", [without(SAMPLE_LATCH, INVERTER), without(SAMPLE_LATCH, BUFFER),
+                                  only(SAMPLE_LATCH, [LATCH])], ids=["no inverter", "no buffer", "latch alone"])
+def test_inverter_or_buffer_left_out_without_miss_fails(tmp_path, capsys, text):
+    build = placed(tmp_path, text)
+    assert mapping.main(None, [CORNER], build, 1) == 1
+    result = report(build)
+    assert result["status"] == "FAIL" and result["designs"] == {} and len(result["not_mapped"]) == 4
+    assert all("miss" not in reason for reasons in result["not_mapped"].values() for reason in reasons)
+    lacking = sum(len(reasons) for reasons in result["not_mapped"].values())
+    assert lacking >= 4 and len(result["failures"]) == lacking + 1
+    assert all("holds no miss arc_ledger:liberty:" in failure for failure in result["failures"][:-1])
+    assert result["failures"][-1] == f"no design maps on {library_path(build, CORNER.name)}"
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "0 of 4 designs mapped" in last and last.endswith("FAIL")
+
+
+@pytest.mark.parametrize("held", [None, [], [LATCH], [ISO1P.replace("1p", "0n")]],
+                         ids=["no summary", "no miss", "miss of another cell", "miss of a cell handshake also needs"])
+def test_left_out_cell_without_its_miss_fails(tmp_path, capsys, held):
+    build = placed(tmp_path, without(SAMPLE_LATCH, ISO1P))
+    if held is not None:
+        summary(build, held)
+    assert mapping.main(None, [CORNER], build, 2) == 1
+
+    result = report(build)
+    assert result["status"] == "FAIL" and sorted(result["designs"]) == ["bus_hold", "bus_low"]
+    assert all(entry["proof"] == "proved" and entry["failures"] == [] for entry in result["designs"].values())
+    assert result["failures"] == [
+        f"{name}: {ISO1P} is not in the written library, and {build / 'report' / 'summary_tt_025C_1v80.json'} "
+        f"holds no miss arc_ledger:liberty:{ISO1P}/tt_025C_1v80/present" for name in ("bus_high", "handshake")]
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "2 of 4 designs mapped" in last and last.endswith("FAIL")
+
+
+def test_left_out_cell_with_miss_at_another_corner_fails(tmp_path):
+    build = placed(tmp_path, without(SAMPLE_LATCH, ISO1P))
+    summary(build, [ISO1P], corner=SECOND.name)
+    assert mapping.main(None, [CORNER], build, 2) == 1
+    assert [failure.split(":")[0] for failure in report(build)["failures"]] == ["bus_high", "handshake"]
+
+
+@pytest.mark.parametrize("text, held", [
+    (without(SAMPLE_LATCH, INVERTER), [INVERTER]),
+    (only(SAMPLE_LATCH, [LATCH]), [INVERTER, BUFFER, ISO1P, ISO1P.replace("1p", "0n")]),
+], ids=["no inverter", "latch alone"])
+def test_corner_where_no_design_maps_fails(tmp_path, capsys, text, held):
+    build = placed(tmp_path, text)
+    summary(build, held)
+    assert mapping.main(None, [CORNER], build, 1) == 1
     result = report(build)
     assert result["designs"] == {} and len(result["not_mapped"]) == 4
-    assert "0 of 4 designs mapped" in capsys.readouterr().out.splitlines()[-1]
+    assert all("miss" in reason for reasons in result["not_mapped"].values() for reason in reasons)
+    assert result["failures"] == [f"no design maps on {library_path(build, CORNER.name)}"]
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "0 of 4 designs mapped" in last and last.endswith("FAIL")
+
+
+def test_one_corner_where_no_design_maps_fails_the_run(tmp_path, capsys):
+    build = placed(tmp_path, SAMPLE_LATCH)
+    second = library_path(build, SECOND.name)
+    second.parent.mkdir(parents=True)
+    second.write_text(without(SAMPLE_LATCH, INVERTER).replace(CORNER.name, SECOND.name))
+    summary(build, [INVERTER], corner=SECOND.name, owner=SECOND.name)
+    assert mapping.main(None, [CORNER, SECOND], build, 2) == 1
+    assert report(build)["status"] == "PASS" and len(report(build)["designs"]) == 4
+    assert json.loads(mapping.report_path(build, SECOND).read_text())["failures"] == [f"no design maps on {second}"]
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "4 of 8 designs mapped at 2 corners" in last and last.endswith("FAIL")
+
+
+def test_corner_where_one_design_maps_passes(tmp_path, capsys):
+    build = placed(tmp_path, without(without(SAMPLE_LATCH, ISO1P), LATCH))
+    summary(build, [ISO1P, LATCH])
+    assert mapping.main(None, [CORNER], build, 1) == 0
+    result = report(build)
+    assert result["status"] == "PASS" and list(result["designs"]) == ["bus_low"]
+    assert sorted(result["not_mapped"]) == ["bus_high", "bus_hold", "handshake"]
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert "1 of 4 designs mapped" in last and last.endswith("PASS")
 
 
 @pytest.mark.parametrize("old, new, message", [

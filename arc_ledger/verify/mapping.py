@@ -230,10 +230,15 @@ class Plan:
     models:     list
     primitives: str
     absent:     dict
+    failures:   list
 
 
 def plan_corner(corner, build, chosen):
-    """A corner's written library, its models and the designs it cannot map, with their reasons."""
+    """A corner's written library, its models, the designs it cannot map with their reasons, and the failures.
+
+    A design is left unmapped only for a needed cell whose miss stands in the
+    corner's summary. A needed cell that the library lacks without one fails.
+    """
     path, library, _ = written_cells(build, corner, None)
     needed = {name for design in chosen for name in design.needs}
     cells = sorted(set(library["cells"]) | needed)
@@ -245,12 +250,19 @@ def plan_corner(corner, build, chosen):
             raise VerifyError(f"{design.source}: needed cells {', '.join(unknown)} have no kit model")
 
     misses = left_out.summary_misses(build, corner)
-    absent = {}
+    summary = Path(build) / "report" / f"summary_{corner.name}.json"
+    absent, failures = {}, []
     for design in chosen:
-        reasons = [left_out.absent_cell(name, corner, misses) for name in design.needs if name not in library["cells"]]
-        if reasons:
-            absent[design.name] = reasons
-    return Plan(corner, path, library, models, primitives.models_text(primitive_files(cells)), absent)
+        lacking = [name for name in design.needs if name not in library["cells"]]
+        if not lacking:
+            continue
+        absent[design.name] = [left_out.absent_cell(name, corner, misses) for name in lacking]
+        failures += [f"{design.name}: {name} is not in the written library, and {summary} holds no miss "
+                     f"arc_ledger:liberty:{name}/{corner.name}/present"
+                     for name, reason in zip(lacking, absent[design.name]) if "miss" not in reason]
+    if len(absent) == len(chosen):
+        failures.append(f"no design maps on {path}")
+    return Plan(corner, path, library, models, primitives.models_text(primitive_files(cells)), absent, failures)
 
 
 def map_design(tool, plan, design, build):
@@ -281,7 +293,7 @@ def map_design(tool, plan, design, build):
 
 
 def write_report(build, plan, results):
-    failures = [f"{name}: {failure}" for name, result in results.items() for failure in result["failures"]]
+    failures = plan.failures + [f"{name}: {failure}" for name, result in results.items() for failure in result["failures"]]
     report = {
         "check":      "mapping",
         "corner":     plan.corner.name,

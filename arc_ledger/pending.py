@@ -68,8 +68,10 @@ PATHS   = "whole timed paths"
 MEDIAN  = "kit median"
 ARCS    = "delay and slew on and between grid points"
 
-# Item keys of every accuracy check, filled in for each written corner and each
-# cell of the plan. A row whose pattern covers one of them is an accuracy row.
+# Item keys of every accuracy check, filled in for each corner of the table and
+# each cell of the plan. A row whose pattern covers one of them is an accuracy
+# row. Corners not written yet count too, so a row cannot stand in wait for a
+# corner's first Liberty.
 ACCURACY_ITEMS = (
     (LEAKAGE, "plan:verify:leakage"),
     (LEAKAGE, "verify:leakage:{corner}"),
@@ -99,8 +101,8 @@ ACCURACY_CHECKS = (
 
 
 def accuracy_items(corners=None, cells=None):
-    """(check, key) of every accuracy item at the written corners for the cells of the plan."""
-    names = [corner.name for corner in (corner_table.written() if corners is None else corners)]
+    """(check, key) of every accuracy item at every corner of the table for the cells of the plan."""
+    names = [corner.name for corner in (corner_table.CORNERS.values() if corners is None else corners)]
     cells = SCOPE_CELLS if cells is None else cells
     found = []
     for check, key in ACCURACY_ITEMS:

@@ -14,7 +14,7 @@ from arc_ledger.pending import ARCS, LEAKAGE, MEDIAN, PATHS
 
 ROOT    = Path(__file__).resolve().parents[1]
 REASON  = "held open with a reason"
-WRITTEN = [corner.name for corner in corners.written()]
+EVERY   = list(corners.CORNERS)
 
 
 def run_listed(tmp_path, keys, misses=()):
@@ -85,7 +85,7 @@ def test_study_figure_may_stand(tmp_path):
     assert run_listed(tmp_path, keys) == 0
 
 
-@pytest.mark.parametrize("corner", WRITTEN)
+@pytest.mark.parametrize("corner", EVERY)
 @pytest.mark.parametrize("form, check", [
     ("arc_ledger:reference:{corner}*",                   MEDIAN),
     ("arc_ledger:goals:*{corner}*",                      MEDIAN),
@@ -94,7 +94,7 @@ def test_study_figure_may_stand(tmp_path):
     ("*:{corner}",                                       LEAKAGE),
     ("p*:{corner}",                                      PATHS),
 ])
-def test_wildcard_row_fails_at_every_written_corner(tmp_path, corner, form, check):
+def test_wildcard_row_fails_at_every_corner(tmp_path, corner, form, check):
     key = form.format(corner=corner)
     assert pending.accuracy_rows([key]) == [(key, check)]
     assert run_listed(tmp_path, [key]) == 1
@@ -109,11 +109,26 @@ def test_items_at_each_corner_and_cell():
     assert len(keys) == len(set(keys)) == 1 + 2 + 4 + 1 + 2 + 2 + 1 + 2 + 2 + 1 + 4
 
 
-def test_wildcard_at_a_corner_not_written_is_not_covered():
-    items = pending.accuracy_items([corners.corner("tt_025C_1v80")], ["cell_a"])
-    assert pending.accuracy_rows(["arc_ledger:goals:*ss_n40C_1v28*"], items) == []
-    assert pending.accuracy_rows(["arc_ledger:goals:*tt_025C_1v80*"], items) == [("arc_ledger:goals:*tt_025C_1v80*",
-                                                                                   MEDIAN)]
+@pytest.mark.parametrize("form, corner, check", [
+    ("arc_ledger:goals:*{corner}*", "ss_n40C_1v60", MEDIAN),
+    ("arc_ledger:*:*/{corner}/*",   "ss_100C_1v60", ARCS),
+    ("verify:*:{corner}",           "ss_100C_1v60", LEAKAGE),
+])
+def test_wildcard_at_a_corner_not_written_fails(tmp_path, form, corner, check):
+    assert not corners.corner(corner).written
+    key = form.format(corner=corner)
+    assert pending.accuracy_rows([key]) == [(key, check)]
+    assert run_listed(tmp_path, [key]) == 1
+
+
+@pytest.mark.parametrize("key", [
+    "arc_ledger:goals:*ss_n40C_1v61*",
+    "arc_ledger:*:*/ss_100C_1v61/*",
+    "verify:*:ss_100C_1v61",
+])
+def test_wildcard_at_a_name_outside_the_table_may_stand(tmp_path, key):
+    assert pending.accuracy_rows([key]) == []
+    assert run_listed(tmp_path, [key]) == 0
 
 
 @pytest.mark.parametrize("key", [

@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------
 
 PYTHON ?= python3
-CORNER ?= tt_025C_1v80
+CORNER ?=
 JOBS   ?=
 BUILD  ?= build
 TESTS  ?= tests
 
-JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
+# Without CORNER each command takes its own default: lib writes tt_025C_1v80,
+# verify checks every written corner.
+CORNER_FLAGS = $(foreach corner,$(CORNER),--corner $(corner))
+JOBS_FLAG    = $(if $(JOBS),--jobs $(JOBS),)
 
 .PHONY: install lib sample verify test clean
 
@@ -16,7 +19,7 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lib: install
-	$(PYTHON) -m arc_ledger lib --corner $(CORNER) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger lib $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 
 sample: install
 	$(PYTHON) -m arc_ledger lib --sample --build $(BUILD) $(JOBS_FLAG)
@@ -24,11 +27,11 @@ sample: install
 	$(PYTHON) -m arc_ledger leakage --build $(BUILD) $(JOBS_FLAG)
 
 verify: install
-	$(PYTHON) -m arc_ledger verify leakage --build $(BUILD) $(JOBS_FLAG)
-	$(PYTHON) -m arc_ledger verify power --build $(BUILD) $(JOBS_FLAG)
-	$(PYTHON) -m arc_ledger verify function --build $(BUILD) $(JOBS_FLAG)
-	$(PYTHON) -m arc_ledger verify paths --build $(BUILD) $(JOBS_FLAG)
-	$(PYTHON) -m arc_ledger verify mapping --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify leakage $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify power $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify function $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify paths $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify mapping $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 
 # pytest exits 5 when it collects no test; make reports every failure as 2, so say it here
 test: install

@@ -18,14 +18,42 @@ VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
 # Commands
 # ----------------------------------------------------------------------------
 
+def corner_names(arguments):
+    if arguments.sample:
+        return [corner.name for corner in corners.sample()]
+    return arguments.corners or [DEFAULT_CORNER]
+
+
+def bad_option(arguments, cells):
+    """Why the options of lib or leakage cannot run, or None.
+
+    The cell names are looked up in the kit netlist, so a kit that cannot be read raises KitError.
+    """
+    if arguments.command == "lib":
+        if arguments.sample and arguments.corners:
+            return "--sample and --corner exclude each other"
+        for name in corner_names(arguments):
+            if name not in corners.CORNERS:
+                return f"--corner {name}: unknown corner; the kit ships {', '.join(sorted(corners.CORNERS))}"
+
+    libraries = {}
+    for name in cells:
+        try:
+            libraries.setdefault(kit.library_of(name), []).append(name)
+        except kit.KitError as error:
+            return f"--cell {name}: {error}"
+    if len(libraries) > 1:
+        return f"--cell: one run serves one kit library, got {', '.join(sorted(libraries))}"
+    for library, names in libraries.items():
+        known = kit.subckt_names(library)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            return f"--cell {unknown[0]}: no .subckt {unknown[0]} in {kit.netlist_path(library)}"
+    return None
+
+
 def characterise(arguments, cells):
-    if arguments.sample and arguments.corners:
-        raise ValueError("--sample and --corner exclude each other")
-    names = ([corner.name for corner in corners.sample()] if arguments.sample
-             else arguments.corners or [DEFAULT_CORNER])
-    for name in names:
-        corners.corner(name)
-    for name in names:
+    for name in corner_names(arguments):
         words = ["python3", "-m", "arc_ledger", "lib", "--corner", name]
         if arguments.cells:
             words += [word for cell in arguments.cells for word in ("--cell", cell)]
@@ -81,7 +109,7 @@ def listed(arguments):
         missing = [miss for summary in arguments.summary for miss in pending.unlisted(summary, arguments.pending)]
     except pending.PendingError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return 2
     for key, check in standing:
         print(f"accuracy check on the list: {key} ({check}): an accuracy check fails CI and never stands in "
               f"{arguments.pending}", file=sys.stderr)
@@ -139,6 +167,10 @@ def main(argv=None):
         return run_check(arguments)
     cells = arguments.cells or list(flow.DEFAULT_CELLS)
     try:
+        problem = bad_option(arguments, cells)
+        if problem is not None:
+            print(f"error: {problem}", file=sys.stderr)
+            return 2
         if arguments.command == "lib":
             return characterise(arguments, cells)
         return leakage_corners(arguments, cells)

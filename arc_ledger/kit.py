@@ -20,6 +20,9 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    if not (Path(root) / "sky130A").is_dir():
+        raise KitError(f"kit folder {Path(root) / 'sky130A'} not found; PDK_ROOT must name the folder that holds "
+                       f"sky130A")
     return Path(root)
 
 
@@ -29,7 +32,16 @@ def library_folder(library):
         raise KitError(f"unknown kit library {library!r}, expected one of {', '.join(LIBRARIES)}")
     inside = pdk_root() / "sky130A" / "libs.ref" / library
     beside = pdk_root() / library
-    return inside if inside.is_dir() else beside
+    for folder in (inside, beside):
+        if folder.is_dir():
+            return folder
+    raise KitError(f"kit folder of {library} not found: neither {inside} nor {beside}")
+
+
+def subckt_names(library):
+    """Names of every .subckt of the kit SPICE of a library."""
+    path = netlist_path(library)
+    return frozenset(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
 
 
 def library_of(cell):

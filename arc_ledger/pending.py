@@ -19,8 +19,12 @@ def rows(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: no list of open items")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: unreadable list of open items ({error})") from None
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)

@@ -161,7 +161,7 @@ def test_bad_list_gives_error(tmp_path, capsys):
     listing.write_text("arc_ledger:arcs\n")
     summary = tmp_path / "summary.json"
     summary.write_text(json.dumps({"misses": []}))
-    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 1
+    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 2
     assert "needs a reason" in capsys.readouterr().err
 
 
@@ -179,5 +179,5 @@ def test_garbled_summary_gives_error(tmp_path, capsys, text, message):
     listing.write_text(f"plan:predict  {REASON}\n")
     summary = tmp_path / "summary.json"
     summary.write_text(text)
-    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 1
+    assert main(["listed", "--summary", str(summary), "--pending", str(listing)]) == 2
     assert message in capsys.readouterr().err

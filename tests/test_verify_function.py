@@ -272,8 +272,41 @@ def test_pin_difference_stops_the_function_comparison(tmp_path, capsys, kit_file
     assert code == 1
     assert fail_lines(lines) == [failure(AND, "pin SLEEP: in the shipped cell only"),
                                  failure(AND, "pin SLEEP_B: in the written cell only"),
-                                 failure(AND, "functions and latch not compared, because the signal pins differ")]
+                                 failure(AND, "functions not compared, because the signal pins differ")]
     assert report["cells"][AND]["functions"] == {}
+    assert f"{TYPICAL.name} {AND}: 0 functions over 0 vectors, no latch, 4 pins, 4 pg_pins, FAIL" in lines
+
+
+UNCOMPARED = "latch not compared, because the signal pins differ: "
+
+
+@pytest.mark.parametrize("changes, pins, reason", [
+    # shipped enable pin named as a kit D latch names it
+    ([('pin ("SLEEP_B")', 'pin ("GATE")'), ('enable : "SLEEP_B";', 'enable : "GATE";')], ["GATE", "SLEEP_B"],
+     UNCOMPARED + "enable written 'SLEEP_B', shipped 'GATE'"),
+    ([('pin ("SLEEP_B")', 'pin ("GATE")'), ('enable : "SLEEP_B";', 'enable : "GATE";'),
+      ('latch ("IQ","IQ_N")', 'latch ("Q_int")')], ["GATE", "SLEEP_B"],
+     UNCOMPARED + "names written (IQ, IQ_N), shipped (Q_int); enable written 'SLEEP_B', shipped 'GATE'"),
+    ([('pin ("D")', 'pin ("DATA")'), ('data_in : "D";', 'data_in : "DATA";')], ["D", "DATA"],
+     UNCOMPARED + "data_in written 'D', shipped 'DATA'"),
+    ([('pin ("Q")', 'pin ("QN")')], ["Q", "QN"],
+     UNCOMPARED + "enable 'SLEEP_B' and data_in 'D' on both sides"),
+    ([('pin ("Q")', 'pin ("QN")'), (KIT_LATCH, "")], ["Q", "QN"], "latch: written (IQ, IQ_N), shipped none"),
+], ids=["enable", "names and enable", "data_in", "same latch", "shipped without latch"])
+def test_latch_of_other_pins_names_what_differs(tmp_path, capsys, kit_file, changes, pins, reason):
+    text = case_text("shipped.lib")
+    for old, new in changes:
+        text = edited(text, LATCH, old, new)
+    kit_file.write_text(text)
+    code, lines, report = run(tmp_path, capsys)
+    assert code == 1
+    assert [line for line in fail_lines(lines) if ": pin " in line and "cell only" in line] == [
+        failure(LATCH, f"pin {name}: in the {'written' if name in ('D', 'Q', 'SLEEP_B') else 'shipped'} cell only")
+        for name in pins]
+    assert fail_lines(lines)[-2:] == [failure(LATCH, "functions not compared, because the signal pins differ"),
+                                      failure(LATCH, reason)]
+    assert f"{TYPICAL.name} {LATCH}: 0 functions over 0 vectors, latch not compared, 4 pins, 4 pg_pins, FAIL" in lines
+    assert report["cells"][LATCH]["latch"]["written"] == "(IQ, IQ_N)"
 
 
 def test_every_difference_of_a_cell_is_listed(tmp_path, capsys, kit_file):
@@ -421,3 +454,18 @@ def test_committed_sample_matches_the_kit(tmp_path, capsys):
     assert report["cells"][PREFIX + "lpflow_isobufsrc_4"]["functions"]["X"]["shipped"] == "(A&!SLEEP)"
     latch = report["cells"][PREFIX + "lpflow_inputisolatch_1"]
     assert latch["functions"]["Q"]["written"] == latch["functions"]["Q"]["shipped"] == "IQ"
+
+
+def test_latch_renamed_to_another_kit_latch_names_what_differs(tmp_path, capsys):
+    renamed = PREFIX + "dlxtp_1"
+    build = tmp_path / "build"
+    target = library_path(build, TYPICAL.name)
+    target.parent.mkdir(parents=True)
+    target.write_text(SAMPLE.read_text().replace(PREFIX + "lpflow_inputisolatch_1", renamed))
+    assert command(["verify", "function", "--build", str(build), "--corner", TYPICAL.name, "--cell", renamed]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert failure(renamed, "pin GATE: in the shipped cell only") in lines
+    assert failure(renamed, "pin SLEEP_B: in the written cell only") in lines
+    assert failure(renamed, "latch not compared, because the signal pins differ: enable written 'SLEEP_B', "
+                            "shipped 'GATE'") in lines
+    assert f"{TYPICAL.name} {renamed}: 0 functions over 0 vectors, latch not compared, 4 pins, 4 pg_pins, FAIL" in lines

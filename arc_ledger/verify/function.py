@@ -68,6 +68,24 @@ def latch_text(latch):
     return "(" + ", ".join(name for name in latch["names"] if name) + ")"
 
 
+def latch_parts(latch):
+    return {"names": latch_text(latch), **{key: repr(latch[key]) for key in LATCH_KEYS}}
+
+
+def uncompared_latch(latches):
+    """Differences of latch groups that cannot be compared by truth table, because the signal pins differ."""
+    if latches["written"] is None and latches["shipped"] is None:
+        return []
+    if latches["written"] is None or latches["shipped"] is None:
+        return [f"latch: written {latch_text(latches['written'])}, shipped {latch_text(latches['shipped'])}"]
+    parts = {side: latch_parts(latches[side]) for side in SIDES}
+    differing = [f"{key} written {parts['written'][key]}, shipped {parts['shipped'][key]}"
+                 for key in parts["written"] if parts["written"][key] != parts["shipped"][key]]
+    if not differing:
+        differing = [f"enable {parts['written']['enable']} and data_in {parts['written']['data_in']} on both sides"]
+    return [f"latch not compared, because the signal pins differ: {'; '.join(differing)}"]
+
+
 def vectors(inputs, stored):
     """Every input vector; with stored, each once for both values of the latch state, given last."""
     return list(itertools.product((0, 1), repeat=len(inputs) + (1 if stored else 0)))
@@ -176,7 +194,12 @@ class Outcome:
         verdict = "PASS" if self.passed else "FAIL"
         if self.shipped is None:
             return f"{self.corner} {self.cell}: not compared, {verdict}"
-        latch = "latch enable and data_in compared" if self.latch else "no latch"
+        if self.latch:
+            latch = "latch enable and data_in compared"
+        elif any(latch is not None for latch in self.latches.values()):
+            latch = "latch not compared"
+        else:
+            latch = "no latch"
         return (f"{self.corner} {self.cell}: {counted(len(self.evaluated), 'function')} over {self.vectors} "
                 f"vectors, {latch}, {self.pins} pins, {self.pg_pins} pg_pins, {verdict}")
 
@@ -247,14 +270,15 @@ def compare_cell(name, corner, written, kit_cell, places):
     for flag in CELL_FLAGS:
         compare_flag(outcome, flag, written[flag], kit_cell[flag])
     compare_pg_pins(outcome, written, kit_cell)
+    cells = dict(zip(SIDES, (written, kit_cell)))
+    outcome.latches = {side: cells[side]["latch"] for side in SIDES}
     if not compare_pins(outcome, written, kit_cell):
-        outcome.differences.append("functions and latch not compared, because the signal pins differ")
+        outcome.differences.append("functions not compared, because the signal pins differ")
+        outcome.differences += uncompared_latch(outcome.latches)
         return outcome
 
     inputs = [pin for pin, data in written["pins"].items() if data["direction"] == "input"]
     outputs = [pin for pin, data in written["pins"].items() if data["direction"] == "output"]
-    cells = dict(zip(SIDES, (written, kit_cell)))
-    outcome.latches = {side: cells[side]["latch"] for side in SIDES}
     for side, latch in outcome.latches.items():
         for variable in latch["names"] if latch else ():
             if variable in written["pins"]:

@@ -88,6 +88,17 @@ def test_verify_leakage_only_needs_its_own_library(tmp_path, capsys):
     assert "run lib --leakage-only at that corner first" in error
 
 
+def test_verify_after_one_corner_needs_that_corner_named(tmp_path, capsys):
+    build = tmp_path / "build"
+    target = flow.library_path(build, "tt_025C_1v80")
+    target.parent.mkdir(parents=True)
+    target.write_text((ROOT / "lib" / target.name).read_text())
+    assert main(["verify", "function", "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert "no Liberty for tt_100C_1v80; run lib at that corner first, or name the corners to check with --corner" in error
+    assert main(["verify", "function", "--build", str(build), "--corner", "tt_025C_1v80"]) == 0
+
+
 def test_nokit_library():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.library_folder("nokit")

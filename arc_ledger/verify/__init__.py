@@ -44,7 +44,8 @@ def written_cells(build, corner, names, untimed=False):
     path = library_path(build, corner.name, untimed)
     if not path.is_file():
         command = "lib --leakage-only" if untimed else "lib"
-        raise VerifyError(f"{path}: no Liberty for {corner.name}; run {command} at that corner first")
+        raise VerifyError(f"{path}: no Liberty for {corner.name}; run {command} at that corner first, or name the "
+                          f"corners to check with --corner (CORNER= in make)")
     library = read_library(path)
     chosen = list(dict.fromkeys(names)) if names else sorted(library["cells"])
     if not chosen:

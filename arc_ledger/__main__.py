@@ -27,14 +27,16 @@ def corner_names(arguments):
 def bad_option(arguments, cells):
     """Why the options of lib or leakage cannot run, or None.
 
-    The cell names are looked up in the kit netlist, so a kit that cannot be read raises KitError.
+    The cell names are looked up in the kit netlist, so a kit that cannot be read or is cut short raises KitError.
     """
     if arguments.command == "lib":
         if arguments.sample and arguments.corners:
             return "--sample and --corner exclude each other"
         for name in corner_names(arguments):
-            if name not in corners.CORNERS:
-                return f"--corner {name}: unknown corner; the kit ships {', '.join(sorted(corners.CORNERS))}"
+            try:
+                corners.corner(name)
+            except corners.CornerError as error:
+                return f"--corner {name}: {error}"
 
     libraries = {}
     for name in cells:
@@ -47,8 +49,14 @@ def bad_option(arguments, cells):
     for library, names in libraries.items():
         known = kit.subckt_names(library)
         unknown = [name for name in names if name not in known]
-        if unknown:
-            return f"--cell {unknown[0]}: no .subckt {unknown[0]} in {kit.netlist_path(library)}"
+        if not unknown:
+            continue
+        path = kit.netlist_path(library)
+        note = kit.cut_note(path.read_text())
+        if note:
+            # a netlist cut short is a garbled kit, which stops the run, not a bad option
+            raise kit.KitError(f"{path}: no .subckt {unknown[0]}{note}")
+        return f"--cell {unknown[0]}: no .subckt {unknown[0]} in {path}"
     return None
 
 

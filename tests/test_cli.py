@@ -27,7 +27,7 @@ NETLIST    = "sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 @pytest.mark.parametrize("words, message", [
-    (["lib", "--corner", "nocorner"],                   "error: --corner nocorner: unknown corner; the kit ships "),
+    (["lib", "--corner", "nocorner"],                   "error: --corner nocorner: unknown corner nocorner; the kit "),
     (["lib", "--corner", "tt_025C_1v80", "--corner", "tt_025C_1v81"], "error: --corner tt_025C_1v81: unknown corner"),
     (["lib", "--sample", "--corner", "tt_025C_1v80"],   "error: --sample and --corner exclude each other"),
     (["lib", "--cell", "nokit__inv_1"],                 "error: --cell nokit__inv_1: cell 'nokit__inv_1' belongs to no kit"),

@@ -87,7 +87,7 @@ def test_left_out_corner_writes_no_liberty(monkeypatch, tmp_path):
     (["verify", "power", "--corner", "nocorner"],             "unknown corner nocorner"),
 ])
 def test_bad_words_refused_before_a_run(words, message, tmp_path, capsys):
-    assert main([*words, "--build", str(tmp_path)]) != 0
+    assert main([*words, "--build", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
 

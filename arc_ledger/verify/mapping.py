@@ -293,7 +293,8 @@ def map_design(tool, plan, design, build):
 
 
 def write_report(build, plan, results):
-    failures = plan.failures + [f"{name}: {failure}" for name, result in results.items() for failure in result["failures"]]
+    failures = plan.failures + [f"{name}: {failure}"
+                                for name, result in results.items() for failure in result["failures"]]
     report = {
         "check":      "mapping",
         "corner":     plan.corner.name,

@@ -60,7 +60,7 @@ The findings are listed below in the order of the review.
      - A ``.nodeset`` on Q does not reach the latch's storage loop, so one state of each hold pair was measured wrongly.
      - medium
      - The verify deck writes the stored value through D and SLEEP_B in a transient and seeds the operating point from it.
-     - ``verify leakage`` writes a held state's stored value in a transient (``decks/verify_leakage_write.sp``) and seeds its operating point with the final node voltages, at every written corner in CI. ``tests/test_verify_leakage_latch.py`` holds Q, a_629_21# and a_476_47# of each held state at the rail its ``when`` names, after the write and at both gmin values, at tt_025C_1v80 and ss_n40C_1v44, and shows that a ``.nodeset`` on Q alone loses at least one held state. ``tests/test_verify_leakage.py::test_product_latch_passes_with_every_held_state`` checks the product's latch at both corners.
+     - ``verify leakage`` writes a held state's stored value in a transient (``decks/verify_leakage_write.sp``) and seeds its operating point with the final node voltages, at every written corner in CI. ``tests/test_verify_leakage_latch.py`` holds Q, a_629_21# and a_476_47# of each held state at the rail its ``when`` names, after the write and at both gmin values, at tt_025C_1v80 and ss_n40C_1v44, and shows that a ``.nodeset`` on Q alone loses at least one held state. ``tests/test_verify_leakage.py::test_product_latch_passes_with_every_held_state`` checks the product's latch at both corners. The value comparison does not guard every held state: all twelve latch groups lie under the 0.5 pA floor at ss_n40C_1v44 and tt_025C_1v80, the six VPB groups at tt_100C_1v80 and three VPB groups at ff_100C_1v95, and there only the lost-state rule binds. ``tests/test_verify_leakage_latch.py::test_zeroed_latch_groups`` shows that copies with the latch's groups at 0 pass at ss_n40C_1v44 (all twelve, 0.579 of the limit) and tt_025C_1v80 (six VPWR, 0.594) and fail at tt_100C_1v80 (six VPWR). ``verify leakage`` reports the count under the floor at each corner.
    * - DR-09
      - A window of three times slew plus delay never settled at heavy loads, and serial model loads broke the budget.
      - high
@@ -140,7 +140,7 @@ The findings below came from the review of the five-cell work. DR-22 is open. Ea
    * - DR-21
      - With a cell left out at one corner, ``verify paths`` stopped, a sound arc could stand on no timed path, and the one mapping design failed where a cell it needs was left out.
      - medium
-     - Every written arc has a chain of three copies of its own cell beside the mixed chains. A chain through a left-out cell or arc is reported as not timed with its reason, and the check fails only where a written arc stands on no timed path. The mapping designs are split by the cells that they need (``bus_low.v``, ``bus_high.v``, ``handshake.v``, and ``bus_hold.v`` for the latch), and a design that needs an absent cell is reported as not mapped. Every report of a run is cleared before any work.
+     - Every written arc has a chain of three copies of its own cell beside the mixed chains. A chain through a left-out cell or arc is reported as not timed only where its miss stands in the corner's summary, and the check fails where a written arc stands on no timed path, where a cell or arc is absent without its miss, and where no chain is timed. The mapping designs are split by the cells that they need (``bus_low.v``, ``bus_high.v``, ``handshake.v``, and ``bus_hold.v`` for the latch), and a design that needs an absent cell is reported as not mapped only where the cell's miss stands in the summary. A corner at which no design maps fails. Every report of a run is cleared before any work.
      - ``tests/test_verify_paths.py``: ``test_left_out_cell_leaves_every_other_arc_timed`` (lpflow_inputiso0n_1 removed from a copy of the tt sample), ``test_left_out_arc_keeps_its_cell_timed`` (the SLEEP arc of lpflow_inputiso1p_1 removed), ``test_written_arc_on_no_timed_path_fails``. ``tests/test_verify_mapping.py``: ``test_left_out_cell_leaves_only_its_designs_unmapped``. The clearing of old reports is tested for paths, power and mapping.
    * - DR-22
      - Sixteen corners with the own checks and sign-off come to about 56 minutes on 2 cores.
@@ -160,8 +160,8 @@ The findings below came from the review of the five-cell work. DR-22 is open. Ea
    * - DR-25
      - The accuracy guard of ``listed`` compared key segments literally, so wildcard rows such as ``arc_ledger:*`` passed.
      - high
-     - A row is also an accuracy row when its pattern covers a key of a fixed list of accuracy item keys, filled in at every written corner for every cell of the plan.
-     - ``tests/test_pending.py``: ``*``, ``arc_ledger:*``, ``arc_ledger:goals:*``, ``arc_ledger:goals:kit*`` and ``arc_ledger:arcs*`` fail, and six wildcard forms fail at each written corner.
+     - A row is also an accuracy row when its pattern covers a key of a fixed list of accuracy item keys, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan.
+     - ``tests/test_pending.py``: ``*``, ``arc_ledger:*``, ``arc_ledger:goals:*``, ``arc_ledger:goals:kit*`` and ``arc_ledger:arcs*`` fail, six wildcard forms fail at every corner of the table, and ``test_wildcard_at_a_corner_not_written_fails`` refuses ``arc_ledger:goals:*ss_n40C_1v60*``, ``arc_ledger:*:*/ss_100C_1v60/*`` and ``verify:*:ss_100C_1v60``.
    * - DR-26
      - The written currents carried the simulator's gmin conductances.
      - medium

@@ -18,15 +18,15 @@ The default cells are the six cells of the first release, all of sky130_fd_sc_hd
 | command | what it does |
 |---|---|
 | `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95), a leakage-only library at tt_025C_1v80 (on which the clean copy of the `when` fault runs its command), and leakage at all sixteen kit corners |
-| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify function`, `verify paths`, `verify mapping`) at every written corner |
+| `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify function`, `verify paths`, `verify mapping`) at every written corner, or at the corners of `CORNER` |
 
-The Makefile takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
+Without `CORNER`, `make verify` checks every corner that the corner table marks as written, which are the four corners of the CI sample, so it needs the libraries of `make sample` first. After `make lib` alone, name its corner: `make verify CORNER=tt_025C_1v80`. Both `make lib` and `make verify` take `CORNER="C1 C2 ..."` for one or more kit corners, and without it `make lib` writes tt_025C_1v80. The Makefile also takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
 | command | what it does |
 |---|---|
 | `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
-| `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5) |
+| `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5); each removes its earlier reports of the corners it checks before any work, so a check stopped by an error or an interrupt leaves no report rather than an old verdict |
 | `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
 The options of `lib`, `leakage` and `verify` are these.
@@ -53,7 +53,7 @@ The tools below come with the machine and are not installed by the project. `.ci
 | `yosys` | `verify mapping` |
 | `signoff` | the project's sign-off |
 
-The process kit is read from `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
+The process kit is read from `$PDK_ROOT/sky130A` (sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it). A `PDK_ROOT` that holds no `sky130A` stops every command with an error that names the missing folder.
 
 ### 1.1 Errors, misses and exit codes
 
@@ -64,8 +64,8 @@ The commands end with the exit codes below.
 | code | `lib`, `leakage` | `verify` | `listed` |
 |---|---|---|---|
 | 0 | the library and reports were written; misses are printed and must stand in `signoff/pending` | every figure lies within its bound | every miss has a row, and no row is an accuracy check |
-| 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, a written arc stands on no timed path, or a written cell differs from the shipped one or is missing from either library | a miss has no row, a row is an accuracy check, or a file cannot be read |
-| 2 | a bad option (from the argument parser, or `--jobs` under 1) | the check could not run: a missing tool, library or report, a garbled input or a failed run | a bad option |
+| 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, a written arc stands on no timed path, a cell or arc is absent from a written library without its miss in the corner's summary, no chain is timed or no design maps at a corner, or a written cell differs from the shipped one or is missing from either library | a miss has no row, or a row is an accuracy check |
+| 2 | a bad option, found before any run: from the argument parser, `--jobs` under 1, an unknown corner, `--sample` with `--corner`, or a `--cell` that names no cell of one kit library | the check could not run: a bad option, a missing tool, library or report, a garbled input or a failed run | a bad option, or a list or summary that is missing, cannot be read as text, or is garbled |
 
 ### 1.2 The written Liberty
 
@@ -137,13 +137,15 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch (for a rising and a falling output of the first stage where a latch enable launches the chain), timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
-`verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more.
+The checks judge the written files with their own parsing and import nothing of the product's analysis (`logic`, `flow`), which `tests/test_verify_imports.py` holds for every module of `arc_ledger/verify/`. A `when` or function string is read by `arc_ledger/verify/expression.py` in any spelling that names exactly one state (`A&!SLEEP`, `A*!SLEEP` and `!(!A|SLEEP)` name the same one). A cell's arcs come from the written Liberty, its ports from the kit subckt, and its pin directions, pg_pin types and whether it stores from the kit's shipped Liberty of the corner, which gives names and kinds but no value. `tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed` applies a deliberate test bug (`tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch`) that makes the product's analysis drop the SLEEP arc of lpflow_isobufsrc_4 in a copy of the project, and the copy's `verify paths` still times that arc on the clean sample.
 
-The states of a latch are taken from its Liberty alone. Each input vector on which the latch group's `enable` is true is one transparent state, and its `when` names the inputs only. Each other vector is two held states, one for each stored value, and their `when` names that value through the output whose function is IQ or IQ_N (with IQ_N, Q means a stored 0). The cell must hold groups for exactly these states. A held state takes two runs, because a `.nodeset` on Q does not reach the loop (a_476_47# and a_629_21# of lpflow_inputisolatch_1). The first run (`decks/verify_leakage_write.sp`) is a transient that opens the latch with the data input at the stored value, closes it and then sets the data input to the state's value, holding each step for 5 ns. The final voltage of every node of the cell instance seeds the `op` of the second run by `.nodeset`. The output must sit on the rail that its function gives for the state, at the end of the write and at both gmin values, or the state is lost. With a `.nodeset` on Q alone, ngspice at tt_025C_1v80 puts the loop at D's value in every held state, so the two held states whose stored value differs from D would be measured in the wrong state.
+`verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more. A comparison whose 5% bound lies under the 0.5 pA floor, that is one whose fresh current is under 10 pA, passes on the floor alone, so a written 0 passes there too. Each corner's line therefore gives, beside its verdict, how many comparisons lie under the floor and the largest relative error among them, |written - fresh| / |fresh|, and the JSON report holds both under `floor`. A group that the product writes as 0 by its resolution rule, and whose extrapolated current in the check also lies within gmin times its rail, is counted apart and left out of that largest error, because it would otherwise give 100% at every corner.
 
-`verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, the functions are not compared and the cell fails. A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all six cells agree with the kit's tt_025C_1v80 Liberty, the latch group and the function `IQ` of lpflow_inputisolatch_1 included.
+The states of a latch are taken from its Liberty alone. Each input vector on which the latch group's `enable` is true is one transparent state, and its `when` names the inputs only. Each other vector is two held states, one for each stored value, and their `when` names that value through the output whose function is IQ or IQ_N (with IQ_N, Q means a stored 0). The cell must hold groups for exactly these states. A held state takes two runs, because a `.nodeset` on Q does not reach the loop (a_476_47# and a_629_21# of lpflow_inputisolatch_1). The first run (`decks/verify_leakage_write.sp`) is a transient that opens the latch with the data input at the stored value, closes it and then sets the data input to the state's value, holding each step for 5 ns. The final voltage of every node of the cell instance seeds the `op` of the second run by `.nodeset`. The output must sit on the rail that its function gives for the state, at the end of the write and at both gmin values, or the state is lost. With a `.nodeset` on Q alone, ngspice at tt_025C_1v80 puts the loop at D's value in every held state, so the two held states whose stored value differs from D would be measured in the wrong state. The latch's currents are small at the cool corners. All twelve of its groups lie under the floor at ss_n40C_1v44 (VPWR 0.03 to 0.05 pA, VPB 0.25 to 0.29 pA) and at tt_025C_1v80 (VPWR 0.13 to 0.30 pA, VPB 3.8 to 4.4 pA), the six VPB groups at tt_100C_1v80, and three VPB groups at ff_100C_1v95. At those groups a wrong value, 0 included, passes the comparison, and only the lost-state rule guards the latch there: the output on the rail of its state after the write and at both gmin values, and the sign, gmin-shift and balance rules. `tests/test_verify_leakage_latch.py::test_zeroed_latch_groups` holds this on copies of the product's latch libraries (`tests/cases/verify_leakage/latch_CORNER.lib`). All twelve groups at 0 pass at ss_n40C_1v44 at 0.579 of the limit, the six VPWR groups at 0 pass at tt_025C_1v80 at 0.594, and the same six at 0 fail at tt_100C_1v80, at 20 times the limit.
 
-The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed, with the miss of the corner's summary where there is one, and the check fails only where a written arc stands on no timed path. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) all 14 chains were timed at every corner (112 launches). The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), the largest on a chain through the latch +2.1% (latch_chain, Q falling, ff_100C_1v95), and every OpenSTA delay lay within 0.004% of its table sum.
+`verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, neither the functions nor the latch group are compared and the cell fails, and the check names each latch part whose text differs (a written `enable` of `SLEEP_B` against a shipped `GATE`, for instance). A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all six cells agree with the kit's tt_025C_1v80 Liberty, the latch group and the function `IQ` of lpflow_inputisolatch_1 included.
+
+The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed only where its miss stands in the corner's summary (`BUILD/report/summary_CORNER.json`, keys `arc_ledger:liberty:CELL/CORNER/present` and `arc:CORNER:CELL:IN-OUT@CONDITION`). An absent cell or arc without its miss fails the check, and so do a corner at which no chain is timed and a written arc that stands on no timed path. The report lists such chains under `without_miss`. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) all 14 chains were timed at every corner (112 launches). The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), the largest on a chain through the latch +2.1% (latch_chain, Q falling, ff_100C_1v95), and every OpenSTA delay lay within 0.004% of its table sum.
 
 A path file is one Verilog module with one output port, one launch input and the comment lines of the table below. Every other input port is held or prepared.
 
@@ -168,7 +170,7 @@ OpenSTA 3.1.0 times the latch arcs only in some settings. The table below gives 
 
 The script therefore clocks every data launch on a virtual clock that no check uses, which left every figure of the other chains unchanged, and launches an enable edge on a propagated clock. A latch pin tied to 1'b0 or 1'b1 in a path file is refused, and the pin is held through a port instead. The slew that OpenSTA gives Q of a transparent latch comes from the transition table of the SLEEP_B arc at the held port's zero slew, not from that of the D arc. Both arcs drive Q through the same output stage, and the table sum is looked up at the reported slews, so it covers the latch stages as it does the others.
 
-The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. `bus_hold.v` holds a four-bit bus in latches while its `sleep_b` input is low and needs lpflow_inputisolatch_1 and lpflow_inputiso0n_1. A design that needs a cell the corner's library does not hold is reported as not mapped, with the reason, and every other design must map and prove. `verify mapping` writes the library cells that Yosys placed in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the CI run of commit 9514639 every design mapped and proved at all four corners (72 library cells placed), and all six cells were used: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`, and lpflow_inputisolatch_1 four times in `bus_hold.v`.
+The mapping designs are split by the written cells that they need, which each names in a `// needs:` comment line. ABC needs an inverter, a buffer and a two-input AND or OR form in the library, so every design needs lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8. `bus_low.v` adds lpflow_inputiso0n_1, `bus_high.v` lpflow_inputiso1p_1, and `handshake.v` both. `bus_hold.v` holds a four-bit bus in latches while its `sleep_b` input is low and needs lpflow_inputisolatch_1 and lpflow_inputiso0n_1. A design that needs a cell the corner's library does not hold is reported as not mapped only where the cell's miss (`arc_ledger:liberty:CELL/CORNER/present`) stands in the corner's summary, and every other design must map and prove. An absent cell without its miss fails the check, and so does a corner at which no design maps, even where every design there was left out for listed misses. `verify mapping` writes the library cells that Yosys placed in each design, with their counts, to `build/report/verify_mapping_CORNER.json`. In the CI run of commit 9514639 every design mapped and proved at all four corners (72 library cells placed), and all six cells were used: lpflow_isobufsrc_4 four times in `bus_low.v`, lpflow_inputiso1p_1 four times in `bus_high.v`, and lpflow_inputisolatch_1 four times in `bus_hold.v`.
 
 The designs are read with Yosys's built-in slang frontend, because `read_verilog` warns on every latch it infers and every warning fails the check. Latches are mapped onto the library's latch group with `dfflibmap` before ABC maps the logic around them. Yosys reads no UDP, so the check writes the kit's primitive tables (`verilog/primitives.v`) as two-valued models into each run folder. A level-sensitive table becomes a Yosys latch with its enable and data functions, and a combinational table becomes an assignment. A table with an edge, an x output or a toggle is left out with a comment, so a cell whose model uses one stops the check at Yosys's hierarchy check. In the proof the latches of both sides become registers behind a multiplexer (`async2sync`) and start at 0, and `sat -tempinduct` proves the outputs equal for every input sequence from that start. A proof that reaches 8 induction steps without a result stops the check, and a design without a latch is proved at length 1. In the CI run of commit 9514639 `bus_hold.v` took four lpflow_inputisolatch_1 and one lpflow_inputiso0n_1 at every corner. A run on the first build that held the latch, outside CI, proved it at induction length 1, and copies of the tt_025C_1v80 library with the latch's enable written as `!SLEEP_B`, or its `data_in` as `!D`, failed the proof of `bus_hold.v`.
 
@@ -184,7 +186,7 @@ OpenSTA takes a state's group alone only where its `when` is 1 on the pin values
 
 `verify power` holds the three isolation gates and the latch to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 
-An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at every written corner for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
+An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 
 ## 6. Packages
 

@@ -148,4 +148,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        with spice.stopped_by_signals():
+            status = main()
+    except spice.Interrupted as stop:
+        print(f"error: {stop}", file=sys.stderr)
+        status = stop.status
+    sys.exit(status)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import contextlib
 import json
 import os
 import shutil
@@ -17,7 +18,7 @@ from . import kit, leakage, lef, liberty, logic, netlist, spice, stages, timing
 from .liberty.header import read_header
 from .liberty.writer import write_library
 from .model import CellLiberty, Latch, PgPin, Pin, TimingGroup
-from .outputs import DEFAULT_CELLS, LIBRARY_NAME, SCOPE_CELLS, Staged, library_path, run_name
+from .outputs import DEFAULT_CELLS, LIBRARY_NAME, SCOPE_CELLS, Staged, library_path, run_name, writable
 
 
 class FlowError(RuntimeError):
@@ -82,6 +83,16 @@ class Progress:
             self.bar.close()
 
 
+@contextlib.contextmanager
+def worker_pool(workers):
+    """A thread pool that drops its queued jobs when the block ends, on an error or an interrupt."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    try:
+        yield pool
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 # ----------------------------------------------------------------------------
 # Cell view
 # ----------------------------------------------------------------------------
@@ -126,7 +137,7 @@ def time_cell(result, corner, header, folder, pool_size):
         number = confirmed.index(arc)
         return timing.characterise_arc(cell_logic, corner, arc, slews, loads, seed, folder / f"arc{number}", levels)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, pool_size)) as pool:
+    with worker_pool(max(1, pool_size)) as pool:
         outcomes = list(pool.map(one, confirmed))
     for arc_timing in outcomes:
         result.transients += arc_timing.runs
@@ -210,6 +221,7 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     run = run_name(corner.name, leakage_only)
     path = library_path(build, corner.name, leakage_only)
     if corner.left_out is not None:
+        writable([path.parent, build / "report"])
         with Staged() as staged:
             summary = left_out_summary(corner)
             staged.write(summary_path(build, run), summary_text(summary))
@@ -222,9 +234,11 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     for name, result in results.items():
         result.view, result.logic = analyse(name, header)
 
+    runs_folder = build / "runs" / run
+    writable([path.parent, build / "report", runs_folder])
+
     with Staged() as staged:
         analysed = list(results.values())
-        runs_folder = build / "runs" / run
         if runs_folder.exists():
             shutil.rmtree(runs_folder)
         figures = leakage.characterise(corner.section, [corner], [result.logic for result in analysed],
@@ -267,7 +281,7 @@ def time_cells(timed, corner, header, runs_folder, jobs):
     progress = Progress(len(timed), f"timing {corner.name}")
     per_cell = max(1, jobs // max(1, len(timed)))
     failure = None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with worker_pool(jobs) as pool:
         futures = {pool.submit(time_cell, result, corner, header, runs_folder / result.name, per_cell): result
                    for result in timed}
         for future in concurrent.futures.as_completed(futures):
@@ -350,10 +364,11 @@ def leakage_corners(cells, build, jobs=None):
     views = {view.name: view for view, _ in analysed}
 
     folder = build / "runs" / "leakage_corners"
+    writable([build / "report", folder])
     if folder.exists():
         shutil.rmtree(folder)
     figures = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(corner_table.SECTIONS))) as pool:
+    with worker_pool(min(jobs, len(corner_table.SECTIONS))) as pool:
         runs = [pool.submit(leakage.characterise, section, corner_table.of_section(section),
                             [cell_logic for _, cell_logic in analysed], folder / section)
                 for section in corner_table.SECTIONS]

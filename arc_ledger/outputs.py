@@ -2,6 +2,8 @@
 # outputs.py : cells of the plan, build file names, staged writes
 # ----------------------------------------------------------------------------
 
+import os
+import signal
 from pathlib import Path
 
 
@@ -26,6 +28,22 @@ def run_name(corner_name, untimed=False):
 def library_path(build, corner_name, untimed=False):
     name = LIBRARY_NAME.format(run=run_name(corner_name, untimed))
     return Path(build) / "lib" / corner_name / f"{name}.lib"
+
+
+def writable(folders):
+    """Create each folder and write and remove a probe file in it; an OSError names the folder.
+
+    The probe is a real write because os.access answers yes to root on any folder.
+    """
+    for folder in folders:
+        folder = Path(folder)
+        probe = folder / f".write_probe_{os.getpid()}"
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            probe.write_text("probe\n")
+            probe.unlink()
+        except OSError as error:
+            raise OSError(f"cannot write the output folder {folder}: {error.strerror or error}") from None
 
 
 class Staged:
@@ -56,6 +74,12 @@ class Staged:
         partial.write_text(text)
 
     def commit(self):
-        for partial, path in self.files:
-            partial.replace(path)
-        self.files = []
+        # SIGINT and SIGTERM are held until every file is in place, so an interrupt
+        # never leaves a library beside the reports of another run.
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+        try:
+            for partial, path in self.files:
+                partial.replace(path)
+            self.files = []
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)

@@ -2,11 +2,14 @@
 # spice.py : ngspice runs in their own folders, figures parsed
 # ----------------------------------------------------------------------------
 
+import contextlib
 import os
 import re
 import shutil
+import signal
 import string
 import subprocess
+import threading
 from pathlib import Path
 
 from . import kit
@@ -27,10 +30,122 @@ NO_CROSSING = re.compile(r"^Error: measure\s+(\S+)\s+\w+\((?:TRIG|TARG|WHEN)\)\s
 ECHOED      = re.compile(r"^meas \w+ (\S+) .* failed!$", re.I)
 UNAVAILABLE = re.compile(r"^Warning from checkvalid: vector (\S+) is not available", re.I)
 
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+KILL_AFTER   = 2.0      # seconds from SIGTERM to SIGKILL of a stopped run
+
 
 class SpiceError(RuntimeError):
     pass
 
+
+class Interrupted(BaseException):
+    """A signal stopped the runs; like KeyboardInterrupt, no handler of errors takes it."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+        self.status = 128 + number
+
+    def __str__(self):
+        return (f"interrupted by {signal.Signals(self.number).name}: the running ngspice runs were ended "
+                f"and no new one was started")
+
+
+# ----------------------------------------------------------------------------
+# Live runs
+# ----------------------------------------------------------------------------
+
+class Children:
+    """The ngspice processes of every thread; once a signal stops them, no new one starts."""
+
+    def __init__(self):
+        self.lock     = threading.RLock()
+        self.live     = set()
+        self.signal   = None
+        self.starting = False
+
+    def refuse(self):
+        if self.signal is not None:
+            raise Interrupted(self.signal)
+
+    def start(self, command, folder, environment):
+        main = threading.current_thread() is threading.main_thread()
+        with self.lock:
+            self.refuse()
+            # A signal handled while the main thread starts a child does not raise,
+            # so the child is registered before anything unwinds.
+            self.starting = main
+            try:
+                child = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                         stderr=subprocess.PIPE, text=True)
+                self.live.add(child)
+            finally:
+                self.starting = False
+        if self.signal is not None:
+            self.finish(child)
+            self.refuse()
+        return child
+
+    def finish(self, child):
+        """End the child if it still runs, reap it and drop it from the live set."""
+        if child.poll() is None:
+            child.kill()
+        child.wait()
+        with self.lock:
+            self.live.discard(child)
+
+    def stop(self, number, frame=None):
+        """Signal handler: SIGTERM to every live run, SIGKILL after KILL_AFTER or on a second signal."""
+        with self.lock:
+            first = self.signal is None
+            if first:
+                self.signal = number
+            running = list(self.live)
+        for child in running:
+            if first:
+                child.terminate()
+            else:
+                child.kill()
+        if first:
+            timer = threading.Timer(KILL_AFTER, self.kill)
+            timer.daemon = True
+            timer.start()
+            if not self.starting:
+                raise Interrupted(number)
+
+    def kill(self):
+        with self.lock:
+            running = list(self.live)
+        for child in running:
+            child.kill()
+
+    def end(self):
+        """Kill and reap whatever still runs, and take runs again."""
+        with self.lock:
+            running = list(self.live)
+        for child in running:
+            self.finish(child)
+        self.signal = None
+
+
+CHILDREN = Children()
+
+
+@contextlib.contextmanager
+def stopped_by_signals():
+    """SIGINT and SIGTERM end every ngspice run and raise Interrupted in the main thread."""
+    previous = {number: signal.signal(number, CHILDREN.stop) for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+        CHILDREN.end()
+
+
+# ----------------------------------------------------------------------------
+# Decks and figures
+# ----------------------------------------------------------------------------
 
 def ngspice():
     found = shutil.which("ngspice")
@@ -71,15 +186,20 @@ def run(deck, folder, stem="deck", measures_may_fail=False):
 
     # The streams are kept apart because ngspice's model-check warnings on
     # stderr can land in the middle of a printed figure line on stdout.
-    result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    log_path.write_text(result.stdout)
+    child = CHILDREN.start([ngspice(), "-b", deck_path.name], folder, environment)
+    try:
+        stdout, stderr = child.communicate()
+    finally:
+        CHILDREN.finish(child)
+    CHILDREN.refuse()
+
+    log_path.write_text(stdout)
     error_path = folder / f"{stem}.err.log"
-    error_path.write_text(result.stderr)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path} and {error_path}")
-    missed = check(result.stderr, error_path, measures_may_fail)
-    return parse(result.stdout, log_path, missed)
+    error_path.write_text(stderr)
+    if child.returncode != 0:
+        raise SpiceError(f"ngspice exited {child.returncode} on {deck_path}; see {log_path} and {error_path}")
+    missed = check(stderr, error_path, measures_may_fail)
+    return parse(stdout, log_path, missed)
 
 
 def screened(line, where, missed):

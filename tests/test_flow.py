@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import json
+import signal
 from pathlib import Path
 
 import pytest
 
-from arc_ledger import flow, kit, timing
+from arc_ledger import flow, kit, outputs, spice, timing
 from arc_ledger.__main__ import main
 
 CASES    = Path(__file__).parent / "cases" / "flow"
@@ -79,6 +80,46 @@ def test_unsupported_cell_stops_the_run(tmp_path, capsys):
     assert run_lib(tmp_path, "--cell", FLIP_FLOP) == 1
     assert f"{FLIP_FLOP}: analysis: {FLIP_FLOP}: at CLK&!D the loop on a_1059_315# neither holds" in capsys.readouterr().err
     assert not flow.library_path(tmp_path, CORNER).exists()
+
+
+@pytest.fixture
+def counted_runs(monkeypatch):
+    """Folders of the ngspice runs that start; they still run."""
+    started, real = [], spice.run
+
+    def counted(deck, folder, *arguments, **options):
+        started.append(folder)
+        return real(deck, folder, *arguments, **options)
+    monkeypatch.setattr(spice, "run", counted)
+    return started
+
+
+# A plain file where a folder must go stops root as well as any other user.
+@pytest.mark.parametrize("blocked", [f"lib/{CORNER}", "report", "runs"])
+def test_unwritable_output_folder_stops_lib_before_any_ngspice_run(tmp_path, capsys, counted_runs, blocked):
+    build = tmp_path / "build"
+    (build / blocked).parent.mkdir(parents=True, exist_ok=True)
+    (build / blocked).write_text("not a folder\n")
+    assert run_lib(build, "--cell", INVERTER, "--leakage-only") == 1
+    assert counted_runs == []
+    assert not list(build.rglob("*.sp"))
+    assert f"cannot write the output folder {build / blocked}" in capsys.readouterr().err
+    assert (build / blocked).read_text() == "not a folder\n"
+    assert not list(build.rglob(".write_probe_*"))
+
+
+def test_unwritable_report_folder_stops_leakage_before_any_ngspice_run(tmp_path, capsys, counted_runs):
+    (tmp_path / "report").write_text("not a folder\n")
+    assert main(["leakage", "--cell", INVERTER, "--build", str(tmp_path), "--jobs", "1"]) == 1
+    assert counted_runs == []
+    assert not list(tmp_path.rglob("*.sp"))
+    assert f"cannot write the output folder {tmp_path / 'report'}" in capsys.readouterr().err
+
+
+def test_writable_folders_keep_no_probe(tmp_path):
+    folders = [tmp_path / "lib" / CORNER, tmp_path / "report"]
+    outputs.writable(folders)
+    assert all(folder.is_dir() and not list(folder.iterdir()) for folder in folders)
 
 
 # ----------------------------------------------------------------------------
@@ -157,6 +198,27 @@ def test_interrupt_leaves_every_file_of_the_earlier_run(tmp_path, monkeypatch):
     assert (tmp_path / "runs" / CORNER / "leakage").is_dir()
     assert unchanged(files)
     assert not list(tmp_path.rglob("*.partial"))
+
+
+def test_interrupt_in_commit_waits_until_every_file_is_in_place(tmp_path, monkeypatch):
+    targets = [tmp_path / "library.lib", tmp_path / "summary.json"]
+    for path in targets:
+        path.write_text("earlier\n")
+    real, moved = Path.replace, []
+
+    def replace_then_interrupt(partial, target):
+        result = real(partial, target)
+        moved.append(target)
+        if len(moved) == 1:
+            signal.raise_signal(signal.SIGINT)
+        return result
+    monkeypatch.setattr(Path, "replace", replace_then_interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        with outputs.Staged() as staged:
+            for path in targets:
+                staged.write(path, "new\n")
+            staged.commit()
+    assert [path.read_text() for path in targets] == ["new\n", "new\n"]
 
 
 def test_leakage_only_run_keeps_the_timed_library(tmp_path, capsys):

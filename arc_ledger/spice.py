@@ -47,7 +47,7 @@ class Interrupted(BaseException):
         self.status = 128 + number
 
     def __str__(self):
-        return (f"interrupted by {signal.Signals(self.number).name}: the running ngspice runs were ended "
+        return (f"interrupted by {signal.Signals(self.number).name}: the running tool runs were ended "
                 f"and no new one was started")
 
 
@@ -56,7 +56,7 @@ class Interrupted(BaseException):
 # ----------------------------------------------------------------------------
 
 class Children:
-    """The ngspice processes of every thread; once a signal stops them, no new one starts."""
+    """The tool processes (ngspice, OpenSTA, Yosys) of every thread; once a signal stops them, no new one starts."""
 
     def __init__(self):
         self.lock     = threading.RLock()
@@ -131,6 +131,20 @@ class Children:
 CHILDREN = Children()
 
 
+def tracked(command, folder, environment, timeout=None):
+    """(exit code, stdout, stderr) of one tool run that a signal ends like an ngspice run.
+
+    A run past the timeout is killed and raises subprocess.TimeoutExpired.
+    """
+    child = CHILDREN.start(command, folder, environment)
+    try:
+        stdout, stderr = child.communicate(timeout=timeout)
+    finally:
+        CHILDREN.finish(child)
+    CHILDREN.refuse()
+    return child.returncode, stdout, stderr
+
+
 @contextlib.contextmanager
 def stopped_by_signals():
     """SIGINT and SIGTERM end every ngspice run and raise Interrupted in the main thread."""
@@ -186,18 +200,13 @@ def run(deck, folder, stem="deck", measures_may_fail=False):
 
     # The streams are kept apart because ngspice's model-check warnings on
     # stderr can land in the middle of a printed figure line on stdout.
-    child = CHILDREN.start([ngspice(), "-b", deck_path.name], folder, environment)
-    try:
-        stdout, stderr = child.communicate()
-    finally:
-        CHILDREN.finish(child)
-    CHILDREN.refuse()
+    returncode, stdout, stderr = tracked([ngspice(), "-b", deck_path.name], folder, environment)
 
     log_path.write_text(stdout)
     error_path = folder / f"{stem}.err.log"
     error_path.write_text(stderr)
-    if child.returncode != 0:
-        raise SpiceError(f"ngspice exited {child.returncode} on {deck_path}; see {log_path} and {error_path}")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited {returncode} on {deck_path}; see {log_path} and {error_path}")
     missed = check(stderr, error_path, measures_may_fail)
     return parse(stdout, log_path, missed)
 

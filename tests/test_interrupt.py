@@ -26,14 +26,14 @@ EXIT_WAIT = 60          # seconds; a bound against a hang, not a timing check
 # Processes
 # ----------------------------------------------------------------------------
 
-def ngspice_processes():
-    """(pid, parent pid, working folder) of every ngspice process that can be read."""
+def tool_processes(tool="ngspice"):
+    """(pid, parent pid, working folder) of every process of a tool, or of any program for None, that can be read."""
     found = []
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit():
             continue
         try:
-            if (entry / "comm").read_text().strip() != "ngspice":
+            if tool is not None and (entry / "comm").read_text().strip() != tool:
                 continue
             parent = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
             found.append((int(entry.name), parent, Path(os.readlink(entry / "cwd"))))
@@ -56,22 +56,22 @@ def finished(words, build, log):
     assert result.returncode == 0, log.read_text()
 
 
-def interrupted(words, build, folder, number, log):
+def interrupted(words, build, folder, number, log, tool="ngspice"):
     """(exit status, stderr, seconds from the signal to the exit) of a run stopped by a signal.
 
-    The signal is sent once an ngspice child of the run works under folder.
+    The signal is sent once a child of the run of that tool works under folder.
     """
     with open(log, "w") as output, open(log.with_suffix(".err"), "w") as errors:
         process = subprocess.Popen(command(words, build), cwd=ROOT, stdout=output, stderr=errors,
                                    start_new_session=True)
         try:
             for _ in range(POLLS):
-                if any(parent == process.pid and under(cwd, folder) for _, parent, cwd in ngspice_processes()):
+                if any(parent == process.pid and under(cwd, folder) for _, parent, cwd in tool_processes(tool)):
                     break
-                assert process.poll() is None, f"the run ended before any ngspice run under {folder}"
+                assert process.poll() is None, f"the run ended before any {tool or 'tool'} run under {folder}"
                 time.sleep(0.02)
             else:
-                pytest.fail(f"no ngspice run under {folder} after {POLLS} polls")
+                pytest.fail(f"no {tool or 'tool'} run under {folder} after {POLLS} polls")
             os.kill(process.pid, number)
             sent = time.monotonic()
             status = process.wait(EXIT_WAIT)
@@ -87,15 +87,15 @@ def checksums(files):
     return {path: hashlib.sha256(path.read_bytes()).hexdigest() for path in files}
 
 
-def assert_stopped(status, errors, number, build, files, before):
+def assert_stopped(status, errors, number, build, files, before, tool="ngspice"):
     assert status == 128 + number, errors
     assert "Traceback" not in errors
-    assert errors.splitlines()[-1] == (f"error: interrupted by {signal.Signals(number).name}: the running ngspice "
+    assert errors.splitlines()[-1] == (f"error: interrupted by {signal.Signals(number).name}: the running tool "
                                        f"runs were ended and no new one was started")
     assert checksums(files) == before
     assert not list(build.rglob("*.partial"))
-    left = [pid for pid, _, cwd in ngspice_processes() if under(cwd, build)]
-    assert not left, f"ngspice processes {left} still run under {build}"
+    left = [pid for pid, _, cwd in tool_processes(tool) if under(cwd, build)]
+    assert not left, f"{tool or 'tool'} processes {left} still run under {build}"
 
 
 # ----------------------------------------------------------------------------
@@ -150,3 +150,25 @@ def test_interrupt_of_leakage_corners_keeps_the_earlier_reports(tmp_path):
     status, errors, _ = interrupted(["leakage"], build, build / "runs" / "leakage_corners", signal.SIGINT,
                                     tmp_path / "run.log")
     assert_stopped(status, errors, signal.SIGINT, build, files, before)
+
+
+# ----------------------------------------------------------------------------
+# own checks
+# ----------------------------------------------------------------------------
+
+def test_interrupt_of_verify_mapping_ends_its_yosys_runs(tmp_path):
+    build = tmp_path / "build"
+    library = flow.library_path(build, CORNER)
+    library.parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / "lib" / library.name, library)
+
+    # yosys starts through a wrapper script on some machines, so a child of any name counts
+    status, errors, _ = interrupted(["verify", "mapping", "--corner", CORNER], build,
+                                    build / "runs" / "verify_mapping", signal.SIGINT, tmp_path / "run.log", None)
+    assert_stopped(status, errors, signal.SIGINT, build, [library], checksums([library]), None)
+    assert not (build / "report" / f"verify_mapping_{CORNER}.json").exists()
+
+    # runs still queued at the signal never start, so fewer designs than there are end with a log
+    designs = list((ROOT / "verify" / "designs").glob("*.v"))
+    logs = list((build / "runs" / "verify_mapping").rglob("yosys.log"))
+    assert len(logs) < len(designs), [str(path) for path in logs]

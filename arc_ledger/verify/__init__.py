@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 from .. import corners as corner_table
+from .. import spice
 from ..outputs import Staged, library_path, run_name
 from ..liberty.reader import read_library
 
@@ -101,17 +102,16 @@ def run_sta(tool, script, folder, variables):
     environment = dict(os.environ, **variables)
     command = [tool, "-no_init", "-no_splash", "-exit", str(script)]
     try:
-        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                                timeout=STA_TIMEOUT)
+        returncode, stdout, stderr = spice.tracked(command, folder, environment, STA_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise VerifyError(f"OpenSTA ran past {STA_TIMEOUT} s in {folder}") from None
-    (Path(folder) / "sta.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = " | ".join(result.stdout.strip().splitlines()[-3:] + result.stderr.strip().splitlines()[-3:])
-        raise VerifyError(f"OpenSTA exited with {result.returncode} in {folder}: {tail}")
-    if result.stderr.strip():
-        raise VerifyError(f"OpenSTA wrote to stderr in {folder}: {result.stderr.strip().splitlines()[0]}")
-    return result.stdout
+    (Path(folder) / "sta.log").write_text(stdout + stderr)
+    if returncode != 0:
+        tail = " | ".join(stdout.strip().splitlines()[-3:] + stderr.strip().splitlines()[-3:])
+        raise VerifyError(f"OpenSTA exited with {returncode} in {folder}: {tail}")
+    if stderr.strip():
+        raise VerifyError(f"OpenSTA wrote to stderr in {folder}: {stderr.strip().splitlines()[0]}")
+    return stdout
 
 
 def report_blocks(text, opener, where, refused=()):

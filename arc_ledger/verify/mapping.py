@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import kit, spice
 from . import (VerifyError, check_report_path, clear_reports, left_out, primitives, run_plan, save_report,
                written_cells)
 
@@ -211,15 +211,14 @@ def run_yosys(tool, folder):
     temporary.mkdir()
     environment = dict(os.environ, TMPDIR=str(temporary.resolve()), COLUMNS="4096")
     try:
-        result = subprocess.run([tool, "-s", "mapping.ys"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=YOSYS_TIMEOUT)
+        returncode, stdout, stderr = spice.tracked([tool, "-s", "mapping.ys"], folder, environment, YOSYS_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise VerifyError(f"yosys ran past {YOSYS_TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
+    log = stdout + stderr
     (folder / "yosys.log").write_text(log)
-    if result.returncode == 0 and result.stderr.strip():
-        raise VerifyError(f"yosys wrote to stderr in {folder}: {result.stderr.strip().splitlines()[0]}")
-    return result.returncode, log
+    if returncode == 0 and stderr.strip():
+        raise VerifyError(f"yosys wrote to stderr in {folder}: {stderr.strip().splitlines()[0]}")
+    return returncode, log
 
 
 @dataclass

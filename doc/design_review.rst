@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, and the repairs at the review of the latch. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -183,3 +183,41 @@ The case below came from a second reading of the plan. Its status follows the sh
    * - 1
      - Rows that might never clear (the ss 1.60 V corners against the 25% kit median, the shipped-leakage median against 50%) would keep the list from emptying, so no release could be cut.
      - Open and listed as ``plan:release-scope``. The five written cells were characterised at ss_n40C_1v60 and ss_100C_1v60 with ``python3 -m arc_ledger lib --corner ss_n40C_1v60 --corner ss_100C_1v60 --build build/probe``, and ``signoff run signoff/probe_ss_1v60.toml --only reference`` compared them with the kit's tables. The kit medians were 21.5% (2,916 entries) and 23.0% (2,824 entries), inside the 25% bound, so for these five cells the ss 1.60 V rows can clear. The six-cell medians need the latch, and the shipped-leakage median needs ``study shipped``. Neither is measured yet.
+
+5. Repairs at the review of the latch
+=====================================
+
+The review of the latch also found checks that passed with nothing checked, a list guard that covered four corners, checks that read ``when`` with the product's code, interrupts that waited for every cell, and gaps in set-up and bad input. DR-27 to DR-32, the constraint findings of the same review, belong to the latch's setup, hold and pulse width and stay open under ``plan:setup-hold``. The table below gives each repair and the tests that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - item
+     - failing case
+     - repair
+     - covered by
+   * - 1
+     - ``verify mapping`` on a library that held the latch alone mapped 0 of 4 designs and passed, and ``verify paths`` reported chains through an absent cell as not timed whether or not a miss stood for it.
+     - A design or chain is reported as not mapped or not timed only for a cell or arc whose miss stands in the corner's summary. An absent cell or arc without its miss fails the check, and so does a corner at which no design maps or no chain is timed.
+     - ``tests/test_verify_mapping.py``: ``test_inverter_or_buffer_left_out_without_miss_fails`` (no inverter, no buffer, latch alone), ``test_left_out_cell_without_its_miss_fails``, ``test_left_out_cell_with_miss_at_another_corner_fails``, ``test_corner_where_no_design_maps_fails``, ``test_corner_where_one_design_maps_passes``. ``tests/test_verify_paths.py``: ``test_left_out_cell_without_miss_fails``, ``test_left_out_arc_without_its_miss_fails``, ``test_arc_miss_by_pins_and_condition``, ``test_corner_with_no_chain_timed_fails``.
+   * - 2
+     - ``listed`` filled its accuracy item keys in at the written corners only, so ``verify:*:ss_100C_1v60`` could stand in the list.
+     - The keys are filled in at all sixteen corners of the corner table.
+     - ``tests/test_pending.py``: ``test_wildcard_at_a_corner_not_written_fails`` and ``test_wildcard_at_a_name_outside_the_table_may_stand``.
+   * - 3
+     - ``verify leakage``, ``verify power`` and ``verify paths`` read ``when`` with ``logic.assignment`` and ``logic.product_term``, and ``verify paths`` took a cell's arcs from ``flow.analyse``, so a fault there was read the same way on both sides.
+     - The checks parse ``when`` and function strings with ``verify/expression.py`` and print state labels with it, take arcs from the written Liberty, ports from the kit subckt and pin kinds from the shipped Liberty, and import nothing of ``logic`` or ``flow``.
+     - ``tests/test_verify_imports.py``; ``tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed`` with the deliberate test bug ``tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch``; ``test_state_labels_hold_in_copy_with_inverted_when_printer`` (``tests/test_verify_leakage.py``) and ``test_missing_state_named_right_in_copy_with_inverted_when_printer`` (``tests/test_verify_power.py``) on copies with the ``when_side_inverted`` fault; the ``when`` spelling tests of both files.
+   * - 4
+     - Copies with the latch's groups at 0 passed ``verify leakage`` on the 0.5 pA floor alone, at 0.579 of the limit (ss_n40C_1v44) and 0.594 (tt_025C_1v80). The bound stays.
+     - Each corner reports how many comparisons lie under the floor and the largest relative error among them, beside its verdict and in its JSON report.
+     - ``tests/test_verify_leakage_latch.py::test_zeroed_latch_groups`` (the two passing copies and a failing one at tt_100C_1v80); ``tests/test_verify_leakage.py``: ``test_under_floor``, ``test_floor_largest_in_either_order``, ``test_floor_count_in_cell``, ``test_zero_within_resolution_counted_apart``.
+   * - 5
+     - A SIGINT sent to ``lib`` ended it 73 s later, after every cell had finished.
+     - Every tool run goes through one tracker. On SIGINT or SIGTERM no new run starts, running ones get SIGTERM and then SIGKILL, and the command exits with 130 or 143. The final files are moved together or not at all.
+     - ``tests/test_interrupt.py``: a real SIGINT and SIGTERM to ``python3 -m arc_ledger lib`` in timing and in its leakage run, a SIGINT to ``leakage`` and to ``verify mapping``, each with the earlier outputs held by checksum and no tool process of the run left. ``tests/test_flow.py::test_interrupt_in_commit_waits_until_every_file_is_in_place``.
+   * - 6
+     - ``make verify`` after ``make lib`` stopped on a missing corner, bad options exited 1, ``listed`` on a binary file gave a traceback, a read-only folder failed after all runs, a ``PDK_ROOT`` without ``sky130A`` named the wrong folder, and ``verify function`` said "no latch" for a renamed latch.
+     - ``make verify`` takes ``CORNER=``. Bad options exit 2 before any run. ``listed`` exits 2 on a file that cannot be read. Every output folder is written with a probe file before the first run. The kit error names ``$PDK_ROOT/sky130A``. ``verify function`` names the latch parts that differ.
+     - ``tests/test_cli.py``: ``test_make_verify_takes_corner``, ``test_verify_after_one_corner_needs_that_corner_named``, ``test_bad_option_exits_2``, ``test_listed_on_a_binary_file_exits_2``, ``test_kit_root_without_sky130a_is_named``. ``tests/test_flow.py``: ``test_unwritable_output_folder_stops_lib_before_any_ngspice_run``, ``test_unwritable_report_folder_stops_leakage_before_any_ngspice_run``. ``tests/test_verify_function.py``: ``test_latch_renamed_to_another_kit_latch_names_what_differs``.

@@ -2,7 +2,6 @@
 # test_verify_leakage.py : fresh leakage check, its rules and real runs
 # ----------------------------------------------------------------------------
 
-import ast
 import gzip
 import json
 import math
@@ -120,20 +119,6 @@ def run_python(copy, environment, code):
     result = subprocess.run([sys.executable, "-c", code], cwd=copy, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return json.loads(result.stdout)
-
-
-def product_imports(path):
-    """Modules of arc_ledger that a module of verify/ imports, by their name under arc_ledger."""
-    names = set()
-    for node in ast.walk(ast.parse(Path(path).read_text())):
-        if isinstance(node, ast.ImportFrom) and node.level == 2:
-            names |= {node.module.split(".")[0]} if node.module else {alias.name for alias in node.names}
-        elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module.startswith("arc_ledger"):
-            parts = node.module.split(".")
-            names |= {parts[1]} if len(parts) > 1 else {alias.name for alias in node.names}
-        elif isinstance(node, ast.Import):
-            names |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("arc_ledger.")}
-    return names
 
 
 # ----------------------------------------------------------------------------
@@ -538,10 +523,6 @@ def test_other_spelling_names_the_same_state(old, new, vector):
     plan = plan_of(edited(case_text(), f'when : "{old}";', f'when : "{new}";'))
     assert check.group_failures(plan) == []
     assert [group.vector for group in plan.groups if group.when == new] == [vector, vector]
-
-
-def test_check_reads_whens_without_product_code():
-    assert not product_imports(ROOT / "arc_ledger" / "verify" / "leakage.py") & {"logic", "flow"}
 
 
 def test_state_labels_hold_in_copy_with_inverted_when_printer(tmp_path):

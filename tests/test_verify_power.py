@@ -11,7 +11,7 @@ import pytest
 
 from arc_ledger import corners
 from arc_ledger.verify import VerifyError, library_path, power
-from test_verify_leakage import FAULTS, ROOT, patched_copy, product_imports, run_python
+from test_verify_leakage import FAULTS, patched_copy, run_python
 
 CASES     = Path(__file__).parent / "cases" / "verify_power"
 LIBRARY   = CASES / "mixed_kapwr.lib"
@@ -272,10 +272,6 @@ def test_when_of_no_single_state_stops(when, message):
     groups = [(other, "VPWR", 1e-13) for other in ("!A&!SLEEP", "!A&SLEEP", "A&SLEEP", when)]
     with pytest.raises(VerifyError, match=re.escape(f"gate: when {when!r}: ") + ".*" + re.escape(message)):
         power.cell_power("gate", cell_dict(["A", "SLEEP"], groups), "cell0")
-
-
-def test_check_reads_whens_without_product_code():
-    assert not product_imports(ROOT / "arc_ledger" / "verify" / "power.py") & {"logic", "flow"}
 
 
 def test_missing_state_named_right_in_copy_with_inverted_when_printer(tmp_path):

@@ -51,28 +51,26 @@ def cell_groups(path, names):
     return groups
 
 
+def named_texts(group, kind, attribute, where):
+    """{name: text of attribute} of every subgroup of a kind (pin, pg_pin) of a parsed cell group."""
+    texts = {}
+    for member in group.get_groups(kind):
+        name = liberty.group_name(member, where)
+        label = f"{where} {kind} {name}"
+        if name in texts:
+            raise VerifyError(f"{label}: given twice")
+        texts[name] = liberty.text_of(liberty.single(member, attribute, label), f"{label} {attribute}")
+    return texts
+
+
 def pg_types(group, where):
     """{pg_pin: pg_type} of a parsed cell group."""
-    kinds = {}
-    for pg_pin in group.get_groups("pg_pin"):
-        pin = liberty.group_name(pg_pin, where)
-        label = f"{where} pg_pin {pin}"
-        if pin in kinds:
-            raise VerifyError(f"{label}: given twice")
-        kinds[pin] = liberty.text_of(liberty.single(pg_pin, "pg_type", label), label)
-    return kinds
+    return named_texts(group, "pg_pin", "pg_type", where)
 
 
 def pin_directions(group, where):
     """{pin: direction} of the signal pins of a parsed cell group."""
-    directions = {}
-    for pin_group in group.get_groups("pin"):
-        pin = liberty.group_name(pin_group, where)
-        label = f"{where} pin {pin}"
-        if pin in directions:
-            raise VerifyError(f"{label}: given twice")
-        directions[pin] = liberty.text_of(liberty.single(pin_group, "direction", label), f"{label} direction")
-    return directions
+    return named_texts(group, "pin", "direction", where)
 
 
 def stores(group):

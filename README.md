@@ -42,7 +42,7 @@ The options of `lib`, `leakage` and `verify` are these.
 
 A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
 
-Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were.
+Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were. Before its first ngspice run it creates each folder that it writes (`BUILD/lib/CORNER`, `BUILD/report` and `BUILD/runs/RUN`, or for `leakage` the report folder and `BUILD/runs/leakage_corners`) and writes and removes a probe file there, so a folder that cannot be written stops the run at once with exit 1 and its name. On SIGINT (Ctrl-C) or SIGTERM every command starts no new tool run, ends the running ngspice, OpenSTA and Yosys runs with SIGTERM (SIGKILL 2 s later, or at once on a second signal), prints one line and exits with 130 or 143. The moves of a run's final files are finished first, so the files stay consistent.
 
 The tools below come with the machine and are not installed by the project. `.ci/run` fails with the tool's name when one is missing.
 
@@ -66,6 +66,7 @@ The commands end with the exit codes below.
 | 0 | the library and reports were written; misses are printed and must stand in `signoff/pending` | every figure lies within its bound | every miss has a row, and no row is an accuracy check |
 | 1 | an error stopped the run, or no cell passed | a figure lies outside its bound, a written arc stands on no timed path, a cell or arc is absent from a written library without its miss in the corner's summary, no chain is timed or no design maps at a corner, or a written cell differs from the shipped one or is missing from either library | a miss has no row, or a row is an accuracy check |
 | 2 | a bad option, found before any run: from the argument parser, `--jobs` under 1, an unknown corner, `--sample` with `--corner`, or a `--cell` that names no cell of one kit library | the check could not run: a bad option, a missing tool, library or report, a garbled input or a failed run | a bad option, or a list or summary that is missing, cannot be read as text, or is garbled |
+| 130, 143 | stopped by SIGINT or SIGTERM | the same | the same |
 
 ### 1.2 The written Liberty
 

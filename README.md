@@ -11,7 +11,7 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 | `make lib` | installs the Python packages of `requirements.txt` into the interpreter's environment and characterises the default cells at tt_025C_1v80 into `build/lib/tt_025C_1v80/` |
 | `make test` | installs the same packages and runs the tests |
 
-On a clean clone of commit 9514639 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 126 s (121 s of it characterisation, 114 ngspice runs) and `make test` 137 s (1078 tests). On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
+On a clean clone of commit 9514639 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 126 s (121 s of it characterisation, 114 ngspice runs). In the CI run of commit a9a1442 (`bash .ci/run` on a clean clone, 2 cores, an empty HOME) `make test` ran 1339 tests in 197 s. On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
 
 The default cells are the six cells of the first release, all of sky130_fd_sc_hd: the five combinational cells lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, and the isolation latch lpflow_inputisolatch_1. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
@@ -140,7 +140,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 
 The checks judge the written files with their own parsing and import nothing of the product's analysis (`logic`, `flow`), which `tests/test_verify_imports.py` holds for every module of `arc_ledger/verify/`. A `when` or function string is read by `arc_ledger/verify/expression.py` in any spelling that names exactly one state (`A&!SLEEP`, `A*!SLEEP` and `!(!A|SLEEP)` name the same one). A cell's arcs come from the written Liberty, its ports from the kit subckt, and its pin directions, pg_pin types and whether it stores from the kit's shipped Liberty of the corner, which gives names and kinds but no value. `tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed` applies a deliberate test bug (`tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch`) that makes the product's analysis drop the SLEEP arc of lpflow_isobufsrc_4 in a copy of the project, and the copy's `verify paths` still times that arc on the clean sample.
 
-`verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more. A comparison whose 5% bound lies under the 0.5 pA floor, that is one whose fresh current is under 10 pA, passes on the floor alone, so a written 0 passes there too. Each corner's line therefore gives, beside its verdict, how many comparisons lie under the floor and the largest relative error among them, |written - fresh| / |fresh|, and the JSON report holds both under `floor`. A group that the product writes as 0 by its resolution rule, and whose extrapolated current in the check also lies within gmin times its rail, is counted apart and left out of that largest error, because it would otherwise give 100% at every corner.
+`verify leakage` takes from the product's leakage code its gmin values, its rail share and its balance, gmin-shift and resolution rules, but not the gmin extrapolation or the pin set. The pg_pins of each cell are taken by name and `pg_type` from the kit's shipped Liberty of the corner (no value is read there), and the written cell must hold the same set. Which of them need a group comes from the check's own scan of the kit subckt: a primary_power, backup_power or nwell port that is a terminal of some device needs a group in every state, and one that is a terminal of none (VPWR of the two KAPWR cells) must have none. Ground and pwell ports carry no group and are held by the balance of the fresh currents. The fresh point at gmin 1e-16 S lies a tenth of the gmin term above the written gmin-free value. The check also extrapolates its own two points to gmin 0, reports that figure beside each group, and marks a state lost where it lies below zero by the resolution or more. A comparison whose 5% bound lies under the 0.5 pA floor, that is one whose fresh current is under 10 pA, passes on the floor alone, so a written 0 passes there too. Each corner's line therefore gives, beside its verdict, how many comparisons lie under the floor and the largest relative error among them, |written - fresh| / |fresh|, and the JSON report holds both under `floor`. A group that the product writes as 0 by its resolution rule, and whose extrapolated current in the check also lies within gmin times its rail, is counted apart and left out of that largest error, because it would otherwise give 100% at every corner. In the CI run of commit a9a1442, 43 of the 44 comparisons lay under the floor at tt_025C_1v80 (largest relative error 0.83%), 27 of 44 at tt_100C_1v80 (0.21%), all 44 at ss_n40C_1v44 (1.44%) and 14 of 44 at ff_100C_1v95 (0.07%), beside one, one, three and one group written as 0 within the resolution.
 
 The states of a latch are taken from its Liberty alone. Each input vector on which the latch group's `enable` is true is one transparent state, and its `when` names the inputs only. Each other vector is two held states, one for each stored value, and their `when` names that value through the output whose function is IQ or IQ_N (with IQ_N, Q means a stored 0). The cell must hold groups for exactly these states. A held state takes two runs, because a `.nodeset` on Q does not reach the loop (a_476_47# and a_629_21# of lpflow_inputisolatch_1). The first run (`decks/verify_leakage_write.sp`) is a transient that opens the latch with the data input at the stored value, closes it and then sets the data input to the state's value, holding each step for 5 ns. The final voltage of every node of the cell instance seeds the `op` of the second run by `.nodeset`. The output must sit on the rail that its function gives for the state, at the end of the write and at both gmin values, or the state is lost. With a `.nodeset` on Q alone, ngspice at tt_025C_1v80 puts the loop at D's value in every held state, so the two held states whose stored value differs from D would be measured in the wrong state. The latch's currents are small at the cool corners. All twelve of its groups lie under the floor at ss_n40C_1v44 (VPWR 0.03 to 0.05 pA, VPB 0.25 to 0.29 pA) and at tt_025C_1v80 (VPWR 0.13 to 0.30 pA, VPB 3.8 to 4.4 pA), the six VPB groups at tt_100C_1v80, and three VPB groups at ff_100C_1v95. At those groups a wrong value, 0 included, passes the comparison, and only the lost-state rule guards the latch there: the output on the rail of its state after the write and at both gmin values, and the sign, gmin-shift and balance rules. `tests/test_verify_leakage_latch.py::test_zeroed_latch_groups` holds this on copies of the product's latch libraries (`tests/cases/verify_leakage/latch_CORNER.lib`). All twelve groups at 0 pass at ss_n40C_1v44 at 0.579 of the limit, the six VPWR groups at 0 pass at tt_025C_1v80 at 0.594, and the same six at 0 fail at tt_100C_1v80, at 20 times the limit.
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,7 @@ from arc_ledger.liberty.header import read_header
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, largest, library_path, path_chains, path_deck, path_files, path_sta, paths
 from arc_ledger.verify.kit_cell import KitCell
+from test_verify_leakage import patched_copy
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "verify_paths"
@@ -1074,28 +1074,17 @@ def test_old_reports_cleared_before_the_run(tmp_path):
 DROPPED_ARC = CASES / "isobufsrc_sleep_arc_dropped.patch"
 
 
-def project_copy(target):
-    """The files of the project that git tracks, copied into target."""
-    listed = subprocess.run(["git", "-C", str(ROOT), "ls-files", "-z"], capture_output=True, check=True).stdout
-    for name in filter(None, listed.decode().split("\0")):
-        (target / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target / name)
-    return target
-
-
-def copy_run(copy, arguments):
-    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+def copy_run(copy, environment, arguments):
     return subprocess.run([sys.executable, *arguments], cwd=copy, env=environment, capture_output=True, text=True)
 
 
 def test_arc_dropped_by_the_analysis_still_timed(tmp_path, header):
-    copy = project_copy(tmp_path / "copy")
-    subprocess.run(["patch", "-p1", "--batch", "--quiet", "-i", str(DROPPED_ARC)], cwd=copy, check=True)
+    copy, environment = patched_copy(tmp_path, DROPPED_ARC)
 
     # the patched analysis gives lpflow_isobufsrc_4 one arc fewer
     script = ("import sys\nfrom arc_ledger import flow\nfrom arc_ledger.liberty.header import read_header\n"
               "print(' '.join(arc.key for arc in flow.analyse(sys.argv[1], read_header(sys.argv[2]))[1].arcs))")
-    patched = copy_run(copy, ["-c", script, ISOBUF, str(SAMPLE)])
+    patched = copy_run(copy, environment, ["-c", script, ISOBUF, str(SAMPLE)])
     assert patched.returncode == 0, patched.stderr
     clean = [arc.key for arc in flow.analyse(ISOBUF, header)[1].arcs]
     assert sorted(clean) == ["A-X@!SLEEP", "SLEEP-X@A"]
@@ -1103,8 +1092,8 @@ def test_arc_dropped_by_the_analysis_still_timed(tmp_path, header):
 
     # verify paths from the patched copy on the library written without the bug
     build = sample_build(tmp_path / "build")
-    result = copy_run(copy, ["-m", "arc_ledger", "verify", "paths", "--corner", CORNER.name, "--build", str(build),
-                             "--jobs", "2"])
+    result = copy_run(copy, environment, ["-m", "arc_ledger", "verify", "paths", "--corner", CORNER.name,
+                                          "--build", str(build), "--jobs", "2"])
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     report = read_report(build)
     assert report["status"] == "PASS" and report["not_timed"] == {}

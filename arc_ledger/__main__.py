@@ -75,8 +75,9 @@ def characterise(arguments, cells):
             print(f"wrote {path}")
             print(f"cells {len(summary['cells_written'])}, states {summary['states']}, leakage groups "
                   f"{summary['leakage_groups']}, arcs {summary['arcs_written']}, ngspice runs "
-                  f"{summary['ngspice_runs']}, transients {summary['transients']}, {summary['wall_seconds']} s "
-                  f"on {summary['jobs']} jobs")
+                  f"{summary['ngspice_runs']}, transients {summary['transients']}, constraint transients "
+                  f"{summary['constraint_transients']} ({summary['constraint_core_seconds']} core-seconds), "
+                  f"{summary['wall_seconds']} s on {summary['jobs']} jobs")
         for miss in summary["misses"]:
             print(f"miss {miss['key']}: {miss['reason']}")
     return 0

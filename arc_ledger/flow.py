@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corner_table
-from . import kit, leakage, lef, liberty, logic, netlist, spice, stages, timing
+from . import constraints, kit, leakage, lef, liberty, logic, netlist, spice, stages, timing
 from .liberty.header import read_header
 from .liberty.writer import write_library
 from .model import CellLiberty, Latch, PgPin, Pin, TimingGroup
@@ -56,6 +56,7 @@ class CellResult:
     misses:      list = field(default_factory=list)
     left_out:    str | None = None
     transients:  int = 0
+    constraints: object = None
 
 
 class Progress:
@@ -160,6 +161,7 @@ def cell_liberty(result, header, timed=True):
                for rail, kind in sorted(view.supplies.items())]
     isolation = cell_logic.isolation or {}
     latch = cell_logic.latch
+    groups = result.constraints.groups if timed and result.constraints else []
     pins = []
     for pin in view.inputs:
         rise, fall = result.capacitance[pin] if timed else (None, None)
@@ -167,7 +169,8 @@ def cell_liberty(result, header, timed=True):
                         capacitance=(rise + fall) / 2 if timed else None, rise_capacitance=rise, fall_capacitance=fall,
                         max_transition=limit, clock=latch is not None and pin == latch.enable,
                         isolation_cell_enable_pin=pin == isolation.get("enable"),
-                        isolation_cell_data_pin=pin in isolation.get("data", [])))
+                        isolation_cell_data_pin=pin in isolation.get("data", []),
+                        constraints=[group for owner, group in groups if owner == pin]))
     for pin in view.outputs:
         groups = []
         for arc_timing in result.arcs:
@@ -252,7 +255,9 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
         staged.write(build / "report" / f"leakage_{run}.csv", leakage.report_text(figures, views))
 
         timed = [result for result in analysed if not result.left_out and not leakage_only]
-        time_cells(timed, corner, header, runs_folder, jobs)
+        with worker_pool(jobs) as pool:
+            time_cells(timed, corner, header, runs_folder, jobs, pool)
+            time_constraints(timed, corner, header, runs_folder, pool)
 
         for result in results.values():
             if not result.left_out and not result.arcs and not leakage_only:
@@ -276,28 +281,48 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
     return path, summary
 
 
-def time_cells(timed, corner, header, runs_folder, jobs):
-    """Time every cell in a pool; a measured miss leaves its cell out, any other error stops the run."""
+def time_cells(timed, corner, header, runs_folder, jobs, pool):
+    """Time every cell in the pool; a measured miss leaves its cell out, any other error stops the run."""
     progress = Progress(len(timed), f"timing {corner.name}")
     per_cell = max(1, jobs // max(1, len(timed)))
     failure = None
-    with worker_pool(jobs) as pool:
-        futures = {pool.submit(time_cell, result, corner, header, runs_folder / result.name, per_cell): result
-                   for result in timed}
-        for future in concurrent.futures.as_completed(futures):
-            result = futures[future]
-            try:
-                future.result()
-            except timing.MeasuredMiss as miss:
-                result.left_out = f"timing: {miss}"
-            except Exception as error:
-                failure = failure or cell_error(result.name, "timing", error)
-                for waiting in futures:
-                    waiting.cancel()
-            progress.step(result.name)
+    futures = {pool.submit(time_cell, result, corner, header, runs_folder / result.name, per_cell): result
+               for result in timed}
+    for future in concurrent.futures.as_completed(futures):
+        result = futures[future]
+        try:
+            future.result()
+        except timing.MeasuredMiss as miss:
+            result.left_out = f"timing: {miss}"
+        except Exception as error:
+            failure = failure or cell_error(result.name, "timing", error)
+            for waiting in futures:
+                waiting.cancel()
+        progress.step(result.name)
     progress.close()
     if failure:
         raise failure
+
+
+def time_constraints(timed, corner, header, runs_folder, pool):
+    """Setup, hold and pulse width of every timed latch; a table whose search misses is left out and listed."""
+    levels = timing.Thresholds.from_header(header.thresholds)
+    for result in timed:
+        if result.left_out or result.logic.latch is None:
+            continue
+
+        def report(step, open_searches, searches, instances, name=result.name):
+            print(f"[constraints {corner.name}] {name}: step {step}, {open_searches} of {searches} searches open, "
+                  f"{instances} transients", file=sys.stderr, flush=True)
+
+        try:
+            run = constraints.characterise(result.logic, corner, result.arcs, runs_folder / result.name / "constraints",
+                                           pool, levels, report)
+        except Exception as error:
+            raise cell_error(result.name, "constraints", error) from error
+        result.constraints = run
+        for key, reason in run.misses:
+            result.misses.append(Miss(key, reason))
 
 
 # ----------------------------------------------------------------------------
@@ -317,13 +342,15 @@ def left_out_summary(corner):
     reason = (f"corner left out: sign-off's kit median was {corner.left_out.median_pct:.1f}% "
               f"({corner.left_out.run}); no Liberty is written")
     return {"corner": corner.name, "library": None, "cells_written": [], "states": 0, "leakage_groups": 0,
-            "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "wall_seconds": 0.0, "jobs": 0,
+            "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "constraint_transients": 0, "constraint_decks": 0,
+            "constraint_core_seconds": 0.0, "constraint_most_evaluations": 0, "wall_seconds": 0.0, "jobs": 0,
             "centre_error_to_limit": {}, "grid_points": {},
             "misses": [{"key": f"arc_ledger:liberty:{corner.name}/present", "reason": reason}]}
 
 
 def run_summary(results, corner, seconds, jobs, path, decks):
     """Summary of one corner's run; path is None when no library is written."""
+    runs = [result.constraints for result in results.values() if result.constraints]
     misses = []
     for result in results.values():
         if result.left_out:
@@ -339,6 +366,11 @@ def run_summary(results, corner, seconds, jobs, path, decks):
         "arcs_written": sum(len(result.arcs) for result in results.values() if not result.left_out),
         "ngspice_runs": decks,
         "transients": sum(result.transients for result in results.values()),
+        "constraint_transients": sum(run.transients for run in runs),
+        "constraint_decks": sum(run.decks for run in runs),
+        "constraint_core_seconds": round(sum(run.core_seconds for run in runs), 1),
+        "constraint_most_evaluations": max((len(outcome.evaluations) for run in runs
+                                            for outcome in run.outcomes.values()), default=0),
         "wall_seconds": round(seconds, 1),
         "jobs": jobs,
         "centre_error_to_limit": {f"{name}:{arc.arc.key}": round(timing.limit_ratio(arc), 3)

@@ -40,6 +40,14 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintGroup:
+    related_pin:     str
+    timing_type:     str
+    rise_constraint: Table | None = None
+    fall_constraint: Table | None = None
+
+
+@dataclass
 class Pin:
     name:                      str
     direction:                 str
@@ -56,6 +64,7 @@ class Pin:
     isolation_cell_enable_pin: bool = False
     isolation_cell_data_pin:   bool = False
     timing:                    list = field(default_factory=list)
+    constraints:               list = field(default_factory=list)
 
 
 @dataclass

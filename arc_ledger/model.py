@@ -21,9 +21,14 @@ class PgPin:
 
 @dataclass
 class Table:
-    """NLDM table in SI units: slews (s) by loads (F), values (s)."""
+    """NLDM table in SI units: slews (s) by loads (F), values (s).
+
+    A constraint table runs over the related pin's slews (index_1) by the
+    constrained pin's slews (index_2); a pulse width table has no index_2 and
+    one-dimensional values.
+    """
     index_1: np.ndarray
-    index_2: np.ndarray
+    index_2: np.ndarray | None
     values:  np.ndarray
 
 
@@ -37,6 +42,14 @@ class TimingGroup:
     cell_fall:       Table | None = None
     rise_transition: Table | None = None
     fall_transition: Table | None = None
+
+
+@dataclass
+class ConstraintGroup:
+    related_pin:     str
+    timing_type:     str                 # setup_falling, hold_falling, min_pulse_width
+    rise_constraint: Table | None = None
+    fall_constraint: Table | None = None
 
 
 @dataclass
@@ -56,6 +69,7 @@ class Pin:
     isolation_cell_enable_pin: bool = False
     isolation_cell_data_pin:   bool = False
     timing:                    list = field(default_factory=list)
+    constraints:               list = field(default_factory=list)
 
 
 @dataclass

@@ -50,8 +50,6 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 
-TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
 
 def unit_scale(text: str, base: str, where: str) -> float:
     """Scale of a unit such as "1ns" or "10ps" in SI."""
@@ -66,6 +64,28 @@ def capacitance_scale(value: float, unit: str, where: str) -> float:
     if not match:
         raise LibertyError(f"{where}: cannot read capacitive_load_unit {unit!r}")
     return float(Decimal(repr(value)) * PREFIXES[match.group(1)])
+
+
+# ----------------------------------------------------------------------------
+# Tables and templates
+# ----------------------------------------------------------------------------
+
+TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
+
+# timing types of constraint groups, the first three in the order they are written
+CONSTRAINT_TYPES = (
+    "setup_falling", "hold_falling", "min_pulse_width",
+    "setup_rising", "hold_rising",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+)
+
+PULSE_TYPES = ("min_pulse_width",)
+
+DELAY_VARIABLES      = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+PULSE_VARIABLES      = ("related_pin_transition", None)
 
 
 # ----------------------------------------------------------------------------

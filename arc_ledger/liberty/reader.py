@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from arc_ledger.liberty import (TABLE_NAMES, UNIT_BASES, LibertyError, capacitance_scale, group_name,
-                                load_unit_of, parse_text, real, single, text_of, unit_scale,
-                                voltage_map_of)
+from arc_ledger.liberty import (CONSTRAINT_NAMES, CONSTRAINT_TYPES, CONSTRAINT_VARIABLES, DELAY_VARIABLES,
+                                PULSE_TYPES, PULSE_VARIABLES, TABLE_NAMES, UNIT_BASES, LibertyError,
+                                capacitance_scale, group_name, load_unit_of, parse_text, real, single,
+                                text_of, unit_scale, voltage_map_of)
 from arc_ledger.model import Table
 
 
@@ -66,20 +67,33 @@ def index_row(group, name: str, where: str):
     return row_values(rows[0], f"{where} {name}")
 
 
-def read_table(group, templates: dict, time_unit: float, capacitance_unit: float,
-               where: str) -> Table:
+TEMPLATE_KINDS = {DELAY_VARIABLES: "slew by load", CONSTRAINT_VARIABLES: "related by constrained pin slew",
+                  PULSE_VARIABLES: "related pin slew alone"}
+
+
+def read_table(group, templates: dict, variables: tuple, scales: tuple, where: str) -> Table:
+    """A table on a template of the given variables, scaled to SI by (index_1, index_2, values).
+
+    Variables ending in None make a one-axis table, whose index_2 is None and
+    whose values are one-dimensional.
+    """
     template = group_name(group, where)
     if template not in templates:
         raise LibertyError(f"{where}: unknown table template {template!r}")
-    variables, grid = templates[template]
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
+    found, grid = templates[template]
+    if found != variables:
         raise LibertyError(f"{where}: template {template!r} has variables "
-                           f"{variables}, not slew by load")
+                           f"{found}, not {TEMPLATE_KINDS[variables]}")
+    one_axis = variables[1] is None
 
     # a table's own index overrides its template's
     indices = []
     for position, name in enumerate(("index_1", "index_2")):
         own = index_row(group, name, where)
+        if one_axis and position == 1:
+            if own is not None or grid[1] is not None:
+                raise LibertyError(f"{where}: a one-axis table on template {template!r} has an index_2")
+            break
         if own is None and grid[position] is None:
             raise LibertyError(f"{where}: no {name} in the table or its template {template!r}")
         indices.append(grid[position] if own is None else own)
@@ -88,13 +102,37 @@ def read_table(group, templates: dict, time_unit: float, capacitance_unit: float
     if not isinstance(rows, list) or not rows:
         raise LibertyError(f"{where}: values must be quoted lists")
     values = [row_values(row, f"{where} values") for row in rows]
+    if one_axis:
+        if len(values) != 1 or values[0].size != indices[0].size:
+            raise LibertyError(f"{where}: values do not match {indices[0].size} indices")
+        return Table(index_1=indices[0] * scales[0], index_2=None, values=values[0] * scales[2])
     if len(values) != indices[0].size or any(row.size != indices[1].size for row in values):
         raise LibertyError(f"{where}: values do not match {indices[0].size} by "
                            f"{indices[1].size} indices")
 
-    return Table(index_1=indices[0] * time_unit,
-                 index_2=indices[1] * capacitance_unit,
-                 values=np.array(values) * time_unit)
+    return Table(index_1=indices[0] * scales[0],
+                 index_2=indices[1] * scales[1],
+                 values=np.array(values) * scales[2])
+
+
+def read_constraint(timing, related_pin: str, timing_type: str, templates: dict, time_unit: float,
+                    where: str) -> dict:
+    """A constraint group: tables over the related by the constrained pin's slew, or the related alone."""
+    for name in TABLE_NAMES:
+        if timing.get_groups(name):
+            raise LibertyError(f"{where}: {name} in a {timing_type} group")
+
+    variables = PULSE_VARIABLES if timing_type in PULSE_TYPES else CONSTRAINT_VARIABLES
+    constraint = {"related_pin": related_pin, "timing_type": timing_type}
+    for name in CONSTRAINT_NAMES:
+        tables = timing.get_groups(name)
+        if len(tables) > 1:
+            raise LibertyError(f"{where}: {name} is given {len(tables)} times")
+        constraint[name] = (read_table(tables[0], templates, variables, (time_unit,) * 3, f"{where} {name}")
+                            if tables else None)
+    if all(constraint[name] is None for name in CONSTRAINT_NAMES):
+        raise LibertyError(f"{where}: {timing_type} group holds no constraint table")
+    return constraint
 
 
 # ----------------------------------------------------------------------------
@@ -114,10 +152,21 @@ def read_pin(group, templates: dict, units: dict, where: str) -> dict:
     for name in ("isolation_cell_enable_pin", "isolation_cell_data_pin"):
         pin[name] = optional_flag(group, name, where)
 
-    pin["timing"] = []
+    # delay arcs and constraint groups apart
+    pin["timing"], pin["constraints"] = [], []
     for timing in group.get_groups("timing"):
         related_pin = text_of(single(timing, "related_pin", where), f"{where} related_pin")
+        timing_type = optional_text(timing, "timing_type", f"{where} timing from {related_pin}")
+        if timing_type in CONSTRAINT_TYPES:
+            label = f"{where} {timing_type} from {related_pin}"
+            pin["constraints"].append(read_constraint(timing, related_pin, timing_type, templates,
+                                                      time_unit, label))
+            continue
+
         label = f"{where} arc from {related_pin}"
+        for name in CONSTRAINT_NAMES:
+            if timing.get_groups(name):
+                raise LibertyError(f"{label}: {name} in a {timing_type or 'combinational'} arc")
         arc = {"related_pin": related_pin}
         for name in ("timing_sense", "timing_type", "when", "sdf_cond"):
             arc[name] = optional_text(timing, name, label)
@@ -125,8 +174,9 @@ def read_pin(group, templates: dict, units: dict, where: str) -> dict:
             tables = timing.get_groups(name)
             if len(tables) > 1:
                 raise LibertyError(f"{label}: {name} is given {len(tables)} times")
-            arc[name] = (read_table(tables[0], templates, time_unit, capacitance_unit,
-                                    f"{label} {name}") if tables else None)
+            arc[name] = (read_table(tables[0], templates, DELAY_VARIABLES,
+                                    (time_unit, capacitance_unit, time_unit), f"{label} {name}")
+                         if tables else None)
         pin["timing"].append(arc)
     return pin
 
@@ -204,8 +254,10 @@ def read_library(source) -> dict:
 
     Returns {"name", "units", "voltage_map", "cells"}, each cell holding "area",
     "cell_leakage_power", "leakage" as (when, related_pg_pin, W) tuples,
-    "pg_pins", "latch" and "pins"; each pin holds its attributes and "timing",
-    a list of arcs whose tables are model.Table objects.
+    "pg_pins", "latch" and "pins"; each pin holds its attributes, "timing", a list
+    of delay arcs whose tables are model.Table objects, and "constraints", a list
+    of {"related_pin", "timing_type", "rise_constraint", "fall_constraint"} with
+    a Table or None each.
     """
     if isinstance(source, Path) or (isinstance(source, str) and source and "{" not in source):
         where = str(source)

@@ -7,12 +7,14 @@ from decimal import Decimal
 
 import numpy as np
 
-from arc_ledger.liberty import TABLE_NAMES, THRESHOLDS, UNIT_BASES, LibertyError
+from arc_ledger.liberty import (CONSTRAINT_NAMES, CONSTRAINT_TYPES, CONSTRAINT_VARIABLES, DELAY_VARIABLES,
+                                PULSE_TYPES, PULSE_VARIABLES, TABLE_NAMES, THRESHOLDS, UNIT_BASES, LibertyError)
 from arc_ledger.liberty.header import Header
 from arc_ledger.model import Table
 
 
-DIRECTION_ORDER = {"input": 0, "output": 1, "inout": 2, "internal": 3}
+DIRECTION_ORDER  = {"input": 0, "output": 1, "inout": 2, "internal": 3}
+CONSTRAINT_ORDER = {"setup_falling": 0, "hold_falling": 1, "min_pulse_width": 2}
 
 
 # ----------------------------------------------------------------------------
@@ -58,16 +60,19 @@ class Lines:
 # ----------------------------------------------------------------------------
 
 def table_shape(table: Table, where: str) -> tuple:
-    index_1 = np.asarray(table.index_1, dtype=float)
-    index_2 = np.asarray(table.index_2, dtype=float)
+    """Point counts of the indices; a table without index_2 has one-dimensional values."""
+    indices = [np.asarray(index, dtype=float) for index in (table.index_1, table.index_2) if index is not None]
     values = np.asarray(table.values, dtype=float)
-    if index_1.ndim != 1 or index_2.ndim != 1 or values.shape != (index_1.size, index_2.size):
+    sizes = tuple(index.size for index in indices)
+    if any(index.ndim != 1 for index in indices) or values.shape != sizes:
         raise LibertyError(f"{where}: table of shape {values.shape} does not match "
-                           f"indices of {index_1.size} and {index_2.size} points")
-    for label, index in (("index_1", index_1), ("index_2", index_2)):
+                           f"indices of {' and '.join(str(size) for size in sizes)} points")
+    for label, index in zip(("index_1", "index_2"), indices):
+        if index.size < 1:
+            raise LibertyError(f"{where}: {label} holds no point")
         if index.size > 1 and not np.all(np.diff(index) > 0):
             raise LibertyError(f"{where}: {label} is not strictly increasing")
-    return index_1.size, index_2.size
+    return sizes
 
 
 def row_text(row, scale: float, digits: int) -> str:
@@ -75,18 +80,46 @@ def row_text(row, scale: float, digits: int) -> str:
 
 
 def grid_text(table: Table, header: Header, where: str) -> tuple:
-    """The two index rows of a table as they are written."""
+    """The two index rows of a delay table as they are written."""
+    if table.index_2 is None:
+        raise LibertyError(f"{where}: a delay table needs an index_2")
     table_shape(table, where)
     return row_text(table.index_1, header.time_unit, 6), row_text(table.index_2, header.capacitance_unit, 7)
 
 
-def write_table(out: Lines, name: str, table: Table, header: Header, templates: dict, where: str):
-    index_1, index_2 = grid_text(table, header, where)
-    out.open(name, quoted(templates[(index_1, index_2)]))
-    out.add(f"index_1 ({index_1});")
-    out.add(f"index_2 ({index_2});")
+def constraint_grid(table: Table, timing_type: str, header: Header, where: str) -> tuple:
+    """The index rows of a constraint table as written; index_2 is None on a pulse width table."""
+    one_axis = table.index_2 is None
+    if one_axis != (timing_type in PULSE_TYPES):
+        raise LibertyError(f"{where}: a {'one' if one_axis else 'two'}-axis table cannot be written "
+                           f"for {timing_type}")
+    table_shape(table, where)
+    index_2 = None if one_axis else row_text(table.index_2, header.time_unit, 6)
+    return row_text(table.index_1, header.time_unit, 6), index_2
 
-    rows = [row_text(row, header.time_unit, 6) for row in np.asarray(table.values, dtype=float)]
+
+def constraint_tables(group, where: str) -> list:
+    """[(name, table)] of a constraint group, at least one."""
+    if group.timing_type not in CONSTRAINT_TYPES:
+        raise LibertyError(f"{where}: {group.timing_type!r} is not a constraint timing type")
+    tables = [(name, getattr(group, name)) for name in CONSTRAINT_NAMES if getattr(group, name) is not None]
+    if not tables:
+        raise LibertyError(f"{where}: constraint group holds no table")
+    return tables
+
+
+def constraint_order(group) -> tuple:
+    return (CONSTRAINT_ORDER.get(group.timing_type, len(CONSTRAINT_ORDER)), group.timing_type, group.related_pin)
+
+
+def write_table(out: Lines, name: str, template: str, grid: tuple, table: Table, time_unit: float):
+    out.open(name, quoted(template))
+    for label, index in zip(("index_1", "index_2"), grid):
+        if index is not None:
+            out.add(f"{label} ({index});")
+
+    values = np.asarray(table.values, dtype=float)
+    rows = [row_text(row, time_unit, 6) for row in (values if values.ndim == 2 else [values])]
     if len(rows) == 1:
         out.add(f"values ({rows[0]});")
     else:
@@ -140,7 +173,19 @@ def write_pin(out: Lines, pin, header: Header, templates: dict, where: str):
         for name in TABLE_NAMES:
             table = getattr(timing, name)
             if table is not None:
-                write_table(out, name, table, header, templates, f"{label} {name}")
+                grid = grid_text(table, header, f"{label} {name}")
+                write_table(out, name, templates[("delay", *grid)], grid, table, time_unit)
+        out.close()
+
+    # constraint groups after the delay arcs
+    for group in sorted(pin.constraints, key=constraint_order):
+        label = f"{where} pin {pin.name} {group.timing_type} from {group.related_pin}"
+        out.open("timing")
+        out.attribute("related_pin", quoted(group.related_pin))
+        out.attribute("timing_type", quoted(group.timing_type))
+        for name, table in constraint_tables(group, label):
+            grid = constraint_grid(table, group.timing_type, header, f"{label} {name}")
+            write_table(out, name, templates[(template_family(grid), *grid)], grid, table, time_unit)
         out.close()
     out.close()
 
@@ -192,20 +237,48 @@ def write_cell(out: Lines, cell, header: Header, templates: dict):
 # Library
 # ----------------------------------------------------------------------------
 
+TEMPLATE_VARIABLES = {"delay": DELAY_VARIABLES, "constraint": CONSTRAINT_VARIABLES, "pulse": PULSE_VARIABLES}
+
+
+def template_family(grid: tuple) -> str:
+    return "pulse" if grid[1] is None else "constraint"
+
+
+def template_name(family: str, grid: tuple, number: int) -> str:
+    sizes = "x".join(str(index.count(",") + 1) for index in grid if index is not None)
+    return f"{family}_template_{sizes}_{number}"
+
+
 def table_templates(cells, header: Header) -> dict:
-    """{(index_1, index_2): template name}, one lu_table_template a distinct grid."""
+    """{(family, index_1, index_2): template name}, one lu_table_template a distinct grid of a family."""
     grids = set()
     for cell in cells:
         for pin in cell.pins:
+            where = f"cell {cell.name} pin {pin.name}"
             for timing in pin.timing:
                 for name in TABLE_NAMES:
                     table = getattr(timing, name)
                     if table is not None:
-                        grids.add(grid_text(table, header, f"cell {cell.name} pin {pin.name} {name}"))
-    size = lambda row: row.count(",") + 1
-    ordered = sorted(grids, key=lambda grid: (size(grid[0]), size(grid[1]), grid))
-    return {grid: f"delay_template_{size(grid[0])}x{size(grid[1])}_{number}"
-            for number, grid in enumerate(ordered, start=1)}
+                        grids.add(("delay", *grid_text(table, header, f"{where} {name}")))
+
+            kinds = [(group.timing_type, group.related_pin) for group in pin.constraints]
+            if len(set(kinds)) != len(kinds):
+                raise LibertyError(f"{where}: a constraint group is given twice")
+            for group in pin.constraints:
+                label = f"{where} {group.timing_type} from {group.related_pin}"
+                for name, table in constraint_tables(group, label):
+                    grid = constraint_grid(table, group.timing_type, header, f"{label} {name}")
+                    grids.add((template_family(grid), *grid))
+
+    # each family numbered on its own, smaller grids first
+    size = lambda row: 0 if row is None else row.count(",") + 1
+    templates = {}
+    for family in TEMPLATE_VARIABLES:
+        members = [key for key in grids if key[0] == family]
+        ordered = sorted(members, key=lambda key: (size(key[1]), size(key[2]), key[1], key[2] or ""))
+        for number, key in enumerate(ordered, start=1):
+            templates[key] = template_name(family, key[1:], number)
+    return templates
 
 
 def write_library(header: Header, cells, library_name: str, generator_comment: str) -> str:
@@ -248,13 +321,17 @@ def write_library(header: Header, cells, library_name: str, generator_comment: s
     out.attribute("default_max_transition", number(header.default_max_transition, 10))
 
     # table templates
+    # Delay templates keep their bare variable names; the constraint templates quote
+    # theirs, as the kit's own Liberty does.
     templates = table_templates(cells, header)
-    for (index_1, index_2), name in templates.items():
+    for (family, *grid), name in templates.items():
         out.open("lu_table_template", quoted(name))
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.add(f"index_1 ({index_1});")
-        out.add(f"index_2 ({index_2});")
+        for label, variable, index in zip(("1", "2"), TEMPLATE_VARIABLES[family], grid):
+            if variable is not None:
+                out.attribute(f"variable_{label}", variable if family == "delay" else quoted(variable))
+        for label, index in zip(("index_1", "index_2"), grid):
+            if index is not None:
+                out.add(f"{label} ({index});")
         out.close()
 
     for cell in sorted(cells, key=lambda cell: cell.name):

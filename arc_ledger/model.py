@@ -21,9 +21,14 @@ class PgPin:
 
 @dataclass
 class Table:
-    """NLDM table in SI units: slews (s) by loads (F), values (s)."""
+    """NLDM table in SI units: slews (s) by loads (F), values (s).
+
+    A constraint table runs over the related pin's slews (index_1) by the
+    constrained pin's slews (index_2); a pulse width table has no index_2 and
+    one-dimensional values.
+    """
     index_1: np.ndarray
-    index_2: np.ndarray
+    index_2: np.ndarray | None
     values:  np.ndarray
 
 
@@ -42,7 +47,7 @@ class TimingGroup:
 @dataclass
 class ConstraintGroup:
     related_pin:     str
-    timing_type:     str
+    timing_type:     str                 # setup_falling, hold_falling, min_pulse_width
     rise_constraint: Table | None = None
     fall_constraint: Table | None = None
 

@@ -287,9 +287,11 @@ def measure_lines(plan, instance, number):
     lines, names = [], []
     for label, node in nodes.items():
         lines.append(f"meas tran {prefix}{label}s find v({node}) at={instance.settle:.6g}")
-        lines.append(f"meas tran {prefix}{label}hi max v({node}) from={instance.watch:.6g} to={instance.stop:.6g}")
-        lines.append(f"meas tran {prefix}{label}lo min v({node}) from={instance.watch:.6g} to={instance.stop:.6g}")
-        names += [f"{prefix}{label}s", f"{prefix}{label}hi", f"{prefix}{label}lo"]
+        names.append(f"{prefix}{label}s")
+    for extreme, word in (("hi", "max"), ("lo", "min")):
+        lines.append(f"meas tran {prefix}q{extreme} {word} v({nodes['q']}) from={instance.watch:.6g} "
+                     f"to={instance.stop:.6g}")
+        names.append(f"{prefix}q{extreme}")
     optional = None
     if instance.point.figure == "setup":
         direction = "rise" if instance.new else "fall"
@@ -348,43 +350,33 @@ def figure_of(block, name, where):
 def measure(plan, instance, block, number, where):
     """The point's continuous measure at this offset: at or below zero passes, above zero fails.
 
-    setup: Q's delay after D less DELAY_LIMIT d; hold: the largest excursion of Q and the
-    loop nets from the stored rails less SWING_SHARE of the swing; pulse width: the largest
-    distance of Q and the loop nets from the new rails at the settle time less the same share.
-    A point whose nodes have not settled by the settle time fails whatever the measure says.
+    setup: Q's delay after D less DELAY_LIMIT d; hold: Q's largest excursion from its stored
+    rail less SWING_SHARE of the swing; pulse width: Q's distance from its new rail from the
+    settle time on, less the same share. A point where Q or a loop net is off its rail by more
+    than that share at the settle time fails whatever the measure says.
     """
     prefix = f"i{number}_"
     limit = SWING_SHARE * plan.vdd
     rails = levels(plan, instance.stored if instance.point.figure == "hold" else instance.new)
-    settled, excursion = 0.0, 0.0
-    for label, rail in rails.items():
-        settled = max(settled, abs(figure_of(block, f"{prefix}{label}s", where) - rail))
-        high = figure_of(block, f"{prefix}{label}hi", where)
-        low = figure_of(block, f"{prefix}{label}lo", where)
-        excursion = max(excursion, abs(high - rail), abs(low - rail))
-    unsettled = settled > limit
+    unsettled = any(abs(figure_of(block, f"{prefix}{label}s", where) - rail) > limit for label, rail in rails.items())
+    q_rail = rails["q"]
+    excursion = max(abs(figure_of(block, f"{prefix}qhi", where) - q_rail),
+                    abs(figure_of(block, f"{prefix}qlo", where) - q_rail))
     d = plan.delay(instance.point)
 
     # Each measure is cut off as far above its limit as a passing point lies below it, so
     # that on a nearly two-valued measure a secant step of Brent's method lands near the
     # middle of the interval rather than beside its passing end.
-    ceiling = SWING_CAP * plan.vdd
-    if instance.point.figure == "hold":
-        return min(excursion, ceiling) - limit
-
-    if instance.point.figure == "pulse":
-        value = settled if excursion <= limit else max(settled, excursion)
-        return min(value, ceiling) - limit
+    if instance.point.figure in ("hold", "pulse"):
+        ceiling = SWING_CAP * plan.vdd
+        return (ceiling if unsettled else min(excursion, ceiling)) - limit
 
     # A late or missing crossing, or a Q that does not hold, counts as DELAY_CAP d.
     crossing = block.get(f"{prefix}cross")
     if crossing is not None and not math.isfinite(crossing):
         raise ConstraintError(f"{where}: figure {prefix}cross is {crossing}")
-    q_rail = rails["q"]
-    held = max(abs(figure_of(block, f"{prefix}qhi", where) - q_rail),
-               abs(figure_of(block, f"{prefix}qlo", where) - q_rail)) <= limit
     delay = DELAY_CAP * d
-    if crossing is not None and held and not unsettled:
+    if crossing is not None and excursion <= limit and not unsettled:
         delay = min(crossing - instance.moved, delay)
     return delay - DELAY_LIMIT * d
 

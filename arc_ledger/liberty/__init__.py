@@ -74,7 +74,7 @@ TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
 
-# timing types of constraint groups, the first three in the order they are written
+# timing types of constraint groups
 CONSTRAINT_TYPES = (
     "setup_falling", "hold_falling", "min_pulse_width",
     "setup_rising", "hold_rising",

@@ -321,14 +321,13 @@ def write_library(header: Header, cells, library_name: str, generator_comment: s
     out.attribute("default_max_transition", number(header.default_max_transition, 10))
 
     # table templates
-    # Delay templates keep their bare variable names; the constraint templates quote
-    # theirs, as the kit's own Liberty does.
     templates = table_templates(cells, header)
     for (family, *grid), name in templates.items():
         out.open("lu_table_template", quoted(name))
-        for label, variable, index in zip(("1", "2"), TEMPLATE_VARIABLES[family], grid):
+        for position, variable in enumerate(TEMPLATE_VARIABLES[family], start=1):
+            # constraint variables are quoted as in the kit's Liberty; delay ones stay bare as before
             if variable is not None:
-                out.attribute(f"variable_{label}", variable if family == "delay" else quoted(variable))
+                out.attribute(f"variable_{position}", variable if family == "delay" else quoted(variable))
         for label, index in zip(("index_1", "index_2"), grid):
             if index is not None:
                 out.add(f"{label} ({index});")

@@ -428,7 +428,8 @@ def search(outcome, evaluate):
         failing, passing = narrowest(outcome.evaluations)
         if passing is not None and passing - failing <= stopping_width(passing):
             raise Resolved
-        return value
+        # brentq returns at an exact zero, which passes but need not be within the width yet
+        return value if value != 0 else -np.finfo(float).tiny
 
     try:
         brentq(measure_at, low, high, xtol=1e-18, rtol=4 * np.finfo(float).eps, maxiter=4 * EVALUATIONS)

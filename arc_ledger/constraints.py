@@ -385,6 +385,11 @@ def measure(plan, instance, block, number, where):
 # Search of one point
 # ----------------------------------------------------------------------------
 
+def measure_text(figure, value):
+    """A measure in its unit: seconds for setup, volts for hold and pulse width."""
+    return picoseconds(value) if figure == "setup" else f"{value * 1e3:.1f} mV"
+
+
 def stopping_width(value):
     return max(ABSOLUTE_STOP, RELATIVE_STOP * abs(value))
 
@@ -411,9 +416,10 @@ def search(outcome, evaluate):
     outcome.evaluations += [(low, ends[0]), (high, ends[1])]
     if ends[0] <= 0 or ends[1] > 0:
         passed = lambda value: "passes" if value <= 0 else "fails"
+        text = lambda value: measure_text(outcome.point.figure, value)
         outcome.miss = (f"bracket {picoseconds(low)} .. {picoseconds(high)} does not bracket: the failing end "
-                        f"{passed(ends[0])} ({picoseconds(ends[0])}) and the passing end {passed(ends[1])} "
-                        f"({picoseconds(ends[1])})")
+                        f"{passed(ends[0])} (measure {text(ends[0])}) and the passing end {passed(ends[1])} "
+                        f"(measure {text(ends[1])})")
         return outcome
     known = {low: ends[0], high: ends[1]}
 

@@ -252,10 +252,11 @@ def test_search_on_a_step_stays_within_the_count():
 
 @pytest.mark.parametrize("value, word", [(-1.0, "passes"), (1.0, "fails")])
 def test_bracket_that_does_not_bracket_is_a_miss(value, word):
-    outcome = search(Outcome(Point("setup", "rise", 0, 0), (-1e-9, 1e-9)), lambda offsets: [value] * len(offsets))
+    outcome = search(Outcome(Point("hold", "rise", 0, 0), (-1e-9, 1e-9)), lambda offsets: [value] * len(offsets))
     assert outcome.value is None
     assert "does not bracket" in outcome.miss and word in outcome.miss
     assert "-1000.0 ps .. 1000.0 ps" in outcome.miss
+    assert f"measure {value * 1e3:.1f} mV" in outcome.miss
     assert len(outcome.evaluations) == 2
 
 

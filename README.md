@@ -116,9 +116,25 @@ A cycle of stages is storage only where switch level finds it bistable: for some
 | arcs | D to Q `combinational`, `positive_unate`, `when` the transparent level; SLEEP_B to Q `rising_edge`, `non_unate`, whose `cell_rise` comes from a stored 0 and D at 1, and `cell_fall` from a stored 1 and D at 0 |
 | transients of an enable arc or of D in hold | the latch opens with D at the stored value, closes after a 50 ps edge, D moves after 0.5 ns, and the measured edge starts 0.5 ns later; measures skip the crossings before it |
 | confirmation | the enable edge must move Q rail to rail, and D moving in hold must leave Q within 10% of its stored rail |
-| setup and hold | not written in this release (`plan:setup-hold`) |
+| setup, hold and pulse width | `setup_falling` and `hold_falling` on D and `min_pulse_width` on SLEEP_B, found by search in ngspice (section 3.1) |
 
 Pin capacitance is the charge that the input source delivers over the whole rail-to-rail swing divided by VDD, with the side inputs at a confirmed arc's sensitising state and every output loaded with 0.5 fF. A latch enable's opening edge is integrated from the start of the measured edge after the hold phase, and its closing edge from the transparent state with D low. Over the whole swing the charge is a function of the end states alone, so `rise_capacitance` and `fall_capacitance` come out within about 1% of each other. Every table of the same grid shares one `lu_table_template`, which carries that grid's `index_1` and `index_2`, as ABC requires.
+
+### 3.1 Setup, hold and pulse width of the latch
+
+The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`), three slews an axis taken as the first, the middle (`index[n // 2]`) and the last slew of the corner's D-to-Q and SLEEP_B-to-Q delay tables. The pulse width has the SLEEP_B axis alone. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
+
+Each point has its own bracket and criterion, given in the table below. Here r_D and r_S are the full ramps of D and SLEEP_B (slew / 0.6), d is the written D-to-Q delay at the point's D slew and the smallest load of that table (the first D slew for the pulse width), and Q drives that smallest load. Offsets are taken between 50% points, and negative setup and hold are allowed.
+
+| figure | bracket | passes when | continuous measure |
+|---|---|---|---|
+| setup | -(r_D + r_S + 2d) to +(r_D + r_S + 2d) | D moves to the new value the offset before SLEEP_B falls, Q crosses 50% within 1.1 d of D, and Q stays within 10% of the swing of its rail while D returns 2 d after the close | Q delay less 1.1 d, taken as 1.2 d where Q does not cross, does not hold or has not settled |
+| hold | the same | D moves away from the stored value the offset after SLEEP_B falls, and Q stays within 10% of the swing of its stored rail | Q's largest excursion less 10% of the swing, cut off at 20% |
+| pulse width | 0 to r_S + 4d | SLEEP_B is high for the offset with D already at the new value, and Q reaches the new value and stays there | Q's largest distance from the new rail from the settle time on, less 10% of the swing, cut off at 20% |
+
+At every point both loop nets (a_476_47# and a_629_21#) and Q must lie within 10% of the swing of their rails at the settle time, 3 (r_S + d) after the close, or the point fails whatever its measure. The search is `scipy.optimize.brentq` on the measure. It stops once the narrowest interval between a failing and a passing offset is within max(1 ps, 1% of the passing offset), and the passing end is written. A point gets at most 20 evaluations, the two bracket ends included. Because a stored value resolves to one rail or the other, each measure is nearly two-valued, and it is cut off as far above its limit as a passing point lies below it so that a secant step lands near the middle of the interval. A bracket whose failing end passes or whose passing end fails, or a point that is not resolved in 20 evaluations, is a measured miss. Its table is left out of the library and listed under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with the bracket figures. No bracket is widened and no default is written.
+
+The 42 points of a corner (setup and hold at 9 slew pairs and 2 D edges, the pulse width at 3 slews and 2 D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.
 

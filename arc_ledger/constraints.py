@@ -80,11 +80,18 @@ class Outcome:
 
 
 def middle_slews(index):
-    """The first, a middle and the last slew of a delay table's index."""
+    """The first, a middle and the last slew of a delay table's index.
+
+    The middle is the inner point nearest, in log scale, to two thirds of the way from the
+    first slew to the last. Setup and hold grow about linearly with slew up to a few hundred
+    ps and flatten beyond, so a middle at the log centre leaves the upper interval too wide.
+    """
     index = [float(value) for value in index]
     if len(index) < 3:
         raise ConstraintError(f"a slew index of {len(index)} points has no middle point")
-    return [index[0], index[len(index) // 2], index[-1]]
+    target = math.log(index[0]) / 3 + 2 * math.log(index[-1]) / 3
+    middle = min(index[1:-1], key=lambda slew: (abs(math.log(slew) - target), slew))
+    return [index[0], middle, index[-1]]
 
 
 class Plan:

@@ -61,8 +61,20 @@ def latch():
 
 def test_slews_are_first_middle_and_last(latch):
     assert latch.plan.data_slews == [10 * PS, 700 * PS, 1500 * PS]
-    assert latch.plan.enable_slews == [10 * PS, 900 * PS, 1500 * PS]
+    assert latch.plan.enable_slews == [10 * PS, 200 * PS, 1500 * PS]
     assert latch.plan.load == LOADS[0]
+
+
+@pytest.mark.parametrize("index, middle", [
+    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1500], 358.4),
+    ([10, 24.3, 59.0, 143.5, 348.6, 846.9, 2057.8, 5000], 846.9),
+    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1116.6, 1500], 358.4),
+    ([10, 281, 283, 1500], 283),
+    ([10, 281.5, 285, 1500], 281.5),
+])
+def test_middle_slew_is_nearest_two_thirds_in_log_scale(index, middle):
+    # two thirds of the way from 10 ps to 1500 ps in log scale is 282.3 ps
+    assert constraints.middle_slews([value * PS for value in index])[1] == pytest.approx(middle * PS)
 
 
 def test_index_of_two_slews_has_no_middle():

@@ -344,7 +344,7 @@ def test_a_missed_point_leaves_its_table_out_and_names_it(latch):
     assert len(misses) == 1
     key, reason = misses[0]
     assert key.endswith("hold_falling:D:fall_constraint")
-    assert "hold D fall at SLEEP_B 900.0 ps, D 1500.0 ps" in reason and "does not bracket" in reason
+    assert "hold D fall at SLEEP_B 200.0 ps, D 1500.0 ps" in reason and "does not bracket" in reason
 
 
 # ----------------------------------------------------------------------------

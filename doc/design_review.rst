@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, and the repairs at the review of the latch. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, and its constraint findings DR-27 to DR-32. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -187,7 +187,7 @@ The case below came from a second reading of the plan. Its status follows the sh
 5. Repairs at the review of the latch
 =====================================
 
-The review of the latch also found checks that passed with nothing checked, a list guard that covered four corners, checks that read ``when`` with the product's code, interrupts that waited for every cell, and gaps in set-up and bad input. DR-27 to DR-32, the constraint findings of the same review, belong to the latch's setup, hold and pulse width and stay open under ``plan:setup-hold``. The table below gives each repair and the tests that cover it.
+The review of the latch also found checks that passed with nothing checked, a list guard that covered four corners, checks that read ``when`` with the product's code, interrupts that waited for every cell, and gaps in set-up and bad input. DR-27 to DR-32, the constraint findings of the same review, are given in section 6. The table below gives each repair and the tests that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +221,49 @@ The review of the latch also found checks that passed with nothing checked, a li
      - ``make verify`` after ``make lib`` stopped on a missing corner, bad options exited 1, ``listed`` on a binary file gave a traceback, a read-only folder failed after all runs, a ``PDK_ROOT`` without ``sky130A`` named the wrong folder, and ``verify function`` said "no latch" for a renamed latch.
      - ``make verify`` takes ``CORNER=``. Bad options exit 2 before any run. ``listed`` exits 2 on a file that cannot be read. Every output folder is written with a probe file before the first run. The kit error names ``$PDK_ROOT/sky130A``. ``verify function`` names the latch parts that differ.
      - ``tests/test_cli.py``: ``test_make_verify_takes_corner``, ``test_verify_after_one_corner_needs_that_corner_named``, ``test_bad_option_exits_2``, ``test_listed_on_a_binary_file_exits_2``, ``test_kit_root_without_sky130a_is_named``. ``tests/test_flow.py``: ``test_unwritable_output_folder_stops_lib_before_any_ngspice_run``, ``test_unwritable_report_folder_stops_leakage_before_any_ngspice_run``. ``tests/test_verify_function.py``: ``test_latch_renamed_to_another_kit_latch_names_what_differs``.
+
+6. Setup, hold and pulse width of the latch
+===========================================
+
+The constraint findings of the review of the latch are built. DR-31 keeps a measured gap to the plan's estimate, which stands under ``plan:benchmark`` with the rest of the budget. The table below gives each finding, its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-27
+     - With no setup or hold in the written latch, OpenSTA timed data that reached D 2.2 ns after SLEEP_B fell as met.
+     - high
+     - D carries ``setup_falling`` and ``hold_falling`` with ``rise_constraint`` and ``fall_constraint``, and SLEEP_B a ``min_pulse_width`` group, at every written corner (``arc_ledger/constraints.py``, ``decks/constraint.sp``).
+     - Sign-off's arcs check simulates each figure at one grid point of every corner and finds the cell working at it and disturbed 30% short of it. ``verify paths`` times the latch's setup and hold paths (``verify/paths/inputisolatch_setup.v``) at every corner. Built.
+   * - DR-28
+     - Fixed brackets did not bracket at the ends of the slew axes.
+     - high
+     - Each point's bracket comes from its own ramps and the written D-to-Q delay d, -(r_D + r_S + 2d) to +(r_D + r_S + 2d) for setup and hold and 0 to r_S + 4d for the pulse width. Negative values are allowed. A bracket whose ends do not give one pass and one fail is a measured miss, and its table is left out and listed with the bracket figures.
+     - ``tests/test_constraints.py``: ``test_bracket_from_the_point_ramps_at_both_ends_of_the_axes``, ``test_bracket_that_does_not_bracket_is_a_miss`` (both ends passing, both failing), ``test_reversed_bracket_is_a_miss``, ``test_a_missed_point_leaves_its_table_out_and_names_it``. The run at ss_n40C_1v44 brackets every point. At ff_100C_1v95 a 0 ps pulse at a 1.5 ns SLEEP_B slew already stores D, so that pulse width table is left out and listed. Built.
+   * - DR-29
+     - Bisection to 0.5 ps landed in the metastable band.
+     - high
+     - Every point needs Q and both loop nets within 10% of the swing of their rails at the settle time, 3 (r_S + d) after the close. The search is ``scipy.optimize.brentq`` on a continuous measure and stops at max(1 ps, 1% of the value) with the passing end written.
+     - ``tests/test_constraints.py``: ``test_unsettled_point_fails`` (setup, hold and pulse width, just inside and just past 10%), ``test_search_finds_a_known_root_on_its_passing_side``, ``test_point_one_evaluation_short_of_the_count_is_a_miss``, ``test_setup_against_a_hand_bisection`` (a plain bisection over ngspice runs of the test's own deck, to 2 ps). Built.
+   * - DR-30
+     - The constraint fault's catching path needed other cells, so any patch was caught on a build of the latch alone.
+     - high
+     - ``verify/paths/inputisolatch_setup.v`` drives D and SLEEP_B from ports, and ``verify paths --path inputisolatch_setup`` needs only the latch. The fault ``setup_from_opening`` measures the setup from the opening edge of SLEEP_B.
+     - Sign-off's faults check runs ``setup_from_opening`` on a build of the latch alone and the same command on the clean copy. ``tests/test_constraints.py::test_setup_fault_takes_the_opening_edge``. Built.
+   * - DR-31
+     - One deck of sixty instances a step would cost about 11,000 core-seconds at sixteen corners.
+     - high
+     - The searches run in lockstep, six instances a deck, through the flow's one worker pool, with both bracket ends in the first step.
+     - ``tests/test_constraints.py``: ``test_lockstep_gathers_each_step_into_decks_in_key_order``, ``test_lockstep_stops_every_search_on_a_deck_error``. The measures are nearly two-valued, because a stored value resolves to one rail, so Brent's method takes about as many evaluations as bisection, 12 on the median point against the plan's 10 (CONSTRAINT_FIGURES). The budget stays open under ``plan:benchmark``.
+   * - DR-32
+     - A single pulse width could not hold the range of SLEEP_B slews, and the plan's axis order was the reverse of the kit's.
+     - medium
+     - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. The middle slew of each axis is the delay index point nearest, in log scale, to two thirds of the way from the first slew to the last (MIDDLE_FIGURES).
+     - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
+

@@ -122,13 +122,13 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ### 3.1 Setup, hold and pulse width of the latch
 
-The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`), three slews an axis taken as the first, the middle (`index[n // 2]`) and the last slew of the corner's D-to-Q and SLEEP_B-to-Q delay tables. The pulse width has the SLEEP_B axis alone. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
+The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`), three slews an axis taken from the index of the corner's D-to-Q and SLEEP_B-to-Q delay tables. These are the first slew, the last, and between them the index point nearest, in log scale, to two thirds of the way from the first to the last (358 ps at tt_025C_1v80, 847 ps at ss_n40C_1v44). The pulse width has the SLEEP_B axis alone. Setup and hold grow about linearly with slew up to a few hundred ps and flatten beyond, so a middle at the log centre leaves the upper interval too wide. With the log centre (175 ps) at tt_025C_1v80, the setup of D rising at SLEEP_B 41.9 ps and D 512.6 ps interpolated to 71.1 ps where the product's search at that point gave 99.8 ps. With 358 ps, the largest miss at the geometric means of neighbouring grid points was 13.8 ps (setup of D rising at SLEEP_B 59.9 ps and D 733.2 ps, 100.1 ps against 113.9 ps), and at ss_n40C_1v44 with 847 ps it was 68.1 ps on a setup of -1040 ps. These searches ran outside CI on the build of branch i24-constraints. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
 
 Each point has its own bracket and criterion, given in the table below. Here r_D and r_S are the full ramps of D and SLEEP_B (slew / 0.6), d is the written D-to-Q delay at the point's D slew and the smallest load of that table (the first D slew for the pulse width), and Q drives that smallest load. Offsets are taken between 50% points, and negative setup and hold are allowed.
 
 | figure | bracket | passes when | continuous measure |
 |---|---|---|---|
-| setup | -(r_D + r_S + 2d) to +(r_D + r_S + 2d) | D moves to the new value the offset before SLEEP_B falls, Q crosses 50% within 1.1 d of D, and Q stays within 10% of the swing of its rail while D returns 2 d after the close | Q delay less 1.1 d, taken as 1.2 d where Q does not cross, does not hold or has not settled |
+| setup | -(r_D + r_S + 2d) to +(r_D + r_S + 2d) | D moves to the new value the offset before SLEEP_B falls, Q crosses 50% within 1.1 d of D, and Q stays within 10% of the swing of its rail while D returns to the old value, 2 d after the later of the two edges has ended | Q delay less 1.1 d, taken as 1.2 d where Q does not cross, does not hold or has not settled |
 | hold | the same | D moves away from the stored value the offset after SLEEP_B falls, and Q stays within 10% of the swing of its stored rail | Q's largest excursion less 10% of the swing, cut off at 20% |
 | pulse width | 0 to r_S + 4d | SLEEP_B is high for the offset with D already at the new value, and Q reaches the new value and stays there | Q's largest distance from the new rail from the settle time on, less 10% of the swing, cut off at 20% |
 

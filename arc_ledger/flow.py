@@ -342,8 +342,9 @@ def left_out_summary(corner):
     reason = (f"corner left out: sign-off's kit median was {corner.left_out.median_pct:.1f}% "
               f"({corner.left_out.run}); no Liberty is written")
     return {"corner": corner.name, "library": None, "cells_written": [], "states": 0, "leakage_groups": 0,
-            "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "constraint_transients": 0, "constraint_decks": 0,
-            "constraint_core_seconds": 0.0, "constraint_most_evaluations": 0, "wall_seconds": 0.0, "jobs": 0,
+            "arcs_written": 0, "ngspice_runs": 0, "transients": 0, "constraint_points": 0, "constraint_transients": 0,
+            "constraint_decks": 0, "constraint_core_seconds": 0.0, "constraint_most_evaluations": 0,
+            "wall_seconds": 0.0, "jobs": 0,
             "centre_error_to_limit": {}, "grid_points": {},
             "misses": [{"key": f"arc_ledger:liberty:{corner.name}/present", "reason": reason}]}
 
@@ -366,6 +367,7 @@ def run_summary(results, corner, seconds, jobs, path, decks):
         "arcs_written": sum(len(result.arcs) for result in results.values() if not result.left_out),
         "ngspice_runs": decks,
         "transients": sum(result.transients for result in results.values()),
+        "constraint_points": sum(len(run.outcomes) for run in runs),
         "constraint_transients": sum(run.transients for run in runs),
         "constraint_decks": sum(run.decks for run in runs),
         "constraint_core_seconds": round(sum(run.core_seconds for run in runs), 1),

@@ -490,3 +490,27 @@ def test_setup_fault_takes_the_opening_edge(tmp_path):
     assert run_python(copy, environment, script) == pytest.approx(1e-9 - 3.9e-9)
     clean = figure_value(SimpleNamespace(point=SimpleNamespace(figure="setup"), open=1e-9, close=4e-9, moved=3.9e-9))
     assert clean == pytest.approx(0.1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+def test_flow_lists_the_misses_and_counts_the_runs(latch, monkeypatch, tmp_path):
+    key = table_keys(latch.logic, CORNER)[("hold", "rise")]
+    outcomes = {Point("setup", "rise", 0, 0): Outcome(Point("setup", "rise", 0, 0), (0, 1), [(0, 1)] * 13)}
+    run = constraints.ConstraintRun(outcomes=outcomes, misses=[(key, "left out: bracket does not bracket")],
+                                    transients=517, decks=90, core_seconds=201.04)
+    calls = []
+    monkeypatch.setattr(flow.constraints, "characterise", lambda *args: calls.append(args) or run)
+    header = read_header(kit.liberty_path("sky130_fd_sc_hd", CORNER))
+    latched = flow.CellResult(LATCH, view=latch.logic.view, logic=latch.logic)
+    other = flow.CellResult("sky130_fd_sc_hd__lpflow_inputiso1p_1", logic=SimpleNamespace(latch=None))
+    flow.time_constraints([latched, other], latch.corner, header, tmp_path, pool=None)
+    assert len(calls) == 1 and calls[0][0] is latch.logic
+    assert [(miss.key, miss.reason) for miss in latched.misses] == [(key, "left out: bracket does not bracket")]
+
+    summary = flow.run_summary({LATCH: latched}, latch.corner, 1.0, 2, None, 0)
+    assert (summary["constraint_points"], summary["constraint_transients"], summary["constraint_decks"],
+            summary["constraint_core_seconds"], summary["constraint_most_evaluations"]) == (1, 517, 90, 201.0, 13)
+    assert {"key": key, "reason": "left out: bracket does not bracket"} in summary["misses"]

@@ -99,11 +99,15 @@ def run_check(arguments):
     module = importlib.import_module(f".verify.{arguments.check}", __package__)
     try:
         chosen = verify.chosen_corners(arguments.corners)
+        if arguments.paths and arguments.check != "paths":
+            raise verify.VerifyError(f"--path names path files of verify paths; verify {arguments.check} takes none")
         if arguments.leakage_only:
             if arguments.check != "leakage":
                 raise verify.VerifyError(f"verify {arguments.check} checks the timed library; only verify leakage "
                                          f"takes --leakage-only")
             return module.main(arguments.cells, chosen, arguments.build, arguments.jobs, untimed=True)
+        if arguments.paths:
+            return module.main(arguments.cells, chosen, arguments.build, arguments.jobs, names=arguments.paths)
         return module.main(arguments.cells, chosen, arguments.build, arguments.jobs)
     except (ValueError, OSError, kit.KitError, spice.SpiceError, liberty.LibertyError, flow.FlowError,
             timing.TimingError, verify.VerifyError) as error:
@@ -150,6 +154,9 @@ def parser():
                         help="corner to check; repeat for more (default: every written corner)")
     verify.add_argument("--leakage-only", action="store_true",
                         help="check the library written by lib --leakage-only (verify leakage only)")
+    verify.add_argument("--path", action="append", dest="paths", metavar="NAME",
+                        help="path file of verify/paths by its stem; repeat for more (verify paths only; default: "
+                             "every path file, with every written arc and table required on a timed path)")
 
     for command, default in ((lib, "the six cells of the first release"), (corners_run, "the six cells of the first release"),
                              (verify, "every cell of the written library")):

@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# verify/constraint_deck.py : ngspice deck of latch setup and hold, and its judge
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from .. import kit, spice, timing
+from . import VerifyError
+from .kit_cell import POWER_TYPES
+
+
+DELAY_SHARE  = 1.1      # Q's delay limit, a share of the written D-to-Q delay
+LEVEL_SHARE  = 0.1      # distance from a rail, a share of the swing
+SETTLE_SHARE = 3        # settle time after the close, in (clock ramp + delay)
+RETURN_SHARE = 2        # D returns this many delays after the clock's ramp ends
+SERIES_LIMIT = 4        # devices in series on a pull path
+PULL_UP      = ("primary_power", "backup_power")
+PULL_DOWN    = ("primary_ground",)
+
+
+# ----------------------------------------------------------------------------
+# Storage loop of the kit netlist
+# ----------------------------------------------------------------------------
+
+def devices(text, where):
+    """[(drain, gate, source, 'p' or 'n')] of a kit subckt's transistors."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    found = []
+    for line in lines[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) != 6 or words[0][0] not in "Xx":
+            raise VerifyError(f"{where}: cannot read {line.strip()!r} as X drain gate source bulk model")
+        kinds = [kind for kind in ("p", "n") if f"{kind}fet" in words[5]]
+        if len(kinds) != 1:
+            raise VerifyError(f"{where}: model {words[5]} is neither a pfet nor an nfet")
+        found.append((words[1], words[2], words[3], kinds[0]))
+    return found
+
+
+def pull_gates(net, parts, kind, rails, internal, depth=SERIES_LIMIT, seen=()):
+    """Gate sets of the series paths of one device kind from net to one of the rails, through internal nets."""
+    found = []
+    for drain, gate, source, part_kind in parts:
+        if part_kind != kind or net not in (drain, source):
+            continue
+        other = source if drain == net else drain
+        if other in rails:
+            found.append({gate})
+        elif other in internal and other not in seen and depth > 1:
+            found += [{gate} | gates for gates in pull_gates(other, parts, kind, rails, internal, depth - 1,
+                                                            seen + (net,))]
+    return found
+
+
+def inverting_drivers(net, parts, power, ground, internal):
+    """Nets that pull this net both up and down, each on its own path: the inputs of its inverting stages."""
+    ups = set().union(*pull_gates(net, parts, "p", power, internal))
+    downs = set().union(*pull_gates(net, parts, "n", ground, internal))
+    return ups & downs
+
+
+def storage_loop(text, kit_of, output, where):
+    """{net: True where it carries the output's level, False where its inverse} of the latch's loop.
+
+    The loop is the one pair of internal nets that each drive the other through an
+    inverting stage; each net's level follows from its inverting stages to the output.
+    """
+    parts = devices(text, where)
+    power = {port for port, kind in kit_of.pg_types.items() if kind in PULL_UP}
+    ground = {port for port, kind in kit_of.pg_types.items() if kind in PULL_DOWN}
+    internal = set(kit_of.internal)
+    drivers = {net: inverting_drivers(net, parts, power, ground, internal) for net in sorted(internal | {output})}
+    pairs = sorted({tuple(sorted((first, second))) for first in internal for second in drivers[first]
+                    if second in internal and second != first and first in drivers[second]})
+    if len(pairs) != 1:
+        raise VerifyError(f"{where}: {len(pairs)} pairs of cross-coupled inverting stages {pairs}; a latch has one")
+
+    # inversions from each loop net to the output
+    levels = {}
+    for start in pairs[0]:
+        frontier, steps, seen = {start}, 0, {start}
+        while output not in frontier:
+            frontier = {net for net, inputs in drivers.items() if inputs & frontier and net not in seen}
+            seen |= frontier
+            steps += 1
+            if not frontier:
+                raise VerifyError(f"{where}: no chain of inverting stages from {start} to {output}")
+        levels[start] = steps % 2 == 0
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    """One latch instance of the deck: a case at one offset, D's first 50% point shift after the close."""
+    name:        str
+    case:        dict
+    offset:      str
+    shift:       float
+    clock_ramp:  float
+    data_ramp:   float
+
+    @property
+    def setup(self):
+        return self.case["check"] == "setup"
+
+    @property
+    def delay(self):
+        return self.case["delay"]
+
+    @property
+    def data_levels(self):
+        """D before and after its first edge."""
+        return (0, 1) if self.case["edge"] == "rise" else (1, 0)
+
+    @property
+    def held(self):
+        """The output level that the latch must hold after the close."""
+        new = 1 if self.case["output_edge"] == "rise" else 0
+        return new if self.setup else 1 - new
+
+
+def ramp_start(cross, ramp, rising, threshold):
+    """Start of a straight ramp that crosses the threshold share of the swing at cross."""
+    return cross - (threshold if rising else 1 - threshold) * ramp
+
+
+@dataclass
+class Timeline:
+    """Times of one point in the deck."""
+    clock_start:  float
+    data_start:   float
+    back_start:   float | None
+    settle:       float
+    window_start: float
+    end:          float
+
+
+def timeline(point, close, threshold):
+    clock_start = close - (1 - threshold) * point.clock_ramp
+    clock_end = clock_start + point.clock_ramp
+    data_start = ramp_start(close + point.shift, point.data_ramp, point.data_levels[1] == 1, threshold)
+    data_end = data_start + point.data_ramp
+    settle = close + SETTLE_SHARE * (point.clock_ramp + point.delay)
+    if point.setup:
+        # D returns once the clock has ended its ramp and Q has had two delays
+        # more, so the return tests the stored value and not a late hold.
+        back_start = max(clock_end, data_end) + RETURN_SHARE * point.delay
+        last = back_start + point.data_ramp
+        window_start = back_start
+    else:
+        back_start, last = None, data_end
+        window_start = min(clock_start, data_start)
+    return Timeline(clock_start, data_start, back_start, settle, window_start,
+                    max(settle, last + RETURN_SHARE * point.delay))
+
+
+def common_close(points):
+    """One close time for every point, late enough for each point's first ramp to start after timing.START_DELAY."""
+    return timing.START_DELAY + max(point.clock_ramp + point.data_ramp + max(0.0, -point.shift) for point in points)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def pwl(times_levels):
+    return f"pwl({' '.join(f'{time:.6g} {level:.6g}' for time, level in times_levels)})"
+
+
+def point_lines(point, line, kit_of, cell, pins, load, vdd):
+    """Sources, instance and load of one point."""
+    data, clock, output = pins
+    before, after = (vdd * level for level in point.data_levels)
+    data_points = [(0, before), (line.data_start, before), (line.data_start + point.data_ramp, after)]
+    if line.back_start is not None:
+        data_points += [(line.back_start, after), (line.back_start + point.data_ramp, before)]
+    clock_points = [(0, vdd), (line.clock_start, vdd), (line.clock_start + point.clock_ramp, 0)]
+    nodes = {data: f"d_{point.name}", clock: f"c_{point.name}", output: f"q_{point.name}"}
+    terminals = []
+    for port in kit_of.ports:
+        if port in kit_of.pg_types:
+            terminals.append("vdd" if kit_of.pg_types[port] in POWER_TYPES else "0")
+        elif port in nodes:
+            terminals.append(nodes[port])
+        else:
+            raise VerifyError(f"{cell}: kit port {port} is not connected in the constraint path")
+    return [f"vd_{point.name} d_{point.name} 0 {pwl(data_points)}",
+            f"vc_{point.name} c_{point.name} 0 {pwl(clock_points)}",
+            f"x{point.name} {' '.join(terminals)} {cell}",
+            f"cq_{point.name} q_{point.name} 0 {load:.6g}"]
+
+
+def point_measures(point, line, loop, stop, thresholds, vdd):
+    name = point.name
+    data_edge = "rise" if point.data_levels[1] else "fall"
+    measures = [f"meas tran {name}_d when v(d_{name})={thresholds.input * vdd:.6g} {data_edge}=1",
+                f"meas tran {name}_c when v(c_{name})={thresholds.input * vdd:.6g} fall=1"]
+    if point.setup:
+        output_edge = "rise" if point.held else "fall"
+        measures.append(f"meas tran {name}_q when v(q_{name})={thresholds.output * vdd:.6g} {output_edge}=1")
+    extreme = "min" if point.held else "max"
+    measures.append(f"meas tran {name}_keep {extreme} v(q_{name}) from={line.window_start:.6g} to={stop:.6g}")
+    measures.append(f"meas tran {name}_q_settle find v(q_{name}) at={line.settle:.6g}")
+    for number, net in enumerate(sorted(loop), 1):
+        measures.append(f"meas tran {name}_loop{number} find v(x{name}.{net.lower()}) at={line.settle:.6g}")
+    return measures
+
+
+def deck_text(design, points, corner, kit_of, loop, load, thresholds):
+    """(deck, {point name: timeline}, close) of every point side by side in one transient."""
+    instance = design.instance
+    pins = tuple(design.pin_on(port) for port in (design.data, design.clock, design.capture))
+    close = common_close(points)
+    lines = {point.name: timeline(point, close, thresholds.input) for point in points}
+    stop = max(line.end for line in lines.values())
+    instances, measures = [], []
+    for point in points:
+        instances += point_lines(point, lines[point.name], kit_of, instance.cell, pins, load, corner.vdd)
+        measures += point_measures(point, lines[point.name], loop, stop, thresholds, corner.vdd)
+    text = spice.template(
+        "constraint_path.sp", path=design.name, corner=corner.name, abstol=f"{timing.ABSTOL:g}",
+        temperature=f"{corner.temperature:g}", models=kit.model_lines(corner.section),
+        cell_text=kit.subckt_text(kit.library_of(instance.cell), instance.cell), vdd=f"{corner.vdd:.6g}",
+        instances="\n".join(instances), step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
+        measures="\n".join(measures), prints="\n".join(f"print {measure.split()[2]}" for measure in measures))
+    return text, lines, close
+
+
+# ----------------------------------------------------------------------------
+# Judge
+# ----------------------------------------------------------------------------
+
+def judge(point, figures, loop, vdd):
+    """The criterion of one point on its figures: {'pass', 'reasons', figures}.
+
+    A missing Q crossing is a failure of the criterion; any other missing figure
+    stops the check, because the deck measures it on every run.
+    """
+    def figure(suffix):
+        key = f"{point.name}_{suffix}"
+        if key not in figures:
+            raise VerifyError(f"ngspice gave no figure {key}")
+        return figures[key]
+
+    limit = LEVEL_SHARE * vdd
+    rail = vdd * point.held
+    data_cross, clock_cross = figure("d"), figure("c")
+    record = {"data_cross": data_cross, "clock_cross": clock_cross, "shift": data_cross - clock_cross}
+    reasons = []
+
+    if point.setup:
+        allowed = DELAY_SHARE * point.delay
+        key = f"{point.name}_q"
+        if key not in figures:
+            reasons.append("Q does not cross to the new value")
+            record["q_delay"] = None
+        else:
+            record["q_delay"] = figures[key] - data_cross
+            if record["q_delay"] > allowed:
+                reasons.append(f"Q crosses {record['q_delay'] / 1e-12:.1f} ps after D, over "
+                               f"{DELAY_SHARE} d = {allowed / 1e-12:.1f} ps")
+        record["q_delay_limit"] = allowed
+
+    excursion = abs(figure("keep") - rail)
+    record["excursion"] = excursion / vdd
+    if excursion > limit:
+        during = "while D returns" if point.setup else "after D moves"
+        reasons.append(f"Q leaves its rail by {excursion / vdd:.1%} of the swing {during}")
+
+    settled = {"Q": abs(figure("q_settle") - rail)}
+    for number, (net, same) in enumerate(sorted(loop.items()), 1):
+        settled[net] = abs(figure(f"loop{number}") - vdd * (point.held if same else 1 - point.held))
+    record["settle"] = {net: value / vdd for net, value in settled.items()}
+    for net, value in settled.items():
+        if value > limit:
+            reasons.append(f"{net} lies {value / vdd:.1%} of the swing off its rail at the settle time")
+    return {"pass": not reasons, "reasons": reasons, **record}

@@ -173,7 +173,7 @@ def common_close(points):
 # ----------------------------------------------------------------------------
 
 def pwl(times_levels):
-    return f"pwl({' '.join(f'{time:.6g} {level:.6g}' for time, level in times_levels)})"
+    return f"pwl({' '.join(f'{time:.9g} {level:.9g}' for time, level in times_levels)})"
 
 
 def point_lines(point, line, kit_of, cell, pins, load, vdd):
@@ -196,22 +196,22 @@ def point_lines(point, line, kit_of, cell, pins, load, vdd):
     return [f"vd_{point.name} d_{point.name} 0 {pwl(data_points)}",
             f"vc_{point.name} c_{point.name} 0 {pwl(clock_points)}",
             f"x{point.name} {' '.join(terminals)} {cell}",
-            f"cq_{point.name} q_{point.name} 0 {load:.6g}"]
+            f"cq_{point.name} q_{point.name} 0 {load:.9g}"]
 
 
 def point_measures(point, line, loop, stop, thresholds, vdd):
     name = point.name
     data_edge = "rise" if point.data_levels[1] else "fall"
-    measures = [f"meas tran {name}_d when v(d_{name})={thresholds.input * vdd:.6g} {data_edge}=1",
-                f"meas tran {name}_c when v(c_{name})={thresholds.input * vdd:.6g} fall=1"]
+    measures = [f"meas tran {name}_d when v(d_{name})={thresholds.input * vdd:.9g} {data_edge}=1",
+                f"meas tran {name}_c when v(c_{name})={thresholds.input * vdd:.9g} fall=1"]
     if point.setup:
         output_edge = "rise" if point.held else "fall"
-        measures.append(f"meas tran {name}_q when v(q_{name})={thresholds.output * vdd:.6g} {output_edge}=1")
+        measures.append(f"meas tran {name}_q when v(q_{name})={thresholds.output * vdd:.9g} {output_edge}=1")
     extreme = "min" if point.held else "max"
-    measures.append(f"meas tran {name}_keep {extreme} v(q_{name}) from={line.window_start:.6g} to={stop:.6g}")
-    measures.append(f"meas tran {name}_q_settle find v(q_{name}) at={line.settle:.6g}")
+    measures.append(f"meas tran {name}_keep {extreme} v(q_{name}) from={line.window_start:.9g} to={stop:.9g}")
+    measures.append(f"meas tran {name}_q_settle find v(q_{name}) at={line.settle:.9g}")
     for number, net in enumerate(sorted(loop), 1):
-        measures.append(f"meas tran {name}_loop{number} find v(x{name}.{net.lower()}) at={line.settle:.6g}")
+        measures.append(f"meas tran {name}_loop{number} find v(x{name}.{net.lower()}) at={line.settle:.9g}")
     return measures
 
 
@@ -221,7 +221,8 @@ def deck_text(design, points, corner, kit_of, loop, load, thresholds):
     pins = tuple(design.pin_on(port) for port in (design.data, design.clock, design.capture))
     close = common_close(points)
     lines = {point.name: timeline(point, close, thresholds.input) for point in points}
-    stop = max(line.end for line in lines.values())
+    # The end leaves one delay past the last measure, so no measure reads at the stop itself.
+    stop = max(line.end for line in lines.values()) + max(point.delay for point in points)
     instances, measures = [], []
     for point in points:
         instances += point_lines(point, lines[point.name], kit_of, instance.cell, pins, load, corner.vdd)
@@ -229,8 +230,8 @@ def deck_text(design, points, corner, kit_of, loop, load, thresholds):
     text = spice.template(
         "constraint_path.sp", path=design.name, corner=corner.name, abstol=f"{timing.ABSTOL:g}",
         temperature=f"{corner.temperature:g}", models=kit.model_lines(corner.section),
-        cell_text=kit.subckt_text(kit.library_of(instance.cell), instance.cell), vdd=f"{corner.vdd:.6g}",
-        instances="\n".join(instances), step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
+        cell_text=kit.subckt_text(kit.library_of(instance.cell), instance.cell), vdd=f"{corner.vdd:.9g}",
+        instances="\n".join(instances), step=f"{stop / 1000:.9g}", stop=f"{stop:.9g}",
         measures="\n".join(measures), prints="\n".join(f"print {measure.split()[2]}" for measure in measures))
     return text, lines, close
 

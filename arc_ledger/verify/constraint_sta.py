@@ -126,8 +126,10 @@ def parse_case(lines, case, cell, design, where):
     for name, row, slew in (("data", data_row, case["data_slew"]), ("clock", clock_row, case["enable_slew"])):
         if abs(row["slew"] * NS - slew) > ROUNDING:
             raise VerifyError(f"{where}: the {name} pin's slew is {row['slew']} ns, {slew / NS:.6f} ns was set")
+    # a setup slack is required less arrival, a hold slack the reverse
+    sign = 1 if check == "setup" else -1
     if not math.isclose(figures[14]["time"], -arrival, abs_tol=1e-6) or \
-            not math.isclose(figures[13]["time"] + figures[14]["time"], slack, abs_tol=2e-6):
+            not math.isclose(sign * (figures[13]["time"] + figures[14]["time"]), slack, abs_tol=2e-6):
         raise VerifyError(f"{where}: required {figures[13]['time']}, arrival {figures[14]['time']} and slack {slack} "
                           f"do not add up")
 

@@ -33,6 +33,9 @@ LATCH     = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 LATCH_LIB = CASES / "latch.lib"
 D_CHAIN   = path_files.PATHS / "inputisolatch_d_chain.v"
 EN_CHAIN  = path_files.PATHS / "inputisolatch_sleep_b_chain.v"
+LATCH_PATH = "inputisolatch_setup"
+TABLE_MISSES = [f"constraint:{CORNER.name}:{LATCH}:{kind}:D:{table}" for kind in ("setup_falling", "hold_falling")
+                for table in ("rise_constraint", "fall_constraint")]
 EDGES     = [(+0.0999, True), (+0.1001, False), (-0.0999, True), (-0.1001, False)]
 TABLE     = [(+0.0099, True), (+0.0101, False), (-0.0099, True), (-0.0101, False)]
 
@@ -62,23 +65,42 @@ def report_text():
     return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
 
 
+def without_timing_groups(text, kinds):
+    """Liberty text less every timing group whose timing_type is one of the kinds."""
+    start = 0
+    while True:
+        found = [text.find(f'timing_type : "{kind}";', start) for kind in kinds]
+        found = [position for position in found if position >= 0]
+        if not found:
+            return text
+        first, past = group_span(text, "timing () {", text.rindex("timing () {", 0, min(found)))
+        text, start = text[:first] + text[past:], first
+
+
 def sample_build(tmp_path, text=None, summary=False):
-    """A build holding the text (the tt sample when None) as the tt Liberty, and the case summary if asked."""
+    """A build holding the text (the tt sample when None) as the tt Liberty, and a summary.
+
+    The chain tests take the latch's setup and hold tables out and keep their
+    misses in the summary, beside the case misses where summary is asked.
+    """
     target = library_path(tmp_path, CORNER.name)
     target.parent.mkdir(parents=True)
-    target.write_text(text or SAMPLE.read_text())
-    if summary:
-        (tmp_path / "report").mkdir()
-        shutil.copy(CASES / "summary_tt_025C_1v80.json", tmp_path / "report")
+    target.write_text(without_timing_groups(text or SAMPLE.read_text(), ("setup_falling", "hold_falling")))
+    misses = json.loads((CASES / "summary_tt_025C_1v80.json").read_text())["misses"] if summary else []
+    summary_with(tmp_path, [], misses)
     return tmp_path
 
 
-def summary_with(build, keys):
-    """A summary of the tt corner holding a case miss under each key."""
+def summary_with(build, keys, misses=()):
+    """A summary of the tt corner holding a case miss under each key, beside the misses of the latch's tables."""
     folder = build / "report"
     folder.mkdir(exist_ok=True)
-    misses = [{"key": key, "reason": "case miss"} for key in keys]
+    misses = list(misses) + [{"key": key, "reason": "case miss"} for key in list(keys) + TABLE_MISSES]
     (folder / f"summary_{CORNER.name}.json").write_text(json.dumps({"corner": CORNER.name, "misses": misses}))
+
+
+def chain_designs():
+    return [design for design in path_files.designs() if isinstance(design, path_files.Design)]
 
 
 def cell_key(cell):
@@ -107,7 +129,7 @@ def without(text, cell, related=None):
 
 def absent_chains(library):
     """Committed chains through a cell that the library does not hold."""
-    return {design.name for design in path_files.designs()
+    return {design.name for design in chain_designs()
             if any(instance.cell not in library["cells"] for instance in design.instances)}
 
 
@@ -189,7 +211,7 @@ def test_worst_path_in_report_either_order(tmp_path):
 
     for order in (("low", "high"), ("high", "low")):
         results = {name: result({"low": -0.021, "high": 0.034}[name]) for name in order}
-        report = paths.write_report(tmp_path, CORNER, "x.lib", results, {}, [])
+        report = paths.write_report(tmp_path, CORNER, "x.lib", results, {}, {}, [])
         assert report["worst"]["path"] == "high"
         assert report["worst"]["error"] == pytest.approx(0.034)
 
@@ -202,13 +224,16 @@ def test_summary_counts_one_path_not_timed(tmp_path):
     def result(table_error):
         return {"launches": {edge: {"table_error": table_error} for edge in ("rise", "fall")}}
 
-    # three path files at two corners, chain_c not timed at the second
-    chosen = ["chain_a", "chain_b", "chain_c"]
-    reports = [{"paths": {name: result(2e-5) for name in chosen}, "not_timed": {}},
-               {"paths": {name: result(-4e-5) for name in chosen[:2]}, "not_timed": {"chain_c": []}}]
+    # three path files at two corners, chain_c not timed at the second, a latch's cases at both
+    chosen = ["chain_a", "chain_b", "chain_c", "latch"]
+    cases = {"latch": {"cases": [{"pass": True}, {"pass": False}, {"pass": True}]}}
+    reports = [{"paths": {name: result(2e-5) for name in chosen[:3]}, "constraints": cases, "not_timed": {}},
+               {"paths": {name: result(-4e-5) for name in chosen[:2]}, "constraints": cases,
+                "not_timed": {"chain_c": []}}]
     line = paths.summary_line(chosen, reports, tmp_path, False)
-    assert line.startswith("verify paths: 3 path files at 2 corners, 5 of 6 path-corner runs timed (10 launches), "
-                           "1 not timed, bound 10%, table sum within 0.004% (bound 1%), ")
+    assert line.startswith("verify paths: 4 path files at 2 corners, 7 of 8 path-corner runs timed (10 launches, "
+                           "6 constraint cases, 4 passing), 1 with parts not timed, bound 10%, table sum within 0.004% "
+                           "(bound 1%), ")
     assert line.endswith(f"written to {tmp_path / 'report'}: PASS")
 
 
@@ -331,7 +356,7 @@ def test_deck_ramp_rails_and_ties(data_chain, header):
 # ----------------------------------------------------------------------------
 
 def committed_chains(library, header):
-    chosen = path_files.designs()
+    chosen = chain_designs()
     kits = path_chains.kit_cells(chosen, CORNER)
     return {design.name: (design, path_chains.chain(design, library, kits)) for design in chosen}
 
@@ -819,7 +844,7 @@ def test_sample_paths_agree(tmp_path, capsys):
     assert report["status"] == "PASS"
     records = [record for result in report["paths"].values() for record in result["launches"].values()]
     absent = absent_chains(read_library(SAMPLE))
-    assert len(records) == 2 * (len(path_files.designs()) - len(absent))
+    assert len(records) == 2 * (len(chain_designs()) - len(absent))
     for record in records:
         assert abs(record["error"]) <= paths.RELATIVE_BOUND
         assert abs(record["table_error"]) <= paths.TABLE_BOUND
@@ -828,8 +853,21 @@ def test_sample_paths_agree(tmp_path, capsys):
         for record in result["launches"].values():
             assert record["stages"][0]["slew"] == pytest.approx(result["slew"], abs=1e-15)
             assert record["stages"][-1]["load"] == pytest.approx(result["load"], abs=1e-18)
-    assert set(report["not_timed"]) == absent and report["uncovered"] == []
+    assert set(report["not_timed"]) == absent | {LATCH_PATH} and report["uncovered"] == []
+    assert [reason["miss"]["key"] for reason in report["not_timed"][LATCH_PATH]] == TABLE_MISSES
     assert "PASS" in capsys.readouterr().out.splitlines()[-1]
+
+
+def test_sample_constraint_path_passes(tmp_path, capsys):
+    # the committed sample as it is, its setup and hold tables held by OpenSTA and ngspice
+    target = library_path(tmp_path, CORNER.name)
+    target.parent.mkdir(parents=True)
+    target.write_text(SAMPLE.read_text())
+    status = paths.main(None, [CORNER], tmp_path, 2, names=[LATCH_PATH])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    report = read_report(tmp_path)
+    assert report["not_timed"] == {} and len(report["constraints"][LATCH_PATH]["cases"]) == 8
 
 
 def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library, data_chain):
@@ -882,8 +920,8 @@ def test_left_out_cell_leaves_every_other_arc_timed(tmp_path, capsys):
     assert report["status"] == "PASS" and report["uncovered"] == []
     skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
     skipped |= absent_chains(read_library(SAMPLE))
-    assert set(report["not_timed"]) == skipped
-    assert set(report["paths"]) == {design.name for design in path_files.designs()} - skipped
+    assert set(report["not_timed"]) == skipped | {LATCH_PATH}
+    assert set(report["paths"]) == {design.name for design in chain_designs()} - skipped
     assert report["not_timed"]["inputiso0n_a_chain"] == [{
         "instances": ["u1", "u2", "u3"], "reason": f"{ISO0N} is not in the written library",
         "miss": {"key": f"arc_ledger:liberty:{ISO0N}/tt_025C_1v80/present",
@@ -901,7 +939,7 @@ def test_left_out_arc_keeps_its_cell_timed(tmp_path, capsys):
 
     report = read_report(build)
     assert report["status"] == "PASS" and report["uncovered"] == []
-    assert set(report["not_timed"]) == {"sleep_chain", "slow_chain", "inputiso1p_sleep_chain"} | \
+    assert set(report["not_timed"]) == {"sleep_chain", "slow_chain", "inputiso1p_sleep_chain", LATCH_PATH} | \
         absent_chains(read_library(SAMPLE))
     assert report["not_timed"]["slow_chain"] == [{
         "instances": ["u4"], "reason": f"arc SLEEP-X@!A of {ISO1P} is not in the written library",
@@ -943,7 +981,7 @@ def test_left_out_cell_without_miss_fails(tmp_path, capsys):
     report = read_report(build)
     skipped = {"data_chain", "sleep_chain", "slow_chain", "inputiso0n_a_chain", "inputiso0n_sleep_b_chain"}
     assert report["status"] == "FAIL" and report["uncovered"] == [] and report["failures"] == []
-    assert set(report["not_timed"]) == skipped and report["without_miss"] == sorted(skipped)
+    assert set(report["not_timed"]) == skipped | {LATCH_PATH} and report["without_miss"] == sorted(skipped)
     assert timed_arcs(report) == written_arcs(text, tmp_path)
     out = capsys.readouterr().out
     assert (f"inputiso0n_a_chain  not timed: {ISO0N} is not in the written library, and no miss of it stands in "
@@ -1039,6 +1077,7 @@ def test_library_without_arcs_fails(tmp_path, capsys):
     report = read_report(build)
     assert report["status"] == "FAIL" and report["paths"] == {} and report["worst"] is None
     assert report["without_miss"] == sorted(design.name for design in path_files.designs())
+    assert "D->Q" in report["not_timed"][LATCH_PATH][0]["reason"]
     out = capsys.readouterr().out
     assert f"{CORNER.name}  no path is timed  FAIL" in out
     assert "table sum no launch" in out.splitlines()[-1] and "FAIL" in out.splitlines()[-1]
@@ -1096,6 +1135,6 @@ def test_arc_dropped_by_the_analysis_still_timed(tmp_path, header):
                                           "--build", str(build), "--jobs", "2"])
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     report = read_report(build)
-    assert report["status"] == "PASS" and report["not_timed"] == {}
+    assert report["status"] == "PASS" and set(report["not_timed"]) == {LATCH_PATH}
     assert f"{ISOBUF} SLEEP->X" in timed_arcs(report)
     assert report["paths"]["isobufsrc_sleep_chain"]["stages"][0] == f"u1 {ISOBUF} SLEEP->X"

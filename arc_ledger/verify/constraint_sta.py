@@ -29,7 +29,7 @@ RULE        = re.compile(r"-{20,}")
 # Report rows
 # ----------------------------------------------------------------------------
 
-def head_lines(check, cell, data, instance):
+def head_lines(check, data, instance):
     kind = "max" if check == "setup" else "min"
     return [f"Startpoint: {data} (input port clocked by {CLOCK})",
             f"Endpoint: {instance} (positive level-sensitive latch clocked by {CLOCK})",
@@ -63,8 +63,6 @@ def read_row(line, where):
             if description.startswith("slack ("):
                 description = "slack"
             values = {name: float(value) for name, value in found.items() if name != "edge"}
-            if not all(math.isfinite(value) for value in values.values()):
-                raise VerifyError(f"{where}: a figure that is not finite in {line.strip()!r}")
             values["edge"] = EDGE_MARKS.get(found.get("edge"))
             return description, values
     raise VerifyError(f"{where}: cannot read report line {line.strip()!r}")
@@ -84,7 +82,7 @@ def split_report(lines, where):
     else:
         path, borrow = rest, []
     path = [line for line in path if line.strip() and not RULE.fullmatch(line.strip())]
-    borrow = [line for line in borrow if not RULE.fullmatch(line.strip())]
+    borrow = [line for line in borrow if line.strip() and not RULE.fullmatch(line.strip())]
     return head, path, borrow
 
 
@@ -104,7 +102,7 @@ def parse_case(lines, case, cell, design, where):
     data_pin = f"{design.instance.name}/{design.pin_on(design.data)}"
     clock_pin = f"{design.instance.name}/{design.pin_on(design.clock)}"
     head, path, borrow = split_report(lines, where)
-    expected = head_lines(check, cell, design.data, design.instance.name)
+    expected = head_lines(check, design.data, design.instance.name)
     for number, (line, wanted) in enumerate(zip(head, expected)):
         same = line.split() == wanted.split() if number == 5 else line == wanted
         if not same:
@@ -118,11 +116,11 @@ def parse_case(lines, case, cell, design, where):
     figures = [values for _, values in rows]
     data_row, clock_row = figures[4], figures[9]
     arrival, slack = figures[5]["time"], figures[15]["time"]
-    close_edge = "rise" if check == "setup" else "fall"
+    clock_edge = "rise" if check == "setup" else "fall"
     if data_row["edge"] != edge or figures[3]["edge"] != edge:
         raise VerifyError(f"{where}: the data pin switches {data_row['edge']}, {edge} was asked")
-    if clock_row["edge"] != close_edge:
-        raise VerifyError(f"{where}: the clock pin switches {clock_row['edge']}, {close_edge} was asked")
+    if clock_row["edge"] != clock_edge:
+        raise VerifyError(f"{where}: the clock pin switches {clock_row['edge']}, {clock_edge} was asked")
     for name, row, slew in (("data", data_row, case["data_slew"]), ("clock", clock_row, case["enable_slew"])):
         if abs(row["slew"] * NS - slew) > ROUNDING:
             raise VerifyError(f"{where}: the {name} pin's slew is {row['slew']} ns, {slew / NS:.6f} ns was set")

@@ -551,7 +551,8 @@ def test_deck_timeline():
     hold = constraint_deck.Point("k02", {"check": "hold", "edge": "fall", "output_edge": "fall",
                                          "delay": 120 * PS}, "minus", 40 * PS, 50 * PS, 500 * PS)
     close = constraint_deck.common_close([setup, hold])
-    assert close == pytest.approx(timing.START_DELAY + 550 * PS)
+    # the setup point needs most: its opening ramp, four delays, both ramps and D's 80 ps lead
+    assert close == pytest.approx(timing.START_DELAY + (2 * 300 + 4 * 100 + 60 + 80) * PS)
 
     line = constraint_deck.timeline(setup, close, 0.5)
     assert line.clock_start == pytest.approx(close - 150 * PS)

@@ -13,6 +13,7 @@ DELAY_SHARE  = 1.1      # Q's delay limit, a share of the written D-to-Q delay
 LEVEL_SHARE  = 0.1      # distance from a rail, a share of the swing
 SETTLE_SHARE = 3        # settle time after the close, in (clock ramp + delay)
 RETURN_SHARE = 2        # D returns this many delays after the clock's ramp ends
+OPEN_SHARE   = 4        # the latch opens this many delays before the first measured ramp
 SERIES_LIMIT = 4        # devices in series on a pull path
 PULL_UP      = ("primary_power", "backup_power")
 PULL_DOWN    = ("primary_ground",)
@@ -164,8 +165,15 @@ def timeline(point, close, threshold):
 
 
 def common_close(points):
-    """One close time for every point, late enough for each point's first ramp to start after timing.START_DELAY."""
-    return timing.START_DELAY + max(point.clock_ramp + point.data_ramp + max(0.0, -point.shift) for point in points)
+    """One close time for every point, late enough for each latch to open and settle before its first ramp.
+
+    Every latch starts closed and opens at timing.START_DELAY with D at the old value. The
+    internal nets of the feedback stage keep charge from that write, which moves the hold by
+    a few ps against a latch that starts open at the operating point, so both the product
+    and this check write the old value through an opening edge.
+    """
+    return timing.START_DELAY + max(2 * point.clock_ramp + OPEN_SHARE * point.delay + point.data_ramp
+                                    + max(0.0, -point.shift) for point in points)
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +191,9 @@ def point_lines(point, line, kit_of, cell, pins, load, vdd):
     data_points = [(0, before), (line.data_start, before), (line.data_start + point.data_ramp, after)]
     if line.back_start is not None:
         data_points += [(line.back_start, after), (line.back_start + point.data_ramp, before)]
-    clock_points = [(0, vdd), (line.clock_start, vdd), (line.clock_start + point.clock_ramp, 0)]
+    opened = timing.START_DELAY + point.clock_ramp
+    clock_points = [(0, 0), (timing.START_DELAY, 0), (opened, vdd), (line.clock_start, vdd),
+                    (line.clock_start + point.clock_ramp, 0)]
     nodes = {data: f"d_{point.name}", clock: f"c_{point.name}", output: f"q_{point.name}"}
     terminals = []
     for port in kit_of.ports:

@@ -37,6 +37,7 @@ The options of `lib`, `leakage` and `verify` are these.
 | `--sample` | lib | every corner of the CI sample | off |
 | `--leakage-only` | lib, verify | lib: leakage groups and pins only, no timing, written as `sky130_fd_sc_hd_lpflow__CORNER_untimed.lib` with reports `leakage_CORNER_untimed.csv` and `summary_CORNER_untimed.json`, so the timed library and its reports stay; verify: `verify leakage` checks that library | off |
 | `--cell CELL` | all three | full kit cell name; repeat for more | lib and leakage: the six default cells; verify: every cell of the library (`verify paths` and `verify mapping` take none) |
+| `--path NAME` | verify paths | a path file of `verify/paths/` by its stem; repeat for more. Only the named files are timed, and the library needs only their cells. An unknown name exits 2 | every path file, and every written arc and constraint table must stand on a timed path |
 | `--jobs N` | all three | parallel tool runs, 1 or more | the core count |
 | `--build DIR` | all three | build folder | `build` |
 
@@ -152,6 +153,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | `verify power` | OpenSTA's `report_power` of one instance of each cell, each state set by `set_case_analysis` (`sta/leakage_power.tcl`) and a latch's stored value on the instance's Q pin, against the Liberty's primary_power groups of that state | 0.1% |
 | `verify function` | each output's function by truth table over every input vector (for a latch, with both stored values), the latch group's `enable` and `data_in` by truth table, `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin`, `always_on`, the signal pins with their directions and the pg_pins with their `pg_type`, against the same cell of the kit's shipped Liberty of the corner | every vector and every attribute equal |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch (for a rising and a falling output of the first stage where a latch enable launches the chain), timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
+| `verify paths` (constraint paths) | the latch's setup and hold of D rising and falling at two unequal slew pairs off the grid (`verify/paths/inputisolatch_setup.v`), with the data arrival set so that OpenSTA reports a slack of +20% and -20% of the constraint it applies (5 ps at least), simulated in ngspice on the kit netlist (`decks/constraint_path.sp`) | the criterion of section 3.1 passes at +20% and fails at -20% |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
 The checks judge the written files with their own parsing and import nothing of the product's analysis (`logic`, `flow`), which `tests/test_verify_imports.py` holds for every module of `arc_ledger/verify/`. A `when` or function string is read by `arc_ledger/verify/expression.py` in any spelling that names exactly one state (`A&!SLEEP`, `A*!SLEEP` and `!(!A|SLEEP)` name the same one). A cell's arcs come from the written Liberty, its ports from the kit subckt, and its pin directions, pg_pin types and whether it stores from the kit's shipped Liberty of the corner, which gives names and kinds but no value. `tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed` applies a deliberate test bug (`tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch`) that makes the product's analysis drop the SLEEP arc of lpflow_isobufsrc_4 in a copy of the project, and the copy's `verify paths` still times that arc on the clean sample.
@@ -163,6 +165,8 @@ The states of a latch are taken from its Liberty alone. Each input vector on whi
 `verify function` reads the written library with the project's reader and the shipped one with liberty-parser, parsing only the cell groups it compares, and takes no value from the shipped file. A function is read by the parser that `verify leakage` also uses (`arc_ledger/verify/expression.py`). It takes `!`, `'`, `&`, `*`, a space, `|`, `+`, `^`, parentheses and the constants 0 and 1, so `(!SLEEP&A)` and the shipped `(A&!SLEEP)` compare equal. The first name of a latch group is the stored value and the second its inverse, and a latch cell's output function is compared over every input vector with both stored values (8 vectors for lpflow_inputisolatch_1). A cell fails on any difference, on a cell missing from either library, on a function that cannot be parsed and on an output without a function. Where the signal pins or their directions differ, neither the functions nor the latch group are compared and the cell fails, and the check names each latch part whose text differs (a written `enable` of `SLEEP_B` against a shipped `GATE`, for instance). A shipped latch group with an attribute other than `enable` and `data_in` (a `clear`, for instance) stops the check, because the written library's reader keeps only those two. `clock` and `power_down_function` are not compared. The check runs no tool, so `--jobs` has no effect on it. `build/report/verify_function_CORNER.json` gives both texts of every function and latch attribute with its count of differing vectors. On the committed sample all six cells agree with the kit's tt_025C_1v80 Liberty, the latch group and the function `IQ` of lpflow_inputisolatch_1 included.
 
 The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed only where its miss stands in the corner's summary (`BUILD/report/summary_CORNER.json`, keys `arc_ledger:liberty:CELL/CORNER/present` and `arc:CORNER:CELL:IN-OUT@CONDITION`). An absent cell or arc without its miss fails the check, and so do a corner at which no chain is timed and a written arc that stands on no timed path. The report lists such chains under `without_miss`. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) all 14 chains were timed at every corner (112 launches). The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), the largest on a chain through the latch +2.1% (latch_chain, Q falling, ff_100C_1v95), and every OpenSTA delay lay within 0.004% of its table sum.
+
+The latch's setup and hold are timed on `verify/paths/inputisolatch_setup.v`, which holds the latch alone with D and SLEEP_B on ports, so a run narrowed to it with `--path inputisolatch_setup` needs no other cell. Its comment lines `// constraint: setup_falling hold_falling` and `// clock: sleep_b` name the checks and the clock port. For each written table of the two groups the check takes two slew pairs off the grid, the geometric means of neighbouring index points, one with a short D edge and a long SLEEP_B edge (the last SLEEP_B interval with the first D interval) and one the other way round, so a table written with its axes swapped shows. `sta/time_paths.tcl` puts a 10 ns clock on the SLEEP_B port, rising at 0 and falling at 5 ns, propagated so that the port's input transition reaches the pin. Setup data is launched from the rising edge and hold data from the falling edge. A first OpenSTA run reads the constraint that OpenSTA applies at the pair, and a second one sets the data arrival for a slack of +20% and -20% of its size (5 ps at least) and must report that slack within 0.01 ps. While data arrives in the transparent phase, OpenSTA 3.1.0 reports a latch's setup slack as 0 and borrows time instead. The check therefore takes the setup slack as OpenSTA's slack plus its max time borrow less its actual time borrow, all three read from the `full_clock_expanded` report, which equals the close less the setup less the arrival whether the data borrows or violates. ngspice then simulates the latch at both arrivals with the SLEEP_B close and D's 50% point timed as OpenSTA has them, each latch opened from closed with D at the old value first, as the product's decks do. The criterion is that of section 3.1, judged by the check's own code, with the loop nets found in the kit subckt as the one pair of internal nets that invert each other. A case passes only when ngspice passes at +20% and fails at -20%. A table that the corner's summary lists as a miss leaves its cases not timed, and a latch whose groups are absent without a miss fails the check.
 
 A path file is one Verilog module with one output port, one launch input and the comment lines of the table below. Every other input port is held or prepared.
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .. import kit, spice, timing
 from . import VerifyError
-from .kit_cell import POWER_TYPES
+from .kit_cell import POWER_TYPES, joined_lines
 
 
 DELAY_SHARE  = 1.1      # Q's delay limit, a share of the written D-to-Q delay
@@ -25,14 +25,8 @@ PULL_DOWN    = ("primary_ground",)
 
 def devices(text, where):
     """[(drain, gate, source, 'p' or 'n')] of a kit subckt's transistors."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
     found = []
-    for line in lines[1:-1]:
+    for line in joined_lines(text)[1:-1]:
         words = [word for word in line.split() if "=" not in word]
         if len(words) != 6 or words[0][0] not in "Xx":
             raise VerifyError(f"{where}: cannot read {line.strip()!r} as X drain gate source bulk model")

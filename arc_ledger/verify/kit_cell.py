@@ -32,17 +32,23 @@ class KitCell:
         return [port for port in self.ports if self.directions.get(port) == "output"]
 
 
-def subckt_scan(text, where):
-    """(ports, ports on a device terminal, internal nodes in order) of one kit subckt.
-
-    A line it cannot read stops the check.
-    """
+def joined_lines(text):
+    """The lines of a subckt with continuations joined and comments and blank lines dropped."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def subckt_scan(text, where):
+    """(ports, ports on a device terminal, internal nodes in order) of one kit subckt.
+
+    A line it cannot read stops the check.
+    """
+    lines = joined_lines(text)
     if len(lines) < 2 or lines[0].split()[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
         raise VerifyError(f"{where}: no .subckt block closed by .ends")
     ports = lines[0].split()[2:]

@@ -284,7 +284,7 @@ def test_missing_case_report_fails(design):
 
 
 def test_opensta_margin_by_hand(design, tmp_path):
-    # Bilinear by hand at SLEEP_B 0.547723 ns and D 0.0316228 ns, between the
+    # Bilinear value worked out in the test at SLEEP_B 0.547723 ns and D 0.0316228 ns, between the
     # second and third rows and the first two columns of the hand tables.
     clock, data = SHORT_DATA
     row_share = (clock / NS - 0.2) / 1.3

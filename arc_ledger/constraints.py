@@ -2,6 +2,8 @@
 # constraints.py : latch setup, hold and pulse width in ngspice
 # ----------------------------------------------------------------------------
 
+import csv
+import io
 import math
 import threading
 import time
@@ -562,6 +564,7 @@ class ConstraintRun:
     decks:        int = 0
     core_seconds: float = 0.0
     steps:        int = 0
+    written:      dict = field(default_factory=dict)
 
 
 class Runner:
@@ -653,6 +656,7 @@ def characterise(logic, corner, arcs, folder, pool, thresholds=None, report=None
     run.transients, run.decks, run.core_seconds, run.steps = (runner.transients, runner.decks,
                                                               runner.core_seconds, runner.step)
     run.groups, run.misses = assemble(plan, run.outcomes, keys)
+    run.written = {point: written(plan, outcome) for point, outcome in run.outcomes.items() if outcome.miss is None}
     return run
 
 
@@ -695,3 +699,24 @@ def assemble(plan, outcomes, keys):
         setattr(group, TABLES["rise" if latch.active else "fall"], Table(np.array(enables), None, widths))
         groups.append((latch.enable, group))
     return groups, misses
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def report_text(corner_name, runs):
+    """CSV of every searched point: its bracket, evaluations and the written figure or its miss."""
+    with io.StringIO(newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "cell", "figure", "d_edge", "enable_slew_s", "data_slew_s", "bracket_low_s",
+                         "bracket_high_s", "evaluations", "failing_s", "written_s", "miss"])
+        for cell, run in sorted(runs.items()):
+            for point, outcome in sorted(run.outcomes.items()):
+                data_slew = "" if point.figure == "pulse" else f"{point.data_slew:.7g}"
+                value = "" if outcome.value is None else f"{run.written[point]:.7g}"
+                failing = "" if outcome.failing is None else f"{outcome.failing:.7g}"
+                writer.writerow([corner_name, cell, point.figure, point.edge, f"{point.enable_slew:.7g}", data_slew,
+                                 f"{outcome.bracket[0]:.7g}", f"{outcome.bracket[1]:.7g}", len(outcome.evaluations),
+                                 failing, value, outcome.miss or ""])
+        return handle.getvalue()

@@ -259,6 +259,10 @@ def characterise(cells, corner_name, build, jobs=None, command="", leakage_only=
             time_cells(timed, corner, header, runs_folder, jobs, pool)
             time_constraints(timed, corner, header, runs_folder, pool)
 
+        runs = {result.name: result.constraints for result in timed if result.constraints}
+        if runs:
+            staged.write(build / "report" / f"constraints_{run}.csv", constraints.report_text(corner.name, runs))
+
         for result in results.values():
             if not result.left_out and not result.arcs and not leakage_only:
                 result.left_out = "no arc passed"

@@ -514,3 +514,16 @@ def test_flow_lists_the_misses_and_counts_the_runs(latch, monkeypatch, tmp_path)
     assert (summary["constraint_points"], summary["constraint_transients"], summary["constraint_decks"],
             summary["constraint_core_seconds"], summary["constraint_most_evaluations"]) == (1, 517, 90, 201.0, 13)
     assert {"key": key, "reason": "left out: bracket does not bracket"} in summary["misses"]
+
+
+def test_report_gives_every_point_with_its_figure_or_miss():
+    found = Point("setup", "rise", 10 * PS, 700 * PS)
+    lost = Point("pulse", "fall", 1500 * PS, 10 * PS)
+    outcomes = {found: Outcome(found, (-1e-9, 1e-9), [(0, 1)] * 12, value=41 * PS, failing=40.5 * PS),
+                lost: Outcome(lost, (0.0, 3e-9), [(0, -1), (3e-9, -1)], miss="bracket does not bracket")}
+    run = constraints.ConstraintRun(outcomes=outcomes, written={found: 41 * PS})
+    rows = [line.split(",") for line in constraints.report_text(CORNER, {LATCH: run}).splitlines()]
+    assert rows[0][:4] == ["corner", "cell", "figure", "d_edge"] and len(rows) == 3
+    pulse, setup = rows[1], rows[2]
+    assert pulse[2:4] == ["pulse", "fall"] and pulse[5] == "" and pulse[8] == "2" and pulse[-1] == "bracket does not bracket"
+    assert setup[2:6] == ["setup", "rise", "1e-11", "7e-10"] and setup[8:11] == ["12", "4.05e-11", "4.1e-11"]

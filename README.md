@@ -43,7 +43,7 @@ The options of `lib`, `leakage` and `verify` are these.
 
 A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
 
-Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were. Before its first ngspice run it creates each folder that it writes (`BUILD/lib/CORNER`, `BUILD/report` and `BUILD/runs/RUN`, or for `leakage` the report folder and `BUILD/runs/leakage_corners`) and writes and removes a probe file there, so a folder that cannot be written stops the run at once with exit 1 and its name. On SIGINT (Ctrl-C) or SIGTERM every command starts no new tool run, ends the running ngspice, OpenSTA and Yosys runs with SIGTERM (SIGKILL 2 s later, or at once on a second signal), prints one line and exits with 130 or 143. The moves of a run's final files are finished first, so the files stay consistent.
+Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, the constraint CSV of each corner with a latch (`constraints_CORNER.csv`, every searched point with its bracket, evaluations and written figure or miss), a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were. Before its first ngspice run it creates each folder that it writes (`BUILD/lib/CORNER`, `BUILD/report` and `BUILD/runs/RUN`, or for `leakage` the report folder and `BUILD/runs/leakage_corners`) and writes and removes a probe file there, so a folder that cannot be written stops the run at once with exit 1 and its name. On SIGINT (Ctrl-C) or SIGTERM every command starts no new tool run, ends the running ngspice, OpenSTA and Yosys runs with SIGTERM (SIGKILL 2 s later, or at once on a second signal), prints one line and exits with 130 or 143. The moves of a run's final files are finished first, so the files stay consistent.
 
 The tools below come with the machine and are not installed by the project. `.ci/run` fails with the tool's name when one is missing.
 

@@ -260,10 +260,10 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
      - One deck of sixty instances a step would cost about 11,000 core-seconds at sixteen corners.
      - high
      - The searches run in lockstep, six instances a deck, through the flow's one worker pool, with both bracket ends in the first step.
-     - ``tests/test_constraints.py``: ``test_lockstep_gathers_each_step_into_decks_in_key_order``, ``test_lockstep_stops_every_search_on_a_deck_error``. The measures are nearly two-valued, because a stored value resolves to one rail, so Brent's method takes about as many evaluations as bisection, 12 on the median point against the plan's 10 (CONSTRAINT_FIGURES). The budget stays open under ``plan:benchmark``.
+     - ``tests/test_constraints.py``: ``test_lockstep_gathers_each_step_into_decks_in_key_order``, ``test_lockstep_stops_every_search_on_a_deck_error``. The measures are nearly two-valued, because a stored value resolves to one rail, so Brent's method takes about as many evaluations as bisection, 12.0 to 12.9 on the mean point against the plan's 10. In the CI run of commit 6227124 the 42 points of a corner took 504 to 543 transients in 90 to 93 decks, 20 evaluations at most (ss_n40C_1v44), and 182 to 213 core-seconds a corner on 2 cores, against the plan's 105. The budget stays open under ``plan:benchmark``.
    * - DR-32
      - A single pulse width could not hold the range of SLEEP_B slews, and the plan's axis order was the reverse of the kit's.
      - medium
-     - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. The middle slew of each axis is the delay index point nearest, in log scale, to two thirds of the way from the first slew to the last (MIDDLE_FIGURES).
+     - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. The middle slew of each axis is the delay index point nearest, in log scale, to two thirds of the way from the first slew to the last (358.4 ps at tt_025C_1v80, tt_100C_1v80 and ff_100C_1v95, 846.9 ps at ss_n40C_1v44). With the middle at the log centre (175 ps at tt_025C_1v80), searches run outside CI at the geometric means of neighbouring grid points found the tables off by up to 29 ps, and three constraint path cases failed. With two thirds the largest miss found was 13.8 ps, and every case passes.
      - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
 

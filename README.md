@@ -11,7 +11,7 @@ The two commands below do all the set-up on a fresh machine of the project's kin
 | `make lib` | installs the Python packages of `requirements.txt` into the interpreter's environment and characterises the default cells at tt_025C_1v80 into `build/lib/tt_025C_1v80/` |
 | `make test` | installs the same packages and runs the tests |
 
-On a clean clone of commit 9514639 pinned to 2 cores (`taskset -c 4,5`, an empty HOME), with the packages already installed, `make lib` took 126 s (121 s of it characterisation, 114 ngspice runs). In the CI run of commit a9a1442 (`bash .ci/run` on a clean clone, 2 cores, an empty HOME) `make test` ran 1339 tests in 197 s. On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
+In the CI run of commit 6227124 (`bash .ci/run` on a clean clone, 2 cores, an empty HOME) the tt_025C_1v80 corner of `make sample`, which is the run that `make lib` makes, took 203 s (204 ngspice runs of the cells and 90 decks of the latch constraints), and `make test` ran 1540 tests in 233 s. Before the constraints, on a clean clone of commit 9514639 pinned to 2 cores, `make lib` took 126 s. On a fresh machine the first of them also downloads the packages from PyPI. Both commands end with 0 when they succeed and with a non-zero code otherwise (section 1.1 gives the codes of the tool itself).
 
 The default cells are the six cells of the first release, all of sky130_fd_sc_hd: the five combinational cells lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2 and lpflow_clkbufkapwr_8, and the isolation latch lpflow_inputisolatch_1. `make lib` writes them at tt_025C_1v80 alone. Two more targets serve CI and review.
 
@@ -58,7 +58,7 @@ The process kit is read from `$PDK_ROOT/sky130A` (sky130_fd_sc_hd, and sky130_fd
 
 ### 1.1 Errors, misses and exit codes
 
-Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell whose storage is no latch of one enable and one data input, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place. Its summary names no library.
+Only a measured outcome leaves a part out of a library. A lost leakage state leaves its cell out at that corner. An arc that fails its confirmation transient or misses the refinement limit is left out, and so is its cell when no arc of the cell or of one of its inputs is confirmed. A measure that still finds no crossing after its window doublings leaves out its arc, or its cell when it arose in the `max_capacitance` bisection. A setup, hold or pulse width point of the latch whose bracket does not bracket, or that is not resolved in 20 evaluations, leaves out its table (section 3.1). Each such miss is printed, written to `BUILD/report/summary_CORNER.json`, and must stand in `signoff/pending`. Every other error stops the run with a non-zero exit and names the cell and the file and line it arose at: a garbled kit netlist, a pin direction that disagrees with the CDL's `*.PININFO`, a cell whose storage is no latch of one enable and one data input, a failed ngspice run or a figure it did not print. A run in which no cell passes writes no library and leaves the previous file in place. Its summary names no library.
 
 The commands end with the exit codes below.
 
@@ -136,6 +136,19 @@ Each point has its own bracket and criterion, given in the table below. Here r_D
 At every point both loop nets (a_476_47# and a_629_21#) and Q must lie within 10% of the swing of their rails at the settle time, 3 (r_S + d) after the close, or the point fails whatever its measure. The search is `scipy.optimize.brentq` on the measure. It stops once the narrowest interval between a failing and a passing offset is within max(1 ps, 1% of the passing offset), and the passing end is written. A point gets at most 20 evaluations, the two bracket ends included. Because a stored value resolves to one rail or the other, each measure is nearly two-valued, and it is cut off as far above its limit as a passing point lies below it so that a secant step lands near the middle of the interval. A bracket whose failing end passes or whose passing end fails, or a point that is not resolved in 20 evaluations, is a measured miss. Its table is left out of the library and listed under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with the bracket figures. No bracket is widened and no default is written.
 
 The 42 points of a corner (setup and hold at 9 slew pairs and 2 D edges, the pulse width at 3 slews and 2 D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
+
+The CI run of commit 6227124 (`bash .ci/run` on a clean clone, 2 cores) gave the figures below at the middle point of each table, where both slews are the middle slew. The pulse width is the longer of the two D edges.
+
+| corner | middle slew | setup, D rise | setup, D fall | hold, D rise | hold, D fall | pulse width | transients | core-seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 358.4 ps | -43.9 ps | 205.2 ps | 59.2 ps | -171.8 ps | 154.4 ps | 526 | 209 |
+| tt_100C_1v80 | 358.4 ps | -19.6 ps | 195.9 ps | 36.9 ps | -157.1 ps | 161.3 ps | 543 | 207 |
+| ss_n40C_1v44 | 846.9 ps | -183.7 ps | 646.9 ps | 236.8 ps | -568.6 ps | 669.4 ps | 504 | 213 |
+| ff_100C_1v95 | 358.4 ps | -34.1 ps | 143.3 ps | 50.8 ps | -104.3 ps | left out | 521 | 182 |
+
+Every point of the four corners bracketed and was resolved within 20 evaluations (at most 15, 16, 20 and 16 at the four corners), except the pulse width at ff_100C_1v95. There a 0 ps pulse at a SLEEP_B slew of 1.5 ns, a triangle to half the supply, already stores D, so the table is left out and stands in `signoff/pending`. Sign-off's arcs check found the cell working at each written setup, hold and pulse width that it simulated and disturbed 30% short of it. Its reference check reported the constraints 27% (tt_025C_1v80), 32%, 29% and 27% (ff_100C_1v95) from the kit's at the median, a figure it does not judge because definitions differ. The 32 constraint cases of `verify paths` (section 5) all passed at +20% and failed at -20% in ngspice, the smallest slacks being the 5 ps floor on the two hold tables of D falling and rising at ff_100C_1v95.
+
+A test holds one written figure against a plain bisection over ngspice runs of a deck of its own, which checks Q's crossing, its level after D returns and the settle time with its own measures (`tests/test_constraints.py::test_setup_against_a_hand_bisection`). On the setup of D rising at 10 ps slews with d taken as 90 ps at tt_025C_1v80, the search wrote 7.00 ps after 11 evaluations, and the bisection ended between 6.74 and 7.03 ps.
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.
 

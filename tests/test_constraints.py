@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from arc_ledger import constraints, corners, flow, kit, spice
-from arc_ledger.constraints import (DECK_SIZE, DELAY_LIMIT, EVALUATIONS, SWING_SHARE, ConstraintError, Lockstep,
+from arc_ledger.constraints import (DELAY_LIMIT, EVALUATIONS, SWING_SHARE, ConstraintError, Lockstep,
                                     Outcome, Plan, Point, assemble, figure_value, measure, search, stopping_width,
                                     table_keys, timeline)
 from arc_ledger.liberty.header import read_header

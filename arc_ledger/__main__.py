@@ -12,6 +12,7 @@ from . import corners, flow, kit, liberty, pending, spice, timing
 
 DEFAULT_CORNER = "tt_025C_1v80"
 VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
+STUDIES        = ("rank",)
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +117,17 @@ def run_check(arguments):
         return 2
 
 
+def run_study(arguments):
+    from . import devices, predict, rank, study
+    try:
+        return study.rank_study(arguments.corners, arguments.build, arguments.jobs, arguments.leakage,
+                                arguments.pending, arguments.gate)
+    except (*flow.KNOWN_ERRORS, flow.FlowError, kit.KitError, corners.CornerError, pending.PendingError,
+            rank.RankError, devices.DeviceError, predict.PredictError) as error:
+        print(f"error: study {arguments.study}: {error}", file=sys.stderr)
+        return 2
+
+
 def listed(arguments):
     try:
         standing = pending.accuracy_rows(pending.rows(arguments.pending))
@@ -166,6 +178,18 @@ def parser():
         command.add_argument("--jobs", type=int, default=None, help="parallel tool runs (default: core count)")
         command.add_argument("--build", default="build", help="build folder (default: build)")
 
+    study = commands.add_parser("study", help="the leakage studies over the leakage of every kit corner")
+    study.add_argument("study", choices=STUDIES, help="rank: predicted against ngspice state leakage by Spearman")
+    study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                       help="corner to study; repeat for more (default: all sixteen kit corners)")
+    study.add_argument("--gate", action="store_true",
+                       help="exit 1 when a figure under 0.8 or undefined has no row in the list of open items")
+    study.add_argument("--leakage", default=None, metavar="CSV",
+                       help="leakage report of the sixteen corners (default: BUILD/report/leakage_corners.csv)")
+    study.add_argument("--pending", default="signoff/pending", help="list of open items")
+    study.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: core count)")
+    study.add_argument("--build", default="build", help="build folder (default: build)")
+
     pending_check = commands.add_parser("listed", help="fail when a measured miss has no row in the list of open items")
     pending_check.add_argument("--summary", action="append", required=True, help="summary JSON; repeat for more")
     pending_check.add_argument("--pending", default="signoff/pending", help="list of open items")
@@ -181,6 +205,8 @@ def main(argv=None):
         return 2
     if arguments.command == "verify":
         return run_check(arguments)
+    if arguments.command == "study":
+        return run_study(arguments)
     cells = arguments.cells or list(flow.DEFAULT_CELLS)
     try:
         problem = bad_option(arguments, cells)

@@ -13,7 +13,7 @@ TESTS  ?= tests
 CORNER_FLAGS = $(foreach corner,$(CORNER),--corner $(corner))
 JOBS_FLAG    = $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: install lib sample verify test clean
+.PHONY: install lib sample verify study test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,6 +32,10 @@ verify: install
 	$(PYTHON) -m arc_ledger verify function $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify paths $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify mapping $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+
+# every kit corner of the sixteen-corner leakage run
+study: install
+	$(PYTHON) -m arc_ledger study rank --gate --build $(BUILD) $(JOBS_FLAG)
 
 # pytest exits 5 when it collects no test; make reports every failure as 2, so say it here
 test: install

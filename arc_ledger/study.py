@@ -81,7 +81,8 @@ def rank_study(corner_names, build, jobs=None, leakage_path=None, pending_path="
     for row, why in wrong:
         print(f"rank row {row} in {pending_path}: {why}")
     listed = sum(figure.miss for figure in figures) - len(missing)
-    print(f"rank study: {len(figures)} figures at {len(chosen)} corners, {listed} under {rank.BOUND} or undefined "
+    places = f"{len(chosen)} corner{'s' if len(chosen) != 1 else ''}"
+    print(f"rank study: {len(figures)} figures at {places}, {listed} under {rank.BOUND} or undefined "
           f"and listed, {len(missing)} not listed; reports in {build / 'study'}")
     return 1 if gate and (missing or wrong) else 0
 

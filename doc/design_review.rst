@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, and its constraint findings DR-27 to DR-32. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, its constraint findings DR-27 to DR-32, and the findings DR-33 to DR-36 made while the leakage rank predictor was built. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -45,12 +45,12 @@ The findings are listed below in the order of the review.
      - An installed tool would run unpatched code in a fault's copy.
      - high
      - The tool runs as ``python3 -m arc_ledger`` from the root and is never installed.
-     - The Makefile installs only ``requirements.txt``. Sign-off's faults check plants ``tests/faults/kapwr_to_vpwr.patch`` and ``tests/faults/when_side_inverted.patch``. The rank fault is open (``plan:fault:stack_count``).
+     - The Makefile installs only ``requirements.txt``. Sign-off's faults check plants ``tests/faults/kapwr_to_vpwr.patch``, ``tests/faults/when_side_inverted.patch``, ``tests/faults/setup_from_opening.patch`` and ``tests/faults/stack_count.patch`` in copies that run their own code.
    * - DR-06
      - The rank fault was not reliably caught because of ties and small cells.
      - high
      - Average ranks, a pooled figure over the 22 states, and a gate on figures that fall below 0.8 or become undefined.
-     - Open (``plan:predict``, ``plan:study:rank``, ``plan:fault:stack_count``).
+     - ``python3 -m arc_ledger study rank --gate`` runs at all sixteen corners in CI (``make study``). Figures under 0.8 stand in ``signoff/pending`` under ``rank:``, and the gate also fails on a rank row that covers a passing figure, so a wildcard row cannot hide a corner that passes. Sign-off's faults check plants ``tests/faults/stack_count.patch`` and runs the gate at tt_025C_1v80, where the copy's lpflow_inputiso0n_1 falls from 0.949 to 0.775 for both predictors, unlisted. ``tests/test_rank.py`` holds the figure just under and just over 0.8 (one swap of neighbours among four states gives exactly 0.8, which passes), ties, a constant side, the gate and the rows. Built.
    * - DR-07
      - SPICE draws fingers as devices where CDL gives one device with ``m``, so SPICE and CDL graphs differed.
      - medium
@@ -266,4 +266,39 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
      - medium
      - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. The middle slew of each axis is the delay index point nearest, in log scale, to two thirds of the way from the first slew to the last (358.4 ps at tt_025C_1v80, tt_100C_1v80 and ff_100C_1v95, 846.9 ps at ss_n40C_1v44). With the middle at the log centre (175 ps at tt_025C_1v80), searches run outside CI at the geometric means of neighbouring grid points found the tables off by up to 29 ps, and three constraint path cases failed. With two thirds the largest miss found was 13.8 ps, and every case passes.
      - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
+
+7. The leakage rank predictor
+=============================
+
+The predictor and the rank study of section 11 of the plan are built (README, section 6). Building them brought the findings below, each of which changed the method as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-33
+     - The current of a voltage source rounds off near 1e-18 A, so the off current of pfet_01v8_hvt at ss_n40C_1v28 read as exactly 0 A, even at a multiplier of 1000, and its stack current as negative.
+     - high
+     - The device deck reads the BSIM4 currents themselves, ``@m.X.MODEL[id]`` and ``[igidl]``. A channel current that is not positive stops the study, and a gate-induced drain current of exactly 0 (nfet_01v8 and special_nfet_01v8 have none in these models) is a measured figure.
+     - ``tests/test_devices.py``. The off current of pfet_01v8_hvt at 1.0 um is 6.0e-21 A at ss_n40C_1v28.
+   * - DR-34
+     - At 25 C and below the inner node of a two-device stack sits near its bulk's level, because its junction current (about 10 fA) exceeds the channel current, so the device at the off level's end carries far less than the supplies deliver. A run of the device deck that read both devices gave, for nfet_01v8 at 0.42 um at tt_025C_1v80, 1.3 fA at the off level's end, 12.1 fA at the other end and 30.2 fA for the single device.
+     - high
+     - The stack current is taken at the device at the end away from the off level, whose current the raised pins deliver, so F is 2.5 there and 9.1 at tt_100C_1v80.
+     - ``tests/test_devices.py`` holds F of nfet_01v8 at 0.42 um against a deck of the test's own at tt_100C_1v80 that reads voltage-source currents.
+   * - DR-35
+     - One figure a model missed sky130's size bins. The gate-induced drain current of pfet_01v8_hvt is 5.35 pA/um at 0.42 um and 1.50 pA/um at 1.0 um at tt_025C_1v80.
+     - medium
+     - Every finger size (model, finger width, length) of the cells is measured, and a path takes the figures of its narrowest device's size.
+     - ``tests/test_devices.py`` and ``tests/test_predict.py``, with the second figure: the predicted current of the two-stack of lpflow_inputiso1p_1 in state ``A&SLEEP`` against a count from I0 and F within 1%.
+   * - DR-36
+     - Read as strong in the switch-level sense, "from a strong 1" would drop the leak of a net that an nfet passes from the supply (the inner net of the NAND stack of lpflow_inputiso0n_1 in state ``A&!SLEEP_B``, whose off SLEEP_B device leaks to ground).
+     - medium
+     - Nets joined by on devices form one part, and a part that holds a rail is driven. A path runs between a part at 1 and a part at 0 through undriven parts only, so it may also cross a floating pair of nets joined by an on device.
+     - ``tests/test_predict.py`` (NAND stacks, parallel and floating paths, a part that joins both rails).
 

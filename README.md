@@ -19,6 +19,7 @@ The default cells are the six cells of the first release, all of sky130_fd_sc_hd
 |---|---|
 | `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95), a leakage-only library at tt_025C_1v80 (on which the clean copy of the `when` fault runs its command), and leakage at all sixteen kit corners |
 | `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify function`, `verify paths`, `verify mapping`) at every written corner, or at the corners of `CORNER` |
+| `make study` | runs the leakage rank study (section 6) at all sixteen corners over the leakage of `make sample`, and fails on a figure under 0.8 that `signoff/pending` does not list |
 
 Without `CORNER`, `make verify` checks every corner that the corner table marks as written, which are the four corners of the CI sample, so it needs the libraries of `make sample` first. After `make lib` alone, name its corner: `make verify CORNER=tt_025C_1v80`. Both `make lib` and `make verify` take `CORNER="C1 C2 ..."` for one or more kit corners, and without it `make lib` writes tt_025C_1v80. The Makefile also takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
@@ -27,6 +28,7 @@ Without `CORNER`, `make verify` checks every corner that the corner table marks 
 | `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
 | `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5); each removes its earlier reports of the corners it checks before any work, so a check stopped by an error or an interrupt leaves no report rather than an old verdict |
+| `study rank` | ranks the leakage states of every cell by the netlist-only predictors and compares the ranking with the sixteen-corner leakage by Spearman (section 6) |
 | `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
 The options of `lib`, `leakage` and `verify` are these.
@@ -42,6 +44,8 @@ The options of `lib`, `leakage` and `verify` are these.
 | `--build DIR` | all three | build folder | `build` |
 
 A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
+
+`study rank` takes `--corner`, `--jobs` and `--build` as above, with every corner of the table as the default, and three options of its own. `--gate` makes it exit 1 when a figure under 0.8 or undefined has no row in the list, or when a rank row is wrong (section 6). `--leakage CSV` names another leakage report than `BUILD/report/leakage_corners.csv`, and `--pending FILE` another list. It exits 2 when the leakage report is missing or garbled, a corner is unknown or an ngspice run fails.
 
 Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, the constraint CSV of each corner with a latch (`constraints_CORNER.csv`, every searched point with its bracket, evaluations and written figure or miss), a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were. Before its first ngspice run it creates each folder that it writes (`BUILD/lib/CORNER`, `BUILD/report` and `BUILD/runs/RUN`, or for `leakage` the report folder and `BUILD/runs/leakage_corners`) and writes and removes a probe file there, so a folder that cannot be written stops the run at once with exit 1 and its name. On SIGINT (Ctrl-C) or SIGTERM every command starts no new tool run, ends the running ngspice, OpenSTA and Yosys runs with SIGTERM (SIGKILL 2 s later, or at once on a second signal), prints one line and exits with 130 or 143. The moves of a run's final files are finished first, so the files stay consistent.
 
@@ -222,6 +226,42 @@ OpenSTA takes a state's group alone only where its `when` is 1 on the pin values
 
 An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 
-## 6. Packages
+## 6. Leakage rank study
+
+A predictor ranks the leakage states of each cell from its netlist alone (`arc_ledger/predict.py`), and `study rank` compares that ranking with ngspice (`arc_ledger/rank.py`, `arc_ledger/study.py`). The predictor reads the merged channel graph and the switch-level value of every net in the state, and nothing from a cell simulation. Nets joined by on devices form one part. A part that holds a power rail is a driven 1, one that holds a ground rail a driven 0, and any other part is undriven. A leaking path runs through off devices only from a driven 1 to a driven 0, and every part inside it is undriven. A net that an nfet passes from the supply therefore counts as a driven 1 (the inner net of a NAND stack with its upper input high), and a path may cross a floating pair of nets joined by an on device. Each path carries the current below, and a state's figure is the sum over its paths.
+
+    I = W_eff / L * I0 / F^(n - 1)
+
+Here n is the number of off devices in series, W_eff the smallest merged width on the path, and I0 (off current per square) and F (stack factor) belong to the narrowest device. The second predictor adds, for every off device and every channel end that sits at a strong level opposite to its gate, the gate-induced drain current per width of that device times its width. Both predictors are reported.
+
+The device figures come from `arc_ledger/devices.py` and `decks/device.sp`, one ngspice run a process section, in which every finger size of the six cells and every corner of the section is measured side by side. A finger size is a model with its finger width and length. sky130 bins its models by size, and at tt_025C_1v80 the gate-induced drain current of pfet_01v8_hvt is 5.35 pA/um at 0.42 um and 1.50 pA/um at 1.0 um, so each size gets its own figures. Each size has a single off device and a stack of two, with the gate, source and bulk at the off level and the drain at the other rail. The figures are the BSIM4 device currents, read as `@m.X.MODEL[id]` and `[igidl]`, because the current of a voltage source also carries the junctions and rounds off near 1e-18 A. At the -40 C corners of the ss section the off current of pfet_01v8_hvt is about 6e-21 A. The stack current is taken at the device at the end away from the off level. At low temperature the inner node's junction current (about 10 fA) far exceeds the channel current, so the inner node sits at its bulk's level and that device takes the whole drop, and its current reaches a raised pin through the junction. F is therefore the ratio that the supplies see, 2.5 for nfet_01v8 at 0.42 um at tt_025C_1v80 and 9.1 at tt_100C_1v80. Both currents are taken at gmin 1e-15 and 1e-16 S and extrapolated to 0 as in leakage. A channel current that is not positive stops the study, and a gate-induced drain current of exactly 0 is a measured figure (nfet_01v8 and special_nfet_01v8 have none in these models).
+
+The ngspice figure of a state is the gmin-free current drawn from every primary_power, backup_power and nwell pin of the sixteen-corner leakage report. Spearman's figure with average ranks for ties (`scipy.stats.spearmanr`, rounded to 12 digits so that 0.8 from ranks stays 0.8) is taken per cell and corner and pooled over the 22 states of the six cells at each corner, for both predictors. The two KAPWR cells have two states, so their figure is the sign of one comparison. A figure where either side is constant is undefined. A cell with a lost state is left out at that corner with an undefined figure naming the state, and its states are left out of the pool. The bound is the table below.
+
+| figure | bound | on a miss |
+|---|---|---|
+| Spearman per cell, corner and predictor | 0.8 or more | listed in `signoff/pending` as `rank:CORNER:CELL:PREDICTOR` with its figure; CI does not fail |
+| the same, undefined | never a pass | listed the same way |
+| pooled over the 22 states, per corner and predictor | 0.8 or more | listed as `rank:CORNER:pooled:PREDICTOR` |
+
+Under `--gate` the study fails on a miss that no row covers, on a rank row that covers a passing figure, and, in a run of every corner, on a rank row that covers no figure. A row may use `*` only where every figure it covers misses. `build/study/` holds `rank.csv` (every figure with its state count), `rank_states.csv` (each state's ngspice current, both predictions, its paths with their devices in series and its GIDL terms) and `devices.csv` (the device figures).
+
+The local run of commit 218379c over the sixteen-corner leakage of the CI run of commit f29cdd1 gave the pooled figures and counts of cells under 0.8 below.
+
+| corner | pooled, stack | pooled, gidl | cells under 0.8, stack | cells under 0.8, gidl |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.40 | 0.99 | 5 | 0 |
+| tt_100C_1v80 | 0.97 | 0.99 | 1 | 0 |
+| ff_100C_1v65, ff_100C_1v95 | 0.99 | 0.99 | 0 | 0 |
+| ff_n40C_1v56 .. ff_n40C_1v95 | 0.37 to 0.38 | 0.98 | 4 to 5 | 0 to 1 |
+| ss_n40C_1v28 | 0.32 | 0.57 | 6 | 3 |
+| ss_n40C_1v35 .. ss_n40C_1v76 | 0.41 to 0.51 | 0.74 to 0.97 | 4 to 6 | 1 to 2 |
+| ss_100C_1v40, ss_100C_1v60 | 0.99 to 1.00 | 1.00 | 1 | 0 |
+
+The stack count misses wherever the nwell current of the off pfet_01v8_hvt devices with a drain at 0 carries most of a state's current. That is the gate-induced drain current, which hardly changes with temperature and so dominates at 25 C and below (at tt_025C_1v80 VPB carries 2.26 pA of the 2.38 pA of lpflow_inputiso1p_1 with A high). The second predictor brings most of these figures to 0.80 or more. Its own misses lie at the -40 C corners, where the drain junctions' default current (about 10 fA a reverse-biased junction, 80 fA on the eight output fingers of lpflow_isobufsrc_4 with X high) is as large as the gate-induced drain current at low supplies, and in the latch, whose six states fall into two groups equal within 1% in ngspice and are ordered inside each group by differences that neither count resolves. Neither predictor counts junctions. Several figures are exactly 0.80, from one swap of neighbours among four states (lpflow_isobufsrc_4 at ff_100C_1v65), and pass.
+
+Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts every stack one off device short, in a copy of the project and runs `study rank --gate` at tt_025C_1v80. In the local run of the patched copy lpflow_inputiso0n_1 fell from 0.949 to 0.775 for both predictors and the latch from 0.829 to 0.794 for the second, none of them listed.
+
+## 7. Packages
 
 The Python packages are numpy, scipy, networkx, liberty-parser, sympy, matplotlib, tqdm and pytest, all taken from PyPI under their own names.

@@ -82,7 +82,7 @@ def read_leakage(path, cells, corners):
     for number, row in enumerate(reader, 2):
         where = f"{path}:{number}"
         if None in row or any(row[column] is None for column in COLUMNS):
-            raise RankError(f"{where}: row has {len(row) - (None in row)} fields, the header names {len(COLUMNS)} or more")
+            raise RankError(f"{where}: row does not have the header's {len(reader.fieldnames)} fields")
         corner, cell, when, pin = (row[column] for column in ("corner", "cell", "when", "pg_pin"))
         if cell not in cells:
             raise RankError(f"{where}: cell {cell!r} is not among the cells of the study")

@@ -81,8 +81,9 @@ def read_leakage(path, cells, corners):
     rows = {}
     for number, row in enumerate(reader, 2):
         where = f"{path}:{number}"
-        if None in row or any(row[column] is None for column in COLUMNS):
-            raise RankError(f"{where}: row has {len(row) - (None in row)} fields, the header names {len(COLUMNS)} or more")
+        if None in row or None in row.values():
+            fields = sum(value is not None for key, value in row.items() if key is not None) + len(row.get(None, ()))
+            raise RankError(f"{where}: row has {fields} fields, the header names {len(reader.fieldnames)}")
         corner, cell, when, pin = (row[column] for column in ("corner", "cell", "when", "pg_pin"))
         if cell not in cells:
             raise RankError(f"{where}: cell {cell!r} is not among the cells of the study")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import scipy.stats
 
+from . import corners as corner_table
 from . import pending
 
 
@@ -79,11 +80,14 @@ def read_leakage(path, cells, corners):
         raise RankError(f"{path}: no column {', '.join(missing)}")
 
     rows = {}
-    for number, row in enumerate(reader, 2):
-        where = f"{path}:{number}"
-        if None in row or any(row[column] is None for column in COLUMNS):
-            raise RankError(f"{where}: row does not have the header's {len(reader.fieldnames)} fields")
+    for row in reader:
+        where = f"{path}:{reader.line_num}"
+        if None in row or None in row.values():
+            fields = sum(value is not None for key, value in row.items() if key is not None) + len(row.get(None, ()))
+            raise RankError(f"{where}: row has {fields} fields, the header names {len(reader.fieldnames)}")
         corner, cell, when, pin = (row[column] for column in ("corner", "cell", "when", "pg_pin"))
+        if corner not in corner_table.CORNERS:
+            raise RankError(f"{where}: unknown corner {corner!r}")
         if cell not in cells:
             raise RankError(f"{where}: cell {cell!r} is not among the cells of the study")
         whens, supplies = cells[cell]

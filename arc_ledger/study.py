@@ -77,7 +77,8 @@ def rank_study(corner_names, build, jobs=None, leakage_path=None, pending_path="
     complete = {corner.name for corner in chosen} == set(corner_table.CORNERS)
     wrong = rank.wrong_rows(figures, rows, complete) if gate else []
     for figure in missing:
-        print(f"unlisted rank figure {figure.key}: {figure.text()}, under {rank.BOUND}")
+        print(f"unlisted rank figure {figure.key}: {figure.text()}"
+              f"{'' if figure.value is None else f', under {rank.BOUND}'}")
     for row, why in wrong:
         print(f"rank row {row} in {pending_path}: {why}")
     listed = sum(figure.miss for figure in figures) - len(missing)

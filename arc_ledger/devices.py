@@ -153,6 +153,8 @@ def characterise(section, corners, sizes, folder):
     """{(corner, (model, w, l)): DeviceFigures} for every finger size and corner of one process section, in one run."""
     if not sizes:
         raise DeviceError("no device model to measure")
+    if not corners:
+        raise DeviceError(f"no corner of process section {section} to measure")
     for corner in corners:
         if corner.section != section:
             raise DeviceError(f"corner {corner.name} is not of process section {section}")

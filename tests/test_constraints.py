@@ -74,7 +74,7 @@ def test_slews_are_first_middle_and_last(latch):
 ])
 def test_middle_slew_is_nearest_two_thirds_in_log_scale(index, middle):
     # two thirds of the way from 10 ps to 1500 ps in log scale is 282.3 ps
-    assert constraints.middle_slews([value * PS for value in index])[1] == pytest.approx(middle * PS)
+    assert constraints.middle_slews([value * PS for value in index])[1] == pytest.approx(middle * PS, rel=1e-6, abs=0)
 
 
 def test_index_of_two_slews_has_no_middle():
@@ -84,8 +84,8 @@ def test_index_of_two_slews_has_no_middle():
 
 def test_d_is_the_written_delay_at_the_smallest_load(latch):
     plan = latch.plan
-    assert plan.delay(Point("setup", "rise", ENABLES[0], 700 * PS)) == pytest.approx(120 * PS)
-    assert plan.delay(Point("hold", "fall", ENABLES[0], 1500 * PS)) == pytest.approx(330 * PS)
+    assert plan.delay(Point("setup", "rise", ENABLES[0], 700 * PS)) == pytest.approx(120 * PS, rel=1e-6, abs=0)
+    assert plan.delay(Point("hold", "fall", ENABLES[0], 1500 * PS)) == pytest.approx(330 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("enable, data", [(10 * PS, 10 * PS), (1500 * PS, 1500 * PS), (10 * PS, 1500 * PS),
@@ -98,9 +98,9 @@ def test_bracket_from_the_point_ramps_at_both_ends_of_the_axes(latch, enable, da
         reach = ramp(data) + ramp(enable) + 2 * d
         for figure in ("setup", "hold"):
             low, high = plan.bracket(Point(figure, edge, enable, data))
-            assert (low, high) == (pytest.approx(-reach), pytest.approx(reach))
+            assert (low, high) == (pytest.approx(-reach, rel=1e-6, abs=0), pytest.approx(reach, rel=1e-6, abs=0))
     pulse = plan.bracket(Point("pulse", "fall", enable, SLEWS[0]))
-    assert pulse == (0.0, pytest.approx(ramp(enable) + 4 * FALL[0][0] * PS))
+    assert pulse == (0.0, pytest.approx(ramp(enable) + 4 * FALL[0][0] * PS, rel=1e-6, abs=0))
 
 
 def test_points_cover_the_tables(latch):
@@ -146,15 +146,15 @@ def test_setup_moves_data_before_the_falling_enable(latch):
     instance = timeline(latch.plan, point, 50 * PS)
     closing = [(moment, level) for moment, level in instance.enable[-2:]]
     assert closing[0][1] > closing[1][1]
-    assert instance.moved == pytest.approx((closing[0][0] + closing[1][0]) / 2 - 50 * PS)
+    assert instance.moved == pytest.approx((closing[0][0] + closing[1][0]) / 2 - 50 * PS, rel=1e-6, abs=0)
 
 
 def test_pulse_shorter_than_its_ramp_is_a_triangle(latch):
     point = Point("pulse", "rise", 1500 * PS, 10 * PS)
     instance = timeline(latch.plan, point, 100 * PS)
     start, apex, end = instance.enable[-3:]
-    assert end[0] - start[0] == pytest.approx(1500 * PS / 0.6 + 100 * PS)
-    assert apex[1] == pytest.approx(1.8 * (1500 / 0.6 + 100) / (2 * 1500 / 0.6))
+    assert end[0] - start[0] == pytest.approx(1500 * PS / 0.6 + 100 * PS, rel=1e-6, abs=0)
+    assert apex[1] == pytest.approx(1.8 * (1500 / 0.6 + 100) / (2 * 1500 / 0.6), rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +179,7 @@ def test_setup_measure_is_the_delay_less_its_limit(latch):
     instance = timeline(latch.plan, Point("setup", "rise", 200 * PS, 10 * PS), 80 * PS)
     d = latch.plan.delay(instance.point)
     value = measure(latch.plan, instance, block_of(latch, instance, crossing_after=0.9 * d), 0, "canned")
-    assert value == pytest.approx(0.9 * d - DELAY_LIMIT * d)
+    assert value == pytest.approx(0.9 * d - DELAY_LIMIT * d, rel=1e-6, abs=0)
     late = measure(latch.plan, instance, block_of(latch, instance, crossing_after=1.15 * d), 0, "canned")
     assert late > 0
 
@@ -204,8 +204,8 @@ def test_hold_excursion_just_past_the_limit_fails(latch):
     instance = timeline(latch.plan, Point("hold", "rise", 200 * PS, 10 * PS), 20 * PS)
     inside = measure(latch.plan, instance, block_of(latch, instance, q_share=SWING_SHARE - 0.005), 0, "canned")
     outside = measure(latch.plan, instance, block_of(latch, instance, q_share=SWING_SHARE + 0.005), 0, "canned")
-    assert inside == pytest.approx(-0.005 * latch.plan.vdd)
-    assert outside == pytest.approx(0.005 * latch.plan.vdd)
+    assert inside == pytest.approx(-0.005 * latch.plan.vdd, rel=1e-6, abs=0)
+    assert outside == pytest.approx(0.005 * latch.plan.vdd, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["i0_qhi", "i0_l0s", "i0_qs"])
@@ -290,9 +290,9 @@ def test_point_one_evaluation_short_of_the_count_is_a_miss(monkeypatch):
 
 
 def test_stopping_width_is_the_larger_of_1_ps_and_1_percent():
-    assert stopping_width(50 * PS) == pytest.approx(1 * PS)
-    assert stopping_width(-300 * PS) == pytest.approx(3 * PS)
-    assert stopping_width(101 * PS) == pytest.approx(1.01 * PS)
+    assert stopping_width(50 * PS) == pytest.approx(1 * PS, rel=1e-6, abs=0)
+    assert stopping_width(-300 * PS) == pytest.approx(3 * PS, rel=1e-6, abs=0)
+    assert stopping_width(101 * PS) == pytest.approx(1.01 * PS, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -320,7 +320,7 @@ def test_pulse_width_is_the_longer_of_the_two_edges(latch, longer):
     pin, group = groups[-1]
     assert (pin, group.timing_type) == ("SLEEP_B", "min_pulse_width")
     assert group.fall_constraint is None and group.rise_constraint.index_2 is None
-    assert group.rise_constraint.values == pytest.approx([300 * PS, 310 * PS, 320 * PS])
+    assert group.rise_constraint.values == pytest.approx([300 * PS, 310 * PS, 320 * PS], rel=1e-6, abs=0)
 
 
 def test_axis_order_is_enable_slew_then_data_slew(latch):
@@ -330,7 +330,7 @@ def test_axis_order_is_enable_slew_then_data_slew(latch):
     setup = dict((group.timing_type, group) for _, group in groups)["setup_falling"]
     table = setup.rise_constraint
     assert list(table.index_1) == plan.enable_slews and list(table.index_2) == plan.data_slews
-    assert table.values[2][0] == pytest.approx(plan.enable_slews[2] + 2 * plan.data_slews[0])
+    assert table.values[2][0] == pytest.approx(plan.enable_slews[2] + 2 * plan.data_slews[0], rel=1e-6, abs=0)
 
 
 def test_a_missed_point_leaves_its_table_out_and_names_it(latch):
@@ -487,9 +487,9 @@ def test_setup_fault_takes_the_opening_edge(tmp_path):
     copy, environment = patched_copy(tmp_path, FAULTS / "setup_from_opening.patch")
     script = ("import json; from types import SimpleNamespace as S; from arc_ledger.constraints import figure_value; "
               "print(json.dumps(figure_value(S(point=S(figure='setup'), open=1e-9, close=4e-9, moved=3.9e-9))))")
-    assert run_python(copy, environment, script) == pytest.approx(1e-9 - 3.9e-9)
+    assert run_python(copy, environment, script) == pytest.approx(1e-9 - 3.9e-9, rel=1e-6, abs=0)
     clean = figure_value(SimpleNamespace(point=SimpleNamespace(figure="setup"), open=1e-9, close=4e-9, moved=3.9e-9))
-    assert clean == pytest.approx(0.1e-9)
+    assert clean == pytest.approx(0.1e-9, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -35,8 +35,8 @@ def case_view(cell):
 def test_finger_sizes():
     views = [case_view("sizes"), case_view("inverter")]
     merged = {key: (data["w"], data["fingers"]) for *_, key, data in views[0].graph.edges(keys=True, data=True)}
-    assert merged["X3"] == (pytest.approx(0.84), 2)
-    assert merged["X1"] == (pytest.approx(0.9), 3)
+    assert merged["X3"] == (pytest.approx(0.84, rel=1e-6, abs=0), 2)
+    assert merged["X1"] == (pytest.approx(0.9, rel=1e-6, abs=0), 3)
 
     assert devices.finger_sizes(views) == [
         (NFET, 0.42, 0.15),
@@ -210,6 +210,12 @@ def test_corner_of_another_section(tmp_path, names):
 def test_no_sizes(tmp_path):
     with pytest.raises(DeviceError, match="no device model to measure"):
         devices.characterise("tt", [corners.corner(HOT)], [], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_no_corners(tmp_path):
+    with pytest.raises(DeviceError, match="no corner of process section tt"):
+        devices.characterise("tt", [], [NFET_SIZE], tmp_path)
     assert list(tmp_path.iterdir()) == []
 
 

@@ -417,19 +417,19 @@ def test_report_flags_zeroed_groups(inverter, tmp_path):
     # Both operating points and the gmin-free current, which alone is written
     moved = rows[(TYPICAL, "A", "KAPWR")]
     assert float(moved["current_A"]) == 3e-12
-    assert float(moved["current_gmin_1e-16_A"]) == pytest.approx(fine_for(2.9e-12, 3e-12), rel=1e-6)
-    assert float(moved["current_gmin_free_A"]) == pytest.approx(2.9e-12, rel=1e-6)
-    assert float(moved["power_W"]) == pytest.approx(VDD * 3e-12, rel=1e-6)
-    assert float(moved["group_W"]) == pytest.approx(VDD * 2.9e-12, rel=1e-6)
+    assert float(moved["current_gmin_1e-16_A"]) == pytest.approx(fine_for(2.9e-12, 3e-12), rel=1e-6, abs=0)
+    assert float(moved["current_gmin_free_A"]) == pytest.approx(2.9e-12, rel=1e-6, abs=0)
+    assert float(moved["power_W"]) == pytest.approx(VDD * 3e-12, rel=1e-6, abs=0)
+    assert float(moved["group_W"]) == pytest.approx(VDD * 2.9e-12, rel=1e-6, abs=0)
 
     # Measured figures kept beside the written ones
     zeroed = rows[(TYPICAL, "!A", "VPB")]
     assert float(zeroed["current_A"]) == UNDER
-    assert float(zeroed["power_W"]) == pytest.approx(VDD * UNDER, rel=1e-6)
+    assert float(zeroed["power_W"]) == pytest.approx(VDD * UNDER, rel=1e-6, abs=0)
     assert (zeroed["group_W"], zeroed["zeroed"]) == ("0", "yes")
     kept = rows[(TYPICAL, "A", "VPB")]
-    assert float(kept["group_W"]) == pytest.approx(VDD * OVER, rel=1e-6) and kept["zeroed"] == ""
-    assert float(rows[(TYPICAL, "!A", "KAPWR")]["group_W"]) == pytest.approx(VDD * 2e-12, rel=1e-6)
+    assert float(kept["group_W"]) == pytest.approx(VDD * OVER, rel=1e-6, abs=0) and kept["zeroed"] == ""
+    assert float(rows[(TYPICAL, "!A", "KAPWR")]["group_W"]) == pytest.approx(VDD * 2e-12, rel=1e-6, abs=0)
     flagged = {key for key, row in rows.items() if row["zeroed"]}
     assert flagged == {(TYPICAL, "!A", "VPB")}
 

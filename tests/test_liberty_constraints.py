@@ -460,14 +460,14 @@ def linear(index, values, point):
 
 
 def test_hand_interpolation():
-    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 1.5, 1.2) == pytest.approx(0.121)
-    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 0.01, 0.35) == pytest.approx(0.152)
+    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 1.5, 1.2) == pytest.approx(0.121, rel=1e-6, abs=0)
+    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 0.01, 0.35) == pytest.approx(0.152, rel=1e-6, abs=0)
     middle = np.mean([0.117, 0.199, 0.028, 0.121])
-    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 0.85, 0.775) == pytest.approx(middle)
+    assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 0.85, 0.775) == pytest.approx(middle, rel=1e-6, abs=0)
     # a quarter of the way along the first interval of each axis
     assert bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, 0.0575, 0.1025) == \
-        pytest.approx(0.5625 * 0.101 + 0.1875 * 0.152 + 0.1875 * 0.064 + 0.0625 * 0.117)
-    assert linear(ENABLE_SLEWS, PULSE_HIGH, 0.85) == pytest.approx((0.287 + 0.512) / 2)
+        pytest.approx(0.5625 * 0.101 + 0.1875 * 0.152 + 0.1875 * 0.064 + 0.0625 * 0.117, rel=1e-6, abs=0)
+    assert linear(ENABLE_SLEWS, PULSE_HIGH, 0.85) == pytest.approx((0.287 + 0.512) / 2, rel=1e-6, abs=0)
     for first, second in [(1.6, 0.5), (0.5, 0.01)]:
         with pytest.raises(ValueError, match="outside"):
             bilinear(ENABLE_SLEWS, DATA_SLEWS, SETUP_RISE, first, second)

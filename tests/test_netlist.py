@@ -44,7 +44,7 @@ def test_spice_and_cdl_match(cell):
     assert mismatch(spice, cdl) is None
     assert isomorphic(cdl, spice)
 
-    assert width_by_model(spice) == pytest.approx(width_by_model(cdl))
+    assert width_by_model(spice) == pytest.approx(width_by_model(cdl), rel=1e-6, abs=0)
 
 
 def test_isobufsrc_fingers_merge():
@@ -57,7 +57,7 @@ def test_isobufsrc_fingers_merge():
 
     stack = edge_by_key(spice, "X2")
     assert stack["devices"] == ["X2", "X3", "X6", "X7"]
-    assert stack["w"]       == pytest.approx(4.0)
+    assert stack["w"]       == pytest.approx(4.0, rel=1e-6, abs=0)
     assert stack["gate"]    == "SLEEP"
     for graph in (spice, cdl):
         lines = Path(graph.graph["path"]).read_text().splitlines()
@@ -74,8 +74,8 @@ def test_graph_attributes():
     assert graph.graph["path"].endswith("sky130_fd_sc_hd.spice")
 
     first = edge_by_key(graph, "X0")
-    assert first["w"]        == pytest.approx(0.65)
-    assert first["l"]        == pytest.approx(0.15)
+    assert first["w"]        == pytest.approx(0.65, rel=1e-6, abs=0)
+    assert first["l"]        == pytest.approx(0.15, rel=1e-6, abs=0)
     assert first["model"]    == "sky130_fd_pr__nfet_01v8"
     assert first["polarity"] == "n"
     assert (first["gate"], first["bulk"], first["fingers"]) == ("a_59_75#", "VNB", 1)
@@ -106,7 +106,7 @@ def test_unknown_library():
     ("1meg", 1e6), ("1MEG", 1e6), ("3m", 3e-3), ("500n", 5e-7), (".5", 0.5),
 ])
 def test_parse_number(text, value):
-    assert parse_number(text) == pytest.approx(value)
+    assert parse_number(text) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["abc", "1x", "", "1.2.3"])
@@ -121,8 +121,8 @@ def test_continuation_and_multipliers():
     assert cdl.graph["pininfo"] == {"A": "I", "Y": "O", "VGND": "I", "VNB": "I", "VPB": "I", "VPWR": "I"}
 
     down, up = edge_by_key(cdl, "MN0"), edge_by_key(cdl, "MP0")
-    assert (down["w"], down["fingers"], down["line"]) == (pytest.approx(0.84), 2, 5)
-    assert (up["w"], up["fingers"], up["l"])          == (pytest.approx(1.0), 2, pytest.approx(0.15))
+    assert (down["w"], down["fingers"], down["line"]) == (pytest.approx(0.84, rel=1e-6, abs=0), 2, 5)
+    assert (up["w"], up["fingers"], up["l"])          == (pytest.approx(1.0, rel=1e-6, abs=0), 2, pytest.approx(0.15, rel=1e-6, abs=0))
     assert edge_by_key(spice, "X2")["devices"] == ["X2", "X3"]
     assert isomorphic(spice, cdl)
 

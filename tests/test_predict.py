@@ -41,7 +41,7 @@ def terms_of(cell, vector):
 
 
 def summary(paths):
-    return [(path.devices, path.size, pytest.approx(path.width)) for path in paths]
+    return [(path.devices, path.size, pytest.approx(path.width, rel=1e-6, abs=0)) for path in paths]
 
 
 # ----------------------------------------------------------------------------
@@ -58,7 +58,7 @@ def test_nand2_both_low_is_one_two_stack(cell, size, width):
     assert path.devices == ("X2", "X3")
     assert path.count == 2
     assert path.size == size
-    assert path.width == pytest.approx(width)
+    assert path.width == pytest.approx(width, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("cell", ["nand2", "nand2_narrow"])
@@ -66,13 +66,13 @@ def test_nand2_inner_net_on_the_output_leaves_one_device(cell):
     # X2 is on and joins N to Y, so B's device alone stands between the rails
     [path] = paths_of(cell, {"A": 1, "B": 0})
     assert (path.devices, path.count, path.size) == (("X3",), 1, (NFET, 0.65, 0.15))
-    assert path.width == pytest.approx(0.65)
+    assert path.width == pytest.approx(0.65, rel=1e-6, abs=0)
 
 
 def test_nand2_inner_net_on_ground_leaves_the_upper_device():
     [path] = paths_of("nand2", {"A": 0, "B": 1})
     assert (path.devices, path.size) == (("X2",), (NFET, 0.42, 0.15))
-    assert path.width == pytest.approx(0.84)
+    assert path.width == pytest.approx(0.84, rel=1e-6, abs=0)
 
 
 def test_parallel_off_pfets_are_two_paths():
@@ -215,7 +215,7 @@ def test_kit_two_stack_against_hand_count(kit_cell):
     assert [path.devices for path in state.paths] == [("X0", "X4"), ("X1",)]
     stack = state.paths[0]
     assert stack.size == (PFET, 0.42, 0.15)
-    assert stack.width == pytest.approx(0.42)
+    assert stack.width == pytest.approx(0.42, rel=1e-6, abs=0)
 
     entry = figures[stack.size]
     per_square, factor = entry.off_per_square, entry.stack_factor

@@ -252,8 +252,8 @@ def test_leakage_sums_every_raised_pin(tmp_path):
     lines = edited(inverter_lines(), 9, "lost", "no operating point")
     found = read(tmp_path, lines)
     assert set(found) == {(CORNER, INVERTER, "!A"), (CORNER, INVERTER, "A")}
-    assert found[(CORNER, INVERTER, "!A")].current == pytest.approx(8.042072e-14 + 4.163336e-17, rel=1e-12)
-    assert found[(CORNER, INVERTER, "A")].current == pytest.approx(1.371395e-14 + 4.52733e-12, rel=1e-12)
+    assert found[(CORNER, INVERTER, "!A")].current == pytest.approx(8.042072e-14 + 4.163336e-17, rel=1e-12, abs=0)
+    assert found[(CORNER, INVERTER, "A")].current == pytest.approx(1.371395e-14 + 4.52733e-12, rel=1e-12, abs=0)
     assert (found[(CORNER, INVERTER, "!A")].lost, found[(CORNER, INVERTER, "A")].lost) == ("", "no operating point")
 
 

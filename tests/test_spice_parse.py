@@ -152,12 +152,12 @@ def measure_deck(target, level):
 
 def test_run_measure_with_crossing(tmp_path):
     blocks = run(measure_deck("out", 0.5), tmp_path, "cross", measures_may_fail=True)
-    assert blocks["step"]["delay"] == pytest.approx(DELAY, rel=0.01)
+    assert blocks["step"]["delay"] == pytest.approx(DELAY, rel=0.01, abs=0)
 
 
 def test_run_measure_without_crossing_leaves_figure_out(tmp_path):
     blocks = run(measure_deck("out", 2.0), tmp_path, "short", measures_may_fail=True)
-    assert blocks == {"step": {"peak": pytest.approx(PEAK, rel=0.01)}}
+    assert blocks == {"step": {"peak": pytest.approx(PEAK, rel=0.01, abs=0)}}
     assert "out of interval" in (tmp_path / "short.err.log").read_text()
     with pytest.raises(SpiceError, match="out of interval"):
         run(measure_deck("out", 2.0), tmp_path, "strict")
@@ -197,6 +197,6 @@ def test_run_keeps_streams_apart(tmp_path):
     deck = "\n".join(["* split figure", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
                       "echo @figures one", "print i(v1)", "echo @end", "quit", ".endc", ".end", ""])
     blocks = run(deck, tmp_path, "split")
-    assert blocks == {"one": {"i(v1)": pytest.approx(-1e-3)}}
+    assert blocks == {"one": {"i(v1)": pytest.approx(-1e-3, rel=1e-6, abs=0)}}
     assert (tmp_path / "split.err.log").read_text() == ""
     assert "@figures one" in (tmp_path / "split.log").read_text()

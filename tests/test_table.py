@@ -42,7 +42,7 @@ def test_bilinear_surface(first, second):
     values = [[surface(slew, load) for load in LOADS] for slew in SLEWS]
     assert np.array(values).shape == (3, 4)
     assert len({value for row in values for value in row}) == 12
-    assert bilinear(SLEWS, LOADS, values, first, second) == pytest.approx(surface(first, second))
+    assert bilinear(SLEWS, LOADS, values, first, second) == pytest.approx(surface(first, second), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second, value", [
@@ -59,14 +59,14 @@ def test_bilinear_surface(first, second):
     (5.0,  15.0,  12.25),
 ])
 def test_bilinear_worked_points(first, second, value):
-    assert bilinear(INDEX_1, INDEX_2, VALUES, first, second) == pytest.approx(value)
+    assert bilinear(INDEX_1, INDEX_2, VALUES, first, second) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_bilinear_transposed():
     transposed = np.transpose(VALUES)
     for first, second in [(3.0, 60.0), (6.0, 100.0), (0.0, 5.0)]:
         assert (bilinear(INDEX_2, INDEX_1, transposed, second, first)
-                == pytest.approx(bilinear(INDEX_1, INDEX_2, VALUES, first, second)))
+                == pytest.approx(bilinear(INDEX_1, INDEX_2, VALUES, first, second), rel=1e-6, abs=0))
 
 
 # ----------------------------------------------------------------------------

@@ -107,8 +107,8 @@ def expected_window(slew, value):
 def test_window_without_measured_point_is_ramp_plus_pilot():
     point = ("rise", 100e-12, 5e-15)
     other_edge = {("fall", 100e-12, 5e-15): Measured(30e-12, 40e-12)}
-    assert timing.window_for(point, {}, fixture()) == pytest.approx(100e-12 / SLEW_SHARE + PILOT_WINDOW)
-    assert timing.window_for(point, other_edge, fixture()) == pytest.approx(100e-12 / SLEW_SHARE + PILOT_WINDOW)
+    assert timing.window_for(point, {}, fixture()) == pytest.approx(100e-12 / SLEW_SHARE + PILOT_WINDOW, rel=1e-6, abs=0)
+    assert timing.window_for(point, other_edge, fixture()) == pytest.approx(100e-12 / SLEW_SHARE + PILOT_WINDOW, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -119,7 +119,7 @@ def test_window_takes_nearest_in_log_space(reverse):
     if reverse:
         measured = dict(reversed(list(measured.items())))
     window = timing.window_for(("rise", 100e-12, 10e-15), measured, fixture())
-    assert window == pytest.approx(expected_window(100e-12, measured[near]))
+    assert window == pytest.approx(expected_window(100e-12, measured[near]), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -132,7 +132,7 @@ def test_window_takes_nearest_of_unequal_distances(reverse, slews, nearest):
     if reverse:
         measured = dict(reversed(list(measured.items())))
     window = timing.window_for(("fall", 100e-12, 5e-15), measured, fixture())
-    assert window == pytest.approx(expected_window(100e-12, measured[candidates[nearest]]))
+    assert window == pytest.approx(expected_window(100e-12, measured[candidates[nearest]]), rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -215,8 +215,8 @@ def test_centre_relative_limit(attribute, share, missed):
     guess = 1e-9
     actual = guess / (1 + share)
     misses, worst = centre_run(attribute, guess, actual)
-    assert worst == pytest.approx(abs(share), rel=1e-9)
-    assert misses == ([(pytest.approx(abs(share), rel=1e-9), 1, 0)] if missed else [])
+    assert worst == pytest.approx(abs(share), rel=1e-9, abs=0)
+    assert misses == ([(pytest.approx(abs(share), rel=1e-9, abs=0), 1, 0)] if missed else [])
 
 
 @pytest.mark.parametrize("attribute", ["delay", "transition"])
@@ -227,7 +227,7 @@ def test_centre_absolute_limit(attribute, error, missed):
     actual = guess - error
     misses, worst = centre_run(attribute, guess, actual)
     assert CENTRE_RELATIVE * actual < CENTRE_ABSOLUTE
-    assert worst == pytest.approx(abs(error) / actual, rel=1e-9)
+    assert worst == pytest.approx(abs(error) / actual, rel=1e-9, abs=0)
     assert [(row, column) for _, row, column in misses] == ([(1, 0)] if missed else [])
 
 
@@ -388,8 +388,8 @@ def test_bilinear_model_needs_one_round(monkeypatch):
     assert arc_timing.missing is None
     assert (arc_timing.rounds, len(points.calls)) == (1, 1)
     assert (len(arc_timing.index_1), len(arc_timing.index_2)) == (GRID_POINTS, GRID_POINTS)
-    assert arc_timing.index_1[0] == pytest.approx(FIRST_SLEW) and arc_timing.index_1[-1] == pytest.approx(LIMIT)
-    assert arc_timing.index_2[0] == pytest.approx(FIRST_LOAD) and arc_timing.index_2[-1] == pytest.approx(MAX_CAP)
+    assert arc_timing.index_1[0] == pytest.approx(FIRST_SLEW, rel=1e-6, abs=0) and arc_timing.index_1[-1] == pytest.approx(LIMIT, rel=1e-6, abs=0)
+    assert arc_timing.index_2[0] == pytest.approx(FIRST_LOAD, rel=1e-6, abs=0) and arc_timing.index_2[-1] == pytest.approx(MAX_CAP, rel=1e-6, abs=0)
     assert len(arc_timing.points) == 2 * GRID_POINTS ** 2
     assert arc_timing.worst < 1e-9
 
@@ -421,7 +421,7 @@ def test_model_unmet_at_axis_cap_is_missing(monkeypatch, model, capped):
                                   f"{len(arc_timing.index_2)} points, no room to split")
     misses, worst = final_centres(arc_timing, model)
     assert misses
-    assert arc_timing.worst == pytest.approx(worst) and arc_timing.worst > CENTRE_RELATIVE
+    assert arc_timing.worst == pytest.approx(worst, rel=1e-6, abs=0) and arc_timing.worst > CENTRE_RELATIVE
 
 
 def test_model_unmet_after_last_round_is_missing(monkeypatch):
@@ -638,14 +638,14 @@ def test_enable_edge_after_hold_phase(latch, label, stored, data):
     fixture.arc_transient("p0", arc, label, slew, 5e-15, 1e-9, measures)
     start = fixture.start_of(arc)
     ramp = fixture.ramp(timing.PREPARE_SLEW)
-    assert start == pytest.approx(START_DELAY + 2 * (ramp + timing.HOLD_SETTLE))
+    assert start == pytest.approx(START_DELAY + 2 * (ramp + timing.HOLD_SETTLE), rel=1e-6, abs=0)
 
     # open with D at the stored value, close, move D, then open at start
     pins = waveforms(fixture)
     assert pins["sleep_b"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + ramp, 0), (start, 0),
-                                             (start + slew / SLEW_SHARE, VDD)]))
+                                             (start + slew / SLEW_SHARE, VDD)]), rel=1e-5, abs=0)
     moved = START_DELAY + ramp + timing.HOLD_SETTLE
-    assert pins["d"] == pytest.approx(flat([(0, VDD * stored), (moved, VDD * stored), (moved + ramp, VDD * data)]))
+    assert pins["d"] == pytest.approx(flat([(0, VDD * stored), (moved, VDD * stored), (moved + ramp, VDD * data)]), rel=1e-5, abs=0)
 
     # crossings of the hold phase are skipped, and the stop is counted from start
     delay = next(line for line in fixture.runs if line.startswith("meas tran d_p0"))
@@ -662,9 +662,9 @@ def test_data_edge_in_hold_keeps_stored_value(latch, label, before):
     pins = waveforms(fixture)
     start, ramp = fixture.start_of(arc), fixture.ramp(timing.PREPARE_SLEW)
     moved = START_DELAY + ramp + timing.HOLD_SETTLE
-    assert pins["sleep_b"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + ramp, 0)]))
+    assert pins["sleep_b"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + ramp, 0)]), rel=1e-5, abs=0)
     assert pins["d"] == pytest.approx(flat([(0, VDD), (moved, VDD), (moved + ramp, VDD * before), (start, VDD * before),
-                                       (start + 100e-12 / SLEW_SHARE, VDD * (1 - before))]))
+                                       (start + 100e-12 / SLEW_SHARE, VDD * (1 - before))]), rel=1e-5, abs=0)
 
 
 def test_combinational_arc_keeps_plain_transient(latch):
@@ -675,7 +675,7 @@ def test_combinational_arc_keeps_plain_transient(latch):
     fixture.arc_transient("p0", arc, "fall", 100e-12, 5e-15, 1e-9, [])
     pins = waveforms(fixture)
     assert pins["sleep_b"] == flat([(0, VDD), (1, VDD)])
-    assert pins["d"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + 100e-12 / SLEW_SHARE, 0)]))
+    assert pins["d"] == pytest.approx(flat([(0, VDD), (START_DELAY, VDD), (START_DELAY + 100e-12 / SLEW_SHARE, 0)]), rel=1e-5, abs=0)
 
 
 def test_enable_arc_tables_take_output_edge_from_label(latch):

@@ -144,8 +144,8 @@ def test_slew_pairs_off_the_grid():
     # unequal axes: the clock axis is index_1, the data axis index_2
     lookup = Table(np.array([0.01, 0.2, 1.5]) * NS, np.array([0.02, 0.1, 0.8]) * NS, np.zeros((3, 3)))
     pairs = path_constraints.slew_pairs(lookup, "case")
-    assert pairs["short_data"] == pytest.approx((math.sqrt(0.3) * NS, math.sqrt(0.002) * NS))
-    assert pairs["long_data"] == pytest.approx((math.sqrt(0.002) * NS, math.sqrt(0.08) * NS))
+    assert pairs["short_data"] == pytest.approx((math.sqrt(0.3) * NS, math.sqrt(0.002) * NS), rel=1e-6, abs=0)
+    assert pairs["long_data"] == pytest.approx((math.sqrt(0.002) * NS, math.sqrt(0.08) * NS), rel=1e-6, abs=0)
     clock_short, data_long = pairs["long_data"]
     clock_long, data_short = pairs["short_data"]
     assert 0.01 * NS < clock_short < 0.2 * NS < 1.5 * NS and 0.2 * NS < clock_long < 1.5 * NS
@@ -325,10 +325,10 @@ def test_cases_of_the_hand_library(hand, design, kits):
 
     # setup D rise at the short data edge, off the grid in both axes, last clock interval
     case = by_label["setup_rise_short_data"]
-    assert (case["enable_slew"], case["data_slew"]) == pytest.approx(SHORT_DATA)
+    assert (case["enable_slew"], case["data_slew"]) == pytest.approx(SHORT_DATA, rel=1e-6, abs=0)
     assert case["table_value"] == pytest.approx(0.155814 * NS, abs=1e-15)
     # written D-to-Q delay at the data slew and the smallest load, 0.001 pF
-    assert case["load"] == pytest.approx(0.001e-12)
+    assert case["load"] == pytest.approx(0.001e-12, rel=1e-6, abs=0)
     assert case["delay"] == pytest.approx((0.1 + 0.1 * (SHORT_DATA[1] / NS - 0.01) / 0.49) * NS, abs=1e-16)
     fall = by_label["setup_fall_short_data"]
     assert fall["delay"] == pytest.approx((0.2 + 0.1 * (SHORT_DATA[1] / NS - 0.01) / 0.49) * NS, abs=1e-16)
@@ -509,7 +509,7 @@ def test_judge(check, changes, reason):
 def test_judge_falling_data_uses_the_other_rail():
     # D falling: the setup stores 0, the hold keeps 1
     setup = constraint_deck.judge(point("setup", "fall"), figures("hold", q=1.0 * NS + 105 * PS), LOOP, VDD)
-    assert setup["pass"] and setup["q_delay"] == pytest.approx(105 * PS)
+    assert setup["pass"] and setup["q_delay"] == pytest.approx(105 * PS, rel=1e-6, abs=0)
     hold = constraint_deck.judge(point("hold", "fall"), figures("setup", q=None), LOOP, VDD)
     assert hold["pass"]
     assert not constraint_deck.judge(point("hold", "fall"), figures("hold"), LOOP, VDD)["pass"]
@@ -552,21 +552,21 @@ def test_deck_timeline():
                                          "delay": 120 * PS}, "minus", 40 * PS, 50 * PS, 500 * PS)
     close = constraint_deck.common_close([setup, hold])
     # the setup point needs most: its opening ramp, four delays, both ramps and D's 80 ps lead
-    assert close == pytest.approx(timing.START_DELAY + (2 * 300 + 4 * 100 + 60 + 80) * PS)
+    assert close == pytest.approx(timing.START_DELAY + (2 * 300 + 4 * 100 + 60 + 80) * PS, rel=1e-6, abs=0)
 
     line = constraint_deck.timeline(setup, close, 0.5)
-    assert line.clock_start == pytest.approx(close - 150 * PS)
-    assert line.data_start + 30 * PS == pytest.approx(close - 80 * PS)
+    assert line.clock_start == pytest.approx(close - 150 * PS, rel=1e-6, abs=0)
+    assert line.data_start + 30 * PS == pytest.approx(close - 80 * PS, rel=1e-6, abs=0)
     # D returns two delays after the clock's ramp ends, and the Q window starts there
-    assert line.back_start == pytest.approx(close + 150 * PS + 200 * PS) == line.window_start
-    assert line.settle == pytest.approx(close + 3 * (300 + 100) * PS)
-    assert line.end == pytest.approx(max(line.settle, line.back_start + 60 * PS + 200 * PS))
+    assert line.back_start == pytest.approx(close + 150 * PS + 200 * PS, rel=1e-6, abs=0) == line.window_start
+    assert line.settle == pytest.approx(close + 3 * (300 + 100) * PS, rel=1e-6, abs=0)
+    assert line.end == pytest.approx(max(line.settle, line.back_start + 60 * PS + 200 * PS), rel=1e-6, abs=0)
 
     line = constraint_deck.timeline(hold, close, 0.5)
     assert line.back_start is None
-    assert line.data_start + 250 * PS == pytest.approx(close + 40 * PS)
-    assert line.window_start == pytest.approx(min(close - 25 * PS, close + 40 * PS - 250 * PS))
-    assert line.end == pytest.approx(max(close + 3 * 170 * PS, line.data_start + 500 * PS + 240 * PS))
+    assert line.data_start + 250 * PS == pytest.approx(close + 40 * PS, rel=1e-6, abs=0)
+    assert line.window_start == pytest.approx(min(close - 25 * PS, close + 40 * PS - 250 * PS), rel=1e-6, abs=0)
+    assert line.end == pytest.approx(max(close + 3 * 170 * PS, line.data_start + 500 * PS + 240 * PS), rel=1e-6, abs=0)
 
 
 def test_deck_runs_on_the_kit_latch(design, kits, tmp_path):
@@ -586,7 +586,7 @@ def test_deck_runs_on_the_kit_latch(design, kits, tmp_path):
     blocks = spice.run(deck, tmp_path, "constraint", measures_may_fail=True)
     verdicts = [constraint_deck.judge(item, blocks["cases"], loop, VDD) for item in points]
     assert [verdict["pass"] for verdict in verdicts] == [True, False, True, False]
-    assert verdicts[0]["q_delay"] == pytest.approx(95 * PS, rel=0.1)
+    assert verdicts[0]["q_delay"] == pytest.approx(95 * PS, rel=0.1, abs=0)
     assert verdicts[0]["shift"] == pytest.approx(-400 * PS, abs=0.5 * PS)
 
 

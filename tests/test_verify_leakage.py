@@ -147,8 +147,8 @@ def test_limit(written, fresh, expected):
 def test_limit_parts():
     assert (check.RELATIVE_LIMIT, check.ABSOLUTE_LIMIT) == (0.05, 0.5e-12)
     assert check.limit(2 * PICO) == 0.5 * PICO
-    assert check.limit(10 * PICO) == pytest.approx(0.5 * PICO, rel=1e-12)
-    assert check.limit(-40 * PICO) == pytest.approx(2 * PICO, rel=1e-12)
+    assert check.limit(10 * PICO) == pytest.approx(0.5 * PICO, rel=1e-12, abs=0)
+    assert check.limit(-40 * PICO) == pytest.approx(2 * PICO, rel=1e-12, abs=0)
 
 
 # Relative part, both sides
@@ -181,7 +181,7 @@ def test_floor_in_cell(fresh, passed):
 def test_worst_in_either_order():
     small = check.Comparison(INVERTER, TYPICAL.name, "A", "KAPWR", 1.0 * PICO, 1.2 * PICO, 1.2 * PICO, 1.2 * PICO)
     large = check.Comparison(INVERTER, TYPICAL.name, "!A", "VPB", 100 * PICO, 104 * PICO, 104 * PICO, 104 * PICO)
-    assert small.share == pytest.approx(0.4) and large.share == pytest.approx(4 / 5.2)
+    assert small.share == pytest.approx(0.4, rel=1e-6, abs=0) and large.share == pytest.approx(4 / 5.2, rel=1e-6, abs=0)
     assert check.worst([small, large]) is large
     assert check.worst([large, small]) is large
     assert check.worst([]) is None
@@ -208,7 +208,7 @@ def test_under_floor(fresh, under):
     (0.1 * PICO,   0.0,         math.inf),
 ])
 def test_relative_error_against_fresh(written, fresh, error):
-    assert check.relative_error(written, fresh) == pytest.approx(error, rel=1e-12)
+    assert check.relative_error(written, fresh) == pytest.approx(error, rel=1e-12, abs=0)
 
 
 def floor_comparison(when, written, fresh):
@@ -222,12 +222,12 @@ def test_floor_largest_in_either_order(order):
     comparisons = [floor_comparison("!A", 0.2, 0.25), floor_comparison("A", 0.3, 0.2), floor_comparison("B", 0, 20)]
     floor = check.floor_of([comparisons[index] for index in order])
     assert (floor.under, floor.total, floor.largest) == (2, 3, comparisons[1])
-    assert floor.largest_error == pytest.approx(0.5)
+    assert floor.largest_error == pytest.approx(0.5, rel=1e-6, abs=0)
     assert floor.text() == (f"2 of 3 comparisons under the 0.5 pA floor, largest relative error 50.00% "
                             f"({INVERTER} {TYPICAL.name} A VPB)")
     record = floor.record()
     assert (record["limit_A"], record["under"], record["of"], record["zeros_within_resolution"]) == (0.5e-12, 2, 3, 0)
-    assert record["largest_relative_error"] == pytest.approx(0.5) and record["largest"]["when"] == "A"
+    assert record["largest_relative_error"] == pytest.approx(0.5, rel=1e-6, abs=0) and record["largest"]["when"] == "A"
 
 
 def test_floor_without_comparison_under_it():
@@ -254,7 +254,7 @@ def test_zero_within_resolution_counted_apart(extrapolated, zeros):
         floor = check.floor_of(comparisons)
         assert (floor.under, floor.zeros) == (2, zeros) and zero.resolved_zero is bool(zeros)
         assert floor.largest is (other if zeros else zero)
-        assert floor.largest_error == pytest.approx(0.2 if zeros else 1.0)
+        assert floor.largest_error == pytest.approx(0.2 if zeros else 1.0, rel=1e-6, abs=0)
         assert ("(1 written as 0 within the resolution)" in floor.text()) is bool(zeros)
         assert floor.record()["zeros_within_resolution"] == zeros
 

@@ -336,7 +336,7 @@ def test_zeroed_latch_groups(tmp_path, capsys, corner, pins, passed, worst, unde
 
     report = json.loads(check.report_path(tmp_path, corner, untimed=True).read_text())
     assert report["verdict"] == ("PASS" if passed else "FAIL") and report["groups"] == 12
-    assert report["worst"]["share_of_limit"] == pytest.approx(worst, rel=0.01)
+    assert report["worst"]["share_of_limit"] == pytest.approx(worst, rel=0.01, abs=0)
     floor = report["floor"]
     assert (floor["under"], floor["of"], floor["zeros_within_resolution"]) == (under, 12, 0)
     lines = capsys.readouterr().out.splitlines()

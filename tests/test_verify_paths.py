@@ -179,14 +179,14 @@ def test_launch_record_table_bound(offset, passes):
     parts = [1e-10, 2e-10, 3e-10]
     record = paths.launch_record(path_figures(6e-10 * (1 + offset), parts), 6e-10 * (1 + offset), "rise",
                                  [1e-10, 3e-10, 6e-10], parts)
-    assert record["error"] == pytest.approx(0.0)
+    assert record["error"] == pytest.approx(0.0, rel=1e-6, abs=0)
     assert record["pass"] is passes
 
 
 def test_launch_record_capture_edge_differs():
     parts = [1e-10, 2e-10, 3e-10]
     record = paths.launch_record(path_figures(6e-10, parts), 6e-10, "fall", [1e-10, 3e-10, 6e-10], parts)
-    assert record["error"] == pytest.approx(0.0)
+    assert record["error"] == pytest.approx(0.0, rel=1e-6, abs=0)
     assert record["pass"] is False
 
 
@@ -213,7 +213,7 @@ def test_worst_path_in_report_either_order(tmp_path):
         results = {name: result({"low": -0.021, "high": 0.034}[name]) for name in order}
         report = paths.write_report(tmp_path, CORNER, "x.lib", results, {}, {}, [])
         assert report["worst"]["path"] == "high"
-        assert report["worst"]["error"] == pytest.approx(0.034)
+        assert report["worst"]["error"] == pytest.approx(0.034, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -247,11 +247,11 @@ def test_report_sample_reads(data_chain):
     assert set(reports) == {"rise", "fall"}
     rise = reports["rise"]
     assert rise["capture"] == "fall"
-    assert rise["arrival"] == pytest.approx(0.275110e-9)
-    assert rise["stages"][3]["load"] == pytest.approx(0.010e-12)
-    assert rise["stages"][0]["slew"] == pytest.approx(0.050e-9)
-    assert rise["stages"][1]["slew"] == pytest.approx(0.019256e-9)
-    assert sum(stage["delay"] for stage in rise["stages"]) == pytest.approx(rise["arrival"], rel=1e-5)
+    assert rise["arrival"] == pytest.approx(0.275110e-9, rel=1e-6, abs=0)
+    assert rise["stages"][3]["load"] == pytest.approx(0.010e-12, rel=1e-6, abs=0)
+    assert rise["stages"][0]["slew"] == pytest.approx(0.050e-9, rel=1e-6, abs=0)
+    assert rise["stages"][1]["slew"] == pytest.approx(0.019256e-9, rel=1e-6, abs=0)
+    assert sum(stage["delay"] for stage in rise["stages"]) == pytest.approx(rise["arrival"], rel=1e-5, abs=0)
 
 
 def mutated(old, new, count=1):
@@ -306,9 +306,9 @@ def deck_figures(design, stages, **override):
 def test_arrivals_read(data_chain):
     design, stages = data_chain
     delay, edge, times = path_deck.arrivals(deck_figures(design, stages), design, stages, "rise", 1.8, "deck")
-    assert delay == pytest.approx(2e-10)
+    assert delay == pytest.approx(2e-10, rel=1e-6, abs=0)
     assert edge == "rise"
-    assert times == pytest.approx([5e-11, 1e-10, 1.5e-10, 2e-10])
+    assert times == pytest.approx([5e-11, 1e-10, 1.5e-10, 2e-10], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["a_w_launch", "a_w_n2", "a_w_capture", "first", "last"])
@@ -412,7 +412,7 @@ def test_heavy_end_load_near_max_capacitance(library, header):
     design = path_files.read_design(path_files.PATHS / "sleep_chain.v")
     stages = chain_of(design.source, library, header)
     limit = library["cells"][stages[-1].cell]["pins"][stages[-1].output]["max_capacitance"]
-    assert path_chains.load_of(design, stages, library) == pytest.approx(0.9 * limit)
+    assert path_chains.load_of(design, stages, library) == pytest.approx(0.9 * limit, rel=1e-6, abs=0)
 
 
 def test_uncovered_arc_named(library, header):
@@ -765,7 +765,7 @@ def test_latch_data_chain_timed_by_hand(latch_library, header, tmp_path):
     third = 0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * far
     assert [stage["slew"] for stage in rise["stages"]] == pytest.approx([60e-12, slew * 1e-9, slew * 1e-9], abs=1e-15)
     assert rise["arrival"] == pytest.approx((first + second + third) * 1e-9, abs=2e-15)
-    assert sum(path_sta.table_delays(rise, stages)) == pytest.approx(rise["arrival"], rel=1e-5)
+    assert sum(path_sta.table_delays(rise, stages)) == pytest.approx(rise["arrival"], rel=1e-5, abs=0)
 
 
 def test_latch_enable_chain_timed_by_hand(latch_library, header, tmp_path):
@@ -781,7 +781,7 @@ def test_latch_enable_chain_timed_by_hand(latch_library, header, tmp_path):
         assert (report["launch"], report["first"], report["capture"]) == ("rise", case, case)
         assert report["stages"][0]["slew"] == pytest.approx(150e-12, abs=1e-15)
         assert report["stages"][0]["delay"] == pytest.approx(delay * 1e-9, abs=2e-15)
-        assert sum(path_sta.table_delays(report, stages)) == pytest.approx(report["arrival"], rel=1e-5)
+        assert sum(path_sta.table_delays(report, stages)) == pytest.approx(report["arrival"], rel=1e-5, abs=0)
     slew = 0.04 + 0.26 * near
     rest = (0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * near) + (0.1 + 0.1 * (slew - 0.01) / 0.49 + 0.2 * far)
     assert reports["rise"]["arrival"] == pytest.approx((enable_rise + rest) * 1e-9, abs=3e-15)

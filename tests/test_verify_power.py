@@ -110,7 +110,7 @@ def test_bound_primary_power(offset, passes):
     assert summary["basis"] == "primary_power"
     assert summary["pass"] is passes
     assert summary["worst_state"] == "A"
-    assert summary["worst_error"] == pytest.approx(offset)
+    assert summary["worst_error"] == pytest.approx(offset, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("offset, passes", EDGES)
@@ -163,7 +163,7 @@ def test_largest_drop_either_order(vpb):
     assert dropped["pg_type"] == "nwell"
     assert dropped["watts"] == 9e-12
     assert dropped["watts_state"] == ("!A", "A")[big]
-    assert dropped["share"] == pytest.approx(4e-12 / 4.1e-12)
+    assert dropped["share"] == pytest.approx(4e-12 / 4.1e-12, rel=1e-6, abs=0)
     assert dropped["share_state"] == ("!A", "A")[small]
 
 
@@ -173,9 +173,9 @@ def test_largest_offset_either_order(kapwr):
     summary = power.assess(cell, {0: 2e-12, 1: 2e-12})
     low = kapwr.index(1e-13)
     offset = summary["offset"]
-    assert offset["watts"] == pytest.approx(2e-12 - 4e-12)
+    assert offset["watts"] == pytest.approx(2e-12 - 4e-12, rel=1e-6, abs=0)
     assert offset["watts_state"] == ("!A", "A")[1 - low]
-    assert offset["share"] == pytest.approx(2e-12 / 1.1e-12 - 1)
+    assert offset["share"] == pytest.approx(2e-12 / 1.1e-12 - 1, rel=1e-6, abs=0)
     assert offset["share_state"] == ("!A", "A")[low]
     assert summary["dropped"]["KAPWR"]["watts"] == 3e-12
 
@@ -184,7 +184,7 @@ def test_largest_offset_either_order(kapwr):
 def test_worst_error_either_order(errors):
     cell = inverter(vpwr=[2e-13, 3e-13], vpb=[5e-12, 7e-12])
     summary = power.assess(cell, {0: 2e-13 * (1 + errors[0]), 1: 3e-13 * (1 + errors[1])})
-    assert summary["worst_error"] == pytest.approx(-0.0008)
+    assert summary["worst_error"] == pytest.approx(-0.0008, rel=1e-6, abs=0)
     assert summary["worst_state"] == ("!A", "A")[errors.index(-0.0008)]
 
 
@@ -401,20 +401,20 @@ def test_opensta_counts_primary_power_only(tmp_path, capsys):
     mixed = report["cells"]["case_mixed"]
     assert mixed["basis"] == "primary_power"
     for index, record in enumerate(mixed["states"]):
-        assert record["opensta"] == pytest.approx(MIXED_VPWR[index] * NANOWATT, rel=1e-6)
+        assert record["opensta"] == pytest.approx(MIXED_VPWR[index] * NANOWATT, rel=1e-6, abs=0)
         total = MIXED_VPWR[index] + MIXED_VPB[index] + MIXED_KAPWR[index]
-        assert record["total"] == pytest.approx(total * NANOWATT)
+        assert record["total"] == pytest.approx(total * NANOWATT, rel=1e-6, abs=0)
         assert record["dropped"] == pytest.approx({"KAPWR": MIXED_KAPWR[index] * NANOWATT,
-                                                   "VPB":   MIXED_VPB[index] * NANOWATT})
+                                                   "VPB":   MIXED_VPB[index] * NANOWATT}, rel=1e-6, abs=0)
     assert MIXED_FLAT * NANOWATT not in [record["opensta"] for record in mixed["states"]]
 
     flat = report["cells"]["case_kapwr"]
     assert flat["basis"] == "cell_leakage_power"
     for index, record in enumerate(flat["states"]):
-        assert record["opensta"] == pytest.approx(KAPWR_FLAT * NANOWATT, rel=1e-6)
-        assert record["total"] == pytest.approx((KAPWR_KAPWR[index] + KAPWR_VPB[index]) * NANOWATT)
+        assert record["opensta"] == pytest.approx(KAPWR_FLAT * NANOWATT, rel=1e-6, abs=0)
+        assert record["total"] == pytest.approx((KAPWR_KAPWR[index] + KAPWR_VPB[index]) * NANOWATT, rel=1e-6, abs=0)
     assert flat["offset"]["watts_state"] == "A"
-    assert flat["offset"]["watts"] == pytest.approx((KAPWR_FLAT - 0.0433 - 0.0547) * NANOWATT, rel=1e-6)
+    assert flat["offset"]["watts"] == pytest.approx((KAPWR_FLAT - 0.0433 - 0.0547) * NANOWATT, rel=1e-6, abs=0)
 
     assert sorted(miss["key"] for miss in report["misses"]) == [
         "power:dropped:case_kapwr/tt_025C_1v80", "power:dropped:case_mixed/tt_025C_1v80"]
@@ -434,8 +434,8 @@ def test_opensta_takes_each_latch_state_from_case_on_q(tmp_path):
     latch = report["cells"]["case_latch"]
     assert latch["basis"] == "primary_power"
     assert {record["when"]: record["opensta"] / NANOWATT for record in latch["states"]} == pytest.approx(
-        LATCH_VPWR, rel=1e-6)
-    assert latch["dropped"]["VPB"]["watts"] == pytest.approx(0.0233 * NANOWATT)
+        LATCH_VPWR, rel=1e-6, abs=0)
+    assert latch["dropped"]["VPB"]["watts"] == pytest.approx(0.0233 * NANOWATT, rel=1e-6, abs=0)
     assert [miss["key"] for miss in report["misses"]] == ["power:dropped:case_latch/tt_025C_1v80"]
 
 
@@ -450,5 +450,5 @@ def test_opensta_without_case_on_q_misses_held_states(tmp_path, monkeypatch, cap
     assert sorted(failure["when"] for failure in report["failures"]) == sorted(held)
     mean = (sum(LATCH_VPWR[when] for when in held) / 8 + (LATCH_VPWR["!D&SLEEP_B"] + LATCH_VPWR["D&SLEEP_B"]) / 4)
     for failure in report["failures"]:
-        assert failure["opensta"] == pytest.approx(mean * NANOWATT, rel=1e-6)
+        assert failure["opensta"] == pytest.approx(mean * NANOWATT, rel=1e-6, abs=0)
     assert "miss tt_025C_1v80 case_latch state D&!SLEEP_B&Q: OpenSTA 1.0800e-11 W" in capsys.readouterr().out

@@ -260,6 +260,8 @@ The local run of commit 218379c over the sixteen-corner leakage of the CI run of
 
 The stack count misses wherever the nwell current of the off pfet_01v8_hvt devices with a drain at 0 carries most of a state's current. That is the gate-induced drain current, which hardly changes with temperature and so dominates at 25 C and below (at tt_025C_1v80 VPB carries 2.26 pA of the 2.38 pA of lpflow_inputiso1p_1 with A high). The second predictor brings most of these figures to 0.80 or more. Its own misses lie at the -40 C corners, where the drain junctions' default current (about 10 fA a reverse-biased junction, 80 fA on the eight output fingers of lpflow_isobufsrc_4 with X high) is as large as the gate-induced drain current at low supplies, and in the latch, whose six states fall into two groups equal within 1% in ngspice and are ordered inside each group by differences that neither count resolves. Neither predictor counts junctions. Several figures are exactly 0.80, from one swap of neighbours among four states (lpflow_isobufsrc_4 at ff_100C_1v65), and pass.
 
+Two tests hold the predictor's figures against a count and a second simulation. `tests/test_predict.py::test_kit_two_stack_against_hand_count` takes the two-stack of lpflow_inputiso1p_1 in state `A&SLEEP` (pfet_01v8_hvt, 0.42 um) at tt_025C_1v80 and holds its predicted current to 0.42 / 0.15 * I0 / F within 1%. It came out equal, 2.067 fA with I0 = 0.843 fA a square and F = 1.142. `tests/test_devices.py::test_stack_factor_against_own_run` runs a deck of its own with a single off nfet_01v8 and a stack of two at 0.42 um at tt_100C_1v80, reads voltage-source currents rather than the BSIM4 currents, and holds F within 10% of the product's. It gave 8.81 against 9.08 (-3.0%). The bound allows for the upper device's drain junction, about 14 fA or 4% of the stack current, which the source also carries, and a factor of 2 lies far outside it.
+
 Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts every stack one off device short, in a copy of the project and runs `study rank --gate` at tt_025C_1v80. In the local run of the patched copy lpflow_inputiso0n_1 fell from 0.949 to 0.775 for both predictors and the latch from 0.829 to 0.794 for the second, none of them listed.
 
 ## 7. Packages

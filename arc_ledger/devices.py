@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 
 from . import spice
-from .leakage import GMIN_COARSE, GMIN_FINE, gmin_free
+from .leakage import gmin_free, sweeps
 
 
 class DeviceError(RuntimeError):
@@ -114,14 +114,8 @@ def deck(section, corners, sizes):
     for index, size in enumerate(sizes):
         benches += bench_lines(index, size)
         figures += prints(index, size[0])
-    sweeps = []
-    for corner in corners:
-        sweeps += [f"alterparam vdd={corner.vdd}", "reset"]
-        for label, gmin in (("coarse", GMIN_COARSE), ("fine", GMIN_FINE)):
-            sweeps += [f"option temp={corner.temperature} gmin={gmin:g}", "op",
-                       f"echo @figures {corner.name}/{label}", *figures, "echo @end"]
     return spice.template("device.sp", section=section, vdd=f"{vdd:g}", models=spice.models(section),
-                          benches="\n".join(benches), sweeps="\n".join(sweeps))
+                          benches="\n".join(benches), sweeps="\n".join(sweeps(corners, figures)))
 
 
 # ----------------------------------------------------------------------------

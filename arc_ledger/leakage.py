@@ -154,14 +154,19 @@ def deck(section, corners, cells):
             states += state_lines(index, logic, state, vdd)
             prints += state_prints(index, logic)
             index += 1
-    sweeps = []
-    for corner in corners:
-        sweeps += [f"alterparam vdd={corner.vdd}", "reset"]
-        for label, gmin in (("coarse", GMIN_COARSE), ("fine", GMIN_FINE)):
-            sweeps += [f"option temp={corner.temperature} gmin={gmin:g}", "op",
-                       f"echo @figures {corner.name}/{label}", *prints, "echo @end"]
     return spice.template("leakage.sp", section=section, vdd=f"{vdd:g}", models=spice.models(section),
-                          cells=cell_text, states="\n".join(states), sweeps="\n".join(sweeps))
+                          cells=cell_text, states="\n".join(states), sweeps="\n".join(sweeps(corners, prints)))
+
+
+def sweeps(corners, prints):
+    """Control lines of an operating point at both gmin values at every corner, each printing its figure block."""
+    lines = []
+    for corner in corners:
+        lines += [f"alterparam vdd={corner.vdd}", "reset"]
+        for label, gmin in (("coarse", GMIN_COARSE), ("fine", GMIN_FINE)):
+            lines += [f"option temp={corner.temperature} gmin={gmin:g}", "op",
+                      f"echo @figures {corner.name}/{label}", *prints, "echo @end"]
+    return lines
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from . import corners, flow, kit, liberty, pending, spice, timing
 
 DEFAULT_CORNER = "tt_025C_1v80"
 VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
-STUDIES        = ("rank",)
+STUDIES        = ("rank", "shipped")
 
 
 # ----------------------------------------------------------------------------
@@ -118,12 +118,13 @@ def run_check(arguments):
 
 
 def run_study(arguments):
-    from . import devices, predict, rank, study
+    from . import devices, predict, rank, shipped, study
+    runs = {"rank": study.rank_study, "shipped": study.shipped_study}
     try:
-        return study.rank_study(arguments.corners, arguments.build, arguments.jobs, arguments.leakage,
-                                arguments.pending, arguments.gate)
+        return runs[arguments.study](arguments.corners, arguments.build, arguments.jobs, arguments.leakage,
+                                     arguments.pending, arguments.gate)
     except (*flow.KNOWN_ERRORS, flow.FlowError, kit.KitError, corners.CornerError, pending.PendingError,
-            rank.RankError, devices.DeviceError, predict.PredictError) as error:
+            rank.RankError, devices.DeviceError, predict.PredictError, shipped.ShippedError) as error:
         print(f"error: study {arguments.study}: {error}", file=sys.stderr)
         return 2
 
@@ -179,11 +180,13 @@ def parser():
         command.add_argument("--build", default="build", help="build folder (default: build)")
 
     study = commands.add_parser("study", help="the leakage studies over the leakage of every kit corner")
-    study.add_argument("study", choices=STUDIES, help="rank: predicted against ngspice state leakage by Spearman")
+    study.add_argument("study", choices=STUDIES, help="rank: predicted against ngspice state leakage by Spearman; "
+                       "shipped: state leakage against the kit's shipped Liberty")
     study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                        help="corner to study; repeat for more (default: all sixteen kit corners)")
     study.add_argument("--gate", action="store_true",
-                       help="exit 1 when a figure under 0.8 or undefined has no row in the list of open items")
+                       help="exit 1 when a figure under its bound (rank: 0.8, shipped: a median over 50%%) has no "
+                            "row in the list of open items, or a row covers a figure that passes")
     study.add_argument("--leakage", default=None, metavar="CSV",
                        help="leakage report of the sixteen corners (default: BUILD/report/leakage_corners.csv)")
     study.add_argument("--pending", default="signoff/pending", help="list of open items")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# study.py : the leakage rank study over the kit corners
+# study.py : the leakage studies over the kit corners
 # ----------------------------------------------------------------------------
 
 import os
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import corners as corner_table
-from . import devices, flow, kit, predict, rank
+from . import devices, flow, kit, leakage, pending, predict, rank, shipped
 from .liberty.header import read_header
 from .outputs import DEFAULT_CELLS, Staged, writable
 
@@ -42,18 +42,27 @@ def device_figures(views, chosen, build, jobs):
     return by_corner, found
 
 
+def chosen_corners(corner_names):
+    if corner_names:
+        return [corner_table.corner(name) for name in dict.fromkeys(corner_names)]
+    return list(corner_table.CORNERS.values())
+
+
+def analysed_cells():
+    """{cell: (view, logic)} of the six cells of the plan."""
+    library = flow.kit_library(DEFAULT_CELLS)
+    header = read_header(kit.liberty_path(library, corner_table.sample()[0].name))
+    return {view.name: (view, logic) for view, logic in (flow.analyse(name, header) for name in DEFAULT_CELLS)}
+
+
 def rank_study(corner_names, build, jobs=None, leakage_path=None, pending_path="signoff/pending", gate=False):
     """Rank figures at every chosen corner; returns the exit status."""
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     build = Path(build)
-    chosen = [corner_table.corner(name) for name in dict.fromkeys(corner_names)] if corner_names \
-        else list(corner_table.CORNERS.values())
+    chosen = chosen_corners(corner_names)
     leakage_path = Path(leakage_path) if leakage_path else build / LEAKAGE_REPORT
     rows = rank.rank_rows(pending_path)
-
-    library = flow.kit_library(DEFAULT_CELLS)
-    header = read_header(kit.liberty_path(library, corner_table.sample()[0].name))
-    analysed = {view.name: (view, logic) for view, logic in (flow.analyse(name, header) for name in DEFAULT_CELLS)}
+    analysed = analysed_cells()
     predictions = {name: predict.predict(logic) for name, (_, logic) in analysed.items()}
     cells = {name: ([state.when for state in logic.states], dict(view.supplies))
              for name, (view, logic) in analysed.items()}
@@ -97,3 +106,66 @@ def report(figures, chosen):
             low = lowest[(corner.name, name)]
             print(f"{corner.name:14} {name:9} {pooled[(corner.name, name)].text():>22}   "
                   f"{short(low.subject)} {low.text()}")
+
+
+# ----------------------------------------------------------------------------
+# Shipped leakage
+# ----------------------------------------------------------------------------
+
+def shipped_study(corner_names, build, jobs=None, leakage_path=None, pending_path="signoff/pending", gate=False):
+    """Medians against the shipped leakage of the written run and the study run; returns the exit status."""
+    from . import study_models
+
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    build = Path(build)
+    chosen = chosen_corners(corner_names)
+    leakage_path = Path(leakage_path) if leakage_path else build / LEAKAGE_REPORT
+    rows = {key: reason for key, reason in pending.rows(pending_path).items() if key.startswith(shipped.PREFIX)}
+    analysed = analysed_cells()
+    cells = {name: ([state.when for state in logic.states], dict(view.supplies))
+             for name, (view, logic) in analysed.items()}
+    whens = {name: entry[0] for name, entry in cells.items()}
+    written = rank.read_leakage(leakage_path, cells, [corner.name for corner in chosen])
+
+    writable([build / "study", build / "runs"])
+    folder = build / "runs" / "leakage_study"
+    if folder.exists():
+        shutil.rmtree(folder)
+    results = study_models.study_leakage([logic for _, logic in analysed.values()], chosen, folder, jobs)
+    study_path = build / "study" / "leakage_study.csv"
+    with Staged() as staged:
+        staged.write(study_path, leakage.report_text(results, {name: view for name, (view, _) in analysed.items()}))
+        staged.commit()
+    studied = rank.read_leakage(study_path, cells, [corner.name for corner in chosen])
+
+    figures = []
+    for corner in chosen:
+        values = shipped.shipped_states(corner.name, analysed)
+        figures += [shipped.corner_figure(corner, "written", written, values, whens),
+                    shipped.corner_figure(corner, "study", studied, values, whens)]
+    with Staged() as staged:
+        staged.write(build / "study" / "shipped_states.csv", shipped.states_text(figures))
+        staged.write(build / "study" / "shipped_medians.csv", shipped.medians_text(figures))
+        staged.commit()
+    for index in range(0, len(figures), 2):
+        shipped.histogram(figures[index:index + 2], build / "study" / f"shipped_{figures[index].corner}.png")
+
+    print(f"{'corner':14} {'written run':>14} {'study run':>12}   shipped higher   worst cells of the written run")
+    for index in range(0, len(figures), 2):
+        own, study_run = figures[index:index + 2]
+        worst = ", ".join(f"{short(cell)} {error:.0%}" for cell, error in own.worst_cells())
+        print(f"{own.corner:14} {own.median:>14.1%} {study_run.median:>12.1%}   "
+              f"{own.higher:>2} of {len(own.states):<2} states   {worst}")
+        for cell in own.left_out + study_run.left_out:
+            print(f"{own.corner}: {cell} left out for a lost state")
+    missing = shipped.unlisted(figures, rows)
+    complete = {corner.name for corner in chosen} == set(corner_table.CORNERS)
+    wrong = shipped.wrong_rows(figures, rows, complete) if gate else []
+    for figure in missing:
+        print(f"unlisted shipped-leakage miss {figure.key}: {figure.text()}, over {shipped.BOUND:.0%}")
+    for row, why in wrong:
+        print(f"shipped row {row} in {pending_path}: {why}")
+    listed = sum(figure.miss for figure in figures) - len(missing)
+    print(f"shipped study: {len(chosen)} corners, {listed} over {shipped.BOUND:.0%} and listed, {len(missing)} not "
+          f"listed; reports and histograms in {build / 'study'}")
+    return 1 if gate and (missing or wrong) else 0

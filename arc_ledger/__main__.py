@@ -12,7 +12,8 @@ from . import corners, flow, kit, liberty, pending, spice, timing
 
 DEFAULT_CORNER = "tt_025C_1v80"
 VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
-STUDIES        = ("rank",)
+STUDIES        = ("rank", "temperature")
+PENDING        = "signoff/pending"
 
 
 # ----------------------------------------------------------------------------
@@ -118,12 +119,19 @@ def run_check(arguments):
 
 
 def run_study(arguments):
-    from . import devices, predict, rank, study
+    from . import devices, predict, rank, study, temperature
     try:
+        if arguments.study == "temperature":
+            given = [option for option, value in (("--corner", arguments.corners), ("--gate", arguments.gate),
+                                                  ("--pending", arguments.pending is not None)) if value]
+            if given:
+                raise ValueError(f"{', '.join(given)}: the temperature study runs at {temperature.COLD} and "
+                                 f"{temperature.HOT} and lists nothing; it takes only --build, --jobs and --leakage")
+            return temperature.study(arguments.build, arguments.jobs, arguments.leakage)
         return study.rank_study(arguments.corners, arguments.build, arguments.jobs, arguments.leakage,
-                                arguments.pending, arguments.gate)
+                                PENDING if arguments.pending is None else arguments.pending, arguments.gate)
     except (*flow.KNOWN_ERRORS, flow.FlowError, kit.KitError, corners.CornerError, pending.PendingError,
-            rank.RankError, devices.DeviceError, predict.PredictError) as error:
+            rank.RankError, devices.DeviceError, predict.PredictError, temperature.TemperatureError) as error:
         print(f"error: study {arguments.study}: {error}", file=sys.stderr)
         return 2
 
@@ -179,14 +187,18 @@ def parser():
         command.add_argument("--build", default="build", help="build folder (default: build)")
 
     study = commands.add_parser("study", help="the leakage studies over the leakage of every kit corner")
-    study.add_argument("study", choices=STUDIES, help="rank: predicted against ngspice state leakage by Spearman")
+    study.add_argument("study", choices=STUDIES,
+                       help="rank: predicted against ngspice state leakage by Spearman; temperature: swing, DIBL, "
+                            "body effect and GIDL of every device size, and each state's leakage rise from 25 C to "
+                            "100 C")
     study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
-                       help="corner to study; repeat for more (default: all sixteen kit corners)")
+                       help="corner to study; repeat for more (default: all sixteen kit corners; rank only)")
     study.add_argument("--gate", action="store_true",
-                       help="exit 1 when a figure under 0.8 or undefined has no row in the list of open items")
+                       help="exit 1 when a figure under 0.8 or undefined has no row in the list of open items "
+                            "(rank only)")
     study.add_argument("--leakage", default=None, metavar="CSV",
                        help="leakage report of the sixteen corners (default: BUILD/report/leakage_corners.csv)")
-    study.add_argument("--pending", default="signoff/pending", help="list of open items")
+    study.add_argument("--pending", default=None, help=f"list of open items (default: {PENDING}; rank only)")
     study.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: core count)")
     study.add_argument("--build", default="build", help="build folder (default: build)")
 

@@ -67,6 +67,16 @@ def read_leakage(path, cells, corners):
     row a pg_pin with the pg_type of the cell; a row that cannot be read, a row twice
     and a state or pin left out each stop the study.
     """
+    found = {}
+    for (corner, cell, when), entries in state_rows(path, cells, corners).items():
+        lost = "; ".join(sorted({entry[2] for entry in entries.values() if entry[2]}))
+        total = math.fsum(current for current, kind, _ in entries.values() if kind in RAISED)
+        found[(corner, cell, when)] = Measured(total, lost)
+    return found
+
+
+def state_rows(path, cells, corners):
+    """{(corner, cell, when): {pg_pin: (current, pg_type, lost)}} of every state of cells at corners."""
     path = Path(path)
     if not path.is_file():
         raise RankError(f"{path}: no leakage report; run the leakage characterisation first")
@@ -109,14 +119,12 @@ def read_leakage(path, cells, corners):
     for corner in corners:
         for cell, (whens, supplies) in cells.items():
             for when in whens:
-                entries = []
+                entries = {}
                 for pin in sorted(supplies):
                     if (corner, cell, when, pin) not in rows:
                         raise RankError(f"{path}: no row for {corner} {cell} {when} {pin}")
-                    entries.append(rows[(corner, cell, when, pin)])
-                lost = "; ".join(sorted({entry[2] for entry in entries if entry[2]}))
-                total = math.fsum(current for current, kind, _ in entries if kind in RAISED)
-                found[(corner, cell, when)] = Measured(total, lost)
+                    entries[pin] = rows[(corner, cell, when, pin)]
+                found[(corner, cell, when)] = entries
     return found
 
 

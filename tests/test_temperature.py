@@ -93,7 +93,8 @@ def test_curve_that_never_crosses_fails():
 
 def test_curve_already_above_at_the_start_fails():
     gate, current = knee_curve(-0.01, 0.085)
-    with pytest.raises(TemperatureError, match="at 0 V, the start of the sweep, already at the threshold current 1e-07 A"):
+    with pytest.raises(TemperatureError,
+                       match="at 0 V, the start of the sweep, already at the threshold current 1e-07 A"):
         temperature.threshold(gate, current, LEVEL)
 
 
@@ -268,7 +269,7 @@ def test_sweep_of_one_size_against_the_printed_curve(tmp_path):
         vth = temperature.threshold(gate, low, level)
         figures[corner.name] = (swing, vth)
 
-        # second estimate: two samples 100 mV apart from the start of the sweep, and the first printed sample at the level
+        # second estimate: two samples 100 mV apart at the start, and the first printed sample at the level
         two_point = 0.1e3 / (math.log10(low[20]) - math.log10(low[0]))
         first = next(index for index, amps in enumerate(low) if amps >= level)
         thermal = 1e3 * 8.617333e-5 * (corner.temperature + 273.15) * math.log(10)

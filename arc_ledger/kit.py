@@ -11,6 +11,12 @@ from pathlib import Path
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 SECTIONS  = ("tt", "ss", "ff", "sf", "fs")
 
+# kit leakage model sections, in libs.tech/ngspice/corners
+LEAKAGE_SECTIONS = {
+    "tt_leak": Path("tt") / "leak.spice",
+    "leak":    Path("leak.spice"),
+}
+
 
 class KitError(ValueError):
     pass
@@ -108,6 +114,29 @@ def model_lines(section):
     if not inside:
         raise KitError(f"{path}: no .lib {section} section")
     return "\n".join(lines)
+
+
+def leakage_section(process):
+    """The kit leakage section that stands for a process section: tt_leak at tt, leak at ss and ff."""
+    if process == "tt":
+        return "tt_leak"
+    if process in ("ss", "ff"):
+        return "leak"
+    raise KitError(f"no kit leakage section stands for process section {process!r}")
+
+
+def leakage_model_lines(name):
+    """Lines that load a kit leakage section by absolute path.
+
+    The section files are no section of either model library, so they are included
+    directly. They read mc_mm_switch and mc_pr_switch without setting them, and
+    ngspice stops on the undefined parameter unless both are set ahead.
+    """
+    if name not in LEAKAGE_SECTIONS:
+        raise KitError(f"unknown leakage section {name!r}, expected one of {', '.join(LEAKAGE_SECTIONS)}")
+    path = existing(pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "corners" / LEAKAGE_SECTIONS[name],
+                    f"leakage section {name}")
+    return f".param mc_mm_switch=0 mc_pr_switch=0\n.include {path}"
 
 
 def cut_note(text):

@@ -141,20 +141,30 @@ def state_prints(index, logic):
     return [f"print {name}" for name in currents + volts]
 
 
-def deck(section, corners, cells):
-    """One deck for a process section: every state of every cell, swept over the corners."""
+def deck(section, corners, cells, models=None, texts=None):
+    """One deck for a process section: every state of every cell, swept over the corners.
+
+    models replaces the section's combined model lines and texts ({cell: subckt text})
+    the kit subckts; the written library takes neither.
+    """
     vdd = corners[0].vdd
     libraries = {kit.library_of(logic.view.name) for logic in cells}
     if len(libraries) != 1:
         raise LeakageError(f"one leakage deck serves one kit library, got {sorted(libraries)}")
-    cell_text = "\n".join(kit.subckt_text(kit.library_of(logic.view.name), logic.view.name) for logic in cells)
+    if texts is None:
+        texts = {logic.view.name: kit.subckt_text(kit.library_of(logic.view.name), logic.view.name) for logic in cells}
+    missing = [logic.view.name for logic in cells if logic.view.name not in texts]
+    if missing:
+        raise LeakageError(f"no subckt text given for {', '.join(missing)}")
+    cell_text = "\n".join(texts[logic.view.name] for logic in cells)
     states, prints, index = [], [], 0
     for logic in cells:
         for state in logic.states:
             states += state_lines(index, logic, state, vdd)
             prints += state_prints(index, logic)
             index += 1
-    return spice.template("leakage.sp", section=section, vdd=f"{vdd:g}", models=spice.models(section),
+    return spice.template("leakage.sp", section=section, vdd=f"{vdd:g}",
+                          models=spice.models(section) if models is None else models,
                           cells=cell_text, states="\n".join(states), sweeps="\n".join(sweeps(corners, prints)))
 
 
@@ -243,14 +253,18 @@ def read_state(blocks, corner, index, logic, state, source):
     return result
 
 
-def characterise(section, corners, cells, folder):
-    """{(corner, cell): CellLeakage} for every cell and corner of one process section."""
+def characterise(section, corners, cells, folder, models=None, texts=None):
+    """{(corner, cell): CellLeakage} for every cell and corner of one process section.
+
+    With models given, section only names the deck, and its corners may come from any process section.
+    """
     if not cells:
         return {}
-    for corner in corners:
-        if corner.section != section:
-            raise LeakageError(f"corner {corner.name} is not of process section {section}")
-    blocks = spice.run(deck(section, corners, cells), folder, f"leakage_{section}")
+    if models is None:
+        for corner in corners:
+            if corner.section != section:
+                raise LeakageError(f"corner {corner.name} is not of process section {section}")
+    blocks = spice.run(deck(section, corners, cells, models, texts), folder, f"leakage_{section}")
     source = f"{folder}/leakage_{section}.log"
     results = {}
     for corner in corners:

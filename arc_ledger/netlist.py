@@ -118,6 +118,8 @@ def parse_device(text, where):
         "w":        sizes["w"] * count,
         "l":        sizes["l"],
         "fingers":  int(count),
+        "finger_w": sizes["w"],
+        "values":   values,
     }
 
 
@@ -125,7 +127,8 @@ def parse_device(text, where):
 # Cell reader
 # ----------------------------------------------------------------------------
 
-def read_cell(path, cell, kind=None):
+def subckt_body(path, cell, kind=None):
+    """Ports, PININFO and devices in file order of one subckt, every line checked."""
     path = Path(path)
     kind = kind or ("cdl" if path.suffix.lower() == ".cdl" else "spice")
     if kind not in KINDS:
@@ -165,6 +168,11 @@ def read_cell(path, cell, kind=None):
             raise NetlistError(f"{where}: unknown model or statement {line.split()[0]!r}")
     if not closed:
         raise NetlistError(f"{path}:{start + 1}: subckt {cell} has no .ends{kit.cut_note(text)}")
+    return path, start, ports, pininfo, pininfo_line, devices
+
+
+def read_cell(path, cell, kind=None):
+    path, start, ports, pininfo, pininfo_line, devices = subckt_body(path, cell, kind)
 
     # where a PININFO check points: its own line, or the .subckt line when there is none
     at = f"{path}:{pininfo_line or start + 1}"
@@ -172,6 +180,12 @@ def read_cell(path, cell, kind=None):
     graph.add_nodes_from(ports)
     merge_fingers(graph, devices)
     return graph
+
+
+def read_devices(path, cell, kind=None):
+    """The devices of one subckt in file order, one entry a device line, parallel fingers kept apart."""
+    _, _, _, _, _, devices = subckt_body(path, cell, kind)
+    return [dict(device, line=number) for number, device in devices]
 
 
 def parse_pininfo(text, ports, where):
@@ -219,6 +233,10 @@ def kit_path(kit_library, kind="spice"):
 
 def kit_netlist(kit_library, cell, kind="spice"):
     return read_cell(kit_path(kit_library, kind), cell, kind)
+
+
+def kit_devices(kit_library, cell, kind="spice"):
+    return read_devices(kit_path(kit_library, kind), cell, kind)
 
 
 # ----------------------------------------------------------------------------

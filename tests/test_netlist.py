@@ -8,8 +8,8 @@ import networkx as nx
 import pytest
 
 from arc_ledger.flow import SCOPE_CELLS
-from arc_ledger.netlist import (NetlistError, isomorphic, kit_netlist, mismatch,
-                                parse_number, read_cell)
+from arc_ledger.netlist import (NetlistError, isomorphic, kit_devices, kit_netlist, kit_path,
+                                mismatch, parse_number, read_cell, read_devices)
 
 CASES   = Path(__file__).parent / "cases" / "netlist"
 LIBRARY = "sky130_fd_sc_hd"
@@ -127,6 +127,27 @@ def test_continuation_and_multipliers():
     assert isomorphic(spice, cdl)
 
 
+def test_unmerged_multipliers():
+    devices = read_devices(CASES / "inverter.cdl", "inv")
+    assert [(device["name"], device["line"], device["fingers"]) for device in devices] == [("MN0", 5, 2), ("MP0", 7, 2)]
+    down, up = devices
+    assert (down["finger_w"], down["w"]) == (pytest.approx(0.42, rel=1e-6, abs=0), pytest.approx(0.84, rel=1e-6, abs=0))
+    assert (up["finger_w"], up["w"])     == (pytest.approx(0.5, rel=1e-6, abs=0), pytest.approx(1.0, rel=1e-6, abs=0))
+    assert down["values"] == {"m": "2", "w": "0.42", "l": "0.15", "mult": "1", "sa": "0.265"}
+    assert up["values"]["mult"] == "2"
+
+
+def test_unmerged_fingers_in_file_order():
+    devices = kit_devices(LIBRARY, PREFIX + "lpflow_isobufsrc_4")
+    assert [device["name"] for device in devices] == [f"X{number}" for number in range(18)]
+    assert [device["name"] for device in devices if device["gate"] == "SLEEP" and device["polarity"] == "p"] == \
+        ["X2", "X3", "X6", "X7"]
+    assert {device["fingers"] for device in devices} == {1}
+    lines = kit_path(LIBRARY).read_text().splitlines()
+    for device in devices:
+        assert lines[device["line"] - 1].split()[0] == device["name"]
+
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
@@ -139,16 +160,18 @@ def test_continuation_and_multipliers():
     ("missing_ends.spice",     "open", 6, "no .ends"),
     ("open_at_end.cdl",        "open", 3, "no .ends"),
 ])
-def test_bad_netlist(name, cell, where, words):
+@pytest.mark.parametrize("reader", [read_cell, read_devices])
+def test_bad_netlist(name, cell, where, words, reader):
     with pytest.raises(NetlistError) as error:
-        read_cell(CASES / name, cell)
+        reader(CASES / name, cell)
     assert f"{name}:{where}:" in str(error.value)
     assert words in str(error.value)
 
 
-def test_missing_subckt():
+@pytest.mark.parametrize("reader", [read_cell, read_devices])
+def test_missing_subckt(reader):
     with pytest.raises(NetlistError, match=r"inverter\.spice.*nocell"):
-        read_cell(CASES / "inverter.spice", "nocell")
+        reader(CASES / "inverter.spice", "nocell")
 
 
 def test_missing_file():

@@ -4,10 +4,12 @@
 
 from dataclasses import dataclass
 
+import networkx as nx
+
 from . import kit, netlist
 
 
-MODES = ("chain", "uniform")
+MODES = ("chain", "uniform", "junction")
 
 # The models read ad, as, pd, ps, sa and sb under `.option scale=1u` like w and l:
 # a bare 0.265 is 0.265 um (and 0.265 um^2 for an area), so every figure here is
@@ -33,15 +35,15 @@ class Finger:
     length:   float
     area:     float         # ad and as
     perim:    float         # pd and ps
-    sa:       float
-    sb:       float
+    sa:       float | None
+    sb:       float | None
     position: int | None    # place in its strip, from one end
     strip:    int | None    # fingers in the strip
 
     def parameters(self):
         figures = (("ad", self.area), ("as", self.area), ("pd", self.perim), ("ps", self.perim),
                    ("sa", self.sa), ("sb", self.sb))
-        return " ".join(f"{key}={value:.6g}" for key, value in figures)
+        return " ".join(f"{key}={value:.6g}" for key, value in figures if value is not None)
 
 
 # ----------------------------------------------------------------------------
@@ -109,25 +111,12 @@ def strip_text(strip):
 
 
 def components(devices, members):
-    """Finger indices of each connected group of shared diffusion nets, in file order."""
-    owner = {}
-    groups = []
+    """Finger indices of each connected group of shared diffusion nets, groups in file order."""
+    graph = nx.MultiGraph()
     for index in members:
-        ends = (devices[index]["drain"], devices[index]["source"])
-        joined = {owner[net] for net in ends if net in owner}
-        group = min(joined) if joined else len(groups)
-        if not joined:
-            groups.append([])
-        for other in sorted(joined - {group}):
-            groups[group] += groups[other]
-            groups[other] = []
-            for net, holder in owner.items():
-                if holder == other:
-                    owner[net] = group
-        groups[group].append(index)
-        for net in ends:
-            owner[net] = group
-    return [sorted(group) for group in groups if group]
+        graph.add_edge(devices[index]["drain"], devices[index]["source"], key=index)
+    return sorted(sorted(key for *_, key in graph.subgraph(nets).edges(keys=True))
+                  for nets in nx.connected_components(graph))
 
 
 def component_strips(devices, members):
@@ -212,9 +201,9 @@ def junction(width, spacing):
 def fingers(devices, spacing, mode="chain"):
     """{device name: Finger} of every device line.
 
-    chain: sa and sb count the gates and gaps between the finger and each end of its strip.
-    The CDL gives one sd for every gap, so a gap on a contacted net and one on a net with
-    no contact are both taken as sd. uniform: sa = sb = the CDL's extension on every finger.
+    chain: sa and sb count from each end of the finger's strip. uniform: sa = sb = the
+    CDL's extension on every finger, as the CDL writes them. junction: no sa and sb,
+    which leaves the models' stress terms off.
     """
     if mode not in MODES:
         raise GeometryError(f"unknown geometry mode {mode!r}, expected one of {', '.join(MODES)}")
@@ -233,13 +222,19 @@ def fingers(devices, spacing, mode="chain"):
         width, length = device["finger_w"], device["l"]
         area, perim = junction(width, spacing)
         if mode == "chain":
+            # Strip end to this gate: the end extension (CDL sa, which holds the end
+            # contact), then one gate length and one gap (CDL sd) for every finger
+            # between. The CDL gives a single sd, so a gap on a contacted net and one on
+            # a net without a contact are both taken as sd.
             position, count = places[device["name"]]
             pitch = length + spacing.gap
             sa = spacing.extension + position * pitch
             sb = spacing.extension + (count - 1 - position) * pitch
-        else:
+        elif mode == "uniform":
             position, count = None, None
             sa = sb = spacing.extension
+        else:
+            position, count, sa, sb = None, None, None, None
         found[device["name"]] = Finger(device["name"], width, length, area, perim, sa, sb, position, count)
     return found
 
@@ -258,7 +253,7 @@ def cell_text(library, cell, mode="chain"):
     lines, seen = [], set()
     for _, line in netlist.logical_lines(text.splitlines(), 0):
         name = line.split()[0] if line else ""
-        if name[:1] in "XxMm" and name:
+        if name and name[0] in "XxMm":
             if name not in placed:
                 raise GeometryError(f"{path}: {cell} line {name} is no device the reader found")
             lines.append(f"{line} {placed[name].parameters()}")

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import flow, geometry, kit, leakage
 
 
-GEOMETRIES = ("chain", "uniform", "none")
+GEOMETRIES = (*geometry.MODES, "none")
 
 
 def study_texts(cells, mode):

@@ -78,6 +78,12 @@ def test_isobufsrc_uniform():
         assert (finger.sa, finger.sb, finger.position) == (0.265, 0.265, None)
 
 
+def test_isobufsrc_junctions_only():
+    finger = kit_fingers(ISOBUFSRC, "junction")["X1"]
+    assert (finger.sa, finger.sb) == (None, None)
+    assert finger.parameters() == "ad=0.17225 as=0.17225 pd=1.83 ps=1.83"
+
+
 def test_junctions_by_hand():
     found = kit_fingers(ISOBUFSRC)
     nfet, pfet = found["X1"], found["X2"]

@@ -33,9 +33,11 @@ verify: install
 	$(PYTHON) -m arc_ledger verify paths $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify mapping $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 
-# every kit corner of the sixteen-corner leakage run
+# every kit corner of the sixteen-corner leakage run; temperature at tt_025C_1v80 and tt_100C_1v80
 study: install
 	$(PYTHON) -m arc_ledger study rank --gate --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger study shipped --gate --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger study temperature --build $(BUILD) $(JOBS_FLAG)
 
 # pytest exits 5 when it collects no test; make reports every failure as 2, so say it here
 test: install

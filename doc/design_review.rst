@@ -86,7 +86,7 @@ The findings are listed below in the order of the review.
      - The 50% bound on the shipped-leakage median cannot be met by the written library, whose combined model sections miss the kit's leakage sections (``tt_leak``, ``leak``) by 68 to 99.9%.
      - high
      - The bound stays on the written library. Each corner that misses it is listed with its median, worst cells and direction, and holds the release back. ``study shipped`` also runs the leakage sections with geometry from the netlist.
-     - Open (``plan:study:shipped``, ``plan:release-scope``). No shipped-leakage median is measured in this repository yet.
+     - ``python3 -m arc_ledger study shipped --gate`` runs at all sixteen corners in CI (``make study``). The written library misses the bound at nine corners (67.8% at tt_025C_1v80 to 99.9% at ss_100C_1v60), each listed under ``shipped:CORNER`` with its median, worst cells and direction, and the study run with the leakage sections and derived geometry comes within 0.3 to 19.4% (the leakage study report, section 3). ``tests/test_shipped.py`` holds the median just under and just over 50%, a missing and a garbled shipped state, the worst cells in both orders, three states of the kit against a count read with its own parsing, and the gate. Built.
    * - DR-14
      - Every stage cycle was taken as storage, so a cell of transmission-gate XOR stages was refused.
      - medium
@@ -96,12 +96,12 @@ The findings are listed below in the order of the review.
      - A device with zero junction areas still carries the model's default junction current, about 10 fA reverse-biased, beside gmin times V.
      - low
      - The bulk-pin rule and the study text name this current.
-     - Open (``plan:study:temperature``). The leakage CSV holds the gmin term of each bulk pin (``bulk_gmin_A``) but not the default junction current.
+     - The leakage CSV holds the gmin term of each bulk pin (``bulk_gmin_A``) but not the default junction current. The leakage study report (sections 2 and 4) names this current as the mechanism of the rank figures under 0.8 at -40 C. Built.
    * - DR-16
      - The leakage sections belong to neither kit model library, and ``corners/tt/leak.spice`` loaded alone stops ngspice on an undefined ``mc_mm_switch``.
      - medium
      - The two files are named, with ``.param mc_mm_switch=0 mc_pr_switch=0`` ahead of them.
-     - Open (``plan:study:shipped``). No deck of the project loads the leakage sections yet.
+     - ``kit.leakage_model_lines`` writes the parameter line ahead of each file. ``tests/test_study_models.py::test_section_loads_every_state`` runs every state of the six cells with ``tt_leak`` at tt_025C_1v80 and with ``leak`` at ss_100C_1v60, none lost and nothing on stderr, and ``test_missing_section_file`` fails on a missing file. Built.
    * - DR-17
      - In the latch's loop a_476_47# takes !D on transparent vectors, so taking it as the storage net gives ``data_in`` "!D" and ``IQ_N``, against the shipped cell.
      - medium
@@ -111,12 +111,12 @@ The findings are listed below in the order of the review.
      - Merged fingers lose their order, so the diffusion-length estimate cannot place the four SLEEP fingers of lpflow_isobufsrc_4, and perimeters from a merged width are wrong (8.53 um against 10.12 um).
      - medium
      - The study reads the unmerged devices.
-     - Open (``plan:study:shipped``). The product merges fingers (DR-07), and the unmerged reader of the study is not built.
+     - ``netlist.read_devices`` reads one entry a finger line in file order, and ``arc_ledger/geometry.py`` places each finger in an Euler trail of its polarity and bulk. ``tests/test_geometry.py``: ``test_isobufsrc_strips`` and ``test_isobufsrc_sa_sb_from_places`` hold both strips of lpflow_isobufsrc_4 and the ``sa`` and ``sb`` of all 18 fingers to positions counted from the netlist, the four SLEEP pfet fingers at 0, 3, 4 and 7 of 9. Built.
    * - DR-19
      - Holding the release for every missed corner could block it for good at ss 1.60 V.
      - medium
      - The rule stands, and the medians of the six cells decide. Sign-off's ``wider`` is not used, because it would ease the arcs gate.
-     - Open (``plan:release-scope``, ``plan:release``). The five cells measured 21.5% at ss_n40C_1v60 and 23.0% at ss_100C_1v60 against the 25% bound (section 4). The latch is written now, and with it the medians of the four sample corners rose by 0.4 to 0.7 points to 12.4%, 12.8%, 21.3% and 10.0% (CI run of commit 9514639). The six-cell medians at the two ss 1.60 V corners are not measured yet.
+     - Open (``plan:release``, and the rows of the two corners). The five cells measured 21.5% at ss_n40C_1v60 and 23.0% at ss_100C_1v60 against the 25% bound (section 4). The latch is written now, and with it the medians of the four sample corners rose by 0.4 to 0.7 points to 12.4%, 12.8%, 21.3% and 10.0% (CI run of commit 9514639). The six-cell medians at the two ss 1.60 V corners are not measured yet.
 
 3. Findings at the review of the five cells
 ===========================================

@@ -204,7 +204,7 @@ def summary(tmp_path, keys):
 
 def test_committed_list_reads():
     rows = pending.rows(ROOT / "signoff" / "pending")
-    assert "plan:study:shipped" in rows
+    assert "plan:release" in rows
     assert all(len(reason.split()) >= 3 for reason in rows.values())
 
 

@@ -219,3 +219,32 @@ def test_three_states_of_the_kit_by_hand(analysed):
 def flow_cells():
     header = read_header(kit.liberty_path("sky130_fd_sc_hd", TYPICAL.name))
     return {name: flow.analyse(name, header) for name in flow.DEFAULT_CELLS if name != ISO0N}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("words, message", [
+    (["--corner", "tt_999C_9v99"], "error: study shipped: unknown corner tt_999C_9v99; the kit ships"),
+    (["--leakage", "garbled"],     "garbled current 'abc'"),
+    (["--leakage", "missing"],     "no leakage report"),
+])
+def test_command_line_input_error_exits_2(tmp_path, words, message):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).parent.parent
+    lines = (Path(__file__).parent / "fixtures" / "rank" / "leakage_tt_025C_1v80.csv").read_text().splitlines()
+    fields = lines[40].split(",")
+    fields[lines[0].split(",").index("current_gmin_free_A")] = "abc"
+    (tmp_path / "garbled").write_text("\n".join(lines[:40] + [",".join(fields)] + lines[41:]) + "\n")
+    (tmp_path / "pending").write_text("plan:other  a row with its reason\n")
+    words = [str(tmp_path / word) if word in ("garbled", "missing") else word for word in words]
+    command = [sys.executable, "-m", "arc_ledger", "study", "shipped", "--corner", TYPICAL.name, "--jobs", "1",
+               "--build", str(tmp_path / "build"), "--pending", str(tmp_path / "pending"), *words]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "build" / "study").exists()

@@ -246,7 +246,7 @@ The ngspice figure of a state is the gmin-free current drawn from every primary_
 
 Under `--gate` the study fails on a miss that no row covers, on a rank row that covers a passing figure, and, in a run of every corner, on a rank row that covers no figure. A row may use `*` only where every figure it covers misses. `build/study/` holds `rank.csv` (every figure with its state count), `rank_states.csv` (each state's ngspice current, both predictions, its paths with their devices in series and its GIDL terms) and `devices.csv` (the device figures).
 
-The local run of commit 218379c over the sixteen-corner leakage of the CI run of commit f29cdd1 gave the pooled figures and counts of cells under 0.8 below.
+The CI run of commit 347927f (`bash .ci/run` on a clean clone, 2 cores) gave the pooled figures and counts of cells under 0.8 below.
 
 | corner | pooled, stack | pooled, gidl | cells under 0.8, stack | cells under 0.8, gidl |
 |---|---|---|---|---|
@@ -262,7 +262,7 @@ The stack count misses wherever the nwell current of the off pfet_01v8_hvt devic
 
 Two tests hold the predictor's figures against a count and a second simulation. `tests/test_predict.py::test_kit_two_stack_against_hand_count` takes the two-stack of lpflow_inputiso1p_1 in state `A&SLEEP` (pfet_01v8_hvt, 0.42 um) at tt_025C_1v80 and holds its predicted current to 0.42 / 0.15 * I0 / F within 1%. It came out equal, 2.067 fA with I0 = 0.843 fA a square and F = 1.142. `tests/test_devices.py::test_stack_factor_against_own_run` runs a deck of its own with a single off nfet_01v8 and a stack of two at 0.42 um at tt_100C_1v80, reads voltage-source currents rather than the BSIM4 currents, and holds F within 10% of the product's. It gave 8.81 against 9.08 (-3.0%). The bound allows for the upper device's drain junction, about 14 fA or 4% of the stack current, which the source also carries, and a factor of 2 lies far outside it.
 
-Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts every stack one off device short, in a copy of the project and runs `study rank --gate` at tt_025C_1v80. In the local run of the patched copy lpflow_inputiso0n_1 fell from 0.949 to 0.775 for both predictors and the latch from 0.829 to 0.794 for the second, none of them listed.
+Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts every stack one off device short, in a copy of the project and runs `study rank --gate` at tt_025C_1v80. In the faults check of that CI run, lpflow_inputiso0n_1 of the patched copy fell from 0.949 to 0.775 for both predictors and the latch from 0.829 to 0.794 for the second, none of them listed.
 
 ## 7. Packages
 

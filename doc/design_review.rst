@@ -86,7 +86,7 @@ The findings are listed below in the order of the review.
      - The 50% bound on the shipped-leakage median cannot be met by the written library, whose combined model sections miss the kit's leakage sections (``tt_leak``, ``leak``) by 68 to 99.9%.
      - high
      - The bound stays on the written library. Each corner that misses it is listed with its median, worst cells and direction, and holds the release back. ``study shipped`` also runs the leakage sections with geometry from the netlist.
-     - ``python3 -m arc_ledger study shipped --gate`` runs at all sixteen corners in CI (``make study``). The written library misses the bound at nine corners (67.8% at tt_025C_1v80 to 99.9% at ss_100C_1v60), each listed under ``shipped:CORNER`` with its median, worst cells and direction, and the study run with the leakage sections and derived geometry comes within 0.3 to 19.4% (the leakage study report, section 3). ``tests/test_shipped.py`` holds the median just under and just over 50%, a missing and a garbled shipped state, the worst cells in both orders, three states of the kit against a count read with its own parsing, and the gate. Built.
+     - ``python3 -m arc_ledger study shipped --gate`` runs at all sixteen corners in CI (``make study``). The written library misses the bound at nine corners (67.8% at tt_025C_1v80 to 99.9% at ss_100C_1v60), each listed under ``shipped:CORNER`` with its median, worst cells and direction, and the study run with the leakage sections and derived geometry comes within 0.3 to 19.4% (arc-ledger leakage studies, section 3). ``tests/test_shipped.py`` holds the median just under and just over 50%, a missing and a garbled shipped state, the worst cells in both orders, three states of the kit against a count read with its own parsing, and the gate. Built.
    * - DR-14
      - Every stage cycle was taken as storage, so a cell of transmission-gate XOR stages was refused.
      - medium
@@ -96,7 +96,7 @@ The findings are listed below in the order of the review.
      - A device with zero junction areas still carries the model's default junction current, about 10 fA reverse-biased, beside gmin times V.
      - low
      - The bulk-pin rule and the study text name this current.
-     - The leakage CSV holds the gmin term of each bulk pin (``bulk_gmin_A``) but not the default junction current. The leakage study report (sections 2 and 4) names this current as the mechanism of the rank figures under 0.8 at -40 C. Built.
+     - The leakage CSV holds the gmin term of each bulk pin (``bulk_gmin_A``) but not the default junction current. The report arc-ledger leakage studies (sections 2 and 4) names this current as the mechanism of the rank figures under 0.8 at -40 C. Built.
    * - DR-16
      - The leakage sections belong to neither kit model library, and ``corners/tt/leak.spice`` loaded alone stops ngspice on an undefined ``mc_mm_switch``.
      - medium

@@ -19,7 +19,7 @@ The default cells are the six cells of the first release, all of sky130_fd_sc_hd
 |---|---|
 | `make sample` | writes Liberty at the four corners of the CI sample (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_100C_1v95), a leakage-only library at tt_025C_1v80 (on which the clean copy of the `when` fault runs its command), and leakage at all sixteen kit corners |
 | `make verify` | runs the project's own checks (`verify leakage`, `verify power`, `verify function`, `verify paths`, `verify mapping`) at every written corner, or at the corners of `CORNER` |
-| `make study` | runs the leakage rank study (section 6) at all sixteen corners over the leakage of `make sample`, and fails on a figure under 0.8 that `signoff/pending` does not list |
+| `make study` | runs the three leakage studies (section 6) over the leakage of `make sample`: the rank and shipped-leakage studies at all sixteen corners, which fail on a figure past its bound that `signoff/pending` does not list, and the temperature study at tt |
 
 Without `CORNER`, `make verify` checks every corner that the corner table marks as written, which are the four corners of the CI sample, so it needs the libraries of `make sample` first. After `make lib` alone, name its corner: `make verify CORNER=tt_025C_1v80`. Both `make lib` and `make verify` take `CORNER="C1 C2 ..."` for one or more kit corners, and without it `make lib` writes tt_025C_1v80. The Makefile also takes `JOBS=N` for parallel tool runs and `BUILD=DIR` for another build folder. The tool runs as `python3 -m arc_ledger` from the project's root and is never installed as a package, so a planted fault's copy runs its own code. Its commands are listed below, and `python3 -m arc_ledger COMMAND --help` gives each option.
 
@@ -29,6 +29,8 @@ Without `CORNER`, `make verify` checks every corner that the corner table marks 
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
 | `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5); each removes its earlier reports of the corners it checks before any work, so a check stopped by an error or an interrupt leaves no report rather than an old verdict |
 | `study rank` | ranks the leakage states of every cell by the netlist-only predictors and compares the ranking with the sixteen-corner leakage by Spearman (section 6) |
+| `study shipped` | compares the state leakage of the sixteen-corner run, and of a second run with the kit's leakage model sections, with the kit's shipped Liberty (section 6.1) |
+| `study temperature` | extracts swing, threshold, DIBL, body effect and gate-induced drain current of every device size at 25 C and 100 C, beside each state's leakage rise (section 6.2) |
 | `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
 The options of `lib`, `leakage` and `verify` are these.
@@ -45,7 +47,7 @@ The options of `lib`, `leakage` and `verify` are these.
 
 A narrowed run (`--cell`) replaces that corner's library with one that holds the named cells only.
 
-`study rank` takes `--corner`, `--jobs` and `--build` as above, with every corner of the table as the default, and three options of its own. `--gate` makes it exit 1 when a figure under 0.8 or undefined has no row in the list, or when a rank row is wrong (section 6). `--leakage CSV` names another leakage report than `BUILD/report/leakage_corners.csv`, and `--pending FILE` another list. It exits 2 when the leakage report is missing or garbled, a corner is unknown or an ngspice run fails.
+`study rank` and `study shipped` take `--corner`, `--jobs` and `--build` as above, with every corner of the table as the default, and three options of their own. `--gate` makes them exit 1 when a figure past its bound has no row in the list, or when one of their rows is wrong (section 6). `--leakage CSV` names another leakage report than `BUILD/report/leakage_corners.csv`, and `--pending FILE` another list. `study temperature` takes `--leakage`, `--jobs` and `--build` and refuses the other three. Each exits 2 when the leakage report or a shipped Liberty is missing or garbled, a corner is unknown or an ngspice run fails.
 
 Each ngspice run has its own folder under `build/runs/`. The figures of a run are written to `build/report/`: the leakage CSV of each corner and of the sixteen-corner run, the constraint CSV of each corner with a latch (`constraints_CORNER.csv`, every searched point with its bracket, evaluations and written figure or miss), a JSON summary with run counts and every miss, and the reports of the own checks. A run of `lib` or `leakage` writes its library and reports as partial files and moves them in place together at its end, so a run that stops on an error or an interrupt leaves the files of the previous run as they were. Before its first ngspice run it creates each folder that it writes (`BUILD/lib/CORNER`, `BUILD/report` and `BUILD/runs/RUN`, or for `leakage` the report folder and `BUILD/runs/leakage_corners`) and writes and removes a probe file there, so a folder that cannot be written stops the run at once with exit 1 and its name. On SIGINT (Ctrl-C) or SIGTERM every command starts no new tool run, ends the running ngspice, OpenSTA and Yosys runs with SIGTERM (SIGKILL 2 s later, or at once on a second signal), prints one line and exits with 130 or 143. The moves of a run's final files are finished first, so the files stay consistent.
 
@@ -263,6 +265,18 @@ The stack count misses wherever the nwell current of the off pfet_01v8_hvt devic
 Two tests hold the predictor's figures against a count and a second simulation. `tests/test_predict.py::test_kit_two_stack_against_hand_count` takes the two-stack of lpflow_inputiso1p_1 in state `A&SLEEP` (pfet_01v8_hvt, 0.42 um) at tt_025C_1v80 and holds its predicted current to 0.42 / 0.15 * I0 / F within 1%. It came out equal, 2.067 fA with I0 = 0.843 fA a square and F = 1.142. `tests/test_devices.py::test_stack_factor_against_own_run` runs a deck of its own with a single off nfet_01v8 and a stack of two at 0.42 um at tt_100C_1v80, reads voltage-source currents rather than the BSIM4 currents, and holds F within 10% of the product's. It gave 8.81 against 9.08 (-3.0%). The bound allows for the upper device's drain junction, about 14 fA or 4% of the stack current, which the source also carries, and a factor of 2 lies far outside it.
 
 Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts every stack one off device short, in a copy of the project and runs `study rank --gate` at tt_025C_1v80. In the faults check of that CI run, lpflow_inputiso0n_1 of the patched copy fell from 0.949 to 0.775 for both predictors and the latch from 0.829 to 0.794 for the second, none of them listed.
+
+### 6.1 Shipped leakage
+
+`study shipped` holds the written state leakage against the kit's shipped Liberty of each corner (`arc_ledger/shipped.py`). The figure of a corner is the median over the 22 states of |ngspice - shipped| / shipped, where the ngspice value is the supply times the current drawn from every primary_power, backup_power and nwell pin. The kit spells some states its own way (`!SLEEP_B&A`, or a transparent latch state that names Q), so each shipped `when` is evaluated on the state's inputs and the switch-level value of its outputs, and exactly one group must hold for each state. A shipped state that is missing, matched twice or garbled stops the study with exit 2.
+
+The bound is 50% on the written library. A corner over it stands in `signoff/pending` as `shipped:CORNER` with its median, its worst cells and in how many states the shipped value is higher, and `--gate` fails on such a corner without a row and on a row that covers a corner under the bound. It holds the release back, because a script that loads the combined library cannot bring it in, and the release waits on a decision by the owner of the specification. The shipped leakage was made with the kit's leakage model sections, so the study runs the same states a second time with them (`arc_ledger/study_models.py`, `arc_ledger/geometry.py`): `tt_leak` at the tt corners and `leak` at every ss and ff corner, each included directly with `.param mc_mm_switch=0 mc_pr_switch=0` ahead of it, and with diffusion geometry derived from the unmerged netlist. Each finger gets `ad = as = 0.265 W` and `pd = ps = 2 (W + 0.265)` from the CDL's diffusion extension, and `sa`, `sb` from its place in an Euler trail of the fingers of its polarity and bulk, with the CDL's 0.28 um between neighbouring gates. The written library keeps the combined models and the kit netlist as they are.
+
+In the CI run of commit CIREF the written library missed the bound at nine corners, from 50.1% (ff_n40C_1v65) to 99.9% (ss_100C_1v40 and ss_100C_1v60), with the shipped value higher in every state at the 100 C corners and lower in all but one or two at the -40 C corners of the ff section. The study run came within 0.3 to 19.4% at all sixteen. `build/study/` holds both runs' state errors, the medians and an error histogram of each corner. Section 3 of the report arc-ledger leakage studies (`doc/leakage_study.md`) gives every corner.
+
+### 6.2 Temperature
+
+`study temperature` (`arc_ledger/temperature.py`, `decks/sweep.sp`) sweeps the gate of every finger size of the six cells in 5 mV steps with the combined tt models at 25 C and 100 C, reading the BSIM4 drain current. The threshold is the gate voltage where the current reaches 100 nA W / L, the swing the least slope below it in mV a decade, DIBL the threshold at a drain bias of 0.05 V less that at 1.8 V, and the body effect the threshold shift with 0.5 V of source-to-body reverse bias. Beside them it gives each state's leakage rise from tt_025C_1v80 to tt_100C_1v80 and the nwell pin's share at both. An extraction whose current never reaches the threshold current, or that has fewer than 10 points below it, stops the study. In the CI run of commit CIREF the swing of pfet_01v8_hvt rose from 77.5 to 77.6 mV/dec at 25 C to 97.4 to 97.8 mV/dec at 100 C over its four sizes, and that of nfet_01v8 at 0.42 um from 85.0 to 106.4 mV/dec at 1.8 V drain bias. The gate-induced drain current of pfet_01v8_hvt was the same at both temperatures, so the states that it dominates (90% or more on nwell at 25 C) rose only 2.9 to 13.5 times, against 30 to 76 times for the three states where it does not. Section 4 of the same report gives every figure.
 
 ## 7. Packages
 

@@ -63,6 +63,24 @@ def unlisted(summary_path, pending_path):
             if not any(covers(pattern, key) for pattern in keys)]
 
 
+def unlisted_figures(figures, rows):
+    """Study figures that miss their bound and that no row covers; a figure has key, miss and text()."""
+    return [figure for figure in figures if figure.miss and not any(covers(row, figure.key) for row in rows)]
+
+
+def wrong_rows(figures, rows, complete):
+    """(row, why) of every row that covers a passing figure, or, when every corner ran, no figure at all."""
+    found = []
+    for row in sorted(rows):
+        covered = [figure for figure in figures if covers(row, figure.key)]
+        passing = [figure for figure in covered if not figure.miss]
+        if passing:
+            found.append((row, f"covers {passing[0].key}, which passes at {passing[0].text()}"))
+        elif complete and not covered:
+            found.append((row, "covers no figure of the study"))
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Accuracy checks
 # ----------------------------------------------------------------------------

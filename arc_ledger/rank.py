@@ -202,21 +202,8 @@ def rank_rows(pending_path):
     return {key: reason for key, reason in pending.rows(pending_path).items() if key.startswith(PREFIX)}
 
 
-def unlisted(figures, rows):
-    return [figure for figure in figures if figure.miss and not any(pending.covers(row, figure.key) for row in rows)]
-
-
-def wrong_rows(figures, rows, complete):
-    """(row, why) of every rank row that covers a passing figure, or, when every corner ran, no figure at all."""
-    found = []
-    for row in sorted(rows):
-        covered = [figure for figure in figures if pending.covers(row, figure.key)]
-        passing = [figure for figure in covered if not figure.miss]
-        if passing:
-            found.append((row, f"covers {passing[0].key}, which passes at {passing[0].text()}"))
-        elif complete and not covered:
-            found.append((row, "covers no figure of the study"))
-    return found
+unlisted   = pending.unlisted_figures
+wrong_rows = pending.wrong_rows
 
 
 # ----------------------------------------------------------------------------

@@ -182,20 +182,16 @@ def corner_figure(corner, run, measured, shipped, cells):
 
 
 def unlisted(figures, rows):
-    return [figure for figure in figures if figure.miss and not any(pending.covers(row, figure.key) for row in rows)]
+    return pending.unlisted_figures(written(figures), rows)
 
 
 def wrong_rows(figures, rows, complete):
-    """(row, why) of every shipped row that covers a passing corner, or, when every corner ran, none."""
-    found = []
-    for row in sorted(rows):
-        covered = [figure for figure in figures if figure.run == "written" and pending.covers(row, figure.key)]
-        passing = [figure for figure in covered if not figure.miss]
-        if passing:
-            found.append((row, f"covers {passing[0].corner}, whose median is {passing[0].median:.1%}"))
-        elif complete and not covered:
-            found.append((row, "covers no corner of the study"))
-    return found
+    return pending.wrong_rows(written(figures), rows, complete)
+
+
+def written(figures):
+    """The figures of the written library; the study run carries the same keys and is never judged."""
+    return [figure for figure in figures if figure.run == "written"]
 
 
 # ----------------------------------------------------------------------------

@@ -173,9 +173,10 @@ def figures():
 def test_unlisted_and_wrong_rows():
     assert [figure.key for figure in shipped.unlisted(figures(), {})] == ["shipped:tt_025C_1v80"]
     assert shipped.unlisted(figures(), {"shipped:tt_025C*": "listed"}) == []
-    assert shipped.wrong_rows(figures(), {"shipped:tt_*": "too wide"}, False)[0][1].startswith("covers tt_100C_1v80")
+    assert shipped.wrong_rows(figures(), {"shipped:tt_*": "too wide"}, False)[0][1].startswith(
+        "covers shipped:tt_100C_1v80, which passes at median 20.0%")
     assert shipped.wrong_rows(figures(), {"shipped:ss_*": "none"}, False) == []
-    assert shipped.wrong_rows(figures(), {"shipped:ss_*": "none"}, True) == [("shipped:ss_*", "covers no corner of the study")]
+    assert shipped.wrong_rows(figures(), {"shipped:ss_*": "none"}, True) == [("shipped:ss_*", "covers no figure of the study")]
     assert shipped.wrong_rows(figures(), {"shipped:tt_025C_1v80": "exact"}, True) == []
 
 

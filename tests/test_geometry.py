@@ -29,7 +29,7 @@ def case_devices(cell):
 # lpflow_isobufsrc_4
 # ----------------------------------------------------------------------------
 
-# Strips counted by hand from the kit SPICE. pfets on VPB: VPWR 5 fingers,
+# Expected strips of the kit SPICE. pfets on VPB: VPWR 5 fingers,
 # a_27_297# 8, X 4, a_419_21# 1, so the odd nets VPWR and a_419_21# end one strip
 # of all nine. From VPWR the walk takes X2 (first in file order), X0 (away from
 # VPWR), X4, X3 (away from X), then X13 to a_419_21#, where the strip ends; the
@@ -65,7 +65,7 @@ def test_isobufsrc_sa_sb_from_places():
         assert finger.sa == pytest.approx(0.265 + place * PITCH, rel=1e-9, abs=0), name
         assert finger.sb == pytest.approx(0.265 + (8 - place) * PITCH, rel=1e-9, abs=0), name
 
-    # SLEEP pfets by hand: sa = 0.265 + k 0.43 um
+    # SLEEP pfets: sa = 0.265 + k 0.43 um, written out
     hand = {"X6": (0.265, 3.705), "X7": (1.555, 2.415), "X2": (1.985, 1.985), "X3": (3.275, 0.695)}
     for name, (sa, sb) in hand.items():
         assert SLEEP_PFETS[name] == found[name].position

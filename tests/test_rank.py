@@ -75,7 +75,7 @@ def test_spearman_is_on_ranks_not_values():
 # Ties
 # ----------------------------------------------------------------------------
 
-# Pearson of the average ranks, by hand. Ranks (1, 2.5, 2.5, 4) against (1, 3, 2, 4)
+# Pearson of the average ranks, worked out. Ranks (1, 2.5, 2.5, 4) against (1, 3, 2, 4)
 # give 4.5 / sqrt(4.5 * 5) = sqrt(0.9), where the tie-free formula would give 0.95.
 # Ranks (2, 2, 2, 4, 5) against (1, 2, 3, 5, 4) give 7 / sqrt(8 * 10), a miss, where
 # the tie-free formula would give exactly 0.8, a pass.

@@ -272,11 +272,11 @@ Sign-off's faults check plants `tests/faults/stack_count.patch`, which counts ev
 
 The bound is 50% on the written library. A corner over it stands in `signoff/pending` as `shipped:CORNER` with its median, its worst cells and in how many states the shipped value is higher, and `--gate` fails on such a corner without a row and on a row that covers a corner under the bound. It holds the release back, because a script that loads the combined library cannot bring it in, and the release waits on a decision by the owner of the specification. The shipped leakage was made with the kit's leakage model sections, so the study runs the same states a second time with them (`arc_ledger/study_models.py`, `arc_ledger/geometry.py`): `tt_leak` at the tt corners and `leak` at every ss and ff corner, each included directly with `.param mc_mm_switch=0 mc_pr_switch=0` ahead of it, and with diffusion geometry derived from the unmerged netlist. Each finger gets `ad = as = 0.265 W` and `pd = ps = 2 (W + 0.265)` from the CDL's diffusion extension, and `sa`, `sb` from its place in an Euler trail of the fingers of its polarity and bulk, with the CDL's 0.28 um between neighbouring gates. The written library keeps the combined models and the kit netlist as they are.
 
-In the CI run of commit CIREF the written library missed the bound at nine corners, from 50.1% (ff_n40C_1v65) to 99.9% (ss_100C_1v40 and ss_100C_1v60), with the shipped value higher in every state at the 100 C corners and lower in all but one or two at the -40 C corners of the ff section. The study run came within 0.3 to 19.4% at all sixteen. `build/study/` holds both runs' state errors, the medians and an error histogram of each corner. Section 3 of the report arc-ledger leakage studies (`doc/leakage_study.md`) gives every corner.
+In the CI run of commit 7a8f93c the written library missed the bound at nine corners, from 50.1% (ff_n40C_1v65) to 99.9% (ss_100C_1v40 and ss_100C_1v60), with the shipped value higher in every state at the 100 C corners and lower in all but one or two at the -40 C corners of the ff section. The study run came within 0.3 to 19.4% at all sixteen. `build/study/` holds both runs' state errors, the medians and an error histogram of each corner. Section 3 of the report arc-ledger leakage studies (`doc/leakage_study.md`) gives every corner.
 
 ### 6.2 Temperature
 
-`study temperature` (`arc_ledger/temperature.py`, `decks/sweep.sp`) sweeps the gate of every finger size of the six cells in 5 mV steps with the combined tt models at 25 C and 100 C, reading the BSIM4 drain current. The threshold is the gate voltage where the current reaches 100 nA W / L, the swing the least slope below it in mV a decade, DIBL the threshold at a drain bias of 0.05 V less that at 1.8 V, and the body effect the threshold shift with 0.5 V of source-to-body reverse bias. Beside them it gives each state's leakage rise from tt_025C_1v80 to tt_100C_1v80 and the nwell pin's share at both. An extraction whose current never reaches the threshold current, or that has fewer than 10 points below it, stops the study. In the CI run of commit CIREF the swing of pfet_01v8_hvt rose from 77.5 to 77.6 mV/dec at 25 C to 97.4 to 97.8 mV/dec at 100 C over its four sizes, and that of nfet_01v8 at 0.42 um from 85.0 to 106.4 mV/dec at 1.8 V drain bias. The gate-induced drain current of pfet_01v8_hvt was the same at both temperatures, so the states that it dominates (90% or more on nwell at 25 C) rose only 2.9 to 13.5 times, against 30 to 76 times for the three states where it does not. Section 4 of the same report gives every figure.
+`study temperature` (`arc_ledger/temperature.py`, `decks/sweep.sp`) sweeps the gate of every finger size of the six cells in 5 mV steps with the combined tt models at 25 C and 100 C, reading the BSIM4 drain current. The threshold is the gate voltage where the current reaches 100 nA W / L, the swing the least slope below it in mV a decade, DIBL the threshold at a drain bias of 0.05 V less that at 1.8 V, and the body effect the threshold shift with 0.5 V of source-to-body reverse bias. Beside them it gives each state's leakage rise from tt_025C_1v80 to tt_100C_1v80 and the nwell pin's share at both. An extraction whose current never reaches the threshold current, or that has fewer than 10 points below it, stops the study. In the CI run of commit 7a8f93c the swing of pfet_01v8_hvt rose from 77.5 to 77.6 mV/dec at 25 C to 97.4 to 97.8 mV/dec at 100 C over its four sizes, and that of nfet_01v8 at 0.42 um from 85.0 to 106.4 mV/dec at 1.8 V drain bias. The gate-induced drain current of pfet_01v8_hvt was the same at both temperatures, so the states that it dominates (90% or more on nwell at 25 C) rose only 2.9 to 13.5 times, against 30 to 76 times for the three states where it does not. Section 4 of the same report gives every figure.
 
 ## 7. Packages
 

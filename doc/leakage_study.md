@@ -1,6 +1,6 @@
 # arc-ledger leakage studies
 
-arc-ledger writes the leakage of every state of a cell per pg_pin, measured in ngspice with the combined sky130 models on the kit's SPICE netlist. Three studies look at those figures from outside. `study rank` ranks the states of each cell from the netlist alone and compares the ranking with ngspice. `study shipped` compares the written state leakage with the kit's shipped Liberty, and runs the same states a second time with the kit's leakage model sections to show where the gap comes from. `study temperature` extracts the subthreshold figures of every device size at 25 C and 100 C and sets them beside each state's rise in leakage. Every figure below comes from the CI run of commit CIREF (`bash .ci/run` on a clean clone, 2 cores), which runs the three studies through `make study` over the sixteen-corner leakage of `make sample`.
+arc-ledger writes the leakage of every state of a cell per pg_pin, measured in ngspice with the combined sky130 models on the kit's SPICE netlist. Three studies look at those figures from outside. `study rank` ranks the states of each cell from the netlist alone and compares the ranking with ngspice. `study shipped` compares the written state leakage with the kit's shipped Liberty, and runs the same states a second time with the kit's leakage model sections to show where the gap comes from. `study temperature` extracts the subthreshold figures of every device size at 25 C and 100 C and sets them beside each state's rise in leakage. Every figure below comes from the CI run of commit 7a8f93c (`bash .ci/run` on a clean clone, 2 cores), which runs the three studies through `make study` over the sixteen-corner leakage of `make sample`.
 
 ## 1. Runs
 

@@ -228,7 +228,7 @@ OpenSTA takes a state's group alone only where its `when` is 1 on the pin values
 
 An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 
-## 6. Leakage rank study
+## 6. Leakage studies
 
 A predictor ranks the leakage states of each cell from its netlist alone (`arc_ledger/predict.py`), and `study rank` compares that ranking with ngspice (`arc_ledger/rank.py`, `arc_ledger/study.py`). The predictor reads the merged channel graph and the switch-level value of every net in the state, and nothing from a cell simulation. Nets joined by on devices form one part. A part that holds a power rail is a driven 1, one that holds a ground rail a driven 0, and any other part is undriven. A leaking path runs through off devices only from a driven 1 to a driven 0, and every part inside it is undriven. A net that an nfet passes from the supply therefore counts as a driven 1 (the inner net of a NAND stack with its upper input high), and a path may cross a floating pair of nets joined by an on device. Each path carries the current below, and a state's figure is the sum over its paths.
 

@@ -83,3 +83,26 @@ class Staged:
             self.files = []
         finally:
             signal.pthread_sigmask(signal.SIG_SETMASK, held)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def pyplot():
+    """matplotlib.pyplot on the Agg backend, which needs no display."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def saved(figure, path, dpi=110):
+    """Write a figure beside its target and move it in place, so a failed write leaves no half file."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        figure.savefig(partial, format="png", dpi=dpi)
+        partial.replace(path)
+    finally:
+        partial.unlink(missing_ok=True)

@@ -37,6 +37,11 @@ def rows(path):
     return found
 
 
+def prefixed_rows(path, prefix):
+    """{key: reason} of the rows whose key starts with prefix."""
+    return {key: reason for key, reason in rows(path).items() if key.startswith(prefix)}
+
+
 def covers(pattern, key):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
 

@@ -199,7 +199,7 @@ def order(figure):
 # ----------------------------------------------------------------------------
 
 def rank_rows(pending_path):
-    return {key: reason for key, reason in pending.rows(pending_path).items() if key.startswith(PREFIX)}
+    return pending.prefixed_rows(pending_path, PREFIX)
 
 
 unlisted   = pending.unlisted_figures

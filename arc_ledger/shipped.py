@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 from . import kit, liberty, pending
 from .liberty.header import read_header
+from .outputs import pyplot, saved
 from .verify import VerifyError, shipped as shipped_file
 from .verify.expression import WhenParser, evaluate
 
@@ -222,10 +223,7 @@ def medians_text(figures):
 
 def histogram(figures, path):
     """Error histograms of both runs at one corner, on one logarithmic axis."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plot
-
+    plot = pyplot()
     errors = [[100 * max(state.error, 1e-4) for state in figure.states] for figure in figures]
     largest = max(max(values) for values in errors)
     edges = [10 ** (power / 4) for power in range(-8, 4 * math.ceil(math.log10(largest)) + 5)]
@@ -239,5 +237,7 @@ def histogram(figures, path):
     axes.set_title(f"state leakage against the shipped Liberty, {figures[0].corner}")
     axes.legend()
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plot.close(figure)
+    try:
+        saved(figure, path, dpi=100)
+    finally:
+        plot.close(figure)

@@ -55,6 +55,11 @@ def analysed_cells():
     return {view.name: (view, logic) for view, logic in (flow.analyse(name, header) for name in DEFAULT_CELLS)}
 
 
+def state_cells(analysed):
+    """{cell: (whens, {pg_pin: pg_type})} of analysed cells, as the leakage report reader takes them."""
+    return {name: ([state.when for state in logic.states], dict(view.supplies)) for name, (view, logic) in analysed.items()}
+
+
 def rank_study(corner_names, build, jobs=None, leakage_path=None, pending_path="signoff/pending", gate=False):
     """Rank figures at every chosen corner; returns the exit status."""
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
@@ -64,8 +69,7 @@ def rank_study(corner_names, build, jobs=None, leakage_path=None, pending_path="
     rows = rank.rank_rows(pending_path)
     analysed = analysed_cells()
     predictions = {name: predict.predict(logic) for name, (_, logic) in analysed.items()}
-    cells = {name: ([state.when for state in logic.states], dict(view.supplies))
-             for name, (view, logic) in analysed.items()}
+    cells = state_cells(analysed)
     measured = rank.read_leakage(leakage_path, cells, [corner.name for corner in chosen])
 
     writable([build / "study", build / "runs"])
@@ -120,10 +124,9 @@ def shipped_study(corner_names, build, jobs=None, leakage_path=None, pending_pat
     build = Path(build)
     chosen = chosen_corners(corner_names)
     leakage_path = Path(leakage_path) if leakage_path else build / LEAKAGE_REPORT
-    rows = {key: reason for key, reason in pending.rows(pending_path).items() if key.startswith(shipped.PREFIX)}
+    rows = pending.prefixed_rows(pending_path, shipped.PREFIX)
     analysed = analysed_cells()
-    cells = {name: ([state.when for state in logic.states], dict(view.supplies))
-             for name, (view, logic) in analysed.items()}
+    cells = state_cells(analysed)
     whens = {name: entry[0] for name, entry in cells.items()}
     written = rank.read_leakage(leakage_path, cells, [corner.name for corner in chosen])
 

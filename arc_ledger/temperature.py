@@ -11,11 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners as corner_table
-from . import devices, flow, kit, rank, spice
+from . import devices, flow, rank, spice
 from .devices import inner, polarity
-from .liberty.header import read_header
-from .outputs import DEFAULT_CELLS, Staged, writable
-from .study import LEAKAGE_REPORT, short
+from .outputs import Staged, pyplot, saved, writable
+from .study import LEAKAGE_REPORT, analysed_cells, short, state_cells
 
 
 COLD          = "tt_025C_1v80"
@@ -380,22 +379,6 @@ def report(figures, rises):
 # Plots
 # ----------------------------------------------------------------------------
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot
-    return matplotlib.pyplot
-
-
-def saved(figure, path):
-    partial = path.with_name(path.name + ".partial")
-    try:
-        figure.savefig(partial, format="png", dpi=110)
-        partial.replace(path)
-    finally:
-        partial.unlink(missing_ok=True)
-
-
 def plot_curves(curves, figures, path):
     plt = pyplot()
     sizes = list(dict.fromkeys((entry.model, entry.width, entry.length) for entry in figures))
@@ -457,12 +440,9 @@ def study(build, jobs=None, leakage_path=None):
     leakage_path = Path(leakage_path) if leakage_path else build / LEAKAGE_REPORT
     chosen = [corner_table.corner(COLD), corner_table.corner(HOT)]
 
-    library = flow.kit_library(DEFAULT_CELLS)
-    header = read_header(kit.liberty_path(library, COLD))
-    analysed = [flow.analyse(name, header) for name in DEFAULT_CELLS]
-    cells = {view.name: ([state.when for state in logic.states], dict(view.supplies)) for view, logic in analysed}
-    rises = state_rises(leakage_path, cells)
-    sizes = devices.finger_sizes([view for view, _ in analysed])
+    analysed = analysed_cells()
+    rises = state_rises(leakage_path, state_cells(analysed))
+    sizes = devices.finger_sizes([view for view, _ in analysed.values()])
 
     writable([build / "study", build / "runs"])
     folder = build / "runs" / "temperature"

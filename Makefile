@@ -31,6 +31,7 @@ verify: install
 	$(PYTHON) -m arc_ledger verify power $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify function $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify paths $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
+	$(PYTHON) -m arc_ledger verify constraints $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 	$(PYTHON) -m arc_ledger verify mapping $(CORNER_FLAGS) --build $(BUILD) $(JOBS_FLAG)
 
 # every kit corner of the sixteen-corner leakage run; temperature at tt_025C_1v80 and tt_100C_1v80

@@ -11,8 +11,8 @@ from . import corners, flow, kit, liberty, pending, spice, timing
 
 
 DEFAULT_CORNER = "tt_025C_1v80"
-VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "mapping")
-STUDIES        = ("rank", "shipped", "temperature")
+VERIFY_CHECKS  = ("leakage", "power", "function", "paths", "constraints", "mapping")
+STUDIES        = ("rank", "shipped", "temperature", "constraints")
 PENDING        = "signoff/pending"
 
 
@@ -118,22 +118,32 @@ def run_check(arguments):
         return 2
 
 
+def refuse(arguments, options, why):
+    """ValueError naming the options of a study command that were given but that it does not take."""
+    values = {"--corner": arguments.corners, "--gate": arguments.gate, "--leakage": arguments.leakage,
+              "--pending": arguments.pending is not None}
+    given = [option for option in options if values[option]]
+    if given:
+        raise ValueError(f"{', '.join(given)}: {why}")
+
+
 def run_study(arguments):
-    from . import devices, predict, rank, shipped, study, temperature
+    from . import devices, offgrid, predict, rank, shipped, study, temperature
     try:
+        if arguments.study == "constraints":
+            refuse(arguments, ("--gate", "--leakage", "--pending"), "the constraint study measures the written "
+                   "corners and lists nothing; it takes only --corner, --build and --jobs")
+            return offgrid.study(arguments.corners, arguments.build, arguments.jobs)
         if arguments.study == "temperature":
-            given = [option for option, value in (("--corner", arguments.corners), ("--gate", arguments.gate),
-                                                  ("--pending", arguments.pending is not None)) if value]
-            if given:
-                raise ValueError(f"{', '.join(given)}: the temperature study runs at {temperature.COLD} and "
-                                 f"{temperature.HOT} and lists nothing; it takes only --build, --jobs and --leakage")
+            refuse(arguments, ("--corner", "--gate", "--pending"), f"the temperature study runs at {temperature.COLD} "
+                   f"and {temperature.HOT} and lists nothing; it takes only --build, --jobs and --leakage")
             return temperature.study(arguments.build, arguments.jobs, arguments.leakage)
         runs = {"rank": study.rank_study, "shipped": study.shipped_study}
         return runs[arguments.study](arguments.corners, arguments.build, arguments.jobs, arguments.leakage,
                                      PENDING if arguments.pending is None else arguments.pending, arguments.gate)
     except (*flow.KNOWN_ERRORS, flow.FlowError, kit.KitError, corners.CornerError, pending.PendingError,
             rank.RankError, devices.DeviceError, predict.PredictError, shipped.ShippedError,
-            temperature.TemperatureError) as error:
+            temperature.TemperatureError, offgrid.OffGridError) as error:
         print(f"error: study {arguments.study}: {error}", file=sys.stderr)
         return 2
 
@@ -188,13 +198,17 @@ def parser():
         command.add_argument("--jobs", type=int, default=None, help="parallel tool runs (default: core count)")
         command.add_argument("--build", default="build", help="build folder (default: build)")
 
-    study = commands.add_parser("study", help="the leakage studies over the leakage of every kit corner")
+    study = commands.add_parser("study", help="the leakage studies over the leakage of every kit corner, and the "
+                                              "constraint tables between their grid points")
     study.add_argument("study", choices=STUDIES,
                        help="rank: predicted against ngspice state leakage by Spearman; shipped: state leakage "
                             "against the kit's shipped Liberty; temperature: swing, DIBL, body effect and GIDL of "
-                            "every device size, and each state's leakage rise from 25 C to 100 C")
+                            "every device size, and each state's leakage rise from 25 C to 100 C; constraints: the "
+                            "latch's setup, hold and pulse width searched between the grid points of the written "
+                            "corners' constraint axes, against the tables' lookup")
     study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
-                       help="corner to study; repeat for more (default: all sixteen kit corners; rank and shipped)")
+                       help="corner to study; repeat for more (default: all sixteen kit corners for rank and "
+                            "shipped, the CI sample for constraints)")
     study.add_argument("--gate", action="store_true",
                        help="exit 1 when a figure under its bound (rank: 0.8, shipped: a median over 50%%) has no "
                             "row in the list of open items, or a row covers a figure that passes (rank and shipped)")

@@ -38,6 +38,61 @@ EDGES         = ("rise", "fall")
 TABLES        = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
+# Tables left out of the written library at a corner for a measured miss between their grid
+# points: {(corner, figure, D edge): reason}, the pulse width under ("pulse", None). They are
+# not searched there. Each figure comes from study constraints (arc_ledger/offgrid.py), which
+# searches every table at the grid points and between them; README section 3.1 names the run.
+LEFT_OUT = {
+    ("ff_100C_1v95", "hold", "rise"):
+        "between its grid points the lookup misses the search by up to 1.24 times max(5%, 2 ps), -29.8 ps "
+        "against -32.3 ps at SLEEP_B 20.5 ps, D 545.8 ps, with 5 of 168 off-grid pairs over (study "
+        "constraints)",
+    ("ff_100C_1v95", "setup", "fall"):
+        "between its grid points the lookup misses the search by up to 1.26 times max(5%, 2 ps), 84.9 ps "
+        "against 79.6 ps at SLEEP_B 545.8 ps, D 130.4 ps, with 3 of 168 off-grid pairs over (study "
+        "constraints)",
+    ("ff_100C_1v95", "setup", "rise"):
+        "between its grid points the lookup misses the search by up to 1.46 times max(5%, 2 ps), 3.2 ps "
+        "against 6.1 ps at SLEEP_B 175.2 ps, D 545.8 ps, with 6 of 168 off-grid pairs over (study "
+        "constraints)",
+    ("ss_n40C_1v44", "hold", "fall"):
+        "between its grid points the lookup misses the search by up to 5.35 times max(5%, 2 ps), 17.9 ps "
+        "against 28.6 ps at SLEEP_B 1452.4 ps, D 246.0 ps, with 15 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("ss_n40C_1v44", "hold", "rise"):
+        "between its grid points the lookup misses the search by up to 4.53 times max(5%, 2 ps), 32.2 ps "
+        "against 23.1 ps at SLEEP_B 846.9 ps, D 1452.4 ps, with 15 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("ss_n40C_1v44", "pulse", None):
+        "between its grid points the lookup misses the search by up to 1.15 times max(5%, 2 ps), 569.7 ps "
+        "against 536.8 ps at SLEEP_B 597.7 ps, with 1 of 7 off-grid pairs over (study constraints)",
+    ("ss_n40C_1v44", "setup", "fall"):
+        "between its grid points the lookup misses the search by up to 27.91 times max(5%, 2 ps), 474.7 ps "
+        "against -187.8 ps at SLEEP_B 5000.0 ps, D 1452.4 ps, with 22 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("ss_n40C_1v44", "setup", "rise"):
+        "between its grid points the lookup misses the search by up to 10.14 times max(5%, 2 ps), -43.5 ps "
+        "against -21.5 ps at SLEEP_B 2057.8 ps, D 3528.9 ps, with 7 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("tt_025C_1v80", "hold", "rise"):
+        "between its grid points the lookup misses the search by up to 2.42 times max(5%, 2 ps), 9.4 ps "
+        "against 4.6 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 16 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("tt_025C_1v80", "setup", "rise"):
+        "between its grid points the lookup misses the search by up to 2.43 times max(5%, 2 ps), 18.7 ps "
+        "against 23.6 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 12 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("tt_100C_1v80", "hold", "rise"):
+        "between its grid points the lookup misses the search by up to 2.10 times max(5%, 2 ps), -2.6 ps "
+        "against -6.8 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 8 of 147 off-grid pairs over (study "
+        "constraints)",
+    ("tt_100C_1v80", "setup", "rise"):
+        "between its grid points the lookup misses the search by up to 2.28 times max(5%, 2 ps), -36.1 ps "
+        "against -31.5 ps at SLEEP_B 733.2 ps, D 1116.6 ps, with 9 of 147 off-grid pairs over (study "
+        "constraints)",
+}
+
+
 class ConstraintError(TimingError):
     """A constraint run or its figures cannot be used; the characterisation stops."""
 
@@ -81,41 +136,52 @@ class Outcome:
     miss:        str | None = None
 
 
-def middle_slews(index):
-    """The first, a middle and the last slew of a delay table's index.
+def constraint_axis(index):
+    """The slews of a constraint axis: every slew of a delay table's index but the second.
 
-    The middle is the inner point nearest, in log scale, to two thirds of the way from the
-    first slew to the last. Setup and hold grow about linearly with slew up to a few hundred
-    ps and flatten beyond, so a middle at the log centre leaves the upper interval too wide.
+    Setup, hold and pulse width bend over the upper slews of the index, where a straight line
+    between neighbouring index slews can miss the search at their middle by more than the
+    bound of a table (README section 3.1), so every upper slew stays. From the first slew to
+    the third they are nearly straight in slew, and the second slew alone is left out.
     """
     index = [float(value) for value in index]
     if len(index) < 3:
-        raise ConstraintError(f"a slew index of {len(index)} points has no middle point")
-    target = math.log(index[0]) / 3 + 2 * math.log(index[-1]) / 3
-    middle = min(index[1:-1], key=lambda slew: (abs(math.log(slew) - target), slew))
-    return [index[0], middle, index[-1]]
+        raise ConstraintError(f"a slew index of {len(index)} points leaves no constraint axis of two intervals")
+    return [index[0], *index[2:]]
 
 
 class Plan:
     """What every point of one latch at one corner shares: slews, d, loads, rails and node names."""
 
-    def __init__(self, logic, corner, data_arc, enable_arc, thresholds=None):
+    def __init__(self, logic, corner, data_arc, enable_arc, thresholds=None, axes=None, every_table=False):
+        """axes, where given, is (SLEEP_B slews, D slews) in place of the constraint axes of the two indices;
+        every_table searches the tables that the corner leaves out too."""
         self.logic, self.corner = logic, corner
         self.latch = logic.latch
         self.view = logic.view
         self.thresholds = thresholds or DEFAULT_THRESHOLDS
         self.vdd = corner.vdd
-        self.data_slews = middle_slews(data_arc.index_1)
-        self.enable_slews = middle_slews(enable_arc.index_1)
+        if axes is None:
+            axes = constraint_axis(enable_arc.index_1), constraint_axis(data_arc.index_1)
+        self.enable_slews, self.data_slews = ([float(slew) for slew in axis] for axis in axes)
         self.load = float(data_arc.index_2[0])
+        self.left_out = {(figure, edge): reason for (name, figure, edge), reason in LEFT_OUT.items()
+                         if name == corner.name and not every_table}
 
-        # d: the written D-to-Q delay at each D slew and the smallest load
+        # d: the written D-to-Q delay at each D slew and the smallest load, which the
+        # bilinear lookup makes straight in slew between two index slews
         tables = data_arc.tables()
+        index = [float(slew) for slew in data_arc.index_1]
+        outside = [slew for slew in self.data_slews if not index[0] <= slew <= index[-1]]
+        if outside:
+            raise ConstraintError(f"D slews {', '.join(map(picoseconds, outside))} lie outside the D-to-Q index "
+                                  f"{picoseconds(index[0])} .. {picoseconds(index[-1])}")
         self.delays = {}
         for edge in EDGES:
             table = tables[f"cell_{arc_output_edge(data_arc.arc, edge)}"]
-            for row, slew in enumerate(data_arc.index_1):
-                self.delays[(edge, float(slew))] = float(table.values[row][0])
+            column = [float(row[0]) for row in table.values]
+            for slew in self.data_slews:
+                self.delays[(edge, slew)] = float(np.interp(slew, index, column))
 
         # rails of Q and the loop nets for each stored value of Q
         loops = switch.loops(self.view)
@@ -137,12 +203,15 @@ class Plan:
         found = []
         for figure in ("setup", "hold"):
             for edge in EDGES:
+                if (figure, edge) in self.left_out:
+                    continue
                 for enable in self.enable_slews:
                     for data in self.data_slews:
                         found.append(Point(figure, edge, enable, data))
-        for edge in EDGES:
-            for enable in self.enable_slews:
-                found.append(Point("pulse", edge, enable, self.data_slews[0]))
+        if ("pulse", None) not in self.left_out:
+            for edge in EDGES:
+                for enable in self.enable_slews:
+                    found.append(Point("pulse", edge, enable, self.data_slews[0]))
         return found
 
     def ramp(self, slew):
@@ -632,10 +701,11 @@ def table_keys(logic, corner_name):
     return keys
 
 
-def characterise(logic, corner, arcs, folder, pool, thresholds=None, report=None):
+def characterise(logic, corner, arcs, folder, pool, thresholds=None, report=None, axes=None, every_table=False):
     """Constraint groups of a latch at one corner, and the misses of the tables left out.
 
-    report, where given, is called before each step with (step, searches open, searches, instances).
+    report, where given, is called before each step with (step, searches open, searches, instances);
+    axes and every_table are those of Plan.
     """
     run = ConstraintRun()
     keys = table_keys(logic, corner.name)
@@ -646,7 +716,7 @@ def characterise(logic, corner, arcs, folder, pool, thresholds=None, report=None
             run.misses.append((key, f"left out: the {missing} arc is not written, so no slew axis or d is known"))
         return run
 
-    plan = Plan(logic, corner, data_arc, enable_arc, thresholds)
+    plan = Plan(logic, corner, data_arc, enable_arc, thresholds, axes, every_table)
     runner = Runner(plan, folder, pool)
     jobs = {}
     for point in plan.points():
@@ -677,6 +747,9 @@ def assemble(plan, outcomes, keys):
     for figure in ("setup", "hold"):
         group = ConstraintGroup(latch.enable, types[figure])
         for edge in EDGES:
+            if (figure, edge) in plan.left_out:
+                misses.append((keys[(figure, edge)], f"left out: {plan.left_out[(figure, edge)]}"))
+                continue
             points = [[Point(figure, edge, enable, data) for data in datas] for enable in enables]
             missed = [point for row in points for point in row if outcomes[point].miss]
             if missed:
@@ -689,6 +762,9 @@ def assemble(plan, outcomes, keys):
 
     # the pulse width is the longer of the two D edges
     points = [Point("pulse", edge, enable, datas[0]) for enable in enables for edge in EDGES]
+    if ("pulse", None) in plan.left_out:
+        misses.append((keys[("pulse", None)], f"left out: {plan.left_out[('pulse', None)]}"))
+        return groups, misses
     missed = [point for point in points if outcomes[point].miss]
     if missed:
         misses.append((keys[("pulse", None)], reason(missed)))

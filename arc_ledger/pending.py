@@ -94,6 +94,7 @@ LEAKAGE = "leakage against fresh ngspice"
 PATHS   = "whole timed paths"
 MEDIAN  = "kit median"
 ARCS    = "delay and slew on and between grid points"
+TABLES  = "constraint tables between grid points"
 
 # Item keys of every accuracy check, filled in for each corner of the table and
 # each cell of the plan. A row whose pattern covers one of them is an accuracy
@@ -106,6 +107,9 @@ ACCURACY_ITEMS = (
     (PATHS,   "plan:verify:paths"),
     (PATHS,   "verify:paths:{corner}"),
     (PATHS,   "paths:{corner}"),
+    (TABLES,  "plan:verify:constraints"),
+    (TABLES,  "verify:constraints:{corner}"),
+    (TABLES,  "verify:constraints:{cell}/{corner}"),
     (MEDIAN,  "arc_ledger:reference"),
     (MEDIAN,  "arc_ledger:reference:{corner}/plain"),
     (MEDIAN,  "arc_ledger:goals:kit_median_error_{corner}_plain_pct"),
@@ -122,6 +126,7 @@ def holds(parts, first, second):
 ACCURACY_CHECKS = (
     (LEAKAGE, lambda parts: holds(parts, "verify", "leakage")),
     (PATHS,   lambda parts: holds(parts, "verify", "paths") or parts[0] == "paths"),
+    (TABLES,  lambda parts: holds(parts, "verify", "constraints")),
     (MEDIAN,  lambda parts: parts[1:2] == ["reference"] or any(part.startswith("kit_median") for part in parts)),
     (ARCS,    lambda parts: parts[1:2] == ["arcs"]),
 )

@@ -34,3 +34,15 @@ def bilinear(index_1, index_2, values, first, second):
     corner = values[row:row + 2, column:column + 2]
     return float((1 - share_1) * (1 - share_2) * corner[0, 0] + (1 - share_1) * share_2 * corner[0, 1]
                  + share_1 * (1 - share_2) * corner[1, 0] + share_1 * share_2 * corner[1, 1])
+
+
+def linear(index, values, value):
+    """Value at value of a one-axis table, straight between neighbouring slews and beyond the ends, as OpenSTA looks it up."""
+    index = [float(point) for point in index]
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index),):
+        raise TableError(f"values are {values.shape}, index {len(index)}")
+    position = _interval(index, value)
+    low, high = index[position], index[position + 1]
+    share = (value - low) / (high - low)
+    return float((1 - share) * values[position] + share * values[position + 1])

@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, its constraint findings DR-27 to DR-32, and the findings DR-33 to DR-36 made while the leakage rank predictor was built. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, its constraint findings DR-27 to DR-32 with the repair DR-37, and the findings DR-33 to DR-36 made while the leakage rank predictor was built. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points, constraint tables between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -264,8 +264,14 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
    * - DR-32
      - A single pulse width could not hold the range of SLEEP_B slews, and the plan's axis order was the reverse of the kit's.
      - medium
-     - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. The middle slew of each axis is the delay index point nearest, in log scale, to two thirds of the way from the first slew to the last (358.4 ps at tt_025C_1v80, tt_100C_1v80 and ff_100C_1v95, 846.9 ps at ss_n40C_1v44). With the middle at the log centre (175 ps at tt_025C_1v80), searches run outside CI at the geometric means of neighbouring grid points found the tables off by up to 29 ps, and three constraint path cases failed. With two thirds the largest miss found was 13.8 ps, and every case passes.
-     - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
+     - The pulse width is a ``min_pulse_width`` group over ``related_pin_transition``. The constraint templates put ``related_pin_transition`` (SLEEP_B) first and ``constrained_pin_transition`` (D) second, as the kit does. Each axis is the delay index without its second slew. A table that misses max(5%, 2 ps) between its grid points is left out at that corner and listed with its error from ``study constraints`` (README, section 3.1).
+     - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify constraints`` holds every written table to max(5%, 2 ps) between its grid points at every written corner in CI, and ``tests/test_verify_constraint_tables.py::test_three_slew_setup_table_misses_between_its_points`` fails the three-slew tables of commit 7a61294. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
+
+   * - DR-37
+     - Three-slew constraint axes were right at their grid points and up to 17 ps off between them, and no check held a constraint figure to max(5%, 2 ps).
+     - high
+     - Denser axes, the ``verify constraints`` gate, and tables that still miss left out and listed.
+     - ``tests/test_verify_constraint_tables.py``, ``tests/test_offgrid.py``. Built.
 
 7. The leakage rank predictor
 =============================

@@ -168,7 +168,7 @@ def corner_words(words):
 ])
 def test_make_verify_takes_corner(setting, chosen):
     commands = make_commands("verify", *setting, "JOBS=2")
-    assert [words[4] for words in commands] == ["leakage", "power", "function", "paths", "mapping"]
+    assert [words[4] for words in commands] == ["leakage", "power", "function", "paths", "constraints", "mapping"]
     assert all(words[3] == "verify" and corner_words(words) == chosen for words in commands)
     assert all(words[-2:] == ["--jobs", "2"] for words in commands)
 

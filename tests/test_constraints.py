@@ -51,35 +51,49 @@ def latch():
     enable_arc = next(arc for arc in logic.arcs if arc.related == "SLEEP_B")
     arcs = [Written(data_arc, SLEWS, RISE, FALL), Written(enable_arc, ENABLES, RISE, FALL)]
     corner = corners.corner(CORNER)
-    return SimpleNamespace(logic=logic, corner=corner, arcs=arcs,
-                           plan=Plan(logic, corner, arcs[0], arcs[1], Thresholds.from_header(header.thresholds)))
+    plan = Plan(logic, corner, arcs[0], arcs[1], Thresholds.from_header(header.thresholds))
+    # every table of the plan, whatever the corner's left-out tables are
+    plan.left_out = {}
+    return SimpleNamespace(logic=logic, corner=corner, arcs=arcs, plan=plan)
 
 
 # ----------------------------------------------------------------------------
 # Plan: slews, d and brackets
 # ----------------------------------------------------------------------------
 
-def test_slews_are_first_middle_and_last(latch):
+def test_axes_leave_out_the_second_slew(latch):
     assert latch.plan.data_slews == [10 * PS, 700 * PS, 1500 * PS]
-    assert latch.plan.enable_slews == [10 * PS, 200 * PS, 1500 * PS]
+    assert latch.plan.enable_slews == [10 * PS, 900 * PS, 1500 * PS]
     assert latch.plan.load == LOADS[0]
 
 
-@pytest.mark.parametrize("index, middle", [
-    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1500], 358.4),
-    ([10, 24.3, 59.0, 143.5, 348.6, 846.9, 2057.8, 5000], 846.9),
-    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1116.6, 1500], 358.4),
-    ([10, 281, 283, 1500], 283),
-    ([10, 281.5, 285, 1500], 281.5),
+@pytest.mark.parametrize("index, axis", [
+    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1500], [10, 41.9, 85.6, 175.2, 358.4, 733.2, 1500]),
+    ([10, 20.5, 41.9, 85.6, 175.2, 358.4, 733.2, 1116.6, 1500], [10, 41.9, 85.6, 175.2, 358.4, 733.2, 1116.6, 1500]),
+    ([10, 24.3, 5000], [10, 5000]),
 ])
-def test_middle_slew_is_nearest_two_thirds_in_log_scale(index, middle):
-    # two thirds of the way from 10 ps to 1500 ps in log scale is 282.3 ps
-    assert constraints.middle_slews([value * PS for value in index])[1] == pytest.approx(middle * PS, rel=1e-6, abs=0)
+def test_constraint_axis_is_the_index_without_its_second_slew(index, axis):
+    assert constraints.constraint_axis([value * PS for value in index]) == pytest.approx([value * PS for value in axis],
+                                                                                         rel=1e-9, abs=0)
 
 
-def test_index_of_two_slews_has_no_middle():
-    with pytest.raises(ConstraintError, match="no middle"):
-        constraints.middle_slews([1e-11, 1e-9])
+def test_index_of_two_slews_has_no_axis():
+    with pytest.raises(ConstraintError, match="leaves no constraint axis"):
+        constraints.constraint_axis([1e-11, 1e-9])
+
+
+def test_given_axes_take_d_straight_between_index_slews(latch):
+    plan = Plan(latch.logic, latch.corner, latch.arcs[0], latch.arcs[1], axes=([10 * PS, 555 * PS], [400 * PS, 1100 * PS]))
+    assert plan.enable_slews == [10 * PS, 555 * PS] and plan.data_slews == [400 * PS, 1100 * PS]
+    # 400 ps lies halfway from 100 ps to 700 ps, 1100 ps halfway from 700 ps to 1500 ps
+    assert plan.delay(Point("setup", "rise", 10 * PS, 400 * PS)) == pytest.approx(107.5 * PS, rel=1e-9, abs=0)
+    assert plan.delay(Point("setup", "fall", 10 * PS, 1100 * PS)) == pytest.approx(295 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slew", [9 * PS, 1501 * PS])
+def test_given_axes_outside_the_index_fail(latch, slew):
+    with pytest.raises(ConstraintError, match="outside the D-to-Q index"):
+        Plan(latch.logic, latch.corner, latch.arcs[0], latch.arcs[1], axes=([10 * PS], [100 * PS, slew]))
 
 
 def test_d_is_the_written_delay_at_the_smallest_load(latch):
@@ -107,6 +121,40 @@ def test_points_cover_the_tables(latch):
     points = latch.plan.points()
     assert len(points) == 42
     assert sum(point.figure == "pulse" for point in points) == 6
+
+
+def test_a_left_out_pulse_width_is_not_searched_and_stands_as_a_miss(latch, monkeypatch):
+    monkeypatch.setattr(constraints, "LEFT_OUT", {(CORNER, "pulse", None): "measured miss 9.9 ps"})
+    plan = Plan(latch.logic, latch.corner, latch.arcs[0], latch.arcs[1])
+    points = plan.points()
+    assert len(points) == 42 - 6 and all(point.figure != "pulse" for point in points)
+    outcomes = {point: Outcome(point, plan.bracket(point)) for point in points}
+    for outcome in outcomes.values():
+        outcome.value = 10 * PS
+    groups, misses = assemble(plan, outcomes, table_keys(latch.logic, CORNER))
+    assert misses == [(table_keys(latch.logic, CORNER)[("pulse", None)], "left out: measured miss 9.9 ps")]
+    assert sorted(group.timing_type for _, group in groups) == ["hold_falling", "setup_falling"]
+
+
+@pytest.mark.parametrize("left_out", [("setup", "rise"), ("hold", "fall")])
+def test_a_left_out_table_is_not_searched_and_stands_as_a_miss(latch, monkeypatch, left_out):
+    monkeypatch.setattr(constraints, "LEFT_OUT", {(CORNER, *left_out): "measured miss 9.9 ps",
+                                                  ("tt_100C_1v80", "pulse", None): "another corner"})
+    plan = Plan(latch.logic, latch.corner, latch.arcs[0], latch.arcs[1])
+    points = plan.points()
+    assert len(points) == 42 - 9
+    assert not any((point.figure, point.edge) == left_out for point in points)
+    outcomes = {point: Outcome(point, plan.bracket(point)) for point in points}
+    for outcome in outcomes.values():
+        outcome.value = 10 * PS
+    groups, misses = assemble(plan, outcomes, table_keys(latch.logic, CORNER))
+    assert misses == [(table_keys(latch.logic, CORNER)[left_out], "left out: measured miss 9.9 ps")]
+    kinds = {group.timing_type: group for _, group in groups}
+    table_name = "rise_constraint" if left_out[1] == "rise" else "fall_constraint"
+    other = "fall_constraint" if left_out[1] == "rise" else "rise_constraint"
+    written = kinds[f"{left_out[0]}_falling"]
+    assert getattr(written, table_name) is None and getattr(written, other) is not None
+    assert kinds["min_pulse_width"].rise_constraint is not None
 
 
 def test_table_keys_name_pin_type_and_table(latch):
@@ -344,7 +392,7 @@ def test_a_missed_point_leaves_its_table_out_and_names_it(latch):
     assert len(misses) == 1
     key, reason = misses[0]
     assert key.endswith("hold_falling:D:fall_constraint")
-    assert "hold D fall at SLEEP_B 200.0 ps, D 1500.0 ps" in reason and "does not bracket" in reason
+    assert "hold D fall at SLEEP_B 900.0 ps, D 1500.0 ps" in reason and "does not bracket" in reason
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import pytest
 
 from arc_ledger import corners, pending
 from arc_ledger.__main__ import main
-from arc_ledger.pending import ARCS, LEAKAGE, MEDIAN, PATHS
+from arc_ledger.pending import ARCS, LEAKAGE, MEDIAN, PATHS, TABLES
 
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -49,6 +49,9 @@ def run_listed(tmp_path, keys, misses=()):
     ("plan:verify:*",                                                    LEAKAGE),
     ("plan:verify:p*",                                                   PATHS),
     ("verify:*",                                                         LEAKAGE),
+    ("plan:verify:constraints",                                          TABLES),
+    ("verify:constraints:tt_025C_1v80",                                  TABLES),
+    ("verify:c*",                                                        TABLES),
 ])
 def test_accuracy_row_fails(tmp_path, capsys, key, check):
     assert pending.accuracy_rows([key]) == [(key, check)]
@@ -71,6 +74,8 @@ def test_accuracy_row_fails(tmp_path, capsys, key, check):
     "plan:corner:ss_n40C_1v28",
     "plan:verify:function",
     "plan:verify:mapping:latch",
+    "constraint:tt_025C_1v80:sky130_fd_sc_hd__lpflow_inputisolatch_1:setup_falling:D:rise_constraint",
+    "constraint:*:sky130_fd_sc_hd__lpflow_inputisolatch_1:hold_falling:D:rise_constraint",
 ])
 def test_allowed_row_passes(tmp_path, capsys, key):
     assert pending.accuracy_rows([key]) == []
@@ -106,7 +111,8 @@ def test_items_at_each_corner_and_cell():
     assert "arc_ledger:goals:kit_median_error_ff_100C_1v95_plain_pct" in keys
     assert "arc_ledger:arcs:cell_b/tt_025C_1v80/leakage/mean" in keys
     assert "verify:leakage:cell_a/ff_100C_1v95" in keys
-    assert len(keys) == len(set(keys)) == 1 + 2 + 4 + 1 + 2 + 2 + 1 + 2 + 2 + 1 + 4
+    assert "verify:constraints:cell_b/ff_100C_1v95" in keys
+    assert len(keys) == len(set(keys)) == 1 + 2 + 4 + 1 + 2 + 2 + 1 + 2 + 4 + 1 + 2 + 2 + 1 + 4
 
 
 @pytest.mark.parametrize("form, corner, check", [

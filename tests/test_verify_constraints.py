@@ -473,10 +473,10 @@ def figures(check, **changes):
     """Figures of a passing point with D rising: Q new at 1 for setup, held at 0 for hold."""
     base = {"k01_d": 1.0 * NS, "k01_c": 1.05 * NS, "k01_q": 1.0 * NS + 105 * PS}
     if check == "setup":
-        base.update(k01_keep=1.75, k01_q_settle=1.79, k01_loop1=0.01, k01_loop2=1.79)
+        base.update(k01_hi=1.8, k01_lo=1.75, k01_q_settle=1.79, k01_loop1=0.01, k01_loop2=1.79)
     else:
         del base["k01_q"]
-        base.update(k01_keep=0.05, k01_q_settle=0.01, k01_loop1=1.79, k01_loop2=0.01)
+        base.update(k01_hi=0.05, k01_lo=0.0, k01_q_settle=0.01, k01_loop1=1.79, k01_loop2=0.01)
     base.update({f"k01_{name}": value for name, value in changes.items()})
     return {name: value for name, value in base.items() if value is not None}
 
@@ -486,15 +486,19 @@ def figures(check, **changes):
     ("setup", {"q": 1.0 * NS + 109.9 * PS},    None),
     ("setup", {"q": 1.0 * NS + 110.1 * PS},    "Q crosses 110.1 ps after D, over 1.1 d = 110.0 ps"),
     ("setup", {"q": None},                     "Q does not cross"),
-    ("setup", {"keep": 0.9 * VDD + 1e-4},      None),
-    ("setup", {"keep": 0.9 * VDD - 1e-4},      "while D returns"),
+    ("setup", {"lo": 0.9 * VDD + 1e-4},        None),
+    ("setup", {"lo": 0.9 * VDD - 1e-4},        "while D returns"),
+    ("setup", {"hi": 1.1 * VDD - 1e-4},        None),
+    ("setup", {"hi": 1.1 * VDD + 1e-4},        "while D returns"),
     ("setup", {"q_settle": 0.9 * VDD - 1e-4},  "Q lies 10.0% of the swing off its rail"),
     ("setup", {"loop1": 0.1 * VDD + 1e-4},     "a_476_47# lies 10.0% of the swing off its rail"),
     ("setup", {"loop1": 0.1 * VDD - 1e-4},     None),
     ("setup", {"loop2": 0.9 * VDD - 1e-4},     "a_629_21# lies"),
     ("hold",  {},                              None),
-    ("hold",  {"keep": 0.1 * VDD - 1e-4},      None),
-    ("hold",  {"keep": 0.1 * VDD + 1e-4},      "after D moves"),
+    ("hold",  {"hi": 0.1 * VDD - 1e-4},        None),
+    ("hold",  {"hi": 0.1 * VDD + 1e-4},        "after D moves"),
+    ("hold",  {"lo": -0.1 * VDD + 1e-4},       None),
+    ("hold",  {"lo": -0.1 * VDD - 1e-4},       "after D moves"),
     ("hold",  {"q_settle": 0.1 * VDD + 1e-4},  "Q lies"),
     ("hold",  {"loop1": 0.9 * VDD - 1e-4},     "a_476_47# lies"),
     ("hold",  {"loop2": 0.1 * VDD + 1e-4},     "a_629_21# lies"),
@@ -515,7 +519,7 @@ def test_judge_falling_data_uses_the_other_rail():
     assert not constraint_deck.judge(point("hold", "fall"), figures("hold"), LOOP, VDD)["pass"]
 
 
-@pytest.mark.parametrize("name", ["d", "c", "keep", "q_settle", "loop1", "loop2"])
+@pytest.mark.parametrize("name", ["d", "c", "hi", "lo", "q_settle", "loop1", "loop2"])
 def test_judge_missing_figure_fails(name):
     with pytest.raises(VerifyError, match=f"no figure k01_{name}"):
         constraint_deck.judge(point("setup"), figures("setup", **{name: None}), LOOP, VDD)

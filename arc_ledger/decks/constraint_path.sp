@@ -1,4 +1,4 @@
-* arc-ledger verify paths: ${path} at ${corner}
+* arc-ledger ${purpose} at ${corner}
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=${abstol}
 .temp ${temperature}
 ${models}

@@ -13,6 +13,7 @@ DELAY_SHARE  = 1.1      # Q's delay limit, a share of the written D-to-Q delay
 LEVEL_SHARE  = 0.1      # distance from a rail, a share of the swing
 SETTLE_SHARE = 3        # settle time after the close, in (clock ramp + delay)
 RETURN_SHARE = 2        # D returns this many delays after the clock's ramp ends
+WRITE_SHARE  = 6        # pulse width: the first pulse stays open this many delays to store the old value
 OPEN_SHARE   = 4        # the latch opens this many delays before the first measured ramp
 SERIES_LIMIT = 4        # devices in series on a pull path
 PULL_UP      = ("primary_power", "backup_power")
@@ -95,7 +96,11 @@ def storage_loop(text, kit_of, output, where):
 
 @dataclass
 class Point:
-    """One latch instance of the deck: a case at one offset, D's first 50% point shift after the close."""
+    """One latch instance of the deck: a case at one offset.
+
+    For setup and hold, shift is the time from the close to D's first 50% point; for the
+    pulse width, the width of the measured enable pulse between its 50% points.
+    """
     name:        str
     case:        dict
     offset:      str
@@ -106,6 +111,10 @@ class Point:
     @property
     def setup(self):
         return self.case["check"] == "setup"
+
+    @property
+    def pulse(self):
+        return self.case["check"] == "pulse"
 
     @property
     def delay(self):
@@ -120,7 +129,7 @@ class Point:
     def held(self):
         """The output level that the latch must hold after the close."""
         new = 1 if self.case["output_edge"] == "rise" else 0
-        return new if self.setup else 1 - new
+        return new if self.setup or self.pulse else 1 - new
 
 
 def ramp_start(cross, ramp, rising, threshold):
@@ -130,36 +139,73 @@ def ramp_start(cross, ramp, rising, threshold):
 
 @dataclass
 class Timeline:
-    """Times of one point in the deck."""
+    """Times of one point in the deck, and its clock and data waveforms as (time, share of the supply)."""
     clock_start:  float
     data_start:   float
     back_start:   float | None
     settle:       float
     window_start: float
     end:          float
+    clock:        list
+    data:         list
+
+
+def opening(point):
+    """The clock's first edge: every latch starts closed and opens at timing.START_DELAY."""
+    return [(0, 0), (timing.START_DELAY, 0), (timing.START_DELAY + point.clock_ramp, 1)]
 
 
 def timeline(point, close, threshold):
+    """Setup and hold: the latch opens with D at the old value, D moves shift after the close."""
     clock_start = close - (1 - threshold) * point.clock_ramp
     clock_end = clock_start + point.clock_ramp
     data_start = ramp_start(close + point.shift, point.data_ramp, point.data_levels[1] == 1, threshold)
     data_end = data_start + point.data_ramp
     settle = close + SETTLE_SHARE * (point.clock_ramp + point.delay)
+    before, after = point.data_levels
+    data = [(0, before), (data_start, before), (data_end, after)]
     if point.setup:
         # D returns once the clock has ended its ramp and Q has had two delays
         # more, so the return tests the stored value and not a late hold.
         back_start = max(clock_end, data_end) + RETURN_SHARE * point.delay
         last = back_start + point.data_ramp
         window_start = back_start
+        data += [(back_start, after), (back_start + point.data_ramp, before)]
     else:
         back_start, last = None, data_end
         window_start = min(clock_start, data_start)
+    clock = opening(point) + [(clock_start, 1), (clock_end, 0)]
     return Timeline(clock_start, data_start, back_start, settle, window_start,
-                    max(settle, last + RETURN_SHARE * point.delay))
+                    max(settle, last + RETURN_SHARE * point.delay), clock, data)
+
+
+def pulse_timeline(point, threshold):
+    """Pulse width: the latch stores the old value and closes, D moves, and the measured pulse follows.
+
+    The pulse is high for shift between its 50% points. A pulse shorter than the clock's
+    ramps allow is a triangle with the same slopes and the same 50% points.
+    """
+    ramp, delay = point.clock_ramp, point.delay
+    first_close = timing.START_DELAY + ramp + WRITE_SHARE * delay
+    data_start = first_close + ramp + RETURN_SHARE * delay
+    rise_start = data_start + point.data_ramp + RETURN_SHARE * delay
+    close = rise_start + threshold * ramp + point.shift
+    before, after = point.data_levels
+    data = [(0, before), (data_start, before), (data_start + point.data_ramp, after)]
+    clock = opening(point) + [(first_close, 1), (first_close + ramp, 0), (rise_start, 0)]
+    if point.shift >= 2 * (1 - threshold) * ramp:
+        fall_start = close - (1 - threshold) * ramp
+        clock += [(rise_start + ramp, 1), (fall_start, 1), (fall_start + ramp, 0)]
+    else:
+        height = threshold + point.shift / (2 * ramp)
+        clock += [(rise_start + height * ramp, height), (rise_start + 2 * height * ramp, 0)]
+    settle = close + SETTLE_SHARE * (ramp + delay)
+    return Timeline(close - (1 - threshold) * ramp, data_start, None, settle, settle, settle + ramp + delay,
+                    clock, data)
 
 
 def common_close(points):
-    """One close time for every point, late enough for each latch to open and settle before its first ramp.
+    """One close time for every setup and hold point, late enough for each latch to open and settle before its first ramp.
 
     Every latch starts closed and opens at timing.START_DELAY with D at the old value. The
     internal nets of the feedback stage keep charge from that write, which moves the hold by
@@ -181,13 +227,6 @@ def pwl(times_levels):
 def point_lines(point, line, kit_of, cell, pins, load, vdd):
     """Sources, instance and load of one point."""
     data, clock, output = pins
-    before, after = (vdd * level for level in point.data_levels)
-    data_points = [(0, before), (line.data_start, before), (line.data_start + point.data_ramp, after)]
-    if line.back_start is not None:
-        data_points += [(line.back_start, after), (line.back_start + point.data_ramp, before)]
-    opened = timing.START_DELAY + point.clock_ramp
-    clock_points = [(0, 0), (timing.START_DELAY, 0), (opened, vdd), (line.clock_start, vdd),
-                    (line.clock_start + point.clock_ramp, 0)]
     nodes = {data: f"d_{point.name}", clock: f"c_{point.name}", output: f"q_{point.name}"}
     terminals = []
     for port in kit_of.ports:
@@ -196,48 +235,94 @@ def point_lines(point, line, kit_of, cell, pins, load, vdd):
         elif port in nodes:
             terminals.append(nodes[port])
         else:
-            raise VerifyError(f"{cell}: kit port {port} is not connected in the constraint path")
-    return [f"vd_{point.name} d_{point.name} 0 {pwl(data_points)}",
-            f"vc_{point.name} c_{point.name} 0 {pwl(clock_points)}",
+            raise VerifyError(f"{cell}: kit port {port} is not connected in the constraint deck")
+    return [f"vd_{point.name} d_{point.name} 0 {pwl([(time, vdd * share) for time, share in line.data])}",
+            f"vc_{point.name} c_{point.name} 0 {pwl([(time, vdd * share) for time, share in line.clock])}",
             f"x{point.name} {' '.join(terminals)} {cell}",
             f"cq_{point.name} q_{point.name} 0 {load:.9g}"]
+
+
+def nodeset_line(point, loop, vdd):
+    """.nodeset of Q and the loop at the value that the latch holds before its first edge.
+
+    The latch starts closed, so the operating point is bistable; without a seed ngspice may
+    start from the balanced point of the loop and fail to step out of it.
+    """
+    old = point.held if point.case["check"] == "hold" else 1 - point.held
+    levels = {f"q_{point.name}": old}
+    levels.update({f"x{point.name}.{net.lower()}": old if same else 1 - old for net, same in sorted(loop.items())})
+    return ".nodeset " + " ".join(f"v({node})={vdd * level:.9g}" for node, level in levels.items())
 
 
 def point_measures(point, line, loop, stop, thresholds, vdd):
     name = point.name
     data_edge = "rise" if point.data_levels[1] else "fall"
-    measures = [f"meas tran {name}_d when v(d_{name})={thresholds.input * vdd:.9g} {data_edge}=1",
-                f"meas tran {name}_c when v(c_{name})={thresholds.input * vdd:.9g} fall=1"]
+    level = thresholds.input * vdd
+    measures = [f"meas tran {name}_d when v(d_{name})={level:.9g} {data_edge}=1"]
+    if point.pulse:
+        measures += [f"meas tran {name}_o when v(c_{name})={level:.9g} rise=2",
+                     f"meas tran {name}_c when v(c_{name})={level:.9g} fall=2"]
+    else:
+        measures.append(f"meas tran {name}_c when v(c_{name})={level:.9g} fall=1")
     if point.setup:
         output_edge = "rise" if point.held else "fall"
         measures.append(f"meas tran {name}_q when v(q_{name})={thresholds.output * vdd:.9g} {output_edge}=1")
-    extreme = "min" if point.held else "max"
-    measures.append(f"meas tran {name}_keep {extreme} v(q_{name}) from={line.window_start:.9g} to={stop:.9g}")
+    for label, extreme in (("hi", "max"), ("lo", "min")):
+        measures.append(f"meas tran {name}_{label} {extreme} v(q_{name}) from={line.window_start:.9g} to={stop:.9g}")
     measures.append(f"meas tran {name}_q_settle find v(q_{name}) at={line.settle:.9g}")
     for number, net in enumerate(sorted(loop), 1):
         measures.append(f"meas tran {name}_loop{number} find v(x{name}.{net.lower()}) at={line.settle:.9g}")
     return measures
 
 
-def deck_text(design, points, corner, kit_of, loop, load, thresholds):
-    """(deck, {point name: timeline}, close) of every point side by side in one transient."""
-    instance = design.instance
-    pins = tuple(design.pin_on(port) for port in (design.data, design.clock, design.capture))
-    close = common_close(points)
-    lines = {point.name: timeline(point, close, thresholds.input) for point in points}
+def cell_deck(purpose, cell, pins, points, corner, kit_of, loop, load, thresholds):
+    """(deck, {point name: timeline}) of every point side by side in one transient.
+
+    pins are the cell's (data, clock, output) pins; setup and hold points share one close.
+    """
+    ordinary = [point for point in points if not point.pulse]
+    close = common_close(ordinary) if ordinary else None
+    lines = {point.name: pulse_timeline(point, thresholds.input) if point.pulse
+             else timeline(point, close, thresholds.input) for point in points}
     # The end leaves one delay past the last measure, so no measure reads at the stop itself.
     stop = max(line.end for line in lines.values()) + max(point.delay for point in points)
     instances, measures = [], []
     for point in points:
-        instances += point_lines(point, lines[point.name], kit_of, instance.cell, pins, load, corner.vdd)
+        instances += point_lines(point, lines[point.name], kit_of, cell, pins, load, corner.vdd)
+        instances.append(nodeset_line(point, loop, corner.vdd))
         measures += point_measures(point, lines[point.name], loop, stop, thresholds, corner.vdd)
     text = spice.template(
-        "constraint_path.sp", path=design.name, corner=corner.name, abstol=f"{timing.ABSTOL:g}",
+        "constraint_path.sp", purpose=purpose, corner=corner.name, abstol=f"{timing.ABSTOL:g}",
         temperature=f"{corner.temperature:g}", models=kit.model_lines(corner.section),
-        cell_text=kit.subckt_text(kit.library_of(instance.cell), instance.cell), vdd=f"{corner.vdd:.9g}",
+        cell_text=kit.subckt_text(kit.library_of(cell), cell), vdd=f"{corner.vdd:.9g}",
         instances="\n".join(instances), step=f"{stop / 1000:.9g}", stop=f"{stop:.9g}",
         measures="\n".join(measures), prints="\n".join(f"print {measure.split()[2]}" for measure in measures))
-    return text, lines, close
+    return text, lines
+
+
+def deck_text(design, points, corner, kit_of, loop, load, thresholds):
+    """(deck, {point name: timeline}, close) of a constraint path's setup and hold points."""
+    pins = tuple(design.pin_on(port) for port in (design.data, design.clock, design.capture))
+    text, lines = cell_deck(f"verify paths: {design.name}", design.instance.cell, pins, points, corner, kit_of, loop,
+                            load, thresholds)
+    return text, lines, common_close(points)
+
+
+def judged_run(deck, folder, stem, points, loop, vdd, where):
+    """{point name: verdict} of one deck run in ngspice; a failed run or a missing figure stops the check."""
+    try:
+        blocks = spice.run(deck, folder, stem, measures_may_fail=True)
+    except spice.SpiceError as error:
+        raise VerifyError(f"{where}: {error}") from None
+    if "cases" not in blocks:
+        raise VerifyError(f"{where}: no figures")
+    verdicts = {}
+    for point in points:
+        try:
+            verdicts[point.name] = judge(point, blocks["cases"], loop, vdd)
+        except VerifyError as error:
+            raise VerifyError(f"{where}: {error}") from None
+    return verdicts
 
 
 # ----------------------------------------------------------------------------
@@ -260,6 +345,8 @@ def judge(point, figures, loop, vdd):
     rail = vdd * point.held
     data_cross, clock_cross = figure("d"), figure("c")
     record = {"data_cross": data_cross, "clock_cross": clock_cross, "shift": data_cross - clock_cross}
+    if point.pulse:
+        record["width"] = clock_cross - figure("o")
     reasons = []
 
     if point.setup:
@@ -275,10 +362,11 @@ def judge(point, figures, loop, vdd):
                                f"{DELAY_SHARE} d = {allowed / 1e-12:.1f} ps")
         record["q_delay_limit"] = allowed
 
-    excursion = abs(figure("keep") - rail)
+    # the largest excursion from the rail either way: a bump past the rail counts as one toward the other
+    excursion = max(abs(figure("hi") - rail), abs(figure("lo") - rail))
     record["excursion"] = excursion / vdd
     if excursion > limit:
-        during = "while D returns" if point.setup else "after D moves"
+        during = {"setup": "while D returns", "hold": "after D moves", "pulse": "after the pulse"}[point.case["check"]]
         reasons.append(f"Q leaves its rail by {excursion / vdd:.1%} of the swing {during}")
 
     settled = {"Q": abs(figure("q_settle") - rail)}

@@ -208,20 +208,11 @@ def check_constraint_path(tool, design, cases, corner, path, header, kits, build
                                         design.pin_on(design.capture), f"{kit.netlist_path(library_name)}: "
                                         f".subckt {design.instance.cell}")
     deck, lines, close = constraint_deck.deck_text(design, points, corner, kit_of, loop, load, thresholds)
-    where = f"ngspice {design.name} at {corner.name}"
-    try:
-        blocks = spice.run(deck, folder, "constraint", measures_may_fail=True)
-    except spice.SpiceError as error:
-        raise VerifyError(f"{where}: {error}") from None
-    if "cases" not in blocks:
-        raise VerifyError(f"{where}: no figures")
-    verdicts = {}
-    for point in points:
-        try:
-            verdict = constraint_deck.judge(point, blocks["cases"], loop, corner.vdd)
-        except VerifyError as error:
-            raise VerifyError(f"{where}: {error}") from None
-        verdicts[(point.case["label"], point.offset)] = {**verdict, "settle_time": lines[point.name].settle - close}
+    judged = constraint_deck.judged_run(deck, folder, "constraint", points, loop, corner.vdd,
+                                        f"ngspice {design.name} at {corner.name}")
+    verdicts = {(point.case["label"], point.offset): {**judged[point.name],
+                                                      "settle_time": lines[point.name].settle - close}
+                for point in points}
 
     records = []
     for case in cases:

@@ -27,9 +27,10 @@ Without `CORNER`, `make verify` checks every corner that the corner table marks 
 |---|---|
 | `lib` | characterises cells and writes one Liberty a corner into `BUILD/lib/CORNER/` |
 | `leakage` | leakage of every state at all sixteen corners, one ngspice run a process section |
-| `verify leakage\|power\|function\|paths\|mapping` | one own check of the written libraries (section 5); each removes its earlier reports of the corners it checks before any work, so a check stopped by an error or an interrupt leaves no report rather than an old verdict |
+| `verify leakage\|power\|function\|paths\|constraints\|mapping` | one own check of the written libraries (section 5); each removes its earlier reports of the corners it checks before any work, so a check stopped by an error or an interrupt leaves no report rather than an old verdict |
 | `study rank` | ranks the leakage states of every cell by the netlist-only predictors and compares the ranking with the sixteen-corner leakage by Spearman (section 6) |
 | `study shipped` | compares the state leakage of the sixteen-corner run, and of a second run with the kit's leakage model sections, with the kit's shipped Liberty (section 6.1) |
+| `study constraints` | searches the latch's setup, hold and pulse width at the grid points of the constraint axes and at every slew pair between them that `verify constraints` reads, and gives the error of each table's lookup there against its bound (section 3.1); not run in CI |
 | `study temperature` | extracts swing, threshold, DIBL, body effect and gate-induced drain current of every device size at 25 C and 100 C, beside each state's leakage rise (section 6.2) |
 | `listed --summary FILE ...` | fails when a measured miss of a summary has no row in `signoff/pending`, or when a row for an accuracy check stands there (`--pending FILE` names another list) |
 
@@ -129,7 +130,7 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 ### 3.1 Setup, hold and pulse width of the latch
 
-The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`), three slews an axis taken from the index of the corner's D-to-Q and SLEEP_B-to-Q delay tables. These are the first slew, the last, and between them the index point nearest, in log scale, to two thirds of the way from the first to the last (358 ps at tt_025C_1v80, 847 ps at ss_n40C_1v44). The pulse width has the SLEEP_B axis alone. Setup and hold grow about linearly with slew up to a few hundred ps and flatten beyond, so a middle at the log centre leaves the upper interval too wide. With the log centre (175 ps) at tt_025C_1v80, the setup of D rising at SLEEP_B 41.9 ps and D 512.6 ps interpolated to 71.1 ps where the product's search at that point gave 99.8 ps. With 358 ps, the largest miss at the geometric means of neighbouring grid points was 13.8 ps (setup of D rising at SLEEP_B 59.9 ps and D 733.2 ps, 100.1 ps against 113.9 ps), and at ss_n40C_1v44 with 847 ps it was 68.1 ps on a setup of -1040 ps. These searches ran outside CI on the build of branch i24-constraints. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
+The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`). Each axis is the index of the corner's delay tables without its second slew, the SLEEP_B axis from the SLEEP_B-to-Q tables and the D axis from the D-to-Q tables, so that d is a written figure at every D slew of the grid. At tt_025C_1v80 both axes are 10, 41.9, 85.6, 175.2, 358.4, 733.2 and 1500 ps. The pulse width has the SLEEP_B axis alone. Setup, hold and pulse width bend over the upper slews of the index, where a straight line between neighbouring index slews can miss them by more than the bound below, so every upper slew stays. From the first slew to the third they are nearly straight in slew, and the second slew alone is left out. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
 
 Each point has its own bracket and criterion, given in the table below. Here r_D and r_S are the full ramps of D and SLEEP_B (slew / 0.6), d is the written D-to-Q delay at the point's D slew and the smallest load of that table (the first D slew for the pulse width), and Q drives that smallest load. Offsets are taken between 50% points, and negative setup and hold are allowed.
 
@@ -141,18 +142,22 @@ Each point has its own bracket and criterion, given in the table below. Here r_D
 
 At every point both loop nets (a_476_47# and a_629_21#) and Q must lie within 10% of the swing of their rails at the settle time, 3 (r_S + d) after the close, or the point fails whatever its measure. The search is `scipy.optimize.brentq` on the measure. It stops once the narrowest interval between a failing and a passing offset is within max(1 ps, 1% of the passing offset), and the passing end is written. A point gets at most 20 evaluations, the two bracket ends included. Because a stored value resolves to one rail or the other, each measure is nearly two-valued, and it is cut off as far above its limit as a passing point lies below it so that a secant step lands near the middle of the interval. A bracket whose failing end passes or whose passing end fails, or a point that is not resolved in 20 evaluations, is a measured miss. Its table is left out of the library and listed under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with the bracket figures. No bracket is widened and no default is written.
 
-The 42 points of a corner (setup and hold at 9 slew pairs and 2 D edges, the pulse width at 3 slews and 2 D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
+The points of a corner (each written setup and hold table at every slew pair of its grid, 49 at tt_025C_1v80, and the pulse width at every SLEEP_B slew and both D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
 
-The CI run of commit 6227124 (`bash .ci/run` on a clean clone, 2 cores) gave the figures below at the middle point of each table, where both slews are the middle slew. The pulse width is the longer of the two D edges.
+`verify constraints` (section 5) holds every written table to the statement's bound between its grid points in CI: the criterion must pass at the lookup plus max(5%, 2 ps) and fail at the lookup less it, at the middle of every interval of each axis and at every slew of the delay index that the axis leaves out, with the other axis on and between its grid points. `study constraints` gives the size of each error. It runs the product's search, unchanged, at every grid point and at every one of those pairs, for every table, and compares the lookup of the grid figures with the search. It takes about 3000 core-seconds a corner and does not run in CI. A table that misses is left out of the library at that corner by `LEFT_OUT` in `arc_ledger/constraints.py`, is not searched there, and stands in `signoff/pending` under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with its measured error. The study run {STUDY} gave the worst error of each table below, as a multiple of its bound, with the count of pairs over it.
 
-| corner | middle slew | setup, D rise | setup, D fall | hold, D rise | hold, D fall | pulse width | transients | core-seconds |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 358.4 ps | -43.9 ps | 205.2 ps | 59.2 ps | -171.8 ps | 154.4 ps | 526 | 209 |
-| tt_100C_1v80 | 358.4 ps | -19.6 ps | 195.9 ps | 36.9 ps | -157.1 ps | 161.3 ps | 543 | 207 |
-| ss_n40C_1v44 | 846.9 ps | -183.7 ps | 646.9 ps | 236.8 ps | -568.6 ps | 669.4 ps | 504 | 213 |
-| ff_100C_1v95 | 358.4 ps | -34.1 ps | 143.3 ps | 50.8 ps | -104.3 ps | left out | 521 | 182 |
+| corner | axes (SLEEP_B, D) | setup, D rise | setup, D fall | hold, D rise | hold, D fall | pulse width |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.43 (12 of 147), left out | 0.83 | 2.42 (16 of 147), left out | 0.63 | 0.73 |
+| tt_100C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.28 (9 of 147), left out | 0.74 | 2.10 (8 of 147), left out | 0.53 | 0.72 |
+| ss_n40C_1v44 | 7, 7 slews, 10 ps to 5 ns | 10.14 (7 of 147), left out | 27.91 (22 of 147), left out | 4.53 (15 of 147), left out | 5.35 (15 of 147), left out | 1.15 (1 of 7), left out |
+| ff_100C_1v95 | 7, 8 slews, 10 ps to 1.5 ns | 1.46 (6 of 168), left out | 1.26 (3 of 168), left out | 1.24 (5 of 168), left out | 0.44 | left out, no bracket |
 
-Every point of the four corners bracketed and was resolved within 20 evaluations (at most 15, 16, 20 and 16 at the four corners), except the pulse width at ff_100C_1v95. There a 0 ps pulse at a SLEEP_B slew of 1.5 ns, a triangle to half the supply, already stores D, so the table is left out and stands in `signoff/pending`. Sign-off's arcs check found the cell working at each written setup, hold and pulse width that it simulated and disturbed 30% short of it. Its reference check reported the constraints 27% (tt_025C_1v80), 32%, 29% and 27% (ff_100C_1v95) from the kit's at the median, a figure it does not judge because definitions differ. The 32 constraint cases of `verify paths` (section 5) all passed at +20% and failed at -20% in ngspice, the smallest slacks being the 5 ps floor on the two hold tables of D falling and rising at ff_100C_1v95.
+The setup and hold of D rising run through zero across the table, where the bound is its 2 ps floor, and bend by more than that between neighbouring index slews (at tt_025C_1v80 the setup at SLEEP_B 358.4 ps and D 1116.6 ps is 23.6 ps against a lookup of 18.7 ps). At ss_n40C_1v44 the index slews lie 2.4 times apart, and above a SLEEP_B slew of 2 ns the setup of D falling is far from straight in the D slew (-187.8 ps at SLEEP_B 5 ns and D 1452.4 ps against a lookup of 474.7 ps), so every table misses there. At ff_100C_1v95 a 0 ps pulse already stores D rising at a SLEEP_B slew of 733.2 ps and both D edges at 1.5 ns, so the pulse width has no failing bracket end and is left out as a measured miss of the search.
+
+The CI run {CI} gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9 ps at ss_n40C_1v44), where a table is written, with the searches, transients and core-seconds of each corner. In its `verify constraints` no pair of a written table lay outside the bound ({CHECK}).
+
+{CITABLE}
 
 A test holds one written figure against a plain bisection over ngspice runs of a deck of its own, which checks Q's crossing, its level after D returns and the settle time with its own measures (`tests/test_constraints.py::test_setup_against_a_hand_bisection`). On the setup of D rising at 10 ps slews with d taken as 90 ps at tt_025C_1v80, the search wrote 7.00 ps after 11 evaluations, and the bisection ended between 6.74 and 7.03 ps.
 
@@ -173,6 +178,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | `verify function` | each output's function by truth table over every input vector (for a latch, with both stored values), the latch group's `enable` and `data_in` by truth table, `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin`, `always_on`, the signal pins with their directions and the pg_pins with their `pg_type`, against the same cell of the kit's shipped Liberty of the corner | every vector and every attribute equal |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch (for a rising and a falling output of the first stage where a latch enable launches the chain), timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify paths` (constraint paths) | the latch's setup and hold of D rising and falling at two unequal slew pairs off the grid (`verify/paths/inputisolatch_setup.v`), with the data arrival set so that OpenSTA reports a slack of +20% and -20% of the constraint it applies (5 ps at least), simulated in ngspice on the kit netlist (`decks/constraint_path.sp`) | the criterion of section 3.1 passes at +20% and fails at -20% |
+| `verify constraints` | each written setup, hold and pulse width table of the latch at the slew pairs between its grid points: the middle of every interval of each axis and every slew of the delay index that the axis leaves out, with the other axis on and between its grid points, the last interval included (`arc_ledger/verify/constraints.py`); the written figure w is the table's bilinear lookup, and the criterion of section 3.1, in the check's own deck (`arc_ledger/verify/constraint_deck.py`, `decks/constraint_path.sp`) on the kit netlist, must pass at w + b and fail at w - b, b = max(5% of \|w\|, 2 ps); a table that the library lacks needs its miss in the corner's summary | every pair of every written table |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
 The checks judge the written files with their own parsing and import nothing of the product's analysis (`logic`, `flow`), which `tests/test_verify_imports.py` holds for every module of `arc_ledger/verify/`. A `when` or function string is read by `arc_ledger/verify/expression.py` in any spelling that names exactly one state (`A&!SLEEP`, `A*!SLEEP` and `!(!A|SLEEP)` name the same one). A cell's arcs come from the written Liberty, its ports from the kit subckt, and its pin directions, pg_pin types and whether it stores from the kit's shipped Liberty of the corner, which gives names and kinds but no value. `tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed` applies a deliberate test bug (`tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch`) that makes the product's analysis drop the SLEEP arc of lpflow_isobufsrc_4 in a copy of the project, and the copy's `verify paths` still times that arc on the clean sample.
@@ -226,7 +232,7 @@ OpenSTA takes a state's group alone only where its `when` is 1 on the pin values
 
 `verify power` holds the three isolation gates and the latch to their VPWR groups and the two KAPWR cells to their `cell_leakage_power` within 0.1%, and reports what OpenSTA leaves out with its size per cell and corner in `build/report/verify_power_CORNER.json`. Each such part is listed by name in `signoff/pending` under `power:dropped:`. The Liberty stays as the format defines it.
 
-An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage` or `verify:paths`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
+An accuracy check never stands in `signoff/pending`, so `listed` fails on a row for one. Such a row has a key holding `verify:leakage`, `verify:paths` or `verify:constraints`, a key whose first part is `paths`, a key of sign-off's `reference` or `arcs` check, or a `kit_median` goal. A row with a wildcard is one too when its pattern covers a key of the fixed list of accuracy items in `arc_ledger/pending.py`, filled in at all sixteen corners of the corner table, written or not, for every cell of the plan (so `*`, `arc_ledger:*` and `arc_ledger:goals:kit*` are refused). A cell, arc or corner that is left out for a measured miss stands under its own key (`arc_ledger:liberty:CELL/CORNER/present`, `arc:CORNER:CELL:ARC`).
 
 ## 6. Leakage studies
 

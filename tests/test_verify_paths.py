@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from arc_ledger import corners, flow, spice, timing
+from arc_ledger import constraints, corners, flow, spice, timing
 from arc_ledger.liberty.header import read_header
 from arc_ledger.liberty.reader import read_library
 from arc_ledger.verify import VerifyError, largest, library_path, path_chains, path_deck, path_files, path_sta, paths
@@ -859,15 +859,27 @@ def test_sample_paths_agree(tmp_path, capsys):
 
 
 def test_sample_constraint_path_passes(tmp_path, capsys):
-    # the committed sample as it is, its setup and hold tables held by OpenSTA and ngspice
+    # the committed sample as it is, its setup and hold tables held by OpenSTA and ngspice, and
+    # the tables that the corner leaves out standing as misses in its summary
     target = library_path(tmp_path, CORNER.name)
     target.parent.mkdir(parents=True)
     target.write_text(SAMPLE.read_text())
+    left_out = {(figure, edge): reason for (name, figure, edge), reason in constraints.LEFT_OUT.items()
+                if name == CORNER.name}
+    kinds = {"setup": "setup_falling", "hold": "hold_falling"}
+    tables = {"rise": "rise_constraint", "fall": "fall_constraint"}
+    misses = [{"key": f"constraint:{CORNER.name}:{LATCH}:{kinds[figure]}:D:{tables[edge]}", "reason": reason}
+              for (figure, edge), reason in left_out.items()]
+    (tmp_path / "report").mkdir()
+    (tmp_path / "report" / f"summary_{CORNER.name}.json").write_text(json.dumps({"misses": misses}))
     status = paths.main(None, [CORNER], tmp_path, 2, names=[LATCH_PATH])
     out = capsys.readouterr().out
     assert status == 0, out
     report = read_report(tmp_path)
-    assert report["not_timed"] == {} and len(report["constraints"][LATCH_PATH]["cases"]) == 8
+    cases = report["constraints"][LATCH_PATH]["cases"]
+    assert len(cases) == 8 - 2 * len(left_out) and all(case["pass"] for case in cases)
+    assert {reason["miss"]["key"] for reason in report["not_timed"].get(LATCH_PATH, [])} == {
+        miss["key"] for miss in misses}
 
 
 def test_table_sum_catches_swapped_edge_and_doubled_load(tmp_path, library, data_chain):

@@ -212,8 +212,8 @@ def study(corner_names, build, jobs=None):
         # one header for every corner's points
         points += searched.splitlines(keepends=True)[0 if not points else 1:]
         reasons.update({(corner.name, *key): reason for key, reason in missed.items()})
-        for name, (points, transients, seconds) in counts.items():
-            print(f"{corner.name}: {name}: {points} searches, {transients} transients, {seconds:.0f} core-seconds",
+        for name, (searches, transients, seconds) in counts.items():
+            print(f"{corner.name}: {name}: {searches} searches, {transients} transients, {seconds:.0f} core-seconds",
                   file=sys.stderr)
     with Staged() as staged:
         staged.write(build / "study" / "constraints_offgrid.csv", rows_text(rows))

@@ -101,3 +101,25 @@ def test_study_without_a_written_library_fails(tmp_path, capsys):
     from arc_ledger.__main__ import main
     assert main(["study", "constraints", "--corner", "tt_025C_1v80", "--build", str(tmp_path)]) == 2
     assert "no Liberty for tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_study_writes_the_errors_and_the_searched_figures_of_every_corner(tmp_path, monkeypatch, capsys):
+    rows = {"tt_025C_1v80": 1.5, "tt_100C_1v80": 0.5}
+    header = "corner,cell,figure\n"
+
+    def corner_run(corner, build, jobs):
+        row = {"corner": corner.name, "cell": "x", "table": "setup_falling rise", "enable_slew": 1e-11,
+               "data_slew": 2e-11, "lookup": 1e-11, "bound": 2e-12, "searched": 1e-11 - rows[corner.name] * 2e-12,
+               "error": rows[corner.name] * 2e-12, "ratio": rows[corner.name]}
+        return [row], {}, {"x": (3, 30, 9.0)}, header + f"{corner.name},x,setup\n"
+
+    monkeypatch.setattr(offgrid, "study_corner", corner_run)
+    assert offgrid.study(list(rows), tmp_path, 1) == 0
+    points = (tmp_path / "study" / "constraints_offgrid_points.csv").read_text().splitlines()
+    assert points == ["corner,cell,figure", "tt_025C_1v80,x,setup", "tt_100C_1v80,x,setup"]
+    errors = (tmp_path / "study" / "constraints_offgrid.csv").read_text().splitlines()
+    assert len(errors) == 3 and errors[1].endswith(",1.5")
+    out = capsys.readouterr()
+    assert "tt_025C_1v80  x  setup_falling rise  1 of 1 pairs over the bound" in out.out
+    assert "tt_100C_1v80  x  setup_falling rise  0 of 1 pairs over the bound" in out.out
+    assert "tt_100C_1v80: x: 3 searches, 30 transients, 9 core-seconds" in out.err

@@ -159,6 +159,8 @@ The CI run {CI} gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9
 
 {CITABLE}
 
+Sign-off's faults check plants `tests/faults/constraint_axis_three_slews.patch`, which keeps the first, the middle and the last slew of the index on each axis, in a copy of the project, builds the latch alone at tt_025C_1v80 and runs `verify constraints` there, which must fail. In a run outside CI on the code of commit a328ef5 with the patch applied, 77 of the 189 pairs of the three written tables lay outside the bound. `tests/test_verify_constraint_tables.py` fails the setup of D rising of the three-slew tables of commit 7a61294 (`tests/cases/verify_constraints/latch_3x3_tt_025C_1v80.lib`) at SLEEP_B 358.4 ps and D 733.2 ps, and holds the check's own deck to the product's search at a grid point of the same table.
+
 A test holds one written figure against a plain bisection over ngspice runs of a deck of its own, which checks Q's crossing, its level after D returns and the settle time with its own measures (`tests/test_constraints.py::test_setup_against_a_hand_bisection`). On the setup of D rising at 10 ps slews with d taken as 90 ps at tt_025C_1v80, the search wrote 7.00 ps after 11 evaluations, and the bisection ended between 6.74 and 7.03 ps.
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.

@@ -155,9 +155,14 @@ The points of a corner (each written setup and hold table at every slew pair of 
 
 The setup and hold of D rising run through zero across the table, where the bound is its 2 ps floor, and bend by more than that between neighbouring index slews (at tt_025C_1v80 the setup at SLEEP_B 358.4 ps and D 1116.6 ps is 23.6 ps against a lookup of 18.7 ps). At ss_n40C_1v44 the index slews lie 2.4 times apart, and above a SLEEP_B slew of 2 ns the setup of D falling is far from straight in the D slew (-187.8 ps at SLEEP_B 5 ns and D 1452.4 ps against a lookup of 474.7 ps), so every table misses there. At ff_100C_1v95 a 0 ps pulse already stores D rising at a SLEEP_B slew of 733.2 ps and both D edges at 1.5 ns, so the pulse width has no failing bracket end and is left out as a measured miss of the search.
 
-The CI run {CI} gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9 ps at ss_n40C_1v44), where a table is written, with the searches, transients and core-seconds of each corner. In its `verify constraints` no pair of a written table lay outside the bound ({CHECK}).
+The CI run of commit a328ef5 (`bash .ci/run` on a clean clone, 2 cores) gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9 ps at ss_n40C_1v44), where a table is written, with the searches, transients and core-seconds of each corner. In its `verify constraints` no pair of a written table lay outside the bound (147 pairs of each table of D falling and 7 pulse widths at tt_025C_1v80 and at tt_100C_1v80, 168 pairs of the hold of D falling at ff_100C_1v95, and no written table at ss_n40C_1v44).
 
-{CITABLE}
+| corner | setup, D fall | hold, D fall | pulse width | searches | transients | core-seconds |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 206.6 ps | -170.7 ps | 154.4 ps | 112 | 1371 | 494 |
+| tt_100C_1v80 | 194.7 ps | -157.4 ps | 161.3 ps | 112 | 1382 | 412 |
+| ss_n40C_1v44 | left out | left out | left out | 0 | 0 | 0 |
+| ff_100C_1v95 | left out | -104.0 ps | left out | 70 | 777 | 218 |
 
 Sign-off's faults check plants `tests/faults/constraint_axis_three_slews.patch`, which keeps the first, the middle and the last slew of the index on each axis, in a copy of the project, builds the latch alone at tt_025C_1v80 and runs `verify constraints` there, which must fail. In a run outside CI on the code of commit a328ef5 with the patch applied, 77 of the 189 pairs of the three written tables lay outside the bound. `tests/test_verify_constraint_tables.py` fails the setup of D rising of the three-slew tables of commit 7a61294 (`tests/cases/verify_constraints/latch_3x3_tt_025C_1v80.lib`) at SLEEP_B 358.4 ps and D 733.2 ps, and holds the check's own deck to the product's search at a grid point of the same table.
 

@@ -144,7 +144,7 @@ At every point both loop nets (a_476_47# and a_629_21#) and Q must lie within 10
 
 The points of a corner (each written setup and hold table at every slew pair of its grid, 49 at tt_025C_1v80, and the pulse width at every SLEEP_B slew and both D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
 
-`verify constraints` (section 5) holds every written table to the statement's bound between its grid points in CI: the criterion must pass at the lookup plus max(5%, 2 ps) and fail at the lookup less it, at the middle of every interval of each axis and at every slew of the delay index that the axis leaves out, with the other axis on and between its grid points. `study constraints` gives the size of each error. It runs the product's search, unchanged, at every grid point and at every one of those pairs, for every table, and compares the lookup of the grid figures with the search. It takes about 3000 core-seconds a corner and does not run in CI. A table that misses is left out of the library at that corner by `LEFT_OUT` in `arc_ledger/constraints.py`, is not searched there, and stands in `signoff/pending` under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with its measured error. The study run {STUDY} gave the worst error of each table below, as a multiple of its bound, with the count of pairs over it.
+`verify constraints` (section 5) holds every written table to the specification's bound, max(5%, 2 ps), between its grid points in CI. The criterion must pass at the lookup plus the bound and fail at the lookup less it, at the middle of every interval of each axis and at every slew of the delay index that the axis leaves out, with the other axis on and between its grid points. `study constraints` gives the size of each error. It runs the product's search, unchanged, at every grid point and at every one of those pairs, for every table, and compares the lookup of the grid figures with the search. It does not run in CI, because it takes 3010 to 3513 core-seconds a corner in the run below. A table that misses is left out of the library at that corner by `LEFT_OUT` in `arc_ledger/constraints.py`, is not searched there, and stands in `signoff/pending` under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with its measured error. The study run of commit 676737d, outside CI on a `lib --sample` build of the same commit, gave the worst error of each table below, as a multiple of its bound, with the count of pairs over it.
 
 | corner | axes (SLEEP_B, D) | setup, D rise | setup, D fall | hold, D rise | hold, D fall | pulse width |
 |---|---|---|---|---|---|---|

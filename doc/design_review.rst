@@ -268,9 +268,9 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
      - ``tests/test_liberty_constraints.py``: ``test_opensta_figures_match_hand_interpolation`` reads a hand-made table whose entries all differ back through OpenSTA at slew pairs off the grid in both axes and in the last interval, and ``test_opensta_figures_of_a_swapped_table_miss`` finds the swapped axes and edges. ``verify constraints`` holds every written table to max(5%, 2 ps) between its grid points at every written corner in CI, and ``tests/test_verify_constraint_tables.py::test_three_slew_setup_table_misses_between_its_points`` fails the three-slew tables of commit 7a61294. ``verify paths`` times the setup and hold paths at two unequal slew pairs off the grid at every corner. Built.
 
    * - DR-37
-     - Three-slew constraint axes were right at their grid points and up to 17 ps off between them, and no check held a constraint figure to max(5%, 2 ps).
+     - Three-slew constraint axes missed by up to 17 ps between grid points, and no check held constraints to max(5%, 2 ps).
      - high
-     - Denser axes, the ``verify constraints`` gate, and tables that still miss left out and listed.
+     - Denser axes, the ``verify constraints`` gate, misses left out and listed.
      - ``tests/test_verify_constraint_tables.py``, ``tests/test_offgrid.py``. Built.
 
 7. The leakage rank predictor

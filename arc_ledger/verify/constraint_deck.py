@@ -245,8 +245,9 @@ def point_lines(point, line, kit_of, cell, pins, load, vdd):
 def nodeset_line(point, loop, vdd):
     """.nodeset of Q and the loop at the value that the latch holds before its first edge.
 
-    The latch starts closed, so the operating point is bistable; without a seed ngspice may
-    start from the balanced point of the loop and fail to step out of it.
+    The latch starts closed, so the operating point can hold the loop at either value. Unseeded,
+    setup points of D rising at 10 ps slews passed 2 ps below the product's figure at
+    tt_025C_1v80, where the product's search fails them; seeded, the two agree.
     """
     old = point.held if point.case["check"] == "hold" else 1 - point.held
     levels = {f"q_{point.name}": old}

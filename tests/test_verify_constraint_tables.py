@@ -299,3 +299,16 @@ def test_library_without_a_latch_fails(tmp_path, capsys):
     assert not read_kit_cell("sky130_fd_sc_hd__lpflow_inputiso1p_1", CORNER.name).storage
     assert cli(["verify", "constraints", "--corner", CORNER.name, "--build", str(build)]) == 1
     assert "no latch in the written library" in capsys.readouterr().out
+
+
+def test_pulse_of_0_ps_is_judged_without_its_clock_crossings(sample, tmp_path):
+    # a written width of 1 ps: the minus run is a pulse of 0 ps, a triangle that only
+    # touches the threshold, and both runs are far too short to store D
+    cases, _, _, (data, enable, output, kit_of) = check.plan_cell(sample, LATCH, CORNER, {})
+    pair = [dict(case, written=1 * PS, bound=2 * PS) for case in cases if case["check"] == "pulse"][:2]
+    assert {case["edge"] for case in pair} == {"rise", "fall"}
+    verdicts, _ = check.simulate(pair, (data, enable, output), LATCH, CORNER, kit_of, timing.Thresholds(), tmp_path, 2)
+    records = [check.case_record(case, {offset: verdicts[(number, offset)] for offset in ("plus", "minus")})
+               for number, case in enumerate(pair)]
+    assert all(not record["runs"][offset]["pass"] for record in records for offset in ("plus", "minus"))
+    assert not check.pulse_record(records)["pass"]

@@ -519,6 +519,18 @@ def test_judge_falling_data_uses_the_other_rail():
     assert not constraint_deck.judge(point("hold", "fall"), figures("hold"), LOOP, VDD)["pass"]
 
 
+@pytest.mark.parametrize("crossings, width", [({"o": 1.0 * NS, "c": 1.1 * NS}, 100 * PS), ({"o": 1.0 * NS}, None),
+                                               ({}, None)])
+def test_judge_pulse_width_from_its_clock_crossings_where_both_exist(crossings, width):
+    case = {"check": "pulse", "edge": "rise", "output_edge": "rise", "delay": 100 * PS}
+    pulse = constraint_deck.Point("k01", case, "plus", 100 * PS, 100 * PS, 50 * PS)
+    found = figures("setup", q=None, c=None)
+    found.update({f"k01_{name}": value for name, value in crossings.items()})
+    verdict = constraint_deck.judge(pulse, found, LOOP, VDD)
+    assert verdict["pass"]
+    assert verdict["width"] == (None if width is None else pytest.approx(width, rel=1e-9, abs=0))
+
+
 @pytest.mark.parametrize("name", ["d", "c", "hi", "lo", "q_settle", "loop1", "loop2"])
 def test_judge_missing_figure_fails(name):
     with pytest.raises(VerifyError, match=f"no figure k01_{name}"):

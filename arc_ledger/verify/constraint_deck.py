@@ -277,9 +277,10 @@ def point_measures(point, line, loop, stop, thresholds, vdd):
 
 
 def cell_deck(purpose, cell, pins, points, corner, kit_of, loop, load, thresholds):
-    """(deck, {point name: timeline}) of every point side by side in one transient.
+    """(deck, {point name: timeline}, close) of every point side by side in one transient.
 
-    pins are the cell's (data, clock, output) pins; setup and hold points share one close.
+    pins are the cell's (data, clock, output) pins; setup and hold points share one close,
+    which is None in a deck of pulse width points alone.
     """
     ordinary = [point for point in points if not point.pulse]
     close = common_close(ordinary) if ordinary else None
@@ -298,15 +299,14 @@ def cell_deck(purpose, cell, pins, points, corner, kit_of, loop, load, threshold
         cell_text=kit.subckt_text(kit.library_of(cell), cell), vdd=f"{corner.vdd:.9g}",
         instances="\n".join(instances), step=f"{stop / 1000:.9g}", stop=f"{stop:.9g}",
         measures="\n".join(measures), prints="\n".join(f"print {measure.split()[2]}" for measure in measures))
-    return text, lines
+    return text, lines, close
 
 
 def deck_text(design, points, corner, kit_of, loop, load, thresholds):
     """(deck, {point name: timeline}, close) of a constraint path's setup and hold points."""
     pins = tuple(design.pin_on(port) for port in (design.data, design.clock, design.capture))
-    text, lines = cell_deck(f"verify paths: {design.name}", design.instance.cell, pins, points, corner, kit_of, loop,
-                            load, thresholds)
-    return text, lines, common_close(points)
+    return cell_deck(f"verify paths: {design.name}", design.instance.cell, pins, points, corner, kit_of, loop, load,
+                     thresholds)
 
 
 def judged_run(deck, folder, stem, points, loop, vdd, where):
@@ -333,8 +333,10 @@ def judged_run(deck, folder, stem, points, loop, vdd, where):
 def judge(point, figures, loop, vdd):
     """The criterion of one point on its figures: {'pass', 'reasons', figures}.
 
-    A missing Q crossing is a failure of the criterion; any other missing figure
-    stops the check, because the deck measures it on every run.
+    A missing Q crossing is a failure of the criterion. A pulse of 0 ps peaks at the
+    threshold itself and may give no clock crossing, so a pulse point's width is recorded
+    only where both of its crossings exist. Any other missing figure stops the check,
+    because the deck measures it on every run.
     """
     def figure(suffix):
         key = f"{point.name}_{suffix}"
@@ -344,10 +346,13 @@ def judge(point, figures, loop, vdd):
 
     limit = LEVEL_SHARE * vdd
     rail = vdd * point.held
-    data_cross, clock_cross = figure("d"), figure("c")
-    record = {"data_cross": data_cross, "clock_cross": clock_cross, "shift": data_cross - clock_cross}
     if point.pulse:
-        record["width"] = clock_cross - figure("o")
+        opened, closed = (figures.get(f"{point.name}_{suffix}") for suffix in ("o", "c"))
+        record = {"data_cross": figure("d"), "clock_cross": closed,
+                  "width": None if opened is None or closed is None else closed - opened}
+    else:
+        data_cross, clock_cross = figure("d"), figure("c")
+        record = {"data_cross": data_cross, "clock_cross": clock_cross, "shift": data_cross - clock_cross}
     reasons = []
 
     if point.setup:

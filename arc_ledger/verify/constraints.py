@@ -205,20 +205,20 @@ def plan_cell(library, name, corner, misses):
 # ----------------------------------------------------------------------------
 
 def deck_points(cases, thresholds):
-    """[constraint_deck.Point] of every case at both offsets, named in a fixed order."""
-    points = []
+    """{(case number, offset): constraint_deck.Point} of every case at both offsets, named in a fixed order."""
+    points = {}
     for number, case in enumerate(cases):
         for offset, figure in offsets(case).items():
-            points.append(constraint_deck.Point(f"k{number:04d}{offset[0]}", case, offset,
-                                                shift_of(case["check"], figure),
-                                                thresholds.ramp(case["enable_slew"]), thresholds.ramp(case["data_slew"])))
+            points[(number, offset)] = constraint_deck.Point(
+                f"k{number:04d}{offset[0]}", case, offset, shift_of(case["check"], figure),
+                thresholds.ramp(case["enable_slew"]), thresholds.ramp(case["data_slew"]))
     return points
 
 
 def run_deck(stem, folder, points, name, pins, corner, kit_of, loop, load, thresholds):
     """{point name: verdict} of one deck."""
-    deck, _ = constraint_deck.cell_deck(f"verify constraints: {name}", name, pins, points, corner, kit_of, loop,
-                                        load, thresholds)
+    deck, _, _ = constraint_deck.cell_deck(f"verify constraints: {name}", name, pins, points, corner, kit_of, loop,
+                                           load, thresholds)
     return constraint_deck.judged_run(deck, folder, stem, points, loop, corner.vdd,
                                       f"ngspice {name} {stem} at {corner.name}")
 
@@ -232,10 +232,10 @@ def simulate(cases, pins, name, corner, kit_of, thresholds, folder, jobs):
     if len(loads) != 1:
         raise VerifyError(f"{name}: cases drive loads {sorted(loads)}; the check drives one")
     load = loads.pop()
-    points = deck_points(cases, thresholds)
+    named = deck_points(cases, thresholds)
     # points of one kind and neighbouring slews share a deck, so no deck runs far past its own points
-    points.sort(key=lambda point: (point.case["check"], point.case["enable_slew"], point.case["data_slew"],
-                                   point.name))
+    points = sorted(named.values(), key=lambda point: (point.case["check"], point.case["enable_slew"],
+                                                       point.case["data_slew"], point.name))
     chunks = [points[start:start + DECK_POINTS] for start in range(0, len(points), DECK_POINTS)]
     verdicts = {}
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chunks)))) as pool:
@@ -243,7 +243,7 @@ def simulate(cases, pins, name, corner, kit_of, thresholds, folder, jobs):
                                thresholds) for number, chunk in enumerate(chunks)]
         for future in futures:
             verdicts.update(future.result())
-    return {(int(point.name[1:5]), point.offset): verdicts[point.name] for point in points}, loop
+    return {key: verdicts[point.name] for key, point in named.items()}, loop
 
 
 # ----------------------------------------------------------------------------

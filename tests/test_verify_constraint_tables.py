@@ -20,6 +20,8 @@ from arc_ledger.verify.kit_cell import read_kit_cell
 CASES   = Path(__file__).resolve().parent / "cases"
 HAND    = CASES / "verify_paths" / "latch_constraints.lib"
 SAMPLE  = CASES / "verify_constraints" / "latch_3x3_tt_025C_1v80.lib"
+OPENED  = CASES / "verify_constraints" / "latch_7x7_tt_025C_1v80.lib"
+WRITTEN = Path(__file__).resolve().parents[1] / "lib" / "sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib"
 CORNER  = corners.corner("tt_025C_1v80")
 LATCH   = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 PS, NS  = 1e-12, 1e-9
@@ -209,35 +211,52 @@ def sample_case(sample, label, enable, data):
     return found[0], pins
 
 
+def judged(case, pins, tmp_path):
+    data, enable, output, kit_of = pins
+    verdicts, _ = check.simulate([case], (data, enable, output), LATCH, CORNER, kit_of, timing.Thresholds(), tmp_path,
+                                 2)
+    return check.case_record(case, {offset: verdicts[(0, offset)] for offset in ("plus", "minus")})
+
+
 def test_three_slew_setup_table_misses_between_its_points(sample, tmp_path):
     # the tables written with three slews an axis: setup of D rising at SLEEP_B 358.4 ps and
     # D 733.2 ps, a slew of the delay index that the axis left out, reads -16.9 ps, while the
     # latch stores only from about -1.4 ps on
-    case, (data, enable, output, kit_of) = sample_case(sample, "setup_falling D rise_constraint", 358.4, 733.2)
+    case, pins = sample_case(sample, "setup_falling D rise_constraint", 358.4, 733.2)
     assert case["written"] == pytest.approx(-16.9 * PS, abs=0.1 * PS)
-    thresholds = timing.Thresholds()
-    verdicts, _ = check.simulate([case], (data, enable, output), LATCH, CORNER, kit_of, thresholds, tmp_path, 2)
-    record = check.case_record(case, {offset: verdicts[(0, offset)] for offset in ("plus", "minus")})
+    record = judged(case, pins, tmp_path)
     assert not record["runs"]["plus"]["pass"] and not record["runs"]["minus"]["pass"]
     assert not record["pass"]
 
 
-def test_grid_point_of_the_search_holds_in_this_deck(sample, tmp_path):
-    # the written figure at a grid point came from the product's search; this check's own
-    # deck must pass 2 ps above it and fail 2 ps below it
-    _, (data, enable, output, kit_of) = sample_case(sample, "setup_falling D rise_constraint", 358.4, 733.2)
-    group = next(group for group in sample["cells"][LATCH]["pins"]["D"]["constraints"]
+def test_tables_of_a_latch_opened_from_closed_miss_at_rest(tmp_path):
+    # the 7 x 7 tables of commit db69864, whose search opened each latch from closed shortly
+    # before the close: a latch at rest needs more setup of D falling at SLEEP_B 1.5 ns, so
+    # its Q comes later than 1.1 d even 2 ps above the lookup of 37.5 ps
+    case, pins = sample_case(read_library(OPENED), "setup_falling D fall_constraint", 1500.0, 25.9)
+    assert case["written"] == pytest.approx(37.5 * PS, abs=0.05 * PS)
+    record = judged(case, pins, tmp_path)
+    assert not record["runs"]["plus"]["pass"]
+    assert any("over 1.1 d" in reason for reason in record["runs"]["plus"]["reasons"])
+    assert not record["pass"]
+
+
+def test_grid_point_of_the_search_holds_in_this_deck(tmp_path):
+    # the written figure at a grid point of the committed sample came from the product's
+    # search; this check's own deck must pass 2 ps above it and fail 2 ps below it
+    written_library = read_library(WRITTEN)
+    _, pins = sample_case(written_library, "setup_falling D fall_constraint", 1500.0, 25.9)
+    group = next(group for group in written_library["cells"][LATCH]["pins"]["D"]["constraints"]
                  if group["timing_type"] == "setup_falling")
-    lookup = group["rise_constraint"]
-    written = float(lookup.values[1][1])
-    oe, delay, load = check.output_delay(check.data_arc(sample["cells"][LATCH], "D", "Q", "case"), "rise",
-                                         float(lookup.index_2[1]))
-    case = {"check": "setup", "edge": "rise", "output_edge": oe, "enable_slew": float(lookup.index_1[1]),
-            "data_slew": float(lookup.index_2[1]), "written": written, "bound": check.bound(written), "delay": delay,
+    lookup = group["fall_constraint"]
+    assert float(lookup.index_1[-1]) == pytest.approx(1500 * PS) and float(lookup.index_2[0]) == pytest.approx(10 * PS)
+    written = float(lookup.values[-1][0])
+    oe, delay, load = check.output_delay(check.data_arc(written_library["cells"][LATCH], "D", "Q", "case"), "fall",
+                                         float(lookup.index_2[0]))
+    case = {"check": "setup", "edge": "fall", "output_edge": oe, "enable_slew": float(lookup.index_1[-1]),
+            "data_slew": float(lookup.index_2[0]), "written": written, "bound": check.bound(written), "delay": delay,
             "load": load, "label": "grid"}
-    verdicts, _ = check.simulate([case], (data, enable, output), LATCH, CORNER, kit_of, timing.Thresholds(), tmp_path,
-                                 2)
-    assert check.case_record(case, {offset: verdicts[(0, offset)] for offset in ("plus", "minus")})["pass"]
+    assert judged(case, pins, tmp_path)["pass"]
 
 
 # ----------------------------------------------------------------------------

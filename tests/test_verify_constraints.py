@@ -567,10 +567,13 @@ def test_deck_timeline():
     hold = constraint_deck.Point("k02", {"check": "hold", "edge": "fall", "output_edge": "fall",
                                          "delay": 120 * PS}, "minus", 40 * PS, 50 * PS, 500 * PS)
     close = constraint_deck.common_close([setup, hold])
-    # the setup point needs most: its opening ramp, four delays, both ramps and D's 80 ps lead
+    # the setup point needs most: two clock ramps, four delays, its D ramp and D's 80 ps lead
     assert close == pytest.approx(timing.START_DELAY + (2 * 300 + 4 * 100 + 60 + 80) * PS, rel=1e-6, abs=0)
 
     line = constraint_deck.timeline(setup, close, 0.5)
+    # at rest: open from the operating point with D at the old value until the first ramp
+    assert line.clock[:2] == [(0, 1), (line.clock_start, 1)] and line.data[:2] == [(0, 0), (line.data_start, 0)]
+    assert line.data_start > timing.START_DELAY
     assert line.clock_start == pytest.approx(close - 150 * PS, rel=1e-6, abs=0)
     assert line.data_start + 30 * PS == pytest.approx(close - 80 * PS, rel=1e-6, abs=0)
     # D returns two delays after the clock's ramp ends, and the Q window starts there
@@ -599,6 +602,7 @@ def test_deck_runs_on_the_kit_latch(design, kits, tmp_path):
                                             thresholds.ramp(29.3 * PS)))
     deck, lines, close = constraint_deck.deck_text(design, points, CORNER, kits[LATCH], loop, 1e-15, thresholds)
     assert ".temp 25" in deck and "vd_k01 d_k01 0 pwl(" in deck and "v(xk04.a_629_21#)" in deck
+    assert f"gmin={constraint_deck.GMIN:g}" in deck and ".nodeset" not in deck
     blocks = spice.run(deck, tmp_path, "constraint", measures_may_fail=True)
     verdicts = [constraint_deck.judge(item, blocks["cases"], loop, VDD) for item in points]
     assert [verdict["pass"] for verdict in verdicts] == [True, False, True, False]

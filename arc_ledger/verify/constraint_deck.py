@@ -14,7 +14,8 @@ LEVEL_SHARE  = 0.1      # distance from a rail, a share of the swing
 SETTLE_SHARE = 3        # settle time after the close, in (clock ramp + delay)
 RETURN_SHARE = 2        # D returns this many delays after the clock's ramp ends
 WRITE_SHARE  = 6        # pulse width: the first pulse stays open this many delays to store the old value
-OPEN_SHARE   = 4        # the latch opens this many delays before the first measured ramp
+REST_SHARE   = 4        # setup and hold: the first ramp starts this many delays and both ramps after the start
+GMIN         = 1e-16    # S, the least conductance of ngspice, at the operating point and in the transient
 SERIES_LIMIT = 4        # devices in series on a pull path
 PULL_UP      = ("primary_power", "backup_power")
 PULL_DOWN    = ("primary_ground",)
@@ -151,12 +152,13 @@ class Timeline:
 
 
 def opening(point):
-    """The clock's first edge: every latch starts closed and opens at timing.START_DELAY."""
+    """The clock's first edge of a pulse width point: the latch starts closed and opens at timing.START_DELAY."""
     return [(0, 0), (timing.START_DELAY, 0), (timing.START_DELAY + point.clock_ramp, 1)]
 
 
 def timeline(point, close, threshold):
-    """Setup and hold: the latch opens with D at the old value, D moves shift after the close."""
+    """Setup and hold: the latch is at rest, open at its operating point with D at the old value; D moves shift after
+    the close."""
     clock_start = close - (1 - threshold) * point.clock_ramp
     clock_end = clock_start + point.clock_ramp
     data_start = ramp_start(close + point.shift, point.data_ramp, point.data_levels[1] == 1, threshold)
@@ -174,7 +176,7 @@ def timeline(point, close, threshold):
     else:
         back_start, last = None, data_end
         window_start = min(clock_start, data_start)
-    clock = opening(point) + [(clock_start, 1), (clock_end, 0)]
+    clock = [(0, 1), (clock_start, 1), (clock_end, 0)]
     return Timeline(clock_start, data_start, back_start, settle, window_start,
                     max(settle, last + RETURN_SHARE * point.delay), clock, data)
 
@@ -205,14 +207,12 @@ def pulse_timeline(point, threshold):
 
 
 def common_close(points):
-    """One close time for every setup and hold point, late enough for each latch to open and settle before its first ramp.
+    """One close time for every setup and hold point, late enough that no ramp starts before timing.START_DELAY.
 
-    Every latch starts closed and opens at timing.START_DELAY with D at the old value. The
-    internal nets of the feedback stage keep charge from that write, which moves the hold by
-    a few ps against a latch that starts open at the operating point, so both the product
-    and this check write the old value through an opening edge.
+    Every latch starts at rest: open at the operating point with D at the old value, so
+    nothing of an earlier write is left on the internal nets of its feedback stage.
     """
-    return timing.START_DELAY + max(2 * point.clock_ramp + OPEN_SHARE * point.delay + point.data_ramp
+    return timing.START_DELAY + max(2 * point.clock_ramp + REST_SHARE * point.delay + point.data_ramp
                                     + max(0.0, -point.shift) for point in points)
 
 
@@ -243,13 +243,11 @@ def point_lines(point, line, kit_of, cell, pins, load, vdd):
 
 
 def nodeset_line(point, loop, vdd):
-    """.nodeset of Q and the loop at the value that the latch holds before its first edge.
+    """.nodeset of a pulse width point's Q and loop at the value that the latch holds before its first edge.
 
-    The latch starts closed, so the operating point can hold the loop at either value. Unseeded,
-    setup points of D rising at 10 ps slews passed 2 ps below the product's figure at
-    tt_025C_1v80, where the product's search fails them; seeded, the two agree.
+    The latch starts closed, so the operating point can hold the loop at either value.
     """
-    old = point.held if point.case["check"] == "hold" else 1 - point.held
+    old = 1 - point.held
     levels = {f"q_{point.name}": old}
     levels.update({f"x{point.name}.{net.lower()}": old if same else 1 - old for net, same in sorted(loop.items())})
     return ".nodeset " + " ".join(f"v({node})={vdd * level:.9g}" for node, level in levels.items())
@@ -291,10 +289,11 @@ def cell_deck(purpose, cell, pins, points, corner, kit_of, loop, load, threshold
     instances, measures = [], []
     for point in points:
         instances += point_lines(point, lines[point.name], kit_of, cell, pins, load, corner.vdd)
-        instances.append(nodeset_line(point, loop, corner.vdd))
+        if point.pulse:
+            instances.append(nodeset_line(point, loop, corner.vdd))
         measures += point_measures(point, lines[point.name], loop, stop, thresholds, corner.vdd)
     text = spice.template(
-        "constraint_path.sp", purpose=purpose, corner=corner.name, abstol=f"{timing.ABSTOL:g}",
+        "constraint_path.sp", purpose=purpose, corner=corner.name, abstol=f"{timing.ABSTOL:g}", gmin=f"{GMIN:g}",
         temperature=f"{corner.temperature:g}", models=kit.model_lines(corner.section),
         cell_text=kit.subckt_text(kit.library_of(cell), cell), vdd=f"{corner.vdd:.9g}",
         instances="\n".join(instances), step=f"{stop / 1000:.9g}", stop=f"{stop:.9g}",

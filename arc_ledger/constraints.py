@@ -33,6 +33,7 @@ EVALUATIONS   = 20
 DECK_SIZE     = 6
 START         = 100e-12
 ABSTOL        = 1e-9
+GMIN          = 1e-16     # S, the least conductance of ngspice, at the operating point and in the transient
 FIGURES       = ("setup", "hold", "pulse")
 EDGES         = ("rise", "fall")
 TABLES        = {"rise": "rise_constraint", "fall": "fall_constraint"}
@@ -44,51 +45,51 @@ TABLES        = {"rise": "rise_constraint", "fall": "fall_constraint"}
 # searches every table at the grid points and between them; README section 3.1 names the run.
 LEFT_OUT = {
     ("ff_100C_1v95", "hold", "rise"):
-        "between its grid points the lookup misses the search by up to 1.24 times max(5%, 2 ps), -29.8 ps "
-        "against -32.3 ps at SLEEP_B 20.5 ps, D 545.8 ps, with 5 of 168 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 1.28 times max(5%, 2 ps), -29.7 ps "
+        "against -32.3 ps at SLEEP_B 25.9 ps, D 545.8 ps, with 7 of 168 off-grid pairs over (study "
         "constraints)",
     ("ff_100C_1v95", "setup", "fall"):
-        "between its grid points the lookup misses the search by up to 1.26 times max(5%, 2 ps), 84.9 ps "
-        "against 79.6 ps at SLEEP_B 545.8 ps, D 130.4 ps, with 3 of 168 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 1.36 times max(5%, 2 ps), 86.5 ps "
+        "against 80.6 ps at SLEEP_B 545.8 ps, D 130.4 ps, with 6 of 168 off-grid pairs over (study "
         "constraints)",
     ("ff_100C_1v95", "setup", "rise"):
-        "between its grid points the lookup misses the search by up to 1.46 times max(5%, 2 ps), 3.2 ps "
-        "against 6.1 ps at SLEEP_B 175.2 ps, D 545.8 ps, with 6 of 168 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 1.29 times max(5%, 2 ps), 4.7 ps "
+        "against 7.3 ps at SLEEP_B 175.2 ps, D 545.8 ps, with 4 of 168 off-grid pairs over (study "
         "constraints)",
     ("ss_n40C_1v44", "hold", "fall"):
-        "between its grid points the lookup misses the search by up to 5.35 times max(5%, 2 ps), 17.9 ps "
-        "against 28.6 ps at SLEEP_B 1452.4 ps, D 246.0 ps, with 15 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 4.32 times max(5%, 2 ps), -2.2 ps "
+        "against 6.4 ps at SLEEP_B 1452.4 ps, D 246.0 ps, with 8 of 147 off-grid pairs over (study "
         "constraints)",
     ("ss_n40C_1v44", "hold", "rise"):
-        "between its grid points the lookup misses the search by up to 4.53 times max(5%, 2 ps), 32.2 ps "
-        "against 23.1 ps at SLEEP_B 846.9 ps, D 1452.4 ps, with 15 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 4.55 times max(5%, 2 ps), 26.0 ps "
+        "against 16.9 ps at SLEEP_B 846.9 ps, D 1452.4 ps, with 15 of 147 off-grid pairs over (study "
         "constraints)",
     ("ss_n40C_1v44", "pulse", None):
-        "between its grid points the lookup misses the search by up to 1.15 times max(5%, 2 ps), 569.7 ps "
-        "against 536.8 ps at SLEEP_B 597.7 ps, with 1 of 7 off-grid pairs over (study constraints)",
+        "between its grid points the lookup misses the search by up to 1.08 times max(5%, 2 ps), 571.3 ps "
+        "against 540.4 ps at SLEEP_B 597.7 ps, with 1 of 7 off-grid pairs over (study constraints)",
     ("ss_n40C_1v44", "setup", "fall"):
-        "between its grid points the lookup misses the search by up to 27.91 times max(5%, 2 ps), 474.7 ps "
-        "against -187.8 ps at SLEEP_B 5000.0 ps, D 1452.4 ps, with 22 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 21.22 times max(5%, 2 ps), 573.6 ps "
+        "against -34.9 ps at SLEEP_B 5000.0 ps, D 1452.4 ps, with 16 of 147 off-grid pairs over (study "
         "constraints)",
     ("ss_n40C_1v44", "setup", "rise"):
-        "between its grid points the lookup misses the search by up to 10.14 times max(5%, 2 ps), -43.5 ps "
-        "against -21.5 ps at SLEEP_B 2057.8 ps, D 3528.9 ps, with 7 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 10.70 times max(5%, 2 ps), -36.0 ps "
+        "against -14.6 ps at SLEEP_B 2057.8 ps, D 3528.9 ps, with 6 of 147 off-grid pairs over (study "
         "constraints)",
     ("tt_025C_1v80", "hold", "rise"):
-        "between its grid points the lookup misses the search by up to 2.42 times max(5%, 2 ps), 9.4 ps "
-        "against 4.6 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 16 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 2.58 times max(5%, 2 ps), 9.1 ps "
+        "against 4.0 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 13 of 147 off-grid pairs over (study "
         "constraints)",
     ("tt_025C_1v80", "setup", "rise"):
-        "between its grid points the lookup misses the search by up to 2.43 times max(5%, 2 ps), 18.7 ps "
-        "against 23.6 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 12 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 2.55 times max(5%, 2 ps), 17.3 ps "
+        "against 22.4 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 10 of 147 off-grid pairs over (study "
         "constraints)",
     ("tt_100C_1v80", "hold", "rise"):
-        "between its grid points the lookup misses the search by up to 2.10 times max(5%, 2 ps), -2.6 ps "
-        "against -6.8 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 8 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 2.11 times max(5%, 2 ps), -2.6 ps "
+        "against -6.8 ps at SLEEP_B 358.4 ps, D 1116.6 ps, with 12 of 147 off-grid pairs over (study "
         "constraints)",
     ("tt_100C_1v80", "setup", "rise"):
-        "between its grid points the lookup misses the search by up to 2.28 times max(5%, 2 ps), -36.1 ps "
-        "against -31.5 ps at SLEEP_B 733.2 ps, D 1116.6 ps, with 9 of 147 off-grid pairs over (study "
+        "between its grid points the lookup misses the search by up to 2.27 times max(5%, 2 ps), -37.8 ps "
+        "against -33.3 ps at SLEEP_B 733.2 ps, D 1116.6 ps, with 11 of 147 off-grid pairs over (study "
         "constraints)",
 }
 
@@ -270,12 +271,11 @@ def timeline(plan, point, offset):
     r_data, r_enable, d = plan.ramp(point.data_slew), plan.ramp(point.enable_slew), plan.delay(point)
     new = 1 if point.edge == "rise" else 0
     old = 1 - new
-    enable = [(0.0, vdd * (1 - active))]
-    enable += edge_points(1 - active, active, START + r_enable * share, r_enable, share, vdd)
     opened = START + r_enable * share
 
     if point.figure == "pulse":
-        # a first pulse stores the old value, D moves, then the measured pulse
+        # the latch starts closed; a first pulse stores the old value, D moves, then the measured pulse
+        enable = [(0.0, vdd * (1 - active)), *edge_points(1 - active, active, opened, r_enable, share, vdd)]
         first_close = opened + r_enable + 6 * d
         enable += edge_points(active, 1 - active, first_close, r_enable, share, vdd)
         moved = first_close + r_enable + 2 * d + r_data * share
@@ -297,10 +297,11 @@ def timeline(plan, point, offset):
         return Instance(point, offset, enable, data, open_at, close, moved, settle, settle + r_enable + d,
                         settle, new, new)
 
-    # setup and hold: the latch opens, stays open past the bracket, and closes
+    # setup and hold: the latch is at rest, open from its operating point with D at the old
+    # value, until D moves within the bracket about the close
     reach = r_data + r_enable + 2 * d
     close = opened + r_enable + reach + r_data + 4 * d
-    enable += edge_points(active, 1 - active, close, r_enable, share, vdd)
+    enable = [(0.0, vdd * active), *edge_points(active, 1 - active, close, r_enable, share, vdd)]
     settle = close + SETTLE_FACTOR * (r_enable + d)
     closed = close + r_enable * (1 - share)
     if point.figure == "setup":
@@ -309,7 +310,7 @@ def timeline(plan, point, offset):
         back = max(moved + r_data * (1 - share), closed) + 2 * d
         data += [(back, vdd * new), (back + r_data, vdd * old)]
         stop = max(settle, back + r_data + 3 * d)
-        return Instance(point, offset, enable, data, opened, close, moved, settle, stop, back, new, new)
+        return Instance(point, offset, enable, data, 0.0, close, moved, settle, stop, back, new, new)
 
     # hold: D leaves the stored value after the close
     stored = old
@@ -317,7 +318,7 @@ def timeline(plan, point, offset):
     data = [(0.0, vdd * stored), *edge_points(stored, new, moved, r_data, share, vdd)]
     stop = max(settle, moved + r_data + 3 * d)
     watch = min(close - r_enable * share, moved - r_data * share)
-    return Instance(point, offset, enable, data, opened, close, moved, settle, stop, watch, new, stored)
+    return Instance(point, offset, enable, data, 0.0, close, moved, settle, stop, watch, new, stored)
 
 
 def figure_value(instance):
@@ -406,7 +407,7 @@ def deck_text(plan, instances, purpose):
     stop = 1.02 * max(instance.stop for instance in instances)
     library = kit.library_of(view.name)
     return spice.template("constraint.sp", purpose=purpose, cell=view.name, corner=plan.corner.name,
-                          abstol=f"{ABSTOL:g}", temperature=f"{plan.corner.temperature:g}",
+                          abstol=f"{ABSTOL:g}", gmin=f"{GMIN:g}", temperature=f"{plan.corner.temperature:g}",
                           models=spice.models(plan.corner.section), cell_text=kit.subckt_text(library, view.name),
                           supplies="\n".join(supplies), instances="\n".join(body), step=f"{stop / 200:.6g}",
                           stop=f"{stop:.6g}", measures="\n".join(measures), prints="\n".join(prints))

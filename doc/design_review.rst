@@ -5,7 +5,7 @@ arc-ledger design review: findings
 1. Scope
 ========
 
-The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, its constraint findings DR-27 to DR-32 with the repair DR-37, and the findings DR-33 to DR-36 made while the leakage rank predictor was built. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points, constraint tables between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
+The tables below hold the findings DR-01 to DR-19 of the design review of the arc-ledger architecture, the findings DR-20 to DR-26 of the review of the five cells, the cases of the second review of the plan, the repairs at the review of the latch, its constraint findings DR-27 to DR-32 with the repairs DR-37 and DR-38, and the findings DR-33 to DR-36 made while the leakage rank predictor was built. Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it in this repository. A row marked *open* is not covered yet, and its item stands in ``signoff/pending`` under the key given. No accuracy check stands there (leakage against fresh ngspice, whole timed paths, the kit median, delay and slew on and between grid points, constraint tables between grid points): each is built, runs in CI and fails it on a miss, and ``python3 -m arc_ledger listed`` fails on a row for one.
 
 2. Findings
 ===========
@@ -254,8 +254,8 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
    * - DR-30
      - The constraint fault's catching path needed other cells, so any patch was caught on a build of the latch alone.
      - high
-     - ``verify/paths/inputisolatch_setup.v`` drives D and SLEEP_B from ports, and ``verify paths --path inputisolatch_setup`` needs only the latch. The fault ``setup_from_opening`` measures the setup from the opening edge of SLEEP_B.
-     - Sign-off's faults check runs ``setup_from_opening`` on a build of the latch alone and the same command on the clean copy. ``tests/test_constraints.py::test_setup_fault_takes_the_opening_edge``. Built.
+     - ``verify/paths/inputisolatch_setup.v`` drives D and SLEEP_B from ports, and ``verify paths --path inputisolatch_setup`` needs only the latch. The fault ``setup_from_opening`` measures the setup from the time from which the latch is open instead of from the close.
+     - Sign-off's faults check runs ``setup_from_opening`` on a build of the latch alone and the same command on the clean copy. ``tests/test_constraints.py::test_setup_fault_takes_the_open_time``. Built.
    * - DR-31
      - One deck of sixty instances a step would cost about 11,000 core-seconds at sixteen corners.
      - high
@@ -272,6 +272,11 @@ The constraint findings of the review of the latch are built. DR-31 keeps a meas
      - high
      - Denser axes, the ``verify constraints`` gate, misses left out and listed.
      - ``tests/test_verify_constraint_tables.py``, ``tests/test_offgrid.py``. Built.
+   * - DR-38
+     - Searches opened each latch just before the close; at rest, setup of D falling at SLEEP_B 1.5 ns needed up to 5 ps more.
+     - high
+     - Setup and hold start at rest; gmin 1e-16 S.
+     - ``tests/test_verify_constraint_tables.py``, ``tests/test_constraints.py``. Built.
 
 7. The leakage rank predictor
 =============================

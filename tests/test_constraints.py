@@ -439,7 +439,7 @@ def test_lockstep_stops_every_search_on_a_deck_error():
 # ----------------------------------------------------------------------------
 
 HAND_DECK = """* hand bisection of the latch setup
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9 gmin={gmin}
 .temp {temperature}
 {models}
 {cell}
@@ -448,7 +448,7 @@ vgnd vgnd 0 0
 vpb vpb 0 {vdd}
 vnb vnb 0 0
 x1 d s vgnd vnb vpb vpwr q {name}
-vs s 0 pwl(0 0 0.1n 0 {open_end} {vdd} {close_start} {vdd} {close_end} 0)
+vs s 0 pwl(0 {vdd} {close_start} {vdd} {close_end} 0)
 vd d 0 pwl(0 0 {data_start} 0 {data_end} {vdd} {back_start} {vdd} {back_end} 0)
 cq q 0 {load}
 .control
@@ -465,7 +465,7 @@ quit
 
 
 def hand_passes(latch, folder, enable_slew, data_slew, setup, d, run):
-    """Whether D rising setup before SLEEP_B's falling 50% point is stored.
+    """Whether D rising setup before SLEEP_B's falling 50% point is stored, the latch open at its operating point.
 
     Q must rise through 50% within 1.1 d of D's 50% point, stay above 90% of the supply while D
     falls back 2 d after the close, and Q and the two loop nets must lie within 10% of their
@@ -480,7 +480,7 @@ def hand_passes(latch, folder, enable_slew, data_slew, setup, d, run):
     stop = max(settle, back + r_data) + 3 * d
     text = HAND_DECK.format(temperature=latch.corner.temperature, models=kit.model_lines(latch.corner.section),
                             cell=kit.subckt_text("sky130_fd_sc_hd", LATCH), vdd=vdd, name=LATCH,
-                            open_end=f"{0.1e-9 + r_enable:.6g}", close_start=f"{close - r_enable / 2:.6g}",
+                            gmin=f"{constraints.GMIN:g}", close_start=f"{close - r_enable / 2:.6g}",
                             close_end=f"{close + r_enable / 2:.6g}", data_start=f"{data_middle - r_data / 2:.6g}",
                             data_end=f"{data_middle + r_data / 2:.6g}", back_start=f"{back:.6g}",
                             back_end=f"{back + r_data:.6g}", load=f"{latch.plan.load:.6g}", stop=f"{stop:.6g}",
@@ -501,16 +501,21 @@ def hand_passes(latch, folder, enable_slew, data_slew, setup, d, run):
             and figures["settled"] >= 0.9 * vdd and figures["inner"] <= 0.1 * vdd and figures["outer"] >= 0.9 * vdd)
 
 
+def searched(plan, point, pool, folder):
+    """(outcome, written figure) of the product's search of one point alone."""
+    runner = constraints.Runner(plan, folder, pool)
+    outcome = Lockstep(runner).run({point: lambda evaluate: search(Outcome(point, plan.bracket(point)),
+                                                                  evaluate)})[point]
+    assert outcome.miss is None
+    return outcome, figure_value(timeline(plan, point, outcome.value))
+
+
 def test_setup_against_a_hand_bisection(latch, tmp_path):
     plan = latch.plan
     point = Point("setup", "rise", plan.enable_slews[0], plan.data_slews[0])
     d = plan.delay(point)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runner = constraints.Runner(plan, tmp_path / "search", pool)
-        outcome = Lockstep(runner).run({point: lambda evaluate: search(Outcome(point, plan.bracket(point)),
-                                                                      evaluate)})[point]
-    assert outcome.miss is None
-    written = figure_value(timeline(plan, point, outcome.value))
+        _, written = searched(plan, point, pool, tmp_path / "search")
 
     failing, passing = -300 * PS, 300 * PS
     assert hand_passes(latch, tmp_path, point.enable_slew, point.data_slew, passing, d, "p")
@@ -526,11 +531,36 @@ def test_setup_against_a_hand_bisection(latch, tmp_path):
     assert written == pytest.approx(passing, abs=2 * PS)
 
 
+def test_a_tenfold_lower_gmin_moves_the_setup_by_under_a_tenth_of_its_bound(latch, tmp_path, monkeypatch):
+    # the setup of D falling at SLEEP_B 1.5 ns and D 10 ps (d = 210 ps), where the flat
+    # push-out of a slow close makes the figure lean on gmin: searched to 0.02 ps at GMIN,
+    # then run a tenth of its bound either side at GMIN / 10, and at 1e-13 S, where the latch
+    # at rest needs some 0.5 ps less setup
+    plan = Plan(latch.logic, latch.corner, latch.arcs[0], latch.arcs[1], axes=([1500 * PS], [10 * PS]))
+    point = Point("setup", "fall", 1500 * PS, 10 * PS)
+    monkeypatch.setattr(constraints, "ABSOLUTE_STOP", 0.02 * PS)
+    monkeypatch.setattr(constraints, "RELATIVE_STOP", 0.0)
+    monkeypatch.setattr(constraints, "EVALUATIONS", 40)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        outcome, written = searched(plan, point, pool, tmp_path / "search")
+        assert 30 * PS < written < 50 * PS
+        tenth = 0.1 * max(0.05 * abs(written), 2 * PS)
+
+        def passes(gmin):
+            monkeypatch.setattr(constraints, "GMIN", gmin)
+            values = constraints.Runner(plan, tmp_path / f"gmin{gmin:g}", pool)([(point, outcome.value + tenth),
+                                                                               (point, outcome.value - tenth)])
+            return [value <= 0 for value in values]
+
+        assert passes(constraints.GMIN / 10) == [True, False]
+        assert passes(1e-13) == [True, True]
+
+
 # ----------------------------------------------------------------------------
 # Planted fault
 # ----------------------------------------------------------------------------
 
-def test_setup_fault_takes_the_opening_edge(tmp_path):
+def test_setup_fault_takes_the_open_time(tmp_path):
     from test_verify_leakage import FAULTS, patched_copy, run_python
     copy, environment = patched_copy(tmp_path, FAULTS / "setup_from_opening.patch")
     script = ("import json; from types import SimpleNamespace as S; from arc_ledger.constraints import figure_value; "

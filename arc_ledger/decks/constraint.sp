@@ -1,5 +1,5 @@
 * arc-ledger ${purpose}: ${cell} at ${corner}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=${abstol}
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=${abstol} gmin=${gmin}
 .temp ${temperature}
 ${models}
 

@@ -132,6 +132,8 @@ Pin capacitance is the charge that the input source delivers over the whole rail
 
 The latch closes on the falling edge of SLEEP_B. Pin D carries a `setup_falling` and a `hold_falling` group with `related_pin : "SLEEP_B"`, each with a `rise_constraint` (D rising) and a `fall_constraint` (D falling) table, and SLEEP_B carries a `min_pulse_width` group whose `rise_constraint` is the shortest high pulse that still stores D, the longer of the two D edges. The tables follow the kit's template form. `index_1` is the SLEEP_B slew (`related_pin_transition`) and `index_2` the D slew (`constrained_pin_transition`). Each axis is the index of the corner's delay tables without its second slew, the SLEEP_B axis from the SLEEP_B-to-Q tables and the D axis from the D-to-Q tables, so that d is a written figure at every D slew of the grid. At tt_025C_1v80 both axes are 10, 41.9, 85.6, 175.2, 358.4, 733.2 and 1500 ps. The pulse width has the SLEEP_B axis alone. Setup, hold and pulse width bend over the upper slews of the index, where a straight line between neighbouring index slews can miss them by more than the bound below, so every upper slew stays. From the first slew to the third they are nearly straight in slew, and the second slew alone is left out. `arc_ledger/constraints.py` finds each figure with the deck template `decks/constraint.sp`.
 
+Every setup and hold point starts from a latch at rest: SLEEP_B is high from the start and D at the old value, so the transient starts from the operating point of the transparent latch, and the close is the only edge of SLEEP_B. An isolation latch is normally transparent for a long time before it closes. A latch opened a few ns before the close still holds charge from that write on the internal nets of its feedback stage, and its D-to-Q delay near the close goes on growing for 100 ns and more, so it needs less setup of D falling at slow SLEEP_B edges than a latch at rest. A pulse width point starts closed: a first pulse stores the old value, D moves, and the measured pulse follows. The decks set ngspice's gmin, at the operating point and in the transient, to 1e-16 S (`GMIN`), against its default of 1e-12 S. In a probe outside CI on the code of commit 9fba73d, the product's search with its stop narrowed to 0.02 ps, at 28 points a corner (every figure at the first and last SLEEP_B slew and the first, fourth and last D slew of the axes), moved no figure by more than 0.016 of its bound at any of the four sample corners when gmin went from 1e-16 to 1e-17 S. At 1e-13, 1e-14, 1e-15 and 1e-16 S the setup of D falling at SLEEP_B 1.5 ns and D 10 ps at tt_025C_1v80 was 38.52, 38.89, 39.02 and 39.01 ps. `tests/test_constraints.py::test_a_tenfold_lower_gmin_moves_the_setup_by_under_a_tenth_of_its_bound` holds that point in CI: at GMIN / 10 the criterion passes a tenth of the bound above the figure searched at GMIN and fails a tenth below it, and at 1e-13 S it passes at both.
+
 Each point has its own bracket and criterion, given in the table below. Here r_D and r_S are the full ramps of D and SLEEP_B (slew / 0.6), d is the written D-to-Q delay at the point's D slew and the smallest load of that table (the first D slew for the pulse width), and Q drives that smallest load. Offsets are taken between 50% points, and negative setup and hold are allowed.
 
 | figure | bracket | passes when | continuous measure |
@@ -144,29 +146,29 @@ At every point both loop nets (a_476_47# and a_629_21#) and Q must lie within 10
 
 The points of a corner (each written setup and hold table at every slew pair of its grid, 49 at tt_025C_1v80, and the pulse width at every SLEEP_B slew and both D edges) are searched in lockstep. Each step gathers the evaluation that every open search waits for, sorted by point, into decks of six latch instances side by side, and runs them through the same worker pool as the timing runs. The bracket ends of every point run together in the first step. The summary of a corner gives the constraint transients (latch instances), decks, core-seconds and the most evaluations that one point took.
 
-`verify constraints` (section 5) holds every written table to the specification's bound, max(5%, 2 ps), between its grid points in CI. The criterion must pass at the lookup plus the bound and fail at the lookup less it, at the middle of every interval of each axis and at every slew of the delay index that the axis leaves out, with the other axis on and between its grid points. `study constraints` gives the size of each error. It runs the product's search, unchanged, at every grid point and at every one of those pairs, for every table, and compares the lookup of the grid figures with the search. It does not run in CI, because it takes 3010 to 3513 core-seconds a corner in the run below. A table that misses is left out of the library at that corner by `LEFT_OUT` in `arc_ledger/constraints.py`, is not searched there, and stands in `signoff/pending` under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with its measured error. The study run of commit 676737d, outside CI on a `lib --sample` build of the same commit, gave the worst error of each table below, as a multiple of its bound, with the count of pairs over it.
+`verify constraints` (section 5) holds every written table to the specification's bound, max(5%, 2 ps), between its grid points in CI. The criterion, in the check's own deck with each setup and hold case starting from a latch at rest, must pass at the lookup plus the bound and fail at the lookup less it, at the middle of every interval of each axis and at every slew of the delay index that the axis leaves out, with the other axis on and between its grid points. `study constraints` gives the size of each error. It runs the product's search, unchanged, at every grid point and at every one of those pairs, for every table, and compares the lookup of the grid figures with the search. It does not run in CI, because it takes 5173 to 5881 core-seconds a corner in the run below, where the four corners ran at once with two workers each on this machine's 8 cores. A table that misses is left out of the library at that corner by `LEFT_OUT` in `arc_ledger/constraints.py`, is not searched there, and stands in `signoff/pending` under `constraint:CORNER:CELL:TIMING_TYPE:PIN:TABLE` with its measured error. The study run on the code of commit 9fba73d, outside CI on a `lib --sample` build of the same code, gave the worst error of each table below, as a multiple of its bound, with the count of pairs over it.
 
 | corner | axes (SLEEP_B, D) | setup, D rise | setup, D fall | hold, D rise | hold, D fall | pulse width |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.43 (12 of 147), left out | 0.83 | 2.42 (16 of 147), left out | 0.63 | 0.73 |
-| tt_100C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.28 (9 of 147), left out | 0.74 | 2.10 (8 of 147), left out | 0.53 | 0.72 |
-| ss_n40C_1v44 | 7, 7 slews, 10 ps to 5 ns | 10.14 (7 of 147), left out | 27.91 (22 of 147), left out | 4.53 (15 of 147), left out | 5.35 (15 of 147), left out | 1.15 (1 of 7), left out |
-| ff_100C_1v95 | 7, 8 slews, 10 ps to 1.5 ns | 1.46 (6 of 168), left out | 1.26 (3 of 168), left out | 1.24 (5 of 168), left out | 0.44 | left out, no bracket |
+| tt_025C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.55 (10 of 147), left out | 0.74 | 2.58 (13 of 147), left out | 0.93 | 0.73 |
+| tt_100C_1v80 | 7, 7 slews, 10 ps to 1.5 ns | 2.27 (11 of 147), left out | 0.62 | 2.11 (12 of 147), left out | 0.68 | 0.72 |
+| ss_n40C_1v44 | 7, 7 slews, 10 ps to 5 ns | 10.70 (6 of 147), left out | 21.22 (16 of 147), left out | 4.55 (15 of 147), left out | 4.32 (8 of 147), left out | 1.08 (1 of 7), left out |
+| ff_100C_1v95 | 7, 8 slews, 10 ps to 1.5 ns | 1.29 (4 of 168), left out | 1.36 (6 of 168), left out | 1.28 (7 of 168), left out | 0.47 | left out, no bracket |
 
-The setup and hold of D rising run through zero across the table, where the bound is its 2 ps floor, and bend by more than that between neighbouring index slews (at tt_025C_1v80 the setup at SLEEP_B 358.4 ps and D 1116.6 ps is 23.6 ps against a lookup of 18.7 ps). At ss_n40C_1v44 the index slews lie 2.4 times apart, and above a SLEEP_B slew of 2 ns the setup of D falling is far from straight in the D slew (-187.8 ps at SLEEP_B 5 ns and D 1452.4 ps against a lookup of 474.7 ps), so every table misses there. At ff_100C_1v95 a 0 ps pulse already stores D rising at a SLEEP_B slew of 733.2 ps and both D edges at 1.5 ns, so the pulse width has no failing bracket end and is left out as a measured miss of the search.
+The setup and hold of D rising run through zero across the table, where the bound is its 2 ps floor, and bend by more than that between neighbouring index slews (at tt_025C_1v80 the setup at SLEEP_B 358.4 ps and D 1116.6 ps is 22.4 ps against a lookup of 17.3 ps). At ss_n40C_1v44 the index slews lie 2.4 times apart, and above a SLEEP_B slew of 2 ns the setup of D falling is far from straight in the D slew (-34.9 ps at SLEEP_B 5 ns and D 1452.4 ps against a lookup of 573.6 ps), so every table misses there. At ff_100C_1v95 a 0 ps pulse already stores D rising at a SLEEP_B slew of 733.2 ps and both D edges at 1.5 ns, so the pulse width has no failing bracket end and is left out as a measured miss of the search.
 
-The CI run of commit a328ef5 (`bash .ci/run` on a clean clone, 2 cores) gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9 ps at ss_n40C_1v44), where a table is written, with the searches, transients and core-seconds of each corner. In its `verify constraints` no pair of a written table lay outside the bound (147 pairs of each table of D falling and 7 pulse widths at tt_025C_1v80 and at tt_100C_1v80, 168 pairs of the hold of D falling at ff_100C_1v95, and no written table at ss_n40C_1v44).
+The CI run of commit 9fba73d (`bash .ci/run` on a clean clone, 2 cores) gave the figures below at SLEEP_B and D slews of 358.4 ps (846.9 ps at ss_n40C_1v44), where a table is written, with the searches, transients and core-seconds of each corner. In its `verify constraints` no pair of a written table lay outside the bound (147 pairs of each table of D falling and 7 pulse widths at tt_025C_1v80 and at tt_100C_1v80, 168 pairs of the hold of D falling at ff_100C_1v95, and no written table at ss_n40C_1v44).
 
 | corner | setup, D fall | hold, D fall | pulse width | searches | transients | core-seconds |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 206.6 ps | -170.7 ps | 154.4 ps | 112 | 1371 | 494 |
-| tt_100C_1v80 | 194.7 ps | -157.4 ps | 161.3 ps | 112 | 1382 | 412 |
+| tt_025C_1v80 | 209.0 ps | -173.3 ps | 154.4 ps | 112 | 1400 | 695 |
+| tt_100C_1v80 | 195.9 ps | -158.4 ps | 161.3 ps | 112 | 1381 | 751 |
 | ss_n40C_1v44 | left out | left out | left out | 0 | 0 | 0 |
-| ff_100C_1v95 | left out | -104.0 ps | left out | 70 | 777 | 218 |
+| ff_100C_1v95 | left out | -104.2 ps | left out | 70 | 779 | 429 |
 
-Sign-off's faults check plants `tests/faults/constraint_axis_three_slews.patch`, which keeps the first, the middle and the last slew of the index on each axis, in a copy of the project, builds the latch alone at tt_025C_1v80 and runs `verify constraints` there, which must fail. In a run outside CI on the code of commit a328ef5 with the patch applied, 77 of the 189 pairs of the three written tables lay outside the bound. `tests/test_verify_constraint_tables.py` fails the setup of D rising of the three-slew tables of commit 7a61294 (`tests/cases/verify_constraints/latch_3x3_tt_025C_1v80.lib`) at SLEEP_B 358.4 ps and D 733.2 ps, and holds the check's own deck to the product's search at a grid point of the same table.
+Sign-off's faults check plants `tests/faults/constraint_axis_three_slews.patch`, which keeps the first, the middle and the last slew of the index on each axis, in a copy of the project, builds the latch alone at tt_025C_1v80 and runs `verify constraints` there, which must fail. In the faults check of the CI run of commit 9fba73d, 70 of the 189 pairs of the three tables that the patched copy wrote lay outside the bound. `tests/test_verify_constraint_tables.py` fails the setup of D rising of the three-slew tables of commit 7a61294 (`tests/cases/verify_constraints/latch_3x3_tt_025C_1v80.lib`) at SLEEP_B 358.4 ps and D 733.2 ps. It fails the setup of D falling of the 7 x 7 tables of commit db69864, whose search opened each latch from closed a few ns before the close (`tests/cases/verify_constraints/latch_7x7_tt_025C_1v80.lib`), at SLEEP_B 1.5 ns and D 25.9 ps, where 2 ps above the lookup of 37.5 ps Q crosses 239.7 ps after D against 1.1 d = 238.0 ps. It also holds the check's own deck to the product's search at the grid point SLEEP_B 1.5 ns, D 10 ps of the committed sample's setup of D falling.
 
-A test holds one written figure against a plain bisection over ngspice runs of a deck of its own, which checks Q's crossing, its level after D returns and the settle time with its own measures (`tests/test_constraints.py::test_setup_against_a_hand_bisection`). On the setup of D rising at 10 ps slews with d taken as 90 ps at tt_025C_1v80, the search wrote 7.00 ps after 11 evaluations, and the bisection ended between 6.74 and 7.03 ps.
+A test holds one written figure against a plain bisection over ngspice runs of a deck of its own, which checks Q's crossing, its level after D returns and the settle time with its own measures (`tests/test_constraints.py::test_setup_against_a_hand_bisection`). On the setup of D rising at 10 ps slews with d taken as 90 ps at tt_025C_1v80, both with the latch at rest, the search wrote 6.20 ps after 12 evaluations, and the bisection ended between 5.86 and 6.15 ps.
 
 `lib/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` is a committed sample made by `make lib`. Its first comment names the command, and sign-off's `[[rebuilt]]` entry holds it equal to a fresh build.
 
@@ -185,7 +187,7 @@ The project checks its leakage figures itself, because sign-off compares leakage
 | `verify function` | each output's function by truth table over every input vector (for a latch, with both stored values), the latch group's `enable` and `data_in` by truth table, `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin`, `always_on`, the signal pins with their directions and the pg_pins with their `pg_type`, against the same cell of the kit's shipped Liberty of the corner | every vector and every attribute equal |
 | `verify paths` | the delay of each chain of `verify/paths/*.v` from its launch port to its capture port, for a rising and a falling launch (for a rising and a falling output of the first stage where a latch enable launches the chain), timed by OpenSTA with the written Liberty (`sta/time_paths.tcl`) against ngspice on the kit netlists of the same chain (`decks/path.sp`) | 10% |
 | `verify paths` (constraint paths) | the latch's setup and hold of D rising and falling at two unequal slew pairs off the grid (`verify/paths/inputisolatch_setup.v`), with the data arrival set so that OpenSTA reports a slack of +20% and -20% of the constraint it applies (5 ps at least), simulated in ngspice on the kit netlist (`decks/constraint_path.sp`) | the criterion of section 3.1 passes at +20% and fails at -20% |
-| `verify constraints` | each written setup, hold and pulse width table of the latch at the slew pairs between its grid points: the middle of every interval of each axis and every slew of the delay index that the axis leaves out, with the other axis on and between its grid points, the last interval included (`arc_ledger/verify/constraints.py`); the written figure w is the table's bilinear lookup, and the criterion of section 3.1, in the check's own deck (`arc_ledger/verify/constraint_deck.py`, `decks/constraint_path.sp`) on the kit netlist, must pass at w + b and fail at w - b, b = max(5% of \|w\|, 2 ps); a table that the library lacks needs its miss in the corner's summary | every pair of every written table |
+| `verify constraints` | each written setup, hold and pulse width table of the latch at the slew pairs between its grid points: the middle of every interval of each axis and every slew of the delay index that the axis leaves out, with the other axis on and between its grid points, the last interval included (`arc_ledger/verify/constraints.py`); the written figure w is the table's bilinear lookup, and the criterion of section 3.1, in the check's own deck (`arc_ledger/verify/constraint_deck.py`, `decks/constraint_path.sp`) on the kit netlist, each setup and hold case from a latch at rest, must pass at w + b and fail at w - b, b = max(5% of \|w\|, 2 ps); a table that the library lacks needs its miss in the corner's summary | every pair of every written table |
 | `verify mapping` | Yosys synthesises each design of `verify/designs/*.v`, maps its latches with `dfflibmap -liberty` and its logic with `abc -liberty` (`verify/mapping.ys`, `verify/abc.script`); the mapped netlist is proved equivalent to the design by SAT with temporal induction, with the gates taken from the kit's Verilog models and primitive tables | every cell mapped, proof decided and passed, no warning |
 
 The checks judge the written files with their own parsing and import nothing of the product's analysis (`logic`, `flow`), which `tests/test_verify_imports.py` holds for every module of `arc_ledger/verify/`. A `when` or function string is read by `arc_ledger/verify/expression.py` in any spelling that names exactly one state (`A&!SLEEP`, `A*!SLEEP` and `!(!A|SLEEP)` name the same one). A cell's arcs come from the written Liberty, its ports from the kit subckt, and its pin directions, pg_pin types and whether it stores from the kit's shipped Liberty of the corner, which gives names and kinds but no value. `tests/test_verify_paths.py::test_arc_dropped_by_the_analysis_still_timed` applies a deliberate test bug (`tests/cases/verify_paths/isobufsrc_sleep_arc_dropped.patch`) that makes the product's analysis drop the SLEEP arc of lpflow_isobufsrc_4 in a copy of the project, and the copy's `verify paths` still times that arc on the clean sample.
@@ -198,7 +200,7 @@ The states of a latch are taken from its Liberty alone. Each input vector on whi
 
 The timed paths are chains of three or more cells, each side input tied to the value that its arc's `when` names or held at that value through a port. Every written arc has a chain of three copies of its own cell (named after the cell and pin, such as `verify/paths/inputiso1p_sleep_chain.v`), each output driving the same pin of the next copy, with the latch's enable arc as the one exception given below. Four mixed chains (`data_chain.v`, `sleep_chain.v`, `slow_chain.v`, `latch_chain.v`) run beside them and between them use every written arc as well. A chain through a cell or an arc that the corner's library does not hold is reported as not timed only where its miss stands in the corner's summary (`BUILD/report/summary_CORNER.json`, keys `arc_ledger:liberty:CELL/CORNER/present` and `arc:CORNER:CELL:IN-OUT@CONDITION`). An absent cell or arc without its miss fails the check, and so do a corner at which no chain is timed and a written arc that stands on no timed path. The report lists such chains under `without_miss`. A path file is still read in full against the kit netlists at such a corner, so a garbled chain stops the check wherever its cells are. The launch is a straight ramp whose 20 to 80% time, over the Liberty's slew derate, is the slew that OpenSTA gets, and both sides drive the same end capacitor. Delays run from the Liberty's input threshold at the launch port to its output threshold at the capture port, and the ngspice deck takes the simulator options of the delay decks. A path also fails when the capture edge in ngspice differs from OpenSTA's, or when OpenSTA's delay is off the sum of its stages' table delays by more than 1%. That sum is looked up with the project's bilinear function (`arc_ledger/table.py`) at the slews and loads that OpenSTA reports, so it catches a swapped edge or a unit slip in the script or the parse. Per-stage figures of both sides are written to `build/report/verify_paths_CORNER.json`. In the CI run of commit 9514639 (`bash .ci/run` on a clean clone, 2 cores) all 14 chains were timed at every corner (112 launches). The largest path error was +6.2% (clkinvkapwr_a_chain, rising launch, tt_025C_1v80), the largest on a chain through the latch +2.1% (latch_chain, Q falling, ff_100C_1v95), and every OpenSTA delay lay within 0.004% of its table sum.
 
-The latch's setup and hold are timed on `verify/paths/inputisolatch_setup.v`, which holds the latch alone with D and SLEEP_B on ports, so a run narrowed to it with `--path inputisolatch_setup` needs no other cell. Its comment lines `// constraint: setup_falling hold_falling` and `// clock: sleep_b` name the checks and the clock port. For each written table of the two groups the check takes two slew pairs off the grid, the geometric means of neighbouring index points, one with a short D edge and a long SLEEP_B edge (the last SLEEP_B interval with the first D interval) and one the other way round, so a table written with its axes swapped shows. `sta/time_paths.tcl` puts a 10 ns clock on the SLEEP_B port, rising at 0 and falling at 5 ns, propagated so that the port's input transition reaches the pin. Setup data is launched from the rising edge and hold data from the falling edge. A first OpenSTA run reads the constraint that OpenSTA applies at the pair, and a second one sets the data arrival for a slack of +20% and -20% of its size (5 ps at least) and must report that slack within 0.01 ps. While data arrives in the transparent phase, OpenSTA 3.1.0 reports a latch's setup slack as 0 and borrows time instead. The check therefore takes the setup slack as OpenSTA's slack plus its max time borrow less its actual time borrow, all three read from the `full_clock_expanded` report, which equals the close less the setup less the arrival whether the data borrows or violates. ngspice then simulates the latch at both arrivals with the SLEEP_B close and D's 50% point timed as OpenSTA has them, each latch opened from closed with D at the old value first, as the product's decks do. The criterion is that of section 3.1, judged by the check's own code, with the loop nets found in the kit subckt as the one pair of internal nets that invert each other. A case passes only when ngspice passes at +20% and fails at -20%. A table that the corner's summary lists as a miss leaves its cases not timed, and a latch whose groups are absent without a miss fails the check.
+The latch's setup and hold are timed on `verify/paths/inputisolatch_setup.v`, which holds the latch alone with D and SLEEP_B on ports, so a run narrowed to it with `--path inputisolatch_setup` needs no other cell. Its comment lines `// constraint: setup_falling hold_falling` and `// clock: sleep_b` name the checks and the clock port. For each written table of the two groups the check takes two slew pairs off the grid, the geometric means of neighbouring index points, one with a short D edge and a long SLEEP_B edge (the last SLEEP_B interval with the first D interval) and one the other way round, so a table written with its axes swapped shows. `sta/time_paths.tcl` puts a 10 ns clock on the SLEEP_B port, rising at 0 and falling at 5 ns, propagated so that the port's input transition reaches the pin. Setup data is launched from the rising edge and hold data from the falling edge. A first OpenSTA run reads the constraint that OpenSTA applies at the pair, and a second one sets the data arrival for a slack of +20% and -20% of its size (5 ps at least) and must report that slack within 0.01 ps. While data arrives in the transparent phase, OpenSTA 3.1.0 reports a latch's setup slack as 0 and borrows time instead. The check therefore takes the setup slack as OpenSTA's slack plus its max time borrow less its actual time borrow, all three read from the `full_clock_expanded` report, which equals the close less the setup less the arrival whether the data borrows or violates. ngspice then simulates the latch at both arrivals with the SLEEP_B close and D's 50% point timed as OpenSTA has them, each latch at rest, open from its operating point with D at the old value, as in the product's decks. The criterion is that of section 3.1, judged by the check's own code, with the loop nets found in the kit subckt as the one pair of internal nets that invert each other. A case passes only when ngspice passes at +20% and fails at -20%. A table that the corner's summary lists as a miss leaves its cases not timed, and a latch whose groups are absent without a miss fails the check.
 
 A path file is one Verilog module with one output port, one launch input and the comment lines of the table below. Every other input port is held or prepared.
 
